@@ -1,0 +1,56 @@
+# fosca-flash: 5-bit 250 MS/s interpolating flash ADC on SKY130.
+#   make sim CORNER=tt TEMP=27   whole converter as transistors (encoder cosimulated): codes, DNL, INL, SNDR, power
+#   make mc SEEDS=10 CORNER=tt   every trip point of each fixed mismatch seed
+#   make scan VIN=0.12           the 31-bit thermometer word shifted out at that differential input (volts)
+#   make test                    what CI runs: signoff, the project's Python tests, the pending list
+CORNER ?= tt
+TEMP ?= 27
+SEEDS ?= 10
+VIN ?=
+PYTHON ?= python3
+CONFIG := signoff/fosca_flash.toml
+SIGNOFF_SIM := build/signoff/fosca_flash.sim
+
+.PHONY: sim mc scan test cosim core pytest signoff pending clean
+
+-include mk/encoder.mk
+
+core: cells/fosca_core.spice
+cells/fosca_core.spice: scripts/gen_core.py
+	$(PYTHON) scripts/gen_core.py
+
+sim: cosim
+	@$(PYTHON) scripts/check_args.py corner=$(CORNER) temp=$(TEMP)
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
+	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
+
+mc:
+	@$(PYTHON) scripts/check_args.py corner=$(CORNER) seeds=$(SEEDS)
+	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS)
+	@$(PYTHON) scripts/collect.py mc $(SIGNOFF_SIM).trip/spec/trip build/mc
+
+scan: cosim
+	@test -n "$(VIN)" || { echo "error: VIN is not set; allowed: a differential input in volts from -0.5 to 0.5" >&2; exit 2; }
+	@$(PYTHON) scripts/check_args.py corner=$(CORNER) vin=$(VIN)
+	signoff sim $(CONFIG) scan --corner $(CORNER) --at vid=$(VIN)
+	@$(PYTHON) scripts/collect.py scan $(SIGNOFF_SIM).scan/spec/scan build/scan
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending (what is not met or not built yet):"
+	@cat signoff/pending
+
+# Every part runs even when one fails; the pending list is printed last, and the exit code is any failure.
+test: cosim
+	@$(PYTHON) -m pytest -q tests; p=$$?; \
+	signoff run $(CONFIG); s=$$?; \
+	echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending; \
+	exit $$(( p != 0 || s != 0 ))
+
+clean:
+	rm -rf build

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""trip bench: the 31 static trip points of fosca_core, input pins to latch outputs, at one corner and seed.
+
+A command bench (signoff runs it once per corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; design review R5 and R6):
+
+  pass 0  one .dc of the differential input over +-0.45 V with the clock held low (the T/H tracks, the
+          latches sit in reset): the zero crossing c_k of each latch's input differential brackets its
+          trip point in [c_k - W, c_k + W];
+  pass 1-4 clocked transients, each a PWL staircase with one level per threshold, in rising order, two
+          clock periods a level; the second decision of each level is read with `meas ... find v(tk) at=`
+          (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
+          3.8 ns after that sample's clk rise. Each pass halves every bracket (parallel bisection).
+  Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
+  settles before the first sample; two warm-up samples are never read.
+
+Rules that make a missed trip point fail rather than pass (R6):
+  - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
+  - a latch that reads the wrong side at a level outside its bracket is inconsistent: nan;
+  - a bracket never narrowed from one of its ends (every reading on one side) is unbracketed: nan;
+  - no dc crossing: nan. A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
+Final trip point: the middle of the last interval, 2W/16 wide (W = 5 mV: +-0.31 mV, 0.0125 LSB).
+
+Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
+undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
+from the dc pass), periods, sim_seconds. Exits non-zero when a simulation fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import adc_metrics  # noqa: E402
+
+N = 31
+PERIOD = 4e-9          # 250 MS/s
+T_CLOCK0 = 40e-9       # clock starts once the supply ramp (5 ns) and the bias have settled
+T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
+T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
+WARMUP = 2             # samples before the first level's first sample
+BRACKET = 5e-3         # W: half-width of the bracket around the dc crossing, volts of differential input
+PASSES = 4
+DC_STEP = 1e-3
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"trip: {name} is not set; run this bench through signoff")
+    return value
+
+
+def common(title):
+    root = os.getcwd()
+    return [f"* {title}",
+            f'.include "{env("SIGNOFF_HEADER")}"',
+            f'.include "{env("SIGNOFF_NETLIST")}"',
+            f'.include "{root}/cells/fosca_core.spice"',
+            "vrefp vrefp 0 dc 0.7125",
+            "vrefn vrefn 0 dc 0.2875",
+            # The differential input from two 50 ohm sources around 0.5 V; vidn carries vid in volts.
+            "bip vps 0 v = 0.5 + v(vidn)/2",
+            "bin vns 0 v = 0.5 - v(vidn)/2",
+            "rsp vps vip 50",
+            "rsn vns vin 50",
+            "xcore vip vin vrefp vrefn clk " + " ".join(f"t{k}" for k in range(1, N + 1)) + " vdd 0 fosca_core"]
+
+
+def run(deck_text, name):
+    folder = env("SIGNOFF_DIR")
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as f:
+        f.write(deck_text)
+    start = time.time()
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(log, "w") as f:
+        f.write(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    bad = [line for line in text.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"no such vector|Unable to open|is not a valid|Too (few|many) parameters", line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"trip: ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    if "Transient op finished" in text:
+        print(f"note: {name}: the operating point converged only by the transient fallback")
+    return text, time.time() - start
+
+
+def values(text):
+    found = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            pass
+    return found
+
+
+def dc_pass(vdd):
+    diffs = " ".join(f"v(xcore.li{k})-v(xcore.on{k})" for k in range(1, N + 1))
+    lines = common("trip bench, pass 0: dc bracket") + [
+        f"vdd vdd 0 dc {vdd}",
+        "vclk clk 0 dc 0",
+        "vid vidn 0 dc 0",
+        ".control",
+        f"dc vid -0.45 0.45 {DC_STEP}",
+        f"wrdata dc.txt {diffs}",
+        ".endc", ".end"]
+    text, seconds = run("\n".join(lines) + "\n", "pass0_dc")
+    rows = []
+    with open(os.path.join(env("SIGNOFF_DIR"), "dc.txt")) as f:
+        for line in f:
+            words = line.split()
+            if words:
+                rows.append([float(w) for w in words])
+    vid = [row[0] for row in rows]
+    cols = [[row[2 * k + 1] for row in rows] for k in range(N)]
+    crossings, fingerprint = [], []
+    for k in range(N):
+        d = cols[k]
+        # The rising zero crossing nearest the ideal threshold; none: nan.
+        ideal = (k + 1 - 16) * 0.025
+        best = math.nan
+        for i in range(len(d) - 1):
+            if d[i] < 0 <= d[i + 1]:
+                x = vid[i] + (vid[i + 1] - vid[i]) * (-d[i]) / (d[i + 1] - d[i])
+                if math.isnan(best) or abs(x - ideal) < abs(best - ideal):
+                    best = x
+        crossings.append(best)
+        i0 = min(range(len(vid)), key=lambda i: abs(vid[i]))
+        fingerprint.append(d[i0])
+    return crossings, fingerprint, seconds
+
+
+def clocked_pass(vdd, levels, number):
+    """levels: list of (vid) in rising order. Returns the 31 readings (volts) at each level."""
+    n_samples = WARMUP + 2 * len(levels)
+    pwl = [(0.0, levels[0])]
+    for j in range(1, len(levels)):
+        t_change = T_CLOCK0 + (WARMUP + 2 * j - 1) * PERIOD + T_STEP
+        pwl += [(t_change, levels[j - 1]), (t_change + 50e-12, levels[j])]
+    read_times = [T_CLOCK0 + (WARMUP + 2 * j + 1) * PERIOD + T_READ for j in range(len(levels))]
+    t_stop = read_times[-1] + 0.2e-9
+    pwl_text = " ".join(f"{t:.6e} {v:.7f}" for t, v in pwl)
+    meas = [f"meas tran r{k}_{j} find v(t{k}) at={t:.6e}" for j, t in enumerate(read_times) for k in range(1, N + 1)]
+    lines = common(f"trip bench, pass {number}: clocked staircase") + [
+        f"vdd vdd 0 pwl(0 0 5n {vdd})",
+        f"vclk clk 0 pulse(0 {vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
+        f"vid vidn 0 pwl({pwl_text})",
+        ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)),
+        ".control",
+        f"tran 20p {t_stop:.6e}",
+        *meas,
+        ".endc", ".end"]
+    text, seconds = run("\n".join(lines) + "\n", f"pass{number}_tran")
+    found = values(text)
+    readings = []
+    for j in range(len(levels)):
+        row = []
+        for k in range(1, N + 1):
+            key = f"r{k}_{j}"
+            if key not in found:
+                sys.exit(f"trip: pass {number} printed no {key}; see pass{number}_tran.log")
+            row.append(found[key])
+        readings.append(row)
+    return readings, n_samples + T_CLOCK0 / PERIOD, seconds
+
+
+def main():
+    vdd = float(env("SIGNOFF_VDD"))
+    crossings, fingerprint, seconds = dc_pass(vdd)
+    total_seconds, periods = seconds, 0.0
+    lo = [c - BRACKET for c in crossings]
+    hi = [c + BRACKET for c in crossings]
+    moved_lo, moved_hi = [False] * N, [False] * N
+    bad = {"undecided": [False] * N, "inconsistent": [False] * N}
+    for number in range(1, PASSES + 1):
+        active = [k for k in range(N) if not math.isnan(crossings[k]) and not any(flag[k] for flag in bad.values())]
+        if not active:
+            break
+        order = sorted(active, key=lambda k: (lo[k] + hi[k]) / 2)
+        levels = [(lo[k] + hi[k]) / 2 for k in order]
+        readings, pass_periods, seconds = clocked_pass(vdd, levels, number)
+        total_seconds += seconds
+        periods += pass_periods
+        for j, k in enumerate(order):
+            level = levels[j]
+            for i in range(N):
+                v = readings[j][i]
+                decided = v > 0.9 * vdd or v < 0.1 * vdd
+                if i == k:
+                    if not decided:
+                        bad["undecided"][k] = True
+                    elif v > 0.9 * vdd:          # the input is above latch k's trip point
+                        hi[k], moved_hi[k] = level, True
+                    else:
+                        lo[k], moved_lo[k] = level, True
+                elif not math.isnan(crossings[i]):
+                    # A latch far from its own bracket must read the side the level is on.
+                    if level < crossings[i] - BRACKET and v > 0.1 * vdd:
+                        bad["inconsistent"][i] = True
+                    elif level > crossings[i] + BRACKET and v < 0.9 * vdd:
+                        bad["inconsistent"][i] = True
+    trips, unbracketed = [], 0
+    for k in range(N):
+        if math.isnan(crossings[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
+            trips.append(math.nan)
+        elif not (moved_lo[k] and moved_hi[k]):
+            trips.append(math.nan)
+            unbracketed += 1
+        else:
+            trips.append((lo[k] + hi[k]) / 2)
+    unbracketed += sum(math.isnan(c) for c in crossings)
+    figures = adc_metrics.static_figures(trips)
+    for k in range(N):
+        print(f"t{k + 1}_mv = {trips[k] * 1e3:.4f}" if not math.isnan(trips[k]) else f"t{k + 1}_mv = nan")
+    for k in range(N):
+        print(f"fp{k + 1}_mv = {fingerprint[k] * 1e3:.4f}")
+    for key in ("dnl_lsb", "inl_lsb"):
+        print(f"{key} = {figures[key]:.4f}" if not math.isnan(figures[key]) else f"{key} = nan")
+    print(f"missing_codes = {figures['missing_codes']}")
+    print(f"lsb_mv = {figures['lsb_mv']:.4f}" if not math.isnan(figures["lsb_mv"]) else "lsb_mv = nan")
+    print(f"unbracketed = {unbracketed}")
+    print(f"undecided = {sum(bad['undecided'])}")
+    print(f"inconsistent = {sum(bad['inconsistent'])}")
+    print(f"periods = {periods:.0f}")
+    print(f"sim_seconds = {total_seconds:.1f}")
+    with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
+        f.write("k,trip_mv,dc_crossing_mv,fingerprint_mv\n")
+        for k in range(N):
+            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{crossings[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
+
+
+if __name__ == "__main__":
+    main()

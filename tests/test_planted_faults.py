@@ -1,0 +1,50 @@
+"""Planted cases: a deliberate bug is patched into a copy of the project and one bench must catch it.
+
+R6 (design review): a latch whose inputs are shorted never trips where its threshold is. One trip run at
+tt, no mismatch, on the patched copy must print that latch's trip point as nan and count a missing code.
+"""
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+def copy_project(where):
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.split()
+    for name in files:
+        source = os.path.join(ROOT, name)
+        if os.path.isfile(source):
+            target = os.path.join(where, name)
+            os.makedirs(os.path.dirname(target), exist_ok=True)
+            shutil.copy2(source, target)
+    return where
+
+
+def apply(where, patch):
+    subprocess.run(["patch", "-p1", "-i", os.path.join(ROOT, patch)], cwd=where, check=True, capture_output=True)
+
+
+def figures(log_text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log_text):
+        found[name] = value
+    return found
+
+
+def test_shorted_latch_shows_nan_and_missing_code(tmp_path):
+    where = copy_project(str(tmp_path / "copy"))
+    apply(where, "tests/faults/short_latch16_inputs.patch")
+    done = subprocess.run(["signoff", "sim", "signoff/fosca_flash.toml", "trip", "--corner", "tt", "--samples", "0"],
+                          cwd=where, capture_output=True, text=True, timeout=3600)
+    logs = []
+    for top, _, names in os.walk(os.path.join(where, "build", "signoff")):
+        logs += [os.path.join(top, n) for n in names if n == "command.log" and "trip" in top]
+    assert logs, f"the trip bench left no command.log:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}"
+    with open(logs[0]) as f:
+        values = figures(f.read())
+    assert values.get("t16_mv") == "nan", f"t16_mv = {values.get('t16_mv')}"
+    assert int(values["missing_codes"]) >= 1
+    assert values["dnl_lsb"] == "nan"
