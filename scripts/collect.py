@@ -1,0 +1,99 @@
+"""Gathers what a `signoff sim` run of a bench left, for the Makefile's targets.
+
+usage: python3 scripts/collect.py sim|mc|scan RUNS_FOLDER OUT_FOLDER
+  sim:  copies codes.csv and the figures of each run into OUT_FOLDER and prints the figures
+  mc:   prints every trip point of each seed (one column a seed) and writes OUT_FOLDER/trips.csv
+  scan: prints the shifted-out 31-bit word (t1 first) and the latch outputs at the capture edge
+A run folder that is missing, or a run without its figures, is an error (exit 1), never an empty table.
+"""
+import csv
+import glob
+import os
+import re
+import shutil
+import sys
+
+
+def figures(log):
+    found = {}
+    with open(log) as f:
+        for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", f.read()):
+            found[name.lower()] = value
+    return found
+
+
+def runs(folder, log_name):
+    found = sorted(glob.glob(os.path.join(folder, "*", log_name)))
+    if not found:
+        sys.exit(f"collect: no {log_name} under {folder}: the bench did not run")
+    return found
+
+
+def sim(folder, out):
+    os.makedirs(out, exist_ok=True)
+    for log in runs(folder, "run.log"):
+        point = os.path.basename(os.path.dirname(log))
+        values = figures(log)
+        post = os.path.join(os.path.dirname(log), "post.log")
+        if os.path.exists(post):
+            values |= figures(post)
+        if "power_mw" not in values or "missing_codes" not in values:
+            sys.exit(f"collect: the sim run {point} printed no power or codes; see {log}")
+        target = os.path.join(out, point)
+        os.makedirs(target, exist_ok=True)
+        for name in ("codes.csv", "sim.txt"):
+            source = os.path.join(os.path.dirname(log), name)
+            if os.path.exists(source) and name != "sim.txt":
+                shutil.copy(source, target)
+        with open(os.path.join(target, "figures.txt"), "w") as f:
+            for name, value in values.items():
+                f.write(f"{name} = {value}\n")
+        print(f"sim {point}: " + ", ".join(f"{k} = {values[k]}" for k in
+              ("power_mw", "missing_codes", "dnl_lsb", "inl_lsb", "sndr_db", "code_errors", "latency_cycles") if k in values))
+        print(f"  written to {target}/ (codes.csv, figures.txt)")
+
+
+def mc(folder, out):
+    table = {}
+    for path in sorted(glob.glob(os.path.join(folder, "*", "trips.csv"))):
+        point = os.path.basename(os.path.dirname(path))
+        with open(path) as f:
+            table[point] = {int(row["k"]): row["trip_mv"] for row in csv.DictReader(f)}
+    if not table:
+        sys.exit(f"collect: no trips.csv under {folder}: the trip bench did not run")
+    os.makedirs(out, exist_ok=True)
+    points = list(table)
+    print("trip points in mV of differential input (nan: not found, a missing code)")
+    print("k   " + " ".join(f"{p[-12:]:>12}" for p in points))
+    with open(os.path.join(out, "trips.csv"), "w") as f:
+        f.write("k," + ",".join(points) + "\n")
+        for k in range(1, 32):
+            print(f"{k:<3} " + " ".join(f"{table[p][k]:>12}" for p in points))
+            f.write(f"{k}," + ",".join(table[p][k] for p in points) + "\n")
+    for log in runs(folder, "command.log"):
+        point = os.path.basename(os.path.dirname(log))
+        v = figures(log)
+        print(f"{point}: dnl_lsb = {v.get('dnl_lsb')}, inl_lsb = {v.get('inl_lsb')}, missing_codes = {v.get('missing_codes')}")
+    print(f"written to {out}/trips.csv")
+
+
+def scan(folder, out):
+    for log in runs(folder, "run.log"):
+        point = os.path.basename(os.path.dirname(log))
+        v = figures(log)
+        bits = [v.get(f"bit{k}") for k in range(1, 32)]
+        if None in bits:
+            sys.exit(f"collect: the scan run {point} printed no word; see {log}")
+        word = "".join(str(int(float(b))) for b in bits)
+        lo, hi = int(float(v["latch_lo"])), int(float(v["latch_hi"]))
+        latch = "".join(str((lo >> i) & 1) for i in range(16)) + "".join(str((hi >> i) & 1) for i in range(15))
+        print(f"scan {point}: shifted word (t1..t31) {word}")
+        print(f"scan {point}: latch outputs       {latch}")
+        print(f"scan {point}: bits_differ = {v['bits_differ']}, code_error = {v['code_error']}, "
+              f"ones = {v['ones']}, code_in = {v['code_in']}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] not in ("sim", "mc", "scan"):
+        sys.exit(__doc__)
+    {"sim": sim, "mc": mc, "scan": scan}[sys.argv[1]](sys.argv[2], sys.argv[3])
