@@ -1,7 +1,7 @@
 fosca_clkgen: phases from clk rising, lclk into 33 latch clock inputs
 * clk: 250 MHz, 50 ps edges, first rise at 1 ns; duty set by the parameter duty (0.5, then 0.4 and 0.6).
-* Loads: phs on the T/H's two switch gates (nfet W=20 L=0.15), phsb on its two half-size dummies
-* (W=10, drain = source); lclk on 33 StrongARM clock inputs, each a tail nfet W=2 L=0.15 plus four
+* Loads: phs on the T/H's two switch gates (nfet W=40 L=0.15), phsb on its two half-size dummies
+* (W=20, drain = source); lclk on 33 StrongARM clock inputs, each a tail nfet W=2 L=0.15 plus four
 * pMOS reset gates W=1 L=0.15 and 5 fF of wire (about 15 fF each); their channels sit on their own
 * rail, so only gate capacitance loads the generator (no DC current of the load is counted).
 .include ../cells/fosca_clkgen.spice
@@ -10,10 +10,10 @@ Vdd vdd 0 {vdd}
 Vclk clk0 0 pulse(0 {vdd} 1n 50p 50p {duty*4n-50p} 4n)
 Vhi clk clk0 0
 Xck clk phs phsb lclk vdd 0 fosca_clkgen
-XSp vi phs hp 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XSn vi phs hn 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XDp hp phsb hp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XDn hn phsb hn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XSp vi phs hp 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XSn vi phs hn 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XDp hp phsb hp 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XDn hn phsb hn 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 Vi vi 0 0.5
 Chp hp 0 350f
 Chn hn 0 350f

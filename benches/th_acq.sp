@@ -1,9 +1,14 @@
 th_acq: acquisition of a full-scale step by fosca_th
 * fosca_th with its real load (fosca_array, fosca_ladder, fosca_bias) and the real fosca_clkgen. The input
 * steps full scale (vip 0.3 -> 0.7 V, vin 0.7 -> 0.3 V, 50 ohm per side, 50 ps edges) while the T/H holds,
-* so the step meets the switch when track starts (phs rises, 4th period). acq_err_mv is the differential hold
-* node's distance from its tracked value at the end of track (150 ps before phs falls) 0.7 ns after phs
-* crosses 10 % of vdd (budget 0.1 LSB = 2.5 mV); acq_err_1ns_mv the same 1.0 ns after.
+* so the step meets the switch when track starts (phs rises, 4th period). Every figure is the distance of the
+* differential hold node v(holdp) - v(holdn) from the source's differential v(sp) - v(sn) (+0.4 V after the
+* step), which the hold node reaches once the follower has settled and no current flows in the 50 ohm:
+*   acq_err_mv      0.7 ns after phs rises through 10 % of vdd (budget 0.1 LSB = 2.5 mV)
+*   acq_err_1ns_mv  1.0 ns after the same instant
+*   acq_end_mv      at the end of track, when phs starts to fall (97 % of vdd; the switch is still fully on and the
+*                   pedestal is not counted): the error that the sampling instant keeps
+*   track_window_ns from phs rising through 10 % to phs falling through 97 % of vdd
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_clkgen.spice
 .include ../cells/fosca_th.spice
@@ -23,25 +28,37 @@ Xck clk phs phsb lclk vdd 0 fosca_clkgen
 Xth vip vin phs phsb vbp hp hn vdd 0 fosca_th
 Xlad vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd 0 fosca_ladder
 Xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdd 0 fosca_array
-.save v(phs) v(xth.holdp) v(xth.holdn) v(hp) v(hn)
+.save v(phs) v(xth.holdp) v(xth.holdn) v(sp) v(sn) v(hp) v(hn)
 .control
 tran 2p 17.4n 0 5p
+* phs crossings of the 4th track (one rise and one fall a period: counted edges cannot slip)
 let vq = vecmax(v(phs))*0.1
+let vq9 = vecmax(v(phs))*0.97
+let vq5 = vecmax(v(phs))*0.5
 meas tran tstart when v(phs)=vq rise=4
-meas tran tnext when v(phs)=vq fall=5
+* end of track: phs leaving 97 % of vdd on the edge whose 50 % crossing is the 5th fall (searched from 100 ps
+* before it, so a small dip of phs elsewhere cannot be taken for it)
+meas tran tmid when v(phs)=vq5 fall=5
+let tfrom = tmid - 100e-12
+meas tran tend when v(phs)=vq9 td=$&tfrom fall=1
 let t07 = tstart + 0.7e-9
+let t10 = tstart + 1.0e-9
 meas tran vh07 find v(xth.holdp) at=t07
 meas tran vl07 find v(xth.holdn) at=t07
-* reference: 150 ps before the next hold starts, while phs is still fully high
-let tend = tnext - 150e-12
-meas tran vhend find v(xth.holdp) at=tend
-meas tran vlend find v(xth.holdn) at=tend
-let t10 = tstart + 1.0e-9
+meas tran vs07 find v(sp) at=t07
+meas tran vn07 find v(sn) at=t07
 meas tran vh10 find v(xth.holdp) at=t10
 meas tran vl10 find v(xth.holdn) at=t10
-let acq_err_mv = abs((vh07 - vl07) - (vhend - vlend))*1e3
-let acq_err_1ns_mv = abs((vh10 - vl10) - (vhend - vlend))*1e3
-let track_window_ns = (tnext - tstart)*1e9
-print acq_err_mv acq_err_1ns_mv track_window_ns
+meas tran vs10 find v(sp) at=t10
+meas tran vn10 find v(sn) at=t10
+meas tran vhend find v(xth.holdp) at=tend
+meas tran vlend find v(xth.holdn) at=tend
+meas tran vsend find v(sp) at=tend
+meas tran vnend find v(sn) at=tend
+let acq_err_mv = abs((vh07 - vl07) - (vs07 - vn07))*1e3
+let acq_err_1ns_mv = abs((vh10 - vl10) - (vs10 - vn10))*1e3
+let acq_end_mv = abs((vhend - vlend) - (vsend - vnend))*1e3
+let track_window_ns = (tend - tstart)*1e9
+print acq_err_mv acq_err_1ns_mv acq_end_mv track_window_ns
 .endc
 .end

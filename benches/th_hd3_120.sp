@@ -55,7 +55,10 @@ let follower_src_vds_v = v(vdd) - v(hp)
 * unit source with its drain at v(hp) against one at 0.6 V (deep saturation): 1 - ratio is the compression
 let src_current_ratio_top = abs(i(vmt)/i(vsat))
 let hp_top_v = v(hp)
-print follower_src_vds_v hp_top_v src_current_ratio_top
+* saturation voltage of the T/H's own source finger at this point: the headroom budget is Vds >= Vdsat + 50 mV
+let follower_src_vdsat_v = abs(@m.xth.xcsp0.msky130_fd_pr__pfet_01v8[vdsat])
+let follower_src_margin_v = follower_src_vds_v - follower_src_vdsat_v
+print follower_src_vds_v hp_top_v src_current_ratio_top follower_src_vdsat_v follower_src_margin_v
 alter vsp dc=0.5
 alter vsn dc=0.5
 op

@@ -1,5 +1,5 @@
 * fosca_clkgen: the phases of fosca-flash from the rising edge of clk only (duty cycle 40-60 % does not matter).
-* clk rise -> phs falls (hold; 3 stages: set stack, phs inverter pair), ~130 ps at tt.
+* clk rise -> phs falls (hold; 3 stages: set stack, phs inverter pair), 117 ps at tt, 140 ps at ss.
 * Hold one-shot: keeper latch qb/q, set by a ~3-delay pulse (clk and its delayed complement cdb in series),
 *   reset by rb. q -> chain A (D1: two slow stages) -> l1 sets the lclk one-shot (NAND latch q2/q2b);
 *   lclk = q2b inverted three times (x3 taper into ~0.5 pF).
@@ -12,8 +12,8 @@
 *   itself, and an lclk (q2 high) resets itself through chain C, so the only operating point is track:
 *   phs = vdd, phsb = 0, lclk = 0. Each chain starts with a low-threshold detector so that a latch resting at
 *   its metastable midpoint also fires its reset (the clkgen bench starts the .op there to show it).
-* Measured (benches/clkgen.sp): D1 = clk->lclk 1.13 / 1.40 / 1.80 ns and D2 = lclk->phs 0.52 / 0.64 / 0.84 ns
-*   at ff / tt / ss: the MIM-loaded long-L stages slow less at ss than plain gates (cold mobility), so the
+* Measured (benches/clkgen.sp): D1 = clk->lclk 1.13 / 1.40 / 1.80 ns and D2 = lclk->phs 0.51 / 0.64 / 0.83 ns
+*   at ff / tt / ss; phs falls 107 / 117 / 140 ps after clk (budget 150 ps): the MIM-loaded long-L stages slow less at ss than plain gates (cold mobility), so the
 *   gate-delay part of each path sets most of the spread.
 .subckt fosca_clkgen clk phs phsb lclk vdd vss
 * ---- set pulse: cdb = clk delayed and inverted by 3 stages (L = 0.35); clk and cdb both high for ~3 delays
@@ -25,22 +25,22 @@ XM5 cdb cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 $ clk delay for t
 XM6 cdb cd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 $ clk delay for the pulse width (odd: inverted)
 * ---- hold one-shot: keeper latch (qb high = track); set: clk AND cdb pulls qb down in one stage,
 *      reset: rb (active low) pulls qb up; q = not qb feeds chain A.
-XM7 qb clk sx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 $ set stack, clk side: pulls qb down at clk rise (one stage to qb)
-XM8 sx cdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 $ set stack, delayed-clk side: ends the set pulse after ~3 delays
-XM9 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 $ reset: pulls qb up when rb falls (track starts)
+XM7 qb clk sx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 $ set stack, clk side: pulls qb down at clk rise (one stage to qb); W = 6 for the larger phs path (phs fall 140 ps at ss)
+XM8 sx cdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 $ set stack, delayed-clk side: ends the set pulse after ~3 delays; W = 6 as XM7 (series)
+XM9 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 $ reset: pulls qb up when rb falls (track starts); W = 7 for qb's larger load (keeps D2 and the phs/phsb skew)
 XM10 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 $ q = not qb, drives chain A and the keeper
 XM11 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 $ q = not qb, drives chain A and the keeper
 XM12 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 $ weak keeper: holds qb between set and reset, overpowered by both
 XM13 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 $ weak keeper: holds qb between set and reset, overpowered by both
 * ---- phs = qb buffered (2 inversions); phsb = not qb (pass gate + 1 inversion); cross-coupled to align edges
-XM14 a1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 $ phs path 1
-XM15 a1 qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 $ phs path 1
-XM16 phs a1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 $ phs driver: 2 switch gates of W=20 (~70 fF)
-XM17 phs a1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 $ phs driver: 2 switch gates of W=20 (~70 fF)
-XM18 qb vdd b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 $ phsb path pass gate: matches the phs path's first inverter
-XM19 qb vss b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 $ phsb path pass gate
-XM20 phsb b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 $ phsb driver: 2 dummy gates of W=10 (~35 fF)
-XM21 phsb b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 $ phsb driver: 2 dummy gates of W=10 (~35 fF)
+XM14 a1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 $ phs path 1: fan-out ~3 into the phs driver
+XM15 a1 qb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 $ phs path 1: fan-out ~3 into the phs driver
+XM16 phs a1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 $ phs driver: 2 switch gates of W=40 (~150 fF)
+XM17 phs a1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=1 $ phs driver: 2 switch gates of W=40 (~150 fF)
+XM18 qb vdd b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 $ phsb path pass gate: matches the phs path's first inverter (scaled with it)
+XM19 qb vss b2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 $ phsb path pass gate
+XM20 phsb b2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 $ phsb driver: 2 dummy gates of W=20 (~70 fF)
+XM21 phsb b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 $ phsb driver: 2 dummy gates of W=20 (~70 fF)
 XM22 phsb phs vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)
 XM23 phsb phs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)
 XM24 phs phsb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)

@@ -26,12 +26,30 @@ designed (tt unless named).
   0.84 ns.
 - **Bench error: the clkgen bench's latch-load model conducted DC current (13.8 mW).** Fix: the load devices'
   channels sit on a rail of their own.
-- **Open: T/H acquisition misses its budget.** th_acq at tt: 9.8 mV 0.7 ns into track and 6.2 mV at 1.0 ns, against
-  2.5 mV (0.1 LSB). Cause: while the follower's output slews (1 mA into about 2.5 pF of array gates and source
-  junctions) its Cgs pushes the hold node past the input. Fix candidates: more follower current, less load on
-  hp and hn, a smaller follower (costs headroom at ss). Stands in signoff/pending (row th_acq).
+- **T/H acquisition: first diagnosis wrong.** th_acq at tt gave 9.8 mV 0.7 ns into track (budget 2.5 mV, 0.1 LSB);
+  the first cut blamed the follower's Cgs and junctions. Simulation of the hold node, the follower's output and
+  drain current and the switch current showed the rising side slew-limited at I/C with C about 2 pF, of which
+  about 1.4 pF is the array's gates and common-source nodes (without the array: 1.5 V/ns and 1.4 mV); the
+  follower's gate charge then returns through 50 ohm + Ron and pushes the hold node about 9 mV past the input.
+  At ss (I_U 6.6 uA) the follower stays cut off for about 1.2 ns of the 1.51 ns track. Fix: a follower of half the
+  width (4 x 25/0.35), a switch of twice the width (W = 40, dummy 20), current-source fingers in pairs sharing a
+  drain. Error 0.7 ns into track now 5.3 / 3.9 / 5.6 mV at tt / ss / ff: still twice the budget (open, row
+  th_acq). At the sampling instant it is 0.55 / 1.64 / 0.35 mV (row th_acq_end, met). Closing the 0.7 ns figure
+  needs less array input capacitance, more T/H current than its 3.8 mW budget, or a slew assist.
+- **Bench: the first acquisition reference hid the ss miss.** It was the hold node 150 ps before hold, which at ss
+  had not settled. Fix: the error is taken against the source's differential, and acq_end_mv added.
+- **Bench: a 97 % phs crossing counted by number caught a dip** and gave a track window of -6 ns. Fix: search from
+  100 ps before the counted 50 % crossing.
+- **Well replica below the main device's density put the well 124 mV below the source.** Fix: the replica runs at
+  the follower's uA/um. Tying the well to the source, or a 10 % replica, made acquisition worse (12.5, 12.0 mV).
+- **Doubling the switch doubled its pedestal:** held CM minus ladder centre reached -17.5 mV at ff (budget 20).
+  Fix: C_H 0.33 -> 0.46 pF (15 x 15 um): -14.1 mV.
+- **Clock generator after the switch change:** phs fell 171 ps after clk at ss, then D2 grew with the load. Fix:
+  drivers scaled (stack W = 6, first inverter 9/4, phs driver 24/14), a stronger reset device (XM9 W = 7): phs
+  falls 140 ps after clk at ss (budget 150), D1 and D2 unchanged.
 - **Open: ladder span about 5 % short at ss and 5 % long at ff.** The ladder's end-follower source currents are
   corrected by a multiple of I_U, which does not track the ladder's real current (res_high_po corner against the
-  constant-gm I_U). All thresholds scale together: a converter gain error, not DNL. Fix candidates: halve the
-  ladder current, or take the correction from a res_high_po replica.
+  constant-gm I_U). All thresholds scale together: a converter gain error, not DNL. Fix: the ladder current halved
+  (segments 2 x 2 strips, about 482 ohm): 3.6 % short at ss, 3.5 % long at ff. Exact tracking needs the correction
+  from a res_high_po replica: not done.
 - **Open: bias power 0.53 mW at ff** (its budget, 0.4 mW, is stated at tt, where it is 0.36 mW).
