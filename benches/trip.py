@@ -4,9 +4,11 @@
 A command bench (signoff runs it once per corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; design review R5 and R6):
 
-  pass 0  one .dc of the differential input over +-0.45 V with the clock held low (the T/H tracks, the
-          latches sit in reset): the zero crossing c_k of each latch's input differential brackets its
-          trip point in [c_k - W, c_k + W];
+  pass 0  a slow transient ramp of the differential input over +-0.45 V, up and down, with the clock held
+          low (the T/H tracks, the latches sit in reset), in place of the architecture's .dc (which fails
+          gmin stepping at every point on this core and takes 12 s a point): the zero crossing c_k of each
+          latch's input differential, averaged over the two directions, brackets its trip point in
+          [c_k - W, c_k + W];
   pass 1-4 clocked transients, each a PWL staircase with one level per threshold, in rising order, two
           clock periods a level; the second decision of each level is read with `meas ... find v(tk) at=`
           (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
@@ -23,7 +25,7 @@ Final trip point: the middle of the last interval, 2W/16 wide (W = 5 mV: +-0.31 
 
 Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
 undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
-from the dc pass), periods, sim_seconds. Exits non-zero when a simulation fails.
+from the ramp pass), periods, sim_seconds. Exits non-zero when a simulation fails.
 """
 import math
 import os
@@ -44,7 +46,8 @@ T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~
 WARMUP = 2             # samples before the first level's first sample
 BRACKET = 5e-3         # W: half-width of the bracket around the dc crossing, volts of differential input
 PASSES = 4
-DC_STEP = 1e-3
+RAMP_START = 40e-9     # the supply ramp (5 ns) and the bias (under 300 ns to 1 %, but the ramp's own 40 ns suffice
+RAMP_TIME = 200e-9     # for the crossings: the bias only scales the gain) settle first; 0.9 V in 200 ns each way
 
 
 def env(name):
@@ -101,39 +104,58 @@ def values(text):
     return found
 
 
-def dc_pass(vdd):
-    diffs = " ".join(f"v(xcore.li{k})-v(xcore.on{k})" for k in range(1, N + 1))
-    lines = common("trip bench, pass 0: dc bracket") + [
-        f"vdd vdd 0 dc {vdd}",
+def ramp_pass(vdd):
+    """Pass 0: the bracket. A .dc of the whole core fails dynamic gmin stepping at every point (the latches and
+    the clock generator's one-shots are bistable) and takes about 12 s a point, so the sweep is a slow
+    transient instead: clock held low (the T/H tracks, the latches sit in reset), vid ramped from -0.45 V to
+    +0.45 V in 200 ns and back. Each latch input differential's zero crossing on the way up and on the way down
+    are averaged, which cancels the array's lag behind the ramp (4.5 mV/ns x its delay)."""
+    diffs = " ".join(f"v(xcore.li{k},xcore.on{k})" for k in range(1, N + 1))
+    t_a, t_b, t_c = RAMP_START, RAMP_START + RAMP_TIME, RAMP_START + 2 * RAMP_TIME
+    lines = common("trip bench, pass 0: slow ramp bracket, clock held low") + [
+        f"vdd vdd 0 pwl(0 0 5n {vdd})",
         "vclk clk 0 dc 0",
-        "vid vidn 0 dc 0",
+        f"vid vidn 0 pwl(0 -0.45 {t_a:.6e} -0.45 {t_b:.6e} 0.45 {t_c:.6e} -0.45)",
+        ".save v(vidn) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
         ".control",
-        f"dc vid -0.45 0.45 {DC_STEP}",
-        f"wrdata dc.txt {diffs}",
+        f"tran 0.1n {t_c:.6e} 0 0.2n",
+        f"wrdata ramp.txt v(vidn) {diffs}",
         ".endc", ".end"]
-    text, seconds = run("\n".join(lines) + "\n", "pass0_dc")
+    text, seconds = run("\n".join(lines) + "\n", "pass0_ramp")
     rows = []
-    with open(os.path.join(env("SIGNOFF_DIR"), "dc.txt")) as f:
+    with open(os.path.join(env("SIGNOFF_DIR"), "ramp.txt")) as f:
         for line in f:
             words = line.split()
             if words:
                 rows.append([float(w) for w in words])
-    vid = [row[0] for row in rows]
-    cols = [[row[2 * k + 1] for row in rows] for k in range(N)]
-    crossings, fingerprint = [], []
-    for k in range(N):
-        d = cols[k]
-        # The rising zero crossing nearest the ideal threshold; none: nan.
-        ideal = (k + 1 - 16) * 0.025
+    t = [row[0] for row in rows]
+    vid = [row[1] for row in rows]
+    cols = [[row[2 * k + 3] for row in rows] for k in range(N)]
+    up = [i for i in range(len(t) - 1) if t_a <= t[i] and t[i + 1] <= t_b]
+    down = [i for i in range(len(t) - 1) if t_b <= t[i] and t[i + 1] <= t_c]
+
+    def crossing(d, span, rising, ideal):
         best = math.nan
-        for i in range(len(d) - 1):
-            if d[i] < 0 <= d[i + 1]:
+        for i in span:
+            if (d[i] < 0 <= d[i + 1]) if rising else (d[i] >= 0 > d[i + 1]):
                 x = vid[i] + (vid[i + 1] - vid[i]) * (-d[i]) / (d[i + 1] - d[i])
                 if math.isnan(best) or abs(x - ideal) < abs(best - ideal):
                     best = x
-        crossings.append(best)
-        i0 = min(range(len(vid)), key=lambda i: abs(vid[i]))
-        fingerprint.append(d[i0])
+        return best
+
+    def at_zero(d, span):
+        for i in span:
+            if (vid[i] - 0) * (vid[i + 1] - 0) <= 0 and vid[i + 1] != vid[i]:
+                return d[i] + (d[i + 1] - d[i]) * (0 - vid[i]) / (vid[i + 1] - vid[i])
+        return math.nan
+
+    crossings, fingerprint = [], []
+    for k in range(N):
+        ideal = (k + 1 - 16) * 0.025
+        c_up = crossing(cols[k], up, True, ideal)
+        c_down = crossing(cols[k], down, False, ideal)
+        crossings.append((c_up + c_down) / 2)
+        fingerprint.append((at_zero(cols[k], up) + at_zero(cols[k], down)) / 2)
     return crossings, fingerprint, seconds
 
 
@@ -173,7 +195,7 @@ def clocked_pass(vdd, levels, number):
 
 def main():
     vdd = float(env("SIGNOFF_VDD"))
-    crossings, fingerprint, seconds = dc_pass(vdd)
+    crossings, fingerprint, seconds = ramp_pass(vdd)
     total_seconds, periods = seconds, 0.0
     lo = [c - BRACKET for c in crossings]
     hi = [c + BRACKET for c in crossings]

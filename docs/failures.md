@@ -17,7 +17,7 @@ designed (tt unless named).
 - **Slow stages of long-L pMOS took about 2.6 ns a stage, and the loop stuck.** Fix: an nMOS-only slow stage
   discharging a small MIM load, then a restoring inverter.
 - **phs fell 229 ps after clk (five stages; budget 150 ps).** Fix: a keeper latch set directly by the
-  clk-and-delayed-clk stack; three stages, 130 ps at tt. At ss it is 153 ps, 3 ps over the budget: open.
+  clk-and-delayed-clk stack; three stages, 130 ps at tt. At ss it was 153 ps, 3 ps over the budget (mended below).
 - **.op with clk held high found a metastable hold latch (q = 0.73 V)**, below chain A's threshold, so the reset
   never fired. Fix: a low-threshold detector at each chain's input; the clkgen bench starts the .op from the
   latch midpoint (.nodeset) and still lands in track.
