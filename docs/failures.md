@@ -53,3 +53,29 @@ designed (tt unless named).
   (segments 2 x 2 strips, about 482 ohm): 3.6 % short at ss, 3.5 % long at ff. Exact tracking needs the correction
   from a res_high_po replica: not done.
 - **Open: bias power 0.53 mW at ff** (its budget, 0.4 mW, is stated at tt, where it is 0.36 mW).
+
+## Latch and logic (fosca_latch, rtl/fosca_encoder.sv, the cosimulation)
+
+Figures from benches/latch.sp (one latch, the real clock generator, 5 kohm and 100 fF sources) and the
+encoder's Icarus self-check, run while the blocks were designed.
+
+- **11 mV offset with no mismatch.** With dm and dp on the top nMOS of the NAND SR latch's stacks, their load
+  depended on the stored state, so the latch favoured its previous decision. Fix: dm and dp drive the bottom
+  nMOS; the systematic offset is 0 +- 0.2 mV.
+- **Input-pair mismatch above the first estimate.** At 3.5 um2 the pair gave 4.2 and 6.3 mV sigma on two sets of
+  30 draws (budget 4 mV). Fix: 7 um2 pair (W = 10, L = 0.7) and 0.6 um2 cross-coupled nMOS: 3.65 mV on 30 seeds
+  at tt (a copy of the bench with ideal clocks and the clock generator instanced first, checked against the
+  bench within 0.5 mV on every seed).
+- **Decision over budget at ss (0.50 ns).** The NAND and buffer path took about 290 of the 450 ps. Fix: wider NAND
+  input pMOS (W = 1), no dummy inverter, a stronger tail, a W/L = 14 input pair rather than L = 1: 0.476 ns at ss
+  (budget 0.5). A W = 2 NAND pMOS was faster but doubled the hysteresis.
+- **Open: latch power 72 uW a latch at tt against 51.5 uW** (1.7 mW for 33). The reset energy of x and y is
+  dominated by the 7 um2 pair's drain junction and triode channel; at 3.5 um2 it was 46 uW but failed the offset.
+  This topology, with the kit's mismatch, does not reach 4 mV and 51 uW together; the converter's power row
+  (25 mW) has room for it. Stands in signoff/pending (row latch_power).
+- **Open: memory at the 5 kohm / 100 fF stand-in source.** Hysteresis 4.4 mV at ss (0.4 at tt), and 2 mV of the
+  differential kickback is left at the next lclk rise at ss. Not yet measured on the real array (the trip bench
+  sees it in the real chain).
+- **Cosimulation: a 34-bit input vector does not work.** ngspice 45's ivlng writes bit n of a port wider than 32
+  bits to bit n mod 32 (clk landed on bit 1 with t30). Fix: one d_cosim input list split by the wrapper over two
+  ports of at most 32 bits (ctl[2:0], therm[30:0]) and one output port (dout[5:0]); benches/fosca_encoder_cosim.sv.
