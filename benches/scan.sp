@@ -8,7 +8,8 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 * shifted word minus the input's code, code = number of thresholds (k - 16) x 25 mV below vid.
 * Prints: bits_differ, code_error, ones, code_in, word_lo, word_hi (the shifted word, bits 1-16 and 17-31 as
 * binary numbers, bit 1 first), latch_lo, latch_hi (the latch outputs, likewise), and bit1 .. bit31.
-* Clock: 250 MHz from t0 = 40 ns (supply ramp in the first 5 ns, the T/H tracks while clk is low); edges
+* Clock: 250 MHz from t0 = 400 ns (supply ramp in the first 5 ns; the T/H tracks while clk is low and the bias
+* settles, 281 ns to 1 % at ss); edges
 * E_n = t0 + n x 4 ns. rst_n rises 2 ns after E1; scan_en rises 2 ns after E8.
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_clkgen.spice
@@ -19,7 +20,7 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 .include ../cells/fosca_core.spice
 
 .param vid=0.0125
-.param t0=40n per=4n
+.param t0=400n per=4n
 vdd vdd 0 pwl(0 0 5n {vdd})
 vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {per/2-50p} {per})
 vrst rst_n 0 pwl(0 0 {t0+per+2n} 0 {t0+per+2.05n} {vdd})
@@ -47,12 +48,13 @@ rso so 0 1meg
 * vid as a node, for the input's code in the control section
 rvid vidn 0 1meg
 
+.option klu
 .save v(so) v(clk) v(vidn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
 .control
-tran 20p 202n
+tran 20p 562n 0 0.2n
 let vh = 0.5*vecmax(v(clk))
-* capture edge E9 = 40 + 36 = 76 ns; the latch outputs there, 50 ps before the edge
-let tcap = 76n
+* capture edge E9 = 400 + 36 = 436 ns; the latch outputs there, 50 ps before the edge
+let tcap = 436n
 let bits_differ = 0
 let ones = 0
 let word_lo = 0
@@ -63,11 +65,11 @@ let i = 0
 while i < 31
   let k = i + 1
   let tl = tcap - 50p
-  meas tran lt find v(t$&k) at=$&tl
+  meas tran latv find v(t$&k) at=$&tl
   let ts = tcap + 4n*i + 2n
   meas tran sb find v(so) at=$&ts
   let lbit = 0
-  if lt gt vh
+  if latv gt vh
     let lbit = 1
   end
   let sbit = 0

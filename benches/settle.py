@@ -55,7 +55,7 @@ def main():
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
         ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in TESTED),
         ".control",
-        f"tran 10p {t_stop:.6e}",
+        f"tran 10p {t_stop:.6e} 0 0.2n",
         *meas,
         ".endc", ".end"]
     text, seconds = trip.run("\n".join(lines) + "\n", "settle_tran")

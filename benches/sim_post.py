@@ -23,7 +23,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import adc_metrics  # noqa: E402
 
-T0, PER = 40e-9, 4e-9
+T0, PER = 400e-9, 4e-9
 NRAMP, NSETTLE, NSINE, CYCLES = 160, 8, 64, 31
 TR0 = T0 + 4 * PER
 TR1 = TR0 + NRAMP * PER

@@ -40,14 +40,14 @@ import adc_metrics  # noqa: E402
 
 N = 31
 PERIOD = 4e-9          # 250 MS/s
-T_CLOCK0 = 40e-9       # clock starts once the supply ramp (5 ns) and the bias have settled
+T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias have settled (bias bench: 281 ns to 1 % at ss)
 T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
 T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
 WARMUP = 2             # samples before the first level's first sample
 BRACKET = 5e-3         # W: half-width of the bracket around the dc crossing, volts of differential input
 PASSES = 4
-RAMP_START = 40e-9     # the supply ramp (5 ns) and the bias (under 300 ns to 1 %, but the ramp's own 40 ns suffice
-RAMP_TIME = 200e-9     # for the crossings: the bias only scales the gain) settle first; 0.9 V in 200 ns each way
+RAMP_START = 400e-9    # the supply ramp (5 ns) and the bias settle first, as for the clocked passes
+RAMP_TIME = 200e-9     # 0.9 V in 200 ns each way
 
 
 def env(name):
@@ -70,7 +70,9 @@ def common(title):
             "bin vns 0 v = 0.5 - v(vidn)/2",
             "rsp vps vip 50",
             "rsn vns vin 50",
-            "xcore vip vin vrefp vrefn clk " + " ".join(f"t{k}" for k in range(1, N + 1)) + " vdd 0 fosca_core"]
+            "xcore vip vin vrefp vrefn clk " + " ".join(f"t{k}" for k in range(1, N + 1)) + " vdd 0 fosca_core",
+            # KLU: three times faster than Sparse 1.3 on this core (measured); not used in the noise bench.
+            ".option klu"]
 
 
 def run(deck_text, name):
@@ -176,7 +178,7 @@ def clocked_pass(vdd, levels, number):
         f"vid vidn 0 pwl({pwl_text})",
         ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)),
         ".control",
-        f"tran 20p {t_stop:.6e}",
+        f"tran 20p {t_stop:.6e} 0 0.2n",
         *meas,
         ".endc", ".end"]
     text, seconds = run("\n".join(lines) + "\n", f"pass{number}_tran")
