@@ -1,0 +1,40 @@
+* fosca_preamp: double differential pair with resistor loads, one per threshold of the array.
+*   v(op) - v(on) = A [(ip - rp) - (in - rn)],  A = gm (R_L || r_ds/2)  (gm of one pair device)
+* Pair A compares the held input ip with its own tap rp, pair B the held input in with its own tap rn,
+* so each pair sits balanced at the preamp's threshold and its common mode follows its tap
+* (r0 0.84 V at ff, 0.92 V at tt, 1.05 V at ss; r17 1.24 to 1.43 V, with the present ladder).
+* Drains crossed: ip and rn devices on `on`, rp and in devices on `op`.
+*
+* Sizing (tt, 27 C, I_U = 10 uA):
+*  - tails: 14 units of the vbn reference (W = 4, L = 1) in one instance each, 140 uA a pair,
+*    0.29 mA a preamp with channel-length modulation (budget 0.3 mA). Tail mismatch moves both outputs
+*    alike at balance, so it makes no offset; L = 1 as the reference, so Vdsat is the reference's.
+*  - loads: R_L = 4.1 kohm, 0.6 V drop at the measured 146 uA: output common mode vdd - 0.6 V = 1.2 V at tt
+*    (latch inputs want 1.1-1.3 V). res_high_po w = 2.85 um, the array's one resistor width: the wide
+*    body keeps load mismatch (2.06 %/sqrt(W L)) near 0.2 % a load.
+*  - pair devices: W L = 8 um2 (offset budget), W = 32 um, L = 0.25 um, as two 16 um fingers that share
+*    their drain (ad = 0.29 W/2 a finger). L = 0.25 for r_ds: Early voltage about 3 V against 1.6 V at
+*    L = 0.18 and 0.9 V at L = 0.15 (gm/Id near 20 for all three at 70 uA). Array gain from the converter
+*    input, least over k: 3.85 at ss, 4.03 at tt (W 45 / L 0.18 gave 3.44 at ss; W 53 / L 0.15 gave a
+*    preamp gain of only 3.5). The fold and the modest W keep drain and Miller capacitance down: the
+*    output node settles with the preamp's own R_out C when all outputs move together (a full-scale
+*    step), which unfolded W 60 devices made 2.1 ns. The price is Vgs 0.73 V at 70 uA (tt, source at
+*    0.25 V), about 20 mV above L = 0.18: see the tail headroom in the array bench.
+* Junction areas: source ad/as = 0.29 W a finger (outer diffusions), drain 0.29 W/2 (shared).
+.subckt fosca_preamp ip rp in rn op on vbn vdd vss
+* pair A on (ip, rp): two fingers a device, separate instances
+XMA1a on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ finger 1 of 2: W L = 8 um2 a device
+XMA1b on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ finger 2, shares the drain
+XMA2a op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMA1
+XMA2b op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMA1
+XTA  sa vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
+* pair B on (in, rn)
+XMB1a op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as pair A
+XMB1b op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as pair A
+XMB2a on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMB1
+XMB2b on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMB1
+XTB  sb vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
+* loads
+XRP vdd op vss sky130_fd_pr__res_high_po w=2.85 l=35 $ 4.1 kohm: 0.6 V drop at 146 uA
+XRN vdd on vss sky130_fd_pr__res_high_po w=2.85 l=35 $ matched to XRP
+.ends fosca_preamp

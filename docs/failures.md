@@ -79,3 +79,34 @@ encoder's Icarus self-check, run while the blocks were designed.
 - **Cosimulation: a 34-bit input vector does not work.** ngspice 45's ivlng writes bit n of a port wider than 32
   bits to bit n mod 32 (clk landed on bit 1 with t30). Fix: one d_cosim input list split by the wrapper over two
   ports of at most 32 bits (ctl[2:0], therm[30:0]) and one output port (dout[5:0]); benches/fosca_encoder_cosim.sv.
+
+## Preamplifier array (fosca_preamp, fosca_array)
+
+Figures from benches/array.sp (the real ladder and bias, held inputs from ideal sources that follow the
+ladder's transfer, no mismatch), run while the array was designed.
+
+- **Preamp gain only 3.5 with L = 0.15 pair devices.** The Early voltage is about 0.9 V and two drains load each
+  output. Fix: L = 0.18, then L = 0.25 (below).
+- **Unfolded W = 60 pairs settled in 2.1 ns.** A full-scale step moves every output together, so the averaging
+  resistors do not speed it up; each output settles with its own preamp's R_out C, and the drain and Miller
+  capacitance was large. Fix: drains folded (two 16 um fingers sharing a drain), W.L kept at 8 um2 (W = 32).
+- **L = 0.18 at ss: least gain 3.44 and F 2.17, both under budget.** I_U falls about 26 % at ss and the ladder's
+  gain drops to 0.90. Fix: L = 0.25: least gain 3.85 and F 2.26 at ss.
+- **A first-guess R_T of 2.4 kohm left the end thresholds 0.6 LSB off**, no better than the open ring. Fix: a
+  sweep of R_T (l = 20..1280) and of the closing resistors (l = 11..55): R_T = 73 kohm, closing halves 4.9 kohm;
+  the closing resistors do most of the work.
+- **Open: the termination does not hold 0.05 LSB at all three corners.** End-threshold error 0.048 / 0.099 / 0.083 LSB
+  at tt / ss / ff (ring opened: 0.57 / 0.56 / 0.59). For every setting swept the end thresholds move about
+  +0.07 LSB from tt to ss and -0.09 LSB from tt to ff: the bias current moves +-30 % over the corners, which moves
+  gm/Id and so the preamps' linear range. The setting is centred between the corners. Needs a termination less
+  dependent on the corner, or a smaller I_U spread. Stands in signoff/pending (row array_end).
+- **Open: tail headroom at the lowest tap at ff (-77 mV against Vdsat + 50 mV).** The pair's Vgs with body effect is
+  about 0.73 V; with the T/H's lower common mode at ff (r0 = 0.84 V) the tail is in triode. The architecture budgets
+  the headroom at ss, where it is +106 mV; thresholds are unaffected (the pairs are balanced at their own
+  thresholds), only the end gain drops.
+- **Bench traps of ngspice's control language** (array bench): `$k-16` reads as a variable named `k-16`; `e` is the
+  constant 2.718; vectors belong to the plot that made them (`{$plot}.name` reaches an earlier one).
+- **Open: a measurement hook in the drawn cell.** The array bench measures the averaging factor F with a named 0 V
+  source (vos8) in preamp 8's ip input, inside fosca_array. It is no kit device, so the mismatch draw order is
+  unchanged, but an ideal source cannot be drawn: F must be measured another way (e.g. from mismatch samples)
+  before the array is laid out.
