@@ -46,7 +46,7 @@ def main():
             continue
         first = warm + 2 * j          # clock rise count (1-based rise = index + 1) of the level's first sample
         for name, rise in (("d1", first + 1), ("d2", first + 2)):
-            meas.append(f"meas tran {name}_{k} find v(xcore.li{k},xcore.on{k}) when v(xcore.lclk)={vdd / 2:.4f} rise={rise} td={t0 - 1e-9:.6e}")
+            meas.append(f"meas tran {name}_{k} find dl{k} when v(xcore.lclk)={vdd / 2:.4f} rise={rise} td={t0 - 1e-9:.6e}")
     meas.append(f"meas tran tclk5 when v(clk)={vdd / 2:.4f} rise=5 td={t0 - 1e-9:.6e}")
     meas.append(f"meas tran tlclk5 when v(xcore.lclk)={vdd / 2:.4f} rise=5 td={t0 - 1e-9:.6e}")
     lines = trip.common("settle bench: latch inputs at lclk rise after full-scale steps") + [
@@ -56,6 +56,7 @@ def main():
         ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in TESTED),
         ".control",
         f"tran 10p {t_stop:.6e} 0 0.2n",
+        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in TESTED],
         *meas,
         ".endc", ".end"]
     text, seconds = trip.run("\n".join(lines) + "\n", "settle_tran")

@@ -7,9 +7,10 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
   pass 0  a slow transient ramp of the differential input over +-0.45 V, up and down, with the clock held
           low (the T/H tracks, the latches sit in reset), in place of the architecture's .dc (which fails
           gmin stepping at every point on this core and takes 12 s a point): the zero crossing c_k of each
-          latch's input differential, averaged over the two directions, brackets its trip point in
-          [c_k - W, c_k + W];
-  pass 1-4 clocked transients, each a PWL staircase with one level per threshold, in rising order, two
+          latch's input differential, averaged over the two directions, moved by the held-mode shift
+          that the same run measures at five clocked levels (see ramp_pass), brackets its trip point
+          in [c_k - W, c_k + W];
+  pass 1-3 clocked transients, each a PWL staircase with one level per threshold, in rising order, two
           clock periods a level; the second decision of each level is read with `meas ... find v(tk) at=`
           (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
           3.8 ns after that sample's clk rise. Each pass halves every bracket (parallel bisection).
@@ -21,7 +22,7 @@ Rules that make a missed trip point fail rather than pass (R6):
   - a latch that reads the wrong side at a level outside its bracket is inconsistent: nan;
   - a bracket never narrowed from one of its ends (every reading on one side) is unbracketed: nan;
   - no dc crossing: nan. A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
-Final trip point: the middle of the last interval, 2W/16 wide (W = 5 mV: +-0.31 mV, 0.0125 LSB).
+Final trip point: the middle of the last interval, 2W/8 wide (W = 6 mV: +-0.75 mV, 0.03 LSB).
 
 Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
 undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
@@ -44,8 +45,8 @@ T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias h
 T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
 T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
 WARMUP = 2             # samples before the first level's first sample
-BRACKET = 5e-3         # W: half-width of the bracket around the dc crossing, volts of differential input
-PASSES = 4
+BRACKET = 6e-3         # W: half-width of the bracket around its centre, volts of differential input
+PASSES = 3             # 4 would give +-0.015 LSB; 3 keep the sign-off run within CI's hour (docs/cost.md)
 RAMP_START = 400e-9    # the supply ramp (5 ns) and the bias settle first, as for the clocked passes
 RAMP_TIME = 200e-9     # 0.9 V in 200 ns each way
 
@@ -111,19 +112,39 @@ def ramp_pass(vdd):
     the clock generator's one-shots are bistable) and takes about 12 s a point, so the sweep is a slow
     transient instead: clock held low (the T/H tracks, the latches sit in reset), vid ramped from -0.45 V to
     +0.45 V in 200 ns and back. Each latch input differential's zero crossing on the way up and on the way down
-    are averaged, which cancels the array's lag behind the ramp (4.5 mV/ns x its delay)."""
+    are averaged, which cancels the array's lag behind the ramp (4.5 mV/ns x its delay).
+    The held signal is not the tracked one: the switch's charge injection depends on the input, so the held
+    gain is a few per cent off the tracked gain and the clocked thresholds move by up to about 10 mV at the ends
+    (seen: tt, the first trip runs). So the same run then clocks the converter at five held levels, -0.375,
+    -0.175, 0, +0.175 and +0.375 V, three periods each, and reads latches 1, 9, 16, 23 and 31's input
+    differentials as lclk starts to rise (10 % of vdd) on the third period: each gives that latch's held-mode crossing, level - d / A (A: its slope in
+    the ramp), and their differences from the tracked crossings, interpolated over the range, move every
+    bracket's centre."""
     diffs = " ".join(f"v(xcore.li{k},xcore.on{k})" for k in range(1, N + 1))
     t_a, t_b, t_c = RAMP_START, RAMP_START + RAMP_TIME, RAMP_START + 2 * RAMP_TIME
-    lines = common("trip bench, pass 0: slow ramp bracket, clock held low") + [
+    t_hc = t_c + 8e-9
+    held = [(-0.375, 1), (-0.175, 9), (0.0, 16), (0.175, 23), (0.375, 31)]
+    pwl = [(0, -0.45), (t_a, -0.45), (t_b, 0.45), (t_c, -0.45), (t_c + 1e-9, held[0][0])]
+    for j in range(1, len(held)):
+        t_change = t_hc + (3 * j - 1) * PERIOD + T_STEP
+        pwl += [(t_change, held[j - 1][0]), (t_change + 50e-12, held[j][0])]
+    t_stop = t_hc + 3 * len(held) * PERIOD
+    meas = []
+    for j, (level, k) in enumerate(held):
+        meas += [f"let d{k} = v(xcore.li{k}) - v(xcore.on{k})",
+                 f"meas tran h{k} find d{k} when v(xcore.lclk)={0.1 * vdd:.4f} rise={3 * j + 3} td={t_hc - 1e-9:.6e}"]
+    lines = common("trip bench, pass 0: slow ramp bracket with the clock held low, then three held levels") + [
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
-        "vclk clk 0 dc 0",
-        f"vid vidn 0 pwl(0 -0.45 {t_a:.6e} -0.45 {t_b:.6e} 0.45 {t_c:.6e} -0.45)",
-        ".save v(vidn) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
+        f"vclk clk 0 pulse(0 {vdd} {t_hc:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
+        "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
+        ".save v(vidn) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
         ".control",
-        f"tran 0.1n {t_c:.6e} 0 0.2n",
+        f"tran 0.1n {t_stop:.6e} 0 0.2n",
+        *meas,
         f"wrdata ramp.txt v(vidn) {diffs}",
         ".endc", ".end"]
     text, seconds = run("\n".join(lines) + "\n", "pass0_ramp")
+    found = values(text)
     rows = []
     with open(os.path.join(env("SIGNOFF_DIR"), "ramp.txt")) as f:
         for line in f:
@@ -137,28 +158,58 @@ def ramp_pass(vdd):
     down = [i for i in range(len(t) - 1) if t_b <= t[i] and t[i + 1] <= t_c]
 
     def crossing(d, span, rising, ideal):
-        best = math.nan
+        """(crossing, slope) of the zero crossing nearest the ideal threshold; (nan, nan) if none."""
+        best, slope = math.nan, math.nan
         for i in span:
-            if (d[i] < 0 <= d[i + 1]) if rising else (d[i] >= 0 > d[i + 1]):
+            if ((d[i] < 0 <= d[i + 1]) if rising else (d[i] >= 0 > d[i + 1])) and vid[i + 1] != vid[i]:
                 x = vid[i] + (vid[i + 1] - vid[i]) * (-d[i]) / (d[i + 1] - d[i])
                 if math.isnan(best) or abs(x - ideal) < abs(best - ideal):
-                    best = x
-        return best
+                    best, slope = x, (d[i + 1] - d[i]) / (vid[i + 1] - vid[i])
+        return best, slope
 
     def at_zero(d, span):
         for i in span:
-            if (vid[i] - 0) * (vid[i + 1] - 0) <= 0 and vid[i + 1] != vid[i]:
+            if vid[i] * vid[i + 1] <= 0 and vid[i + 1] != vid[i]:
                 return d[i] + (d[i + 1] - d[i]) * (0 - vid[i]) / (vid[i + 1] - vid[i])
         return math.nan
 
-    crossings, fingerprint = [], []
+    crossings, slopes, fingerprint = [], [], []
     for k in range(N):
         ideal = (k + 1 - 16) * 0.025
-        c_up = crossing(cols[k], up, True, ideal)
-        c_down = crossing(cols[k], down, False, ideal)
+        c_up, a_up = crossing(cols[k], up, True, ideal)
+        c_down, a_down = crossing(cols[k], down, False, ideal)
         crossings.append((c_up + c_down) / 2)
+        slopes.append((a_up + a_down) / 2)
         fingerprint.append((at_zero(cols[k], up) + at_zero(cols[k], down)) / 2)
-    return crossings, fingerprint, seconds
+    # Held-mode correction of the bracket centres.
+    points = []
+    for level, k in held:
+        key = f"h{k}"
+        if key not in found:
+            sys.exit(f"trip: the held-level reading {key} is missing; see pass0_ramp.log")
+        c, a = crossings[k - 1], slopes[k - 1]
+        if math.isnan(c) or math.isnan(a) or a <= 0:
+            continue
+        points.append((c, level - found[key] / a - c))
+    centres = []
+    for k in range(N):
+        c = crossings[k]
+        if math.isnan(c) or not points:
+            centres.append(c)
+            continue
+        xs = [p[0] for p in points]
+        ys = [p[1] for p in points]
+        if c <= xs[0]:
+            corr = ys[0]
+        elif c >= xs[-1]:
+            corr = ys[-1]
+        else:
+            i = max(i for i in range(len(xs) - 1) if xs[i] <= c)
+            corr = ys[i] + (ys[i + 1] - ys[i]) * (c - xs[i]) / (xs[i + 1] - xs[i])
+        centres.append(c + corr)
+    for c, corr in points:
+        print(f"note: held-mode shift at {c * 1e3:.1f} mV: {corr * 1e3:+.2f} mV")
+    return crossings, centres, fingerprint, seconds
 
 
 def clocked_pass(vdd, levels, number):
@@ -197,10 +248,10 @@ def clocked_pass(vdd, levels, number):
 
 def main():
     vdd = float(env("SIGNOFF_VDD"))
-    crossings, fingerprint, seconds = ramp_pass(vdd)
+    crossings, centres, fingerprint, seconds = ramp_pass(vdd)
     total_seconds, periods = seconds, 0.0
-    lo = [c - BRACKET for c in crossings]
-    hi = [c + BRACKET for c in crossings]
+    lo = [c - BRACKET for c in centres]
+    hi = [c + BRACKET for c in centres]
     moved_lo, moved_hi = [False] * N, [False] * N
     bad = {"undecided": [False] * N, "inconsistent": [False] * N}
     for number in range(1, PASSES + 1):
@@ -224,11 +275,11 @@ def main():
                         hi[k], moved_hi[k] = level, True
                     else:
                         lo[k], moved_lo[k] = level, True
-                elif not math.isnan(crossings[i]):
+                elif not math.isnan(centres[i]):
                     # A latch far from its own bracket must read the side the level is on.
-                    if level < crossings[i] - BRACKET and v > 0.1 * vdd:
+                    if level < centres[i] - BRACKET and v > 0.1 * vdd:
                         bad["inconsistent"][i] = True
-                    elif level > crossings[i] + BRACKET and v < 0.9 * vdd:
+                    elif level > centres[i] + BRACKET and v < 0.9 * vdd:
                         bad["inconsistent"][i] = True
     trips, unbracketed = [], 0
     for k in range(N):
@@ -255,9 +306,9 @@ def main():
     print(f"periods = {periods:.0f}")
     print(f"sim_seconds = {total_seconds:.1f}")
     with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
-        f.write("k,trip_mv,dc_crossing_mv,fingerprint_mv\n")
+        f.write("k,trip_mv,tracked_crossing_mv,bracket_centre_mv,fingerprint_mv\n")
         for k in range(N):
-            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{crossings[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
+            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{crossings[k] * 1e3:.4f},{centres[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
 
 
 if __name__ == "__main__":
