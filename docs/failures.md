@@ -110,3 +110,36 @@ ladder's transfer, no mismatch), run while the array was designed.
   source (vos8) in preamp 8's ip input, inside fosca_array. It is no kit device, so the mismatch draw order is
   unchanged, but an ideal source cannot be drawn: F must be measured another way (e.g. from mismatch samples)
   before the array is laid out.
+
+## The whole converter (fosca_core and its benches)
+
+- **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
+  ramp, while the bias still started up (it settles in 174-281 ns over the corners): the preamp tails carried no
+  current, every array output sat at vdd, the latch inputs were equal and the kickback decided. The first trip
+  bracket was wrong the same way (thresholds 1-6 compressed to 13 mV apart). Fix: every bench on fosca_core holds
+  the clock low for 400 ns after the ramp (the T/H tracks meanwhile), and a row (bias_settle, 350 ns) guards it.
+- **A .dc of the whole core took 12 s a point** (dynamic gmin stepping failed at every point; the latches and the
+  clock generator's one-shots are bistable), so the architecture's .dc bracket would have cost three hours a
+  sample. Fix: the trip bench brackets with a slow transient ramp, up and down, with the clock held low.
+- **The clocked trip points lay up to 10 mV inside the tracked crossings at the ends**, outside a 5 mV bracket: nine
+  trip points unbracketed (nan) at tt with no mismatch. Cause: the switch's charge injection depends on the input,
+  so the held gain is about 2.7 % off the tracked gain (the front end's own benches saw the same: 0.953 against
+  0.928). Fix: the trip bench's ramp run also clocks the converter at five held levels and reads the input
+  differentials of latches 1, 9, 16, 23 and 31 at lclk's rise; the bracket centres move by the held-mode shift
+  (+10.2 mV at -374 mV, -10.5 mV at +374 mV at tt) and the bracket is +-6 mV. With it, trip at tt found all 31.
+- **Residual between bracket centre and trip point up to 4.9 mV at tt with no mismatch**, in a pattern (negative
+  below mid-scale, positive above): the clocked chain has a dynamic shift the five-point correction does not follow.
+  The trip bench's +-6 mV bracket holds it, with little room for mismatch: an unbracketed trip point prints nan and
+  fails (never passes); if one shows at ss or ff the bracket needs more points or width.
+- **Systematic DNL of the clocked chain, 0.23 LSB at tt with no mismatch** (trip, 4 passes), against 0.04 LSB from the
+  array's DC crossings and a 0.1 LSB budget: widths from 18.7 to 28.2 mV. Not yet understood: candidates are
+  kickback into the ladder taps (2 kohm mid-ladder since the ladder current was halved), the latches' memory (their
+  bench: 0.4 mV hysteresis at tt, 4.4 mV at ss) and the T/H's acquisition. Open.
+- **Bench error: `lt` is an operator in ngspice's control language** (less than): the scan bench's `if lt gt vh` read
+  garbage and counted every bit as differing. Fix: the measure is named latv.
+- **The locked row scan_code bounds code_error from above only**, so a converter that reads low passes it (the first
+  scan run printed code_error = -16 and the row said met). Fix: a project row scan_code_low bounds it from below.
+- **Open: settling at lclk (second review, case 1).** The settle bench at tt: latch inputs 0.22 LSB (input-referred,
+  by the least array gain 3.5) from final at lclk's rise after a full-scale step, at k = 31 (0.12 at k = 1), against
+  0.1 LSB. The T/H's slewing (its acquisition miss) and the array's settling (1.22 ns for a full-scale step at tt,
+  1.49 at ss in the array bench) add up within D1 = 1.4 ns. Stands in signoff/pending (row settle).
