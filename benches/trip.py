@@ -17,10 +17,17 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
   Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
   settles before the first sample; two warm-up samples are never read.
 
+A trip point that every reading put on one side of its bracket gets the bracket extended beyond that side
+(to the nearest level, of another threshold, at which its latch read the other side, or else by 2W), and
+further passes for it alone (at most EXTRA_PASSES more, a few levels each).
+
 Rules that make a missed trip point fail rather than pass (R6):
   - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
-  - a latch that reads the wrong side at a level outside its bracket is inconsistent: nan;
-  - a bracket never narrowed from one of its ends (every reading on one side) is unbracketed: nan;
+  - every reading of every latch bounds its trip point (a 1 below the level, a 0 above), so the levels of
+    the other thresholds help; a latch that reads 1 more than 1 mV below a level where it read 0 (or the
+    reverse), or cannot decide far from its bracket, is inconsistent: nan;
+  - a trip point not bracketed to the final width after all passes (every reading on one side) is
+    unbracketed: nan;
   - no dc crossing: nan. A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
 Final trip point: the middle of the last interval, 2W/8 wide (W = 6 mV: +-0.75 mV, 0.03 LSB).
 
@@ -47,6 +54,7 @@ T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~
 WARMUP = 2             # samples before the first level's first sample
 BRACKET = 6e-3         # W: half-width of the bracket around its centre, volts of differential input
 PASSES = 3             # 4 would give +-0.015 LSB; 3 keep the sign-off run within CI's hour (docs/cost.md)
+EXTRA_PASSES = 4       # only for the trip points that left their bracket: an extension takes 3 or 4
 RAMP_START = 400e-9    # the supply ramp (5 ns) and the bias settle first, as for the clocked passes
 RAMP_TIME = 200e-9     # 0.9 V in 200 ns each way
 
@@ -249,13 +257,49 @@ def clocked_pass(vdd, levels, number):
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     crossings, centres, fingerprint, seconds = ramp_pass(vdd)
-    total_seconds, periods = seconds, 0.0
+    total_seconds, periods, passes_run = seconds, 0.0, 0
     lo = [c - BRACKET for c in centres]
     hi = [c + BRACKET for c in centres]
     moved_lo, moved_hi = [False] * N, [False] * N
     bad = {"undecided": [False] * N, "inconsistent": [False] * N}
-    for number in range(1, PASSES + 1):
-        active = [k for k in range(N) if not math.isnan(crossings[k]) and not any(flag[k] for flag in bad.values())]
+    target = 2 * BRACKET / 2 ** PASSES * 1.001
+    real_lo, real_hi = [-math.inf] * N, [math.inf] * N   # every level read 0 lies below the trip point, 1 above
+
+    def update(i, level, above):
+        """Every reading bounds latch i's trip point, at its own level or at another threshold's: a 1 means the
+        trip point lies below the level, a 0 above it. A bound that lies beyond the bracket's tentative end
+        moves that end with it (the bracket keeps its width W beyond the new bound); a reading more than 1 mV
+        past a bound set by an earlier reading of the other side is inconsistent (nan)."""
+        if above:
+            real_hi[i] = min(real_hi[i], level)
+            if moved_lo[i] and level < lo[i] - 1e-3:
+                bad["inconsistent"][i] = True
+            elif level < hi[i] and (not moved_lo[i] or level > lo[i]):
+                hi[i], moved_hi[i] = level, True
+                if not moved_lo[i] and lo[i] >= level:
+                    lo[i] = level - BRACKET
+        else:
+            real_lo[i] = max(real_lo[i], level)
+            if moved_hi[i] and level > hi[i] + 1e-3:
+                bad["inconsistent"][i] = True
+            elif level > lo[i] and (not moved_hi[i] or level < hi[i]):
+                lo[i], moved_lo[i] = level, True
+                if not moved_hi[i] and hi[i] <= level:
+                    hi[i] = level + BRACKET
+
+    for number in range(1, PASSES + EXTRA_PASSES + 1):
+        for k in range(N):
+            # A bracket every reading put on one side of is extended beyond that side: to the nearest level
+            # at which the latch read the other side (another threshold's), or else by 2W.
+            if hi[k] - lo[k] <= target and not (moved_lo[k] and moved_hi[k]):
+                if moved_lo[k]:
+                    hi[k] = real_hi[k] if math.isfinite(real_hi[k]) else hi[k] + 2 * BRACKET
+                    moved_hi[k] = math.isfinite(real_hi[k])
+                else:
+                    lo[k] = real_lo[k] if math.isfinite(real_lo[k]) else lo[k] - 2 * BRACKET
+                    moved_lo[k] = math.isfinite(real_lo[k])
+        active = [k for k in range(N) if not math.isnan(crossings[k]) and not any(flag[k] for flag in bad.values())
+                  and not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target)]
         if not active:
             break
         order = sorted(active, key=lambda k: (lo[k] + hi[k]) / 2)
@@ -263,29 +307,27 @@ def main():
         readings, pass_periods, seconds = clocked_pass(vdd, levels, number)
         total_seconds += seconds
         periods += pass_periods
+        passes_run = number
         for j, k in enumerate(order):
             level = levels[j]
             for i in range(N):
+                if math.isnan(centres[i]) or bad["inconsistent"][i]:
+                    continue
                 v = readings[j][i]
-                decided = v > 0.9 * vdd or v < 0.1 * vdd
-                if i == k:
-                    if not decided:
+                if not (v > 0.9 * vdd or v < 0.1 * vdd):
+                    # Undecided at its own level: nan. At another threshold's level: only if it is far from
+                    # its own bracket, where a working latch decides at once.
+                    if i == k:
                         bad["undecided"][k] = True
-                    elif v > 0.9 * vdd:          # the input is above latch k's trip point
-                        hi[k], moved_hi[k] = level, True
-                    else:
-                        lo[k], moved_lo[k] = level, True
-                elif not math.isnan(centres[i]):
-                    # A latch far from its own bracket must read the side the level is on.
-                    if level < centres[i] - BRACKET and v > 0.1 * vdd:
+                    elif level < lo[i] - 3 * BRACKET or level > hi[i] + 3 * BRACKET:
                         bad["inconsistent"][i] = True
-                    elif level > centres[i] + BRACKET and v < 0.9 * vdd:
-                        bad["inconsistent"][i] = True
+                    continue
+                update(i, level, v > 0.9 * vdd)
     trips, unbracketed = [], 0
     for k in range(N):
         if math.isnan(crossings[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
             trips.append(math.nan)
-        elif not (moved_lo[k] and moved_hi[k]):
+        elif not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target):
             trips.append(math.nan)
             unbracketed += 1
         else:
@@ -303,6 +345,7 @@ def main():
     print(f"unbracketed = {unbracketed}")
     print(f"undecided = {sum(bad['undecided'])}")
     print(f"inconsistent = {sum(bad['inconsistent'])}")
+    print(f"passes = {passes_run}")
     print(f"periods = {periods:.0f}")
     print(f"sim_seconds = {total_seconds:.1f}")
     with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
