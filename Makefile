@@ -45,10 +45,14 @@ pending:
 	@echo "signoff/pending (what is not met or not built yet):"
 	@cat signoff/pending
 
-# Every part runs even when one fails; the pending list is printed last, and the exit code is any failure.
+# Every part runs even when one fails: the project's tests (pytest) run beside the sign-off run, their
+# output is printed after it, then the pending list; the exit code is any failure.
 test: cosim
-	@$(PYTHON) -m pytest -q tests; p=$$?; \
+	@mkdir -p build; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
 	signoff run $(CONFIG); s=$$?; \
+	wait $$pid; p=$$?; \
+	echo "project tests (pytest):"; cat build/pytest.log; \
 	echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending; \
 	exit $$(( p != 0 || s != 0 ))
 
