@@ -143,3 +143,12 @@ ladder's transfer, no mismatch), run while the array was designed.
   by the least array gain 3.5) from final at lclk's rise after a full-scale step, at k = 31 (0.12 at k = 1), against
   0.1 LSB. The T/H's slewing (its acquisition miss) and the array's settling (1.22 ns for a full-scale step at tt,
   1.49 at ss in the array bench) add up within D1 = 1.4 ns. Stands in signoff/pending (row settle).
+- **Open (bench): readings of short trip passes right after the clock starts are not those of the full passes.**
+  Trip at tt, seed 1 (the ten-seed trip run): latch 15 read 0 at -23.6, -20.6 and -19.1 mV in the three full
+  passes (31 levels each) but 1 at -33.8 mV in the fourth pass, whose 5 levels begin two warm-up periods after the
+  clock starts; the trip bench calls that inconsistent and prints nan (a missing code): it fails, never passes.
+  Cause, by reading the runs: in a full pass the levels near mid-scale come some 30 periods after the clock
+  starts, in a short extension pass 3 periods after; something in the chain (ladder taps or bias loaded by the
+  latches' kickback, which starts with the clock) has not settled by then. Fix for the next issue: more warm-up
+  periods before the first level (cost: 2 s a period a pass), and a bench that measures how many the chain needs.
+  The trip figures of this cut keep two warm-up periods, so that the sign-off run repeats the ten-seed run.
