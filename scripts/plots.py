@@ -1,6 +1,8 @@
-"""Writes the datasheet's plots (docs/plots/*.png) from a sign-off run's folders (run: python3 scripts/plots.py [OUT]).
+"""Writes the datasheet's plots (docs/plots/*.png) from a sign-off run's folders.
 
-OUT is the sign-off run's folder (default build/signoff/fosca_flash). It reads
+run: python3 scripts/plots.py [OUT [SIM_OUT]]
+OUT is the sign-off run's folder (default build/signoff/fosca_flash), or a `signoff sim` run's folder of the
+trip bench; SIM_OUT (default OUT) the folder holding the sim bench's runs. It reads
   spec/trip/*/trips.csv   the trip points of every corner and seed        -> docs/plots/trip_dnl_inl.png
   spec/sim/*/codes.csv    the whole converter's ramp and sine at tt       -> docs/plots/sim_codes.png
 A missing input is an error, never an empty plot. The PNGs are generated files: rerun this after a sign-off run.
@@ -28,6 +30,7 @@ def trip_plot(out, target):
         sys.exit(f"plots: no trips.csv under {out}/spec/trip")
     fig, (a, b) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
     colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    drawn = 0
     for path in files:
         point = os.path.basename(os.path.dirname(path))
         with open(path) as f:
@@ -37,6 +40,7 @@ def trip_plot(out, target):
         if not np.isnan(fig_values["dnl_lsb"]):
             a.plot(range(1, 31), fig_values["dnl"], color=colour, alpha=0.5, lw=0.8)
             b.plot(range(1, 32), fig_values["inl"], color=colour, alpha=0.5, lw=0.8)
+            drawn += 1
     for axis, limit, name in ((a, 0.5, "DNL (LSB)"), (b, 0.75, "INL (LSB)")):
         axis.axhline(limit, color="k", ls="--", lw=0.8)
         axis.axhline(-limit, color="k", ls="--", lw=0.8)
@@ -45,7 +49,8 @@ def trip_plot(out, target):
     for corner, colour in colours.items():
         a.plot([], [], color=colour, label=corner)
     a.legend(loc="upper right", ncol=3, fontsize=8)
-    a.set_title(f"Static trip points, {len(files)} runs (corners x seeds), dashed: limits", fontsize=10)
+    a.set_title(f"Static trip points: {drawn} of {len(files)} runs (a run with a trip point not found is not drawn);"
+                f" dashed: limits", fontsize=9)
     b.set_xlabel("code / threshold k")
     fig.tight_layout()
     fig.savefig(target, dpi=90)
@@ -75,11 +80,12 @@ def sim_plot(out, target):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "fosca_flash")
+    sim_out = sys.argv[2] if len(sys.argv) > 2 else out
     folder = os.path.join(ROOT, "docs", "plots")
     os.makedirs(folder, exist_ok=True)
     trip_plot(out, os.path.join(folder, "trip_dnl_inl.png"))
-    sim_plot(out, os.path.join(folder, "sim_codes.png"))
-    print(f"wrote {folder}/trip_dnl_inl.png and sim_codes.png from {out}")
+    sim_plot(sim_out, os.path.join(folder, "sim_codes.png"))
+    print(f"wrote {folder}/trip_dnl_inl.png from {out} and sim_codes.png from {sim_out}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,48 @@ hardening and the array's layout come next; what is not met or not built yet sta
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first cut (schematic, no layout yet), from `signoff sim signoff/fosca_flash.toml` runs of every
+bench at the corners and seeds its rows name, on the commit that carries this table: the trip bench's ten seeds
+at each corner in one run, every other bench in a second run (array at ss in a third, after the second's ran out
+of time); the table is signoff's spec/table.md of those runs. CI's `make test` repeats them all in one
+`signoff run signoff/fosca_flash.toml`, whose verdict is SIGNOFF OPEN: everything that misses stands in
+`signoff/pending`. Rows of the specification first, then the project's own rows (the architecture's budgets).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 |  | LSB |  |  |  | not measured: nan at tt sample 1; the other 29 runs 0.13 to 0.75 (tt sample 2) |
+| missing codes, same runs | at most 0 | 1 | codes | tt sample 1 | 0 | 1 | missed on the schematic |
+| INL (end-point), same runs | at most 0.75 |  | LSB |  |  |  | not measured: nan at tt sample 1; the other 29 runs at most 0.68 (tt sample 3) |
+| DNL stretch, same runs | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
+| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -56.69 | dBc | ss | -60.34 | -56.69 | met on the schematic |
+| input-referred noise, .noise plus kT/C | at most 1 | 0.35767 | mV rms | tt temp=85 | 0.32323 | 0.35767 | met on the schematic |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | | dB | | | | not built (model) |
+| model DNL minus transistor DNL, same corner and seed | at most 0.15 | | LSB | | | | not built (model) |
+| scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
+| scanned word's code minus the input's code, same runs | at most 0 | 1 | codes | ss vid=0.3125 | -1 | 1 | missed on the schematic |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.202 | mW | tt | 17.202 | 17.202 | met on the schematic |
+| missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| encoder bench failures, RTL and hardened netlist | at most 0 | | failures | | | | not built |
+| encoder setup / hold slack, DRC (OpenROAD flow) | | | | | | | not built |
+| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 3.8472 | | ss | 3.8472 | 4.1423 | met on the schematic |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.098712 | LSB | ss | 0.047638 | 0.098712 | missed on the schematic |
+| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.070337 | LSB | ff | 0.018538 | 0.070337 | met on the schematic |
+| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1014 | LSB | ff | 0.033523 | 0.1014 | met on the schematic |
+| array: averaging factor F | at least 2.2 | 2.265 | | ss | 2.265 | 2.3403 | met on the schematic |
+| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 106.03 | mV | ss | 106.03 | 106.03 | met on the schematic |
+| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 3.3965 | mV | tt, sigma of 20 samples | 3.3965 | 3.3965 | met on the schematic |
+| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.47576 | ns | ss | 0.47576 | 0.47576 | met on the schematic |
+| latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
+| latch: power of one latch with its SR latch at 250 MS/s | at most 51.5 | 71.607 | uW | tt | 71.607 | 71.607 | missed on the schematic |
+| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.47109 | ns | ss | 0.47109 | 1.4585 | met on the schematic |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.3696 | LSB | ss | 0.1233 | 0.3696 | missed on the schematic |
+| scanned word's code minus the input's code, from below | at least 0 | -1 | codes | ss vid=-0.3125 | -1 | 1 | missed on the schematic |
+| T/H third harmonic at 120 MHz full scale | at most -40 | -52.89 | dBc | ss | -54.11 | -52.89 | met on the schematic |
+| T/H acquisition of a full-scale step, 0.7 ns into track | at most 2.5 | 5.2548 | mV | tt | 4.2501 | 5.2548 | missed on the schematic |
+| T/H: hold-node error at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.3703 | mV | ss | 0.3485 | 1.3703 | met on the schematic |
+| bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
+
+The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
 
 ## Use
 

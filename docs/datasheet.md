@@ -18,8 +18,9 @@ same commit. The sign-off run of CI repeats all of them.
 | DNL / INL from the ramp histogram (160 samples) | 0.14 / 0.13 LSB | | | | sim |
 | SNDR at 121 MHz, -0.5 dBFS, from the transistors' codes | 29.9 dB | | | (model row: ≥ 28 dB at ss) | sim |
 | code errors > 1 code on the 121 MHz sine (64 samples) | 2 (max 2 codes) | | | | sim |
-| DNL, static trip points, worst of 10 seeds | TRIP_DNL | | | ≤ 0.5 LSB | trip |
-| INL, worst of 10 seeds | TRIP_INL | | | ≤ 0.75 LSB | trip |
+| DNL, static trip points, worst of 10 seeds | 0.75 LSB (9 seeds; seed 1 nan) | 0.25 | 0.41 | ≤ 0.5 LSB | trip |
+| INL, worst of 10 seeds | 0.68 LSB (9 seeds; seed 1 nan) | 0.26 | 0.54 | ≤ 0.75 LSB | trip |
+| missing codes, 10 seeds | 1 (seed 1: a trip point not found) | 0 | 0 | 0 | trip |
 | scan word bits that differ, five mid-code inputs | 0 | 0 | 0 | 0 | scan |
 | scan code error, five mid-code inputs | 0 | -1 .. +1 | 0 | 0 | scan |
 | latency, sample to code | 3 clock periods | | | | sim |
