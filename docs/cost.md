@@ -23,7 +23,7 @@ A .dc of the whole core is not an option: every point failed dynamic gmin steppi
 
 | bench | runs in a sign-off run | minutes a run (measured, tt) | core-minutes |
 |---|---|---|---|
-| trip (ramp pass, 3 clocked passes of 31 levels x 2 periods) | 30 (10 seeds x 3 corners) | about 8 (4 passes: 10.7, trip run at tt) | about 240 |
+| trip (ramp pass, 3 clocked passes of 31 levels x 2 periods, up to 4 extension passes) | 30 (10 seeds x 3 corners) | 11.9 on average (8.5 to 14.4; 5.8 passes on average), the ten-seed trip run, 8 runs at once on 8 cores | 356 |
 | scan (40 clocked periods, encoder cosimulated) | 15 (5 inputs x 3 corners) | 3.1 | 47 |
 | sim (172 ramp and 72 sine periods, encoder cosimulated) | 1 | 16.7 | 17 |
 | settle (36 clocked periods) | 3 | 1.8 | 6 |
@@ -31,13 +31,18 @@ A .dc of the whole core is not an option: every point failed dynamic gmin steppi
 | latch (one latch, 20 seeds at tt) | 20 | about 0.7 | 14 |
 | th_hd3, th_hd3_120, th_acq | 9 | 0.5-1.5 | 10 |
 | noise, clkgen, bias | 2 + 3 + 3 | under 0.2 | 2 |
-| planted case R6 (one trip run at tt, pytest, beside the sign-off run) | 1 | about 8 | 8 |
-| **sum** | | | **about 360 (45 min on 8 cores)** |
+| project tests (pytest, beside the sign-off run; the planted case R6 is one trip run at tt) | 1 | 17 (24 tests, the clean-clone CI run) | 17 |
+| **sum** | | | **about 500 (over 60 min on 8 cores)** |
 
-The architecture's cost line is 480 core-minutes (60 minutes on 8 cores). The trip bench is over its own
-budget of 200 clock periods a sample: three passes of 31 levels x 2 periods are 186 clocked periods, plus the
-ramp pass (its idle and ramp, about 1 min) and 5 x 3 held periods. A fourth pass would bring each trip point to
-+-0.015 LSB (now +-0.03 LSB, half the last interval) for about 2.5 minutes more a sample, 75 core-minutes in
-all: left out so that the run stays within the hour.
+The architecture's cost line is 480 core-minutes (60 minutes on 8 cores): this first cut is over it, and
+the sign-off run takes longer than the hour (the clean-clone CI run of this cut: see the issue's note). The
+trip bench is over its own budget of 200 clock periods a sample: three passes of 31 levels x 2 periods are
+186 clocked periods, plus the ramp pass (its idle and ramp, about 1 min), 5 x 3 held periods, and the
+extension passes for the trip points that leave their bracket (5.8 passes a run on average). A fourth full
+pass would bring each trip point to +-0.015 LSB (now +-0.03 LSB, half the last interval) for about 2.5
+minutes more a sample: left out. Ways back under the line, for the next issue: more warm-up periods (fewer
+trip points leave their bracket, so fewer extension passes), a bracket centre that follows the clocked chain
+better (more held levels in the ramp pass), and the array bench's settling transient, which the settle bench
+now covers on the whole chain, taken out of the array bench.
 
 The sign-off run's own time stands in CI's log (`ci: make test exit N after S s`).
