@@ -136,6 +136,6 @@ xrc2b cnp ap0 vss sky130_fd_pr__res_high_po w=2.85 l={ring > 0.5 ? lc : 1e5} $ c
 xrt0 ap0 an0 vss sky130_fd_pr__res_high_po w=2.85 l={ring > 0.5 ? lt : 1e5} $ R_T (lt from the termination sweep)
 xrt17 ap17 an17 vss sky130_fd_pr__res_high_po w=2.85 l={ring > 0.5 ? lt : 1e5} $ R_T, matched to xrt0
 * dummy latch input load on the closing resistors' midpoints: one latch input device each (W 4, L 0.5)
-xdl1 vss cpn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as fosca_latch XM1
-xdl2 vss cnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as fosca_latch XM2
+xdl1 vss cpn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy latch-input gate, W 4 L 0.5: sized for an early latch; the final latch pair is W 10 L 0.7 (load mismatch, open)
+xdl2 vss cnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy latch-input gate, W 4 L 0.5: sized for an early latch; the final latch pair is W 10 L 0.7 (load mismatch, open)
 .ends fosca_array

@@ -152,3 +152,8 @@ ladder's transfer, no mismatch), run while the array was designed.
   latches' kickback, which starts with the clock) has not settled by then. Fix for the next issue: more warm-up
   periods before the first level (cost: 2 s a period a pass), and a bench that measures how many the chain needs.
   The trip figures of this cut keep two warm-up periods, so that the sign-off run repeats the ten-seed run.
+- **Open: the dummy latch-input loads on the closing resistors' midpoints are smaller than a latch's input.**
+  fosca_array's xdl1/xdl2 are nfet W = 4, L = 0.5, sized for an early latch; the final latch's input pair is
+  W = 10, L = 0.7 (found by reading the diff at review). The ring's two midpoints see less gate load than the
+  k-numbered nodes. Fix in the next issue (resize to the latch's pair, rerun the array and trip benches); the
+  first cut's figures are with the smaller load.
