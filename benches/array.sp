@@ -13,10 +13,13 @@ fosca_array bench: DC transfer of the preamplifier array with ladder and bias, r
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_ladder.spice
 .include ../cells/fosca_array.spice
+.include fosca_array_variants.spice
 
-.param ring=1
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
+vddv vddv 0 {vdd}
+* eqb: equalisers off (vdd) for the DC sweeps; in the transient on until the step at 0.1 ns, as in track
+veqb eqb 0 dc {vdd} pwl(0 0 100p 0 120p {vdd})
 vrefp vrefp 0 0.7125
 vrefn vrefn 0 0.2875
 xbias vbn vbp vdd 0 fosca_bias
@@ -25,13 +28,17 @@ xlad vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r
 vvid vid 0 dc 0 pwl(0 -0.4 100p -0.4 120p 0.4)
 bhp hp 0 v = (v(r0)+v(r17))/2 + v(vid)/2*(v(r17)-v(r0))/0.425
 bhn hn 0 v = (v(r0)+v(r17))/2 - v(vid)/2*(v(r17)-v(r0))/0.425
-xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdda 0 fosca_array ring={ring}
+xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn eqb op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdda 0 fosca_array
+* the bench's variants (benches/fosca_array_variants.spice, generated with the product): the ring opened, and the
+* product with 1 mV added in preamp 8's ip; their own supply, so i(vdda) is the product's alone
+xarro hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn eqb opo0 ono0 opo1 ono1 opo2 ono2 opo3 ono3 opo4 ono4 opo5 ono5 opo6 ono6 opo7 ono7 opo8 ono8 opo9 ono9 opo10 ono10 opo11 ono11 opo12 ono12 opo13 ono13 opo14 ono14 opo15 ono15 opo16 ono16 opo17 ono17 opo18 ono18 opo19 ono19 opo20 ono20 opo21 ono21 opo22 ono22 opo23 ono23 opo24 ono24 opo25 ono25 opo26 ono26 opo27 ono27 opo28 ono28 opo29 ono29 opo30 ono30 opo31 ono31 opo32 ono32 vddv 0 fosca_array_open
+xarrf hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn eqb opf0 onf0 opf1 onf1 opf2 onf2 opf3 onf3 opf4 onf4 opf5 onf5 opf6 onf6 opf7 onf7 opf8 onf8 opf9 onf9 opf10 onf10 opf11 onf11 opf12 onf12 opf13 onf13 opf14 onf14 opf15 onf15 opf16 onf16 opf17 onf17 opf18 onf18 opf19 onf19 opf20 onf20 opf21 onf21 opf22 onf22 opf23 onf23 opf24 onf24 opf25 onf25 opf26 onf26 opf27 onf27 opf28 onf28 opf29 onf29 opf30 onf30 opf31 onf31 opf32 onf32 vddv 0 fosca_array_f
 * AC test current into the mid latch input (k = 16) for its output impedance; 0 at DC
 itst 0 op16 dc 0 ac 1
 
 .control
 set noaskquit
-save v(vid) v(vdda) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31) v(op32) v(on32) v(r0) v(r17) v(vbn) i(vdda) v(xarr.xp0.sa) v(xarr.xp17.sb)
+save v(vid) v(vdda) v(opo1) v(ono1) v(opo2) v(ono2) v(opo30) v(ono30) v(opo31) v(ono31) v(opf13) v(onf13) v(opf14) v(onf14) v(opf15) v(onf15) v(opf16) v(onf16) v(opf17) v(onf17) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31) v(op32) v(on32) v(r0) v(r17) v(vbn) i(vdda) v(xarr.xp0.sa) v(xarr.xp17.sb)
 let lsb = 0.025
 let nk = 31
 
@@ -111,17 +118,10 @@ let vbn_v = v(vbn)[i_0]
 print vbn_v
 let xclosed = xk
 
-* ---- 2. the same sweep with the ring opened (no closing R_A, no R_T) -------------------------
-alterparam ring=0
-reset
-dc vvid -0.45 0.45 0.001
-let lsb = 0.025
-let vv = v(vid)
-let n = length(vv)
-let step = vv[1] - vv[0]
+* ---- 2. the same sweep, ring opened (fosca_array_open: no closing R_A, no R_T) -------------------
 let xo = vector(33)*0
 foreach k 1 2 30 31
-  let d = v(op$k) - v(on$k)
+  let d = v(opo$k) - v(ono$k)
   let neg = d lt 0
   let nneg = mean(neg)*n
   if (nneg gt 0.5) & (nneg lt n - 0.5)
@@ -135,26 +135,10 @@ end
 let erro = (xo - (vector(33) - 16)*lsb)/lsb
 let end_err_open_lsb = max(max(abs(erro[1]), abs(erro[2])), max(abs(erro[30]), abs(erro[31])))
 print end_err_open_lsb
-alterparam ring=1
-reset
 
-* ---- 3. averaging factor F: 1 mV in preamp 8's ip (k = 15), fine sweeps with and without it ---
+* ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a fine sweep of both -----
 * Preamp 8 alone would move its threshold by 1 mV / g_lad at the input; F = that / the largest shift
 * seen at a latch input (k = 13..17). A crossing not bracketed by the window prints as 1e3 (sentinel).
-dc vvid -0.09 0.04 0.0002
-set pf0 = $curplot
-let vf = v(vid)
-let nf = length(vf)
-let sf = vf[1] - vf[0]
-let xf = vector(33)*0 + 1e3
-foreach k 13 14 15 16 17
-  let d = v(op$k) - v(on$k)
-  let nneg = mean(d lt 0)*nf
-  if (nneg gt 0.5) & (nneg lt nf - 0.5)
-    let xf[$k] = vf[nneg-1] - d[nneg-1]*sf/(d[nneg] - d[nneg-1])
-  end
-end
-alter v.xarr.vos8 dc=1m
 dc vvid -0.09 0.04 0.0002
 let vf = v(vid)
 let nf = length(vf)
@@ -163,13 +147,18 @@ let shmax = 0
 foreach k 13 14 15 16 17
   let d = v(op$k) - v(on$k)
   let nneg = mean(d lt 0)*nf
+  let x0 = 1e3
+  if (nneg gt 0.5) & (nneg lt nf - 0.5)
+    let x0 = vf[nneg-1] - d[nneg-1]*sf/(d[nneg] - d[nneg-1])
+  end
+  let d = v(opf$k) - v(onf$k)
+  let nneg = mean(d lt 0)*nf
   let x1 = 2e3
   if (nneg gt 0.5) & (nneg lt nf - 0.5)
     let x1 = vf[nneg-1] - d[nneg-1]*sf/(d[nneg] - d[nneg-1])
   end
-  let shmax = max(shmax, abs(x1 - {$pf0}.xf[$k]))
+  let shmax = max(shmax, abs(x1 - x0))
 end
-alter v.xarr.vos8 dc=0
 let shift_uv = shmax*1e6
 let avg_factor = (1e-3/{$pmain}.g_lad)/shmax
 print shift_uv avg_factor

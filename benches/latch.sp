@@ -28,7 +28,7 @@ fosca_latch bench: offset, decision time at 3.5 mV, no flip under a full-scale s
 Vddl vddl 0 {vdd}
 Vddc vddc 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {0.5*T-50p} {T})
-Xck clk phs phsb lclkd vddc 0 fosca_clkgen
+Xck clk phs phsb lclkd eqbd vddc 0 fosca_clkgen
 * loads of the clock generator: the T/H switch gates (2 x W=20) and dummies (2 x W=10), about 70 and 35 fF;
 * lclk: 32 other latches at the measured 10 fF each (cin_lclk_ff) plus 5 fF of wire per latch (33 x 5 fF)
 Cphs phs 0 70f

@@ -1,4 +1,5 @@
 * fosca_clkgen: the phases of fosca-flash from the rising edge of clk only (duty cycle 40-60 % does not matter).
+* Ports: clk in; phs (high = track), phsb; lclk (latches); eqb (array equalisers, low = equalise, in track).
 * clk rise -> phs falls (hold; 3 stages: set stack, phs inverter pair), 117 ps at tt, 140 ps at ss.
 * Hold one-shot: keeper latch qb/q, set by a ~3-delay pulse (clk and its delayed complement cdb in series),
 *   reset by rb. q -> chain A (D1: two slow stages) -> l1 sets the lclk one-shot (NAND latch q2/q2b);
@@ -15,7 +16,7 @@
 * Measured (benches/clkgen.sp): D1 = clk->lclk 1.13 / 1.40 / 1.80 ns and D2 = lclk->phs 0.51 / 0.64 / 0.83 ns
 *   at ff / tt / ss; phs falls 107 / 117 / 140 ps after clk (budget 150 ps): the MIM-loaded long-L stages slow less at ss than plain gates (cold mobility), so the
 *   gate-delay part of each path sets most of the spread.
-.subckt fosca_clkgen clk phs phsb lclk vdd vss
+.subckt fosca_clkgen clk phs phsb lclk eqb vdd vss
 * ---- set pulse: cdb = clk delayed and inverted by 3 stages (L = 0.35); clk and cdb both high for ~3 delays
 XM1 cd1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 $ clk delay for the pulse width
 XM2 cd1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 $ clk delay for the pulse width
@@ -45,6 +46,13 @@ XM22 phsb phs vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 $ edge aligner 
 XM23 phsb phs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)
 XM24 phs phsb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)
 XM25 phs phsb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 $ edge aligner (weak cross-coupled pair)
+* ---- eqb: the array's output equalisers (design review C2), low in track: a1 (= not qb) buffered twice.
+*      It rises about two gate delays after phs falls, so the equalisers let go just after the sampling
+*      instant and long before lclk; it falls as track starts. Load: 18 pMOS gates W 4 L 0.15 (~0.15 pF).
+XM86 e1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 $ eqb buffer 1: small, so a1 (the phs path) is loaded by ~4 fF only
+XM87 e1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 $ eqb buffer 1
+XM88 eqb e1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 $ eqb driver: ~0.15 pF in ~60 ps
+XM89 eqb e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 $ eqb driver
 * ---- chain A (D1): q rising -> l1 rising, slow; falls fast
 XM26 cad0 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 $ ca input detector: low threshold (strong nMOS, weak pMOS)
 XM27 cad0 q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 $ ca input detector: low threshold (strong nMOS, weak pMOS)
