@@ -8,6 +8,9 @@ TEMP ?= 27
 SEEDS ?= 10
 VIN ?=
 PYTHON ?= python3
+# The user's variables stay away from the tools' environment (design review C6): a make variable given on the
+# command line is exported to every recipe, and Icarus takes TEMP as its folder for temporary files.
+unexport CORNER TEMP SEEDS VIN
 CONFIG := signoff/fosca_flash.toml
 SIGNOFF_SIM := build/signoff/fosca_flash.sim
 
