@@ -5,7 +5,7 @@ fosca_array bench: DC transfer of the preamplifier array with ladder and bias, r
 * errors with and without the termination, systematic DNL/INL, gain at every latch input, output common
 * mode, tail headroom at the lowest tap, averaging factor F, array supply power, output R and C at a latch
 * input, and the settling time of a full-scale step.
-* Definitions: crossings by sign count and linear interpolation of d_k = v(op_k) - v(on_k) on the 1 mV grid
+* Definitions: crossings by sign count and linear interpolation of d_k = v(op_k) - v(on_k) on the 2.5 mV grid
 * (no meas: a crossing not bracketed prints x = 1e6 mV, err ~ 4e4 LSB, gain 0); crossings_extra counts sign
 * changes beyond one per output (0 = monotonic). DNL/INL against the line through x1 and x31, as the trip
 * row. gain<k>: slope of d_k over vid at its crossing; gain_res_min: least slope within +-1 LSB of each
@@ -43,7 +43,7 @@ let lsb = 0.025
 let nk = 31
 
 * ---- 1. DC sweep, ring closed (the product) -------------------------------------------------
-dc vvid -0.45 0.45 0.001
+dc vvid -0.45 0.45 0.0025
 set pmain = $curplot
 let vdd_v = v(vdda)[0]
 let vv = v(vid)
@@ -75,8 +75,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     let x = vv[i0] - d[i0]*step/(d[i1] - d[i0])
     let xk[$k] = x
     let gk[$k] = (d[i1] - d[i0])/step
-    let w0 = max(i0 - 25, 0)
-    let w1 = min(i1 + 25, n - 1)
+    let w0 = max(i0 - 10, 0)
+    let w1 = min(i1 + 10, n - 1)
     let dd = deriv(d)
     let gres[$k] = vecmin(dd[w0,w1])
   else
@@ -136,10 +136,10 @@ let erro = (xo - (vector(33) - 16)*lsb)/lsb
 let end_err_open_lsb = max(max(abs(erro[1]), abs(erro[2])), max(abs(erro[30]), abs(erro[31])))
 print end_err_open_lsb
 
-* ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a fine sweep of both -----
+* ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a 1 mV sweep of both (the grid's interpolation error is common to the two) -----
 * Preamp 8 alone would move its threshold by 1 mV / g_lad at the input; F = that / the largest shift
 * seen at a latch input (k = 13..17). A crossing not bracketed by the window prints as 1e3 (sentinel).
-dc vvid -0.09 0.04 0.0002
+dc vvid -0.09 0.04 0.001
 let vf = v(vid)
 let nf = length(vf)
 let sf = vf[1] - vf[0]

@@ -18,16 +18,24 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=11"
 NT = 52   # R_T: 52 units, 73 kohm (termination sweep: docs/failures.md, preamplifier array)
-NC = 4    # closing R_A halves: 4 units each, 5.6 kohm (termination sweep)
+NC = 3.5  # closing R_A halves: 3.5 units each (three units and a parallel pair), 4.9 kohm (termination sweep)
 TAPS = " ".join(f"r{i}" for i in range(18))
 OUTS = " ".join(f"op{k} on{k}" for k in range(33))
 
 
 def chain(name, a, b, units, comment):
-    """`units` resistor units in series from node a to node b; inner nodes <name>_<i>."""
-    nodes = [a] + [f"{name}_{i}" for i in range(1, units)] + [b]
-    return [f"x{name}_{i} {nodes[i]} {nodes[i + 1]} vss {UNIT} $ {comment}{' (unit %d of %d)' % (i + 1, units) if units > 1 else ''}"
-            for i in range(units)]
+    """`units` resistor units in series from node a to node b; inner nodes <name>_<i>. A half unit (units = n + 0.5)
+    is two units in parallel at the chain's end, so that every resistor stays the one matched unit."""
+    whole, half = int(units), units - int(units) > 0.25
+    count = whole + (1 if half else 0)
+    nodes = [a] + [f"{name}_{i}" for i in range(1, count)] + [b]
+    out = [f"x{name}_{i} {nodes[i]} {nodes[i + 1]} vss {UNIT} $ {comment}{' (unit %d of %g)' % (i + 1, units) if units > 1 else ''}"
+           for i in range(whole)]
+    if half:
+        for j in "pq":
+            out.append(f"x{name}_{whole}{j} {nodes[whole]} {nodes[whole + 1]} vss {UNIT} $ {comment} (half unit: "
+                       "two units in parallel)")
+    return out
 
 
 def preamp_out(p, side):
@@ -125,7 +133,7 @@ def variants(nt, nc):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--nt", type=int, default=NT)
-    ap.add_argument("--nc", type=int, default=NC)
+    ap.add_argument("--nc", type=float, default=NC)
     ap.add_argument("--out", default=None, help="folder for both files (default: cells/ and benches/)")
     args = ap.parse_args()
     if args.out:

@@ -16,10 +16,10 @@ lines = [
     "* Not a listed cell: the decks .include it after the leaf cells.",
     f".subckt fosca_core vip vin vrefp vrefn clk {therm} vdd vss",
     "xbias vbn vbp vdd vss fosca_bias",
-    "xclk clk phs phsb lclk vdd vss fosca_clkgen",
+    "xclk clk phs phsb lclk eqb vdd vss fosca_clkgen",
     "xth vip vin phs phsb vbp hp hn vdd vss fosca_th",
     f"xlad vrefp vrefn vbp {taps} vdd vss fosca_ladder",
-    f"xarr hp hn {taps} vbn {outs} vdd vss fosca_array",
+    f"xarr hp hn {taps} vbn eqb {outs} vdd vss fosca_array",
     "* Signal latches: vos<k> in series with inp (0 V; a bench alters it to add an offset at the latch input).",
 ]
 for k in range(1, 32):
