@@ -38,7 +38,7 @@ itst 0 op16 dc 0 ac 1
 
 .control
 set noaskquit
-save v(vid) v(vdda) v(opo1) v(ono1) v(opo2) v(ono2) v(opo30) v(ono30) v(opo31) v(ono31) v(opf13) v(onf13) v(opf14) v(onf14) v(opf15) v(onf15) v(opf16) v(onf16) v(opf17) v(onf17) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31) v(op32) v(on32) v(r0) v(r17) v(vbn) i(vdda) v(xarr.xp0.sa) v(xarr.xp17.sb)
+save v(vid) v(vdda) v(opo1) v(ono1) v(opo2) v(ono2) v(opo30) v(ono30) v(opo31) v(ono31) v(opf13) v(onf13) v(opf14) v(onf14) v(opf15) v(onf15) v(opf16) v(onf16) v(opf17) v(onf17) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31) v(op32) v(on32) v(r0) v(r17) v(vbn) i(vdda)
 let lsb = 0.025
 let nk = 31
 
@@ -164,15 +164,18 @@ let avg_factor = (1e-3/{$pmain}.g_lad)/shmax
 print shift_uv avg_factor
 
 * ---- 4. tail headroom at the lowest tap: pair A of p = 0 at its balance, pair B of p = 17 at its --
+* Read on the open-ring variant's preamps (schematic devices whatever the product is): the tail's Vds is set by the
+* pair's Vgs at the tap's level, which the ring's closing resistors do not move; the product's devices lose their
+* names in an extraction.
 * tail_margin_mv = Vds - (Vdsat + 50 mV) of the worse of the two tails (budget: >= 0 at ss).
 alter vvid dc=-0.425
 op
-let ma = @m.xarr.xp0.xta.msky130_fd_pr__nfet_01v8[vds] - @m.xarr.xp0.xta.msky130_fd_pr__nfet_01v8[vdsat]
+let ma = @m.xarro.xp0.xta.msky130_fd_pr__nfet_01v8[vds] - @m.xarro.xp0.xta.msky130_fd_pr__nfet_01v8[vdsat]
 set ma = "$&ma"
 alter vvid dc=0.425
 op
-let mb = @m.xarr.xp17.xtb.msky130_fd_pr__nfet_01v8[vds] - @m.xarr.xp17.xtb.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_vdsat_mv = @m.xarr.xp17.xtb.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+let mb = @m.xarro.xp17.xtb.msky130_fd_pr__nfet_01v8[vds] - @m.xarro.xp17.xtb.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_vdsat_mv = @m.xarro.xp17.xtb.msky130_fd_pr__nfet_01v8[vdsat]*1e3
 print tail_vdsat_mv
 let tail_margin_mv = (min($ma, mb) - 0.05)*1e3
 let tail_vds_minus_vdsat_mv = min($ma, mb)*1e3

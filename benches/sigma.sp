@@ -3,7 +3,7 @@ fosca sigma bench: threshold sigma of the array and ladder under mismatch, split
 * draw of bias, ladder and array. Held inputs from ideal sources that follow the ladder's own transfer, as in the array
 * bench, so vid is the converter's input and the T/H is left out (its offset is common to all thresholds).
 * Prints per sample, in mV at the converter input:
-*   x<k>_mv     the DC zero crossing of latch input k (array with its mismatch, ladder with its own), 2 mV grid,
+*   x<k>_mv     the DC zero crossing of latch input k (array with its mismatch, ladder with its own), 4 mV grid,
 *               linear interpolation; 1e6 when not bracketed (sentinel, never a pass);
 *   tap<k>_mv   the threshold that the taps alone set for odd k = 2p - 1, (r_p - r_(17-p)) / g_lad, against ideal
 *               (k - 16) x 25 mV: the ladder's share before the array's averaging;
@@ -48,7 +48,7 @@ let tap27_mv = (v(r14) - v(r3))/g_lad*1e3 - (11)*25
 let tap29_mv = (v(r15) - v(r2))/g_lad*1e3 - (13)*25
 let tap31_mv = (v(r16) - v(r1))/g_lad*1e3 - (15)*25
 print tap1_mv tap3_mv tap5_mv tap7_mv tap9_mv tap11_mv tap13_mv tap15_mv tap17_mv tap19_mv tap21_mv tap23_mv tap25_mv tap27_mv tap29_mv tap31_mv
-dc vvid -0.42 0.42 0.002
+dc vvid -0.42 0.42 0.004
 let vv = v(vid)
 let n = length(vv)
 let step = vv[1] - vv[0]
