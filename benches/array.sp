@@ -5,7 +5,7 @@ fosca_array bench: DC transfer of the preamplifier array with ladder and bias, r
 * errors with and without the termination, systematic DNL/INL, gain at every latch input, output common
 * mode, tail headroom at the lowest tap, averaging factor F, array supply power, output R and C at a latch
 * input, and the settling time of a full-scale step.
-* Definitions: crossings by sign count and linear interpolation of d_k = v(op_k) - v(on_k) on the 2.5 mV grid
+* Definitions: crossings by sign count and linear interpolation of d_k = v(op_k) - v(on_k) on the 1 mV grid of a slow ramp (section 1)
 * (no meas: a crossing not bracketed prints x = 1e6 mV, err ~ 4e4 LSB, gain 0); crossings_extra counts sign
 * changes beyond one per output (0 = monotonic). DNL/INL against the line through x1 and x31, as the trip
 * row. gain<k>: slope of d_k over vid at its crossing; gain_res_min: least slope within +-1 LSB of each
@@ -36,14 +36,20 @@ xarrf hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn eq
 * AC test current into the mid latch input (k = 16) for its output impedance; 0 at DC
 itst 0 op16 dc 0 ac 1
 
+.option interp
 .control
 set noaskquit
 save v(vid) v(vdda) v(opo1) v(ono1) v(opo2) v(ono2) v(opo30) v(ono30) v(opo31) v(ono31) v(opf13) v(onf13) v(opf14) v(onf14) v(opf15) v(onf15) v(opf16) v(onf16) v(opf17) v(onf17) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31) v(op32) v(on32) v(r0) v(r17) v(vbn) i(vdda)
 let lsb = 0.025
 let nk = 31
 
-* ---- 1. DC sweep, ring closed (the product) -------------------------------------------------
-dc vvid -0.45 0.45 0.0025
+* ---- 1. the sweep, ring closed (the product) -------------------------------------------------
+* A slow transient ramp in place of a .dc, whose every point needed dynamic gmin stepping (three arrays: over 40 min):
+* 0.2 mV/ns, so the array (R_out C about 0.4 ns) lags the ramp by about 0.1 mV, the same at every latch input;
+* interp puts the points on the 1 mV grid of the ramp (5 ns).
+alter vvid dc=-0.45
+alter @vvid[pwl] = [ 0 -0.45 4.5u 0.45 ]
+tran 5n 4.5u 0 5n
 set pmain = $curplot
 let vdd_v = v(vdda)[0]
 let vv = v(vid)
@@ -75,9 +81,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     let x = vv[i0] - d[i0]*step/(d[i1] - d[i0])
     let xk[$k] = x
     let gk[$k] = (d[i1] - d[i0])/step
-    let w0 = max(i0 - 10, 0)
-    let w1 = min(i1 + 10, n - 1)
-    let dd = deriv(d)
+    let w0 = max(i0 - 25, 0)
+    let w1 = min(i1 + 25, n - 1)
+    let dd = deriv(d)/deriv(vv)
     let gres[$k] = vecmin(dd[w0,w1])
   else
     let xk[$k] = 1e3
@@ -136,10 +142,12 @@ let erro = (xo - (vector(33) - 16)*lsb)/lsb
 let end_err_open_lsb = max(max(abs(erro[1]), abs(erro[2])), max(abs(erro[30]), abs(erro[31])))
 print end_err_open_lsb
 
-* ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a 1 mV sweep of both (the grid's interpolation error is common to the two) -----
+* ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a 0.2 mV ramp of both (its lag and the grid's interpolation error are common to the two) -----
 * Preamp 8 alone would move its threshold by 1 mV / g_lad at the input; F = that / the largest shift
 * seen at a latch input (k = 13..17). A crossing not bracketed by the window prints as 1e3 (sentinel).
-dc vvid -0.09 0.04 0.001
+alter vvid dc=-0.09
+alter @vvid[pwl] = [ 0 -0.09 650n 0.04 ]
+tran 1n 650n 0 1n
 let vf = v(vid)
 let nf = length(vf)
 let sf = vf[1] - vf[0]
@@ -198,6 +206,7 @@ print rout_kohm cout_ff tau_ps
 * settle_ns: worst over all 31 (conservative: most end saturated, where the gain is not the crossing's);
 * settle_lin_ns: worst over the latches whose threshold lies within 2 LSB of the final input (k = 30, 31),
 * whose outputs end in their linear range, where 0.1 LSB input-referred is what a decision sees.
+alter @vvid[pwl] = [ 0 -0.4 100p -0.4 120p 0.4 ]
 tran 2p 2.6n 0 2p
 let ntr = length(time)
 let itr = vector(ntr)

@@ -111,6 +111,37 @@ ladder's transfer, no mismatch), run while the array was designed.
   unchanged, but an ideal source cannot be drawn: F must be measured another way (e.g. from mismatch samples)
   before the array is laid out.
 
+### Corners and mismatch closed (second issue)
+
+- **C9: the ring's dummy latch loads were smaller than a latch's input.** xdl1/xdl2 are now the latch pair's device
+  (nfet W = 10, L = 0.7), on the closing resistors' midpoints cpn and cnp.
+- **C8: bench hooks in the drawn cell.** fosca_array carried vos8 and the ring/lt/lc parameters. Fix: the array is written
+  by scripts/gen_array.py from one description, with no hook; the same script writes the array bench's variants
+  (benches/fosca_array_variants.spice: the ring opened, and 1 mV added in preamp 8's ip), on a renamed copy of
+  fosca_preamp so that they stand whether the product is the schematic or its extraction.
+- **One resistor unit.** Loads (3 units), averaging (2 units), closing resistors and R_T are now all res_high_po
+  w = 2.85, l = 11 (1.4 kohm), so the layout is one matched array; a half unit is two units in parallel. The load grew
+  from 4.13 to 4.19 kohm (+1.5 %).
+- **Termination, attempt 2 (the first cut's sweep was attempt 1).** With the new loads, equalisers and C9's dummies,
+  the first cut's R_T and closing resistors left the ends 0.06-0.08 LSB off at tt. Sweep (scripts/term_sweep.py, DC,
+  no mismatch, end thresholds k = 1, 2, 30, 31): at tt, NT = 30/52/90 units of R_T and NC = 2/3/4 units a closing
+  half gave worst errors 0.05-0.32 LSB, NC = 3 and 4 bracketing zero; NC = 3.5 (a parallel pair at the end)
+  with NT = 52: +0.004 / +0.046 LSB at tt, +0.088 / +0.099 at ss, -0.088 / -0.009 at ff (worst 0.099); NT = 90:
+  0.029 / 0.072 / 0.124. Taken: NT = 52, NC = 3.5. As in attempt 1 every setting moves by about +0.09 LSB from tt to
+  ss and -0.09 LSB from tt to ff, so no fixed passive setting holds 0.05 LSB at all three corners (the best worst
+  case is about half the 0.18 LSB spread). Cause, by analysis: the constant-gm bias holds gm, so the preamps'
+  overdrive, and with it their linear range against the fixed 50 mV preamp spacing, follows the bias current's
+  +-30 % over the corners; how much of the missing neighbours' pull the interface amplifiers must supply follows
+  that range. A termination that follows it needs a bias with constant overdrive (then gain moves) or an R_T that
+  tracks the overdrive (a MOS resistor): not tried. Stands in signoff/pending (row array_end) with its figure.
+- **C2: the array's memory at lclk.** Each preamp now has a pMOS equaliser (W = 4, L = 0.15, about 0.9 kohm) across
+  its outputs, driven by eqb from the clock generator (low in track, released about two gate delays after the
+  sampling instant). pMOS, because the outputs sit at 1.1-1.3 V. The settle bench at ss with it (work tree, first
+  cut's T/H and ladder): 0.31 LSB (0.37 before); the worst reading, k = 31, is 138 mV at the latch input after the
+  opposite full-scale step against 112 mV a period later: about 7 mV at the converter input, the size design review
+  C5 estimated for the hold node following the recovering follower at ss. The equaliser removes the array's part;
+  the rest is the T/H's (C5, front end).
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
