@@ -142,6 +142,19 @@ ladder's transfer, no mismatch), run while the array was designed.
   C5 estimated for the hold node following the recovering follower at ss. The equaliser removes the array's part;
   the rest is the T/H's (C5, front end).
 
+- **Threshold sigma over its budget (1.8 mV at the pins): 2.04 / 2.13 / 1.96 mV at tt / ss / ff.** Sigma bench
+  (benches/sigma.sp: bias, ladder and array with mismatch, DC crossings from a slow ramp), 10 samples a corner
+  (`signoff sim -j 2 --out build/sig_CORNER signoff/fosca_flash.toml sigma --corner CORNER --samples 10`), split by
+  scripts/sigma_split.py with the latch bench's 3.40 mV (20 seeds, tt): array 1.86 / 1.94 / 1.80 mV, of which the
+  ladder taps 0.10 mV and the preamps (after averaging) the rest; latch over the least gain 0.83 / 0.89 / 0.78 mV.
+  Cause: the architecture's 1.15 mV for the preamps after averaging assumed a smaller mismatch coefficient than the
+  kit's. With the latch bench's measured ~5.5 mV.um a device, a W L = 8 um2 device is 1.94 mV, a pair 2.75 mV, the two
+  pairs of a preamp 3.9 mV at the held differential, 4.2 mV at the input, and 1.84 mV after F = 2.3: the bench's
+  figure. Meeting 1.15 mV would take pair devices of about 20 um2 (2.6 x the gate capacitance on hp/hn and the drains:
+  acquisition and settling, both already tight). Not done. What the DNL row sees is the sigma of adjacent-threshold
+  differences, which averaging correlates: 0.054 / 0.057 / 0.051 LSB a code (same runs), so (0.5 - 0.1)/0.057 = 7
+  sigma: the DNL row keeps its margin. The INL row (0.75 LSB) is about 9 sigma of 2.1 mV away.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
