@@ -9,6 +9,13 @@ th_acq: acquisition of a full-scale step by fosca_th
 *   acq_end_mv      at the end of track, when phs starts to fall (97 % of vdd; the switch is still fully on and the
 *                   pedestal is not counted): the error that the sampling instant keeps
 *   track_window_ns from phs rising through 10 % to phs falling through 97 % of vdd
+* The hold node after the sampling instant (design review C5): the same differential hold node read when phs has
+* fallen through 10 % of vdd (switch off) and at lclk's rise, for the sample that took the step (5th hold) and
+* for the next one (6th hold, same input, no step). The step's trace at each instant is the difference:
+*   hold_step_s_mv  after the sampling instant (acquisition left over, and the pedestal's share of it)
+*   hold_step_l_mv  at lclk's rise, what the latches compare; hold_c5_mv = the growth from one to the other
+*                   (the rising follower's recovery coupled through its Cgs onto the floating hold node)
+*   hold_c5_lsb     hold_step_l_mv in LSB (25 mV; the hold node is at the input's scale)
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_clkgen.spice
 .include ../cells/fosca_th.spice
@@ -28,9 +35,9 @@ Xck clk phs phsb lclk vdd 0 fosca_clkgen
 Xth vip vin phs phsb vbp hp hn vdd 0 fosca_th
 Xlad vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd 0 fosca_ladder
 Xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdd 0 fosca_array
-.save v(phs) v(xth.holdp) v(xth.holdn) v(sp) v(sn) v(hp) v(hn)
+.save v(lclk) v(phs) v(xth.holdp) v(xth.holdn) v(sp) v(sn) v(hp) v(hn)
 .control
-tran 2p 17.4n 0 5p
+tran 2p 22n 0 5p
 * phs crossings of the 4th track (one rise and one fall a period: counted edges cannot slip)
 let vq = vecmax(v(phs))*0.1
 let vq9 = vecmax(v(phs))*0.97
@@ -60,5 +67,23 @@ let acq_err_1ns_mv = abs((vh10 - vl10) - (vs10 - vn10))*1e3
 let acq_end_mv = abs((vhend - vlend) - (vsend - vnend))*1e3
 let track_window_ns = (tend - tstart)*1e9
 print acq_err_mv acq_err_1ns_mv acq_end_mv track_window_ns
+let vl5 = vecmax(v(lclk))*0.5
+meas tran ts5 when v(phs)=vq fall=5
+meas tran ts6 when v(phs)=vq fall=6
+meas tran tl5 when v(lclk)=vl5 rise=5
+meas tran tl6 when v(lclk)=vl5 rise=6
+meas tran hps5 find v(xth.holdp) at=ts5
+meas tran hns5 find v(xth.holdn) at=ts5
+meas tran hps6 find v(xth.holdp) at=ts6
+meas tran hns6 find v(xth.holdn) at=ts6
+meas tran hpl5 find v(xth.holdp) at=tl5
+meas tran hnl5 find v(xth.holdn) at=tl5
+meas tran hpl6 find v(xth.holdp) at=tl6
+meas tran hnl6 find v(xth.holdn) at=tl6
+let hold_step_s_mv = ((hps5 - hns5) - (hps6 - hns6))*1e3
+let hold_step_l_mv = ((hpl5 - hnl5) - (hpl6 - hnl6))*1e3
+let hold_c5_mv = hold_step_l_mv - hold_step_s_mv
+let hold_c5_lsb = abs(hold_step_l_mv)/25
+print hold_step_s_mv hold_step_l_mv hold_c5_mv hold_c5_lsb
 .endc
 .end

@@ -3,32 +3,82 @@
 * T/H's four, 25 I_U against 100: the same density, 10 uA/um), each with its own 1/20 well replica as in the
 * T/H, drive the ends of 17 equal res_high_po segments: r0 = F(vrefn), r17 = F(vrefp),
 * r_i = F(vrefn) + i (F(vrefp) - F(vrefn))/17.
-* Ladder current I_L ~ 5 I_U at tt (span ~0.39 V over 17 x ~482 ohm): it flows out of the top follower's source
-* and into the bottom follower, so the top source is 25 + 5 units and the bottom one 25 - 5 units, and each end
-* pMOS runs at the T/H follower's current density (then F is the T/H's transfer, pedestal apart).
-* The correction is a multiple of the constant-gm I_U, which does not track the res_high_po ladder current
-* over corners (at ss I_U falls ~40 % while I_L falls less): the residue moves both ends' Vsg apart and makes a
-* span (converter gain) error. I_L is half of the first cut's (segments of 2 x 2 strips, 482 ohm), so that
-* residue halves (the span error falls by ~0.7, below: part of it is not I_L); the strip area a segment doubles,
-* so tap mismatch should fall by 1/sqrt(2) (from area; not run). Tap resistance doubles (~2 kohm mid-ladder).
-* Supply: 30 + 20 + 2 x 1.25 units = 52.5 I_U = 0.525 mA (0.95 mW at tt); I_L recirculates.
-* Measured (benches/th_hd3.sp, DC in track, ends against the T/H follower at the reference levels):
-*   top / bottom -0.3 / +0.9 mV at tt, -6.7 / +7.3 mV at ss, +6.9 / -7.1 mV at ff: span 3.6 % short at ss and
-*   3.5 % long at ff (first cut, I_L ~ 10 I_U: -12.1 / +8.3 and +9.5 / -10.0 mV, 5 %).
+* Ladder current I_L = (r17 - r0)/R_L (~48 uA at tt, R_L = 17 x ~482 ohm): it leaves the top follower's source
+* node and enters the bottom one's, so each end pMOS runs at 25 I_U (the T/H follower's density) only if I_L is
+* added to the top source and taken from the bottom one. The first cut added and took 5 I_U: the constant-gm
+* I_U falls ~40 % at ss while the res_high_po I_L hardly moves, and the span came out 3.6 % short at ss and
+* 3.5 % long at ff (design review C3). Here the correction is I_L itself, copied from a res_high_po replica of
+* the ladder: R_R = 5 R_L (7 narrow strips) from r17 to node br, which a small lvt follower on vrefn (XRB)
+* holds at ~F(vrefn); I_R = (r17 - br)/R_R = I_L/5 whatever the corner. XRB also carries one I_U (so that its
+* density follows the end followers' over corners), which is taken back out at its drain: the nMOS diode
+* carries I_R alone. Mirrors: 5 I_R (= I_L) sunk from r0, 6 I_R (= I_L + I_R, the replica's own current
+* included) sourced into r17. Errors of br or the mirrors move the correction by a few
+* per cent of I_L, i.e. a fraction of a unit (under 1 mV of Vsg), against 2 units at ss before.
+* Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
+* L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
+* more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
+* after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB (~6 tau, 80-90 ns) before the
+* benches' clock starts at 400 ns; 16 x 484 um2 of MIM.
+* Supply: 25 + 25 + 2 x 1.25 + 2 units (54.5 I_U) + 6 I_R (~58 uA) = ~0.6 mA (~1.09 mW at tt, budget 1.1 mW).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17
 XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSt0 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
-XCSt1 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
-XCSt2 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 3/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
+XCSt0 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSt1 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSt2 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFt vss vrefp wellt wellt sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCt wellt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
 * ---- bottom end follower: vrefn -> r0
 XFb vss vrefn r0 wellb sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSb0 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/2: 20 units = 25 - 5 (ladder current), L = 1 as the vbp unit
-XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/2: 20 units = 25 - 5 (ladder current), L = 1 as the vbp unit
+XCSb0 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
+* ---- ladder replica: I_R = (r17 - br)/R_R = I_L/5 (~9.6 uA at tt), tracking the ladder's res_high_po over corners
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 1 of 7: 7 x ~5.85 kohm = 5 R_L (41 kohm), so I_R = I_L/5 (a fifth of the power of a copy)
+XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 2 of 7
+XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 3 of 7
+XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 4 of 7
+XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 5 of 7
+XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 6 of 7
+XRR6 rr6 br vss sky130_fd_pr__res_high_po w=1.41 l=24.7 $ replica strip 7 of 7
+XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds br at ~F(vrefn): carries I_R + I_U (~20 uA at tt); the I_U share keeps its density near the end followers' over corners (I_R alone does not). W = 3 by a sweep (2 to 4): end errors within 2.6 mV of the T/H follower at ss and ff (narrow-width and DIBL differ from the W = 25 finger); well on its source, as the well replicas
+XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit (I_U) into br: XRB's density share that follows the end followers' bias
+XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I_U as an nMOS diode (vbn unit size), for the subtraction below
+XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit feeding it
+XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes XRB's I_U share back out of dr: the diode XND carries I_R alone
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ diode of I_R: W/L = 20 keeps v(dr) near Vt, so XRB stays saturated at every corner; L = 1 for matching and output resistance
+XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 1 of 5: I_R each, 5 I_R = I_L taken from r0
+XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 2 of 5: I_R each, 5 I_R = I_L taken from r0
+XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 3 of 5: I_R each, 5 I_R = I_L taken from r0
+XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 4 of 5: I_R each, 5 I_R = I_L taken from r0
+XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 5 of 5: I_R each, 5 I_R = I_L taken from r0
+XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ I_R into the pMOS diode of the top correction
+XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pMOS diode of I_R: W = 24 for a low Vdsat, so its copies into r17 stay saturated at ss (vdd - r17 ~ 0.28 V)
+XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 1 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 2 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 3 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 4 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 5 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 6 of 6: I_R each, 6 I_R = I_L + I_R (the replica's own current) sourced into r17
+* ---- tap decoupling (design review C1): 1 pF MIM (w = l = 22 um) on each of r1..r16 to vss
+XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r1: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r2: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r3: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r4: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r5: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r6: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r7: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD8 r8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r8: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD9 r9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r9: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r10: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r11: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD12 r12 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r12: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD13 r13 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r13: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r14: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD15 r15 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r15: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD16 r16 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r16: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
 * ---- 17 segments r0 (vrefn end) ... r17 (vrefp end); each two parallel branches of two series strips,
 *      W = 5.73 (the kit's widest), l = 7.4, one orientation: ~482 ohm a segment, 4 x 42 um2 of strip a segment
 XR0a r0 r0m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 1, strip 1
