@@ -37,7 +37,7 @@ Xlad vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r
 Xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdd 0 fosca_array
 .save v(lclk) v(phs) v(xth.holdp) v(xth.holdn) v(sp) v(sn) v(hp) v(hn)
 .control
-tran 2p 22n 0 5p
+tran 2p 24n 0 5p
 * phs crossings of the 4th track (one rise and one fall a period: counted edges cannot slip)
 let vq = vecmax(v(phs))*0.1
 let vq9 = vecmax(v(phs))*0.97

@@ -6,8 +6,9 @@ th_span: held transfer of fosca_th against the ladder's span and centre, clocked
 * last period. DC operating points in track (clk = 0) at +-0.4 V give the tracked transfer beside it.
 * Prints (design review C3, C4):
 *   gain_err_pct     converter gain error: held(+0.4) - held(-0.4) against (0.8/0.425) (r17 - r0), at lclk
-*   gain_err_trk_pct the same with the tracked (DC, in track) outputs: what the first cut's ladder copied
+*   gain_err_trk_pct the same with the tracked (DC, in track) outputs: the ladder's own error, pedestal apart
 *   end_err_p_lsb    input-referred offset of the +0.4 V level from the ladder's line, in LSB (25 mV); _n for -0.4 V
+*   cm_err_trk_mv    the same in track (DC, vid = 0): the part that is not the switch's pedestal
 *   cm_err_mv        held common mode at vid = 0 minus the ladder centre (r8 + r9)/2, at lclk (budget 20 mV)
 *   cm_err_p_mv      the same at vid = +0.4 V (_n at -0.4 V): the pedestal's common mode over the range
 *   r0_v, r17_v      the ladder's ends at lclk of the last level
@@ -44,6 +45,11 @@ op
 let tn = v(hp) - v(hn)
 let gain_err_trk_pct = ((op1.tp - tn)/((0.8/0.425)*op1.tspan) - 1)*100
 print gain_err_trk_pct
+alter vsp dc=0.5
+alter vsn dc=0.5
+op
+let cm_err_trk_mv = ((v(hp) + v(hn))/2 - (v(r8) + v(r9))/2)*1e3
+print cm_err_trk_mv
 tran 5p 47n 0 10p
 let vq = vecmax(v(lclk))*0.5
 * lclk rises 4, 8 and 12: the last period of each level

@@ -1,6 +1,6 @@
 * fosca_th: open-loop track-and-hold, two halves (p: vip -> hp, n: vin -> hn).
 * Each half: nfet_01v8 switch (phs high = track) into the hold node, a half-size dummy on the hold side
-* (phsb; its channel charge cancels half the switch's), C_H (cap_mim_m3_1 to vss, w = l = 15), and a pfet_01v8_lvt
+* (phsb; its channel charge cancels half the switch's), C_H (cap_mim_m3_1 to vss, w = l = 21.2), and a pfet_01v8_lvt
 * source follower (L = 0.35) from a 100-unit pfet_01v8 source on vbp (1 mA at tt, 0.61 mA at ss).
 * The follower's n-well is driven by a replica follower (5 units at the main device's density, same gate,
 * well on its own source), so the main device sees almost no body effect and its well is not on hp/hn.
@@ -16,7 +16,7 @@
 * ---- half p: vip -> hp
 XSWp vip phs holdp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ switch: W = 40 halves Ron (W = 20: 41 ohm at 0.3 V, tt), so the follower's gate charge costs less error; its charge injection is cancelled differentially and by the dummy
 XDMp holdp phsb holdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ half-size dummy: takes back the hold side's half of the switch charge and its overlap feedthrough
-XCHp holdp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ C_H ~ 0.46 pF (>= 0.3 pF; kT/C 0.095 mV rms a side): larger than the noise needs, so the W = 40 switch's charge (common-mode pedestal) stays well inside the 20 mV centre budget
+XCHp holdp vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ C_H ~ 0.92 pF (w = l = 21.2, twice the first cut): the switch charge's slope on the held gain and its common-mode pedestal fall by ~1/3 and 1/2 (th_span), the follower's Cgs moves the floating hold node half as much (C5); kT/C 0.067 mV rms a side
 XFp0 vss holdp hp wellp sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 1 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
 XFp1 vss holdp hp wellp sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 2 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
 XFp2 vss holdp hp wellp sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 3 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
@@ -36,7 +36,7 @@ XRCp wellp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.60 as=11.60 p
 * ---- half n: vin -> hn
 XSWn vin phs holdn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ switch: W = 40 halves Ron (W = 20: 41 ohm at 0.3 V, tt), so the follower's gate charge costs less error; its charge injection is cancelled differentially and by the dummy
 XDMn holdn phsb holdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ half-size dummy: takes back the hold side's half of the switch charge and its overlap feedthrough
-XCHn holdn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ C_H ~ 0.46 pF (>= 0.3 pF; kT/C 0.095 mV rms a side): larger than the noise needs, so the W = 40 switch's charge (common-mode pedestal) stays well inside the 20 mV centre budget
+XCHn holdn vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ C_H ~ 0.92 pF (w = l = 21.2, twice the first cut): the switch charge's slope on the held gain and its common-mode pedestal fall by ~1/3 and 1/2 (th_span), the follower's Cgs moves the floating hold node half as much (C5); kT/C 0.067 mV rms a side
 XFn0 vss holdn hn welln sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 1 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
 XFn1 vss holdn hn welln sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 2 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
 XFn2 vss holdn hn welln sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ follower finger 3 of 4, W = 100 (10 uA/um at 1 mA): half the gate charge of W = 200 for the top-of-range headroom it costs; drains shared in pairs
