@@ -1,139 +1,96 @@
 * fosca_ladder: reference ladder whose span and centre follow the T/H's held transfer.
 * Two end followers, 1/4-scale replicas of the T/H follower (one W=25 L=0.35 pfet_01v8_lvt finger against the
 * T/H's four, 25 I_U against 100: the same density, 10 uA/um), each with its own 1/20 well replica as in the
-* T/H, give a17 = F(vrefp) and a0 = F(vrefn), F the T/H follower's tracked transfer.
-* Held against tracked: the switch's charge depends on the input, so the held differential gain is ~1.5 % above
-* the tracked one at every corner with C_H = 0.92 pF (th_span; 2.3 % with the first cut's 0.46 pF), and the
-* latches compare the held signal (design review C3). So the taps reach beyond the followers: an end resistor
-* R_X (5 strips, ~578 ohm) from a17 up to r17 and from a0 down to r0 carries I_X, so that
-* r17 - a17 = a0 - r0 = R_X I_X, with I_X ~ I_R = (a17 - br)/R_R from a res_high_po replica of the ladder:
-* a resistor ratio times the span. r_i = r0 + i (r17 - r0)/17 over 17 equal res_high_po segments
-* (R_L = 17 x ~482 ohm); the ladder current I_L flows from r17 to r0.
-* Correction currents (design review C3): the end pMOS run at 25 I_U (the T/H follower's density) only if the
-* ladder's currents are supplied and removed beside them. The first cut added and took a multiple of the
-* constant-gm I_U, which falls ~40 % at ss while the res_high_po I_L hardly moves: span 3.6 % short at ss, 3.5 %
-* long at ff. Here every correction is a multiple of I_R: 21 I_R sourced into r17 and sunk from r0 (I_L + I_X),
-* I_R into a0 (its R_X's current); at a17, I_X in and I_R out cancel.
-* The replica: R_R (28 narrow strips, ~130 kohm) from a17 to node br, held near F(vrefn) by XRB, the well
-* replica's device on vrefn carrying the well replica's 1.25 I_U (taken back out at its drain, so the nMOS diode
-* carries I_R alone) plus I_R. Its drain sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL,
-* br lies ~75-100 mV above a0 at every corner, so R_R is ~20 % shorter than 20 R_L/1.014 would be. I_X = 21 I_R
-* - I_L, a difference: 1 % of I_R moves each end by ~0.3 mV (0.07 % of span), so the strip length is set by the
-* held transfer itself (th_span at tt, ss, ff: held gain error within +-0.7 % with l = 18.9; l = 19.3 centres
-* it). Mismatch of XRB and the mirrors moves the span by a few 0.1 % (not run with mismatch).
+* T/H, drive the ends of 17 equal res_high_po segments (R_L = 17 x ~482 ohm): r17 ~ F(vrefp), r0 ~ F(vrefn),
+* r_i = r0 + i (r17 - r0)/17, F the T/H follower's tracked transfer. The ladder current I_L = (r17 - r0)/R_L
+* (~48 uA at tt) leaves r17 and enters r0.
+* Correction currents (design review C3): the end pMOS run at the T/H follower's density only if I_L is supplied
+* at r17 and removed at r0 beside them. The first cut added and took a multiple of the constant-gm I_U, which
+* falls ~40 % at ss while the res_high_po I_L hardly moves: span 3.6 % short at ss, 3.5 % long at ff. Here
+* every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/10 from a res_high_po replica of the ladder
+* (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17
+* (I_L + I_R + 2 I_R) and 12 I_R sunk from r0 (I_L + 2 I_R).
+* The 2 I_R left over (~0.2 I_L) put the top follower above and the bottom one below 25 units: each end moves
+* out by ~0.2 I_L/gm (~3 mV at tt), so the taps' span is ~1.5 % wider than F's. That is the held transfer: the
+* switch's charge depends on the input, so the held gain is ~1.5 % above the tracked one at every corner with
+* C_H = 0.92 pF (th_span), and the latches compare the held signal. 0.2 I_L/gm over the span is 0.2/(gm R_L):
+* gm of a device on the constant-gm bias times a res_high_po resistance, which the bias holds near constant
+* over corners.
+* XRB is the well replica's device (W = 1.25) at one I_U (taken back out at its drain by a 1:1 mirror, so the
+* nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
+* sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~75-100 mV above F(vrefn) at every
+* corner, so R_R is ~20 % shorter than 10 R_L. An error e in I_R moves each end by ~e x 16 mV (I_L/gm).
+* The mirrors are small (2 um2 a device): the diode nodes carry ~30 gates and must settle from start-up within
+* the 400 ns before the benches' clock starts (a first try with 20 um2 devices and I_R = I_L/20 took ~750 ns).
 * Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
 * L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
 * more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
 * after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB (~6 tau, 80-90 ns) before the
 * benches' clock starts at 400 ns; 16 x 484 um2 of MIM.
-* Supply: 25 + 25 + 2 x 1.25 + 2 x 1.25 units (55 I_U) + 23 I_R (~55 uA) = ~0.6 mA (~1.09 mW at tt, budget 1.1 mW).
+* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R (~67 uA) = ~0.61 mA (~1.1 mW at tt).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
-* ---- top end follower: vrefp -> a17
-XFt vss vrefp a17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSt0 a17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
-XCSt1 a17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
-XCSt2 a17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
+* ---- top end follower: vrefp -> r17
+XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
+XCSt0 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSt1 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSt2 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFt vss vrefp wellt wellt sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCt wellt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
-* ---- bottom end follower: vrefn -> a0
-XFb vss vrefn a0 wellb sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSb0 a0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
-XCSb1 a0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
-XCSb2 a0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
+* ---- bottom end follower: vrefn -> r0
+XFb vss vrefn r0 wellb sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
+XCSb0 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
-* ---- end resistors R_X: 5 strips as the ladder's (2 in series in parallel with 3 in series, ~578 ohm), so that
-*      r17 - a17 = R_X I_X, ~0.8 % of the span at each end
-XXt0 a17 xt1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X top, branch 1, strip 1 of 2
-XXt1 xt1 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X top, branch 1, strip 2 of 2
-XXt2 a17 xt2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X top, branch 2, strip 1 of 3
-XXt3 xt2 xt3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X top, branch 2, strip 2 of 3
-XXt4 xt3 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X top, branch 2, strip 3 of 3
-XXb0 r0 xb1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X bottom, branch 1, strip 1 of 2
-XXb1 xb1 a0 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X bottom, branch 1, strip 2 of 2
-XXb2 r0 xb2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X bottom, branch 2, strip 1 of 3
-XXb3 xb2 xb3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X bottom, branch 2, strip 2 of 3
-XXb4 xb3 a0 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ R_X bottom, branch 2, strip 3 of 3
-* ---- ladder replica: I_R = (a17 - br)/R_R ~ I_L/20 (~2.4 uA at tt), tracking the ladder's res_high_po over corners
-XRR0 a17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 1 of 28: 28 x ~4.6 kohm = R_R ~ 129 kohm (20 R_L/1.014 less ~20 % for br's offset; length set on th_span), I_R ~ 2.4 uA: a twentieth of the power of a copy, and XRB's current mostly I_U
-XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 2 of 28
-XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 3 of 28
-XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 4 of 28
-XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 5 of 28
-XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 6 of 28
-XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 7 of 28
-XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 8 of 28
-XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 9 of 28
-XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 10 of 28
-XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 11 of 28
-XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 12 of 28
-XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 13 of 28
-XRR13 rr13 rr14 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 14 of 28
-XRR14 rr14 rr15 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 15 of 28
-XRR15 rr15 rr16 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 16 of 28
-XRR16 rr16 rr17 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 17 of 28
-XRR17 rr17 rr18 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 18 of 28
-XRR18 rr18 rr19 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 19 of 28
-XRR19 rr19 rr20 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 20 of 28
-XRR20 rr20 rr21 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 21 of 28
-XRR21 rr21 rr22 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 22 of 28
-XRR22 rr22 rr23 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 23 of 28
-XRR23 rr23 rr24 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 24 of 28
-XRR24 rr24 rr25 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 25 of 28
-XRR25 rr25 rr26 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 26 of 28
-XRR26 rr26 rr27 vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 27 of 28
-XRR27 rr27 br vss sky130_fd_pr__res_high_po w=1.41 l=19.3 $ replica strip 28 of 28
-XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br at ~F(vrefn): the well replica's device (W = 1.25) at its 1.25 I_U, plus I_R (~20 %), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
-XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ 1.25 vbp units into br: XRB's share that follows the end followers' bias (the well replica's current)
-XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 I_U as an nMOS diode (1.25 vbn units), for the subtraction below
-XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ 1.25 vbp units feeding it
-XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes XRB's 1.25 I_U back out of dr: the diode XND carries I_R alone
-XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ diode of I_R: W/L = 20 keeps v(dr) near Vt, so XRB stays saturated at every corner; L = 1 for matching and output resistance
-XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 1 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 2 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 3 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 4 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 5 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 6 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 7 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 8 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 9 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 10 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 11 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 12 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB12 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 13 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB13 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 14 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB14 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 15 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB15 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 16 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB16 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 17 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB17 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 18 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB18 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 19 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB19 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 20 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNB20 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ bottom correction, 21 of 21: I_R each, 21 I_R = I_L + I_X taken from r0
-XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ I_R into the pMOS diode of the top corrections
-XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pMOS diode of I_R: W = 24 for a low Vdsat, so its copies into r17 stay saturated at ss (vdd - r17 ~ 0.28 V)
-XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 1 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 2 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 3 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 4 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 5 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 6 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 7 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 8 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 9 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 10 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 11 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 12 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 13 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT13 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 14 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT14 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 15 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT15 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 16 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT16 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 17 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT17 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 18 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT18 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 19 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT19 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 20 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPT20 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top correction, 21 of 21: I_R each, 21 I_R = I_L + I_X sourced into r17
-XPA a0 dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_X = I_R into a0: the bottom R_X's current, so XFb keeps 25 units
+* ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/10 (~4.8 uA at tt), tracking the ladder's res_high_po over corners
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 1 of 14: 14 x ~4.7 kohm = R_R ~ 66 kohm (10 R_L less ~20 % for br's offset above F(vrefn); length set on th_span)
+XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 2 of 14
+XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 3 of 14
+XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 4 of 14
+XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 5 of 14
+XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 6 of 14
+XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 7 of 14
+XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 8 of 14
+XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 9 of 14
+XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 10 of 14
+XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 11 of 14
+XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 12 of 14
+XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 13 of 14
+XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 14 of 14
+XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br near F(vrefn): the well replica's device at one I_U plus I_R (~1/3), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
+XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit into br: XRB's share that follows the end followers' bias
+XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the same vbp unit as XRBS: the reference of the subtraction below
+XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode (a vbn unit)
+XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of I_R: 2 um2, L = 1 for output resistance; small so that dr (14 gates) settles in ~25 ns from start-up
+XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 1 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 2 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 3 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 4 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 5 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 6 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 7 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 8 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 9 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 10 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 11 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 12 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_R into the pMOS diode of the top correction
+XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of I_R: W/L = 8 for a low Vdsat, so its copies stay saturated at ss (vdd - r17 ~ 0.3 V); 2 um2, so dp (14 gates) settles in ~50 ns
+XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
 * ---- tap decoupling (design review C1): 1 pF MIM (w = l = 22 um) on each of r1..r16 to vss
 XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r1: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
 XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r2: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)

@@ -47,11 +47,29 @@ designed (tt unless named).
 - **Clock generator after the switch change:** phs fell 171 ps after clk at ss, then D2 grew with the load. Fix:
   drivers scaled (stack W = 6, first inverter 9/4, phs driver 24/14), a stronger reset device (XM9 W = 7): phs
   falls 140 ps after clk at ss (budget 150), D1 and D2 unchanged.
-- **Open: ladder span about 5 % short at ss and 5 % long at ff.** The ladder's end-follower source currents are
-  corrected by a multiple of I_U, which does not track the ladder's real current (res_high_po corner against the
-  constant-gm I_U). All thresholds scale together: a converter gain error, not DNL. Fix: the ladder current halved
-  (segments 2 x 2 strips, about 482 ohm): 3.6 % short at ss, 3.5 % long at ff. Exact tracking needs the correction
-  from a res_high_po replica: not done.
+- **Ladder span from an I_U-scaled correction (design review C3).** The end followers' source currents were
+  corrected by 5 I_U; I_U falls ~40 % at ss while the res_high_po ladder current hardly moves (span 3.6 % short
+  at ss, 3.5 % long at ff). Fix: every correction is a multiple of I_R, the current of a res_high_po replica of
+  the ladder (R_R from the top end to a node held near F(vrefn) by a small lvt follower). Tracked span error
+  from the T/H follower's transfer: +3.7 / -3.5 % (ss / ff) before, within +-0.7 % after (op runs while designing).
+- **First replica follower: the correction 8-20 % short, moving with the corner.** The replica's own follower
+  (W = 1.2-4, carrying I_R alone, drain on an nMOS diode at ~0.5 V) held its node 25-100 mV from F(vrefn): its
+  density does not follow I_U, and the L = 0.35 lvt device's DIBL at 0.5 V less drain voltage is ~80 mV (found
+  by comparing it with the well replica of the same width and density, drain on vss: within 10 mV). Fix: the
+  replica follower is the well replica's device at the well replica's 1.25 I_U (taken back out at its drain) plus
+  I_R, so its offset is ~75-100 mV at every corner, and R_R is shortened for it.
+- **The held transfer is ~2.3 % steeper than the tracked one (design review C3).** The switch's charge depends on
+  the input (th_span with the first cut's T/H: held gain error +2.1 / +6.1 / +1.5 % at tt / ss / ff with a tracked
+  error of -0.2 / +2.9 / -0.6 % from the replica ladder alone). A dummy of W = 33 (three quarters of the switch)
+  nulls the slope but is not the specification's half-size dummy and puts the held common mode ~+22 mV off
+  the ladder centre (budget 20): not taken. Fix: C_H doubled to 0.92 pF (slope 1.5 %, common-mode pedestal
+  halved), and the taps reach ~0.8 % of the span beyond each end follower through an end resistor fed by the
+  replica's current (a resistor ratio). Held gain error after: RESULT_GAIN.
+- **The end extension's current is a difference (21 I_R - I_L):** 1 % of I_R moves each end by ~0.3 mV, so the
+  replica's length is set on th_span's held figures, and mismatch of the replica follower and the mirrors moves
+  the span by a few 0.1 % (estimated, not run with mismatch). A sampled replica of the pedestal (switch, half
+  dummy and C_H on vrefp and vrefn, clocked by phs/phsb) would follow the held transfer exactly at every
+  corner, but needs phs and phsb as ladder ports (fosca_core's generator is not the front end's): proposed.
 - **Open: bias power 0.53 mW at ff** (its budget, 0.4 mW, is stated at tt, where it is 0.36 mW).
 
 ## Latch and logic (fosca_latch, rtl/fosca_encoder.sv, the cosimulation)
