@@ -44,20 +44,20 @@ XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=4
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
 * ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/10 (~4.8 uA at tt), tracking the ladder's res_high_po over corners
-XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 1 of 14: 14 x ~4.7 kohm = R_R ~ 66 kohm (10 R_L less ~20 % for br's offset above F(vrefn); length set on th_span)
-XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 2 of 14
-XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 3 of 14
-XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 4 of 14
-XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 5 of 14
-XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 6 of 14
-XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 7 of 14
-XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 8 of 14
-XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 9 of 14
-XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 10 of 14
-XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 11 of 14
-XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 12 of 14
-XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 13 of 14
-XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=17.2 $ replica strip 14 of 14
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 1 of 14: 14 x ~4.7 kohm = R_R ~ 66 kohm (10 R_L less ~20 % for br's offset above F(vrefn); length set on th_span)
+XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 2 of 14
+XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 3 of 14
+XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 4 of 14
+XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 5 of 14
+XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 6 of 14
+XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 7 of 14
+XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 8 of 14
+XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 9 of 14
+XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 10 of 14
+XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 11 of 14
+XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 12 of 14
+XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 13 of 14
+XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 14 of 14
 XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br near F(vrefn): the well replica's device at one I_U plus I_R (~1/3), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
 XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit into br: XRB's share that follows the end followers' bias
 XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the same vbp unit as XRBS: the reference of the subtraction below
