@@ -10,16 +10,17 @@
 * every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/10 from a res_high_po replica of the ladder
 * (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17
 * (I_L + I_R + 2 I_R) and 12 I_R sunk from r0 (I_L + 2 I_R).
-* The 2 I_R left over (~0.2 I_L) put the top follower above and the bottom one below 25 units: each end moves
-* out by ~0.2 I_L/gm (~3 mV at tt), so the taps' span is ~1.5 % wider than F's. That is the held transfer: the
-* switch's charge depends on the input, so the held gain is ~1.5 % above the tracked one at every corner with
-* C_H = 0.92 pF (th_span), and the latches compare the held signal. 0.2 I_L/gm over the span is 0.2/(gm R_L):
-* gm of a device on the constant-gm bias times a res_high_po resistance, which the bias holds near constant
-* over corners.
+* The 2 I_R beyond I_L (with br's offset, I_R comes out ~0.12 I_L, so ~0.4 I_L at tt) put the top follower above
+* and the bottom one below 25 units: each end moves out by ~ΔI/gm, so the taps' span is wider than F's. That is
+* the held transfer: the switch's charge depends on the input (held gain ~1.5 % above the tracked one with
+* C_H = 0.92 pF), and the latches compare the held signal in the clocked converter, where the held transfer
+* is steeper still at tt and ff (th_span on fosca_core; docs/failures.md). ΔI/gm over the span is ~ΔI/(I_L gm R_L):
+* gm of a device on the constant-gm bias times a res_high_po resistance, which the bias holds near constant.
 * XRB is the well replica's device (W = 1.25) at one I_U (taken back out at its drain by a 1:1 mirror, so the
 * nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
-* sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~75-100 mV above F(vrefn) at every
-* corner, so R_R is ~20 % shorter than 10 R_L. An error e in I_R moves each end by ~e x 16 mV (I_L/gm).
+* sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~80-135 mV above F(vrefn) at every
+* corner; R_R's length (~51 kohm) is set on th_span's clocked held transfer. An error e in I_R moves each end by
+* ~e x 16 mV (I_L/gm).
 * The mirrors are small (2 um2 a device): the diode nodes carry ~30 gates and must settle from start-up within
 * the 400 ns before the benches' clock starts (a first try with 20 um2 devices and I_R = I_L/20 took ~750 ns).
 * Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
@@ -44,7 +45,7 @@ XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=4
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
 * ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/10 (~4.8 uA at tt), tracking the ladder's res_high_po over corners
-XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 1 of 14: 14 x ~4.7 kohm = R_R ~ 66 kohm (10 R_L less ~20 % for br's offset above F(vrefn); length set on th_span)
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 1 of 14: 14 x ~3.6 kohm = R_R ~ 51 kohm; length set so that the taps' span meets the held transfer at lclk (th_span on fosca_core at tt, ss, ff)
 XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 2 of 14
 XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 3 of 14
 XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 4 of 14

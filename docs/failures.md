@@ -50,26 +50,62 @@ designed (tt unless named).
 - **Ladder span from an I_U-scaled correction (design review C3).** The end followers' source currents were
   corrected by 5 I_U; I_U falls ~40 % at ss while the res_high_po ladder current hardly moves (span 3.6 % short
   at ss, 3.5 % long at ff). Fix: every correction is a multiple of I_R, the current of a res_high_po replica of
-  the ladder (R_R from the top end to a node held near F(vrefn) by a small lvt follower). Tracked span error
-  from the T/H follower's transfer: +3.7 / -3.5 % (ss / ff) before, within +-0.7 % after (op runs while designing).
-- **First replica follower: the correction 8-20 % short, moving with the corner.** The replica's own follower
-  (W = 1.2-4, carrying I_R alone, drain on an nMOS diode at ~0.5 V) held its node 25-100 mV from F(vrefn): its
-  density does not follow I_U, and the L = 0.35 lvt device's DIBL at 0.5 V less drain voltage is ~80 mV (found
-  by comparing it with the well replica of the same width and density, drain on vss: within 10 mV). Fix: the
-  replica follower is the well replica's device at the well replica's 1.25 I_U (taken back out at its drain) plus
-  I_R, so its offset is ~75-100 mV at every corner, and R_R is shortened for it.
-- **The held transfer is ~2.3 % steeper than the tracked one (design review C3).** The switch's charge depends on
-  the input (th_span with the first cut's T/H: held gain error +2.1 / +6.1 / +1.5 % at tt / ss / ff with a tracked
-  error of -0.2 / +2.9 / -0.6 % from the replica ladder alone). A dummy of W = 33 (three quarters of the switch)
-  nulls the slope but is not the specification's half-size dummy and puts the held common mode ~+22 mV off
-  the ladder centre (budget 20): not taken. Fix: C_H doubled to 0.92 pF (slope 1.5 %, common-mode pedestal
-  halved), and the taps reach ~0.8 % of the span beyond each end follower through an end resistor fed by the
-  replica's current (a resistor ratio). Held gain error after: RESULT_GAIN.
-- **The end extension's current is a difference (21 I_R - I_L):** 1 % of I_R moves each end by ~0.3 mV, so the
-  replica's length is set on th_span's held figures, and mismatch of the replica follower and the mirrors moves
-  the span by a few 0.1 % (estimated, not run with mismatch). A sampled replica of the pedestal (switch, half
-  dummy and C_H on vrefp and vrefn, clocked by phs/phsb) would follow the held transfer exactly at every
-  corner, but needs phs and phsb as ladder ports (fosca_core's generator is not the front end's): proposed.
+  the ladder (R_R from r17 to a node br held near F(vrefn) by a small lvt follower, XRB). Tracked span against
+  the T/H follower: +3.7 / -3.5 % (ss / ff) before, within +-0.7 % with the first replica (th_span, block
+  version, while designing).
+- **Replica follower off by 25-135 mV, moving with the corner.** XRB carrying I_R alone (W = 1.2-4, drain on an
+  nMOS diode at ~0.5 V) sat 25-100 mV from F(vrefn): its density does not follow I_U, and the L = 0.35 lvt
+  device's DIBL over the 0.5 V it loses in drain voltage is ~80 mV (compared with the well replica of the same
+  width and density, drain on vss: within 10 mV). Fix: XRB is the well replica's device carrying one I_U
+  (taken back out at its drain by a 1:1 mirror) plus I_R; its offset stays ~80-135 mV and R_R is shortened
+  for it. A 2.5:1 subtraction mirror of small devices was 15 % off (ladder span 7 % short at ss): 1:1 now.
+- **The held transfer is steeper than the tracked one (design review C3).** The switch's charge depends on the
+  input: held gain +2.3 % over tracked with the first cut's C_H (block th_span). A dummy of W = 33 (three
+  quarters of the switch) nulls the slope but is not the specification's half-size dummy and puts the held
+  common mode ~+22 mV off the ladder centre (budget 20): not taken. C_H doubled to 0.92 pF: +1.5 %.
+- **End resistors fed by the replica (tried, removed).** Taps beyond the followers through ~578 ohm carrying
+  (21 I_R - I_L) follow the held gain as a resistor ratio, but that difference makes 1 % of I_R move each end
+  by 0.3 mV, and the 23 mirror gates of 20 um2 on a 2.4 uA diode took ~750 ns to start (scan at ss read
+  code 0 for code 3: the span had not formed when the clock started). Fix: the ends stay on the followers; the
+  correction sources 2 I_R more than I_L at r17 and sinks 2 I_R more at r0, which moves each end out by
+  ~ΔI/gm, and the mirrors are 2 um2 devices (the diode nodes settle by 300 ns at ss).
+- **The clocked converter's held transfer differs from the block bench's.** th_span on fosca_core (latches
+  firing, lclk with its real load), read 30 ps before lclk's rise: +0.1 / +2.3 / +3.3 % gain error at ss / tt /
+  ff with the replica length that the block bench (no latches) put at -0.1 / 0.0 / +0.9 %. Not yet
+  understood (candidates: the array's recovery from the latches' kick coupling into hp/hn and through the
+  follower's Cgs into the hold node; the timing of lclk). The replica's length is set on the clocked run
+  (strips l = 15.0): gain error -1.34 / +0.06 / +1.81 % at ss / tt / ff, held levels at +-0.4 V within 0.34 LSB
+  of the ladder's line (th_span, `signoff sim signoff/fosca_flash.toml th_span --corner X`), against
+  +6.1 / +2.5 / -1.5 % for the first cut (block th_span). The spread over corners (3.1 %) is what one
+  length leaves: open until the ladder sees the pedestal itself. Open: a sampled replica of the pedestal (switch, half dummy and C_H on vrefp and vrefn,
+  clocked by phs/phsb) would follow the held transfer at every corner, but needs phs and phsb as ladder ports
+  (fosca_core's generator is not the front end's): proposed.
+- **Taps kicked by the latches (design review C1).** 1 pF MIM on each of r1..r16 (about ten times a tap's own
+  gates; more would slow the ladder's start-up past the benches' 400 ns clock start). th_span at tt, largest
+  excursion within 1.5 ns after lclk's rise at vid = 0: r4 / r8 / r13 71.7 / 53.7 / 29.8 mV without the MIM,
+  8.0 / 5.2 / 2.3 mV with it (ten times less; the same run with the 16 capacitors deleted from the netlist, not a
+  bench of the project). Open: with the capacitors the kick's residue decays over nanoseconds and is still on
+  the taps at the next lclk: the taps' centre sits 9.6 mV lower against the held common mode than without them.
+  The trip bench's systematic DNL (no mismatch) is the figure that judges it: not run here.
+- **Held common mode against the ladder centre (design review C4).** th_span (fosca_core, read 30 ps before
+  lclk's rise, vid = 0): -6.1 / -9.0 / -10.9 mV at ss / tt / ff (budget 20 mV; -13.3 mV at +-0.4 V at ff),
+  against -14 mV at ff for the first cut; C_H doubled halved the switch's common-mode pedestal (block th_span
+  at ff: -12.6 -> -7.4 mV). Not shown: the end thresholds with the held CM moved by it (the array bench is not
+  the front end's); by the review's estimate (-14 mV moved thresholds 1-3 and 29-31 by ~3 mV) -11 mV moves
+  them ~2.3 mV, ~0.09 LSB, over the 0.05 LSB at which the brief asks for a fix: open.
+- **Hold node after the sampling instant (design review C5).** th_acq at ss (block bench: T/H, array, ladder,
+  no latches), the step's trace on the differential hold node (the stepped sample less the next, unstepped one):
+  0.38 mV after the sampling instant and 1.20 mV (0.048 LSB) at lclk's rise with the first cut's C_H; 0.66 and
+  1.20 mV with C_H = 0.92 pF (the growth after the sampling instant falls from 0.82 to 0.54 mV). Under the
+  0.05 LSB at which the brief asks for a fix, so no slew assist for this; the review's hand estimate (6-9 mV)
+  did not hold.
+- **T/H acquisition 0.7 ns into track (row th_acq, attempt).** Hypothesis: the follower's gate charge, returned
+  through 50 ohm + Ron, is filtered by C_H, so a larger C_H lowers the error. C_H doubled (0.46 -> 0.92 pF): th_acq
+  at tt 5.25 -> 5.26 mV (no change), at ss 3.9 -> 0.40 mV at 0.7 ns but 2.5 mV at 1.0 ns (the error rings
+  through zero): the hypothesis is wrong. The error decays with ~0.4 ns, the rising follower's slewing (1 mA into
+  ~2 pF, 0.5 V/ns for a 0.4 V step), not the RC of the hold node. A slew assist (extra pull-up current for the
+  first ~0.4 ns of track) costs ~0.2 mA on average against a T/H budget already at 3.78 of 3.8 mW; a flipped
+  follower would change the transfer the ladder copies. Open (signoff/pending: th_acq).
 - **Open: bias power 0.53 mW at ff** (its budget, 0.4 mW, is stated at tt, where it is 0.36 mW).
 
 ## Latch and logic (fosca_latch, rtl/fosca_encoder.sv, the cosimulation)
