@@ -28,7 +28,7 @@
 * more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
 * after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB (~6 tau, 80-90 ns) before the
 * benches' clock starts at 400 ns; 16 x 484 um2 of MIM.
-* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R (~67 uA) = ~0.61 mA (~1.1 mW at tt).
+* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R: 1.02 mW at tt (th_hd3; budget 1.1 mW).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17
 XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
