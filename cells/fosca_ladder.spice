@@ -1,34 +1,114 @@
-* fosca_ladder: reference ladder whose span and centre follow the T/H follower.
+* fosca_ladder: reference ladder whose span and centre follow the T/H's held transfer.
 * Two end followers, 1/4-scale replicas of the T/H follower (one W=25 L=0.35 pfet_01v8_lvt finger against the
 * T/H's four, 25 I_U against 100: the same density, 10 uA/um), each with its own 1/20 well replica as in the
-* T/H, drive the ends of 17 equal res_high_po segments: r0 = F(vrefn), r17 = F(vrefp),
-* r_i = F(vrefn) + i (F(vrefp) - F(vrefn))/17.
-* Ladder current I_L ~ 5 I_U at tt (span ~0.39 V over 17 x ~482 ohm): it flows out of the top follower's source
-* and into the bottom follower, so the top source is 25 + 5 units and the bottom one 25 - 5 units, and each end
-* pMOS runs at the T/H follower's current density (then F is the T/H's transfer, pedestal apart).
-* The correction is a multiple of the constant-gm I_U, which does not track the res_high_po ladder current
-* over corners (at ss I_U falls ~40 % while I_L falls less): the residue moves both ends' Vsg apart and makes a
-* span (converter gain) error. I_L is half of the first cut's (segments of 2 x 2 strips, 482 ohm), so that
-* residue halves (the span error falls by ~0.7, below: part of it is not I_L); the strip area a segment doubles,
-* so tap mismatch should fall by 1/sqrt(2) (from area; not run). Tap resistance doubles (~2 kohm mid-ladder).
-* Supply: 30 + 20 + 2 x 1.25 units = 52.5 I_U = 0.525 mA (0.95 mW at tt); I_L recirculates.
-* Measured (benches/th_hd3.sp, DC in track, ends against the T/H follower at the reference levels):
-*   top / bottom -0.3 / +0.9 mV at tt, -6.7 / +7.3 mV at ss, +6.9 / -7.1 mV at ff: span 3.6 % short at ss and
-*   3.5 % long at ff (first cut, I_L ~ 10 I_U: -12.1 / +8.3 and +9.5 / -10.0 mV, 5 %).
+* T/H, drive the ends of 17 equal res_high_po segments (R_L = 17 x ~482 ohm): r17 ~ F(vrefp), r0 ~ F(vrefn),
+* r_i = r0 + i (r17 - r0)/17, F the T/H follower's tracked transfer. The ladder current I_L = (r17 - r0)/R_L
+* (~48 uA at tt) leaves r17 and enters r0.
+* Correction currents (design review C3): the end pMOS run at the T/H follower's density only if I_L is supplied
+* at r17 and removed at r0 beside them. The first cut added and took a multiple of the constant-gm I_U, which
+* falls ~40 % at ss while the res_high_po I_L hardly moves: span 3.6 % short at ss, 3.5 % long at ff. Here
+* every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/10 from a res_high_po replica of the ladder
+* (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17
+* (I_L + I_R + 2 I_R) and 12 I_R sunk from r0 (I_L + 2 I_R).
+* The 2 I_R beyond I_L (with br's offset, I_R comes out ~0.12 I_L, so ~0.4 I_L at tt) put the top follower above
+* and the bottom one below 25 units: each end moves out by ~ΔI/gm, so the taps' span is wider than F's. That is
+* the held transfer: the switch's charge depends on the input (held gain ~1.5 % above the tracked one with
+* C_H = 0.92 pF), and the latches compare the held signal in the clocked converter, where the held transfer
+* is steeper still at tt and ff (th_span on fosca_core; docs/failures.md). ΔI/gm over the span is ~ΔI/(I_L gm R_L):
+* gm of a device on the constant-gm bias times a res_high_po resistance, which the bias holds near constant.
+* XRB is the well replica's device (W = 1.25) at one I_U (taken back out at its drain by a 1:1 mirror, so the
+* nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
+* sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~80-135 mV above F(vrefn) at every
+* corner; R_R's length (~51 kohm) is set on th_span's clocked held transfer. An error e in I_R moves each end by
+* ~e x 16 mV (I_L/gm).
+* The mirrors are small (2 um2 a device): the diode nodes carry ~30 gates and must settle from start-up within
+* the 400 ns before the benches' clock starts (a first try with 20 um2 devices and I_R = I_L/20 took ~750 ns).
+* Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
+* L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
+* more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
+* after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB (~6 tau, 80-90 ns) before the
+* benches' clock starts at 400 ns; 16 x 484 um2 of MIM.
+* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R: 1.02 mW at tt (th_hd3; budget 1.1 mW).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17
 XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSt0 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
-XCSt1 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
-XCSt2 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 3/3: 30 units = 25 + 5 (ladder current), L = 1 as the vbp unit
+XCSt0 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSt1 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSt2 r17 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFt vss vrefp wellt wellt sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCt wellt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
 * ---- bottom end follower: vrefn -> r0
 XFb vss vrefn r0 wellb sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
-XCSb0 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/2: 20 units = 25 - 5 (ladder current), L = 1 as the vbp unit
-XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/2: 20 units = 25 - 5 (ladder current), L = 1 as the vbp unit
+XCSb0 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 1/3: 25 units in all (the follower's own 1/4 of 100), L = 1 as the vbp unit
+XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=80.29 ps=160.58 $ source finger 2/3: 10 units
+XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
+* ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/10 (~4.8 uA at tt), tracking the ladder's res_high_po over corners
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 1 of 14: 14 x ~3.6 kohm = R_R ~ 51 kohm; length set so that the taps' span meets the held transfer at lclk (th_span on fosca_core at tt, ss, ff)
+XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 2 of 14
+XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 3 of 14
+XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 4 of 14
+XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 5 of 14
+XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 6 of 14
+XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 7 of 14
+XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 8 of 14
+XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 9 of 14
+XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 10 of 14
+XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 11 of 14
+XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 12 of 14
+XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 13 of 14
+XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 14 of 14
+XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br near F(vrefn): the well replica's device at one I_U plus I_R (~1/3), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
+XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit into br: XRB's share that follows the end followers' bias
+XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the same vbp unit as XRBS: the reference of the subtraction below
+XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode (a vbn unit)
+XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of I_R: 2 um2, L = 1 for output resistance; small so that dr (14 gates) settles in ~25 ns from start-up
+XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 1 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 2 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 3 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 4 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 5 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 6 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 7 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 8 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 9 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 10 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 11 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 12 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_R into the pMOS diode of the top correction
+XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of I_R: W/L = 8 for a low Vdsat, so its copies stay saturated at ss (vdd - r17 ~ 0.3 V); 2 um2, so dp (14 gates) settles in ~50 ns
+XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+* ---- tap decoupling (design review C1): 1 pF MIM (w = l = 22 um) on each of r1..r16 to vss
+XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r1: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r2: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r3: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r4: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r5: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r6: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r7: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD8 r8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r8: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD9 r9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r9: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r10: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r11: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD12 r12 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r12: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD13 r13 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r13: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r14: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD15 r15 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r15: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD16 r16 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r16: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
 * ---- 17 segments r0 (vrefn end) ... r17 (vrefp end); each two parallel branches of two series strips,
 *      W = 5.73 (the kit's widest), l = 7.4, one orientation: ~482 ohm a segment, 4 x 42 um2 of strip a segment
 XR0a r0 r0m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 1, strip 1
