@@ -26,8 +26,10 @@ xbias vbn vbp vdd 0 fosca_bias
 xlad vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd 0 fosca_ladder
 * vid: DC sweep value; in the transient a full-scale step -0.4 -> +0.4 V in 20 ps at t = 0.1 ns (hold start)
 vvid vid 0 dc 0 pwl(0 -0.4 100p -0.4 120p 0.4)
-bhp hp 0 v = (v(r0)+v(r17))/2 + v(vid)/2*(v(r17)-v(r0))/0.425
-bhn hn 0 v = (v(r0)+v(r17))/2 - v(vid)/2*(v(r17)-v(r0))/0.425
+* cmo: the held common mode's offset from the ladder centre, 0 but in section 2b
+vcmo cmo 0 dc 0
+bhp hp 0 v = (v(r0)+v(r17))/2 + v(cmo) + v(vid)/2*(v(r17)-v(r0))/0.425
+bhn hn 0 v = (v(r0)+v(r17))/2 + v(cmo) - v(vid)/2*(v(r17)-v(r0))/0.425
 xarr hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vbn eqb op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31 op32 on32 vdda 0 fosca_array
 * the bench's variants (benches/fosca_array_variants.spice, generated with the product): the ring opened, and the
 * product with 1 mV added in preamp 8's ip; their own supply, so i(vdda) is the product's alone
@@ -141,6 +143,47 @@ end
 let erro = (xo - (vector(33) - 16)*lsb)/lsb
 let end_err_open_lsb = max(max(abs(erro[1]), abs(erro[2])), max(abs(erro[30]), abs(erro[31])))
 print end_err_open_lsb
+
+* ---- 2b. end thresholds with the held common mode 11 mV below the ladder centre (design review C4) ----------
+* -11 mV: the held CM minus the ladder centre that the th_span bench measured at ff (-6 / -9 mV at ss / tt), the worst.
+alter vcmo dc=-0.011
+let xc = vector(33)*0
+alter vvid dc=-0.40
+alter @vvid[pwl] = [ 0 -0.40 350n -0.33 ]
+tran 1n 350n 0 1n
+let vv = v(vid)
+let n = length(vv)
+let step = vv[1] - vv[0]
+foreach k 1 2
+  let d = v(op$k) - v(on$k)
+  let nneg = mean(d lt 0)*n
+  let xc[$k] = 1e3
+  if (nneg gt 0.5) & (nneg lt n - 0.5)
+    let xc[$k] = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
+  end
+end
+alter vvid dc=0.33
+alter @vvid[pwl] = [ 0 0.33 350n 0.40 ]
+tran 1n 350n 0 1n
+let vv = v(vid)
+let n = length(vv)
+let step = vv[1] - vv[0]
+foreach k 30 31
+  let d = v(op$k) - v(on$k)
+  let nneg = mean(d lt 0)*n
+  let xc[$k] = 1e3
+  if (nneg gt 0.5) & (nneg lt n - 0.5)
+    let xc[$k] = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
+  end
+end
+alter vcmo dc=0
+let errc = (xc - (vector(33) - 16)*lsb)/lsb
+let err1_cm_lsb = errc[1]
+let err2_cm_lsb = errc[2]
+let err30_cm_lsb = errc[30]
+let err31_cm_lsb = errc[31]
+let end_err_cm_lsb = max(max(abs(errc[1]), abs(errc[2])), max(abs(errc[30]), abs(errc[31])))
+print err1_cm_lsb err2_cm_lsb err30_cm_lsb err31_cm_lsb end_err_cm_lsb
 
 * ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a 0.2 mV ramp of both (its lag and the grid's interpolation error are common to the two) -----
 * Preamp 8 alone would move its threshold by 1 mV / g_lad at the input; F = that / the largest shift
