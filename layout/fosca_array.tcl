@@ -1,0 +1,323 @@
+# fosca_array: the preamplifier array of fosca-flash, drawn in Magic from the sky130 kit's device generators.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fosca_array.tcl
+# writes build/layout/fosca_array.gds (and .mag files). Schematic: cells/fosca_array.spice, cells/fosca_preamp.spice.
+#
+# Floorplan (x along the row, y up; um):
+#   - one resistor unit u = 3.33 um wide (res_high_po w 2.85 l 11 plus the 0.48 um unit spacing), one orientation;
+#   - preamp pitch P = 10 u = 33.3 um, so the latch pitch is 16.65 um: preamp p serves the latch of its own odd k
+#     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
+#   - bottom: input buses (metal2, one track a net), then the preamp row: per preamp, tail TA, pair A as four
+#     fingers in the order A B B A (common centroid), the equaliser, pair B as B A A B, tail TB;
+#   - resistor row 1: per column the six load units and the four averaging halves, in one serpentine per
+#     polarity; resistor row 2: the termination R_T and closing halves of each end as one serpentine
+#     (NT + 2 NC units at each end), dummy units between them and at both ends of both rows;
+#   - top: the two dummy latch-input nfets on the closing midpoints, and the output pins (metal3).
+#   Dummy preamps (pair fingers with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
+#   signoff's LVS drops them as shorted dummies.
+# Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
+
+set NT 52   ;# units of each termination resistor R_T (termination sweep, architecture's triple-cross section)
+set NC 4    ;# units of each closing half R_A'/2
+set NP 18   ;# preamps p = 0..17
+
+if {$NT % 2 || $NC % 2} { puts stderr "NT and NC must be even (the end nodes sit at the serpentine's bottom)"; exit 1 }
+
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+
+# ---------------------------------------------------------------- helpers (um in, internal units of 5 nm)
+proc iu {v} { return [expr {int(round($v * 200.0))}] }
+proc bx {x1 y1 x2 y2} { box values [iu $x1] [iu $y1] [iu $x2] [iu $y2] }
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# wires: horizontal and vertical segments of a given width centred on the line
+proc hw {layer y x1 x2 w} { if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}; rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+proc vw {layer x y1 y2 w} { if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}; rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+proc m1h {y x1 x2} { hw metal1 $y $x1 $x2 0.26 }
+proc m1v {x y1 y2} { vw metal1 $x $y1 $y2 0.26 }
+proc m2h {y x1 x2} { hw metal2 $y $x1 $x2 0.30 }
+proc m2v {x y1 y2} { vw metal2 $x $y1 $y2 0.30 }
+proc m3v {x y1 y2} { vw metal3 $x $y1 $y2 0.30 }
+proc m3h {y x1 x2} { hw metal3 $y $x1 $x2 0.30 }
+proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc v1 {x y} { sq metal1 $x $y 0.19; sq metal2 $x $y 0.19; sq via1 $x $y 0.13 }
+proc v2 {x y} { sq metal2 $x $y 0.23; sq metal3 $x $y 0.25; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
+proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc v23 {x y} { v2 $x $y; v3 $x $y }
+proc pin {name layer x y} { bx [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]; label $name c $layer }
+
+# device generators: one cell each, placed by centre
+proc gen {args} {
+    box values 0 0 0 0
+    set inst tmp[incr ::ngen]
+    eval magic::gencell $args
+    select cell [lindex $args 1]
+    set cd [instance list celldef]
+    set b [box values]
+    delete
+    select clear
+    set ::half($cd) [list [expr {([lindex $b 2]-[lindex $b 0])/400.0}] [expr {([lindex $b 3]-[lindex $b 1])/400.0}]]
+    return $cd
+}
+proc place {cd x y} {
+    bx $x $y $x $y
+    getcell $cd child 0 0
+    select clear
+}
+
+load fosca_array -force
+snap internal
+set ngen 0
+set RES  [gen sky130::sky130_fd_pr__res_high_po_2p85 g1 w 2.85 l 11 guard 0]
+set FING [gen sky130::sky130_fd_pr__nfet_01v8 g2 w 16 l 0.25 nf 1 guard 0 topc 1 botc 1]
+set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
+set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
+set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
+load fosca_array
+snap internal
+
+# ---------------------------------------------------------------- grid
+set u 3.33
+set P [expr {10*$u}]
+set X0 [expr {3*$u}]                      ;# left dummy column
+proc XC {c} { return [expr {$::X0 + $c*$::P}] }
+set XEND [expr {[XC $NP] + 3*$u}]
+# y levels
+set YTRK0 14.5                            ;# top input track; tracks go down 0.6 um each
+set YP 25.0                               ;# preamp row centre
+set YTP 35.0 ; set YTN 35.8               ;# channel A: averaging links p -> p+1
+set YR1 44.58                             ;# resistor row 1 centre
+set YVDD 54.0                             ;# vdd rail (metal1, 2 um)
+set YT1 56.0 ; set YT2 56.8 ; set YT3 57.6  ;# channel B: ap0, ap17, an0/an17
+set YR2 66.38                             ;# resistor row 2 centre
+set YDL 81.0                              ;# dummy latch-input nfets
+set YTOP 89.0
+set PT 6.5                                ;# resistor pad centre from the unit centre (pads 5.475..7.52)
+
+# input tracks, top to bottom
+set tracks [list vbn eqb hp hn]
+for {set i 0} {$i < $NP} {incr i} { lappend tracks r$i }
+set k 0
+foreach t $tracks { set YIN($t) [expr {$YTRK0 - 0.6*$k}]; incr k }
+foreach t $tracks {
+    m2h $YIN($t) 0 $XEND
+    pin $t metal2 0.3 $YIN($t)
+}
+
+# ---------------------------------------------------------------- resistor units
+# res_unit x y: unit centred at (x, y); pads at y +- PT
+proc res {x y} { place $::RES $x $y }
+proc padstrap {y x1 x2} { rect metal1 $x1 [expr {$y-1.0}] $x2 [expr {$y+1.0}] }
+# a dummy unit: both pads on vss through metal2 and the metal4 rail at its row
+proc resdummy {x y} {
+    res $x $y
+    v1 $x [expr {$y+$::PT}]; v1 $x [expr {$y-$::PT}]
+    m2v $x [expr {$y-$::PT}] [expr {$y+$::PT}]
+    v23 $x $y
+}
+proc sx {g} { return [expr {$::X0 + ($g+0.5)*$::u}] }   ;# centre of slot g of a row
+proc gx {g} { return [expr {$::X0 + $g*$::u}] }         ;# gap before slot g
+
+# ---------------------------------------------------------------- row 1: loads and averaging
+set b1 [expr {$YR1-$PT}] ; set t1 [expr {$YR1+$PT}]
+for {set p 0} {$p < $NP} {incr p} {
+    set g0 [expr {10*$p}]
+    for {set s 0} {$s < 10} {incr s} {
+        set x [sx [expr {$g0+$s}]]
+        if {$p == $NP-1 && ($s == 3 || $s == 4 || $s == 8 || $s == 9)} { resdummy $x $YR1 } else { res $x $YR1 }
+    }
+    # loads: L1 (top vdd) - lp1 (bottom) - L2 - lp2 (top) - L3 - out (bottom); same for the negative side at s5..s7
+    foreach s0 {0 5} {
+        set xa [sx [expr {$g0+$s0}]]
+        rect metal1 [expr {$xa-1.405}] $t1 [expr {$xa+1.405}] [expr {$YVDD+0.5}]
+        padstrap $b1 [sx [expr {$g0+$s0}]] [sx [expr {$g0+$s0+1}]]
+        padstrap $t1 [sx [expr {$g0+$s0+1}]] [sx [expr {$g0+$s0+2}]]
+    }
+    if {$p < $NP-1} {
+        # out - a (bottom), a - mid - b (top); b's bottom goes to the next preamp's output on track P / N
+        padstrap $b1 [sx [expr {$g0+2}]] [sx [expr {$g0+3}]]
+        padstrap $t1 [sx [expr {$g0+3}]] [sx [expr {$g0+4}]]
+        padstrap $b1 [sx [expr {$g0+7}]] [sx [expr {$g0+8}]]
+        padstrap $t1 [sx [expr {$g0+8}]] [sx [expr {$g0+9}]]
+        # mids: metal3 up to the top edge
+        foreach {s nm} [list 4 op[expr {2*$p}] 9 on[expr {2*$p}]] {
+            set x [gx [expr {$g0+$s}]]
+            v12 $x $t1
+            m3v $x $t1 $YTOP
+            pin $nm metal3 $x [expr {$YTOP-0.3}]
+        }
+        # b -> next column on tracks P and N
+        foreach {s y sn} [list 4 $YTP 3 9 $YTN 8] {
+            set x [sx [expr {$g0+$s}]]
+            m1v $x $b1 $y
+            v1 $x $y
+            m2h $y $x [gx [expr {$g0+10+$sn}]]
+        }
+    }
+    # outputs of preamp p: op at 3u (2.5u on the last column), on at 8u (7.5u)
+    foreach {s y pol} [list 3 $YTP p 8 $YTN n] {
+        if {$p == $NP-1} { set x [sx [expr {$g0+$s-1}]] } else { set x [gx [expr {$g0+$s}]] }
+        m1v $x $b1 $y
+        v12 $x $y
+        set XO($pol,$p) $x
+    }
+}
+# end dummies of row 1 and row 2
+foreach y [list $YR1 $YR2] {
+    foreach g {-3 -2 -1 180 181 182} { resdummy [sx $g] $y }
+}
+
+# ---------------------------------------------------------------- row 2: termination and closing, dummies
+set LB [expr {$NT + 2*$NC}]
+if {2*$LB > 180} { puts stderr "R_T and closing do not fit in one row (2 x $LB > 180 units)"; exit 1 }
+set b2 [expr {$YR2-$PT}] ; set t2 [expr {$YR2+$PT}]
+proc serpentine {g0 n y} {
+    for {set i 0} {$i < $n} {incr i} { res [sx [expr {$g0+$i}]] $y }
+    for {set i 0} {$i < $n-1} {incr i} {
+        if {$i % 2 == 0} { set yy [expr {$y+$::PT}] } else { set yy [expr {$y-$::PT}] }
+        padstrap $yy [sx [expr {$g0+$i}]] [sx [expr {$g0+$i+1}]]
+    }
+}
+set gR [expr {180 - $LB}]
+serpentine 0 $LB $YR2
+serpentine $gR $LB $YR2
+for {set g $LB} {$g < $gR} {incr g} { resdummy [sx $g] $YR2 }
+# stubs from the bottom pads of row 2 down to channel B's tracks
+proc stub2 {x ytrk} { m1v $x $::b2 $ytrk; v1 $x $ytrk }
+stub2 [sx 0] $YT1                         ;# ap0: start of rt0
+stub2 [gx $NT] $YT3                       ;# an0: rt0 end, closing 1 start
+stub2 [sx [expr {$LB-1}]] $YT2            ;# ap17: closing 1 end
+stub2 [sx $gR] $YT2                       ;# ap17: start of rt17
+stub2 [gx [expr {$gR+$NT}]] $YT3          ;# an17: rt17 end, closing 2 start
+stub2 [sx 179] $YT1                       ;# ap0: closing 2 end
+m2h $YT1 [sx 0] [sx 179]
+m2h $YT2 [sx [expr {$LB-1}]] $XO(p,17)
+m2h $YT3 $XO(n,0) [gx $NT]
+m2h $YT3 [gx [expr {$gR+$NT}]] $XO(n,17)
+# the interface amplifiers' outputs reach channel B on metal3
+foreach {pol p y} [list p 0 $YT1 n 0 $YT3 p 17 $YT2 n 17 $YT3] {
+    m3v $XO($pol,$p) $YTP $y
+    v2 $XO($pol,$p) $y
+}
+# preamps 1..16: outputs up to the top edge
+for {set p 1} {$p < $NP-1} {incr p} {
+    m3v $XO(p,$p) $YTP $YTOP ; pin op[expr {2*$p-1}] metal3 $XO(p,$p) [expr {$YTOP-0.3}]
+    m3v $XO(n,$p) $YTN $YTOP ; pin on[expr {2*$p-1}] metal3 $XO(n,$p) [expr {$YTOP-0.3}]
+}
+# vdd rail
+rect metal1 0 [expr {$YVDD-1.0}] $XEND [expr {$YVDD+1.0}]
+pin vdd metal1 0.3 $YVDD
+
+# dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss)
+foreach {gm nm} [list [gx [expr {$NT+$NC}]] cpn [gx [expr {$gR+$NT+$NC}]] cnp] {
+    place $DL $gm $YDL
+    # gate: top pad at YDL + hy - 0.3 or so; extend and take it down to the midpoint on metal3
+    set yg [expr {$YDL + 5.12}]
+    v12 $gm $yg
+    v12 $gm $b2
+    m3v $gm $b2 $yg
+    # drain, source, guard ring to vss on metal2, then the metal4 rail
+    m2h $YDL [expr {$gm-1.3}] [expr {$gm+1.3}]
+    foreach dx {-1.065 -0.495 0.495 1.065} { v1 [expr {$gm+$dx}] $YDL }
+    v23 [expr {$gm+1.065}] $YDL
+}
+
+# ---------------------------------------------------------------- preamps
+# finger positions (x from the column's left edge)
+set TAX 5.0 ; set TBX 29.4 ; set EQX 18.2
+set FA {11.3 12.8 14.3 15.8}
+set FB {20.6 22.1 23.6 25.1}
+set yop [expr {$YP+1.0}] ; set yon [expr {$YP-1.0}]
+set ysa [expr {$YP+4.0}] ; set yss [expr {$YP-4.0}]
+m2h $yss 0 $XEND                          ;# vss line of the preamp row
+pin vss metal2 0.3 $yss
+proc finger {x} { place $::FING $x $::YP }
+# a pair as A B B A: gate A on the top bar, gate B on the bottom bar; returns nothing
+proc pair {xs dA dB s gA gB} {
+    global YP
+    lassign $xs x0 x1 x2 x3
+    foreach x $xs { finger $x }
+    # top bar (A: fingers 0 and 3), bottom bar (B: fingers 1 and 2)
+    foreach x [list $x0 $x3] { rect metal1 [expr {$x-0.145}] [expr {$YP+8.16}] [expr {$x+0.145}] [expr {$YP+8.98}] }
+    rect metal1 [expr {$x0-0.145}] [expr {$YP+8.70}] [expr {$x3+0.145}] [expr {$YP+8.98}]
+    foreach x [list $x1 $x2] { rect metal1 [expr {$x-0.145}] [expr {$YP-8.98}] [expr {$x+0.145}] [expr {$YP-8.16}] }
+    rect metal1 [expr {$x1-0.145}] [expr {$YP-8.98}] [expr {$x2+0.145}] [expr {$YP-8.70}]
+    # strips: finger 0 and 1 drain on the left, 2 and 3 drain on the right (mirror about the pair's centre)
+    v1 [expr {$x0-0.27}] $dA ; v1 [expr {$x3+0.27}] $dA
+    v1 [expr {$x1-0.27}] $dB ; v1 [expr {$x2+0.27}] $dB
+    foreach x [list [expr {$x0+0.27}] [expr {$x1+0.27}] [expr {$x2-0.27}] [expr {$x3-0.27}]] { v1 $x $s }
+    # gates down to the input tracks
+    v12 $x0 [expr {$YP+8.84}]
+    m3v $x0 [expr {$YP+8.84}] $::YIN($gA) ; v2 $x0 $::YIN($gA)
+    set xb [expr {($x1+$x2)/2.0}]
+    v12 $xb [expr {$YP-8.84}]
+    m3v $xb [expr {$YP-8.84}] $::YIN($gB) ; v2 $xb $::YIN($gB)
+}
+proc tail {x s} {
+    global YP
+    place $::TAIL $x $YP
+    # gate pads joined on top, to vbn
+    rect metal1 [expr {$x-2.415}] [expr {$YP+7.005}] [expr {$x+2.415}] [expr {$YP+7.235}]
+    v12 $x [expr {$YP+7.12}]
+    m3v $x [expr {$YP+7.12}] $::YIN(vbn) ; v2 $x $::YIN(vbn)
+    foreach dx {-2.58 0 2.58 -3.15 3.15} { v1 [expr {$x+$dx}] $::yss }
+    foreach dx {-1.29 1.29} { v1 [expr {$x+$dx}] $s }
+}
+for {set p 0} {$p < $NP} {incr p} {
+    set xc [XC $p]
+    set q [expr {$NP-1-$p}]
+    set fa {} ; foreach f $FA { lappend fa [expr {$xc+$f}] }
+    set fb {} ; foreach f $FB { lappend fb [expr {$xc+$f}] }
+    # pair A: ip = hp on fingers 0, 3 (drain on), rp = r_p on fingers 1, 2 (drain op)
+    pair $fa $yon $yop $ysa hp r$p
+    # pair B: in = hn on fingers 0, 3 (drain op), rn = r_(17-p) on fingers 1, 2 (drain on)
+    pair $fb $yop $yon $ysa hn r$q
+    tail [expr {$xc+$TAX}] $ysa
+    tail [expr {$xc+$TBX}] $ysa
+    m2h $ysa [expr {$xc+$TAX-1.5}] [expr {[lindex $fa 3]+0.5}]
+    m2h $ysa [expr {[lindex $fb 0]-0.5}] [expr {$xc+$TBX+1.5}]
+    m2h $yop [expr {$xc+8.0}] [expr {[lindex $fb 3]+0.5}]
+    m2h $yon [expr {[lindex $fa 0]-0.5}] [expr {$xc+26.8}]
+    # equaliser: source op, drain on, gate eqb (bottom pad), n-well ring on vdd
+    set xe [expr {$xc+$EQX}]
+    place $EQ $xe $YP
+    v1 [expr {$xe-0.22}] $yop ; v1 [expr {$xe+0.22}] $yon
+    rect metal1 [expr {$xe-0.145}] [expr {$YP-2.9}] [expr {$xe+0.145}] [expr {$YP-2.1}]
+    v12 $xe [expr {$YP-2.7}]
+    m3v $xe [expr {$YP-2.7}] $YIN(eqb) ; v2 $xe $YIN(eqb)
+    v1 [expr {$xe-0.79}] $YP ; v1 [expr {$xe+0.79}] $YP
+    set xv [expr {$xc+5*$u}]
+    m2h $YP $xv [expr {$xe+0.9}]
+    v2 $xv $YP
+    m3v $xv $YP $YVDD
+    v12 $xv $YVDD
+    # outputs: metal3 from the op / on lines up to channel A
+    m3v $XO(p,$p) $yop $YTP ; v2 $XO(p,$p) $yop
+    m3v $XO(n,$p) $yon $YTN ; v2 $XO(n,$p) $yon
+}
+# dummy preamps at both ends: four fingers, gates, drains and sources on vss
+foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
+    set xs [list [expr {$xd-2.25}] [expr {$xd-0.75}] [expr {$xd+0.75}] [expr {$xd+2.25}]]
+    foreach x $xs {
+        finger $x
+        v1 [expr {$x-0.27}] $yss ; v1 [expr {$x+0.27}] $yss
+    }
+    rect metal1 [expr {$xd-2.25-0.385}] [expr {$YP+7.9}] [expr {$xd+2.25+0.385}] [expr {$YP+8.39}]
+    rect metal1 [expr {$xd-2.25-0.385}] [expr {$YP-8.39}] [expr {$xd+2.25+0.385}] [expr {$YP-7.9}]
+}
+
+# ---------------------------------------------------------------- vss grid on metal4
+foreach y [list $YR1 $YR2 $YDL] { rect metal4 0 [expr {$y-1.0}] $XEND [expr {$y+1.0}] }
+foreach x [list 0.9 [expr {$XEND-0.9}]] {
+    rect metal4 [expr {$x-0.6}] [expr {$yss-0.5}] [expr {$x+0.6}] [expr {$YDL+1.0}]
+    v23 $x $yss
+}
+pin vss metal4 0.9 $YR1
+
+# ---------------------------------------------------------------- write
+select top cell
+puts "fosca_array: [format %.2f [expr {$XEND}]] x [format %.2f [expr {$YTOP}]] um"
+writeall force
+gds write fosca_array.gds
+quit -noprompt
