@@ -3,6 +3,8 @@
 #   make mc SEEDS=10 CORNER=tt   every trip point of each fixed mismatch seed
 #   make scan VIN=0.12           the 31-bit thermometer word shifted out at that differential input (volts)
 #   make test                    what CI runs: signoff, the project's Python tests, the pending list
+#   make layout                  draws the preamplifier array in Magic: build/layout/fosca_array.gds
+#   make lvs                     signoff's drc, lvs and pex of the drawn array (signoff/fosca_array.toml)
 CORNER ?= tt
 TEMP ?= 27
 SEEDS ?= 10
@@ -11,7 +13,7 @@ PYTHON ?= python3
 CONFIG := signoff/fosca_flash.toml
 SIGNOFF_SIM := build/signoff/fosca_flash.sim
 
-.PHONY: sim mc scan test cosim core pytest signoff pending clean
+.PHONY: sim mc scan test cosim core pytest signoff pending clean layout lvs
 
 -include mk/encoder.mk
 
@@ -34,6 +36,17 @@ scan: cosim
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) vin=$(VIN)
 	signoff sim $(CONFIG) scan --corner $(CORNER) --at vid=$(VIN)
 	@$(PYTHON) scripts/collect.py scan $(SIGNOFF_SIM).scan/spec/scan build/scan
+
+# The drawn preamplifier array: Magic runs layout/fosca_array.tcl from the project's root.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/fosca_array.gds
+build/layout/fosca_array.gds: layout/fosca_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fosca_array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }
+
+lvs: layout
+	signoff run signoff/fosca_array.toml --only drc,lvs,pex
 
 pytest:
 	$(PYTHON) -m pytest -q tests

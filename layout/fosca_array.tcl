@@ -25,9 +25,10 @@ if {$NT % 2 || $NC % 2} { puts stderr "NT and NC must be even (the end nodes sit
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
+foreach f [glob -nocomplain *.mag] { file delete $f }   ;# draw from nothing: load would read an old cell
 
 # ---------------------------------------------------------------- helpers (um in, internal units of 5 nm)
-proc iu {v} { return [expr {int(round($v * 200.0))}] }
+proc iu {v} { return [expr {int(round($v * 200.0 + 1e-6))}] }
 proc bx {x1 y1 x2 y2} { box values [iu $x1] [iu $y1] [iu $x2] [iu $y2] }
 proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
 # wires: horizontal and vertical segments of a given width centred on the line
@@ -40,7 +41,7 @@ proc m2v {x y1 y2} { vw metal2 $x $y1 $y2 0.30 }
 proc m3v {x y1 y2} { vw metal3 $x $y1 $y2 0.30 }
 proc m3h {y x1 x2} { hw metal3 $y $x1 $x2 0.30 }
 proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc v1 {x y} { sq metal1 $x $y 0.19; sq metal2 $x $y 0.19; sq via1 $x $y 0.13 }
+proc v1 {x y} { rect metal1 [expr {$x-0.13}] [expr {$y-0.19}] [expr {$x+0.13}] [expr {$y+0.19}]; sq metal2 $x $y 0.19; sq via1 $x $y 0.13 }
 proc v2 {x y} { sq metal2 $x $y 0.23; sq metal3 $x $y 0.25; sq via2 $x $y 0.14 }
 proc v3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
@@ -93,7 +94,7 @@ set YT1 56.0 ; set YT2 56.8 ; set YT3 57.6  ;# channel B: ap0, ap17, an0/an17
 set YR2 66.38                             ;# resistor row 2 centre
 set YDL 81.0                              ;# dummy latch-input nfets
 set YTOP 89.0
-set PT 6.5                                ;# resistor pad centre from the unit centre (pads 5.475..7.52)
+set PT 6.5                                ;# via places on the resistor pads (pads 5.475..7.52 from the unit centre)
 
 # input tracks, top to bottom
 set tracks [list vbn eqb hp hn]
@@ -108,7 +109,10 @@ foreach t $tracks {
 # ---------------------------------------------------------------- resistor units
 # res_unit x y: unit centred at (x, y); pads at y +- PT
 proc res {x y} { place $::RES $x $y }
-proc padstrap {y x1 x2} { rect metal1 $x1 [expr {$y-1.0}] $x2 [expr {$y+1.0}] }
+# metal1 strap over the pads of neighbouring units; y is a pad's via place (unit centre +- PT), the strap the pads' own height
+proc padstrap {y x1 x2} {
+    if {$y > $::ycur} { rect metal1 $x1 [expr {$::ycur+5.475}] $x2 [expr {$::ycur+7.52}] } else { rect metal1 $x1 [expr {$::ycur-7.52}] $x2 [expr {$::ycur-5.475}] }
+}
 # a dummy unit: both pads on vss through metal2 and the metal4 rail at its row
 proc resdummy {x y} {
     res $x $y
@@ -120,7 +124,7 @@ proc sx {g} { return [expr {$::X0 + ($g+0.5)*$::u}] }   ;# centre of slot g of a
 proc gx {g} { return [expr {$::X0 + $g*$::u}] }         ;# gap before slot g
 
 # ---------------------------------------------------------------- row 1: loads and averaging
-set b1 [expr {$YR1-$PT}] ; set t1 [expr {$YR1+$PT}]
+set b1 [expr {$YR1-$PT}] ; set t1 [expr {$YR1+$PT}] ; set ycur $YR1
 for {set p 0} {$p < $NP} {incr p} {
     set g0 [expr {10*$p}]
     for {set s 0} {$s < 10} {incr s} {
@@ -171,7 +175,7 @@ foreach y [list $YR1 $YR2] {
 # ---------------------------------------------------------------- row 2: termination and closing, dummies
 set LB [expr {$NT + 2*$NC}]
 if {2*$LB > 180} { puts stderr "R_T and closing do not fit in one row (2 x $LB > 180 units)"; exit 1 }
-set b2 [expr {$YR2-$PT}] ; set t2 [expr {$YR2+$PT}]
+set b2 [expr {$YR2-$PT}] ; set t2 [expr {$YR2+$PT}] ; set ycur $YR2
 proc serpentine {g0 n y} {
     for {set i 0} {$i < $n} {incr i} { res [sx [expr {$g0+$i}]] $y }
     for {set i 0} {$i < $n-1} {incr i} {
@@ -243,6 +247,9 @@ proc pair {xs dA dB s gA gB} {
     rect metal1 [expr {$x0-0.145}] [expr {$YP+8.70}] [expr {$x3+0.145}] [expr {$YP+8.98}]
     foreach x [list $x1 $x2] { rect metal1 [expr {$x-0.145}] [expr {$YP-8.98}] [expr {$x+0.145}] [expr {$YP-8.16}] }
     rect metal1 [expr {$x1-0.145}] [expr {$YP-8.98}] [expr {$x2+0.145}] [expr {$YP-8.70}]
+    # the unused gate pads (B on top, A below) grown to metal1's least area
+    foreach x [list $x1 $x2] { rect metal1 [expr {$x-0.16}] [expr {$YP+8.16}] [expr {$x+0.16}] [expr {$YP+8.46}] }
+    foreach x [list $x0 $x3] { rect metal1 [expr {$x-0.16}] [expr {$YP-8.46}] [expr {$x+0.16}] [expr {$YP-8.16}] }
     # strips: finger 0 and 1 drain on the left, 2 and 3 drain on the right (mirror about the pair's centre)
     v1 [expr {$x0-0.27}] $dA ; v1 [expr {$x3+0.27}] $dA
     v1 [expr {$x1-0.27}] $dB ; v1 [expr {$x2+0.27}] $dB
@@ -259,8 +266,9 @@ proc tail {x s} {
     place $::TAIL $x $YP
     # gate pads joined on top, to vbn
     rect metal1 [expr {$x-2.415}] [expr {$YP+7.005}] [expr {$x+2.415}] [expr {$YP+7.235}]
-    v12 $x [expr {$YP+7.12}]
-    m3v $x [expr {$YP+7.12}] $::YIN(vbn) ; v2 $x $::YIN(vbn)
+    set xg [expr {$x-0.645}]                 ;# between strips, clear of their ends
+    v12 $xg [expr {$YP+7.12}]
+    m3v $xg [expr {$YP+7.12}] $::YIN(vbn) ; v2 $xg $::YIN(vbn)
     foreach dx {-2.58 0 2.58 -3.15 3.15} { v1 [expr {$x+$dx}] $::yss }
     foreach dx {-1.29 1.29} { v1 [expr {$x+$dx}] $s }
 }
