@@ -85,7 +85,7 @@ set X0 [expr {3*$u}]                      ;# left dummy column
 proc XC {c} { return [expr {$::X0 + $c*$::P}] }
 set XEND [expr {[XC $NP] + 3*$u}]
 # y levels
-set YTRK0 14.5                            ;# top input track; tracks go down 0.6 um each
+set YTRK0 14.5                            ;# top input track (eqb); the others below it
 set YP 25.0                               ;# preamp row centre
 set YTP 35.0 ; set YTN 35.8               ;# channel A: averaging links p -> p+1
 set YR1 44.58                             ;# resistor row 1 centre
@@ -96,15 +96,24 @@ set YDL 81.0                              ;# dummy latch-input nfets
 set YTOP 89.0
 set PT 6.5                                ;# via places on the resistor pads (pads 5.475..7.52 from the unit centre)
 
-# input tracks, top to bottom
-set tracks [list vbn eqb hp hn]
-for {set i 0} {$i < $NP} {incr i} { lappend tracks r$i }
-set k 0
-foreach t $tracks { set YIN($t) [expr {$YTRK0 - 0.6*$k}]; incr k }
+# input tracks, top to bottom. eqb (the equalisers' clock), vbn, hp and hn each lie between vss shields,
+# so that hp and hn see the same neighbours and neither the clock nor each other (0.9 um pitch there);
+# the taps follow at 0.6 um pitch.
+set tracks {} ; set shields {}
+set y $YTRK0
+foreach t {eqb vbn hp hn} {
+    set YIN($t) $y ; lappend tracks $t
+    lappend shields [expr {$y - 0.9}]
+    set y [expr {$y - 1.8}]
+}
+set y [expr {$y + 0.3}]
+for {set i 0} {$i < $NP} {incr i} { set YIN(r$i) $y ; lappend tracks r$i ; set y [expr {$y - 0.6}] }
+set YLOW [expr {$y + 0.3}]
 foreach t $tracks {
     m2h $YIN($t) 0 $XEND
     pin $t metal2 0.3 $YIN($t)
 }
+foreach ys $shields { m2h $ys 0 $XEND }
 
 # ---------------------------------------------------------------- resistor units
 # res_unit x y: unit centred at (x, y); pads at y +- PT
@@ -318,8 +327,9 @@ foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
 # ---------------------------------------------------------------- vss grid on metal4
 foreach y [list $YR1 $YR2 $YDL] { rect metal4 0 [expr {$y-1.0}] $XEND [expr {$y+1.0}] }
 foreach x [list 0.9 [expr {$XEND-0.9}]] {
-    rect metal4 [expr {$x-0.6}] [expr {$yss-0.5}] [expr {$x+0.6}] [expr {$YDL+1.0}]
+    rect metal4 [expr {$x-0.6}] [expr {[lindex $shields end]-0.5}] [expr {$x+0.6}] [expr {$YDL+1.0}]
     v23 $x $yss
+    foreach ys $shields { v23 $x $ys }
 }
 pin vss metal4 0.9 $YR1
 
