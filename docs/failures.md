@@ -157,3 +157,31 @@ ladder's transfer, no mismatch), run while the array was designed.
   W = 10, L = 0.7 (found by reading the diff at review). The ring's two midpoints see less gate load than the
   k-numbered nodes. Fix in the next issue (resize to the latch's pair, rerun the array and trip benches); the
   first cut's figures are with the smaller load.
+
+## Layout (fosca_array drawn, layout/fosca_array.tcl)
+
+Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml) and its pex netlist
+(build/signoff/fosca_array/netlists/fosca_array.spice), wiring capacitance only, as extracted.
+
+- **A first LVS pass that was not true.** Magic's `load fosca_array -force` read the cell that the previous run had
+  written, so every run drew over the last one; found when a moved via showed twice. Fix: the script deletes its
+  .mag files before it draws. The next clean run showed the faults below.
+- **66 dummy resistors with one end open (LVS).** A via place off the 5 nm grid (pad centre 6.4975 um from the unit's
+  centre) rounded to a via1 under its least size. Fix: every via place on the grid; straps drawn from the pads' own
+  edges.
+- **Metal1 spacing: 0.02 um notches** where 2.0 um straps met 2.045 um resistor pads, and the tails' vbn contact over
+  their centre strip. Fix: straps the pads' height; the contact between strips.
+- **Metal1 least area:** the unused gate pads of the L = 0.25 fingers (0.067 um2 against 0.083). Fix: grown.
+- **The held inputs coupled to the equalisers' clock.** In the first track order hp lay between eqb and hn: pex gave
+  54 fF hp-eqb (none on hn, so the eqb edge after the sampling instant kicks the held differential) and 53 fF hp-hn.
+  Fix: eqb, vbn, hp and hn each between vss shields: hp-eqb 2.8 fF, hn-eqb 5.9 fF, hp-hn 1.4 fF.
+- **Open: drains not shared.** Each pair is four nf = 1 fingers in the order A B B A (common centroid), each its own
+  diffusion, so every finger's drain is 4.64 um2 (pex) where the schematic assumes two fingers sharing one
+  (ad = 2.32): each output carries about twice the schematic's drain junction. A B B A on one diffusion (the
+  generator's nf = 4) would share the middle drain; not done, because its alternating gate contacts put the two
+  gate nets on opposite sides of the strip and need a second routing layer there.
+- **Open: wiring load against the schematic.** Odd outputs (at the preamps) 34 fF each: metal3 from the preamp through
+  both resistor rows to the top edge, where the latches would sit, and the averaging link; even outputs (the
+  mids) 6.5 fF; hp, hn 182 fF each (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps
+  89-120 fF, a third of it between neighbouring taps. With the drains above this slows the settling that the
+  settle row already misses (C2); not yet simulated on the converter.
