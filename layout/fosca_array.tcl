@@ -7,7 +7,7 @@
 #   - preamp pitch P = 10 u = 33.3 um, so the latch pitch is 16.65 um: preamp p serves the latch of its own odd k
 #     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
 #   - bottom: input buses (metal2, one track a net), then the preamp row: per preamp, tail TA, pair A as four
-#     fingers in the order A B B A (common centroid), the equaliser, pair B as B A A B, tail TB;
+#     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
 #   - resistor row 1: per column the six load units and the four averaging halves, in one serpentine per
 #     polarity; resistor row 2: the termination R_T and closing halves of each end as one serpentine
 #     (NT + 2 NC units at each end), dummy units between them and at both ends of both rows;
@@ -71,7 +71,7 @@ load fosca_array -force
 snap internal
 set ngen 0
 set RES  [gen sky130::sky130_fd_pr__res_high_po_2p85 g1 w 2.85 l 11 guard 0]
-set FING [gen sky130::sky130_fd_pr__nfet_01v8 g2 w 16 l 0.25 nf 1 guard 0 topc 1 botc 1]
+set PAIR [gen sky130::sky130_fd_pr__nfet_01v8 g2 w 16 l 0.25 nf 4 guard 0]
 set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
 set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
 set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
@@ -87,7 +87,7 @@ set XEND [expr {[XC $NP] + 3*$u}]
 # y levels
 set YTRK0 14.5                            ;# top input track (eqb); the others below it
 set YP 25.0                               ;# preamp row centre
-set YTP 35.0 ; set YTN 35.8               ;# channel A: averaging links p -> p+1
+set YTP 35.3 ; set YTN 36.1               ;# channel A: averaging links p -> p+1
 set YR1 44.58                             ;# resistor row 1 centre
 set YVDD 54.0                             ;# vdd rail (metal1, 2 um)
 set YT1 56.0 ; set YT2 56.8 ; set YT3 57.6  ;# channel B: ap0, ap17, an0/an17
@@ -239,36 +239,40 @@ foreach {gm nm} [list [gx [expr {$NT+$NC}]] cpn [gx [expr {$gR+$NT+$NC}]] cnp] {
 # ---------------------------------------------------------------- preamps
 # finger positions (x from the column's left edge)
 set TAX 5.0 ; set TBX 29.4 ; set EQX 18.2
-set FA {11.3 12.8 14.3 15.8}
-set FB {20.6 22.1 23.6 25.1}
+set XA 13.3 ; set XB 22.3                 ;# pair centres
 set yop [expr {$YP+1.0}] ; set yon [expr {$YP-1.0}]
 set ysa [expr {$YP+4.0}] ; set yss [expr {$YP-4.0}]
 m2h $yss 0 $XEND                          ;# vss line of the preamp row
 pin vss metal2 0.3 $yss
-proc finger {x} { place $::FING $x $::YP }
-# a pair as A B B A: gate A on the top bar, gate B on the bottom bar; returns nothing
-proc pair {xs dA dB s gA gB} {
+# a pair: one four-finger diffusion, fingers A B B A (common centroid), inner drain shared by the B fingers.
+# The kit's generator puts gate contacts below fingers 1, 3 and above fingers 2, 4: gate A (fingers 1, 4) is
+# joined by a metal1 loop on the pair's left, gate B (fingers 2, 3) by metal2 to a metal3 line on its right.
+# dA: outer diffusions (A drains), dB: centre diffusion (B drain), s: the two sources.
+proc pair {xc dA dB s gA gB} {
     global YP
-    lassign $xs x0 x1 x2 x3
-    foreach x $xs { finger $x }
-    # top bar (A: fingers 0 and 3), bottom bar (B: fingers 1 and 2)
-    foreach x [list $x0 $x3] { rect metal1 [expr {$x-0.145}] [expr {$YP+8.16}] [expr {$x+0.145}] [expr {$YP+8.98}] }
-    rect metal1 [expr {$x0-0.145}] [expr {$YP+8.70}] [expr {$x3+0.145}] [expr {$YP+8.98}]
-    foreach x [list $x1 $x2] { rect metal1 [expr {$x-0.145}] [expr {$YP-8.98}] [expr {$x+0.145}] [expr {$YP-8.16}] }
-    rect metal1 [expr {$x1-0.145}] [expr {$YP-8.98}] [expr {$x2+0.145}] [expr {$YP-8.70}]
-    # the unused gate pads (B on top, A below) grown to metal1's least area
-    foreach x [list $x1 $x2] { rect metal1 [expr {$x-0.16}] [expr {$YP+8.16}] [expr {$x+0.16}] [expr {$YP+8.46}] }
-    foreach x [list $x0 $x3] { rect metal1 [expr {$x-0.16}] [expr {$YP-8.46}] [expr {$x+0.16}] [expr {$YP-8.16}] }
-    # strips: finger 0 and 1 drain on the left, 2 and 3 drain on the right (mirror about the pair's centre)
-    v1 [expr {$x0-0.27}] $dA ; v1 [expr {$x3+0.27}] $dA
-    v1 [expr {$x1-0.27}] $dB ; v1 [expr {$x2+0.27}] $dB
-    foreach x [list [expr {$x0+0.27}] [expr {$x1+0.27}] [expr {$x2-0.27}] [expr {$x3-0.27}]] { v1 $x $s }
-    # gates down to the input tracks
-    v12 $x0 [expr {$YP+8.84}]
-    m3v $x0 [expr {$YP+8.84}] $::YIN($gA) ; v2 $x0 $::YIN($gA)
-    set xb [expr {($x1+$x2)/2.0}]
-    v12 $xb [expr {$YP-8.84}]
-    m3v $xb [expr {$YP-8.84}] $::YIN($gB) ; v2 $xb $::YIN($gB)
+    place $::PAIR $xc $YP
+    set xL [expr {$xc-1.75}] ; set xR [expr {$xc+1.75}]
+    # gate A: finger 4 up, finger 1 down, joined on the left
+    rect metal1 [expr {$xc+0.665}] [expr {$YP+8.16}] [expr {$xc+0.955}] [expr {$YP+8.98}]
+    rect metal1 [expr {$xL-0.13}] [expr {$YP+8.70}] [expr {$xc+0.955}] [expr {$YP+8.98}]
+    rect metal1 [expr {$xc-0.955}] [expr {$YP-8.98}] [expr {$xc-0.665}] [expr {$YP-8.16}]
+    rect metal1 [expr {$xL-0.13}] [expr {$YP-8.98}] [expr {$xc-0.665}] [expr {$YP-8.70}]
+    m1v $xL [expr {$YP-8.98}] [expr {$YP+8.98}]
+    v12 $xL [expr {$YP-8.6}]
+    m3v $xL [expr {$YP-8.6}] $::YIN($gA) ; v2 $xL $::YIN($gA)
+    # gate B: finger 2 (top) and finger 3 (bottom) to the metal3 line on the right
+    foreach {xg yv ye} [list [expr {$xc-0.27}] [expr {$YP+8.36}] [expr {$YP+9.35}] [expr {$xc+0.27}] [expr {$YP-8.36}] [expr {$YP-9.35}]] {
+        rect metal1 [expr {$xg-0.19}] [expr {$yv-0.16}] [expr {$xg+0.19}] [expr {$yv+0.16}]
+        sq metal2 $xg $yv 0.19 ; sq via1 $xg $yv 0.13
+        m2v $xg $yv $ye
+        m2h $ye $xg $xR
+        v2 $xR $ye
+    }
+    m3v $xR [expr {$YP+9.35}] $::YIN($gB) ; v2 $xR $::YIN($gB)
+    # diffusions
+    v1 [expr {$xc-1.08}] $dA ; v1 [expr {$xc+1.08}] $dA
+    v1 $xc $dB
+    v1 [expr {$xc-0.54}] $s ; v1 [expr {$xc+0.54}] $s
 }
 proc tail {x s} {
     global YP
@@ -284,18 +288,17 @@ proc tail {x s} {
 for {set p 0} {$p < $NP} {incr p} {
     set xc [XC $p]
     set q [expr {$NP-1-$p}]
-    set fa {} ; foreach f $FA { lappend fa [expr {$xc+$f}] }
-    set fb {} ; foreach f $FB { lappend fb [expr {$xc+$f}] }
-    # pair A: ip = hp on fingers 0, 3 (drain on), rp = r_p on fingers 1, 2 (drain op)
-    pair $fa $yon $yop $ysa hp r$p
-    # pair B: in = hn on fingers 0, 3 (drain op), rn = r_(17-p) on fingers 1, 2 (drain on)
-    pair $fb $yop $yon $ysa hn r$q
+    set xa [expr {$xc+$XA}] ; set xb [expr {$xc+$XB}]
+    # pair A: ip = hp on fingers 1, 4 (drains on), rp = r_p on fingers 2, 3 (shared drain op)
+    pair $xa $yon $yop $ysa hp r$p
+    # pair B: in = hn on fingers 1, 4 (drains op), rn = r_(17-p) on fingers 2, 3 (shared drain on)
+    pair $xb $yop $yon $ysa hn r$q
     tail [expr {$xc+$TAX}] $ysa
     tail [expr {$xc+$TBX}] $ysa
-    m2h $ysa [expr {$xc+$TAX-1.5}] [expr {[lindex $fa 3]+0.5}]
-    m2h $ysa [expr {[lindex $fb 0]-0.5}] [expr {$xc+$TBX+1.5}]
-    m2h $yop [expr {$xc+8.0}] [expr {[lindex $fb 3]+0.5}]
-    m2h $yon [expr {[lindex $fa 0]-0.5}] [expr {$xc+26.8}]
+    m2h $ysa [expr {$xc+$TAX-1.5}] [expr {$xa+0.8}]
+    m2h $ysa [expr {$xb-0.8}] [expr {$xc+$TBX+1.5}]
+    m2h $yop [expr {$xc+8.0}] [expr {$xb+1.3}]
+    m2h $yon [expr {$xa-1.3}] [expr {$xc+26.8}]
     # equaliser: source op, drain on, gate eqb (bottom pad), n-well ring on vdd
     set xe [expr {$xc+$EQX}]
     place $EQ $xe $YP
@@ -313,15 +316,12 @@ for {set p 0} {$p < $NP} {incr p} {
     m3v $XO(p,$p) $yop $YTP ; v2 $XO(p,$p) $yop
     m3v $XO(n,$p) $yon $YTN ; v2 $XO(n,$p) $yon
 }
-# dummy preamps at both ends: four fingers, gates, drains and sources on vss
+# dummy preamps at both ends: one pair diffusion each, gates, drains and sources on vss
 foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
-    set xs [list [expr {$xd-2.25}] [expr {$xd-0.75}] [expr {$xd+0.75}] [expr {$xd+2.25}]]
-    foreach x $xs {
-        finger $x
-        v1 [expr {$x-0.27}] $yss ; v1 [expr {$x+0.27}] $yss
-    }
-    rect metal1 [expr {$xd-2.25-0.385}] [expr {$YP+7.9}] [expr {$xd+2.25+0.385}] [expr {$YP+8.39}]
-    rect metal1 [expr {$xd-2.25-0.385}] [expr {$YP-8.39}] [expr {$xd+2.25+0.385}] [expr {$YP-7.9}]
+    place $PAIR $xd $YP
+    foreach dx {-1.08 -0.54 0 0.54 1.08} { v1 [expr {$xd+$dx}] $yss }
+    rect metal1 [expr {$xd-1.195}] [expr {$YP+7.9}] [expr {$xd+1.195}] [expr {$YP+8.39}]
+    rect metal1 [expr {$xd-1.195}] [expr {$YP-8.39}] [expr {$xd+1.195}] [expr {$YP-7.9}]
 }
 
 # ---------------------------------------------------------------- vss grid on metal4
