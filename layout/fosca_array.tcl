@@ -335,7 +335,9 @@ pin vss metal4 0.9 $YR1
 
 # ---------------------------------------------------------------- write
 select top cell
-puts "fosca_array: [format %.2f [expr {$XEND}]] x [format %.2f [expr {$YTOP}]] um"
+lassign [box values] bx1 by1 bx2 by2
+puts "fosca_array: [format %.2f [expr {($bx2-$bx1)/200.0}]] x [format %.2f [expr {($by2-$by1)/200.0}]] um"
+select clear
 writeall force
 gds write fosca_array.gds
 quit -noprompt

@@ -175,13 +175,14 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
 - **The held inputs coupled to the equalisers' clock.** In the first track order hp lay between eqb and hn: pex gave
   54 fF hp-eqb (none on hn, so the eqb edge after the sampling instant kicks the held differential) and 53 fF hp-hn.
   Fix: eqb, vbn, hp and hn each between vss shields: hp-eqb 2.8 fF, hn-eqb 5.9 fF, hp-hn 1.4 fF.
-- **Open: drains not shared.** Each pair is four nf = 1 fingers in the order A B B A (common centroid), each its own
-  diffusion, so every finger's drain is 4.64 um2 (pex) where the schematic assumes two fingers sharing one
-  (ad = 2.32): each output carries about twice the schematic's drain junction. A B B A on one diffusion (the
-  generator's nf = 4) would share the middle drain; not done, because its alternating gate contacts put the two
-  gate nets on opposite sides of the strip and need a second routing layer there.
-- **Open: wiring load against the schematic.** Odd outputs (at the preamps) 34 fF each: metal3 from the preamp through
+- **Drains not shared.** The pairs were first drawn as four nf = 1 fingers in the order A B B A, each its own
+  diffusion: 4.64 um2 of drain a finger (pex), 18.6 um2 on each output against the schematic's 9.3 (two fingers
+  sharing a drain). Fix: each pair is one four-finger diffusion A B B A, the B fingers sharing the centre drain;
+  gate A is looped on metal1 round the pair's left, gate B taken on metal2 to a metal3 line on its right (the
+  generator's gate contacts alternate below and above the fingers). Now 13.9 um2 on each output. Open: the A
+  fingers' drains are the unshared outer diffusions, 1.5 times the schematic's drain area stays.
+- **Open: wiring load against the schematic.** Odd outputs (at the preamps) 31 fF each: metal3 from the preamp through
   both resistor rows to the top edge, where the latches would sit, and the averaging link; even outputs (the
-  mids) 6.5 fF; hp, hn 182 fF each (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps
+  mids) 6.5 fF; hp, hn 182 and 186 fF (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps
   89-120 fF, a third of it between neighbouring taps. With the drains above this slows the settling that the
   settle row already misses (C2); not yet simulated on the converter.
