@@ -8,11 +8,13 @@
 #     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
 #   - bottom: input buses (metal2, one track a net), then the preamp row: per preamp, tail TA, pair A as four
 #     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
-#   - resistor row 1: per column the six load units and the four averaging halves, in one serpentine per
-#     polarity; resistor row 2: the termination R_T and closing halves of each end as one serpentine
-#     (NT + 2 NC units at each end), dummy units between them and at both ends of both rows;
+#   - resistor row 1: per column, for each polarity, three load units in series from vdd and the two averaging
+#     halves towards the next preamp, strapped to their neighbours; resistor row 2: the termination R_T and the
+#     closing halves of each end as one serpentine (NT + 2 NC units at each end, at most 90), dummy units
+#     between the two ends and at both ends of both rows;
 #   - top: the two dummy latch-input nfets on the closing midpoints, and the output pins (metal3).
-#   Dummy preamps (pair fingers with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
+#   The tails are the mirror's outputs on vbn; its reference stays in fosca_bias (the array's schematic has none).
+#   Dummy preamps (a pair diffusion with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
 #   signoff's LVS drops them as shorted dummies.
 # Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
 
