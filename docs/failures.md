@@ -186,3 +186,13 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   mids) 6.5 fF; hp, hn 182 and 186 fF (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps
   89-120 fF, a third of it between neighbouring taps. With the drains above this slows the settling that the
   settle row already misses (C2); not yet simulated on the converter.
+- **Open: the drawn array settles slower than its schematic.** A development copy of the array bench's transient
+  (full-scale step -0.4 to +0.4 V at 0.1 ns, equalisers released at the step, ideal held inputs; time until each
+  latch input stays within 0.1 LSB x 3.5 = 8.75 mV), tt, no mismatch: worst 1.35 ns on the schematic, 2.05 ns on
+  the pex netlist (k = 1: 1.35 -> 2.05, k = 16: 1.12 -> 1.86, k = 31: 1.13 -> 0.93). The same netlist with the
+  output nets' wiring removed gives 1.56 ns, with the taps' or the interface outputs' wiring removed 2.05 and
+  1.90 ns: most of it is the outputs' own load, the metal3 from each preamp through both resistor rows to the
+  latches' edge. D1 is 1.3-1.5 ns, so the settle row (already missed, C2) moves further off once the converter
+  runs on the drawn array. Next: latches facing the preamps (outputs taken off between the preamp row and
+  resistor row 1), or the resistor rows below the preamps; the mids then need the longer route.
+
