@@ -163,9 +163,10 @@ ladder's transfer, no mismatch), run while the array was designed.
 Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml) and its pex netlist
 (build/signoff/fosca_array/netlists/fosca_array.spice), wiring capacitance only, as extracted.
 
-- **A first LVS pass that was not true.** Magic's `load fosca_array -force` read the cell that the previous run had
-  written, so every run drew over the last one; found when a moved via showed twice. Fix: the script deletes its
-  .mag files before it draws. The next clean run showed the faults below.
+- **LVS passes that were not true.** Magic's `load fosca_array -force` read the cell that the previous run had
+  written, so every run after the first drew over the last one and old vias hid new faults; found when a moved
+  via showed twice. Fix: the script deletes its .mag files before it draws. The next clean run showed the
+  open ends below.
 - **66 dummy resistors with one end open (LVS).** A via place off the 5 nm grid (pad centre 6.4975 um from the unit's
   centre) rounded to a via1 under its least size. Fix: every via place on the grid; straps drawn from the pads' own
   edges.
