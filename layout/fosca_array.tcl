@@ -10,8 +10,9 @@
 #     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
 #   - resistor row 1: per column, for each polarity, three load units in series from vdd and the two averaging
 #     halves towards the next preamp, strapped to their neighbours; resistor row 2: the termination R_T and the
-#     closing halves of each end as one serpentine (NT + 2 NC units at each end, at most 90), dummy units
-#     between the two ends and at both ends of both rows;
+#     closing halves of each end as one serpentine (at most 90 units at each end), dummy units between the two
+#     ends and at both ends of both rows. A closing half of n + 0.5 units is n units in series and then two
+#     units side by side in parallel (the schematic's half unit), strapped on both pads;
 #   - top: the two dummy latch-input nfets on the closing midpoints, and the output pins (metal3).
 #   The tails are the mirror's outputs on vbn; its reference stays in fosca_bias (the array's schematic has none).
 #   Dummy preamps (a pair diffusion with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
@@ -19,10 +20,12 @@
 # Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
 
 set NT 52   ;# units of each termination resistor R_T (termination sweep, architecture's triple-cross section)
-set NC 4    ;# units of each closing half R_A'/2
+set NC 3.5  ;# units of each closing half R_A'/2 (a whole number, or n + 0.5: n units and a parallel pair)
 set NP 18   ;# preamps p = 0..17
 
-if {$NT % 2 || $NC % 2} { puts stderr "NT and NC must be even (the end nodes sit at the serpentine's bottom)"; exit 1 }
+set NCW [expr {int($NC)}] ; set NCH [expr {$NC - $NCW > 0.25 ? 1 : 0}]   ;# whole units, parallel pair (0/1) of a half
+set NCS [expr {$NCW + 2*$NCH}]                                         ;# slots of a closing half
+if {$NT % 2 || ($NCW + $NCH) % 2} { puts stderr "NT and a closing half's stages must be even (end nodes at the serpentine's bottom)"; exit 1 }
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -184,19 +187,33 @@ foreach y [list $YR1 $YR2] {
 }
 
 # ---------------------------------------------------------------- row 2: termination and closing, dummies
-set LB [expr {$NT + 2*$NC}]
+set LB [expr {$NT + 2*$NCS}]
 if {2*$LB > 180} { puts stderr "R_T and closing do not fit in one row (2 x $LB > 180 units)"; exit 1 }
 set b2 [expr {$YR2-$PT}] ; set t2 [expr {$YR2+$PT}] ; set ycur $YR2
-proc serpentine {g0 n y} {
-    for {set i 0} {$i < $n} {incr i} { res [sx [expr {$g0+$i}]] $y }
-    for {set i 0} {$i < $n-1} {incr i} {
-        if {$i % 2 == 0} { set yy [expr {$y+$::PT}] } else { set yy [expr {$y-$::PT}] }
-        padstrap $yy [sx [expr {$g0+$i}]] [sx [expr {$g0+$i+1}]]
+# a serpentine of stages from slot g0: a stage is one unit (1) or two units in parallel (2); stage i enters on the
+# bottom pads if i is even, on the top pads if odd, and leaves on the other side
+proc serpentine {g0 y stages} {
+    set g $g0 ; set i 0
+    foreach n $stages {
+        for {set k 0} {$k < $n} {incr k} { res [sx [expr {$g+$k}]] $y }
+        set ye [expr {$i % 2 ? $y+$::PT : $y-$::PT}] ; set yx [expr {$i % 2 ? $y-$::PT : $y+$::PT}]
+        set gs [expr {$i > 0 ? $g-1 : $g}] ; set gl [expr {$g+$n-1}]
+        if {$gl > $gs} { padstrap $ye [sx $gs] [sx $gl] }
+        if {$n > 1} { padstrap $yx [sx $g] [sx $gl] }
+        incr g $n ; incr i
     }
 }
+# a closing half as stages, its parallel pair first or last (the schematic's chain ends on it)
+proc chalf {ppfirst} {
+    set st [lrepeat $::NCW 1]
+    if {$::NCH} { if {$ppfirst} { set st [linsert $st 0 2] } else { lappend st 2 } }
+    return $st
+}
 set gR [expr {180 - $LB}]
-serpentine 0 $LB $YR2
-serpentine $gR $LB $YR2
+# left: ap0 - R_T - an0 - closing 1 (an0 - cpn - ap17, each half's pair at its an0 / cpn end)
+serpentine 0 $YR2 [concat [lrepeat $NT 1] [chalf 1] [chalf 1]]
+# right: ap17 - R_T - an17 - closing 2 (an17 - cnp - ap0, each half's pair at its cnp / ap0 end)
+serpentine $gR $YR2 [concat [lrepeat $NT 1] [chalf 0] [chalf 0]]
 for {set g $LB} {$g < $gR} {incr g} { resdummy [sx $g] $YR2 }
 # stubs from the bottom pads of row 2 down to channel B's tracks
 proc stub2 {x ytrk} { m1v $x $::b2 $ytrk; v1 $x $ytrk }
@@ -225,7 +242,7 @@ rect metal1 0 [expr {$YVDD-1.0}] $XEND [expr {$YVDD+1.0}]
 pin vdd metal1 0.3 $YVDD
 
 # dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss)
-foreach {gm nm} [list [gx [expr {$NT+$NC}]] cpn [gx [expr {$gR+$NT+$NC}]] cnp] {
+foreach {gm nm} [list [gx [expr {$NT+$NCS}]] cpn [gx [expr {$gR+$NT+$NCS}]] cnp] {
     place $DL $gm $YDL
     # gate: top pad at YDL + hy - 0.3 or so; extend and take it down to the midpoint on metal3
     set yg [expr {$YDL + 5.12}]
