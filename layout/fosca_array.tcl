@@ -6,14 +6,19 @@
 #   - one resistor unit u = 3.33 um wide (res_high_po w 2.85 l 11 plus the 0.48 um unit spacing), one orientation;
 #   - preamp pitch P = 10 u = 33.3 um, so the latch pitch is 16.65 um: preamp p serves the latch of its own odd k
 #     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
-#   - bottom: input buses (metal2, one track a net), then the preamp row: per preamp, tail TA, pair A as four
+#   - bottom, away from the latches: the two dummy latch-input nfets on the closing midpoints, channel B (the
+#     interface amplifiers' outputs), resistor row 2: the termination R_T and the closing halves of each end as
+#     one serpentine (at most 90 units at each end), dummy units between the two ends. A closing half of
+#     n + 0.5 units is n units in series and then two units side by side in parallel (the schematic's half
+#     unit), strapped on both pads;
+#   - then the input buses (metal2, one track a net) and the preamp row: per preamp, tail TA, pair A as four
 #     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
-#   - resistor row 1: per column, for each polarity, three load units in series from vdd and the two averaging
-#     halves towards the next preamp, strapped to their neighbours; resistor row 2: the termination R_T and the
-#     closing halves of each end as one serpentine (at most 90 units at each end), dummy units between the two
-#     ends and at both ends of both rows. A closing half of n + 0.5 units is n units in series and then two
-#     units side by side in parallel (the schematic's half unit), strapped on both pads;
-#   - top: the two dummy latch-input nfets on the closing midpoints, and the output pins (metal3).
+#   - resistor row 1, on the latches' side: per column, for each polarity, three load units in series from vdd
+#     and the two averaging halves towards the next preamp, strapped to their neighbours; dummy units at both
+#     ends of both rows;
+#   - top edge, where the latches sit: the vdd rail and the output pins (metal3). Each output leaves the cell
+#     across row 1 only (the odd ones from the preamp, the even ones from row 1's top pads): the output
+#     route through both rows to a top edge beyond row 2 was 31 fF on each odd output and slowed the settling.
 #   The tails are the mirror's outputs on vbn; its reference stays in fosca_bias (the array's schematic has none).
 #   Dummy preamps (a pair diffusion with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
 #   signoff's LVS drops them as shorted dummies.
@@ -95,10 +100,9 @@ set YP 25.0                               ;# preamp row centre
 set YTP 35.3 ; set YTN 36.1               ;# channel A: averaging links p -> p+1
 set YR1 44.58                             ;# resistor row 1 centre
 set YVDD 54.0                             ;# vdd rail (metal1, 2 um)
-set YT1 56.0 ; set YT2 56.8 ; set YT3 57.6  ;# channel B: ap0, ap17, an0/an17
-set YR2 66.38                             ;# resistor row 2 centre
-set YDL 81.0                              ;# dummy latch-input nfets
-set YTOP 89.0
+set YTOP 56.0                              ;# top edge: output pins (the latches' side)
+# below the input buses (YR2 etc. are set once the buses are laid out, from their lowest track):
+#   resistor row 2 centre YR2, channel B (YT3, YT2, YT1 downwards: an0/an17, ap17, ap0), dummy latch-input nfets YDL
 set PT 6.5                                ;# via places on the resistor pads (pads 5.475..7.52 from the unit centre)
 
 # input tracks, top to bottom. eqb (the equalisers' clock), vbn, hp and hn each lie between vss shields,
@@ -114,6 +118,9 @@ foreach t {eqb vbn hp hn} {
 set y [expr {$y + 0.3}]
 for {set i 0} {$i < $NP} {incr i} { set YIN(r$i) $y ; lappend tracks r$i ; set y [expr {$y - 0.6}] }
 set YLOW [expr {$y + 0.3}]
+set YR2 [expr {round(($YLOW - 8.3)*100)/100.0}]   ;# row 2's top pads 0.78 um below the lowest tap track
+set YT3 [expr {$YR2 - 8.38}] ; set YT2 [expr {$YT3 - 0.8}] ; set YT1 [expr {$YT2 - 0.8}]
+set YDL [expr {$YT1 - 6.0}]                       ;# the gate pad's via 0.86 um below channel B
 foreach t $tracks {
     m2h $YIN($t) 0 $XEND
     pin $t metal2 0.3 $YIN($t)
@@ -227,7 +234,7 @@ m2h $YT1 [sx 0] [sx 179]
 m2h $YT2 [sx [expr {$LB-1}]] $XO(p,17)
 m2h $YT3 $XO(n,0) [gx $NT]
 m2h $YT3 [gx [expr {$gR+$NT}]] $XO(n,17)
-# the interface amplifiers' outputs reach channel B on metal3
+# the interface amplifiers' outputs reach channel B on metal3, down across the preamps, the buses and row 2
 foreach {pol p y} [list p 0 $YT1 n 0 $YT3 p 17 $YT2 n 17 $YT3] {
     m3v $XO($pol,$p) $YTP $y
     v2 $XO($pol,$p) $y
@@ -244,7 +251,7 @@ pin vdd metal1 0.3 $YVDD
 # dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss)
 foreach {gm nm} [list [gx [expr {$NT+$NCS}]] cpn [gx [expr {$gR+$NT+$NCS}]] cnp] {
     place $DL $gm $YDL
-    # gate: top pad at YDL + hy - 0.3 or so; extend and take it down to the midpoint on metal3
+    # gate: top pad at YDL + 5.12, up to the midpoint on metal3 across channel B
     set yg [expr {$YDL + 5.12}]
     v12 $gm $yg
     v12 $gm $b2
@@ -346,7 +353,7 @@ foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
 # ---------------------------------------------------------------- vss grid on metal4
 foreach y [list $YR1 $YR2 $YDL] { rect metal4 0 [expr {$y-1.0}] $XEND [expr {$y+1.0}] }
 foreach x [list 0.9 [expr {$XEND-0.9}]] {
-    rect metal4 [expr {$x-0.6}] [expr {[lindex $shields end]-0.5}] [expr {$x+0.6}] [expr {$YDL+1.0}]
+    rect metal4 [expr {$x-0.6}] [expr {$YDL-1.0}] [expr {$x+0.6}] [expr {$YR1+1.0}]
     v23 $x $yss
     foreach ys $shields { v23 $x $ys }
 }
