@@ -81,7 +81,13 @@ load fosca_array -force
 snap internal
 set ngen 0
 set RES  [gen sky130::sky130_fd_pr__res_high_po_2p85 g1 w 2.85 l 11 guard 0]
-set PAIR [gen sky130::sky130_fd_pr__nfet_01v8 g2 w 16 l 0.25 nf 4 guard 0]
+# pairs: metal1 on the drain strips (outer and centre diffusions) only over their middle 20 %, round the output
+# vias; li carries the rest of the strip. Full-length metal1 drain strips beside the source strips put 9 fF of
+# wiring on each output (5.6 fF now, li beside metal1). The li costs a few mV of drain voltage at a strip's ends
+# (about 0.5 kohm of li from an end to the metal, half a finger's current), not gain; the C-only extraction here
+# carries no resistance. The sources keep full metal1: li there would degenerate the pair.
+set PAIR [gen sky130::sky130_fd_pr__nfet_01v8 g2 w 16 l 0.25 nf 4 guard 0 viadrn 20]
+set DPAIR [gen sky130::sky130_fd_pr__nfet_01v8 g6 w 16 l 0.25 nf 4 guard 0]
 set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
 set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
 set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
@@ -344,7 +350,7 @@ for {set p 0} {$p < $NP} {incr p} {
 }
 # dummy preamps at both ends: one pair diffusion each, gates, drains and sources on vss
 foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
-    place $PAIR $xd $YP
+    place $DPAIR $xd $YP
     foreach dx {-1.08 -0.54 0 0.54 1.08} { v1 [expr {$xd+$dx}] $yss }
     rect metal1 [expr {$xd-1.195}] [expr {$YP+7.9}] [expr {$xd+1.195}] [expr {$YP+8.39}]
     rect metal1 [expr {$xd-1.195}] [expr {$YP-8.39}] [expr {$xd+1.195}] [expr {$YP-7.9}]

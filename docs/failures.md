@@ -213,18 +213,25 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   gate A is looped on metal1 round the pair's left, gate B taken on metal2 to a metal3 line on its right (the
   generator's gate contacts alternate below and above the fingers). Now 13.9 um2 on each output. Open: the A
   fingers' drains are the unshared outer diffusions, 1.5 times the schematic's drain area stays.
-- **Open: wiring load against the schematic.** Odd outputs (at the preamps) 31 fF each: metal3 from the preamp through
-  both resistor rows to the top edge, where the latches would sit, and the averaging link; even outputs (the
-  mids) 6.5 fF; hp, hn 182 and 186 fF (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps
-  89-120 fF, a third of it between neighbouring taps. With the drains above this slows the settling that the
-  settle row already misses (C2); not yet simulated on the converter.
+- **Wiring load against the schematic (odd outputs 31 fF each).** Metal3 from each preamp through both resistor
+  rows to the top edge, where the latches would sit, and the averaging link; even outputs (the mids) 6.5 fF;
+  hp, hn 182 and 186 fF (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps 89-120 fF, a
+  third of it between neighbouring taps. Fix, part: row 2 (R_T, closing halves), channel B and the dummy latch
+  loads moved below the input buses, away from the latches' edge, so every output leaves across row 1 only
+  (odd 27.7 fF, even 2.9 fF); the pairs' drain strips carry metal1 only over their middle 20 % (li the rest),
+  since full-length metal1 beside the source strips was 9.2 fF of each output's wiring (now 5.6). Odd outputs
+  22.2 fF, even 2.9 fF; the whole cell 3643 fF from 3986 (pex of `make lvs`).
 - **Open: the drawn array settles slower than its schematic.** A development copy of the array bench's transient
-  (full-scale step -0.4 to +0.4 V at 0.1 ns, equalisers released at the step, ideal held inputs; time until each
-  latch input stays within 0.1 LSB x 3.5 = 8.75 mV), tt, no mismatch: worst 1.35 ns on the schematic, 2.05 ns on
-  the pex netlist (k = 1: 1.35 -> 2.05, k = 16: 1.12 -> 1.86, k = 31: 1.13 -> 0.93). The same netlist with the
-  output nets' wiring removed gives 1.56 ns, with the taps' or the interface outputs' wiring removed 2.05 and
-  1.90 ns: most of it is the outputs' own load, the metal3 from each preamp through both resistor rows to the
-  latches' edge. D1 is 1.3-1.5 ns, so the settle row (already missed, C2) moves further off once the converter
-  runs on the drawn array. Next: latches facing the preamps (outputs taken off between the preamp row and
-  resistor row 1), or the resistor rows below the preamps; the mids then need the longer route.
+  (full-scale step -0.4 to +0.4 V at 0.1 ns, equalisers released at the step, ideal held inputs; time until each latch
+  input stays within 0.1 LSB x 3.5 = 8.75 mV; k = 1, 2, 15, 16, 29, 30, 31), tt, no mismatch, NC = 3.5: worst 1.36 ns
+  on the schematic, 2.05 ns on the pex netlist before the fix above, 1.98 ns after it (k = 1; k = 15: 1.13 schematic,
+  1.87 before, 1.70 after). The same netlist with the odd outputs' wiring removed gives 1.85 ns (k = 15: 1.26), with
+  the interface outputs' (ap0, an0, ap17, an17) removed 1.80: both the odd outputs' own 22 fF and the ring's ends (ap0
+  87 fF, ap17 69 fF, most of it the two tracks that close the ring across the whole row) hold it back. D1 is 1.3-1.5
+  ns, so the settle row (already missed, C2) moves further off once the converter runs on the drawn array. Next, not
+  tried: the averaging links of channel A (about 27 um of metal2 on each odd output) shortened by a row-1 order that
+  puts each output's load and both averaging halves side by side; the ring's long tracks moved onto the closing
+  midpoints cpn/cnp (the closing strings split between the two ends), which only the dummy latch loads read; and the
+  pairs as a two-row common centroid with shared drains (13.9 um2 of drain on each output against the schematic's
+  9.3).
 
