@@ -225,13 +225,15 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   (full-scale step -0.4 to +0.4 V at 0.1 ns, equalisers released at the step, ideal held inputs; time until each latch
   input stays within 0.1 LSB x 3.5 = 8.75 mV; k = 1, 2, 15, 16, 29, 30, 31), tt, no mismatch, NC = 3.5: worst 1.36 ns
   on the schematic, 2.05 ns on the pex netlist before the fix above, 1.98 ns after it (k = 1; k = 15: 1.13 schematic,
-  1.87 before, 1.70 after). The same netlist with the odd outputs' wiring removed gives 1.85 ns (k = 15: 1.26), with
-  the interface outputs' (ap0, an0, ap17, an17) removed 1.80: both the odd outputs' own 22 fF and the ring's ends (ap0
-  87 fF, ap17 69 fF, most of it the two tracks that close the ring across the whole row) hold it back. D1 is 1.3-1.5
-  ns, so the settle row (already missed, C2) moves further off once the converter runs on the drawn array. Next, not
-  tried: the averaging links of channel A (about 27 um of metal2 on each odd output) shortened by a row-1 order that
-  puts each output's load and both averaging halves side by side; the ring's long tracks moved onto the closing
-  midpoints cpn/cnp (the closing strings split between the two ends), which only the dummy latch loads read; and the
-  pairs as a two-row common centroid with shared drains (13.9 um2 of drain on each output against the schematic's
-  9.3).
+  1.87 before, 1.70 after). The array bench itself on the extracted array after the fix (`signoff sim
+  signoff/fosca_array.toml array --corner tt`): settle_ns 1.95, settle_lin_ns 1.83, gain_min 4.05 (its row met). The
+  same netlist with the odd outputs' wiring removed gives 1.85 ns (k = 15: 1.26), with the interface outputs' (ap0,
+  an0, ap17, an17) removed 1.80: both the odd outputs' own 22 fF and the ring's ends (ap0 87 fF, ap17 69 fF, most of
+  it the two tracks that close the ring across the whole row) hold it back. D1 is 1.3-1.5 ns, so the settle row
+  (already missed, C2) moves further off once the converter runs on the drawn array. Next, not tried: the averaging
+  links of channel A (about 27 um of metal2 on each odd output) shortened by a row-1 order that puts each output's
+  load and both averaging halves side by side; and the pairs as a two-row common centroid with shared drains (13.9 um2
+  of drain on each output against the schematic's 9.3). Not worth it: the ring's long tracks moved onto the closing
+  midpoints cpn/cnp (a what-if on the pex netlist: 33 fF off ap0, 18 fF off ap17, 21 fF of their coupling, 45 fF onto
+  each of cpn and cnp) gave 1.95 ns.
 
