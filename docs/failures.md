@@ -229,11 +229,13 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   signoff/fosca_array.toml array --corner tt`): settle_ns 1.95, settle_lin_ns 1.83, gain_min 4.05 (its row met). The
   same netlist with the odd outputs' wiring removed gives 1.85 ns (k = 15: 1.26), with the interface outputs' (ap0,
   an0, ap17, an17) removed 1.80: both the odd outputs' own 22 fF and the ring's ends (ap0 87 fF, ap17 69 fF, most of
-  it the two tracks that close the ring across the whole row) hold it back. D1 is 1.3-1.5 ns, so the settle row
-  (already missed, C2) moves further off once the converter runs on the drawn array. Next, not tried: the averaging
-  links of channel A (about 27 um of metal2 on each odd output) shortened by a row-1 order that puts each output's
-  load and both averaging halves side by side; and the pairs as a two-row common centroid with shared drains (13.9 um2
-  of drain on each output against the schematic's 9.3). Not worth it: the ring's long tracks moved onto the closing
-  midpoints cpn/cnp (a what-if on the pex netlist: 33 fF off ap0, 18 fF off ap17, 21 fF of their coupling, 45 fF onto
-  each of cpn and cnp) gave 1.95 ns.
+  it the two tracks that close the ring across the whole row) hold it back. With no wiring at all on the odd outputs
+  and the ends, 1.59 ns (k = 15: 1.26): the wiring alone cannot bring the drawn array within D1; the drawn drains and
+  the schematic's own 1.36 ns leave little room. D1 is 1.3-1.5 ns, so the settle row (already missed, C2) moves
+  further off once the converter runs on the drawn array. Next, not tried: the averaging links of channel A (about 27
+  um of metal2 on each odd output) shortened by a row-1 order that puts each output's load and both averaging halves
+  side by side; and the pairs as a two-row common centroid with shared drains (13.9 um2 of drain on each output
+  against the schematic's 9.3). Not worth it: the ring's long tracks moved onto the closing midpoints cpn/cnp (a
+  what-if on the pex netlist: 33 fF off ap0, 18 fF off ap17, 21 fF of their coupling, 45 fF onto each of cpn and cnp)
+  gave 1.95 ns.
 
