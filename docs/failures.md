@@ -255,3 +255,54 @@ ladder's transfer, no mismatch), run while the array was designed.
   W = 10, L = 0.7 (found by reading the diff at review). The ring's two midpoints see less gate load than the
   k-numbered nodes. Fix in the next issue (resize to the latch's pair, rerun the array and trip benches); the
   first cut's figures are with the smaller load.
+
+## Layout (fosca_array drawn, layout/fosca_array.tcl)
+
+Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml) and its pex netlist
+(build/signoff/fosca_array/netlists/fosca_array.spice), wiring capacitance only, as extracted.
+
+- **LVS passes that were not true.** Magic's `load fosca_array -force` read the cell that the previous run had
+  written, so every run after the first drew over the last one and old vias hid new faults; found when a moved
+  via showed twice. Fix: the script deletes its .mag files before it draws. The next clean run showed the
+  open ends below.
+- **66 dummy resistors with one end open (LVS).** A via place off the 5 nm grid (pad centre 6.4975 um from the unit's
+  centre) rounded to a via1 under its least size. Fix: every via place on the grid; straps drawn from the pads' own
+  edges.
+- **Metal1 spacing: 0.02 um notches** where 2.0 um straps met 2.045 um resistor pads, and the tails' vbn contact over
+  their centre strip. Fix: straps the pads' height; the contact between strips.
+- **Metal1 least area:** the unused gate pads of the L = 0.25 fingers (0.067 um2 against 0.083). Fix: grown.
+- **The held inputs coupled to the equalisers' clock.** In the first track order hp lay between eqb and hn: pex gave
+  54 fF hp-eqb (none on hn, so the eqb edge after the sampling instant kicks the held differential) and 53 fF hp-hn.
+  Fix: eqb, vbn, hp and hn each between vss shields: hp-eqb 2.8 fF, hn-eqb 5.9 fF, hp-hn 1.4 fF.
+- **Drains not shared.** The pairs were first drawn as four nf = 1 fingers in the order A B B A, each its own
+  diffusion: 4.64 um2 of drain a finger (pex), 18.6 um2 on each output against the schematic's 9.3 (two fingers
+  sharing a drain). Fix: each pair is one four-finger diffusion A B B A, the B fingers sharing the centre drain;
+  gate A is looped on metal1 round the pair's left, gate B taken on metal2 to a metal3 line on its right (the
+  generator's gate contacts alternate below and above the fingers). Now 13.9 um2 on each output. Open: the A
+  fingers' drains are the unshared outer diffusions, 1.5 times the schematic's drain area stays.
+- **Wiring load against the schematic (odd outputs 31 fF each).** Metal3 from each preamp through both resistor
+  rows to the top edge, where the latches would sit, and the averaging link; even outputs (the mids) 6.5 fF;
+  hp, hn 182 and 186 fF (the T/H's load, whose acquisition row already misses); vbn 455 fF; taps 89-120 fF, a
+  third of it between neighbouring taps. Fix, part: row 2 (R_T, closing halves), channel B and the dummy latch
+  loads moved below the input buses, away from the latches' edge, so every output leaves across row 1 only
+  (odd 27.7 fF, even 2.9 fF); the pairs' drain strips carry metal1 only over their middle 20 % (li the rest),
+  since full-length metal1 beside the source strips was 9.2 fF of each output's wiring (now 5.6). Odd outputs
+  22.2 fF, even 2.9 fF; the whole cell 3643 fF from 3986 (pex of `make lvs`).
+- **Open: the drawn array settles slower than its schematic.** A development copy of the array bench's transient
+  (full-scale step -0.4 to +0.4 V at 0.1 ns, equalisers released at the step, ideal held inputs; time until each latch
+  input stays within 0.1 LSB x 3.5 = 8.75 mV; k = 1, 2, 15, 16, 29, 30, 31), tt, no mismatch, NC = 3.5: worst 1.36 ns
+  on the schematic, 2.05 ns on the pex netlist before the fix above, 1.98 ns after it (k = 1; k = 15: 1.13 schematic,
+  1.87 before, 1.70 after). The array bench itself on the extracted array after the fix (`signoff sim
+  signoff/fosca_array.toml array --corner tt`): settle_ns 1.95, settle_lin_ns 1.83, gain_min 4.05 (its row met). The
+  same netlist with the odd outputs' wiring removed gives 1.85 ns (k = 15: 1.26), with the interface outputs' (ap0,
+  an0, ap17, an17) removed 1.80: both the odd outputs' own 22 fF and the ring's ends (ap0 87 fF, ap17 69 fF, most of
+  it the two tracks that close the ring across the whole row) hold it back. With no wiring at all on the odd outputs
+  and the ends, 1.59 ns (k = 15: 1.26): the wiring alone cannot bring the drawn array within D1; the drawn drains and
+  the schematic's own 1.36 ns leave little room. D1 is 1.3-1.5 ns, so the settle row (already missed, C2) moves
+  further off once the converter runs on the drawn array. Next, not tried: the averaging links of channel A (about 27
+  um of metal2 on each odd output) shortened by a row-1 order that puts each output's load and both averaging halves
+  side by side; and the pairs as a two-row common centroid with shared drains (13.9 um2 of drain on each output
+  against the schematic's 9.3). Not worth it: the ring's long tracks moved onto the closing midpoints cpn/cnp (a
+  what-if on the pex netlist: 33 fF off ap0, 18 fF off ap17, 21 fF of their coupling, 45 fF onto each of cpn and cnp)
+  gave 1.95 ns.
+
