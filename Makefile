@@ -24,17 +24,17 @@ core: cells/fosca_core.spice
 cells/fosca_core.spice: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py
 
-sim: cosim
+sim: cosim layout
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) temp=$(TEMP)
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
 	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
 
-mc:
+mc: layout
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) seeds=$(SEEDS)
 	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS)
 	@$(PYTHON) scripts/collect.py mc $(SIGNOFF_SIM).trip/spec/trip build/mc
 
-scan: cosim
+scan: cosim layout
 	@test -n "$(VIN)" || { echo "error: VIN is not set; allowed: a differential input in volts from -0.5 to 0.5" >&2; exit 2; }
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) vin=$(VIN)
 	signoff sim $(CONFIG) scan --corner $(CORNER) --at vid=$(VIN)
@@ -54,23 +54,27 @@ lvs: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
+	signoff run signoff/fosca_array.toml
 
 pending:
 	@echo "signoff/pending (what is not met or not built yet):"
 	@cat signoff/pending
 
-# Every part runs even when one fails: the project's tests (pytest) run beside the sign-off run, their
-# output is printed after it, then the pending list; the exit code is any failure.
-test: cosim
+# Every part runs even when one fails: the project's tests (pytest) and the drawn array's sign-off run beside the
+# converter's sign-off run; their output is printed after it, then the pending list; the exit code is any failure.
+test: cosim layout
 	@mkdir -p build; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
 	signoff run $(CONFIG); s=$$?; \
+	wait $$aid; a=$$?; \
 	wait $$pid; p=$$?; \
+	echo "the drawn array (signoff run signoff/fosca_array.toml):"; cat build/fosca_array_signoff.log; \
 	echo "project tests (pytest):"; cat build/pytest.log; \
 	echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending; \
-	exit $$(( p != 0 || s != 0 ))
+	exit $$(( p != 0 || s != 0 || a != 0 ))
 
 clean:
 	rm -rf build

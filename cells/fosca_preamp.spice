@@ -28,19 +28,22 @@
 *    output node settles with the preamp's own R_out C when all outputs move together (a full-scale
 *    step), which unfolded W 60 devices made 2.1 ns. The price is Vgs 0.73 V at 70 uA (tt, source at
 *    0.25 V), about 20 mV above L = 0.18: see the tail headroom in the array bench.
-* Junction areas: source ad/as = 0.29 W a finger (outer diffusions), drain 0.29 W/2 (shared).
+* Junction areas as drawn (layout/fosca_array.tcl: each pair one four-finger diffusion A B B A, common centroid):
+* the A fingers' drains are the outer diffusions (0.29 W), the B fingers share the centre drain (0.29 W/2), sources
+* shared (0.29 W/2): 13.9 um2 of drain on each output. The tails keep the first cut's junction values (drawn: 8.1 um2
+* on the pair's source node against 16.2 here, the conservative side).
 .subckt fosca_preamp ip rp in rn op on vbn eqb vdd vss
 * pair A on (ip, rp): two fingers a device, separate instances
-XMA1a on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ finger 1 of 2: W L = 8 um2 a device
-XMA1b on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ finger 2, shares the drain
-XMA2a op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMA1
-XMA2b op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMA1
+XMA1a on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=4.64 as=2.32 pd=32.58 ps=16.29 $ finger 1 of 2: W L = 8 um2 a device; an outer finger of the drawn A B B A diffusion (drain not shared)
+XMA1b on ip sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=4.64 as=2.32 pd=32.58 ps=16.29 $ finger 2, the other end of the diffusion
+XMA2a op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMA1; a centre finger (drain shared with XMA2b)
+XMA2b op rp sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMA1
 XTA  sa vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
 * pair B on (in, rn)
-XMB1a op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as pair A
-XMB1b op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as pair A
-XMB2a on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMB1
-XMB2b on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ matched to XMB1
+XMB1a op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=4.64 as=2.32 pd=32.58 ps=16.29 $ as pair A (outer finger)
+XMB1b op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=4.64 as=2.32 pd=32.58 ps=16.29 $ as pair A (outer finger)
+XMB2a on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMB1 (centre finger)
+XMB2b on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMB1 (centre finger)
 XTB  sb vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
 * loads
 XRP1 vdd lp1 vss sky130_fd_pr__res_high_po w=2.85 l=11 $ load unit 1 of 3: R_L = 4.2 kohm, 0.6 V drop at 146 uA

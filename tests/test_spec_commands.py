@@ -9,11 +9,16 @@ import subprocess
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-STUB = """#!/bin/sh
-echo "$(basename "$0") $*" >> "{log}"
-echo "stand-in: $(basename "$0") reached" >&2
+# signoff's stand-in stops the run at the first simulation; Magic's records its call and leaves a placeholder GDS
+# (not a layout) so that make goes on to the simulation that uses it.
+STUB = {"signoff": """#!/bin/sh
+echo "signoff $*" >> "{log}"
+echo "stand-in: signoff reached" >&2
 exit 97
-"""
+""", "magic": """#!/bin/sh
+echo "magic $*" >> "{log}"
+mkdir -p build/layout && echo "placeholder written by the test's stand-in for Magic" > build/layout/fosca_array.gds
+"""}
 
 
 @pytest.fixture(scope="module")
@@ -24,21 +29,24 @@ def clone(tmp_path_factory):
     stubs = base / "stubs"
     stubs.mkdir()
     log = base / "reached.log"
-    for tool in ("signoff", "magic"):
+    for tool, text in STUB.items():
         path = stubs / tool
-        path.write_text(STUB.format(log=log))
+        path.write_text(text.replace("{log}", str(log)))
         path.chmod(0o755)
     return work, stubs, log
 
 
-@pytest.mark.parametrize("args, first", [
-    (["sim", "CORNER=ss", "TEMP=-40"], "signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"),
-    (["mc", "SEEDS=10"], "signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"),
-    (["scan", "VIN=0.12"], "signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"),
-    (["layout"], "magic"),
-    (["lvs"], "magic"),
+MAGIC = "magic -dnull -noconsole -rcfile"
+
+
+@pytest.mark.parametrize("args, steps", [
+    (["sim", "CORNER=ss", "TEMP=-40"], [MAGIC, "signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
+    (["mc", "SEEDS=10"], [MAGIC, "signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
+    (["scan", "VIN=0.12"], [MAGIC, "signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
+    (["layout"], [MAGIC]),
+    (["lvs"], [MAGIC, "signoff run signoff/fosca_array.toml --only drc,lvs,pex"]),
 ])
-def test_command_reaches_its_first_step(clone, args, first):
+def test_command_reaches_its_first_step(clone, args, steps):
     work, stubs, log = clone
     shutil.rmtree(work / "build", ignore_errors=True)
     if log.exists():
@@ -47,5 +55,10 @@ def test_command_reaches_its_first_step(clone, args, first):
     done = subprocess.run(["make", *args], cwd=work, env=env, capture_output=True, text=True, timeout=600)
     reached = log.read_text().splitlines() if log.exists() else []
     assert reached, f"make {' '.join(args)} stopped before its first step:\n{done.stdout}\n{done.stderr}"
-    assert reached[0].startswith(first), reached[0]
-    assert "stand-in" in done.stderr and done.returncode != 0
+    assert len(reached) == len(steps), reached
+    for line, step in zip(reached, steps):
+        assert line.startswith(step), (line, step)
+    if steps[-1].startswith("signoff"):
+        assert "stand-in: signoff reached" in done.stderr and done.returncode != 0
+    else:
+        assert done.returncode == 0, done.stderr
