@@ -10,8 +10,9 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
           latch's input differential, averaged over the two directions, moved by the held-mode shift
           that the same run measures at five clocked levels (see ramp_pass), brackets its trip point
           in [c_k - W, c_k + W];
-  pass 1-3 clocked transients, each a PWL staircase with one level per threshold, in rising order, two
-          clock periods a level; the second decision of each level is read with `meas ... find v(tk) at=`
+  pass 1-3 clocked transients, each a PWL staircase with one level per threshold, in rising order, one
+          clock period a level (levels about an LSB apart; the array starts each hold from balance); the
+          last decision of each level is read with `meas ... find v(tk) at=`
           (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
           3.8 ns after that sample's clk rise. Each pass halves every bracket (parallel bisection).
   Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
@@ -51,7 +52,15 @@ PERIOD = 4e-9          # 250 MS/s
 T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias have settled (bias bench: 281 ns to 1 % at ss)
 T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
 T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
-WARMUP = 2             # samples before the first level's first sample
+WARMUP = 2             # samples before the first level's first sample (x TRIP_WARMUP_SCALE)
+PPL = 1                # periods a level in the bisection passes (x TRIP_PERIODS_PER_LEVEL): the equalisers (design
+                       # review C2) start each hold from balance, and a level is about one LSB from the one before
+PPL_EXTENSION = 2      # periods a level in extension passes, whose levels may lie far apart (x TRIP_PERIODS_PER_LEVEL)
+# Settings for design review C7's check only (the sign-off runs the defaults): the warm-up and the periods a level
+# multiplied, and the levels taken in descending order.
+WARMUP = WARMUP * int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
+PPL_SCALE = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
+DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
 BRACKET = 6e-3         # W: half-width of the bracket around its centre, volts of differential input
 PASSES = 3             # 4 would give +-0.015 LSB; 3 keep the sign-off run within CI's hour (docs/cost.md)
 EXTRA_PASSES = 4       # only for the trip points that left their bracket: an extension takes 3 or 4
@@ -220,14 +229,15 @@ def ramp_pass(vdd):
     return crossings, centres, fingerprint, seconds
 
 
-def clocked_pass(vdd, levels, number):
-    """levels: list of (vid) in rising order. Returns the 31 readings (volts) at each level."""
-    n_samples = WARMUP + 2 * len(levels)
+def clocked_pass(vdd, levels, number, ppl):
+    """levels: list of (vid) in the pass's order; ppl periods a level, the last one read. Returns the 31 readings
+    (volts) at each level."""
+    n_samples = WARMUP + ppl * len(levels)
     pwl = [(0.0, levels[0])]
     for j in range(1, len(levels)):
-        t_change = T_CLOCK0 + (WARMUP + 2 * j - 1) * PERIOD + T_STEP
+        t_change = T_CLOCK0 + (WARMUP + ppl * j - 1) * PERIOD + T_STEP
         pwl += [(t_change, levels[j - 1]), (t_change + 50e-12, levels[j])]
-    read_times = [T_CLOCK0 + (WARMUP + 2 * j + 1) * PERIOD + T_READ for j in range(len(levels))]
+    read_times = [T_CLOCK0 + (WARMUP + ppl * j + ppl - 1) * PERIOD + T_READ for j in range(len(levels))]
     t_stop = read_times[-1] + 0.2e-9
     pwl_text = " ".join(f"{t:.6e} {v:.7f}" for t, v in pwl)
     meas = [f"meas tran r{k}_{j} find v(t{k}) at={t:.6e}" for j, t in enumerate(read_times) for k in range(1, N + 1)]
@@ -302,9 +312,10 @@ def main():
                   and not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target)]
         if not active:
             break
-        order = sorted(active, key=lambda k: (lo[k] + hi[k]) / 2)
+        order = sorted(active, key=lambda k: (lo[k] + hi[k]) / 2, reverse=DESCENDING)
         levels = [(lo[k] + hi[k]) / 2 for k in order]
-        readings, pass_periods, seconds = clocked_pass(vdd, levels, number)
+        ppl = (PPL if number <= PASSES else PPL_EXTENSION) * PPL_SCALE
+        readings, pass_periods, seconds = clocked_pass(vdd, levels, number, ppl)
         total_seconds += seconds
         periods += pass_periods
         passes_run = number
