@@ -209,6 +209,30 @@ ladder's transfer, no mismatch), run while the array was designed.
   differences, which averaging correlates: 0.054 / 0.057 / 0.051 LSB a code (same runs), so (0.5 - 0.1)/0.057 = 7
   sigma: the DNL row keeps its margin. The INL row (0.75 LSB) is about 9 sigma of 2.1 mV away.
 
+### Second issue: the chain's memory and the trip search
+
+- **Settling at lclk still over 0.1 LSB with the equalisers (row settle), three attempts.** Settle bench at ss (work
+  tree, schematic array, front end of this issue): 0.21 LSB with 1 pF on each tap, 0.24 LSB with 0.3 pF (cap_mim
+  12 x 12), 0.16 LSB with none (signoff/dev configurations pointing at edited copies of the cells in build/; not
+  committed); 0.13 LSB at tt with 1 pF. Before the equalisers it was 0.37 LSB at ss. The error's sign is the same for
+  every tapped latch on a side: after the opposite full-scale step the first sample reads beyond the second (an
+  overshoot, about 2.5-4 mV at the input), which fits the T/H's rising follower pulling its hold node on through Cgs
+  after the sampling instant (design review C5) more than a lag in the array, whose outputs now start each hold from
+  balance. The tap capacitors stay (they cut the latches' kick on the taps from 72 to 8 mV, th_span at tt). Not closed;
+  stands in signoff/pending with its figure.
+- **The one-session trip search (C7) does not converge within 150 clocked periods.** Two rounds on a branch of its own
+  (trip-bench, not merged): one ngspice session a sample with sources changed by `alter` (expansion measured at
+  3.3-6 s, not the 48 s the tool notes give), settling measured after clock start, a staircase on the held-mode
+  crossings, prior-guided bisection. At tt samples 1 and 2 every trip point stayed wider than 0.5 mV after 150 periods
+  (one useful decision a period; about 4 bisections a trip point after the staircase need about 175 periods), and two
+  runs of one seed with different level histories put trip points 4-5 mV apart (latches 19, 20, 29). A run of
+  fosca_core at a fixed input near threshold 3 (60 periods, tt, reads at each lclk rise) shows no slow drift of vbn,
+  vbp or the taps after the second period, but the latch-input differential read at lclk moves by +-5-10 mV period to
+  period (1-2.5 mV at the input): the transient's own error at a 0.2 ns step bound, which the search's resolution and
+  the C7 check (0.02 LSB) sit under. The sign-off keeps the first cut's search (slow ramp bracket, held-mode
+  correction, three bisection passes, extension passes), now with one period a level in the bisection passes and the
+  C7 settings from the environment; C7 (one session, 150 periods, 0.02 LSB between the two runs) stays open.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
