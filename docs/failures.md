@@ -228,8 +228,9 @@ ladder's transfer, no mismatch), run while the array was designed.
   runs of one seed with different level histories put trip points 4-5 mV apart (latches 19, 20, 29). A run of
   fosca_core at a fixed input near threshold 3 (60 periods, tt, reads at each lclk rise) shows no slow drift of vbn,
   vbp or the taps after the second period, but the latch-input differential read at lclk moves by +-5-10 mV period to
-  period (1-2.5 mV at the input): the transient's own error at a 0.2 ns step bound, which the search's resolution and
-  the C7 check (0.02 LSB) sit under. The sign-off keeps the first cut's search (slow ramp bracket, held-mode
+  period (1-2.5 mV at the input), in a pattern that repeats every three periods at a fixed input: most likely the
+  transient's own error at its 0.2 ns step bound (not checked with a tighter one), which the search's resolution and
+  the C7 check (0.02 LSB) would sit under. The sign-off keeps the first cut's search (slow ramp bracket, held-mode
   correction, three bisection passes, extension passes), now with one period a level in the bisection passes and the
   C7 settings from the environment; C7 (one session, 150 periods, 0.02 LSB between the two runs) stays open.
 
