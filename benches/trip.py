@@ -124,6 +124,11 @@ def values(text):
     return found
 
 
+def neighbour(k):
+    """The latch whose threshold lies one LSB from k's, inside the range."""
+    return k + 1 if k < N else k - 1
+
+
 def ramp_pass(vdd):
     """Pass 0: the bracket. A .dc of the whole core fails dynamic gmin stepping at every point (the latches and
     the clock generator's one-shots are bistable) and takes about 12 s a point, so the sweep is a slow
@@ -134,9 +139,10 @@ def ramp_pass(vdd):
     gain is a few per cent off the tracked gain and the clocked thresholds move by up to about 10 mV at the ends
     (seen: tt, the first trip runs). So the same run then clocks the converter at five held levels, -0.375,
     -0.175, 0, +0.175 and +0.375 V, three periods each, and reads latches 1, 9, 16, 23 and 31's input
-    differentials as lclk starts to rise (10 % of vdd) on the third period: each gives that latch's held-mode crossing, level - d / A (A: its slope in
-    the ramp), and their differences from the tracked crossings, interpolated over the range, move every
-    bracket's centre."""
+    differentials, and those of their neighbours one LSB away, as lclk starts to rise (10 % of vdd) on the third
+    period: each gives that latch's held-mode crossing, level - d / A, with A the held gain from the two latches'
+    readings (the ramp's slope is not the held gain: in track the array's equalisers are on); their differences
+    from the tracked crossings, interpolated over the range, move every bracket's centre."""
     diffs = " ".join(f"v(xcore.li{k},xcore.on{k})" for k in range(1, N + 1))
     t_a, t_b, t_c = RAMP_START, RAMP_START + RAMP_TIME, RAMP_START + 2 * RAMP_TIME
     t_hc = t_c + 8e-9
@@ -148,8 +154,9 @@ def ramp_pass(vdd):
     t_stop = t_hc + 3 * len(held) * PERIOD
     meas = []
     for j, (level, k) in enumerate(held):
-        meas += [f"let d{k} = v(xcore.li{k}) - v(xcore.on{k})",
-                 f"meas tran h{k} find d{k} when v(xcore.lclk)={0.1 * vdd:.4f} rise={3 * j + 3} td={t_hc - 1e-9:.6e}"]
+        for m in (k, neighbour(k)):
+            meas += [f"let d{m} = v(xcore.li{m}) - v(xcore.on{m})",
+                     f"meas tran h{m} find d{m} when v(xcore.lclk)={0.1 * vdd:.4f} rise={3 * j + 3} td={t_hc - 1e-9:.6e}"]
     lines = common("trip bench, pass 0: slow ramp bracket with the clock held low, then three held levels") + [
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
         f"vclk clk 0 pulse(0 {vdd} {t_hc:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
@@ -201,13 +208,18 @@ def ramp_pass(vdd):
     # Held-mode correction of the bracket centres.
     points = []
     for level, k in held:
-        key = f"h{k}"
-        if key not in found:
-            sys.exit(f"trip: the held-level reading {key} is missing; see pass0_ramp.log")
-        c, a = crossings[k - 1], slopes[k - 1]
-        if math.isnan(c) or math.isnan(a) or a <= 0:
+        m = neighbour(k)
+        for key in (f"h{k}", f"h{m}"):
+            if key not in found:
+                sys.exit(f"trip: the held-level reading {key} is missing; see pass0_ramp.log")
+        # Held gain from the two latches about the level, whose thresholds lie one LSB apart: d_j = A (level - T_j).
+        # Not the ramp's slope: with the clock held low the array's output equalisers are on (track), which
+        # shrinks the tracked differentials about tenfold but leaves their zero crossings.
+        c = crossings[k - 1]
+        a = (found[f"h{k}"] - found[f"h{m}"]) / ((m - k) * 0.025)
+        if math.isnan(c) or not a > 0:
             continue
-        points.append((c, level - found[key] / a - c))
+        points.append((c, level - found[f"h{k}"] / a - c))
     centres = []
     for k in range(N):
         c = crossings[k]
