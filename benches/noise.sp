@@ -7,8 +7,9 @@ fosca-flash noise bench: input-referred noise of the chain to the mid-scale latc
 * track-mode .noise and in kT/C: conservative). One res_high_po contributor is printed to show that the
 * poly resistors make noise. No KLU here (it breaks .noise).
 * Prints: hold_err_p_mv, hold_err_n_mv, mid_diff_mv, gain_dc, vout_uv (integrated output noise),
-* vn_chain_mv (referred to the input), vn_ktc_mv, vn_mv (the row's figure), temp_c, ch_ff, rload_uv (the output-referred
-* integrated noise of one preamp load resistor's body, p = 8).
+* vn_chain_mv (referred to the input), vn_ktc_mv, vn_mv (the row's figure), temp_c, ch_ff, rlad_uv (the output-referred
+* integrated noise of one res_high_po strip of the ladder beside the mid tap, xlad.xr8a; the array is simulated as its
+* extraction, whose devices lose their schematic names).
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_th.spice
 .include ../cells/fosca_ladder.spice
@@ -57,11 +58,12 @@ print gain_dc
 noise v(op16, on16) vid dec 20 1k 20G 1
 setplot noise2
 let vout_uv = 1e6*onoise_total
-let rload_uv = 1e6*noise2.onoise_total_r.xarr.xp8.xrn.rbody
+* one res_high_po contributor (a ladder strip beside the mid tap: the ladder stays schematic, the array is extracted)
+let rlad_uv = 1e6*noise2.onoise_total_r.xlad.xr8a.rbody
 let vn_chain_mv = 1e3*onoise_total/abs(dc1.gain_dc)
 let kelvin = op1.temp_c + 273.15
 let vn_ktc_mv = 1e3*sqrt(2*1.380649e-23*kelvin/(op1.ch_ff*1e-15))
 let vn_mv = sqrt(vn_chain_mv^2 + vn_ktc_mv^2)
-print vout_uv rload_uv vn_chain_mv vn_ktc_mv vn_mv
+print vout_uv rlad_uv vn_chain_mv vn_ktc_mv vn_mv
 .endc
 .end
