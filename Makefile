@@ -24,17 +24,17 @@ core: cells/fosca_core.spice
 cells/fosca_core.spice: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py
 
-sim: cosim layout
+sim: cosim
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) temp=$(TEMP)
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
 	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
 
-mc: layout
+mc:
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) seeds=$(SEEDS)
 	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS)
 	@$(PYTHON) scripts/collect.py mc $(SIGNOFF_SIM).trip/spec/trip build/mc
 
-scan: cosim layout
+scan: cosim
 	@test -n "$(VIN)" || { echo "error: VIN is not set; allowed: a differential input in volts from -0.5 to 0.5" >&2; exit 2; }
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) vin=$(VIN)
 	signoff sim $(CONFIG) scan --corner $(CORNER) --at vid=$(VIN)

@@ -40,9 +40,9 @@ MAGIC = "magic -dnull -noconsole -rcfile"
 
 
 @pytest.mark.parametrize("args, steps", [
-    (["sim", "CORNER=ss", "TEMP=-40"], [MAGIC, "signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
-    (["mc", "SEEDS=10"], [MAGIC, "signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
-    (["scan", "VIN=0.12"], [MAGIC, "signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
+    (["sim", "CORNER=ss", "TEMP=-40"], ["signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
+    (["mc", "SEEDS=10"], ["signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
+    (["scan", "VIN=0.12"], ["signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
     (["layout"], [MAGIC]),
     (["lvs"], [MAGIC, "signoff run signoff/fosca_array.toml --only drc,lvs,pex"]),
 ])

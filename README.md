@@ -11,7 +11,8 @@ thermometer scan mode for production test. It is meant to have no missing codes 
 untrimmed. Input 0.8 V p-p differential at 0.5 V common mode from 50 ohm (LSB 25 mV).
 
 This is the second cut: every block in transistors, closed over the corners and mismatch where the runs below say so,
-with the preamplifier array drawn and every whole-converter bench simulating its extraction (capacitance only).
+with the preamplifier array drawn, checked (drc, lvs, pex) and its own bench run on its extraction (capacitance
+only); the whole-converter benches still simulate the array's schematic (signoff/pending says why).
 The real-number model and the encoder's hardening come next; what is not met or not built yet stands in
 `signoff/pending`.
 
@@ -81,8 +82,7 @@ Two commands do all the set-up and the work on a fresh machine of this kind (the
 More: `make mc SEEDS=10 CORNER=ss` prints every trip point of each fixed mismatch seed; `make scan VIN=0.12`
 prints the 31-bit thermometer word shifted out in test mode at that differential input (volts, within ±0.5);
 `make layout` draws the preamplifier array in Magic (build/layout/fosca_array.gds) and `make lvs` runs signoff's
-drc, lvs and pex on it (signoff/fosca_array.toml). sim, mc and scan draw the array first, since they simulate
-its extraction.
+drc, lvs and pex on it (signoff/fosca_array.toml).
 A wrong corner, a non-number, or an input out of range is refused with a one-line error before any
 simulation.
 
