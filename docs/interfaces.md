@@ -44,11 +44,14 @@ The architecture lists op1 on1 ... op31 on31. fosca_array also brings out the pl
 clocked dummy latches, k = 0 (midpoint between p = 0 and 1) and k = 32 (midpoint between p = 16 and 17),
 so that fosca_core can put the dummy latches there:
 
-`fosca_array hp hn r0 r1 ... r17 vbn op0 on0 op1 on1 ... op31 on31 op32 on32 vdd vss`
+`fosca_array hp hn r0 r1 ... r17 vbn eqb op0 on0 op1 on1 ... op31 on31 op32 on32 vdd vss`
+
+eqb (after vbn, as the architecture places the equalisers' phase) drives the pMOS equaliser across each preamp's
+outputs: low in track (equalised), high from just after the sampling instant to the next track (design review C2).
 
 ## Clock (fosca_clkgen)
 
-`fosca_clkgen clk phs phsb lclk vdd vss`; clk is a 250 MHz, 0-to-vdd square wave (40-60 % duty,
+`fosca_clkgen clk phs phsb lclk eqb vdd vss`; clk is a 250 MHz, 0-to-vdd square wave (40-60 % duty,
 50 ps edges in the benches). Only clk↑ is used.
 
 | event | when |
@@ -59,7 +62,9 @@ so that fosca_core can put the dummy latches there:
 | lclk↓ (latches reset, SR latches hold) | lclk↑ + about 2 ns, before the next lclk↑ |
 | encoder registers t1..t31 | next clk↑ (4.0 ns) |
 
-phsb is the complement of phs (the T/H dummy switch). lclk drives 33 latches (about 33 x 10-20 fF).
+phsb is the complement of phs (the T/H dummy switch). lclk drives 33 latches (about 33 x 10-20 fF). eqb follows
+phs inverted, two gate delays later (eqb rises just after phs falls, falls just after phs rises), and drives 18
+equaliser gates (about 0.15 pF).
 
 ## Latch (fosca_latch)
 
