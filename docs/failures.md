@@ -234,6 +234,23 @@ ladder's transfer, no mismatch), run while the array was designed.
   correction, three bisection passes, extension passes), now with one period a level in the bisection passes and the
   C7 settings from the environment; C7 (one session, 150 periods, 0.02 LSB between the two runs) stays open.
 
+- **Trip bench: the held-mode correction read the equalised slope.** With the clock held low the converter tracks and
+  the array's equalisers are on, so the ramp pass's latch-input slopes are about a tenth of the held gain, and the
+  five held-level readings divided by them gave shifts of up to +-43 mV (trip with no mismatch, tt/ss/ff, work tree):
+  bracket centres far off. Fix: each held level reads the latch and its neighbour one LSB away, and the held gain is
+  their difference over 25 mV; the shifts became -5 to +5 mV.
+- **Noise bench: the contributor it printed no longer existed** (`xarr.xp8.xrn`, after the preamp's loads became three
+  units), and the row was not measured. Fix: it prints a ladder strip's contribution (the ladder stays schematic).
+- **The drawn array's extraction in the converter's benches made the sign-off run too long.** With fosca_array's
+  layout key in fosca_flash.toml a trip sample's first clocked pass took 6.8 min for 33 periods (about 12 s a period)
+  on a loaded machine, against about 7 s a period for the schematic core similarly loaded (a 60-period run at a fixed
+  input); the extension passes, each a new deck, cost 3.5-5 min each. Summed over 33 trip runs the sign-off run came to
+  over two hours, past CI's 120 minutes. The converter's benches simulate the schematic array again; the extraction is
+  simulated by the array's own bench (signoff/fosca_array.toml). Stands in signoff/pending (extracted.converter).
+- **Runs of this issue that timed out** while the machine ran more simulations than it has cores: the scan bench at tt
+  (20 min limit), th_hd3_120 at ss (20 min), the sim bench at tt and `make sim CORNER=ss TEMP=-40` (60 min). No figure
+  came from them; the sign-off configuration now doubles every time-out (patience = 2).
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
