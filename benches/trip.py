@@ -18,9 +18,12 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
   Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
   settles before the first sample; two warm-up samples are never read.
 
-A trip point that every reading put on one side of its bracket gets the bracket extended beyond that side
-(to the nearest level, of another threshold, at which its latch read the other side, or else by 2W), and
-further passes for it alone (at most EXTRA_PASSES more, a few levels each).
+A trip point whose bracket has narrowed against an end that no reading confirmed is first read at that end (a
+probe, in the next pass); only if the probe reads the near side as well is the bracket extended beyond that side (to
+the nearest level, of another threshold, at which its latch read the other side, or else by 2W), and further passes
+for it alone (at most EXTRA_PASSES more, a few levels each, two periods a level). The transients' step bound is 1 ns:
+with the clock running the truncation error sets the steps (0.2 ns and 1 ns gave the same time in the first cut),
+and the idle start and the unclocked ramp no longer take 0.2 ns steps.
 
 Rules that make a missed trip point fail rather than pass (R6):
   - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
@@ -163,7 +166,7 @@ def ramp_pass(vdd):
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
         ".save v(vidn) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
         ".control",
-        f"tran 0.1n {t_stop:.6e} 0 0.2n",
+        f"tran 0.1n {t_stop:.6e} 0 1n",
         *meas,
         f"wrdata ramp.txt v(vidn) {diffs}",
         ".endc", ".end"]
@@ -259,7 +262,7 @@ def clocked_pass(vdd, levels, number, ppl):
         f"vid vidn 0 pwl({pwl_text})",
         ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)),
         ".control",
-        f"tran 20p {t_stop:.6e} 0 0.2n",
+        f"tran 20p {t_stop:.6e} 0 1n",
         *meas,
         ".endc", ".end"]
     text, seconds = run("\n".join(lines) + "\n", f"pass{number}_tran")
@@ -296,7 +299,7 @@ def main():
             real_hi[i] = min(real_hi[i], level)
             if moved_lo[i] and level < lo[i] - 1e-3:
                 bad["inconsistent"][i] = True
-            elif level < hi[i] and (not moved_lo[i] or level > lo[i]):
+            elif level <= hi[i] and (not moved_lo[i] or level > lo[i]):
                 hi[i], moved_hi[i] = level, True
                 if not moved_lo[i] and lo[i] >= level:
                     lo[i] = level - BRACKET
@@ -304,16 +307,25 @@ def main():
             real_lo[i] = max(real_lo[i], level)
             if moved_hi[i] and level > hi[i] + 1e-3:
                 bad["inconsistent"][i] = True
-            elif level > lo[i] and (not moved_hi[i] or level < hi[i]):
+            elif level >= lo[i] and (not moved_hi[i] or level < hi[i]):
                 lo[i], moved_lo[i] = level, True
                 if not moved_hi[i] and hi[i] <= level:
                     hi[i] = level + BRACKET
 
+    probed = [False] * N
     for number in range(1, PASSES + EXTRA_PASSES + 1):
+        probe = {}
         for k in range(N):
-            # A bracket every reading put on one side of is extended beyond that side: to the nearest level
-            # at which the latch read the other side (another threshold's), or else by 2W.
+            # A bracket that has narrowed against an end no reading has confirmed is first read at that end (a
+            # probe): a reading on the far side closes it. Only if the probe reads the near side too is the
+            # bracket extended beyond that side: to the nearest level at which the latch read the other side
+            # (another threshold's), or else by 2W.
             if hi[k] - lo[k] <= target and not (moved_lo[k] and moved_hi[k]):
+                if not probed[k]:
+                    probe[k] = hi[k] if moved_lo[k] else lo[k]
+                    probed[k] = True
+                    continue
+                probed[k] = False
                 if moved_lo[k]:
                     hi[k] = real_hi[k] if math.isfinite(real_hi[k]) else hi[k] + 2 * BRACKET
                     moved_hi[k] = math.isfinite(real_hi[k])
@@ -324,8 +336,9 @@ def main():
                   and not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target)]
         if not active:
             break
-        order = sorted(active, key=lambda k: (lo[k] + hi[k]) / 2, reverse=DESCENDING)
-        levels = [(lo[k] + hi[k]) / 2 for k in order]
+        level_of = {k: probe.get(k, (lo[k] + hi[k]) / 2) for k in active}
+        order = sorted(active, key=lambda k: level_of[k], reverse=DESCENDING)
+        levels = [level_of[k] for k in order]
         ppl = (PPL if number <= PASSES else PPL_EXTENSION) * PPL_SCALE
         readings, pass_periods, seconds = clocked_pass(vdd, levels, number, ppl)
         total_seconds += seconds

@@ -1,48 +1,43 @@
 # fosca-flash: simulation cost
 
-Design review R5 asks for the sign-off run's cost from measured seconds per clock period. Every figure below
-was measured on this machine (8 cores, one ngspice thread a run) with `signoff sim` runs of the benches at tt,
-on the first-cut cells; the sum is checked against the sign-off run's own time in CI's log.
+Design review R5 asks for the sign-off run's cost from measured costs. Figures below were measured on this machine
+(8 cores, one ngspice thread a run); each names its run. The machine was often loaded beyond its cores while the
+second cut was designed (several helpers' runs at once), so the per-period figures below are upper bounds; the
+clean-clone sign-off run's own time is the figure that counts.
 
 ## Seconds per clock period of fosca_core
 
 | setting | seconds a clock period (4 ns) | run that measured it |
 |---|---|---|
-| Sparse 1.3, step bound 20 ps | about 5 | a 16-period debugging transient of fosca_core at tt |
-| KLU, step bound 0.2 ns (what the benches use) | 2.1 | the same transient, 4 and 14 periods, difference |
-| idle: clock held low, 400 ns of supply ramp and bias settling | 9 s in all | the same transient, clock started at 400 ns |
+| first cut, KLU, step bound 0.2 ns | 2.1 | first cut's debugging transient (idle machine) |
+| second cut (equalisers, tap capacitors, ladder replica), schematic array | about 7 (load ~12 on 8 cores) | 60 periods at a fixed input, `signoff/dev_drift.toml` (not committed), 427 s with the 400 ns idle |
+| second cut, extracted array (capacitance only) | about 12 (load ~12-16) | a trip sample's first pass in a clean-clone run: 33 periods and the idle in 6.8 min |
 
-The step bound does not bind once the clock runs (the steps are set by the truncation error: 0.2 ns and 1 ns
-gave the same time); KLU does (three times faster). A loosened reltol (3e-3) halved the time again but was not
-taken: the latches resolve millivolts at their inputs.
+With the extraction the sign-off run would have passed CI's 120 minutes, so the converter's benches simulate the
+schematic array (signoff/pending: extracted.converter).
 
-A .dc of the whole core is not an option: every point failed dynamic gmin stepping and took about 12 s
-(11 points in 2 min 16 s), so the trip bench brackets with a slow transient ramp instead.
+## The trip bench
+
+A sample is a ramp pass (the bracket) and clocked passes, each a new deck: three bisection passes of 31 levels at one
+period a level, then extension passes (two periods a level) for the trip points whose bracket end was never read.
+The work-tree trip runs with no mismatch (`signoff sim -j 3 --out build/v_trip signoff/fosca_flash.toml trip --corner
+tt,ss,ff --samples 0`, extracted array, load ~12-16) took 7 passes at tt and ss, 36-39 minutes each: the ramp pass
+about 6 min, each bisection pass about 5.5 min, each extension pass 3.5-5 min whatever its few levels (its deck's
+expansion and its 400 ns of idle before the clock starts). The one-session search of design review C7 (one expansion a
+sample) is not in the product: see docs/failures.md.
 
 ## Per bench and for a whole sign-off run
 
-| bench | runs in a sign-off run | minutes a run (measured, tt) | core-minutes |
-|---|---|---|---|
-| trip (ramp pass, 3 clocked passes of 31 levels x 2 periods, up to 4 extension passes) | 30 (10 seeds x 3 corners) | 11.9 on average (8.5 to 14.4; 5.8 passes on average), the ten-seed trip run, 8 runs at once on 8 cores | 356 |
-| scan (40 clocked periods, encoder cosimulated) | 15 (5 inputs x 3 corners) | 3.1 | 47 |
-| sim (172 ramp and 72 sine periods, encoder cosimulated) | 1 | 16.7 | 17 |
-| settle (36 clocked periods) | 3 | 1.8 | 6 |
-| array (DC sweeps and a step transient) | 3 | about 6 (helper's run on a loaded machine) | 18 |
-| latch (one latch, 20 seeds at tt) | 20 | about 0.7 | 14 |
-| th_hd3, th_hd3_120, th_acq | 9 | 0.5-1.5 | 10 |
-| noise, clkgen, bias | 2 + 3 + 3 | under 0.2 | 2 |
-| project tests (pytest, beside the sign-off run; the planted case R6 is one trip run at tt) | 1 | 17 (24 tests, the clean-clone CI run) | 17 |
-| **sum** | | | **about 500 (over 60 min on 8 cores)** |
+| bench | runs in a sign-off run | note |
+|---|---|---|
+| trip | 30 (10 seeds x 3 corners) + 3 with no mismatch (rows trip_sys) | the dominant cost |
+| scan | 15 (5 inputs x 3 corners) | 40 clocked periods, encoder cosimulated |
+| sim | 1 | 244 clocked periods, encoder cosimulated |
+| settle | 3 | 142 clocked periods |
+| th_hd3, th_hd3_120, th_acq | 9 | th_hd3_120 is the longest of the T/H benches |
+| latch | 20 + 2 | one latch |
+| array, clkgen, bias, noise | 3 + 3 + 3 + 2 | short |
+| signoff/fosca_array.toml | drc, lvs, pex and the array bench on the extraction at 3 corners | beside the converter's run |
+| project tests (pytest) | one trip run at tt (the planted case R6), the commands' test, the rest short | beside the converter's run |
 
-The architecture's cost line is 480 core-minutes (60 minutes on 8 cores): this first cut is over it, and
-the sign-off run takes longer than the hour (the clean-clone CI run of this cut: see the issue's note). The
-trip bench is over its own budget of 200 clock periods a sample: three passes of 31 levels x 2 periods are
-186 clocked periods, plus the ramp pass (its idle and ramp, about 1 min), 5 x 3 held periods, and the
-extension passes for the trip points that leave their bracket (5.8 passes a run on average). A fourth full
-pass would bring each trip point to +-0.015 LSB (now +-0.03 LSB, half the last interval) for about 2.5
-minutes more a sample: left out. Ways back under the line, for the next issue: more warm-up periods (fewer
-trip points leave their bracket, so fewer extension passes), a bracket centre that follows the clocked chain
-better (more held levels in the ramp pass), and the array bench's settling transient, which the settle bench
-now covers on the whole chain, taken out of the array bench.
-
-The sign-off run's own time stands in CI's log (`ci: make test exit N after S s`).
+@TOTAL@
