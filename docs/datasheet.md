@@ -1,52 +1,58 @@
-# fosca-flash datasheet (first cut, schematic)
+# fosca-flash datasheet (second cut)
 
-5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C. Every figure below is a
-simulation of the schematic (no layout yet), untrimmed, and names the run that made it: "sim runs" are the
-`signoff sim signoff/fosca_flash.toml BENCH` runs of the benches at the corners the rows name (tt 1.8 V 27 C,
-ss 1.71 V -40 C with res and cap high, ff 1.89 V 85 C with res and cap low) on the commit that adds this page;
-"trip runs" are `signoff sim signoff/fosca_flash.toml trip` (10 fixed mismatch seeds at each corner) on the
-same commit. The sign-off run of CI repeats all of them.
+5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C, untrimmed. Corners: tt 1.8 V 27 C;
+ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure names the run that made it:
+"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on the commit before this page's (its
+per-run logs), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
+benches simulate the preamplifier array's schematic (signoff/pending: extracted.converter); where a block run held
+the array's extraction it says so.
+
+## Pins and levels
+
+| pin | level |
+|---|---|
+| vip, vin | 0.8 V p-p differential at 0.5 V common mode, from 50 ohm a side (LSB 25 mV) |
+| vrefp, vrefn | 0.7125 V, 0.2875 V from the chip's reference buffer (17 x 25 mV) |
+| clk | 250 MHz, 0 to vdd, 40-60 % duty; only its rising edge is used |
+| code[4:0], scan_out | the encoder's outputs (sky130_fd_sc_hd logic, latency 3 clock periods) |
+| scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
+| vdd, vss | 1.71-1.89 V |
+
+Clock schedule (clkgen bench, work tree, tt / ss / ff): phs falls (sampling) 121 / 144 / 109 ps after clk; lclk
+rises D1 = 1.40 / 1.80 / 1.13 ns after clk; track starts D2 = 0.65 / 0.83 / 0.51 ns after lclk; the array's
+equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.05 / 0.47 / 1.46 ns.
 
 ## Converter
 
-| parameter | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| input range | 0.8 V p-p differential, 0.5 V common mode, from 50 ohm | | | | |
-| power (whole converter as transistors, converting the sine) | 17.2 mW | | | ≤ 25 mW | sim |
-| missing codes on the ramp | 0 | | | 0 | sim |
-| DNL / INL from the ramp histogram (160 samples) | 0.14 / 0.13 LSB | | | | sim |
-| SNDR at 121 MHz, -0.5 dBFS, from the transistors' codes | 29.9 dB | | | (model row: ≥ 28 dB at ss) | sim |
-| code errors > 1 code on the 121 MHz sine (64 samples) | 2 (max 2 codes) | | | | sim |
-| DNL, static trip points, worst of 10 seeds | 0.75 LSB (9 seeds; seed 1 nan) | 0.25 | 0.41 | ≤ 0.5 LSB | trip |
-| INL, worst of 10 seeds | 0.68 LSB (9 seeds; seed 1 nan) | 0.26 | 0.54 | ≤ 0.75 LSB | trip |
-| missing codes, 10 seeds | 1 (seed 1: a trip point not found) | 0 | 0 | 0 | trip |
-| scan word bits that differ, five mid-code inputs | 0 | 0 | 0 | 0 | scan |
-| scan code error, five mid-code inputs | 0 | -1 .. +1 | 0 | 0 | scan |
-| latency, sample to code | 3 clock periods | | | | sim |
-
-![Whole converter on a ramp and a 121 MHz sine, tt](plots/sim_codes.png)
-
-![DNL and INL of the static trip points, every corner and seed](plots/trip_dnl_inl.png)
+@CONVERTER@
 
 ## Blocks
 
 | block figure | tt | ss | ff | budget | run |
 |---|---|---|---|---|---|
-| T/H HD3, 58.6 MHz full scale (real load) | -59.0 dBc | -56.7 | -60.3 | ≤ -46 (row ≤ -40) | th_hd3 |
-| T/H HD3, 121 MHz full scale | -54.0 dBc | -52.9 | -54.1 | ≤ -40 | th_hd3_120 |
-| T/H acquisition of a full-scale step, 0.7 ns into track / at the sampling instant | 5.25 / 0.53 mV | 4.25 / 1.37 | 5.05 / 0.35 | 2.5 mV | th_acq |
-| input-referred noise, 27 / 85 C | 0.32 / 0.36 mV rms | | | ≤ 1 mV (budget 0.6) | noise |
-| array least gain at a latch input | 4.03 | 3.85 | 4.14 | ≥ 3.5 | array |
-| array averaging factor F | 2.31 | 2.26 | 2.34 | ≥ 2.2 | array |
-| end thresholds (triple-cross) / ring opened | 0.048 / 0.57 LSB | 0.099 / 0.56 | 0.083 / 0.59 | ≤ 0.05 | array |
-| latch offset sigma (20 seeds) | 3.40 mV | | | ≤ 4 mV | latch |
-| latch decision at 3.5 mV | | 0.476 ns | | ≤ 0.5 ns at ss | latch |
-| latch power (toggling every period) | 71.6 uW | | | ≤ 51.5 uW | latch |
-| clock: D1 (clk to lclk) | 1.40 ns | 1.80 | 1.13 | 1.3-1.5 ns | clkgen |
-| clock: D2 (lclk to track) | 0.64 ns | 0.83 | 0.51 | ≥ decision + 0.1 ns | clkgen |
-| clock: period margin | 1.06 ns | 0.47 | 1.46 | ≥ 0 | clkgen |
-| bias settling from the supply ramp / its power | 215 ns / 0.36 mW | 281 / 0.24 | 174 / 0.53 | ≤ 350 ns / 0.4 mW | bias |
-| latch inputs from final at lclk after a full-scale step | 0.22 LSB | 0.37 | 0.12 | ≤ 0.1 LSB | settle |
+| T/H HD3, 58.6 MHz full scale (real load) | -61.4 dBc | -53.5 | -62.1 | <= -46 (row <= -40) | th_hd3, work tree, extracted array |
+| T/H HD3, 121 MHz full scale | -56.4 dBc | timed out | -58.5 | <= -40 | th_hd3_120, work tree, extracted array |
+| T/H acquisition 0.7 ns into track / at the sampling instant | 6.66 / 0.25 mV | 0.98 / 1.06 | 7.51 / 0.18 | 2.5 mV | th_acq, work tree, extracted array |
+| input-referred noise, 27 / 85 C | 0.27 / 0.29 mV rms | | | <= 1 mV (budget 0.6) | noise, work tree, extracted array |
+| held gain against the ladder's span | +0.06 % | -1.34 % | +1.81 % | | th_span, work tree |
+| held CM minus ladder centre | -9.0 mV | -6.1 | -10.9 | 20 mV | th_span, work tree |
+| array least gain at a latch input | 4.07 | 4.12 | 4.12 | >= 3.5 | array, work tree, schematic |
+| array averaging factor F | 2.32 | 2.25 | 2.35 | >= 2.2 | array, work tree, schematic |
+| end thresholds (triple-cross) | 0.050 LSB | 0.118 | 0.100 | <= 0.05 | array, work tree, schematic |
+| threshold sigma at the pins (array; latch / A) | 2.04 mV (1.86; 0.83) | 2.13 (1.94; 0.89) | 1.96 (1.80; 0.78) | 1.8 mV | sigma, 10 samples a corner, work tree |
+| latch offset sigma (20 seeds) | 2.72 mV | | | <= 4 mV | latch, work tree |
+| latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree |
+| latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, work tree |
+| bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, work tree |
+| latch inputs from final at lclk after a full-scale step | 0.13 LSB | 0.21 | | <= 0.1 LSB | settle, work tree, schematic |
+| clocked chain's systematic DNL / INL, no mismatch | 0.24 / 0.39 LSB | 0.22 / 0.34 | | 0.1 / 0.15 | trip with no mismatch, work tree, extracted array, first-cut search |
 
-The plots are generated by `scripts/plots.py` from the run folders (rerun it after a sign-off run).
+## Layout of the preamplifier array
+
+`make layout` draws it (layout/fosca_array.tcl, Magic, the kit's device generators): 18 preamps at a 33.3 um pitch
+(two latch inputs a preamp), each pair one A B B A diffusion, and 296 res_high_po units (w 2.85, l 11) in two rows of
+one orientation with dummies at both ends; 619 x 89 um. `make lvs`: drc, lvs and pex pass; 3,643 fF of wiring,
+22 fF on each odd output. The drawn array settles slower than its schematic (1.98 against 1.36 ns to 0.35 LSB at
+the worst latch input on the array alone, tt; docs/failures.md, Layout).
+
+![The drawn array](plots/fosca_array_layout.png)
