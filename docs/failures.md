@@ -251,6 +251,13 @@ ladder's transfer, no mismatch), run while the array was designed.
   (20 min limit), th_hd3_120 at ss (20 min), the sim bench at tt and `make sim CORNER=ss TEMP=-40` (60 min). No figure
   came from them; the sign-off configuration now doubles every time-out (patience = 2).
 
+- **Trip bench: a trip point left unbracketed after seven passes (tt seed 6, latch 23; clean-clone CI run's log).**
+  Its bracket centre was 184.4 mV and the trip point lay outside +-6 mV; with the probe of an unconfirmed end, an
+  outlier's chain is probe, extension, then three bisection passes: five extra passes against EXTRA_PASSES = 4. The
+  bench printed nan and the rows dnl, inl and missing_codes fail on it, as the rule says (never a pass). Fix for the
+  next issue: EXTRA_PASSES = 5 (cost only for outliers) or the model's thresholds as the bracket; not changed in this
+  cut, so that the sign-off run repeats the logged runs.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
