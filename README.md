@@ -26,46 +26,39 @@ The real-number model and the encoder's hardening come next; what is not met or 
 
 ## Results
 
-Figures of the first cut (schematic, no layout yet), from `signoff sim signoff/fosca_flash.toml` runs of every
-bench at the corners and seeds its rows name, on the commit that carries this table: the trip bench's ten seeds
-at each corner in one run, every other bench in a second run (array at ss in a third, after the second's ran out
-of time); the table is signoff's spec/table.md of those runs. CI's `make test` repeats them all in one
-`signoff run signoff/fosca_flash.toml`, whose verdict is SIGNOFF OPEN: everything that misses stands in
-`signoff/pending`. Rows of the specification first, then the project's own rows (the architecture's budgets).
+Figures of the second cut. The clean-clone CI run of this cut (`bash .ci/run` on a clone, the sign-off run of
+`make test`) was stopped before its end for the session's time: the trip figures below are read from its per-run logs,
+the runs that had finished (named); every other figure is a work-tree `signoff sim` run of the bench named, while the
+blocks were designed (docs/review.md names each). What misses stands in `signoff/pending`; CI's sign-off run repeats
+everything.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 |  | LSB |  |  |  | not measured: nan at tt sample 1; the other 29 runs 0.13 to 0.75 (tt sample 2) |
-| missing codes, same runs | at most 0 | 1 | codes | tt sample 1 | 0 | 1 | missed on the schematic |
-| INL (end-point), same runs | at most 0.75 |  | LSB |  |  |  | not measured: nan at tt sample 1; the other 29 runs at most 0.68 (tt sample 3) |
-| DNL stretch, same runs | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
-| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -56.69 | dBc | ss | -60.34 | -56.69 | met on the schematic |
-| input-referred noise, .noise plus kT/C | at most 1 | 0.35767 | mV rms | tt temp=85 | 0.32323 | 0.35767 | met on the schematic |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | | dB | | | | not built (model) |
-| model DNL minus transistor DNL, same corner and seed | at most 0.15 | | LSB | | | | not built (model) |
-| scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
-| scanned word's code minus the input's code, same runs | at most 0 | 1 | codes | ss vid=0.3125 | -1 | 1 | missed on the schematic |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.202 | mW | tt | 17.202 | 17.202 | met on the schematic |
-| missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| encoder bench failures, RTL and hardened netlist | at most 0 | | failures | | | | not built |
-| encoder setup / hold slack, DRC (OpenROAD flow) | | | | | | | not built |
-| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 3.8472 | | ss | 3.8472 | 4.1423 | met on the schematic |
-| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.098712 | LSB | ss | 0.047638 | 0.098712 | missed on the schematic |
-| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.070337 | LSB | ff | 0.018538 | 0.070337 | met on the schematic |
-| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1014 | LSB | ff | 0.033523 | 0.1014 | met on the schematic |
-| array: averaging factor F | at least 2.2 | 2.265 | | ss | 2.265 | 2.3403 | met on the schematic |
-| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 106.03 | mV | ss | 106.03 | 106.03 | met on the schematic |
-| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 3.3965 | mV | tt, sigma of 20 samples | 3.3965 | 3.3965 | met on the schematic |
-| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.47576 | ns | ss | 0.47576 | 0.47576 | met on the schematic |
-| latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
-| latch: power of one latch with its SR latch at 250 MS/s | at most 51.5 | 71.607 | uW | tt | 71.607 | 71.607 | missed on the schematic |
-| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.47109 | ns | ss | 0.47109 | 1.4585 | met on the schematic |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.3696 | LSB | ss | 0.1233 | 0.3696 | missed on the schematic |
-| scanned word's code minus the input's code, from below | at least 0 | -1 | codes | ss vid=-0.3125 | -1 | 1 | missed on the schematic |
-| T/H third harmonic at 120 MHz full scale | at most -40 | -52.89 | dBc | ss | -54.11 | -52.89 | met on the schematic |
-| T/H acquisition of a full-scale step, 0.7 ns into track | at most 2.5 | 5.2548 | mV | tt | 4.2501 | 5.2548 | missed on the schematic |
-| T/H: hold-node error at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.3703 | mV | ss | 0.3485 | 1.3703 | met on the schematic |
-| bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
+| Row | Limit | Figures | Where | Status |
+|---|---|---|---|---|
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 LSB | @DNL@ | CI run's logs | missed: 0.52 at tt seed 3, nan at tt seed 6 |
+| missing codes, same runs | 0 | @MISS@ | CI run's logs | missed: tt seed 6 (one trip point not bracketed) |
+| INL (end-point), same runs | at most 0.75 LSB | @INL@ | CI run's logs | missed: nan at tt seed 6 |
+| T/H third harmonic, full-scale 60 MHz | at most -40 dBc | -61.4 / -53.5 / -62.1 dBc at tt / ss / ff | th_hd3, work tree, extracted array | met |
+| input-referred noise, .noise plus kT/C | at most 1 mV rms | 0.27 / 0.29 mV at 27 / 85 C | noise, work tree, extracted array | met |
+| SNDR at 120 MHz, model | at least 28 dB | | | not built (model) |
+| model DNL minus transistor DNL | at most 0.15 LSB | | | not built (model) |
+| scanned bits that differ, five mid-code inputs | 0 | 0 at vid = +-0.3125 V, ss and ff | scan, work tree | the other 11 runs not run in this cut |
+| scanned code minus the input's code | 0 both ways | 0 at vid = +-0.3125 V, ss and ff | scan, work tree | the other 11 runs not run in this cut |
+| power at 250 MS/s | at most 25 mW | | sim | not measured in this cut (work-tree runs timed out on a loaded machine) |
+| missing codes on the whole converter's ramp | 0 | | sim | not measured in this cut |
+| encoder bench, setup, hold, DRC | | | | not built (next issue) |
+| array: least gain at a latch input | at least 3.5 | 4.07 / 4.12 / 4.12 (4.05 extracted, tt) | array, work tree | met |
+| array: end thresholds k = 1, 2, 30, 31 | at most 0.05 LSB | 0.050 / 0.118 / 0.100 | array, work tree | missed at ss and ff |
+| array: systematic DNL / INL of the crossings | 0.1 / 0.15 LSB | at most 0.075 / 0.111 | array, work tree | met |
+| array: averaging factor F | at least 2.2 | 2.32 / 2.25 / 2.35 | array, work tree | met |
+| array: tail headroom at the lowest tap, ss | at least 0 mV | +93 mV | array, work tree | met |
+| latch: offset sigma, 20 seeds at tt | at most 4 mV | 2.72 mV | latch, work tree | met |
+| latch: decision at 3.5 mV, ss / flips / power at tt | 0.5 ns / 0 / 51.5 uW | 0.476 ns / 0 / 71.6 uW | latch, work tree | power missed |
+| clock: period margin | at least 0 | 1.05 / 0.47 / 1.46 ns | clkgen, work tree | met |
+| latch inputs at lclk after a full-scale step | at most 0.1 LSB | 0.13 / 0.21 (tt / ss) | settle, work tree | missed |
+| T/H HD3 at 120 MHz | at most -40 dBc | -56.4 / timed out / -58.5 | th_hd3_120, work tree | ss not measured |
+| T/H acquisition 0.7 ns into track / at the sampling instant | 2.5 mV | 6.66 / 0.98 / 7.51 and 0.25 / 1.06 / 0.18 mV | th_acq, work tree, extracted array | 0.7 ns missed |
+| bias settled within 1 % | at most 350 ns | 215 / 281 / 174 ns | bias, work tree | met |
+| the drawn array: drc, lvs, pex | pass | pass (500 devices, 90 ports match; 55,137 um2) | `make lvs` | met |
 
 The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
 

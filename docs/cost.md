@@ -40,4 +40,14 @@ sample) is not in the product: see docs/failures.md.
 | signoff/fosca_array.toml | drc, lvs, pex and the array bench on the extraction at 3 corners | beside the converter's run |
 | project tests (pytest) | one trip run at tt (the planted case R6), the commands' test, the rest short | beside the converter's run |
 
-@TOTAL@
+## The sum, and what it means
+
+The clean-clone CI run of this cut (its per-run logs; 10-11 simulations on 8 cores): trip samples took 19-26 min at tt
+(4-7 passes) and 14-15 min at ss (3-4 passes). With the other benches at their work-tree costs (scan about 8 min a
+run, sim about 50 min, th_hd3_120 about 13 min a run, settle about 8 min a run) the sign-off run sums to about
+1,000 core-minutes: about two hours on 8 cores, over CI's 120 minutes and twice the architecture's 480 core-minutes.
+That run was stopped before its end. What moved it: a clock period of the core costs about 2.5 times the first cut's
+(equalisers about 15 %, tap capacitors about 5 % of a 12-period run, docs/failures.md; the rest not located), and the
+trip search's passes (each a new deck with its 400 ns idle). Ways back, for the next issue: the one-session search
+started from a saved operating state rather than a supply ramp each pass, the model's thresholds as the bracket
+(fewer passes), and locating the rest of the period's cost.
