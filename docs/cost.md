@@ -47,7 +47,9 @@ The clean-clone CI run of this cut (its per-run logs; 10-11 simulations on 8 cor
 run, sim about 50 min, th_hd3_120 about 13 min a run, settle about 8 min a run) the sign-off run sums to about
 1,000 core-minutes: about two hours on 8 cores, over CI's 120 minutes and twice the architecture's 480 core-minutes.
 That run was stopped before its end. What moved it: a clock period of the core costs about 2.5 times the first cut's
-(equalisers about 15 %, tap capacitors about 5 % of a 12-period run, docs/failures.md; the rest not located), and the
+(12 periods of the core at tt with the 400 ns idle, loaded machine, signoff/dev_* configurations on edited copies of the
+cells, not committed: 201 s as it stands, 172 s with the equalisers held off, 190 s without the tap capacitors; the rest
+not located), and the
 trip search's passes (each a new deck with its 400 ns idle). Ways back, for the next issue: the one-session search
 started from a saved operating state rather than a supply ramp each pass, the model's thresholds as the bracket
 (fewer passes), and locating the rest of the period's cost.
