@@ -146,44 +146,59 @@ print end_err_open_lsb
 
 * ---- 2b. end thresholds with the held common mode 11 mV below the ladder centre (design review C4) ----------
 * -11 mV: the held CM minus the ladder centre that the th_span bench measured at ff (-6 / -9 mV at ss / tt), the worst.
+* Each window's crossings are kept as control-language strings: a vector belongs to the plot that made it.
 alter vcmo dc=-0.011
-let xc = vector(33)*0
 alter vvid dc=-0.40
 alter @vvid[pwl] = [ 0 -0.40 350n -0.33 ]
 tran 1n 350n 0 1n
 let vv = v(vid)
 let n = length(vv)
 let step = vv[1] - vv[0]
-foreach k 1 2
-  let d = v(op$k) - v(on$k)
-  let nneg = mean(d lt 0)*n
-  let xc[$k] = 1e3
-  if (nneg gt 0.5) & (nneg lt n - 0.5)
-    let xc[$k] = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
-  end
+let d = v(op1) - v(on1)
+let nneg = mean(d lt 0)*n
+let x = 1e3
+if (nneg gt 0.5) & (nneg lt n - 0.5)
+  let x = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
 end
+let e1 = (x - (-0.375))/0.025
+echo err1_cm_lsb = $&e1
+set ec1 = "$&e1"
+let d = v(op2) - v(on2)
+let nneg = mean(d lt 0)*n
+let x = 1e3
+if (nneg gt 0.5) & (nneg lt n - 0.5)
+  let x = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
+end
+let e2 = (x - (-0.35))/0.025
+echo err2_cm_lsb = $&e2
+set ec2 = "$&e2"
 alter vvid dc=0.33
 alter @vvid[pwl] = [ 0 0.33 350n 0.40 ]
 tran 1n 350n 0 1n
 let vv = v(vid)
 let n = length(vv)
 let step = vv[1] - vv[0]
-foreach k 30 31
-  let d = v(op$k) - v(on$k)
-  let nneg = mean(d lt 0)*n
-  let xc[$k] = 1e3
-  if (nneg gt 0.5) & (nneg lt n - 0.5)
-    let xc[$k] = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
-  end
+let d = v(op30) - v(on30)
+let nneg = mean(d lt 0)*n
+let x = 1e3
+if (nneg gt 0.5) & (nneg lt n - 0.5)
+  let x = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
 end
+let e30 = (x - (0.35))/0.025
+echo err30_cm_lsb = $&e30
+set ec30 = "$&e30"
+let d = v(op31) - v(on31)
+let nneg = mean(d lt 0)*n
+let x = 1e3
+if (nneg gt 0.5) & (nneg lt n - 0.5)
+  let x = vv[nneg-1] - d[nneg-1]*step/(d[nneg] - d[nneg-1])
+end
+let e31 = (x - (0.375))/0.025
+echo err31_cm_lsb = $&e31
+set ec31 = "$&e31"
 alter vcmo dc=0
-let errc = (xc - (vector(33) - 16)*lsb)/lsb
-let err1_cm_lsb = errc[1]
-let err2_cm_lsb = errc[2]
-let err30_cm_lsb = errc[30]
-let err31_cm_lsb = errc[31]
-let end_err_cm_lsb = max(max(abs(errc[1]), abs(errc[2])), max(abs(errc[30]), abs(errc[31])))
-print err1_cm_lsb err2_cm_lsb err30_cm_lsb err31_cm_lsb end_err_cm_lsb
+let end_err_cm_lsb = max(max(abs($ec1), abs($ec2)), max(abs($ec30), abs($ec31)))
+print end_err_cm_lsb
 
 * ---- 3. averaging factor F: fosca_array_f carries 1 mV in preamp 8's ip (k = 15); a 0.2 mV ramp of both (its lag and the grid's interpolation error are common to the two) -----
 * Preamp 8 alone would move its threshold by 1 mV / g_lad at the input; F = that / the largest shift

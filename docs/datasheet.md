@@ -38,7 +38,7 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | held CM minus ladder centre | -9.0 mV | -6.1 | -10.9 | 20 mV | th_span, work tree |
 | array least gain at a latch input | 4.07 | 4.12 | 4.12 | >= 3.5 | array, work tree, schematic |
 | array averaging factor F | 2.32 | 2.25 | 2.35 | >= 2.2 | array, work tree, schematic |
-| end thresholds (triple-cross) | 0.050 LSB | 0.118 | 0.100 | <= 0.05 | array, work tree, schematic |
+| end thresholds (triple-cross) | 0.061 LSB | 0.118 | 0.100 | <= 0.05 | array, work tree, schematic |
 | threshold sigma at the pins (array; latch / A) | 2.04 mV (1.86; 0.83) | 2.13 (1.94; 0.89) | 1.96 (1.80; 0.78) | 1.8 mV | sigma, 10 samples a corner, work tree |
 | latch offset sigma (20 seeds) | 2.72 mV | | | <= 4 mV | latch, work tree |
 | latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree |
