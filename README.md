@@ -46,7 +46,7 @@ everything.
 | power at 250 MS/s | at most 25 mW | | sim | not measured in this cut (work-tree runs timed out on a loaded machine) |
 | missing codes on the whole converter's ramp | 0 | | sim | not measured in this cut |
 | encoder bench, setup, hold, DRC | | | | not built (next issue) |
-| array: least gain at a latch input | at least 3.5 | 4.07 / 4.12 / 4.12 (4.05 extracted, tt) | array, work tree | met |
+| array: least gain at a latch input | at least 3.5 | 4.07 / 4.12 / 4.12 (4.17 extracted, tt) | array, work tree | met |
 | array: end thresholds k = 1, 2, 30, 31 | at most 0.05 LSB | 0.061 / 0.118 / 0.100 | array, work tree | missed |
 | array: systematic DNL / INL of the crossings | 0.1 / 0.15 LSB | at most 0.075 / 0.111 | array, work tree | met |
 | array: averaging factor F | at least 2.2 | 2.32 / 2.25 / 2.35 | array, work tree | met |

@@ -8,7 +8,7 @@ on the commit that carries this table, whose figures stand in the README's table
 
 | finding | the run that covers it | result now |
 |---|---|---|
-| R1 preamp pairs steered at their own thresholds | array bench at tt, ss, ff: gain at every latch input at its own crossing (row array_gain) | least gain at a latch input 4.07 / 4.12 / 4.12 at tt / ss / ff (array bench, schematic array, work tree); 4.05 at tt on the extraction (array bench through signoff/fosca_array.toml, work tree); every one of the 31 crossings found |
+| R1 preamp pairs steered at their own thresholds | array bench at tt, ss, ff: gain at every latch input at its own crossing (row array_gain) | least gain at a latch input 4.07 / 4.12 / 4.12 at tt / ss / ff (array bench, schematic array, work tree); 4.17 at tt on the extraction (array bench through signoff/fosca_array.toml, work tree, after the front end's merge); every one of the 31 crossings found |
 | R2 statistics and the gain-averaging trade | array bench (A, F: rows array_gain, array_avg), latch bench (row latch_offset), sigma bench (threshold sigma split by source, 10 samples a corner), trip (DNL over 10 seeds x 3 corners: row dnl) | A >= 4.07, F 2.32 / 2.25 / 2.35 (array bench, work tree); latch offset 2.72 mV sigma, 20 seeds at tt (latch bench, work tree); threshold sigma at the pins 2.04 / 2.13 / 1.96 mV at tt / ss / ff against the 1.8 mV budget, split array 1.86-1.94 (taps 0.10), latch / A 0.78-0.89 mV; DNL sigma a code 0.051-0.057 LSB (sigma bench, 10 samples a corner; docs/failures.md); DNL over the seeds: sign-off run |
 | R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim code errors on the 121 MHz sine: see the datasheet (sim bench runs named there) |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
