@@ -27,12 +27,12 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of the seeds read | 0.52 LSB (seeds 1-10; seed 6 nan) | 0.26 (seeds 1-6) | not finished | <= 0.5 LSB | trip, CI run's logs |
-| INL, worst of the seeds read | 0.49 LSB (seed 6 nan) | 0.33 (seeds 1-6) | not finished | <= 0.75 LSB | trip, CI run's logs |
-| missing codes | 1 (seed 6: a trip point not bracketed) | 0 | not finished | 0 | trip, CI run's logs |
+| DNL, static trip points, worst of the seeds read | 0.52 LSB (seeds 1-10; seed 6 nan) | 0.26 (seeds 1-10) | 0.51 (seeds 1-2) | <= 0.5 LSB | trip, CI run's logs |
+| INL, worst of the seeds read | 0.49 LSB (seed 6 nan) | 0.34 (seeds 1-10) | 0.66 (seeds 1-2) | <= 0.75 LSB | trip, CI run's logs |
+| missing codes | 1 (seed 6: a trip point not bracketed) | 0 (seeds 1-10) | 0 (seeds 1-2) | 0 | trip, CI run's logs |
 | systematic DNL / INL, no mismatch | 0.24 / 0.39 LSB | 0.22 / 0.34 | not finished | 0.1 / 0.15 | trip, work tree, extracted array |
-| scan word bits that differ / code error, vid = +-0.3125 V | @SCANTT@ | 0 / 0 | 0 / 0 | 0 / 0 | scan, work tree |
-| power, ramp codes, SNDR at 121 MHz, sine code errors | not measured in this cut | @SIMSS@ | | <= 25 mW, 0 | sim |
+| scan word bits that differ / code error, vid = +-0.3125 V | 0 / 0 at +0.3125 V (the other four inputs not run) | 0 / 0 | 0 / 0 | 0 / 0 | scan, work tree |
+| power, ramp codes, SNDR at 121 MHz, sine code errors | not measured in this cut | 12.3 mW; no missing code (ramp DNL 0.17, INL 0.24 LSB); SNDR 32.2 dB; 4 of 64 samples more than one code off (max 2) | | <= 25 mW at tt, 0 | `make sim CORNER=ss TEMP=-40`, work tree (schematic array) |
 
 The first cut's whole-converter figures at tt (17.2 mW, no missing code on the ramp, SNDR 29.9 dB at 121 MHz) are
 not repeated here: its cells have changed.
