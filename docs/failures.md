@@ -160,7 +160,7 @@ ladder's transfer, no mismatch), run while the array was designed.
   thresholds), only the end gain drops.
 - **Bench traps of ngspice's control language** (array bench): `$k-16` reads as a variable named `k-16`; `e` is the
   constant 2.718; vectors belong to the plot that made them (`{$plot}.name` reaches an earlier one).
-- **Open: a measurement hook in the drawn cell.** The array bench measures the averaging factor F with a named 0 V
+- **Closed in the second issue (C8): a measurement hook in the drawn cell.** The array bench measures the averaging factor F with a named 0 V
   source (vos8) in preamp 8's ip input, inside fosca_array. It is no kit device, so the mismatch draw order is
   unchanged, but an ideal source cannot be drawn: F must be measured another way (e.g. from mismatch samples)
   before the array is laid out.
@@ -290,7 +290,7 @@ ladder's transfer, no mismatch), run while the array was designed.
   by the least array gain 3.5) from final at lclk's rise after a full-scale step, at k = 31 (0.12 at k = 1), against
   0.1 LSB. The T/H's slewing (its acquisition miss) and the array's settling (1.22 ns for a full-scale step at tt,
   1.49 at ss in the array bench) add up within D1 = 1.4 ns. Stands in signoff/pending (row settle).
-- **Open (bench): readings of short trip passes right after the clock starts are not those of the full passes.**
+- **Superseded in the second issue (C7 stays open): readings of short trip passes right after the clock starts are not those of the full passes.**
   Trip at tt, seed 1 (the ten-seed trip run): latch 15 read 0 at -23.6, -20.6 and -19.1 mV in the three full
   passes (31 levels each) but 1 at -33.8 mV in the fourth pass, whose 5 levels begin two warm-up periods after the
   clock starts; the trip bench calls that inconsistent and prints nan (a missing code): it fails, never passes.
@@ -299,7 +299,7 @@ ladder's transfer, no mismatch), run while the array was designed.
   latches' kickback, which starts with the clock) has not settled by then. Fix for the next issue: more warm-up
   periods before the first level (cost: 2 s a period a pass), and a bench that measures how many the chain needs.
   The trip figures of this cut keep two warm-up periods, so that the sign-off run repeats the ten-seed run.
-- **Open: the dummy latch-input loads on the closing resistors' midpoints are smaller than a latch's input.**
+- **Closed in the second issue (C9): the dummy latch-input loads on the closing resistors' midpoints were smaller than a latch's input.**
   fosca_array's xdl1/xdl2 are nfet W = 4, L = 0.5, sized for an early latch; the final latch's input pair is
   W = 10, L = 0.7 (found by reading the diff at review). The ring's two midpoints see less gate load than the
   k-numbered nodes. Fix in the next issue (resize to the latch's pair, rerun the array and trip benches); the
