@@ -13,8 +13,9 @@
 *   itself, and an lclk (q2 high) resets itself through chain C, so the only operating point is track:
 *   phs = vdd, phsb = 0, lclk = 0. Each chain starts with a low-threshold detector so that a latch resting at
 *   its metastable midpoint also fires its reset (the clkgen bench starts the .op there to show it).
-* Measured (benches/clkgen.sp): D1 = clk->lclk 1.13 / 1.40 / 1.80 ns and D2 = lclk->phs 0.51 / 0.64 / 0.83 ns
-*   at ff / tt / ss; phs falls 107 / 117 / 140 ps after clk (budget 150 ps): the MIM-loaded long-L stages slow less at ss than plain gates (cold mobility), so the
+* Measured (benches/clkgen.sp, with eqb and its 18 equaliser gates; work-tree run of the second cut): D1 = clk->lclk
+*   1.13 / 1.40 / 1.80 ns and D2 = lclk->phs 0.51 / 0.65 / 0.83 ns at ff / tt / ss; phs falls 109 / 121 / 144 ps after
+*   clk (budget 150 ps); eqb rises 78 / 92 / 119 ps after phs falls: the MIM-loaded long-L stages slow less at ss than plain gates (cold mobility), so the
 *   gate-delay part of each path sets most of the spread.
 .subckt fosca_clkgen clk phs phsb lclk eqb vdd vss
 * ---- set pulse: cdb = clk delayed and inverted by 3 stages (L = 0.35); clk and cdb both high for ~3 delays
