@@ -43,7 +43,7 @@ scan: cosim
 # The drawn preamplifier array: Magic runs layout/fosca_array.tcl from the project's root.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/fosca_array.gds
-build/layout/fosca_array.gds: layout/fosca_array.tcl
+build/layout/fosca_array.gds: layout/fosca_array.tcl cells/fosca_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fosca_array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "error: magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }

@@ -24,8 +24,15 @@
 #   signoff's LVS drops them as shorted dummies.
 # Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
 
-set NT 52   ;# units of each termination resistor R_T (termination sweep, architecture's triple-cross section)
-set NC 3.5  ;# units of each closing half R_A'/2 (a whole number, or n + 0.5: n units and a parallel pair)
+# NT (units of each termination resistor R_T) and NC (units of each closing half R_A'/2: a whole number, or n + 0.5,
+# n units and a parallel pair) are read from the schematic that scripts/gen_array.py writes, so the two cannot differ.
+set fh [open cells/fosca_array.spice r]
+set sch [read $fh]
+close $fh
+if {![regexp {Termination: R_T = ([0-9.]+) units, closing R_A' halves ([0-9.]+) units each} $sch -> NT NC]} {
+    puts stderr "fosca_array.tcl: cells/fosca_array.spice names no termination (run scripts/gen_array.py)"
+    exit 1
+}
 set NP 18   ;# preamps p = 0..17
 
 set NCW [expr {int($NC)}] ; set NCH [expr {$NC - $NCW > 0.25 ? 1 : 0}]   ;# whole units, parallel pair (0/1) of a half
