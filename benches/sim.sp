@@ -50,9 +50,12 @@ rc3 c3 0 1meg
 rc4 c4 0 1meg
 
 .option klu
+* Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs): 25-30 %
+* off the run's time (docs/cost.md); checked against the deck without them (docs/review.md).
+.option bypass=1
 .save v(clk) v(xcore.phs) v(vidn) v(c0) v(c1) v(c2) v(c3) v(c4) i(vdd)
 .control
-tran 20p 1.364u 0 0.2n
+tran 20p 1.364u 0 4n
 let tsa = 400n + 4n*(4 + 160 + 8)
 let tsb = tsa + 64*4n
 meas tran isine avg i(vdd) from=$&tsa to=$&tsb
