@@ -4,13 +4,13 @@
 A command bench (signoff runs it once per corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; design review R5 and R6):
 
-  pass 0  a slow transient ramp of the differential input over +-0.45 V, up and down, with the clock held
-          low (the T/H tracks, the latches sit in reset), in place of the architecture's .dc (which fails
-          gmin stepping at every point on this core and takes 12 s a point): the zero crossing c_k of each
-          latch's input differential, averaged over the two directions, moved by the held-mode shift
-          that the same run measures at five clocked levels (see ramp_pass), brackets its trip point
-          in [c_k - W, c_k + W];
-  pass 1-3 clocked transients, each a PWL staircase with one level per threshold, in rising order, one
+  pass 0  a clocked staircase of 33 levels one nominal LSB apart over -0.4 .. +0.4 V (level k on threshold k's
+          nominal value), in place of the architecture's .dc (which fails gmin stepping at every point on this core
+          and takes 12 s a point): at each level every latch's decision and every latch's input differential
+          T_ANALOG after lclk reaches 90 % of vdd; latch k's held crossing c_k, from its differential at level k and
+          the held gain one level either side, brackets its trip point in [c_k - W, c_k + W] (see coarse_pass).
+          Its decisions bound the trip points like any other reading.
+  pass 1-2 clocked transients, each a PWL staircase with one level per threshold, in rising order, one
           clock period a level (levels about an LSB apart; the array starts each hold from balance); the
           last decision of each level is read with `meas ... find v(tk) at=`
           (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
@@ -21,9 +21,9 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
 A trip point whose bracket has narrowed against an end that no reading confirmed is first read at that end (a
 probe, in the next pass); only if the probe reads the near side as well is the bracket extended beyond that side (to
 the nearest level, of another threshold, at which its latch read the other side, or else by 2W), and further passes
-for it alone (at most EXTRA_PASSES more, a few levels each, two periods a level). The transients' step bound is 1 ns:
-with the clock running the truncation error sets the steps (0.2 ns and 1 ns gave the same time in the first cut),
-and the idle start and the unclocked ramp no longer take 0.2 ns steps.
+for it alone (at most EXTRA_PASSES more, a few levels each, two periods a level). The transients' step bound is one
+clock period (the clock's edges bound the steps while it runs) and devices are bypassed while their terminal voltages
+stay within the tolerances: both only shorten the run (docs/review.md, C7).
 
 Rules that make a missed trip point fail rather than pass (R6):
   - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
@@ -32,12 +32,13 @@ Rules that make a missed trip point fail rather than pass (R6):
     reverse), or cannot decide far from its bracket, is inconsistent: nan;
   - a trip point not bracketed to the final width after all passes (every reading on one side) is
     unbracketed: nan;
-  - no dc crossing: nan. A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
-Final trip point: the middle of the last interval, 2W/8 wide (W = 6 mV: +-0.75 mV, 0.03 LSB).
+  - no held crossing in pass 0 (a latch input differential that does not rise through its levels): nan.
+A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
+Final trip point: the middle of the last interval, 2W/4 wide (W = 5 mV: +-1.25 mV, 0.05 LSB).
 
 Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
 undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
-from the ramp pass), periods, sim_seconds. Exits non-zero when a simulation fails.
+as the latch takes them, from pass 0), passes, periods (clocked), sim_seconds. Exits non-zero when a simulation fails.
 """
 import math
 import os
@@ -64,11 +65,13 @@ PPL_EXTENSION = 2      # periods a level in extension passes, whose levels may l
 WARMUP = WARMUP * int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL_SCALE = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
-BRACKET = 6e-3         # W: half-width of the bracket around its centre, volts of differential input
-PASSES = 3             # 4 would give +-0.015 LSB; 3 keep the sign-off run within CI's hour (docs/cost.md)
-EXTRA_PASSES = 4       # only for the trip points that left their bracket: an extension takes 3 or 4
-RAMP_START = 400e-9    # the supply ramp (5 ns) and the bias settle first, as for the clocked passes
-RAMP_TIME = 200e-9     # 0.9 V in 200 ns each way
+BRACKET = 5e-3         # W: half-width of the bracket around its held crossing, volts of differential input: at tt
+                       # with no mismatch the crossing missed the decided trip points by -2.5 to +4.2 mV (docs/failures.md),
+                       # and the latch's own offset is 0.7 mV sigma input-referred
+PASSES = 2             # two halvings of 2W: +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves
+T_ANALOG = 100e-12     # pass 0 reads the latch inputs 100 ps after lclk reaches 90 % of vdd, inside the latch's integration
+EXTRA_PASSES = 5       # only for the trip points that left their bracket: a probe, an extension and its halvings
+LSB_NOMINAL = 0.025    # the pass-0 levels' spacing: 0.8 V / 32
 
 
 def env(name):
@@ -93,7 +96,12 @@ def common(title):
             "rsn vns vin 50",
             "xcore vip vin vrefp vrefn clk " + " ".join(f"t{k}" for k in range(1, N + 1)) + " vdd 0 fosca_core",
             # KLU: three times faster than Sparse 1.3 on this core (measured); not used in the noise bench.
-            ".option klu"]
+            # reltol 5e-4: at the default 1e-3 a latch 0.5 mV (input) above its threshold decided 1 in only 19-20 of
+            # 28 periods at a fixed input, and saturated latch inputs jumped by up to 60 mV from period to period:
+            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 the trip points
+            # still lie up to 2.05 mV from those at 1e-4 (tt, no mismatch), which the sign-off's time cannot pay
+            # for (about 1.7 x): an error of the bench, stated with the trip rows (docs/failures.md, review C7).
+            ".option klu reltol=5e-4"]
 
 
 def run(deck_text, name):
@@ -132,121 +140,40 @@ def neighbour(k):
     return k + 1 if k < N else k - 1
 
 
-def ramp_pass(vdd):
-    """Pass 0: the bracket. A .dc of the whole core fails dynamic gmin stepping at every point (the latches and
-    the clock generator's one-shots are bistable) and takes about 12 s a point, so the sweep is a slow
-    transient instead: clock held low (the T/H tracks, the latches sit in reset), vid ramped from -0.45 V to
-    +0.45 V in 200 ns and back. Each latch input differential's zero crossing on the way up and on the way down
-    are averaged, which cancels the array's lag behind the ramp (4.5 mV/ns x its delay).
-    The held signal is not the tracked one: the switch's charge injection depends on the input, so the held
-    gain is a few per cent off the tracked gain and the clocked thresholds move by up to about 10 mV at the ends
-    (seen: tt, the first trip runs). So the same run then clocks the converter at five held levels, -0.375,
-    -0.175, 0, +0.175 and +0.375 V, three periods each, and reads latches 1, 9, 16, 23 and 31's input
-    differentials, and those of their neighbours one LSB away, as lclk starts to rise (10 % of vdd) on the third
-    period: each gives that latch's held-mode crossing, level - d / A, with A the held gain from the two latches'
-    readings (the ramp's slope is not the held gain: in track the array's equalisers are on); their differences
-    from the tracked crossings, interpolated over the range, move every bracket's centre."""
-    diffs = " ".join(f"v(xcore.li{k},xcore.on{k})" for k in range(1, N + 1))
-    t_a, t_b, t_c = RAMP_START, RAMP_START + RAMP_TIME, RAMP_START + 2 * RAMP_TIME
-    t_hc = t_c + 8e-9
-    held = [(-0.375, 1), (-0.175, 9), (0.0, 16), (0.175, 23), (0.375, 31)]
-    pwl = [(0, -0.45), (t_a, -0.45), (t_b, 0.45), (t_c, -0.45), (t_c + 1e-9, held[0][0])]
-    for j in range(1, len(held)):
-        t_change = t_hc + (3 * j - 1) * PERIOD + T_STEP
-        pwl += [(t_change, held[j - 1][0]), (t_change + 50e-12, held[j][0])]
-    t_stop = t_hc + 3 * len(held) * PERIOD
-    meas = []
-    for j, (level, k) in enumerate(held):
-        for m in (k, neighbour(k)):
-            meas += [f"let d{m} = v(xcore.li{m}) - v(xcore.on{m})",
-                     f"meas tran h{m} find d{m} when v(xcore.lclk)={0.1 * vdd:.4f} rise={3 * j + 3} td={t_hc - 1e-9:.6e}"]
-    lines = common("trip bench, pass 0: slow ramp bracket with the clock held low, then three held levels") + [
-        f"vdd vdd 0 pwl(0 0 5n {vdd})",
-        f"vclk clk 0 pulse(0 {vdd} {t_hc:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
-        "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
-        ".save v(vidn) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
-        ".control",
-        f"tran 0.1n {t_stop:.6e} 0 1n",
-        *meas,
-        f"wrdata ramp.txt v(vidn) {diffs}",
-        ".endc", ".end"]
-    text, seconds = run("\n".join(lines) + "\n", "pass0_ramp")
-    found = values(text)
-    rows = []
-    with open(os.path.join(env("SIGNOFF_DIR"), "ramp.txt")) as f:
-        for line in f:
-            words = line.split()
-            if words:
-                rows.append([float(w) for w in words])
-    t = [row[0] for row in rows]
-    vid = [row[1] for row in rows]
-    cols = [[row[2 * k + 3] for row in rows] for k in range(N)]
-    up = [i for i in range(len(t) - 1) if t_a <= t[i] and t[i + 1] <= t_b]
-    down = [i for i in range(len(t) - 1) if t_b <= t[i] and t[i + 1] <= t_c]
-
-    def crossing(d, span, rising, ideal):
-        """(crossing, slope) of the zero crossing nearest the ideal threshold; (nan, nan) if none."""
-        best, slope = math.nan, math.nan
-        for i in span:
-            if ((d[i] < 0 <= d[i + 1]) if rising else (d[i] >= 0 > d[i + 1])) and vid[i + 1] != vid[i]:
-                x = vid[i] + (vid[i + 1] - vid[i]) * (-d[i]) / (d[i + 1] - d[i])
-                if math.isnan(best) or abs(x - ideal) < abs(best - ideal):
-                    best, slope = x, (d[i + 1] - d[i]) / (vid[i + 1] - vid[i])
-        return best, slope
-
-    def at_zero(d, span):
-        for i in span:
-            if vid[i] * vid[i + 1] <= 0 and vid[i + 1] != vid[i]:
-                return d[i] + (d[i + 1] - d[i]) * (0 - vid[i]) / (vid[i + 1] - vid[i])
-        return math.nan
-
-    crossings, slopes, fingerprint = [], [], []
-    for k in range(N):
-        ideal = (k + 1 - 16) * 0.025
-        c_up, a_up = crossing(cols[k], up, True, ideal)
-        c_down, a_down = crossing(cols[k], down, False, ideal)
-        crossings.append((c_up + c_down) / 2)
-        slopes.append((a_up + a_down) / 2)
-        fingerprint.append((at_zero(cols[k], up) + at_zero(cols[k], down)) / 2)
-    # Held-mode correction of the bracket centres.
-    points = []
-    for level, k in held:
-        m = neighbour(k)
-        for key in (f"h{k}", f"h{m}"):
-            if key not in found:
-                sys.exit(f"trip: the held-level reading {key} is missing; see pass0_ramp.log")
-        # Held gain from the two latches about the level, whose thresholds lie one LSB apart: d_j = A (level - T_j).
-        # Not the ramp's slope: with the clock held low the array's output equalisers are on (track), which
-        # shrinks the tracked differentials about tenfold but leaves their zero crossings.
-        c = crossings[k - 1]
-        a = (found[f"h{k}"] - found[f"h{m}"]) / ((m - k) * 0.025)
-        if math.isnan(c) or not a > 0:
-            continue
-        points.append((c, level - found[f"h{k}"] / a - c))
+def coarse_pass(vdd):
+    """Pass 0: the bracket. A clocked staircase of 33 levels one nominal LSB apart, -0.4 V to +0.4 V (level j at
+    (j - 16) x 25 mV, so level k lies on threshold k's nominal value), one period a level in rising order, as the
+    bisection passes run. At each level the same run reads every latch's decision (as a bisection pass does: every
+    reading bounds its trip point) and every latch's input differential d_k T_ANALOG after lclk reaches 90 % of vdd,
+    while the latch integrates it. Latch k's held crossing is then c_k = L_k - d_k(L_k) / A_k, with A_k the held
+    gain from its readings one level either side (central difference). The decision is not a snapshot: the array's
+    outputs still move while the latch integrates, and the latch has its own offset (about 0.7 mV sigma
+    input-referred, latch bench), so c_k only centres the bracket that the bisection passes resolve. A latch whose d_k does
+    not rise through its levels (A_k not positive) has no crossing: nan.
+    Returns (centres, fingerprint, readings, levels, seconds): the fingerprint is d_k at vid = 0 (level 16)."""
+    levels = [(j - 16) * LSB_NOMINAL for j in range(N + 2)]
+    order = list(range(N + 2))[::-1] if DESCENDING else list(range(N + 2))
+    ppl = PPL * PPL_SCALE
+    rises = [WARMUP + ppl * n + ppl for n in range(len(order))]   # lclk rises once a period from the clock's start
+    found, taken, seconds = clocked_pass(vdd, [levels[j] for j in order], 0, ppl, analog_rises=rises)
+    analog, readings = [None] * len(levels), [None] * len(levels)
+    for n, j in enumerate(order):
+        analog[j] = [found[f"a{k}_{n}"] for k in range(1, N + 1)]
+        readings[j] = taken[n]
     centres = []
-    for k in range(N):
-        c = crossings[k]
-        if math.isnan(c) or not points:
-            centres.append(c)
-            continue
-        xs = [p[0] for p in points]
-        ys = [p[1] for p in points]
-        if c <= xs[0]:
-            corr = ys[0]
-        elif c >= xs[-1]:
-            corr = ys[-1]
-        else:
-            i = max(i for i in range(len(xs) - 1) if xs[i] <= c)
-            corr = ys[i] + (ys[i + 1] - ys[i]) * (c - xs[i]) / (xs[i + 1] - xs[i])
-        centres.append(c + corr)
-    for c, corr in points:
-        print(f"note: held-mode shift at {c * 1e3:.1f} mV: {corr * 1e3:+.2f} mV")
-    return crossings, centres, fingerprint, seconds
+    for k in range(1, N + 1):
+        d0, dm, dp = analog[k][k - 1], analog[k - 1][k - 1], analog[k + 1][k - 1]
+        gain = (dp - dm) / (2 * LSB_NOMINAL)
+        centres.append(levels[k] - d0 / gain if gain > 0 else math.nan)
+    fingerprint = [analog[16][k] for k in range(N)]
+    return centres, fingerprint, readings, levels, seconds
 
 
-def clocked_pass(vdd, levels, number, ppl):
-    """levels: list of (vid) in the pass's order; ppl periods a level, the last one read. Returns the 31 readings
-    (volts) at each level."""
+def clocked_pass(vdd, levels, number, ppl, analog_rises=()):
+    """levels: list of (vid) in the pass's order; ppl periods a level, the last one read. Returns (found, readings,
+    seconds): readings[j][k - 1] is latch k's output (volts) at level j; with analog_rises (one lclk rise count a
+    level, counted from the clock's start), found also holds a{k}_{j}, latch k's input differential T_ANALOG after
+    that lclk rise crosses 90 % of vdd."""
     n_samples = WARMUP + ppl * len(levels)
     pwl = [(0.0, levels[0])]
     for j in range(1, len(levels)):
@@ -256,16 +183,30 @@ def clocked_pass(vdd, levels, number, ppl):
     t_stop = read_times[-1] + 0.2e-9
     pwl_text = " ".join(f"{t:.6e} {v:.7f}" for t, v in pwl)
     meas = [f"meas tran r{k}_{j} find v(t{k}) at={t:.6e}" for j, t in enumerate(read_times) for k in range(1, N + 1)]
+    saves = [f"v(t{k})" for k in range(1, N + 1)]
+    if analog_rises:
+        saves += ["v(xcore.lclk)"] + [f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)]
+        meas += [f"let d{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in range(1, N + 1)]
+        for j, rise in enumerate(analog_rises):
+            meas.append(f"meas tran tl{j} when v(xcore.lclk)={0.9 * vdd:.4f} rise={rise} td={T_CLOCK0 - 1e-9:.6e}")
+            meas.append(f"let tr{j} = tl{j} + {T_ANALOG:.3e}")
+            meas += [f"meas tran a{k}_{j} find d{k} at=$&tr{j}" for k in range(1, N + 1)]
     lines = common(f"trip bench, pass {number}: clocked staircase") + [
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
         f"vclk clk 0 pulse(0 {vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
         f"vid vidn 0 pwl({pwl_text})",
-        ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)),
+        ".save " + " ".join(saves),
+        # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
+        # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
+        # period: the clock's edges bound the steps while it runs, so it only lengthens the steps of the idle
+        # start. Both checked against the deck without them (docs/review.md, C7).
+        ".option bypass=1",
         ".control",
-        f"tran 20p {t_stop:.6e} 0 1n",
+        f"tran 20p {t_stop:.6e} 0 {PERIOD:.4e}",
         *meas,
         ".endc", ".end"]
-    text, seconds = run("\n".join(lines) + "\n", f"pass{number}_tran")
+    name = f"pass{number}_tran"
+    text, seconds = run("\n".join(lines) + "\n", name)
     found = values(text)
     readings = []
     for j in range(len(levels)):
@@ -273,16 +214,20 @@ def clocked_pass(vdd, levels, number, ppl):
         for k in range(1, N + 1):
             key = f"r{k}_{j}"
             if key not in found:
-                sys.exit(f"trip: pass {number} printed no {key}; see pass{number}_tran.log")
+                sys.exit(f"trip: pass {number} printed no {key}; see {name}.log")
             row.append(found[key])
         readings.append(row)
-    return readings, n_samples + T_CLOCK0 / PERIOD, seconds
+    for j in range(len(analog_rises)):
+        for k in range(1, N + 1):
+            if f"a{k}_{j}" not in found:
+                sys.exit(f"trip: pass {number} printed no a{k}_{j}; see {name}.log")
+    return found, readings, seconds
 
 
 def main():
     vdd = float(env("SIGNOFF_VDD"))
-    crossings, centres, fingerprint, seconds = ramp_pass(vdd)
-    total_seconds, periods, passes_run = seconds, 0.0, 0
+    centres, fingerprint, coarse_readings, coarse_levels, seconds = coarse_pass(vdd)
+    total_seconds, periods, passes_run = seconds, WARMUP + PPL * PPL_SCALE * len(coarse_levels), 0
     lo = [c - BRACKET for c in centres]
     hi = [c + BRACKET for c in centres]
     moved_lo, moved_hi = [False] * N, [False] * N
@@ -312,6 +257,25 @@ def main():
                 if not moved_hi[i] and hi[i] <= level:
                     hi[i] = level + BRACKET
 
+    def absorb(levels, readings, own):
+        """Every decision of a pass bounds its latch's trip point (update). own[j] is the latch whose level j is
+        (None in pass 0)."""
+        for j, level in enumerate(levels):
+            for i in range(N):
+                if math.isnan(centres[i]) or bad["inconsistent"][i]:
+                    continue
+                v = readings[j][i]
+                if not (v > 0.9 * vdd or v < 0.1 * vdd):
+                    # Undecided at its own level: nan. At another level: only if that level is far from its
+                    # bracket, where a working latch decides at once.
+                    if i == own[j]:
+                        bad["undecided"][i] = True
+                    elif level < lo[i] - 3 * BRACKET or level > hi[i] + 3 * BRACKET:
+                        bad["inconsistent"][i] = True
+                    continue
+                update(i, level, v > 0.9 * vdd)
+
+    absorb(coarse_levels, coarse_readings, [None] * len(coarse_levels))
     probed = [False] * N
     for number in range(1, PASSES + EXTRA_PASSES + 1):
         probe = {}
@@ -332,7 +296,7 @@ def main():
                 else:
                     lo[k] = real_lo[k] if math.isfinite(real_lo[k]) else lo[k] - 2 * BRACKET
                     moved_lo[k] = math.isfinite(real_lo[k])
-        active = [k for k in range(N) if not math.isnan(crossings[k]) and not any(flag[k] for flag in bad.values())
+        active = [k for k in range(N) if not math.isnan(centres[k]) and not any(flag[k] for flag in bad.values())
                   and not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target)]
         if not active:
             break
@@ -340,35 +304,21 @@ def main():
         order = sorted(active, key=lambda k: level_of[k], reverse=DESCENDING)
         levels = [level_of[k] for k in order]
         ppl = (PPL if number <= PASSES else PPL_EXTENSION) * PPL_SCALE
-        readings, pass_periods, seconds = clocked_pass(vdd, levels, number, ppl)
+        _, readings, seconds = clocked_pass(vdd, levels, number, ppl)
         total_seconds += seconds
-        periods += pass_periods
+        periods += WARMUP + ppl * len(levels)
         passes_run = number
-        for j, k in enumerate(order):
-            level = levels[j]
-            for i in range(N):
-                if math.isnan(centres[i]) or bad["inconsistent"][i]:
-                    continue
-                v = readings[j][i]
-                if not (v > 0.9 * vdd or v < 0.1 * vdd):
-                    # Undecided at its own level: nan. At another threshold's level: only if it is far from
-                    # its own bracket, where a working latch decides at once.
-                    if i == k:
-                        bad["undecided"][k] = True
-                    elif level < lo[i] - 3 * BRACKET or level > hi[i] + 3 * BRACKET:
-                        bad["inconsistent"][i] = True
-                    continue
-                update(i, level, v > 0.9 * vdd)
+        absorb(levels, readings, order)
     trips, unbracketed = [], 0
     for k in range(N):
-        if math.isnan(crossings[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
+        if math.isnan(centres[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
             trips.append(math.nan)
         elif not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target):
             trips.append(math.nan)
             unbracketed += 1
         else:
             trips.append((lo[k] + hi[k]) / 2)
-    unbracketed += sum(math.isnan(c) for c in crossings)
+    unbracketed += sum(math.isnan(c) for c in centres)
     figures = adc_metrics.static_figures(trips)
     for k in range(N):
         print(f"t{k + 1}_mv = {trips[k] * 1e3:.4f}" if not math.isnan(trips[k]) else f"t{k + 1}_mv = nan")
@@ -385,9 +335,9 @@ def main():
     print(f"periods = {periods:.0f}")
     print(f"sim_seconds = {total_seconds:.1f}")
     with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
-        f.write("k,trip_mv,tracked_crossing_mv,bracket_centre_mv,fingerprint_mv\n")
+        f.write("k,trip_mv,bracket_centre_mv,fingerprint_mv\n")
         for k in range(N):
-            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{crossings[k] * 1e3:.4f},{centres[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
+            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{centres[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
-"""The trip bench's search (benches/trip.py) on a stand-in chain with known trip points, no simulation: its ramp pass
-returns bracket centres a known distance from the true trip points, and each clocked reading is 1 above a latch's trip
-point and 0 below. The search must find every trip point to half its final interval (0.75 mV), in the passes the cost
-note counts (three bisection passes and a probe of a bracket's unconfirmed end), and print a trip point it cannot
-bracket as nan, a missing code."""
+"""The trip bench's search (benches/trip.py) on a stand-in chain with known trip points, no simulation: its pass 0
+returns bracket centres a known distance from the true trip points (and its 33 levels' decisions), and each clocked
+reading is 1 above a latch's trip point and 0 below. The search must find every trip point to half its final interval
+(W / 2^PASSES) in the passes the cost note counts (two bisection passes and a probe of a bracket's unconfirmed end), never
+print a wrong trip point when the centres are far off, and print a trip point it cannot bracket as nan, a missing
+code."""
 import contextlib
 import io
 import os
@@ -15,18 +16,28 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 
-def search(tmp_path, seed, spread):
+def half_interval_mv():
+    import trip
+    return trip.BRACKET / 2 ** trip.PASSES * 1e3
+
+
+def search(tmp_path, seed, spread, stuck=None):
     os.environ.update(SIGNOFF_VDD="1.8", SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="unused", SIGNOFF_NETLIST="unused")
     import trip
     rnd = random.Random(seed)
     true = [(k - 15) * 0.025 + rnd.gauss(0, 0.0015) for k in range(31)]
     centres = [t + rnd.uniform(-spread, spread) for t in true]
-    passes = []
-    trip.ramp_pass = lambda vdd: (centres, centres, [0.0] * 31, 0.0)
 
-    def clocked(vdd, levels, number, ppl):
+    def decide(level):
+        return [0.0 if i == stuck else (1.8 if level > true[i] else 0.0) for i in range(31)]
+
+    coarse_levels = [(j - 16) * 0.025 for j in range(33)]
+    trip.coarse_pass = lambda vdd: (centres, [0.0] * 31, [decide(v) for v in coarse_levels], coarse_levels, 0.0)
+    passes = []
+
+    def clocked(vdd, levels, number, ppl, analog_rises=()):
         passes.append(len(levels))
-        return [[1.8 if level > true[i] else 0.0 for i in range(31)] for level in levels], ppl * len(levels), 0.0
+        return {}, [decide(level) for level in levels], 0.0
 
     trip.clocked_pass = clocked
     out = io.StringIO()
@@ -37,16 +48,27 @@ def search(tmp_path, seed, spread):
 
 
 @pytest.mark.parametrize("seed", range(5))
-@pytest.mark.parametrize("spread", [0.003, 0.0055])
+@pytest.mark.parametrize("spread", [0.0025, 0.0046])
 def test_every_trip_point_found(tmp_path, seed, spread):
     true, values, passes = search(tmp_path, seed, spread)
     assert values["missing_codes"] == "0" and values["unbracketed"] == "0"
     for k in range(31):
-        assert abs(float(values[f"t{k + 1}_mv"]) - true[k] * 1e3) <= 0.75 + 1e-9
-    assert len(passes) <= 4
+        assert abs(float(values[f"t{k + 1}_mv"]) - true[k] * 1e3) <= half_interval_mv() + 1e-9
+    assert len(passes) <= 3
 
 
-def test_unbracketed_is_nan_and_missing(tmp_path):
-    true, values, passes = search(tmp_path, 0, 0.02)
-    assert int(values["missing_codes"]) > 0 and int(values["unbracketed"]) > 0
-    assert values["dnl_lsb"] == "nan" and values["inl_lsb"] == "nan"
+@pytest.mark.parametrize("seed", range(3))
+def test_far_centres_give_no_wrong_trip_point(tmp_path, seed):
+    """Centres up to 20 mV off: each trip point is either found to half its final interval or printed nan."""
+    true, values, passes = search(tmp_path, seed, 0.02)
+    for k in range(31):
+        value = values[f"t{k + 1}_mv"]
+        assert value == "nan" or abs(float(value) - true[k] * 1e3) <= half_interval_mv() + 1e-9
+    if int(values["unbracketed"]) > 0:
+        assert int(values["missing_codes"]) > 0 and values["dnl_lsb"] == "nan"
+
+
+def test_stuck_latch_is_nan_and_missing(tmp_path):
+    true, values, passes = search(tmp_path, 0, 0.0015, stuck=15)
+    assert values["t16_mv"] == "nan"
+    assert int(values["missing_codes"]) > 0 and values["dnl_lsb"] == "nan" and values["inl_lsb"] == "nan"
