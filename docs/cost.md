@@ -1,55 +1,60 @@
 # fosca-flash: simulation cost
 
 Design review R5 asks for the sign-off run's cost from measured costs. Figures below were measured on this machine
-(8 cores, one ngspice thread a run); each names its run. The machine was often loaded beyond its cores while the
-second cut was designed (several helpers' runs at once), so the per-period figures below are upper bounds; the
-clean-clone sign-off run's own time is the figure that counts.
+(8 cores, one ngspice thread a run); each names its run and how many other simulations shared the machine, since a
+period costs more on a loaded machine. The clean-clone CI run's own time is the figure that counts (README).
 
 ## Seconds per clock period of fosca_core
 
-| setting | seconds a clock period (4 ns) | run that measured it |
-|---|---|---|
-| first cut, KLU, step bound 0.2 ns | 2.1 | first cut's debugging transient (idle machine) |
-| second cut (equalisers, tap capacitors, ladder replica), schematic array | about 7 (load ~12 on 8 cores) | 60 periods at a fixed input, `signoff/dev_drift.toml` (not committed), 427 s with the 400 ns idle |
-| second cut, extracted array (capacitance only) | about 12 (load ~12-16) | a trip sample's first pass in a clean-clone run: 33 periods and the idle in 6.8 min |
+Profile runs of the trip bench's clocked deck (fosca_core at tt, schematic array, a fixed staircase, `rusage`), three
+or four runs on 8 cores at once; decks in /tmp, generated from a trip run's pass deck, not committed:
 
-With the extraction the sign-off run would have passed CI's 120 minutes, so the converter's benches simulate the
-schematic array (signoff/pending: extracted.converter).
+| setting | 400 ns idle start | 20 clocked periods after it | run |
+|---|---|---|---|
+| second cut as it was: reltol 1e-3, step bound 1 ns | 26.1 s | 107 s (5.4 s a period) | profile, tt |
+| device bypass (`.option bypass=1`) | 19.4 s | 81 s | profile, tt |
+| bypass and a step bound of one clock period (4 ns) | 12.4 s | 80 s (4.0 s a period) | profile, tt |
+| bypass, 4 ns, reltol 5e-4 (the trip and settle benches) | - | about 1.36 x the line above | 30-period fixed-input runs: 2 min 32 s against 1 min 52 s |
+| bypass, 4 ns, reltol 1e-4 | - | about 2.4 x | same runs: 4 min 32 s |
+
+A period costs about 85 accepted time points and 5 Newton iterations each; loading the device models is 78 % of the
+analysis time. The sim bench, whose encoder is cosimulated and whose input moves, takes about 205 accepted and 86
+rejected time points a period (a 600 ns profile of its deck: 50 periods in 377 s, five runs on 8 cores).
+
+Why reltol 5e-4 in the trip and settle benches: docs/failures.md (a latch 0.5 mV above its threshold decided at
+random at the default 1e-3).
 
 ## The trip bench
 
-A sample is a ramp pass (the bracket) and clocked passes, each a new deck: three bisection passes of 31 levels at one
-period a level, then extension passes (two periods a level) for the trip points whose bracket end was never read.
-The work-tree trip runs with no mismatch (`signoff sim -j 3 --out build/v_trip signoff/fosca_flash.toml trip --corner
-tt,ss,ff --samples 0`, extracted array, load ~12-16) took 7 passes at tt and ss, 36-39 minutes each: the ramp pass
-about 6 min, each bisection pass about 5.5 min, each extension pass 3.5-5 min whatever its few levels (its deck's
-expansion and its 400 ns of idle before the clock starts). The one-session search of design review C7 (one expansion a
-sample) is not in the product: see docs/failures.md.
+A sample is pass 0 (a clocked staircase of 33 levels that brackets every trip point) and two bisection passes of
+31 levels, one period a level, each a new deck with its 400 ns idle start; a trip point that leaves its bracket gets
+at most five more short passes (two periods a level): about 100 clocked periods. Measured with three bisection passes
+at reltol 5e-4, tt, no mismatch (`signoff sim -j 1 ... trip --corner tt --samples 0`, four or five runs on 8 cores):
+pass 0 3 min 08 s, each bisection pass about 3 min 15 s, 133 clocked periods, 12.8 min in all (sim_seconds 767); at
+reltol 1e-4 the same search took 23.7 min (sim_seconds 1424). With two passes a sample is about 9.5 min on such a
+machine. The second cut's bench on the same circuit (slow ramp, reltol 1e-3, no bypass, 1 ns bound) took 16 min with
+six decks, and its trip points carried the noise of docs/failures.md.
 
 ## Per bench and for a whole sign-off run
 
-| bench | runs in a sign-off run | note |
+| bench | runs in a sign-off run | measured (this round, work tree) |
 |---|---|---|
-| trip | 30 (10 seeds x 3 corners) + 3 with no mismatch (rows trip_sys) | the dominant cost |
-| scan | 15 (5 inputs x 3 corners) | 40 clocked periods, encoder cosimulated |
-| sim | 1 | 244 clocked periods, encoder cosimulated |
-| settle | 3 | 142 clocked periods |
-| th_hd3, th_hd3_120, th_acq | 9 | th_hd3_120 is the longest of the T/H benches |
-| latch | 20 + 2 | one latch |
-| array, clkgen, bias, noise | 3 + 3 + 3 + 2 | short |
+| trip | 30 (10 seeds x 3 corners) | about 9.5 min a run at tt (above), more on a machine loaded as CI's is |
+| scan | 15 (5 inputs x 3 corners) | 6.2 min at tt (bypass and 4 ns bound; 8.5 min before), six runs on 8 cores |
+| sim | 1 | 35 min at tt (40.5 min before), six to eight runs on 8 cores |
+| settle | 3 | about 5.5 min a run (tt, ss) at reltol 5e-4 |
+| th_hd3, th_hd3_120 | 6 | 6 min a run at tt (th_hd3) |
+| th_acq, noise, clkgen, bias, array | 3 + 2 + 3 + 3 + 3 | short (a few minutes each) |
+| latch | 20 samples at tt + 2 | the latch alone: short |
 | signoff/fosca_array.toml | drc, lvs, pex and the array bench on the extraction at 3 corners | beside the converter's run |
-| project tests (pytest) | one trip run at tt (the planted case R6), the commands' test, the rest short | beside the converter's run |
+| project tests (pytest) | one trip run at tt (the planted case R6), the rest short | beside the converter's run |
 
-## The sum, and what it means
-
-The clean-clone CI run of this cut (its per-run logs; 10-11 simulations on 8 cores): trip samples took 19-26 min at tt
-(4-7 passes) and 14-15 min at ss (3-4 passes). With the other benches at their work-tree costs (scan about 8 min a
-run, sim about 50 min, th_hd3_120 about 13 min a run, settle about 8 min a run) the sign-off run sums to about
-1,000 core-minutes: about two hours on 8 cores, over CI's 120 minutes and twice the architecture's 480 core-minutes.
-That run was stopped before its end. What moved it: a clock period of the core costs about 2.5 times the first cut's
-(12 periods of the core at tt with the 400 ns idle, loaded machine, signoff/dev_* configurations on edited copies of the
-cells, not committed: 201 s as it stands, 172 s with the equalisers held off, 190 s without the tap capacitors; the rest
-not located), and the
-trip search's passes (each a new deck with its 400 ns idle). Ways back, for the next issue: the one-session search
-started from a saved operating state rather than a supply ramp each pass, the model's thresholds as the bracket
-(fewer passes), and locating the rest of the period's cost.
+Sum: trip about 30 x 9.5 = 285 core-minutes, scan 90, sim 35, settle 17, the T/H benches 36, the rest about 40, and
+beside them the planted trip run and the drawn array's run (about 30): about 530 core-minutes, 66 minutes on 8 cores
+at best and more with the machine loaded past its cores, as CI's run is (its time: README). That is over the
+architecture's 480 core-minutes and the issue's hour. The
+order of the runs is signoff's (the specification's rows first): the sim bench's one long run starts once the 30 trip
+runs are under way and ends the run. Ways further down: one ngspice session a sample with the passes as `stop` and
+`resume` of one transient (no idle start and no expansion a pass: about a tenth of a sample), a trip bench at reltol
+1e-4 would cost about 1.7 x this one (its error: docs/failures.md), and the model's thresholds as the bracket once the
+model exists (next issue).

@@ -258,6 +258,43 @@ ladder's transfer, no mismatch), run while the array was designed.
   next issue: EXTRA_PASSES = 5 (cost only for outliers) or the model's thresholds as the bracket; not changed in this
   cut, so that the sign-off run repeats the logged runs.
 
+### Third round (this issue's landing): the trip bench's own noise, and its cost
+
+- **Latch decisions near a trip point were set by the simulator's time step, not by the circuit.** fosca_core at tt,
+  no mismatch, a fixed input 0.5 mV above threshold 16, 30 periods, every latch's input differential read 100 ps
+  after lclk reaches 90 % of vdd and latch 16's decision read each period (decks in /tmp generated from a trip pass
+  deck, not committed): at the default reltol 1e-3, latch 16 decided 1 in only 20 of 28 periods (bypass on, step bound
+  4 ns) and in 19 of 28 (no bypass, step bound 1 ns), and the saturated inputs of latches 8 and 24 (about +-440 mV)
+  jumped by up to 60 mV from one period to the next; at reltol 5e-4 and 1e-4 it decided 1 in 28 of 28 at +0.5, +0.2
+  and +0.1 mV, latch 16's input held within 0.15 mV (5e-4) and 0.02 mV (1e-4) and latch 8's within 1.5 and 0.5 mV.
+  What sets it is the time step's error bound (reltol x trtol), not the Newton tolerance: reltol 1e-4 with trtol 70
+  was as noisy as the default (decided 1 in 14 of 28 at +0.1 mV), trtol 30 was clean, and so were reltol 1e-3 with
+  trtol 1 or with Gear integration (xmu 0.4 was not: 13 of 28). So every trip figure before this round carried a noise of about
+  +-1-2 mV at the input: the sign-off's DNL and INL, the systematic DNL of 0.24 LSB, the C7 pair's 4-5 mV moves and
+  the "pattern that repeats every three periods" above. Full trip runs at tt with no mismatch: the old and new benches
+  at 1e-3 put trip points up to 4.2 mV apart; at 5e-4 against 1e-4 (same search) up to 2.05 mV apart, DNL 0.164
+  against 0.062 LSB. Fix, as far as the sign-off's time allows: the trip bench (and the settle bench, which shares
+  its deck) at reltol 5e-4; 1e-4 costs about 1.7 x as much a period (2.4 x the iterations of 1e-3 against 1.4 x),
+  which with 30 trip runs would put the sign-off run past CI's 120 minutes (docs/cost.md). So the trip figures carry
+  an error of the bench of up to about 2 mV (0.08 LSB) a trip point, stated in signoff/pending with the trip rows; C7
+  stays open. The sim bench's ramp (five samples a code) and the scan bench's inputs (12.5 mV from the nearest
+  threshold) are coarser than this noise and keep the default.
+- **The ramp-and-five-levels bracket replaced by a clocked pass 0.** Pass 0 is now a staircase of 33 levels on the
+  nominal thresholds, clocked as the bisection passes are, reading each latch's decision and input differential; the
+  held crossing c_k centres the bracket. Read at one moment the crossing is not the decision: at 5e-4 the decided trip
+  points lay from -2.5 to +4.2 mV of c_k read 100 ps after lclk reaches 90 % of vdd, and up to 9.6 mV off at other
+  moments (six compared, tt, no mismatch); at 1e-4 with c_k read 100 ps after lclk's mid-rise the miss ran smoothly
+  from -2.3 mV (k = 3) to +2.2 mV (k = 31), a gain of about 0.6 % between the crossing and the decision. Bracket +-5
+  mV, two bisection passes (+-1.25 mV, the size of the tolerance's error above); a trip point outside gets a probe and
+  extension passes (at most five).
+- **The sign-off run's cost (the last CI did not finish in its 120 minutes).** A clocked period of fosca_core cost
+  4-5 s (tt, one thread, 3-6 runs on 8 cores) and the trip search took 6-7 decks a sample, each with 400 ns of idle at a
+  1 ns step bound; the accurate time step above costs about 1.6 x more a period. Fixes: device bypass and a step bound
+  of one clock period in the trip, scan and sim decks (a quarter off a clocked period, two fifths off the idle start:
+  20-period profile runs, tt); pass 0 a clocked staircase in place of the slow ramp; two bisection passes in place of
+  three; the project rows trip_sys and trip_sys_inl (three more trip runs) out of the sign-off run again
+  (signoff/pending: trip.systematic). Measured after: docs/cost.md and the README's run.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
