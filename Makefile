@@ -63,11 +63,12 @@ pending:
 	@cat signoff/pending
 
 # Every part runs even when one fails: the project's tests (pytest) and the drawn array's sign-off run beside the
-# converter's sign-off run; their output is printed after it, then the pending list; the exit code is any failure.
+# converter's sign-off run, at a lower priority (the converter's runs queue up to its one long sim run, which ends
+# the run: docs/cost.md); their output is printed after it, then the pending list; the exit code is any failure.
 test: cosim layout
 	@mkdir -p build; \
-	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
-	signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
+	nice -n 10 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	nice -n 10 signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
 	signoff run $(CONFIG); s=$$?; \
 	wait $$aid; a=$$?; \
 	wait $$pid; p=$$?; \

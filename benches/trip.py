@@ -8,33 +8,29 @@ SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; desig
           nominal value), in place of the architecture's .dc (which fails gmin stepping at every point on this core
           and takes 12 s a point): at each level every latch's decision and every latch's input differential
           T_ANALOG after lclk reaches 90 % of vdd; latch k's held crossing c_k, from its differential at level k and
-          the held gain one level either side, brackets its trip point in [c_k - W, c_k + W] (see coarse_pass).
-          Its decisions bound the trip points like any other reading.
-  pass 1-2 clocked transients, each a PWL staircase with one level per threshold, in rising order, one
-          clock period a level (levels about an LSB apart; the array starts each hold from balance); the
-          last decision of each level is read with `meas ... find v(tk) at=`
-          (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have been settled, i.e.
-          3.8 ns after that sample's clk rise. Each pass halves every bracket (parallel bisection).
+          the held gain one level either side, is where each latch's search starts (see coarse_pass). Its
+          decisions bound the trip points like any other reading.
+  pass 1-7 clocked transients, each a PWL staircase with one level per trip point still open, in rising order, one
+          clock period a level (two after a step of more than 2 LSB); the last decision of each level is read with
+          `meas ... find v(tk) at=` (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have
+          been settled, i.e. 3.8 ns after that sample's clk rise. Every reading bounds its latch's trip point (a 1
+          above it, a 0 below); each latch's levels: its held crossing c_k first, then steps of STEP, STEP, 2 STEP,
+          4 STEP ... from the reading nearest it toward the side its readings point to, then the middle once two
+          readings of opposite sides lie within twice the step (see next_level). Done when they lie within TARGET.
   Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
-  settles before the first sample; two warm-up samples are never read.
-
-A trip point whose bracket has narrowed against an end that no reading confirmed is first read at that end (a
-probe, in the next pass); only if the probe reads the near side as well is the bracket extended beyond that side (to
-the nearest level, of another threshold, at which its latch read the other side, or else by 2W), and further passes
-for it alone (at most EXTRA_PASSES more, a few levels each, two periods a level). The transients' step bound is one
-clock period (the clock's edges bound the steps while it runs) and devices are bypassed while their terminal voltages
-stay within the tolerances: both only shorten the run (docs/review.md, C7).
+  settles before the first sample; two warm-up samples are never read. The transients' step bound is one clock
+  period (the clock's edges bound the steps while it runs), devices are bypassed while their terminal voltages stay
+  within the tolerances, and reltol is 5e-4 (see common).
 
 Rules that make a missed trip point fail rather than pass (R6):
   - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
   - every reading of every latch bounds its trip point (a 1 below the level, a 0 above), so the levels of
-    the other thresholds help; a latch that reads 1 more than 1 mV below a level where it read 0 (or the
-    reverse), or cannot decide far from its bracket, is inconsistent: nan;
-  - a trip point not bracketed to the final width after all passes (every reading on one side) is
-    unbracketed: nan;
+    the other thresholds and of pass 0 help; a latch that reads 1 more than 1 mV below a level where it read 0 (or the
+    reverse), or cannot decide more than 10 mV outside what its readings bound, is inconsistent: nan;
+  - a trip point not bracketed to TARGET by two readings of opposite sides after all passes is unbracketed: nan;
   - no held crossing in pass 0 (a latch input differential that does not rise through its levels): nan.
 A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
-Final trip point: the middle of the last interval, 2W/4 wide (W = 5 mV: +-1.25 mV, 0.05 LSB).
+Final trip point: the middle of the last interval, at most TARGET wide (+-1.25 mV, 0.05 LSB).
 
 Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
 undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
@@ -57,20 +53,21 @@ T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias h
 T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
 T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
 WARMUP = 2             # samples before the first level's first sample (x TRIP_WARMUP_SCALE)
-PPL = 1                # periods a level in the bisection passes (x TRIP_PERIODS_PER_LEVEL): the equalisers (design
-                       # review C2) start each hold from balance, and a level is about one LSB from the one before
-PPL_EXTENSION = 2      # periods a level in extension passes, whose levels may lie far apart (x TRIP_PERIODS_PER_LEVEL)
+PPL = 1                # periods a level (x TRIP_PERIODS_PER_LEVEL): the equalisers (design review C2) start each hold
+                       # from balance, and a pass's levels rise about an LSB at a time
+BIG_STEP = 0.05        # a level more than 2 LSB from the one before it gets one more period first: no reading is taken
+                       # right after a large step (the settle bench's error after a full-scale step is over 0.1 LSB)
 # Settings for design review C7's check only (the sign-off runs the defaults): the warm-up and the periods a level
 # multiplied, and the levels taken in descending order.
 WARMUP = WARMUP * int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL_SCALE = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
-BRACKET = 5e-3         # W: half-width of the bracket around its held crossing, volts of differential input: at tt
-                       # with no mismatch the crossing missed the decided trip points by -2.5 to +4.2 mV (docs/failures.md),
-                       # and the latch's own offset is 0.7 mV sigma input-referred
-PASSES = 2             # two halvings of 2W: +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves
+STEP = 2.5e-3          # the first step from the held crossing c_k; doubled while the readings stay on one side: at tt
+                       # with no mismatch the crossing missed the decided trip points by -2.5 to +4.2 mV (docs/failures.md)
+TARGET = 2.5e-3        # a trip point is found when two readings of opposite sides lie at most this far apart: its
+                       # middle is within +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves
+PASSES = 7             # clocked passes after pass 0 at most; a trip point not found by then is unbracketed (nan)
 T_ANALOG = 100e-12     # pass 0 reads the latch inputs 100 ps after lclk reaches 90 % of vdd, inside the latch's integration
-EXTRA_PASSES = 5       # only for the trip points that left their bracket: a probe, an extension and its halvings
 LSB_NOMINAL = 0.025    # the pass-0 levels' spacing: 0.8 V / 32
 
 
@@ -135,11 +132,6 @@ def values(text):
     return found
 
 
-def neighbour(k):
-    """The latch whose threshold lies one LSB from k's, inside the range."""
-    return k + 1 if k < N else k - 1
-
-
 def coarse_pass(vdd):
     """Pass 0: the bracket. A clocked staircase of 33 levels one nominal LSB apart, -0.4 V to +0.4 V (level j at
     (j - 16) x 25 mV, so level k lies on threshold k's nominal value), one period a level in rising order, as the
@@ -155,7 +147,7 @@ def coarse_pass(vdd):
     order = list(range(N + 2))[::-1] if DESCENDING else list(range(N + 2))
     ppl = PPL * PPL_SCALE
     rises = [WARMUP + ppl * n + ppl for n in range(len(order))]   # lclk rises once a period from the clock's start
-    found, taken, seconds = clocked_pass(vdd, [levels[j] for j in order], 0, ppl, analog_rises=rises)
+    found, taken, seconds = clocked_pass(vdd, [levels[j] for j in order], 0, [ppl] * len(order), analog_rises=rises)
     analog, readings = [None] * len(levels), [None] * len(levels)
     for n, j in enumerate(order):
         analog[j] = [found[f"a{k}_{n}"] for k in range(1, N + 1)]
@@ -169,17 +161,22 @@ def coarse_pass(vdd):
     return centres, fingerprint, readings, levels, seconds
 
 
-def clocked_pass(vdd, levels, number, ppl, analog_rises=()):
-    """levels: list of (vid) in the pass's order; ppl periods a level, the last one read. Returns (found, readings,
-    seconds): readings[j][k - 1] is latch k's output (volts) at level j; with analog_rises (one lclk rise count a
-    level, counted from the clock's start), found also holds a{k}_{j}, latch k's input differential T_ANALOG after
-    that lclk rise crosses 90 % of vdd."""
-    n_samples = WARMUP + ppl * len(levels)
+def periods_of(levels):
+    """Periods a level: PPL, and one more for a level more than BIG_STEP from the one before it (x PPL_SCALE)."""
+    return [(PPL + (j > 0 and abs(levels[j] - levels[j - 1]) > BIG_STEP)) * PPL_SCALE for j in range(len(levels))]
+
+
+def clocked_pass(vdd, levels, number, periods, analog_rises=()):
+    """levels: list of (vid) in the pass's order; periods[j] periods at level j, the last one read. Returns (found,
+    readings, seconds): readings[j][k - 1] is latch k's output (volts) at level j; with analog_rises (one lclk rise
+    count a level, counted from the clock's start), found also holds a{k}_{j}, latch k's input differential
+    T_ANALOG after that lclk rise crosses 90 % of vdd."""
+    first = [WARMUP + sum(periods[:j]) for j in range(len(levels))]     # each level's first sample
     pwl = [(0.0, levels[0])]
     for j in range(1, len(levels)):
-        t_change = T_CLOCK0 + (WARMUP + ppl * j - 1) * PERIOD + T_STEP
+        t_change = T_CLOCK0 + (first[j] - 1) * PERIOD + T_STEP
         pwl += [(t_change, levels[j - 1]), (t_change + 50e-12, levels[j])]
-    read_times = [T_CLOCK0 + (WARMUP + ppl * j + ppl - 1) * PERIOD + T_READ for j in range(len(levels))]
+    read_times = [T_CLOCK0 + (first[j] + periods[j] - 1) * PERIOD + T_READ for j in range(len(levels))]
     t_stop = read_times[-1] + 0.2e-9
     pwl_text = " ".join(f"{t:.6e} {v:.7f}" for t, v in pwl)
     meas = [f"meas tran r{k}_{j} find v(t{k}) at={t:.6e}" for j, t in enumerate(read_times) for k in range(1, N + 1)]
@@ -228,92 +225,79 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     centres, fingerprint, coarse_readings, coarse_levels, seconds = coarse_pass(vdd)
     total_seconds, periods, passes_run = seconds, WARMUP + PPL * PPL_SCALE * len(coarse_levels), 0
-    lo = [c - BRACKET for c in centres]
-    hi = [c + BRACKET for c in centres]
-    moved_lo, moved_hi = [False] * N, [False] * N
+    # Every reading bounds its latch's trip point: lo[k] is the highest level at which latch k read 0, hi[k] the
+    # lowest at which it read 1. A trip point is found when hi - lo <= TARGET; both ends are then readings.
+    lo, hi = [-math.inf] * N, [math.inf] * N
+    gallops = [0] * N
     bad = {"undecided": [False] * N, "inconsistent": [False] * N}
-    target = 2 * BRACKET / 2 ** PASSES * 1.001
-    real_lo, real_hi = [-math.inf] * N, [math.inf] * N   # every level read 0 lies below the trip point, 1 above
-
-    def update(i, level, above):
-        """Every reading bounds latch i's trip point, at its own level or at another threshold's: a 1 means the
-        trip point lies below the level, a 0 above it. A bound that lies beyond the bracket's tentative end
-        moves that end with it (the bracket keeps its width W beyond the new bound); a reading more than 1 mV
-        past a bound set by an earlier reading of the other side is inconsistent (nan)."""
-        if above:
-            real_hi[i] = min(real_hi[i], level)
-            if moved_lo[i] and level < lo[i] - 1e-3:
-                bad["inconsistent"][i] = True
-            elif level <= hi[i] and (not moved_lo[i] or level > lo[i]):
-                hi[i], moved_hi[i] = level, True
-                if not moved_lo[i] and lo[i] >= level:
-                    lo[i] = level - BRACKET
-        else:
-            real_lo[i] = max(real_lo[i], level)
-            if moved_hi[i] and level > hi[i] + 1e-3:
-                bad["inconsistent"][i] = True
-            elif level >= lo[i] and (not moved_hi[i] or level < hi[i]):
-                lo[i], moved_lo[i] = level, True
-                if not moved_hi[i] and hi[i] <= level:
-                    hi[i] = level + BRACKET
+    last = [None] * N
 
     def absorb(levels, readings, own):
-        """Every decision of a pass bounds its latch's trip point (update). own[j] is the latch whose level j is
-        (None in pass 0)."""
+        """Every decision of a pass bounds its latch's trip point. own[j] is the latch whose level j is (None in
+        pass 0). A latch that reads 1 more than 1 mV below a level where it read 0 (or the reverse) is
+        inconsistent; one that cannot decide at its own level is undecided, and at another level only if that
+        level lies far (over 10 mV) outside what its readings bound."""
         for j, level in enumerate(levels):
             for i in range(N):
                 if math.isnan(centres[i]) or bad["inconsistent"][i]:
                     continue
                 v = readings[j][i]
                 if not (v > 0.9 * vdd or v < 0.1 * vdd):
-                    # Undecided at its own level: nan. At another level: only if that level is far from its
-                    # bracket, where a working latch decides at once.
                     if i == own[j]:
                         bad["undecided"][i] = True
-                    elif level < lo[i] - 3 * BRACKET or level > hi[i] + 3 * BRACKET:
+                    elif level < min(lo[i], centres[i]) - 0.01 or level > max(hi[i], centres[i]) + 0.01:
                         bad["inconsistent"][i] = True
                     continue
-                update(i, level, v > 0.9 * vdd)
+                if v > 0.9 * vdd:
+                    hi[i] = min(hi[i], level)
+                else:
+                    lo[i] = max(lo[i], level)
+                if lo[i] > hi[i] + 1e-3:
+                    bad["inconsistent"][i] = True
+
+    def found(k):
+        return hi[k] - lo[k] <= TARGET * 1.001
+
+    def next_level(k):
+        """The held crossing first. Then a step from the reading nearest it toward the side the readings point to
+        (STEP, STEP, 2 STEP, 4 STEP ...: a trip point within STEP of the crossing takes two passes, a few mV
+        further three), and the middle once two readings lie within twice the step."""
+        if last[k] is None and lo[k] < centres[k] < hi[k]:
+            return centres[k]
+        size = STEP * 2 ** max(0, gallops[k] - 1)
+        if math.isfinite(lo[k]) and math.isfinite(hi[k]) and hi[k] - lo[k] <= 2 * size:
+            return (lo[k] + hi[k]) / 2
+        gallops[k] += 1
+        if last[k] is None:
+            up = centres[k] <= lo[k]
+        else:
+            up = last[k] <= lo[k]
+        if up:
+            return (lo[k] if math.isfinite(lo[k]) else centres[k]) + size
+        return (hi[k] if math.isfinite(hi[k]) else centres[k]) - size
 
     absorb(coarse_levels, coarse_readings, [None] * len(coarse_levels))
-    probed = [False] * N
-    for number in range(1, PASSES + EXTRA_PASSES + 1):
-        probe = {}
-        for k in range(N):
-            # A bracket that has narrowed against an end no reading has confirmed is first read at that end (a
-            # probe): a reading on the far side closes it. Only if the probe reads the near side too is the
-            # bracket extended beyond that side: to the nearest level at which the latch read the other side
-            # (another threshold's), or else by 2W.
-            if hi[k] - lo[k] <= target and not (moved_lo[k] and moved_hi[k]):
-                if not probed[k]:
-                    probe[k] = hi[k] if moved_lo[k] else lo[k]
-                    probed[k] = True
-                    continue
-                probed[k] = False
-                if moved_lo[k]:
-                    hi[k] = real_hi[k] if math.isfinite(real_hi[k]) else hi[k] + 2 * BRACKET
-                    moved_hi[k] = math.isfinite(real_hi[k])
-                else:
-                    lo[k] = real_lo[k] if math.isfinite(real_lo[k]) else lo[k] - 2 * BRACKET
-                    moved_lo[k] = math.isfinite(real_lo[k])
+    for number in range(1, PASSES + 1):
         active = [k for k in range(N) if not math.isnan(centres[k]) and not any(flag[k] for flag in bad.values())
-                  and not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target)]
+                  and not found(k)]
         if not active:
             break
-        level_of = {k: probe.get(k, (lo[k] + hi[k]) / 2) for k in active}
+        level_of = {k: next_level(k) for k in active}
         order = sorted(active, key=lambda k: level_of[k], reverse=DESCENDING)
         levels = [level_of[k] for k in order]
-        ppl = (PPL if number <= PASSES else PPL_EXTENSION) * PPL_SCALE
-        _, readings, seconds = clocked_pass(vdd, levels, number, ppl)
+        periods_each = periods_of(levels)
+        _, readings, seconds = clocked_pass(vdd, levels, number, periods_each)
         total_seconds += seconds
-        periods += WARMUP + ppl * len(levels)
+        periods += WARMUP + sum(periods_each)
         passes_run = number
+        for k in order:
+            last[k] = level_of[k]
         absorb(levels, readings, order)
     trips, unbracketed = [], 0
     for k in range(N):
         if math.isnan(centres[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
             trips.append(math.nan)
-        elif not (moved_lo[k] and moved_hi[k] and hi[k] - lo[k] <= target):
+        elif not found(k):
             trips.append(math.nan)
             unbracketed += 1
         else:

@@ -1,7 +1,7 @@
 """The trip bench's search (benches/trip.py) on a stand-in chain with known trip points, no simulation: its pass 0
 returns bracket centres a known distance from the true trip points (and its 33 levels' decisions), and each clocked
 reading is 1 above a latch's trip point and 0 below. The search must find every trip point to half its final interval
-(W / 2^PASSES) in the passes the cost note counts (two bisection passes and a probe of a bracket's unconfirmed end), never
+(TARGET / 2) in the passes the cost note counts (two when the held crossing is within STEP, three within twice it), never
 print a wrong trip point when the centres are far off, and print a trip point it cannot bracket as nan, a missing
 code."""
 import contextlib
@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 def half_interval_mv():
     import trip
-    return trip.BRACKET / 2 ** trip.PASSES * 1e3
+    return trip.TARGET / 2 * 1e3
 
 
 def search(tmp_path, seed, spread, stuck=None):
@@ -35,7 +35,7 @@ def search(tmp_path, seed, spread, stuck=None):
     trip.coarse_pass = lambda vdd: (centres, [0.0] * 31, [decide(v) for v in coarse_levels], coarse_levels, 0.0)
     passes = []
 
-    def clocked(vdd, levels, number, ppl, analog_rises=()):
+    def clocked(vdd, levels, number, periods, analog_rises=()):
         passes.append(len(levels))
         return {}, [decide(level) for level in levels], 0.0
 
@@ -48,13 +48,13 @@ def search(tmp_path, seed, spread, stuck=None):
 
 
 @pytest.mark.parametrize("seed", range(5))
-@pytest.mark.parametrize("spread", [0.0025, 0.0046])
+@pytest.mark.parametrize("spread", [0.0024, 0.0049])
 def test_every_trip_point_found(tmp_path, seed, spread):
     true, values, passes = search(tmp_path, seed, spread)
     assert values["missing_codes"] == "0" and values["unbracketed"] == "0"
     for k in range(31):
         assert abs(float(values[f"t{k + 1}_mv"]) - true[k] * 1e3) <= half_interval_mv() + 1e-9
-    assert len(passes) <= 3
+    assert len(passes) <= (2 if spread <= 0.0025 else 3)
 
 
 @pytest.mark.parametrize("seed", range(3))
@@ -72,3 +72,8 @@ def test_stuck_latch_is_nan_and_missing(tmp_path):
     true, values, passes = search(tmp_path, 0, 0.0015, stuck=15)
     assert values["t16_mv"] == "nan"
     assert int(values["missing_codes"]) > 0 and values["dnl_lsb"] == "nan" and values["inl_lsb"] == "nan"
+
+
+def test_a_large_step_gets_a_period_before_its_reading():
+    import trip
+    assert trip.periods_of([0.0, 0.01, 0.2, 0.21]) == [1, 1, 2, 1]

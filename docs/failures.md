@@ -284,15 +284,20 @@ ladder's transfer, no mismatch), run while the array was designed.
   held crossing c_k centres the bracket. Read at one moment the crossing is not the decision: at 5e-4 the decided trip
   points lay from -2.5 to +4.2 mV of c_k read 100 ps after lclk reaches 90 % of vdd, and up to 9.6 mV off at other
   moments (six compared, tt, no mismatch); at 1e-4 with c_k read 100 ps after lclk's mid-rise the miss ran smoothly
-  from -2.3 mV (k = 3) to +2.2 mV (k = 31), a gain of about 0.6 % between the crossing and the decision. Bracket +-5
-  mV, two bisection passes (+-1.25 mV, the size of the tolerance's error above); a trip point outside gets a probe and
-  extension passes (at most five).
+  from -2.3 mV (k = 3) to +2.2 mV (k = 31), a gain of about 0.6 % between the crossing and the decision.
+- **A bracket of +-5 mV with two halvings needed probes, at two periods a level.** A clean-clone CI run of that
+  search (stopped after the tt samples, its per-run logs): eight tt samples took 3-6 passes and 107-198 clocked periods,
+  because a trip point in the outer half of the bracket left one end of it unconfirmed by any reading, and each probe
+  and extension pass read two periods a level. Fix: the search starts at c_k and steps from its readings (2.5, 2.5, 5,
+  10 mV ...) toward the side they point to, halving once two readings of opposite sides lie within twice the step,
+  so every bracket's ends are readings and no probe is needed; one period a level, two only after a step of more than
+  2 LSB (tests/test_trip_search.py on a stand-in chain).
 - **The sign-off run's cost (the last CI did not finish in its 120 minutes).** A clocked period of fosca_core cost
   4-5 s (tt, one thread, 3-6 runs on 8 cores) and the trip search took 6-7 decks a sample, each with 400 ns of idle at a
   1 ns step bound; the accurate time step above costs about 1.6 x more a period. Fixes: device bypass and a step bound
   of one clock period in the trip, scan and sim decks (a quarter off a clocked period, two fifths off the idle start:
-  20-period profile runs, tt); pass 0 a clocked staircase in place of the slow ramp; two bisection passes in place of
-  three; the project rows trip_sys and trip_sys_inl (three more trip runs) out of the sign-off run again
+  20-period profile runs, tt); pass 0 a clocked staircase in place of the slow ramp; the stepping search above; the
+  project rows trip_sys and trip_sys_inl (three more trip runs) out of the sign-off run again
   (signoff/pending: trip.systematic). Measured after: docs/cost.md and the README's run.
 
 ## The whole converter (fosca_core and its benches)

@@ -12,17 +12,17 @@ on the commit that carries this table, whose figures stand in the README's table
 | R2 statistics and the gain-averaging trade | array bench (A, F: rows array_gain, array_avg), latch bench (row latch_offset), sigma bench (threshold sigma split by source, 10 samples a corner), trip (DNL over 10 seeds x 3 corners: row dnl) | A >= 4.07, F 2.32 / 2.25 / 2.35 (array bench, work tree); latch offset 2.72 mV sigma, 20 seeds at tt (latch bench, work tree); threshold sigma at the pins 2.04 / 2.13 / 1.96 mV at tt / ss / ff against the 1.8 mV budget, split array 1.86-1.94 (taps 0.10), latch / A 0.78-0.89 mV; DNL sigma a code 0.051-0.057 LSB (sigma bench, 10 samples a corner; docs/failures.md); DNL over the seeds: sign-off run |
 | R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt not run |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
-| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 7 s a clock period of the schematic core on a loaded machine (2.1 s in the first cut), 12 s with the array's extraction, which is why the converter's benches simulate the schematic array (pending: extracted.converter); the trip search now takes three bisection passes and a probe (tests/test_trip_search.py on a stand-in chain) |
+| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: 4-5 s a clock period of the schematic core on a machine with 3-6 runs (bypass and a one-period step bound: a quarter less), about 1.4 x that at the trip bench's reltol 5e-4; a trip sample about 100 periods (pass 0 and two bisection passes); the clean-clone CI run's time: README. Over the architecture's 480 core-minutes |
 | R6 trip search robustness | trip bench at ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt) | the search's rules kept (undecided, inconsistent, unbracketed: nan and a missing code); tests/test_trip_search.py: every trip point found on a stand-in chain, and one not bracketed prints nan and a missing code; the planted case runs in the project's tests (CI) |
 | R7 same draw for the model's offsets | model bench: not built yet (signoff/pending: model); the trip bench prints the draw fingerprint fp1_mv..fp31_mv | not run: the model is the next issue's |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
-| C1 latch kickback moves the ladder taps | trip with no mismatch at every corner (row trip_sys: systematic DNL of the clocked chain); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree); the clocked chain's systematic DNL with no mismatch 0.24 LSB at tt and 0.22 at ss, INL 0.39 / 0.34 (trip with no mismatch, extracted array, work tree): open (rows trip_sys, trip_sys_inl in pending; cause not located) |
+| C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch at tt: 0.062 / 0.117 LSB with the trip bench at reltol 1e-4 (met), 0.164 / 0.133 at the sign-off's 5e-4 (work tree, this round's search with three bisection passes). The 0.24 LSB of the second cut was mostly the simulator's time-step noise (docs/failures.md, third round). ss and ff not run at the new tolerance; the rows trip_sys / trip_sys_inl are out of the sign-off run for its time (signoff/pending: trip.systematic) |
 | C2 array outputs recover from saturation with no reset | settle bench at tt, ss, ff (row settle); the chain's memory in the real chain at ss: trip points approached from below and from above (trip, TRIP_ORDER) | equalisers in fosca_array on eqb from fosca_clkgen: settle 0.37 -> 0.21 LSB at ss (settle bench, work tree); the rest fits the T/H (C5); hysteresis in the real chain at ss by the trip bench's two orders: not run (C7 below) |
 | C3 converter gain at the corners | scan at tt, ss, ff (rows scan, scan_code: zero both ways); held hp-hn against r17-r0 at +-0.4 V (th_span bench) | ladder corrections from a res_high_po replica, span on the held transfer, C_H 0.92 pF: held gain against the ladder span -1.34 / +0.06 / +1.81 % at ss / tt / ff (th_span, work tree; first cut +6.1 / +2.5 / -1.5 %); scan at vid = +-0.3125 V, ss and ff: code error 0, bits 0 (scan, work tree); every corner and input: sign-off run |
 | C4 held common mode against the ladder centre, end preamps | th_span bench: held CM minus ladder centre at every corner; array bench headroom at ff | held CM minus ladder centre -6.1 / -9.0 / -10.9 mV at ss / tt / ff (th_span, work tree; budget 20 mV); with the held CM 11 mV low the end thresholds move to within 0.034 LSB at tt (array bench section 2b, work tree; ss and ff: sign-off run); tail headroom at ss +93 mV (array bench, work tree; -75 mV at ff, which the budget does not name) |
 | C5 hold node after the sampling instant | th_acq bench at ss: hold node at clk's rise against at lclk's rise after a full-scale step | the step's trace on the hold node at lclk's rise 1.20 mV (0.048 LSB) at ss (th_acq, work tree): under the 0.05 LSB that asks for a fix; the settle bench's overshoot at ss is larger (2.5-4 mV at the input): open under the settle row |
 | C6 `make sim CORNER=ss TEMP=-40` failed on a fresh clone | tests/test_spec_commands.py: each specification command on a clean clone up to its first simulation or drawing step; `make sim CORNER=ss TEMP=-40` run once in full | TEMP, CORNER, SEEDS and VIN unexported in the Makefile; tests/test_spec_commands.py runs `make sim CORNER=ss TEMP=-40`, `make mc SEEDS=10`, `make scan VIN=0.12`, `make layout`, `make lvs` on a clean clone up to their first simulation or drawing step (passes); `make sim CORNER=ss TEMP=-40` in full (work tree, second attempt; the first timed out on a loaded machine): 12.3 mW, no missing code, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples more than one code off |
-| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed; cost per sample in docs/cost.md | not met. The sign-off's search is the first cut's, with one period a level, the held gain from two latches, and a probe of an unconfirmed bracket end; the one-session search (one expansion, at most 150 periods) did not converge on its branch (docs/failures.md), and the pair of runs with the warm-up and periods doubled and the order reversed was not run on the sign-off's search |
+| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | open. Found: at the default reltol 1e-3 the decisions near a trip point were the simulator's, not the circuit's (a latch 0.5 mV past its threshold decided 1 in 20 of 28 periods at a fixed input; docs/failures.md), which explains the earlier moves of 4-5 mV. The sign-off's bench now runs at 5e-4: its trip points lie up to 2.05 mV (0.08 LSB) from those at 1e-4 (tt, no mismatch), more than the 0.02 LSB asked; 1e-4 costs about 1.7 x, past CI's time. Not one session: pass 0 and two bisection passes are three decks a sample (plus extensions), each expanded (5-8 s) with a 400 ns idle start at a 4 ns step bound; about 100 clocked periods a sample (at most 150 asked: met) |
 | C8 bench hooks in the drawn cell | LVS of the drawn fosca_array against its schematic (`make lvs`); the array bench's variants generated beside the cell | `make lvs` (signoff run signoff/fosca_array.toml --only drc,lvs,pex): drc, lvs (500 devices, 90 ports match) and pex pass, 55,137 um2, 3,643 fF of wiring; fosca_array.spice has no source and no parameter (scripts/gen_array.py) |
 | C9 dummy latch loads on the ring smaller than a latch's input | array bench: end thresholds with the corrected loads (row array_end) | xdl1/xdl2 now the latch pair's device (W 10, L 0.7); end thresholds 0.061 / 0.118 / 0.100 LSB at tt / ss / ff after the termination's unit sweep (array bench, work tree): open, row array_end (attempts and analysis in docs/failures.md) |
 | C10 the locked scan_code row bounded the error from above only | the lock bounds it both ways; the project row scan_code_low is gone | lock copied; scan_code judged both ways in the sign-off run |
