@@ -26,20 +26,21 @@ random at the default 1e-3).
 
 ## The trip bench
 
-A sample is pass 0 (a clocked staircase of 33 levels that brackets every trip point) and two bisection passes of
-31 levels, one period a level, each a new deck with its 400 ns idle start; a trip point that leaves its bracket gets
-at most five more short passes (two periods a level): about 100 clocked periods. Measured with three bisection passes
-at reltol 5e-4, tt, no mismatch (`signoff sim -j 1 ... trip --corner tt --samples 0`, four or five runs on 8 cores):
-pass 0 3 min 08 s, each bisection pass about 3 min 15 s, 133 clocked periods, 12.8 min in all (sim_seconds 767); at
-reltol 1e-4 the same search took 23.7 min (sim_seconds 1424). With two passes a sample is about 9.5 min on such a
-machine. The second cut's bench on the same circuit (slow ramp, reltol 1e-3, no bypass, 1 ns bound) took 16 min with
-six decks, and its trip points carried the noise of docs/failures.md.
+A sample is pass 0 (a clocked staircase of 33 levels that centres every latch's search) and the stepping passes of
+benches/trip.py (one level a trip point still open, one period a level, two after a step over 2 LSB), each a new deck
+with its 400 ns idle start. At tt, one thread a run, five or six runs on 8 cores (`signoff sim -j 1 ... trip
+--corner tt --samples 0`, and `--samples 2`): 3 passes after pass 0, 113 and 116 clocked periods, 12.5 and 12.7 min
+(sim_seconds 747 and 759). The search before it (a +-5 mV bracket, two halvings, probe and extension passes at two
+periods a level) took 3-6 passes and 107-198 periods on the tt samples of a clean-clone CI run that was stopped for
+it; at reltol 1e-4 a search costs about 1.9 x (23.7 min against 12.8, the same search, tt). The second cut's bench on
+the same circuit (slow ramp, reltol 1e-3, no bypass, 1 ns bound) took 16 min with six decks, and its trip points
+carried the noise of docs/failures.md.
 
 ## Per bench and for a whole sign-off run
 
 | bench | runs in a sign-off run | measured (this round, work tree) |
 |---|---|---|
-| trip | 30 (10 seeds x 3 corners) | about 9.5 min a run at tt (above), more on a machine loaded as CI's is |
+| trip | 30 (10 seeds x 3 corners) | about 12.5 min a run at tt (above), more on a machine loaded as CI's is |
 | scan | 15 (5 inputs x 3 corners) | 6.2 min at tt (bypass and 4 ns bound; 8.5 min before), six runs on 8 cores |
 | sim | 1 | 35 min at tt (40.5 min before), six to eight runs on 8 cores |
 | settle | 3 | about 5.5 min a run (tt, ss) at reltol 5e-4 |
@@ -49,8 +50,8 @@ six decks, and its trip points carried the noise of docs/failures.md.
 | signoff/fosca_array.toml | drc, lvs, pex and the array bench on the extraction at 3 corners | beside the converter's run |
 | project tests (pytest) | one trip run at tt (the planted case R6), the rest short | beside the converter's run |
 
-Sum: trip about 30 x 9.5 = 285 core-minutes, scan 90, sim 35, settle 17, the T/H benches 36, the rest about 40, and
-beside them the planted trip run and the drawn array's run (about 30): about 530 core-minutes, 66 minutes on 8 cores
+Sum: trip about 30 x 12.5 = 375 core-minutes, scan 90, sim 35, settle 17, the T/H benches 36, the rest about 40, and
+beside them the planted trip run and the drawn array's run (about 30): about 620 core-minutes, 78 minutes on 8 cores
 at best and more with the machine loaded past its cores, as CI's run is (its time: README). That is over the
 architecture's 480 core-minutes and the issue's hour. The
 order of the runs is signoff's (the specification's rows first): the sim bench's one long run starts once the 30 trip
