@@ -67,8 +67,8 @@ pending:
 # the run: docs/cost.md); their output is printed after it, then the pending list; the exit code is any failure.
 test: cosim layout
 	@mkdir -p build; \
-	nice -n 10 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
-	nice -n 10 signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
+	nice -n 5 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	nice -n 5 signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
 	signoff run $(CONFIG); s=$$?; \
 	wait $$aid; a=$$?; \
 	wait $$pid; p=$$?; \
