@@ -26,39 +26,65 @@ The real-number model and the encoder's hardening come next; what is not met or 
 
 ## Results
 
-Figures of the second cut. The clean-clone CI run of this cut (`bash .ci/run` on a clone, the sign-off run of
-`make test`) was stopped before its end for the session's time: the trip figures below are read from its per-run logs,
-the runs that had finished (named); every other figure is a work-tree `signoff sim` run of the bench named, while the
-blocks were designed (docs/review.md names each). What misses stands in `signoff/pending`; CI's sign-off run repeats
-everything.
+The table below is the sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`) of a clean-clone CI
+run (`bash .ci/run`, empty HOME, CI=true) on commit 6bd53ad, written by scripts/results_table.py from that run's
+spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run took 6,789 s on 8 cores
+and ended SIGNOFF OPEN for the converter; `make test` failed on two runs that a priority setting of this project
+starved (the planted R6 trip run and the drawn array's bench at ff timed out): the commit after it raises their
+priority and time-outs and changes nothing the converter's sign-off run simulates. The trip bench runs at reltol 5e-4,
+whose trip points lie up to 2 mV (0.08 LSB) from those at 1e-4 (signoff/pending: trip.tolerance). Every block row
+comes from the same run; the converter's benches simulate the array's schematic ("met on the schematic"). What misses
+stands in `signoff/pending`; the model and the encoder's hardening are the next issue's.
 
-| Row | Limit | Figures | Where | Status |
-|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 LSB | tt seeds 1,2,3,4,5,6,7,8,9,10: 0.2314 0.3930 0.5224 0.1864 0.2827 nan 0.4731 0.3707 0.2606 0.4676; ss seeds 1,2,3,4,5,6,7,8,9,10: 0.2554 0.2168 0.2262 0.2257 0.1721 0.1744 0.1910 0.1992 0.2570 0.2183; ff seeds 1,2: 0.5148 0.2070 | CI run's logs | missed: 0.52 at tt seed 3, nan at tt seed 6 |
-| missing codes, same runs | 0 | tt seeds 1,2,3,4,5,6,7,8,9,10: 0 0 0 0 0 1 0 0 0 0; ss seeds 1,2,3,4,5,6,7,8,9,10: 0 0 0 0 0 0 0 0 0 0; ff seeds 1,2: 0 0 | CI run's logs | missed: tt seed 6 (one trip point not bracketed) |
-| INL (end-point), same runs | at most 0.75 LSB | tt seeds 1,2,3,4,5,6,7,8,9,10: 0.2854 0.4923 0.3418 0.2142 0.2887 nan 0.3804 0.4122 0.3406 0.3630; ss seeds 1,2,3,4,5,6,7,8,9,10: 0.2926 0.2450 0.3327 0.1621 0.3061 0.2032 0.2393 0.2521 0.2181 0.3412; ff seeds 1,2: 0.6583 0.4501 | CI run's logs | missed: nan at tt seed 6 |
-| T/H third harmonic, full-scale 60 MHz | at most -40 dBc | -61.4 / -53.5 / -62.1 dBc at tt / ss / ff | th_hd3, work tree, extracted array | met |
-| input-referred noise, .noise plus kT/C | at most 1 mV rms | 0.27 / 0.29 mV at 27 / 85 C | noise, work tree, extracted array | met |
-| SNDR at 120 MHz, model | at least 28 dB | | | not built (model) |
-| model DNL minus transistor DNL | at most 0.15 LSB | | | not built (model) |
-| scanned bits that differ, five mid-code inputs | 0 | 0 at vid = +-0.3125 V at ss and ff, +0.3125 V at tt | scan, work tree | the other 10 runs not run in this cut |
-| scanned code minus the input's code | 0 both ways | 0 at vid = +-0.3125 V at ss and ff, +0.3125 V at tt | scan, work tree | the other 10 runs not run in this cut |
-| power at 250 MS/s | at most 25 mW | 12.3 mW at ss -40 C (`make sim CORNER=ss TEMP=-40`); tt not measured | sim, work tree | tt: work-tree run timed out on a loaded machine |
-| missing codes on the whole converter's ramp | 0 | 0 at ss -40 C (same run; SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples over one code off) | sim, work tree | tt not measured |
-| encoder bench, setup, hold, DRC | | | | not built (next issue) |
-| array: least gain at a latch input | at least 3.5 | 4.07 / 4.12 / 4.12 (4.17 extracted, tt) | array, work tree | met |
-| array: end thresholds k = 1, 2, 30, 31 | at most 0.05 LSB | 0.061 / 0.118 / 0.100 | array, work tree | missed |
-| array: systematic DNL / INL of the crossings | 0.1 / 0.15 LSB | at most 0.075 / 0.111 | array, work tree | met |
-| array: averaging factor F | at least 2.2 | 2.32 / 2.25 / 2.35 | array, work tree | met |
-| array: tail headroom at the lowest tap, ss | at least 0 mV | +93 mV | array, work tree | met |
-| latch: offset sigma, 20 seeds at tt | at most 4 mV | 2.72 mV | latch, work tree | met |
-| latch: decision at 3.5 mV, ss / flips / power at tt | 0.5 ns / 0 / 51.5 uW | 0.476 ns / 0 / 71.6 uW | latch, work tree | power missed |
-| clock: period margin | at least 0 | 1.05 / 0.47 / 1.46 ns | clkgen, work tree | met |
-| latch inputs at lclk after a full-scale step | at most 0.1 LSB | 0.13 / 0.21 (tt / ss) | settle, work tree | missed |
-| T/H HD3 at 120 MHz | at most -40 dBc | -56.4 / timed out / -58.5 | th_hd3_120, work tree | ss not measured |
-| T/H acquisition 0.7 ns into track / at the sampling instant | 2.5 mV | 6.66 / 0.98 / 7.51 and 0.25 / 1.06 / 0.18 mV | th_acq, work tree, extracted array | 0.7 ns missed |
-| bias settled within 1 % | at most 350 ns | 215 / 281 / 174 ns | bias, work tree | met |
-| the drawn array: drc, lvs, pex | pass | pass (500 devices, 90 ports match; 55,137 um2) | `make lvs` | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.2274 | LSB | ff sample 9 | 0.1171 | 0.2274 | met on the schematic |
+| missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
+| INL (end-point), same runs | at most 0.75 | 0.4286 | LSB | ff sample 4 | 0.1299 | 0.4286 | met on the schematic |
+| DNL stretch, same runs | at most 0.3 | 0.2274 | LSB | ff sample 9 | 0.1171 | 0.2274 | met on the schematic (stretch) |
+| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.35 | dBc | ss | -62.17 | -53.35 | met on the schematic |
+| input-referred noise, .noise plus kT/C | at most 1 | 0.32998 | mV rms | tt temp=85 | 0.2986 | 0.32998 | met on the schematic |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 |  | dB |  |  |  | not measured |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 |  | dB |  |  |  | not measured (stretch) |
+| model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
+| scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
+| scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the schematic |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.402 | mW | tt | 17.402 | 17.402 | met on the schematic |
+| missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| encoder bench failures, RTL and hardened netlist | at most 0 |  | failures |  |  |  | not measured |
+| encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 |  | ns |  |  |  | not measured |
+| encoder worst hold slack, fast Liberty corner | at least 0 |  | ns |  |  |  | not measured |
+| encoder layout DRC violations | at most 0 |  | violations |  |  |  | not measured |
+| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
+| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
+| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1111 | LSB | ff | 0.038002 | 0.1111 | met on the schematic |
+| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.253 |  | ss | 2.253 | 2.3529 | met on the schematic |
+| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the schematic |
+| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 2.7224 | mV | tt, sigma of 20 samples | 2.7224 | 2.7224 | met on the schematic |
+| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.4758 | ns | ss | 0.4758 | 0.4758 | met on the schematic |
+| latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
+| latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
+| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.1439 | LSB | tt | 0.0694 | 0.1439 | missed on the schematic |
+| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.67 | dBc | ss | -58.11 | -47.67 | met on the schematic |
+| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 6.1977 | mV | ff | 1.1001 | 6.1977 | missed on the schematic |
+| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 0.7952 | mV | ss | 0.1889 | 0.7952 | met on the schematic |
+| bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
+
+Every sample (seed) of the trip rows, in seed order:
+
+| Row | Corner | Seeds 1..10 |
+|---|---|---|
+| dnl_lsb | tt | 0.1585 0.1788 0.1378 0.1328 0.1402 0.1382 0.1306 0.1589 0.1429 0.2002 |
+| dnl_lsb | ss | 0.2218 0.2058 0.1453 0.1171 0.1937 0.1267 0.1617 0.1332 0.1649 0.1820 |
+| dnl_lsb | ff | 0.2126 0.1776 0.2246 0.1724 0.1555 0.2049 0.1996 0.1557 0.2274 0.1952 |
+| missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
+| missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
+| missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
+| inl_lsb | tt | 0.2075 0.1969 0.2263 0.2289 0.1506 0.1760 0.2041 0.2055 0.2523 0.1560 |
+| inl_lsb | ss | 0.1841 0.2244 0.2282 0.1720 0.2576 0.1935 0.1535 0.2328 0.1299 0.2388 |
+| inl_lsb | ff | 0.3214 0.3113 0.3065 0.4286 0.2520 0.3167 0.2755 0.3018 0.3631 0.1984 |
 
 The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
 

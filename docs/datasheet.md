@@ -2,8 +2,7 @@
 
 5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C, untrimmed. Corners: tt 1.8 V 27 C;
 ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure names the run that made it:
-"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on the commit before this page's (its
-per-run logs), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
+"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit 6bd53ad (README), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
 benches simulate the preamplifier array's schematic (signoff/pending: extracted.converter); where a block run held
 the array's extraction it says so.
 
@@ -27,12 +26,12 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of the seeds read | 0.52 LSB (seeds 1-10; seed 6 nan) | 0.26 (seeds 1-10) | 0.51 (seeds 1-2) | <= 0.5 LSB | trip, CI run's logs |
-| INL, worst of the seeds read | 0.49 LSB (seed 6 nan) | 0.34 (seeds 1-10) | 0.66 (seeds 1-2) | <= 0.75 LSB | trip, CI run's logs |
-| missing codes | 1 (seed 6: a trip point not bracketed) | 0 (seeds 1-10) | 0 (seeds 1-2) | 0 | trip, CI run's logs |
-| systematic DNL / INL, no mismatch | 0.24 / 0.39 LSB | 0.22 / 0.34 | not finished | 0.1 / 0.15 | trip, work tree, extracted array |
-| scan word bits that differ / code error, vid = +-0.3125 V | 0 / 0 at +0.3125 V (the other four inputs not run) | 0 / 0 | 0 / 0 | 0 / 0 | scan, work tree |
-| power, ramp codes, SNDR at 121 MHz, sine code errors | not measured in this cut | 12.3 mW; no missing code (ramp DNL 0.17, INL 0.24 LSB); SNDR 32.2 dB; 4 of 64 samples more than one code off (max 2) | | <= 25 mW at tt, 0 | `make sim CORNER=ss TEMP=-40`, work tree (schematic array) |
+| DNL, static trip points, worst of 10 seeds | 0.200 LSB | 0.222 | 0.227 | <= 0.5 LSB | trip, CI (reltol 5e-4: up to 0.08 LSB error of the bench a trip point) |
+| INL, worst of 10 seeds | 0.252 LSB | 0.258 | 0.429 | <= 0.75 LSB | trip, CI |
+| missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
+| systematic DNL / INL, no mismatch | 0.062 / 0.117 LSB at reltol 1e-4; 0.164 / 0.133 at 5e-4 | not run | not run | 0.1 / 0.15 | trip with no mismatch, work tree (three-halving search) |
+| scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
+| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp DNL 0.17, INL 0.10 LSB); 30.6 dB; 0 | 12.3 mW; no missing code; 32.2 dB; 4 of 64 (ss -40 C, second cut's run) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40`, work tree, second cut (ss) |
 
 The first cut's whole-converter figures at tt (17.2 mW, no missing code on the ramp, SNDR 29.9 dB at 121 MHz) are
 not repeated here: its cells have changed.
@@ -42,7 +41,7 @@ not repeated here: its cells have changed.
 | block figure | tt | ss | ff | budget | run |
 |---|---|---|---|---|---|
 | T/H HD3, 58.6 MHz full scale (real load) | -61.4 dBc | -53.5 | -62.1 | <= -46 (row <= -40) | th_hd3, work tree, extracted array |
-| T/H HD3, 121 MHz full scale | -56.4 dBc | timed out | -58.5 | <= -40 | th_hd3_120, work tree, extracted array |
+| T/H HD3, 121 MHz full scale | see README | -47.7 (worst) | | <= -40 | th_hd3_120, CI |
 | T/H acquisition 0.7 ns into track / at the sampling instant | 6.66 / 0.25 mV | 0.98 / 1.06 | 7.51 / 0.18 | 2.5 mV | th_acq, work tree, extracted array |
 | input-referred noise, 27 / 85 C | 0.27 / 0.29 mV rms | | | <= 1 mV (budget 0.6) | noise, work tree, extracted array |
 | held gain against the ladder's span | +0.06 % | -1.34 % | +1.81 % | | th_span, work tree |
@@ -55,8 +54,8 @@ not repeated here: its cells have changed.
 | latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree |
 | latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, work tree |
 | bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, work tree |
-| latch inputs from final at lclk after a full-scale step | 0.13 LSB | 0.21 | | <= 0.1 LSB | settle, work tree, schematic |
-| clocked chain's systematic DNL / INL, no mismatch | 0.24 / 0.39 LSB | 0.22 / 0.34 | | 0.1 / 0.15 | trip with no mismatch, work tree, extracted array, first-cut search |
+| latch inputs from final at lclk after a full-scale step | 0.144 LSB | 0.073 | 0.069 | <= 0.1 LSB | settle, CI (reltol 5e-4), schematic |
+| clocked chain's systematic DNL / INL, no mismatch | 0.062 / 0.117 LSB (reltol 1e-4) | not run | not run | 0.1 / 0.15 | trip with no mismatch, work tree |
 
 ## Layout of the preamplifier array
 

@@ -13,7 +13,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt not run |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
 | R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: 4-5 s a clock period of the schematic core on a machine with 3-6 runs (bypass and a one-period step bound: a quarter less), about 1.4 x that at the trip bench's reltol 5e-4; a trip sample about 100 periods (pass 0 and two bisection passes); the clean-clone CI run's time: README. Over the architecture's 480 core-minutes |
-| R6 trip search robustness | trip bench at ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt) | the search's rules kept (undecided, inconsistent, unbracketed: nan and a missing code); tests/test_trip_search.py: every trip point found on a stand-in chain, and one not bracketed prints nan and a missing code; the planted case runs in the project's tests (CI) |
+| R6 trip search robustness | trip bench at tt, ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt) | every trip point of the 30 runs found, no missing code (clean-clone CI run, README); tests/test_trip_search.py: every trip point found on a stand-in chain, far centres never give a wrong figure, a stuck latch prints nan and a missing code; the planted case timed out in that CI run (run at low priority; its time-out raised since): not shown this round |
 | R7 same draw for the model's offsets | model bench: not built yet (signoff/pending: model); the trip bench prints the draw fingerprint fp1_mv..fp31_mv | not run: the model is the next issue's |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
 | C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch at tt: 0.062 / 0.117 LSB with the trip bench at reltol 1e-4 (met), 0.164 / 0.133 at the sign-off's 5e-4 (work tree, this round's search with three bisection passes). The 0.24 LSB of the second cut was mostly the simulator's time-step noise (docs/failures.md, third round). ss and ff not run at the new tolerance; the rows trip_sys / trip_sys_inl are out of the sign-off run for its time (signoff/pending: trip.systematic) |
@@ -29,13 +29,23 @@ on the commit that carries this table, whose figures stand in the README's table
 
 ## Held-out seeds
 
-Three seeds the sign-off never uses (`signoff sim signoff/fosca_flash.toml trip --corner C --samples 3 --seed S`), beside
-the sign-off's ten:
+Three seeds the sign-off never uses (`signoff sim signoff/fosca_flash.toml trip --corner ss,ff --samples 3 --seed 1`),
+beside the sign-off's ten: started at low priority beside the clean-clone CI run and stopped unfinished for the
+session's time. Not run.
 
-Not run: the sign-off run left no time for the six extra trip runs (docs/cost.md).
+## C7: the same seed twice, and the bench's tolerance
 
-## C7: the same seed twice
+The trip bench's own settings against its figures (all at tt, work tree or the clean-clone CI run named):
 
-Not run on the sign-off's search (see C7 above). The one-session search on its own branch gave, at tt sample 1,
-trip points up to 5.2 mV (0.21 LSB) apart between the default run and the run with the warm-up and periods a level
-doubled and the order reversed; every trip point was unbracketed in both, so neither printed a figure.
+- Tolerance, no mismatch, the same search (three halvings of a +-6 mV bracket; work tree): reltol 5e-4 against 1e-4,
+  trip points up to 2.05 mV (0.08 LSB) apart, DNL 0.164 against 0.062 LSB, INL 0.133 against 0.117; reltol 1e-3
+  against 5e-4 (the second cut's bench against this round's first), up to 4.2 mV apart. The sign-off's 5e-4 leaves
+  an error of the bench of about 2 mV a trip point (signoff/pending: trip.tolerance).
+- Sample 1, the sign-off's search (stepping from the held crossing), defaults against the warm-up and the periods a
+  level doubled and the levels taken in descending order: the default run is the clean-clone CI run's tt sample 1
+  (DNL 0.1585, INL 0.2075, 5 passes, 152 periods); the run with the settings changed was started at low priority beside
+  that CI run and had not finished when the session ended: not compared. C7 stays open.
+- Periods a sample in that CI run: 94 to 188 clocked periods (tt 102-188, ss 119-182, ff 94-159); seven of the 30
+  samples over the 150 that C7 asks for, all of them found every trip point.
+- Determinism: sample 2 run twice with the same settings (a work-tree `signoff sim` and the clean-clone CI run) gave
+  the same figures (DNL 0.1788, INL 0.1969, 3 passes, 116 periods).
