@@ -40,7 +40,9 @@ The trip bench's own settings against its figures (all at tt, work tree or the c
 - Tolerance, no mismatch, the same search (three halvings of a +-6 mV bracket; work tree): reltol 5e-4 against 1e-4,
   trip points up to 2.05 mV (0.08 LSB) apart, DNL 0.164 against 0.062 LSB, INL 0.133 against 0.117; reltol 1e-3
   against 5e-4 (the second cut's bench against this round's first), up to 4.2 mV apart. The sign-off's 5e-4 leaves
-  an error of the bench of about 2 mV a trip point (signoff/pending: trip.tolerance).
+  an error of the bench of about 2 mV a trip point (signoff/pending: trip.tolerance). The sign-off's stepping search,
+  no mismatch, tt (work tree): 5e-4 against 1e-4, trip points up to 3.07 mV (0.12 LSB) apart, DNL 0.157 against
+  0.102 LSB, INL 0.165 against 0.133; 113 and 112 periods.
 - Sample 1, the sign-off's search (stepping from the held crossing), defaults against the warm-up and the periods a
   level doubled and the levels taken in descending order: the default run is the clean-clone CI run's tt sample 1
   (DNL 0.1585, INL 0.2075, 5 passes, 152 periods); the run with the settings changed was started at low priority beside
