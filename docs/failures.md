@@ -300,6 +300,12 @@ ladder's transfer, no mismatch), run while the array was designed.
   project rows trip_sys and trip_sys_inl (three more trip runs) out of the sign-off run again
   (signoff/pending: trip.systematic). Measured after: docs/cost.md and the README's run.
 
+- **`make test` starved its own side runs.** With the project's tests and the drawn array's run at nice 10 beside the
+  sign-off run, a clean-clone CI run (6,789 s, the converter's sign-off ended SIGNOFF OPEN) failed `make test`: the
+  planted R6 trip run hit the test's one-hour time-out and the array bench at ff its 40 minutes, both waiting for a
+  core while the 30 trip runs held all eight. Fix: nice 5, the test's time-out 3 h, fosca_array's patience 3; not yet
+  run in CI.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
