@@ -49,8 +49,8 @@ rso so 0 1meg
 rvid vidn 0 1meg
 
 .option klu
-* Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs): 25-30 %
-* off the run's time (docs/cost.md); checked against the deck without them (docs/review.md).
+* Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs); run
+* against the deck without them (scan at tt, vid 12.5 mV: the same word, 6.2 min against 8.5; docs/cost.md).
 .option bypass=1
 .save v(so) v(clk) v(vidn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
 .control

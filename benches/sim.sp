@@ -50,8 +50,8 @@ rc3 c3 0 1meg
 rc4 c4 0 1meg
 
 .option klu
-* Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs): 25-30 %
-* off the run's time (docs/cost.md); checked against the deck without them (docs/review.md).
+* Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs); run
+* against the deck without them (sim at tt: 17.40 mW against 17.38, no missing code either way, 35 min against 40.5; docs/cost.md).
 .option bypass=1
 .save v(clk) v(xcore.phs) v(vidn) v(c0) v(c1) v(c2) v(c3) v(c4) i(vdd)
 .control

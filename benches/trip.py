@@ -95,9 +95,9 @@ def common(title):
             # KLU: three times faster than Sparse 1.3 on this core (measured); not used in the noise bench.
             # reltol 5e-4: at the default 1e-3 a latch 0.5 mV (input) above its threshold decided 1 in only 19-20 of
             # 28 periods at a fixed input, and saturated latch inputs jumped by up to 60 mV from period to period:
-            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 the trip points
-            # still lie up to 2.05 mV from those at 1e-4 (tt, no mismatch), which the sign-off's time cannot pay
-            # for (about 1.7 x): an error of the bench, stated with the trip rows (docs/failures.md, review C7).
+            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 this search's trip
+            # points still lie up to 3.07 mV from those at 1e-4 (tt, no mismatch), which costs about 1.9 x and the
+            # sign-off's time cannot pay for: an error of the bench (signoff/pending: trip.tolerance).
             ".option klu reltol=5e-4"]
 
 
@@ -133,14 +133,14 @@ def values(text):
 
 
 def coarse_pass(vdd):
-    """Pass 0: the bracket. A clocked staircase of 33 levels one nominal LSB apart, -0.4 V to +0.4 V (level j at
+    """Pass 0: the search's starting points. A clocked staircase of 33 levels one nominal LSB apart, -0.4 V to +0.4 V (level j at
     (j - 16) x 25 mV, so level k lies on threshold k's nominal value), one period a level in rising order, as the
-    bisection passes run. At each level the same run reads every latch's decision (as a bisection pass does: every
+    search's passes run. At each level the same run reads every latch's decision (as a bisection pass does: every
     reading bounds its trip point) and every latch's input differential d_k T_ANALOG after lclk reaches 90 % of vdd,
     while the latch integrates it. Latch k's held crossing is then c_k = L_k - d_k(L_k) / A_k, with A_k the held
     gain from its readings one level either side (central difference). The decision is not a snapshot: the array's
     outputs still move while the latch integrates, and the latch has its own offset (about 0.7 mV sigma
-    input-referred, latch bench), so c_k only centres the bracket that the bisection passes resolve. A latch whose d_k does
+    input-referred, latch bench), so c_k is only where the stepping search starts. A latch whose d_k does
     not rise through its levels (A_k not positive) has no crossing: nan.
     Returns (centres, fingerprint, readings, levels, seconds): the fingerprint is d_k at vid = 0 (level 16)."""
     levels = [(j - 16) * LSB_NOMINAL for j in range(N + 2)]
@@ -196,7 +196,8 @@ def clocked_pass(vdd, levels, number, periods, analog_rises=()):
         # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
         # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
         # period: the clock's edges bound the steps while it runs, so it only lengthens the steps of the idle
-        # start. Both checked against the deck without them (docs/review.md, C7).
+        # start. Compared only at reltol 1e-3 on a fixed-input deck (docs/failures.md: noisy alike, 20 and 19
+        # of 28); a trip run without them at 5e-4 was not made.
         ".option bypass=1",
         ".control",
         f"tran 20p {t_stop:.6e} 0 {PERIOD:.4e}",

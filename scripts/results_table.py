@@ -9,6 +9,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import collect  # noqa: E402  (reads a log's name = number lines)
+
 SAMPLED = ["dnl_lsb", "missing_codes", "inl_lsb"]
 
 
@@ -27,7 +30,7 @@ def main():
         if not match:
             continue
         log = os.path.join(folder, "trip", run, "command.log")
-        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", open(log).read())) if os.path.isfile(log) else {}
+        found = collect.figures(log) if os.path.isfile(log) else {}
         for name in SAMPLED:
             per.setdefault((name, match[1]), []).append((int(match[2]), found.get(name, "no figure")))
     if not per:

@@ -38,7 +38,8 @@ def test_shorted_latch_shows_nan_and_missing_code(tmp_path):
     where = copy_project(str(tmp_path / "copy"))
     apply(where, "tests/faults/short_latch16_inputs.patch")
     # The time-out is three hours: in `make test` this test runs at a lower priority beside the sign-off run, and its
-    # trip run gets a whole core only once the sign-off's own trip runs end (a clean-clone CI run timed it out at 1 h).
+    # trip run gets little of a core while the sign-off's own trip runs hold all of them (at nice 10 a clean-clone CI
+    # run timed it out at 1 h).
     done = subprocess.run(["signoff", "sim", "signoff/fosca_flash.toml", "trip", "--corner", "tt", "--samples", "0"],
                           cwd=where, capture_output=True, text=True, timeout=10800)
     logs = []
