@@ -1,44 +1,54 @@
 #!/usr/bin/env python3
 """trip bench: the 31 static trip points of fosca_core, input pins to latch outputs, at one corner and seed.
 
-A command bench (signoff runs it once per corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD set). Method (architecture, section "Benches"; design review R5 and R6):
+A command bench (signoff runs it once per corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and SIGNOFF_VDD set). One sample is one netlist expansion and one ngspice session (architecture, section
+"Benches"; design review C7): ngspice reads the deck once, in pipe mode, and runs one transient that stops
+T_STEP after every clk rise; there the bench reads what the chain did and sets the input's level for the next
+sample (`alter` of a DC source, then `resume`). The level of sample n + 1 is chosen knowing every latch's
+input differential in sample n (taken T_ANALOG after lclk reaches 90 % of vdd, before the stop) and every
+latch's decision in sample n - 1 (taken T_READ after its clk rise, once the SR latch holds it).
 
-  pass 0  a clocked staircase of 33 levels one nominal LSB apart over -0.4 .. +0.4 V (level k on threshold k's
-          nominal value), in place of the architecture's .dc (which fails gmin stepping at every point on this core
-          and takes 12 s a point): at each level every latch's decision and every latch's input differential
-          T_ANALOG after lclk reaches 90 % of vdd; latch k's held crossing c_k, from its differential at level k and
-          the held gain one level either side, is where each latch's search starts (see coarse_pass). Its
-          decisions bound the trip points like any other reading.
-  pass 1-7 clocked transients, each a PWL staircase with one level per trip point still open, in rising order, one
-          clock period a level (two after a step of more than 2 LSB); the last decision of each level is read with
-          `meas ... find v(tk) at=` (cannot fail inside the run) 1.8 ns after the decision's lclk rise would have
-          been settled, i.e. 3.8 ns after that sample's clk rise. Every reading bounds its latch's trip point (a 1
-          above it, a 0 below); each latch's levels: its held crossing c_k first, then steps of STEP, STEP, 2 STEP,
-          4 STEP ... from the reading nearest it toward the side its readings point to, then the middle once two
-          readings of opposite sides lie within twice the step (see next_level). Done when they lie within TARGET.
-  Each transient starts with a supply ramp while the clock is held low, so the T/H tracks and the bias
-  settles before the first sample; two warm-up samples are never read. The transients' step bound is one clock
-  period (the clock's edges bound the steps while it runs), devices are bypassed while their terminal voltages stay
-  within the tolerances, and reltol is 5e-4 (see common).
+  start     a supply ramp with the clock held low (the T/H tracks and the bias settles), then the clock.
+  warm-up   vid = 0 until the mid latches' input differentials (latches 15-17, at their crossings) move less
+            than SETTLED from one sample to the next, twice running: the settling after clock start is measured,
+            not assumed (WARMUP_MIN .. WARMUP_MAX samples). Its last sample is the draw fingerprint (fp_k).
+  staircase one level a trip point, in rising order, each at latch k's predicted trip point: its held crossing
+            c_k from its differential at the level before (one LSB below it) over the gain measured on the
+            latches before it, plus the estimated common shift between held crossings and decided trip points
+            (the value that the staircase's decisions so far contradict least). Its reading is latch k's first.
+  search    sweeps over the latches not yet found, the sweep's direction alternating: a step of STEP from the
+            reading nearest the trip point toward the side the readings point to (STEP, STEP, 2 STEP, 4 STEP ...),
+            the middle once two readings of opposite sides lie within twice the step; found when they lie within
+            TARGET. A latch whose last reading is not decided yet waits for the next sweep (or, alone, for a
+            repeated level).
+  Every reading of every latch bounds its trip point (a 1 above it, a 0 below), whoever's level it is; a level
+  more than BIG_STEP from the one before gets one unread period first, so no reading is taken right after a large
+  step. Transients: step bound one clock period, device bypass, reltol 5e-4 (see common).
 
-Rules that make a missed trip point fail rather than pass (R6):
-  - a reading more than 10 % of vdd off a rail is undecided: that latch's trip point is nan;
-  - every reading of every latch bounds its trip point (a 1 below the level, a 0 above), so the levels of
-    the other thresholds and of pass 0 help; a latch that reads 1 more than 1 mV below a level where it read 0 (or the
-    reverse), or cannot decide more than 10 mV outside what its readings bound, is inconsistent: nan;
-  - a trip point not bracketed to TARGET by two readings of opposite sides after all passes is unbracketed: nan;
-  - no held crossing in pass 0 (a latch input differential that does not rise through its levels): nan.
+Rules that make a missed trip point fail rather than pass (design review R6):
+  - a reading more than 10 % of vdd off a rail is undecided: at the latch's own level its trip point is nan; at
+    another level more than 10 mV outside what its readings bound, it is inconsistent (nan);
+  - a latch that reads 1 more than 1 mV below a level where it read 0 (or the reverse) is inconsistent: nan;
+  - a trip point not bracketed to TARGET by two readings of opposite sides within READS_MAX readings, or before
+    PERIODS_MAX periods, is unbracketed: nan;
+  - a latch with no usable differential and no neighbour to predict it from has no crossing: nan.
 A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
 Final trip point: the middle of the last interval, at most TARGET wide (+-1.25 mV, 0.05 LSB).
 
-Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed,
-undecided, inconsistent, fp1_mv .. fp31_mv (the draw fingerprint: latch-input differentials at vid = 0
-as the latch takes them, from pass 0), passes, periods (clocked), sim_seconds. Exits non-zero when a simulation fails.
+Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed, undecided,
+inconsistent, fp1_mv .. fp31_mv, warmup_periods, warmup_settled, periods (clocked, warm-up included),
+sim_seconds. Writes trips.csv (k, trip point, predicted crossing, fingerprint). Exits non-zero when a
+simulation fails.
+
+Settings for design review C7's check only (the sign-off runs the defaults): TRIP_WARMUP_SCALE multiplies the
+warm-up, TRIP_PERIODS_PER_LEVEL the periods a level (the last one read), TRIP_ORDER=descending runs the staircase
+downward and reverses every sweep.
 """
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import time
@@ -50,25 +60,31 @@ import adc_metrics  # noqa: E402
 N = 31
 PERIOD = 4e-9          # 250 MS/s
 T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias have settled (bias bench: 281 ns to 1 % at ss)
-T_STEP = 2.3e-9        # a level changes 2.3 ns after a clk rise: the T/H tracks again by then (phs rises ~2.0 ns)
-T_READ = 3.8e-9        # read a decision 3.8 ns after its clk rise (lclk rises ~1.4 ns; the SR latch holds)
-WARMUP = 2             # samples before the first level's first sample (x TRIP_WARMUP_SCALE)
-PPL = 1                # periods a level (x TRIP_PERIODS_PER_LEVEL): the equalisers (design review C2) start each hold
-                       # from balance, and a pass's levels rise about an LSB at a time
-BIG_STEP = 0.05        # a level more than 2 LSB from the one before it gets one more period first: no reading is taken
-                       # right after a large step (the settle bench's error after a full-scale step is over 0.1 LSB)
-# Settings for design review C7's check only (the sign-off runs the defaults): the warm-up and the periods a level
-# multiplied, and the levels taken in descending order.
-WARMUP = WARMUP * int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
-PPL_SCALE = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
+T_STEP = 2.3e-9        # the session stops, and the level changes, 2.3 ns after a clk rise: the T/H tracks again by then
+                       # (phs rises ~2.0 ns), and lclk has reached 90 % (1.6 ns at tt, 2.0 ns at ss in the CI run's pass 0)
+T_READ = 3.8e-9        # a decision is read 3.8 ns after its clk rise (lclk rises ~1.4-2.0 ns; the SR latch holds it)
+T_ANALOG = 100e-12     # the latch inputs are read 100 ps after lclk reaches 90 % of vdd, inside the latch's integration
+LSB_NOMINAL = 0.025    # 0.8 V / 32
+STEP = 2.5e-3          # the first step of the search from the staircase's reading
+TARGET = 2.5e-3        # found when two readings of opposite sides lie at most this far apart: the middle is within
+                       # +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves (docs/failures.md)
+BIG_STEP = 0.05        # a level more than 2 LSB from the one before gets one unread period first (the settle bench's
+                       # error right after a full-scale step is over 0.1 LSB)
+GAIN0 = 3.8            # latch-input differential per volt of input at a crossing, before the run has measured one
+                       # (pass 0 of the clean-clone CI run's tt samples: about 96 mV across the LSB below a crossing)
+D_LINEAR = 0.2         # a differential larger than this (volts at the latch) is not used to predict a crossing
+SETTLED = 0.5e-3       # warm-up: differentials at the latch inputs that move less than this (0.13 mV input-referred)
+WARMUP_MIN = 2
+WARMUP_MAX = 12
+READS_MAX = 8          # readings of one latch after its staircase reading
+PERIODS_MAX = 250      # a sample's clocked periods at most; the session's transient is this long
+MID = (14, 15, 16)     # latches 15, 16, 17: at or within one LSB of their crossings at vid = 0
+WARMUP_SCALE = int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
+PPL = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
-STEP = 2.5e-3          # the first step from the held crossing c_k; doubled while the readings stay on one side: at tt
-                       # with no mismatch the crossing missed the decided trip points by -2.5 to +4.2 mV (docs/failures.md)
-TARGET = 2.5e-3        # a trip point is found when two readings of opposite sides lie at most this far apart: its
-                       # middle is within +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves
-PASSES = 7             # clocked passes after pass 0 at most; a trip point not found by then is unbracketed (nan)
-T_ANALOG = 100e-12     # pass 0 reads the latch inputs 100 ps after lclk reaches 90 % of vdd, inside the latch's integration
-LSB_NOMINAL = 0.025    # the pass-0 levels' spacing: 0.8 V / 32
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"Unable to open|is not a valid|Too (few|many) parameters|measure .* failed|"
+                     r"meas.*: no such|out of interval")
 
 
 def env(name):
@@ -95,13 +111,14 @@ def common(title):
             # KLU: three times faster than Sparse 1.3 on this core (measured); not used in the noise bench.
             # reltol 5e-4: at the default 1e-3 a latch 0.5 mV (input) above its threshold decided 1 in only 19-20 of
             # 28 periods at a fixed input, and saturated latch inputs jumped by up to 60 mV from period to period:
-            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 this search's trip
-            # points still lie up to 3.07 mV from those at 1e-4 (tt, no mismatch), which costs about 1.9 x and the
-            # sign-off's time cannot pay for: an error of the bench (signoff/pending: trip.tolerance).
+            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 the second cut's
+            # pass-based search gave trip points up to 3.07 mV from those at 1e-4 (tt, no mismatch), which costs
+            # about 1.9 x and the sign-off's time cannot pay for: an error of the bench (signoff/pending: trip.tolerance).
             ".option klu reltol=5e-4"]
 
 
 def run(deck_text, name):
+    """One batch ngspice run of a deck (the settle bench's)."""
     folder = env("SIGNOFF_DIR")
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
@@ -132,197 +149,305 @@ def values(text):
     return found
 
 
-def coarse_pass(vdd):
-    """Pass 0: the search's starting points. A clocked staircase of 33 levels one nominal LSB apart, -0.4 V to +0.4 V (level j at
-    (j - 16) x 25 mV, so level k lies on threshold k's nominal value), one period a level in rising order, as the
-    search's passes run. At each level the same run reads every latch's decision (as a bisection pass does: every
-    reading bounds its trip point) and every latch's input differential d_k T_ANALOG after lclk reaches 90 % of vdd,
-    while the latch integrates it. Latch k's held crossing is then c_k = L_k - d_k(L_k) / A_k, with A_k the held
-    gain from its readings one level either side (central difference). The decision is not a snapshot: the array's
-    outputs still move while the latch integrates, and the latch has its own offset (about 0.7 mV sigma
-    input-referred, latch bench), so c_k is only where the stepping search starts. A latch whose d_k does
-    not rise through its levels (A_k not positive) has no crossing: nan.
-    Returns (centres, fingerprint, readings, levels, seconds): the fingerprint is d_k at vid = 0 (level 16)."""
-    levels = [(j - 16) * LSB_NOMINAL for j in range(N + 2)]
-    order = list(range(N + 2))[::-1] if DESCENDING else list(range(N + 2))
-    ppl = PPL * PPL_SCALE
-    rises = [WARMUP + ppl * n + ppl for n in range(len(order))]   # lclk rises once a period from the clock's start
-    found, taken, seconds = clocked_pass(vdd, [levels[j] for j in order], 0, [ppl] * len(order), analog_rises=rises)
-    analog, readings = [None] * len(levels), [None] * len(levels)
-    for n, j in enumerate(order):
-        analog[j] = [found[f"a{k}_{n}"] for k in range(1, N + 1)]
-        readings[j] = taken[n]
-    centres = []
-    for k in range(1, N + 1):
-        d0, dm, dp = analog[k][k - 1], analog[k - 1][k - 1], analog[k + 1][k - 1]
-        gain = (dp - dm) / (2 * LSB_NOMINAL)
-        centres.append(levels[k] - d0 / gain if gain > 0 else math.nan)
-    fingerprint = [analog[16][k] for k in range(N)]
-    return centres, fingerprint, readings, levels, seconds
+class CoreSession:
+    """fosca_core in one ngspice session (ngspice -p, driven line by line). Stop n lies T_STEP after clk rise n;
+    start() runs to stop 0, advance(level) sets the level of the next sample and runs to the next stop."""
+    MARK = "@@trip-session-mark@@"
 
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.folder = env("SIGNOFF_DIR")
+        self.n = None
+        self.started = time.time()
 
-def periods_of(levels):
-    """Periods a level: PPL, and one more for a level more than BIG_STEP from the one before it (x PPL_SCALE)."""
-    return [(PPL + (j > 0 and abs(levels[j] - levels[j - 1]) > BIG_STEP)) * PPL_SCALE for j in range(len(levels))]
+    def _cmd(self, lines):
+        self.proc.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            if line.strip() == self.MARK:
+                break
+            out.append(line)
+        else:
+            self.log.write("".join(out))
+            self.log.close()
+            sys.exit(f"trip: ngspice ended (exit {self.proc.wait()}) during '{lines[0][:60]}'; see session.log")
+        text = "".join(out)
+        self.log.write(text)
+        bad = [line for line in text.split("\n") if FAILURE.search(line)]
+        if bad:
+            self.log.close()
+            sys.exit(f"trip: ngspice failed during '{lines[0][:60]}': {bad[:2]}; see session.log")
+        return text
 
+    def _stop_time(self, n):
+        return T_CLOCK0 + n * PERIOD + T_STEP
 
-def clocked_pass(vdd, levels, number, periods, analog_rises=()):
-    """levels: list of (vid) in the pass's order; periods[j] periods at level j, the last one read. Returns (found,
-    readings, seconds): readings[j][k - 1] is latch k's output (volts) at level j; with analog_rises (one lclk rise
-    count a level, counted from the clock's start), found also holds a{k}_{j}, latch k's input differential
-    T_ANALOG after that lclk rise crosses 90 % of vdd."""
-    first = [WARMUP + sum(periods[:j]) for j in range(len(levels))]     # each level's first sample
-    pwl = [(0.0, levels[0])]
-    for j in range(1, len(levels)):
-        t_change = T_CLOCK0 + (first[j] - 1) * PERIOD + T_STEP
-        pwl += [(t_change, levels[j - 1]), (t_change + 50e-12, levels[j])]
-    read_times = [T_CLOCK0 + (first[j] + periods[j] - 1) * PERIOD + T_READ for j in range(len(levels))]
-    t_stop = read_times[-1] + 0.2e-9
-    pwl_text = " ".join(f"{t:.6e} {v:.7f}" for t, v in pwl)
-    meas = [f"meas tran r{k}_{j} find v(t{k}) at={t:.6e}" for j, t in enumerate(read_times) for k in range(1, N + 1)]
-    saves = [f"v(t{k})" for k in range(1, N + 1)]
-    if analog_rises:
-        saves += ["v(xcore.lclk)"] + [f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)]
-        meas += [f"let d{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in range(1, N + 1)]
-        for j, rise in enumerate(analog_rises):
-            meas.append(f"meas tran tl{j} when v(xcore.lclk)={0.9 * vdd:.4f} rise={rise} td={T_CLOCK0 - 1e-9:.6e}")
-            meas.append(f"let tr{j} = tl{j} + {T_ANALOG:.3e}")
-            meas += [f"meas tran a{k}_{j} find d{k} at=$&tr{j}" for k in range(1, N + 1)]
-    lines = common(f"trip bench, pass {number}: clocked staircase") + [
-        f"vdd vdd 0 pwl(0 0 5n {vdd})",
-        f"vclk clk 0 pulse(0 {vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
-        f"vid vidn 0 pwl({pwl_text})",
-        ".save " + " ".join(saves),
-        # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
-        # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
-        # period: the clock's edges bound the steps while it runs, so it only lengthens the steps of the idle
-        # start. Compared only at reltol 1e-3 on a fixed-input deck (docs/failures.md: noisy alike, 20 and 19
-        # of 28); a trip run without them at 5e-4 was not made.
-        ".option bypass=1",
-        ".control",
-        f"tran 20p {t_stop:.6e} 0 {PERIOD:.4e}",
-        *meas,
-        ".endc", ".end"]
-    name = f"pass{number}_tran"
-    text, seconds = run("\n".join(lines) + "\n", name)
-    found = values(text)
-    readings = []
-    for j in range(len(levels)):
-        row = []
-        for k in range(1, N + 1):
-            key = f"r{k}_{j}"
+    def _read(self, analog):
+        """Decisions of sample n - 1 (none at stop 0) and, if asked, the differentials of sample n."""
+        n, lines = self.n, []
+        if n > 0:
+            t = T_CLOCK0 + (n - 1) * PERIOD + T_READ
+            lines += [f"meas tran r{k} find v(t{k}) at={t:.6e}" for k in range(1, N + 1)]
+        if analog:
+            lines += [f"meas tran tl when v(xcore.lclk)={0.9 * self.vdd:.4f} rise=1 td={T_CLOCK0 + n * PERIOD:.6e}",
+                      f"let ta = tl + {T_ANALOG:.3e}"]
+            for k in range(1, N + 1):
+                lines += [f"meas tran p{k} find v(xcore.li{k}) at=$&ta", f"meas tran m{k} find v(xcore.on{k}) at=$&ta"]
+        found = values(self._cmd(lines)) if lines else {}
+
+        def take(key):
             if key not in found:
-                sys.exit(f"trip: pass {number} printed no {key}; see {name}.log")
-            row.append(found[key])
-        readings.append(row)
-    for j in range(len(analog_rises)):
-        for k in range(1, N + 1):
-            if f"a{k}_{j}" not in found:
-                sys.exit(f"trip: pass {number} printed no a{k}_{j}; see {name}.log")
-    return found, readings, seconds
+                sys.exit(f"trip: stop {n} printed no {key}; see session.log")
+            return found[key]
+        decisions = [take(f"r{k}") for k in range(1, N + 1)] if n > 0 else None
+        diff = [take(f"p{k}") - take(f"m{k}") for k in range(1, N + 1)] if analog else None
+        return diff, decisions
+
+    def start(self, level):
+        lines = common("trip bench: one session, levels set by alter at every stop") + [
+            f"vdd vdd 0 pwl(0 0 5n {self.vdd})",
+            f"vclk clk 0 pulse(0 {self.vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
+            f"vid vidn 0 dc {level:.7f}",
+            ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)) + " v(xcore.lclk) "
+            + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
+            # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
+            # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
+            # period: the clock's edges bound the steps while it runs, so it only lengthens the idle start's steps.
+            ".option bypass=1",
+            ".end"]
+        deck = os.path.join(self.folder, "session.sp")
+        with open(deck, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        self.log = open(os.path.join(self.folder, "session.log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        t_end = T_CLOCK0 + (PERIODS_MAX + 4) * PERIOD
+        text = self._cmd(["set num_threads=1", f"stop when time > {self._stop_time(0):.6e}",
+                          f"tran 20p {t_end:.6e} 0 {PERIOD:.4e}"])
+        if "Transient op finished" in text:
+            print("note: the operating point converged only by the transient fallback")
+        self.n = 0
+        return self._read(True)[0]
+
+    def advance(self, level, analog=True):
+        self._cmd([f"alter vid dc = {level:.7f}", "delete all",
+                   f"stop when time > {self._stop_time(self.n + 1):.6e}", "resume"])
+        self.n += 1
+        return self._read(analog)
+
+    def close(self):
+        text = self._cmd(["rusage all"])
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.proc.kill()
+        self.log.close()
+        return text, time.time() - self.started
 
 
-def main():
-    vdd = float(env("SIGNOFF_VDD"))
-    centres, fingerprint, coarse_readings, coarse_levels, seconds = coarse_pass(vdd)
-    total_seconds, periods, passes_run = seconds, WARMUP + PPL * PPL_SCALE * len(coarse_levels), 0
-    # Every reading bounds its latch's trip point: lo[k] is the highest level at which latch k read 0, hi[k] the
-    # lowest at which it read 1. A trip point is found when hi - lo <= TARGET; both ends are then readings.
+def nominal(k):
+    """Threshold k's (0-based) nominal trip point: (k + 1 - 16) LSB."""
+    return (k + 1 - 16) * LSB_NOMINAL
+
+
+def measure(chain, vdd):
+    """The warm-up, the staircase and the search on a chain (start / advance, as CoreSession). Returns a dict."""
+    levels, readable, owner, decided = [], [], [], []
     lo, hi = [-math.inf] * N, [math.inf] * N
-    gallops = [0] * N
-    bad = {"undecided": [False] * N, "inconsistent": [False] * N}
-    last = [None] * N
+    bad = {"undecided": [False] * N, "inconsistent": [False] * N, "no_crossing": [False] * N}
+    centres, last, last_sample, reads, gallops = [math.nan] * N, [None] * N, [None] * N, [0] * N, [0] * N
 
-    def absorb(levels, readings, own):
-        """Every decision of a pass bounds its latch's trip point. own[j] is the latch whose level j is (None in
-        pass 0). A latch that reads 1 more than 1 mV below a level where it read 0 (or the reverse) is
-        inconsistent; one that cannot decide at its own level is undecided, and at another level only if that
-        level lies far (over 10 mV) outside what its readings bound."""
-        for j, level in enumerate(levels):
-            for i in range(N):
-                if math.isnan(centres[i]) or bad["inconsistent"][i]:
-                    continue
-                v = readings[j][i]
-                if not (v > 0.9 * vdd or v < 0.1 * vdd):
-                    if i == own[j]:
-                        bad["undecided"][i] = True
-                    elif level < min(lo[i], centres[i]) - 0.01 or level > max(hi[i], centres[i]) + 0.01:
-                        bad["inconsistent"][i] = True
-                    continue
-                if v > 0.9 * vdd:
-                    hi[i] = min(hi[i], level)
-                else:
-                    lo[i] = max(lo[i], level)
-                if lo[i] > hi[i] + 1e-3:
+    def absorb(m, readings):
+        """Every decision of a read sample bounds its latch's trip point (see the module's rules)."""
+        decided[m] = readings
+        if not readable[m]:
+            return
+        level = levels[m]
+        for i in range(N):
+            if bad["inconsistent"][i]:
+                continue
+            v = readings[i]
+            if not (v > 0.9 * vdd or v < 0.1 * vdd):
+                ref = centres[i] if not math.isnan(centres[i]) else nominal(i)
+                if i == owner[m]:
+                    bad["undecided"][i] = True
+                elif level < min(lo[i], ref) - 0.01 or level > max(hi[i], ref) + 0.01:
                     bad["inconsistent"][i] = True
+                continue
+            if v > 0.9 * vdd:
+                hi[i] = min(hi[i], level)
+            else:
+                lo[i] = max(lo[i], level)
+            if lo[i] > hi[i] + 1e-3:
+                bad["inconsistent"][i] = True
+
+    def period(level, read, own, analog=True):
+        """Sets the next sample's level and runs it; returns its differentials (None when not asked)."""
+        if not levels:
+            diff = chain.start(level)
+        else:
+            diff, readings = chain.advance(level, analog)
+            absorb(len(levels) - 1, readings)
+        levels.append(level)
+        readable.append(read)
+        owner.append(own)
+        decided.append(None)
+        return diff
+
+    def reading(level, own, analog=True):
+        """One level, read: an unread period first after a large step, and PPL - 1 more before the read one."""
+        extra = (PPL - 1) + int(bool(levels) and abs(level - levels[-1]) > BIG_STEP)
+        for _ in range(extra):
+            period(level, False, None, analog=False)
+        diff = period(level, True, own, analog)
+        if own is not None:
+            last[own], last_sample[own] = level, len(levels) - 1
+            reads[own] += 1
+        return diff
+
+    # Warm-up at vid = 0, until the mid latches settle.
+    diff = period(0.0, False, None)
+    stable, settled = 0, False
+    while len(levels) < WARMUP_MAX:
+        previous = diff
+        diff = period(0.0, False, None)
+        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in MID) < SETTLED else 0
+        if len(levels) >= WARMUP_MIN and stable >= 2:
+            settled = True
+            break
+    warmup = len(levels)
+    for _ in range((WARMUP_SCALE - 1) * warmup):
+        diff = period(0.0, False, None)
+    fingerprint = list(diff)
+
+    # Staircase: one level a latch at its predicted trip point.
+    order = list(range(N))[::-1] if DESCENDING else list(range(N))
+    gains, stair = [], {}
+
+    def shift_estimate():
+        """The common shift s (decided trip point minus held crossing) that the staircase's decided readings
+        contradict least: latch i read at c_i + x_i says s < x_i if it read 1, s > x_i if 0."""
+        known = [(levels[m] - centres[i], decided[m][i] > 0.5 * vdd) for i, m in stair.items()
+                 if decided[m] is not None and not math.isnan(centres[i])]
+        if not known:
+            return 0.0
+        xs = sorted({x for x, _ in known})
+        candidates = [xs[0] - STEP] + [(a + b) / 2 for a, b in zip(xs, xs[1:])] + [xs[-1] + STEP]
+        if len(xs) == 1:
+            candidates = [xs[0] - STEP, xs[0] + STEP]
+
+        def contradictions(s):
+            return sum((one and x <= s) or (not one and x >= s) for x, one in known)
+        best = min(contradictions(s) for s in candidates)
+        good = [s for s in candidates if contradictions(s) == best]
+        return good[len(good) // 2]
+
+    previous_level, previous_diff, previous_k = levels[-1], diff, None
+    for k in order:
+        d = previous_diff[k]
+        gain = statistics.median(gains[-5:]) if gains else GAIN0
+        if abs(d) < D_LINEAR:
+            centre = previous_level - d / gain
+        elif previous_k is not None and not math.isnan(centres[previous_k]):
+            centre = centres[previous_k] + nominal(k) - nominal(previous_k)
+        else:
+            centre = nominal(k)
+        centres[k] = centre
+        level = centre + shift_estimate()
+        diff = reading(level, k)
+        stair[k] = len(levels) - 1
+        step = level - previous_level
+        if 0.01 < abs(step) < BIG_STEP and abs(previous_diff[k]) < D_LINEAR:
+            gain_k = (diff[k] - previous_diff[k]) / step
+            if gain_k > 0:
+                gains.append(gain_k)
+        if not (diff[k] - previous_diff[k]) * (level - previous_level) > 0 and abs(level - previous_level) > 0.01:
+            bad["no_crossing"][k] = True     # the differential does not rise with the input
+        previous_level, previous_diff, previous_k = level, diff, k
 
     def found(k):
         return hi[k] - lo[k] <= TARGET * 1.001
 
+    def active(k):
+        return not any(flag[k] for flag in bad.values()) and not found(k) and reads[k] <= READS_MAX
+
     def next_level(k):
-        """The held crossing first. Then a step from the reading nearest it toward the side the readings point to
-        (STEP, STEP, 2 STEP, 4 STEP ...: a trip point within STEP of the crossing takes two passes, a few mV
-        further three), and the middle once two readings lie within twice the step."""
-        if last[k] is None and lo[k] < centres[k] < hi[k]:
-            return centres[k]
+        """A step from the reading nearest the trip point toward the side the readings point to (STEP, STEP,
+        2 STEP, 4 STEP ...), and the middle once two readings of opposite sides lie within twice the step."""
         size = STEP * 2 ** max(0, gallops[k] - 1)
         if math.isfinite(lo[k]) and math.isfinite(hi[k]) and hi[k] - lo[k] <= 2 * size:
             return (lo[k] + hi[k]) / 2
         gallops[k] += 1
-        if last[k] is None:
-            up = centres[k] <= lo[k]
-        else:
-            up = last[k] <= lo[k]
-        if up:
-            return (lo[k] if math.isfinite(lo[k]) else centres[k]) + size
-        return (hi[k] if math.isfinite(hi[k]) else centres[k]) - size
+        if last[k] <= lo[k]:
+            return (lo[k] if math.isfinite(lo[k]) else last[k]) + size
+        return (hi[k] if math.isfinite(hi[k]) else last[k]) - size
 
-    absorb(coarse_levels, coarse_readings, [None] * len(coarse_levels))
-    for number in range(1, PASSES + 1):
-        active = [k for k in range(N) if not math.isnan(centres[k]) and not any(flag[k] for flag in bad.values())
-                  and not found(k)]
-        if not active:
+    # Search: sweeps over the latches not found yet, the direction alternating (the first one back down).
+    rising = DESCENDING
+    while len(levels) < PERIODS_MAX:
+        sweep = sorted((k for k in range(N) if active(k)), reverse=not rising)
+        if not sweep:
             break
-        level_of = {k: next_level(k) for k in active}
-        order = sorted(active, key=lambda k: level_of[k], reverse=DESCENDING)
-        levels = [level_of[k] for k in order]
-        periods_each = periods_of(levels)
-        _, readings, seconds = clocked_pass(vdd, levels, number, periods_each)
-        total_seconds += seconds
-        periods += WARMUP + sum(periods_each)
-        passes_run = number
-        for k in order:
-            last[k] = level_of[k]
-        absorb(levels, readings, order)
+        for k in sweep:
+            if len(levels) >= PERIODS_MAX:
+                break
+            if not active(k):
+                continue
+            if last_sample[k] == len(levels) - 1:    # its last decision comes with the next sample
+                if any(active(i) for i in sweep if i != k):
+                    continue
+                period(levels[-1], True, None, analog=False)
+                if not active(k):
+                    continue
+            reading(next_level(k), k, analog=False)
+        rising = not rising
+    # The last sample's decisions come with one more period at the same level.
+    period(levels[-1], False, None, analog=False)
+
     trips, unbracketed = [], 0
     for k in range(N):
-        if math.isnan(centres[k]) or bad["undecided"][k] or bad["inconsistent"][k]:
+        if any(flag[k] for flag in bad.values()):
             trips.append(math.nan)
         elif not found(k):
             trips.append(math.nan)
             unbracketed += 1
         else:
             trips.append((lo[k] + hi[k]) / 2)
-    unbracketed += sum(math.isnan(c) for c in centres)
+    return {"trips": trips, "centres": centres, "fingerprint": fingerprint, "unbracketed": unbracketed,
+            "undecided": sum(bad["undecided"]), "inconsistent": sum(bad["inconsistent"]),
+            "no_crossing": sum(bad["no_crossing"]), "periods": len(levels), "warmup": warmup,
+            "settled": settled}
+
+
+def main():
+    vdd = float(env("SIGNOFF_VDD"))
+    session = CoreSession(vdd)
+    result = measure(session, vdd)
+    usage, seconds = session.close()
+    trips = result["trips"]
     figures = adc_metrics.static_figures(trips)
     for k in range(N):
         print(f"t{k + 1}_mv = {trips[k] * 1e3:.4f}" if not math.isnan(trips[k]) else f"t{k + 1}_mv = nan")
     for k in range(N):
-        print(f"fp{k + 1}_mv = {fingerprint[k] * 1e3:.4f}")
+        print(f"fp{k + 1}_mv = {result['fingerprint'][k] * 1e3:.4f}")
     for key in ("dnl_lsb", "inl_lsb"):
         print(f"{key} = {figures[key]:.4f}" if not math.isnan(figures[key]) else f"{key} = nan")
     print(f"missing_codes = {figures['missing_codes']}")
     print(f"lsb_mv = {figures['lsb_mv']:.4f}" if not math.isnan(figures["lsb_mv"]) else "lsb_mv = nan")
-    print(f"unbracketed = {unbracketed}")
-    print(f"undecided = {sum(bad['undecided'])}")
-    print(f"inconsistent = {sum(bad['inconsistent'])}")
-    print(f"passes = {passes_run}")
-    print(f"periods = {periods:.0f}")
-    print(f"sim_seconds = {total_seconds:.1f}")
+    for key in ("unbracketed", "undecided", "inconsistent", "no_crossing"):
+        print(f"{key} = {result[key]}")
+    print(f"warmup_periods = {result['warmup']}")
+    print(f"warmup_settled = {int(result['settled'])}")
+    print(f"periods = {result['periods']}")
+    print(f"sim_seconds = {seconds:.1f}")
     with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
-        f.write("k,trip_mv,bracket_centre_mv,fingerprint_mv\n")
+        f.write("k,trip_mv,crossing_mv,fingerprint_mv\n")
         for k in range(N):
-            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{centres[k] * 1e3:.4f},{fingerprint[k] * 1e3:.4f}\n")
+            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{result['centres'][k] * 1e3:.4f},"
+                    f"{result['fingerprint'][k] * 1e3:.4f}\n")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
-"""The trip bench's search (benches/trip.py) on a stand-in chain with known trip points, no simulation: its pass 0
-returns bracket centres a known distance from the true trip points (and its 33 levels' decisions), and each clocked
-reading is 1 above a latch's trip point and 0 below. The search must find every trip point to half its final interval
-(TARGET / 2) in the passes the cost note counts (two when the held crossing is within STEP, three within twice it), never
-print a wrong trip point when the centres are far off, and print a trip point it cannot bracket as nan, a missing
-code."""
-import contextlib
-import io
+"""The trip bench's search (benches/trip.py, measure) on a stand-in chain with known trip points, no simulation.
+
+The stand-in answers as the ngspice session does: start() and advance() return the new sample's latch-input
+differentials (GAIN x (level - crossing), clipped) and the decisions of the sample before it (1 above a latch's
+trip point). Its crossings miss the trip points by a common shift and a spread per latch, as the core's held
+crossings miss its decided trip points. The search must find every trip point to half its final interval
+(TARGET / 2) within the architecture's 150 periods, never print a wrong trip point when the crossings are far
+off, print a latch it cannot bracket as nan (a missing code), take no reading right after a large step, and
+measure its warm-up."""
+import math
 import os
 import random
 import sys
@@ -14,66 +16,103 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import trip  # noqa: E402
+
+VDD = 1.8
 
 
-def half_interval_mv():
-    import trip
-    return trip.TARGET / 2 * 1e3
+class StandIn:
+    """Latch k: differential GAIN (v - crossing_k) clipped at +-0.6 V, plus memory * 0.5**n in sample n (the
+    settling after clock start); decision 1 above trip_k. stuck: that latch's inputs are shorted (differential 0,
+    decision 0). A decision taken right after a level change of more than 2 LSB is wrong (the chain's memory)."""
+    GAIN = 3.8
+
+    def __init__(self, trips, crossings, stuck=None, memory=0.0):
+        self.trips, self.crossings, self.stuck, self.memory = trips, crossings, stuck, memory
+        self.levels = []
+
+    def diff(self, level):
+        n = len(self.levels) - 1
+        return [0.0 if k == self.stuck else
+                max(-0.6, min(0.6, self.GAIN * (level - self.crossings[k]))) + self.memory * 0.5 ** n
+                for k in range(31)]
+
+    def decide(self, m):
+        level = self.levels[m]
+        after_step = m > 0 and abs(level - self.levels[m - 1]) > 0.05
+        out = []
+        for k in range(31):
+            one = k != self.stuck and level > self.trips[k]
+            out.append(VDD if one != after_step else 0.0)
+        return out
+
+    def start(self, level):
+        self.levels = [level]
+        return self.diff(level)
+
+    def advance(self, level, analog=True):
+        self.levels.append(level)
+        return (self.diff(level) if analog else None), self.decide(len(self.levels) - 2)
 
 
-def search(tmp_path, seed, spread, stuck=None):
-    os.environ.update(SIGNOFF_VDD="1.8", SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="unused", SIGNOFF_NETLIST="unused")
-    import trip
+def chain(seed, shift, spread, **kw):
     rnd = random.Random(seed)
-    true = [(k - 15) * 0.025 + rnd.gauss(0, 0.0015) for k in range(31)]
-    centres = [t + rnd.uniform(-spread, spread) for t in true]
-
-    def decide(level):
-        return [0.0 if i == stuck else (1.8 if level > true[i] else 0.0) for i in range(31)]
-
-    coarse_levels = [(j - 16) * 0.025 for j in range(33)]
-    trip.coarse_pass = lambda vdd: (centres, [0.0] * 31, [decide(v) for v in coarse_levels], coarse_levels, 0.0)
-    passes = []
-
-    def clocked(vdd, levels, number, periods, analog_rises=()):
-        passes.append(len(levels))
-        return {}, [decide(level) for level in levels], 0.0
-
-    trip.clocked_pass = clocked
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        trip.main()
-    values = dict(line.split(" = ") for line in out.getvalue().splitlines() if " = " in line)
-    return true, values, passes
+    trips = [(k - 15) * 0.0255 + rnd.gauss(0, 0.0015) for k in range(31)]
+    crossings = [t - shift + rnd.gauss(0, spread) for t in trips]
+    return trips, StandIn(trips, crossings, **kw)
 
 
-@pytest.mark.parametrize("seed", range(5))
-@pytest.mark.parametrize("spread", [0.0024, 0.0049])
-def test_every_trip_point_found(tmp_path, seed, spread):
-    true, values, passes = search(tmp_path, seed, spread)
-    assert values["missing_codes"] == "0" and values["unbracketed"] == "0"
+def half_interval():
+    return trip.TARGET / 2
+
+
+@pytest.mark.parametrize("seed", range(4))
+@pytest.mark.parametrize("shift", [0.0, -0.011, 0.006])
+def test_every_trip_point_found_within_the_period_budget(seed, shift):
+    trips, standin = chain(seed, shift, 0.001)
+    result = trip.measure(standin, VDD)
+    assert result["unbracketed"] == 0 and result["undecided"] == 0 and result["inconsistent"] == 0
     for k in range(31):
-        assert abs(float(values[f"t{k + 1}_mv"]) - true[k] * 1e3) <= half_interval_mv() + 1e-9
-    assert len(passes) <= (2 if spread <= 0.0025 else 3)
+        assert abs(result["trips"][k] - trips[k]) <= half_interval() + 1e-12
+    assert result["periods"] <= 150
 
 
 @pytest.mark.parametrize("seed", range(3))
-def test_far_centres_give_no_wrong_trip_point(tmp_path, seed):
-    """Centres up to 20 mV off: each trip point is either found to half its final interval or printed nan."""
-    true, values, passes = search(tmp_path, seed, 0.02)
+def test_far_crossings_give_no_wrong_trip_point(seed):
+    """Crossings up to 20 mV off at random: each trip point is found to half its interval, or nan."""
+    trips, standin = chain(seed, 0.0, 0.01)
+    result = trip.measure(standin, VDD)
     for k in range(31):
-        value = values[f"t{k + 1}_mv"]
-        assert value == "nan" or abs(float(value) - true[k] * 1e3) <= half_interval_mv() + 1e-9
-    if int(values["unbracketed"]) > 0:
-        assert int(values["missing_codes"]) > 0 and values["dnl_lsb"] == "nan"
+        value = result["trips"][k]
+        assert math.isnan(value) or abs(value - trips[k]) <= half_interval() + 1e-12
 
 
-def test_stuck_latch_is_nan_and_missing(tmp_path):
-    true, values, passes = search(tmp_path, 0, 0.0015, stuck=15)
-    assert values["t16_mv"] == "nan"
-    assert int(values["missing_codes"]) > 0 and values["dnl_lsb"] == "nan" and values["inl_lsb"] == "nan"
+def test_stuck_latch_is_nan_and_missing():
+    trips, standin = chain(0, 0.0, 0.001, stuck=15)
+    result = trip.measure(standin, VDD)
+    assert math.isnan(result["trips"][15])
+    figures = trip.adc_metrics.static_figures(result["trips"])
+    assert figures["missing_codes"] > 0 and math.isnan(figures["dnl_lsb"]) and math.isnan(figures["inl_lsb"])
 
 
-def test_a_large_step_gets_a_period_before_its_reading():
-    import trip
-    assert trip.periods_of([0.0, 0.01, 0.2, 0.21]) == [1, 1, 2, 1]
+def test_warm_up_is_measured():
+    """A chain that remembers its start for several samples is warmed up longer than one that does not."""
+    _, quick = chain(1, 0.0, 0.001)
+    _, slow = chain(1, 0.0, 0.001, memory=0.05)
+    assert trip.measure(quick, VDD)["warmup"] == trip.WARMUP_MIN + 1
+    slow_result = trip.measure(slow, VDD)
+    assert slow_result["settled"] and slow_result["warmup"] >= 8      # 0.05 x 0.5**n < 0.5 mV / 2 from n = 7
+
+
+def test_order_and_periods_a_level_do_not_move_a_trip_point(monkeypatch):
+    """The C7 settings (descending order, two periods a level, warm-up doubled) on the same stand-in chain."""
+    trips, standin = chain(2, -0.004, 0.001)
+    base = trip.measure(standin, VDD)["trips"]
+    monkeypatch.setattr(trip, "DESCENDING", True)
+    monkeypatch.setattr(trip, "PPL", 2)
+    monkeypatch.setattr(trip, "WARMUP_SCALE", 2)
+    _, again = chain(2, -0.004, 0.001)
+    other = trip.measure(again, VDD)["trips"]
+    for k in range(31):
+        assert abs(base[k] - trips[k]) <= half_interval() + 1e-12
+        assert abs(other[k] - trips[k]) <= half_interval() + 1e-12
