@@ -2,7 +2,7 @@ fosca-flash sim bench: the whole converter as transistors on a ramp and a near-N
 * fosca_core with the encoder cosimulated (rtl/fosca_encoder.sv through benches/fosca_encoder_cosim.sv, built by
 * `make cosim`; d_cosim, Icarus), 250 MS/s. The clock starts at t0 = 400 ns after a 5 ns supply ramp (the T/H
 * tracks while clk is low, and the bias settles: 281 ns to 1 % at ss); rst_n rises 2 ns after edge E1 (E_n = t0 + n x 4 ns).
-*   ramp: vid from -0.42 V (held from t = 0) to +0.42 V over 160 periods from E4: 4.8 samples per 25 mV code;
+*   ramp: vid from -0.42 V (held from t = 0) to +0.42 V over 136 periods from E4: 4.05 samples per 25 mV code (the architecture asks at least 4);
 *   sine: from the end of the ramp, vid = 0.3776 sin(2 pi 121.09375 MHz (t - t_sine)): -0.5 dBFS of the 0.8 V p-p
 *         range, 31 cycles in 64 samples (coherent); 8 periods to settle, then 64 samples.
 * The deck writes clk, phs (the sampling instants), vid and the five code bits (as analog nodes through
@@ -17,7 +17,7 @@ fosca-flash sim bench: the whole converter as transistors on a ramp and a near-N
 .include ../cells/fosca_latch.spice
 .include ../cells/fosca_core.spice
 
-.param t0=400n per=4n nramp=160 nsettle=8 nsine=64
+.param t0=400n per=4n nramp=136 nsettle=8 nsine=64
 .param tr0={t0+4*per} tr1={tr0+nramp*per} ts0={tr1+nsettle*per} ts1={ts0+nsine*per}
 .param amp=0.3776 fin=121.09375e6
 vdd vdd 0 pwl(0 0 5n {vdd})
@@ -55,8 +55,8 @@ rc4 c4 0 1meg
 .option bypass=1
 .save v(clk) v(xcore.phs) v(vidn) v(c0) v(c1) v(c2) v(c3) v(c4) i(vdd)
 .control
-tran 20p 1.364u 0 4n
-let tsa = 400n + 4n*(4 + 160 + 8)
+tran 20p 1.268u 0 4n
+let tsa = 400n + 4n*(4 + 136 + 8)
 let tsb = tsa + 64*4n
 meas tran isine avg i(vdd) from=$&tsa to=$&tsb
 let power_mw = -1e3*isine*vecmax(v(clk))

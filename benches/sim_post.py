@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import adc_metrics  # noqa: E402
 
 T0, PER = 400e-9, 4e-9
-NRAMP, NSETTLE, NSINE, CYCLES = 160, 8, 64, 31
+NRAMP, NSETTLE, NSINE, CYCLES = 136, 8, 64, 31
 TR0 = T0 + 4 * PER
 TR1 = TR0 + NRAMP * PER
 TS0 = TR1 + NSETTLE * PER

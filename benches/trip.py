@@ -6,7 +6,7 @@ and SIGNOFF_VDD set). One sample is one netlist expansion and one ngspice sessio
 "Benches"; design review C7): ngspice reads the deck once, in pipe mode, and runs one transient that stops
 T_STEP after every clk rise; there the bench reads what the chain did and sets the input's level for the next
 sample (`alter` of a DC source, then `resume`). The level of sample n + 1 is chosen knowing every latch's
-input differential in sample n (taken T_ANALOG after lclk reaches 90 % of vdd, before the stop) and every
+input differential in sample n (taken as lclk rises through half of vdd, before the stop) and every
 latch's decision in sample n - 1 (taken T_READ after its clk rise, once the SR latch holds it).
 
   start     a supply ramp with the clock held low (the T/H tracks and the bias settles), then the clock.
@@ -63,16 +63,18 @@ T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias h
 T_STEP = 2.3e-9        # the session stops, and the level changes, 2.3 ns after a clk rise: the T/H tracks again by then
                        # (phs rises ~2.0 ns), and lclk has reached 90 % (1.6 ns at tt, 2.0 ns at ss in the CI run's pass 0)
 T_READ = 3.8e-9        # a decision is read 3.8 ns after its clk rise (lclk rises ~1.4-2.0 ns; the SR latch holds it)
-T_ANALOG = 100e-12     # the latch inputs are read 100 ps after lclk reaches 90 % of vdd, inside the latch's integration
+LCLK_READ = 0.5        # the latch inputs are read as lclk rises through this fraction of vdd, as the latch starts:
+                       # there the held differential is linear in the input over +-3 LSB (about 105 mV an LSB at tt),
+                       # and its crossings follow the decided trip points within 1.1 mV rms of a smooth trend (tt, no
+                       # mismatch; 100 ps after lclk reached 90 %, as the second cut read them, 4.4 mV rms: docs/failures.md)
 LSB_NOMINAL = 0.025    # 0.8 V / 32
 STEP = 2.5e-3          # the first step of the search from the staircase's reading
 TARGET = 2.5e-3        # found when two readings of opposite sides lie at most this far apart: the middle is within
                        # +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves (docs/failures.md)
-BIG_STEP = 0.05        # a level more than 2 LSB from the one before gets one unread period first (the settle bench's
+BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first (the settle bench's
                        # error right after a full-scale step is over 0.1 LSB)
-GAIN0 = 3.8            # latch-input differential per volt of input at a crossing, before the run has measured one
-                       # (pass 0 of the clean-clone CI run's tt samples: about 96 mV across the LSB below a crossing)
-D_LINEAR = 0.2         # a differential larger than this (volts at the latch) is not used to predict a crossing
+GAIN0 = 4.2            # latch-input differential per volt of input, before the run has measured one (tt, above)
+D_LINEAR = 0.35        # a differential larger than this (volts at the latch) is not used to predict a crossing
 SETTLED = 0.5e-3       # warm-up: differentials at the latch inputs that move less than this (0.13 mV input-referred)
 WARMUP_MIN = 2
 WARMUP_MAX = 12
@@ -190,8 +192,7 @@ class CoreSession:
             t = T_CLOCK0 + (n - 1) * PERIOD + T_READ
             lines += [f"meas tran r{k} find v(t{k}) at={t:.6e}" for k in range(1, N + 1)]
         if analog:
-            lines += [f"meas tran tl when v(xcore.lclk)={0.9 * self.vdd:.4f} rise=1 td={T_CLOCK0 + n * PERIOD:.6e}",
-                      f"let ta = tl + {T_ANALOG:.3e}"]
+            lines += [f"meas tran ta when v(xcore.lclk)={LCLK_READ * self.vdd:.4f} rise=1 td={T_CLOCK0 + n * PERIOD:.6e}"]
             for k in range(1, N + 1):
                 lines += [f"meas tran p{k} find v(xcore.li{k}) at=$&ta", f"meas tran m{k} find v(xcore.on{k}) at=$&ta"]
         found = values(self._cmd(lines)) if lines else {}
@@ -323,9 +324,12 @@ def measure(chain, vdd):
         diff = period(0.0, False, None)
     fingerprint = list(diff)
 
-    # Staircase: one level a latch at its predicted trip point.
+    # Staircase and search, interleaved: a staircase level (latch k at its predicted trip point), then a search
+    # level for the latch already read whose level lies nearest, and so on; once the staircase is done, search
+    # levels only. A latch whose last decision is not known yet waits (alone, for a repeated level).
     order = list(range(N))[::-1] if DESCENDING else list(range(N))
-    gains, stair = [], {}
+    analog = {len(levels) - 1: diff}
+    gains, stair = {0: [], 1: []}, {}
 
     def shift_estimate():
         """The common shift s (decided trip point minus held crossing) that the staircase's decided readings
@@ -345,34 +349,77 @@ def measure(chain, vdd):
         good = [s for s in candidates if contradictions(s) == best]
         return good[len(good) // 2]
 
-    previous_level, previous_diff, previous_k = levels[-1], diff, None
-    for k in order:
-        d = previous_diff[k]
-        gain = statistics.median(gains[-5:]) if gains else GAIN0
-        if abs(d) < D_LINEAR:
-            centre = previous_level - d / gain
-        elif previous_k is not None and not math.isnan(centres[previous_k]):
-            centre = centres[previous_k] + nominal(k) - nominal(previous_k)
-        else:
-            centre = nominal(k)
+    def predict(k):
+        """Latch k's held crossing: the straight line through its two differentials nearest zero so far (levels at
+        least 5 mV apart), or from the nearest one over the gain measured on the latches of its parity; with no
+        usable differential, one nominal LSB on from the latch before it in the staircase. Returns (crossing,
+        gain) with gain None when it was not measured on latch k itself."""
+        usable = sorted((abs(d[k]), levels[m], d[k]) for m, d in analog.items()
+                        if d is not None and abs(d[k]) < D_LINEAR)
+        if usable:
+            _, l1, d1 = usable[0]
+            for _, l2, d2 in usable[1:]:
+                if abs(l2 - l1) >= 0.005:
+                    gain = (d2 - d1) / (l2 - l1)
+                    if gain > 0:
+                        return l1 - d1 / gain, gain
+                    break
+            own = gains[k % 2][-3:]
+            return l1 - d1 / (statistics.median(own) if own else GAIN0), None
+        done = [i for i in order if i in stair]
+        if done and not math.isnan(centres[done[-1]]):
+            return centres[done[-1]] + nominal(k) - nominal(done[-1]), None
+        return nominal(k), None
+
+    def correction(k):
+        """Decided trip point minus held crossing at latch k. It drifts smoothly along the range (about -4 to +5 mV
+        at tt, no mismatch), so: a straight line in the latch index through the latches found so far within six of
+        latch k, when there are three or more and the nearest lies within three; else the mean of the three
+        nearest of them; with none found near, the common shift that the staircase's decisions contradict least."""
+        near = sorted((abs(i - k), i, (lo[i] + hi[i]) / 2 - centres[i]) for i in stair
+                      if found(i) and not math.isnan(centres[i]) and abs(i - k) <= 6)
+        if not near:
+            return shift_estimate()
+        xs, ys = [i for _, i, _ in near], [y for _, _, y in near]
+        if len(near) < 3 or near[0][0] > 3:
+            return statistics.mean(ys[:3])
+        mx, my = statistics.mean(xs), statistics.mean(ys)
+        slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+        return min(max(ys) + STEP, max(min(ys) - STEP, my + slope * (k - mx)))
+
+    def stair_reading(k):
+        centre, gain = predict(k)
+        level = centre + correction(k)
+        if abs(level - levels[-1]) > BIG_STEP:
+            # The unread period after a large step (the staircase's first level) has differentials too: they
+            # place latch k again before its reading.
+            diff = period(level, False, None)
+            analog[len(levels) - 1] = diff
+            centre, gain = predict(k)
+            level = centre + correction(k)
         centres[k] = centre
-        level = centre + shift_estimate()
+        if gain is not None:
+            gains[k % 2].append(gain)
+        previous = len(levels) - 1
         diff = reading(level, k)
-        stair[k] = len(levels) - 1
-        step = level - previous_level
-        if 0.01 < abs(step) < BIG_STEP and abs(previous_diff[k]) < D_LINEAR:
-            gain_k = (diff[k] - previous_diff[k]) / step
-            if gain_k > 0:
-                gains.append(gain_k)
-        if not (diff[k] - previous_diff[k]) * (level - previous_level) > 0 and abs(level - previous_level) > 0.01:
+        n = len(levels) - 1
+        analog[n] = diff
+        stair[k] = n
+        if analog.get(previous) is not None and abs(level - levels[previous]) > 0.01 and \
+                not (diff[k] - analog[previous][k]) * (level - levels[previous]) > 0:
             bad["no_crossing"][k] = True     # the differential does not rise with the input
-        previous_level, previous_diff, previous_k = level, diff, k
 
     def found(k):
         return hi[k] - lo[k] <= TARGET * 1.001
 
     def active(k):
         return not any(flag[k] for flag in bad.values()) and not found(k) and reads[k] <= READS_MAX
+
+    def next_level_peek(k):
+        saved = gallops[k]
+        level = next_level(k)
+        gallops[k] = saved
+        return level
 
     def next_level(k):
         """A step from the reading nearest the trip point toward the side the readings point to (STEP, STEP,
@@ -385,25 +432,26 @@ def measure(chain, vdd):
             return (lo[k] if math.isfinite(lo[k]) else last[k]) + size
         return (hi[k] if math.isfinite(hi[k]) else last[k]) - size
 
-    # Search: sweeps over the latches not found yet, the direction alternating (the first one back down).
-    rising = DESCENDING
+    queue = list(order)
+    stair_turn = True
     while len(levels) < PERIODS_MAX:
-        sweep = sorted((k for k in range(N) if active(k)), reverse=not rising)
-        if not sweep:
+        ready = [k for k in stair if active(k) and last_sample[k] != len(levels) - 1]
+        near = [k for k in ready if abs(next_level_peek(k) - levels[-1]) <= BIG_STEP]
+        backlog = sum(active(k) and abs(last[k] - levels[-1]) <= BIG_STEP for k in stair)
+        if queue and ((stair_turn and backlog <= 2) or not near):
+            stair_reading(queue.pop(0))
+            stair_turn = False
+        elif near or ready:
+            # The latch whose next level lies nearest; one far behind the staircase waits for its end.
+            k = min(near or ready, key=lambda i: (abs(next_level_peek(i) - levels[-1]), i))
+            diff = reading(next_level(k), k)
+            analog[len(levels) - 1] = diff
+            stair_turn = True
+        elif any(active(k) for k in stair):
+            period(levels[-1], True, None, analog=False)     # the one open latch's decision comes next
+            analog[len(levels) - 1] = None
+        else:
             break
-        for k in sweep:
-            if len(levels) >= PERIODS_MAX:
-                break
-            if not active(k):
-                continue
-            if last_sample[k] == len(levels) - 1:    # its last decision comes with the next sample
-                if any(active(i) for i in sweep if i != k):
-                    continue
-                period(levels[-1], True, None, analog=False)
-                if not active(k):
-                    continue
-            reading(next_level(k), k, analog=False)
-        rising = not rising
     # The last sample's decisions come with one more period at the same level.
     period(levels[-1], False, None, analog=False)
 

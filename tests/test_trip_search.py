@@ -24,7 +24,7 @@ VDD = 1.8
 class StandIn:
     """Latch k: differential GAIN (v - crossing_k) clipped at +-0.6 V, plus memory * 0.5**n in sample n (the
     settling after clock start); decision 1 above trip_k. stuck: that latch's inputs are shorted (differential 0,
-    decision 0). A decision taken right after a level change of more than 2 LSB is wrong (the chain's memory)."""
+    decision 0). A decision taken right after a level change of more than BIG_STEP is wrong (the chain's memory)."""
     GAIN = 3.8
 
     def __init__(self, trips, crossings, stuck=None, memory=0.0):
@@ -39,7 +39,7 @@ class StandIn:
 
     def decide(self, m):
         level = self.levels[m]
-        after_step = m > 0 and abs(level - self.levels[m - 1]) > 0.05
+        after_step = m > 0 and abs(level - self.levels[m - 1]) > trip.BIG_STEP
         out = []
         for k in range(31):
             one = k != self.stuck and level > self.trips[k]
@@ -55,10 +55,12 @@ class StandIn:
         return (self.diff(level) if analog else None), self.decide(len(self.levels) - 2)
 
 
-def chain(seed, shift, spread, **kw):
+def chain(seed, shift, spread, trend=0.0, **kw):
+    """Trip points 25.5 mV apart with 1.5 mV of mismatch; crossings that miss them by shift, a trend of +-trend
+    from end to end, and a spread per latch."""
     rnd = random.Random(seed)
     trips = [(k - 15) * 0.0255 + rnd.gauss(0, 0.0015) for k in range(31)]
-    crossings = [t - shift + rnd.gauss(0, spread) for t in trips]
+    crossings = [t - shift - trend * (k - 15) / 15 + rnd.gauss(0, spread) for k, t in enumerate(trips)]
     return trips, StandIn(trips, crossings, **kw)
 
 
@@ -69,7 +71,7 @@ def half_interval():
 @pytest.mark.parametrize("seed", range(4))
 @pytest.mark.parametrize("shift", [0.0, -0.011, 0.006])
 def test_every_trip_point_found_within_the_period_budget(seed, shift):
-    trips, standin = chain(seed, shift, 0.001)
+    trips, standin = chain(seed, shift, 0.001, trend=0.005)
     result = trip.measure(standin, VDD)
     assert result["unbracketed"] == 0 and result["undecided"] == 0 and result["inconsistent"] == 0
     for k in range(31):
@@ -77,10 +79,11 @@ def test_every_trip_point_found_within_the_period_budget(seed, shift):
     assert result["periods"] <= 150
 
 
-@pytest.mark.parametrize("seed", range(3))
-def test_far_crossings_give_no_wrong_trip_point(seed):
-    """Crossings up to 20 mV off at random: each trip point is found to half its interval, or nan."""
-    trips, standin = chain(seed, 0.0, 0.01)
+@pytest.mark.parametrize("seed", range(4))
+@pytest.mark.parametrize("spread", [0.004, 0.01])
+def test_far_crossings_give_no_wrong_trip_point(seed, spread):
+    """Crossings 4 and 10 mV rms off at random: each trip point is found to half its interval, or nan."""
+    trips, standin = chain(seed, 0.0, spread)
     result = trip.measure(standin, VDD)
     for k in range(31):
         value = result["trips"][k]
