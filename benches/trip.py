@@ -10,9 +10,9 @@ input differential in sample n (taken as lclk rises through half of vdd, before 
 latch's decision in sample n - 1 (taken T_READ after its clk rise, once the SR latch holds it).
 
   start     a supply ramp with the clock held low (the T/H tracks and the bias settles), then the clock.
-  warm-up   vid = 0 until the mid latches' input differentials (latches 15-17, at their crossings) move less
-            than SETTLED from one sample to the next, twice running: the settling after clock start is measured,
-            not assumed (WARMUP_MIN .. WARMUP_MAX samples). Its last sample is the draw fingerprint (fp_k).
+  warm-up   vid = 0 until latch 16's input differential (at its crossing there) moves less than SETTLED from one
+            sample to the next, twice running: the settling after clock start is measured where it matters, at a
+            trip point, not assumed (WARMUP_MIN .. WARMUP_MAX samples). Its last sample is the draw fingerprint.
   staircase one level a trip point, in rising order, each at latch k's predicted trip point: its held crossing
             c_k from its differential at the level before (one LSB below it) over the gain measured on the
             latches before it, plus the estimated common shift between held crossings and decided trip points
@@ -75,12 +75,14 @@ BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one 
                        # error right after a full-scale step is over 0.1 LSB)
 GAIN0 = 4.2            # latch-input differential per volt of input, before the run has measured one (tt, above)
 D_LINEAR = 0.35        # a differential larger than this (volts at the latch) is not used to predict a crossing
-SETTLED = 0.5e-3       # warm-up: differentials at the latch inputs that move less than this (0.13 mV input-referred)
+SETTLED = 0.5e-3       # warm-up: a differential at the latch input that moves less than this (0.12 mV input-referred)
 WARMUP_MIN = 2
 WARMUP_MAX = 12
 READS_MAX = 8          # readings of one latch after its staircase reading
 PERIODS_MAX = 250      # a sample's clocked periods at most; the session's transient is this long
-MID = (14, 15, 16)     # latches 15, 16, 17: at or within one LSB of their crossings at vid = 0
+MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
+                       # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
+                       # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
 WARMUP_SCALE = int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
