@@ -14,14 +14,16 @@ latch's decision in sample n - 1 (taken T_READ after its clk rise, once the SR l
             sample to the next, twice running: the settling after clock start is measured where it matters, at a
             trip point, not assumed (WARMUP_MIN .. WARMUP_MAX samples). Its last sample is the draw fingerprint.
   staircase one level a trip point, in rising order, each at latch k's predicted trip point: its held crossing
-            c_k from its differential at the level before (one LSB below it) over the gain measured on the
-            latches before it, plus the estimated common shift between held crossings and decided trip points
-            (the value that the staircase's decisions so far contradict least). Its reading is latch k's first.
-  search    sweeps over the latches not yet found, the sweep's direction alternating: a step of STEP from the
-            reading nearest the trip point toward the side the readings point to (STEP, STEP, 2 STEP, 4 STEP ...),
-            the middle once two readings of opposite sides lie within twice the step; found when they lie within
-            TARGET. A latch whose last reading is not decided yet waits for the next sweep (or, alone, for a
-            repeated level).
+            (the straight line through its two differentials nearest zero so far, or one of them over the gain
+            measured on the latches of its parity) plus the decided-minus-held difference of the latches found
+            nearest it (a straight line in the latch index; before any is found, the common shift that the
+            staircase's decisions contradict least). Its reading is latch k's first.
+  search    interleaved with the staircase: after each staircase level, one level for the latch already read
+            whose next level lies nearest (the staircase waits while more than two latches near it are open; a
+            latch far behind waits for its end): a step of STEP from the reading nearest the trip point toward the
+            side the readings point to (STEP, STEP, 2 STEP, 4 STEP ...), the middle once two readings of opposite
+            sides lie within twice the step; found when they lie within TARGET. A latch whose last decision is not
+            known yet is not chosen (alone, it gets a repeated level).
   Every reading of every latch bounds its trip point (a 1 above it, a 0 below), whoever's level it is; a level
   more than BIG_STEP from the one before gets one unread period first, so no reading is taken right after a large
   step. Transients: step bound one clock period, device bypass, reltol 5e-4 (see common).
@@ -32,18 +34,19 @@ Rules that make a missed trip point fail rather than pass (design review R6):
   - a latch that reads 1 more than 1 mV below a level where it read 0 (or the reverse) is inconsistent: nan;
   - a trip point not bracketed to TARGET by two readings of opposite sides within READS_MAX readings, or before
     PERIODS_MAX periods, is unbracketed: nan;
-  - a latch with no usable differential and no neighbour to predict it from has no crossing: nan.
+  - a latch whose differential does not rise with the input from the sample before its staircase reading to that
+    reading has no crossing (a shorted or stuck input): nan.
 A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
 Final trip point: the middle of the last interval, at most TARGET wide (+-1.25 mV, 0.05 LSB).
 
 Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed, undecided,
-inconsistent, fp1_mv .. fp31_mv, warmup_periods, warmup_settled, periods (clocked, warm-up included),
+inconsistent, no_crossing, fp1_mv .. fp31_mv, warmup_periods, warmup_settled, periods (clocked, warm-up included),
 sim_seconds. Writes trips.csv (k, trip point, predicted crossing, fingerprint). Exits non-zero when a
 simulation fails.
 
 Settings for design review C7's check only (the sign-off runs the defaults): TRIP_WARMUP_SCALE multiplies the
 warm-up, TRIP_PERIODS_PER_LEVEL the periods a level (the last one read), TRIP_ORDER=descending runs the staircase
-downward and reverses every sweep.
+downward (and the search's choice of the latch nearest goes with it).
 """
 import math
 import os
@@ -311,7 +314,7 @@ def measure(chain, vdd):
             reads[own] += 1
         return diff
 
-    # Warm-up at vid = 0, until the mid latches settle.
+    # Warm-up at vid = 0, until latch 16 (at its crossing) settles.
     diff = period(0.0, False, None)
     stable, settled = 0, False
     while len(levels) < WARMUP_MAX:

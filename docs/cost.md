@@ -26,15 +26,23 @@ random at the default 1e-3).
 
 ## The trip bench
 
-A sample is pass 0 (a clocked staircase of 33 levels that centres every latch's search) and the stepping passes of
-benches/trip.py (one level a trip point still open, one period a level, two after a step over 2 LSB), each a new deck
-with its 400 ns idle start. At tt, one thread a run, five or six runs on 8 cores (`signoff sim -j 1 ... trip
---corner tt --samples 0`, and `--samples 2`): 3 passes after pass 0, 113 and 116 clocked periods, 12.5 and 12.7 min
-(sim_seconds 747 and 759). The search before it (a +-5 mV bracket, two halvings, probe and extension passes at two
-periods a level) took 3-6 passes and 107-198 periods on the tt samples of a clean-clone CI run that was stopped for
-it; at reltol 1e-4 a search costs about 1.9 x (23.7 min against 12.8, the same search, tt). The second cut's bench on
-the same circuit (slow ramp, reltol 1e-3, no bypass, 1 ns bound) took 16 min with six decks, and its trip points
-carried the noise of docs/failures.md.
+A sample is one ngspice session (benches/trip.py): one netlist expansion (3.8 s at tt with no mismatch, from
+the session's `rusage`), one 400 ns idle start, a measured warm-up at vid = 0, then a staircase of one level a trip
+point interleaved with the search's levels, one clocked period a level (two after a step over 2.5 LSB). Measured
+(`signoff sim ... trip`, work tree, one thread a run):
+
+| run | periods | time | machine |
+|---|---|---|---|
+| tt, no mismatch (`--samples 0`) | 90 (warm-up 7) | 8.9 min (analysis 522 s of 532 s; 117 accepted and 43 rejected time points a period, 4.8 iterations each) | two other runs on 8 cores |
+| ss, no mismatch | 101 (warm-up 12, the settling test of docs/failures.md's fourth round before its fix) | 11.5 min | six to eight other runs |
+| ff, no mismatch | 108 (warm-up 10, likewise) | 12.3 min | six to eight other runs |
+| tt sample 2 | 121 (warm-up 12, likewise) | 14.1 min | six to eight other runs |
+
+The bench before it (pass 0 and 3-7 search passes, each a deck with its own expansion and idle start, about 16 s a
+deck under CI's load) took 94-188 periods a sample, 137 on average, and 13-23 min a sample in the clean-clone CI run
+on 6bd53ad. A clocked period costs about 5.9 s at tt with two other runs on the machine and 6.8-7.2 s with eight, so a
+sample of the one-session bench costs about 10-14 min under CI's load. At reltol 1e-4 a search costs about 1.9 x
+(23.7 min against 12.8, the pass-based search, tt).
 
 ## Per bench and for a whole sign-off run
 

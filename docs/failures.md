@@ -306,6 +306,48 @@ ladder's transfer, no mismatch), run while the array was designed.
   core while the 30 trip runs held all eight. Fix: nice 5, the test's time-out 3 h, fosca_array's patience 3; not yet
   run in CI.
 
+### Fourth round: one ngspice session a sample
+
+- **Each pass a new deck; the search's levels fixed a pass ahead.** The bench ran pass 0 and 3-7 search passes, each a
+  deck of its own with its netlist expansion and 400 ns idle start (about 16 s a deck in the clean-clone CI run's
+  logs: a pass of 8 periods took 74 s, one of 33 took 254 s), and a pass's levels were chosen before it ran, so a
+  latch found early still had its levels in the next pass only if the search had asked for them. Fix (design review
+  C7, architecture's trip bench): one ngspice session a sample (`ngspice -p`), one transient that stops 2.3 ns after
+  every clk rise; there the bench reads the latch inputs of that sample and the decisions of the one before, and sets
+  the next sample's level by `alter` of a DC source. A level change by a 100 ps PWL (`alter @vid[pwl]`) in place of
+  the DC step changed nothing (50 periods of the same levels: 5,852 accepted and 2,225 rejected time points against
+  5,892 and 2,159): a quarter of the steps are rejected in any case, at the latches' edges.
+- **The held crossing read 100 ps after lclk reached 90 % missed the decided trip points by -8 to +10 mV.** With the
+  staircase placed on the crossings of that reading (first one-session run, tt, no mismatch: 139 periods), the levels
+  alternated from one latch to the next: read inside the latch's integration, a preamp tap's and an interpolated tap's
+  differentials differ in shape (secant gains about 4.1 and 2.4-2.9 across the LSB below the crossing), and their zero
+  crossings missed the decided trip points by a pattern of alternating sign (4.4 mV rms). Read as lclk rises through
+  10 % or 50 % of vdd (a run of the same search with all three readings, tt, no mismatch), the differential is linear
+  over +-3 LSB (about 105 mV an LSB) and its crossings follow the decided trip points along a smooth trend, from
+  about -3 mV at k = 2 to +5 mV at k = 28 (50 %: 2.4 mV rms about their mean, 1.0 mV about a straight line). Fix: the
+  latch inputs are read at lclk's half-way rise; each latch's crossing is the straight line through its two
+  differentials nearest zero, and the staircase's level adds the decided-minus-held difference of the latches found
+  nearest it (a line in the latch index through up to six within six latches). The first version's constant shift,
+  estimated from the staircase's decisions alone, ran away once a few latches needed three readings (stand-in chain,
+  tests/test_trip_search.py); it stays only for the staircase's first latches.
+- **Big steps doubled the search's readings.** Sweeps over the latches still open, after the staircase, jumped two LSB
+  or more from level to level, and each such reading took an unread period first. Fix: the search's readings are
+  interleaved with the staircase (a staircase level, then the open latch whose next level lies nearest), the staircase
+  waits while more than two latches near it are open, and a latch far behind waits for the end; BIG_STEP went from 2
+  to 2.5 LSB so that the interleaved levels (one staircase step of two LSB back up) take no unread period: the settle
+  bench's error after a full-scale step (0.14 LSB at tt), scaled to a 2.5 LSB step, is under 0.02 LSB, and the C7 pair
+  (docs/review.md) is the check. Result at tt, no mismatch: 90 periods, 8.9 min on a machine with two other runs
+  (DNL 0.131, INL 0.190 LSB; the first one-session run's trip points lie up to 2.70 mV from these, within the two
+  brackets of +-1.25 mV and the tolerance's noise).
+- **The warm-up's settling test never passed at ss.** It watched latches 15-17 at vid = 0; latches 15 and 17, one LSB
+  off their crossings (+-125 mV at the latch), jitter by +-3 mV from sample to sample at ss (+-1 mV at ff) at the
+  bench's tolerance, so the warm-up ran its 12 samples unsettled (ss, no mismatch) while latch 16, at its crossing,
+  held within 0.1 mV from the third sample. Fix: the test watches latch 16 alone, where the error matters.
+- **A looser step bound in the T/H benches is the bench's, not the circuit's.** th_hd3 with a 40 ps step bound in
+  place of 10 ps (work tree, tt and ss, 3.5 min a run beside four other runs; 8-9 min at 10 ps in the clean-clone CI
+  run): HD3 -55.2 against -62.2 dBc at tt and -51.6 against -53.4 at ss (the CI run's figures at 10 ps). The figure
+  moves with the bench's step, so the bound stays at 10 ps and the cost stays.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
