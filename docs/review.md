@@ -54,6 +54,11 @@ The trip bench's own settings against its figures (tt, work tree or the clean-cl
   (the sum of two brackets' half-widths) and 11 within 0.5 mV (0.02 LSB). Both runs used the warm-up test on latches
   15-17 (replaced by latch 16 alone before the sign-off's runs; both settled in 4 samples at tt). C7's 0.02 LSB is not
   met: the brackets alone allow 0.1 LSB, and the time step's noise at reltol 5e-4 is of the same size (below).
+- The same pair on tt sample 2 (warm-up 12 samples by the old test in both, 121 against 221 periods): trip points up to
+  2.00 mV apart, 1.16 mV rms, mean -0.08 mV, all 31 within 2.5 mV; DNL 0.1920 against 0.1828, INL 0.1903 against
+  0.2762. Sample 2 with a warm-up of 12 against 3 samples (the old settling test against the sign-off's; same order
+  and periods a level): up to 2.53 mV apart, 1.11 mV rms, mean -0.06 mV. In all three comparisons the mean move is
+  under 0.25 mV: no sign of the chain's memory at that size; the spread of about 1.2 mV rms is the bench's resolution.
 - No mismatch, tt: the first one-session version (crossings read 100 ps after lclk reached 90 %, sweeps after the
   staircase; 139 periods) and the sign-off's version (read at lclk's half-way rise, interleaved; 90 periods) put the
   trip points up to 2.70 mV apart (DNL 0.095 against 0.131, INL 0.159 against 0.190).
