@@ -27,21 +27,22 @@ The real-number model and the encoder's hardening come next; what is not met or 
 ## Results
 
 The table below is the sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`) of a clean-clone CI
-run (`bash .ci/run`, empty HOME, CI=true) on commit 6bd53ad, written by scripts/results_table.py from that run's
-spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run took 6,789 s on 8 cores
-and ended SIGNOFF OPEN for the converter; `make test` failed on two runs that a priority setting of this project
-starved (the planted R6 trip run and the drawn array's bench at ff timed out): the commit after it raises their
-priority and time-outs and changes nothing the converter's sign-off run simulates. The trip bench runs at reltol 5e-4,
-whose trip points lie up to 2 mV (0.08 LSB) from those at 1e-4 (signoff/pending: trip.tolerance). Every block row
+run (`bash .ci/run`, empty HOME, CI=true) on commit 23c7683, written by scripts/results_table.py from that run's
+spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in 5,497 s on
+8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`; SIGNOFF PASS for
+the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its extraction); 52
+project tests passed, the planted R6 case among them. The trip bench is one ngspice session a sample at reltol
+5e-4; each trip point is the middle of a bracket of at most 2.5 mV, and one seed run twice with the bench's own
+settings changed moved trip points by up to 3.6 mV (0.14 LSB; signoff/pending: trip.tolerance). Every block row
 comes from the same run; the converter's benches simulate the array's schematic ("met on the schematic"). What misses
 stands in `signoff/pending`; the model and the encoder's hardening are the next issue's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.2274 | LSB | ff sample 9 | 0.1171 | 0.2274 | met on the schematic |
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.3305 | LSB | ss sample 9 | 0.1341 | 0.3305 | met on the schematic |
 | missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
-| INL (end-point), same runs | at most 0.75 | 0.4286 | LSB | ff sample 4 | 0.1299 | 0.4286 | met on the schematic |
-| DNL stretch, same runs | at most 0.3 | 0.2274 | LSB | ff sample 9 | 0.1171 | 0.2274 | met on the schematic (stretch) |
+| INL (end-point), same runs | at most 0.75 | 0.444 | LSB | ff sample 5 | 0.1415 | 0.444 | met on the schematic |
+| DNL stretch, same runs | at most 0.3 | 0.3305 | LSB | ss sample 9 | 0.1341 | 0.3305 | missed on the schematic (stretch) |
 | T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.35 | dBc | ss | -62.17 | -53.35 | met on the schematic |
 | input-referred noise, .noise plus kT/C | at most 1 | 0.32998 | mV rms | tt temp=85 | 0.2986 | 0.32998 | met on the schematic |
 | SNDR at 120 MHz, model, slow corner with mismatch | at least 28 |  | dB |  |  |  | not measured |
@@ -49,12 +50,13 @@ stands in `signoff/pending`; the model and the encoder's hardening are the next 
 | model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the schematic |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.402 | mW | tt | 17.402 | 17.402 | met on the schematic |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.406 | mW | tt | 17.406 | 17.406 | met on the schematic |
 | missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | encoder bench failures, RTL and hardened netlist | at most 0 |  | failures |  |  |  | not measured |
 | encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 |  | ns |  |  |  | not measured |
 | encoder worst hold slack, fast Liberty corner | at least 0 |  | ns |  |  |  | not measured |
 | encoder layout DRC violations | at most 0 |  | violations |  |  |  | not measured |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 129 | periods | ss sample 2 | 89 | 129 | met on the schematic |
 | array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
 | array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
 | array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
@@ -76,15 +78,18 @@ Every sample (seed) of the trip rows, in seed order:
 
 | Row | Corner | Seeds 1..10 |
 |---|---|---|
-| dnl_lsb | tt | 0.1585 0.1788 0.1378 0.1328 0.1402 0.1382 0.1306 0.1589 0.1429 0.2002 |
-| dnl_lsb | ss | 0.2218 0.2058 0.1453 0.1171 0.1937 0.1267 0.1617 0.1332 0.1649 0.1820 |
-| dnl_lsb | ff | 0.2126 0.1776 0.2246 0.1724 0.1555 0.2049 0.1996 0.1557 0.2274 0.1952 |
+| dnl_lsb | tt | 0.2021 0.1549 0.1341 0.2036 0.1746 0.2003 0.1485 0.1765 0.3138 0.2043 |
+| dnl_lsb | ss | 0.2100 0.1895 0.2384 0.2146 0.2030 0.1812 0.2057 0.2305 0.3305 0.2020 |
+| dnl_lsb | ff | 0.1862 0.2068 0.1550 0.1729 0.2523 0.2067 0.2352 0.2034 0.2002 0.1499 |
 | missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
-| inl_lsb | tt | 0.2075 0.1969 0.2263 0.2289 0.1506 0.1760 0.2041 0.2055 0.2523 0.1560 |
-| inl_lsb | ss | 0.1841 0.2244 0.2282 0.1720 0.2576 0.1935 0.1535 0.2328 0.1299 0.2388 |
-| inl_lsb | ff | 0.3214 0.3113 0.3065 0.4286 0.2520 0.3167 0.2755 0.3018 0.3631 0.1984 |
+| inl_lsb | tt | 0.2991 0.1736 0.1693 0.1841 0.2347 0.2217 0.2011 0.2288 0.3285 0.1415 |
+| inl_lsb | ss | 0.2577 0.2561 0.3165 0.2011 0.2523 0.1980 0.2340 0.1768 0.2050 0.2172 |
+| inl_lsb | ff | 0.3702 0.3067 0.3169 0.3436 0.4440 0.3149 0.3316 0.3510 0.3566 0.2591 |
+| periods | tt | 104 98 102 101 105 91 102 101 94 93 |
+| periods | ss | 110 129 119 116 115 101 110 106 95 116 |
+| periods | ff | 110 89 98 95 94 96 103 105 96 92 |
 
 The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
 
@@ -111,7 +116,8 @@ simulation.
   is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list.
 - ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Magic (with the kit's device generators), the sky130A
   kit under `$PDK_ROOT`, GNU make,
-  Python 3 with numpy and pytest (`.ci/run` installs what a registry serves).
+  Python 3 with numpy and pytest (`.ci/run` installs what a registry serves); matplotlib for
+  scripts/plots.py, which writes the datasheet's plots from a sign-off run (CI does not run it).
 
 ## Files
 

@@ -46,24 +46,28 @@ sample of the one-session bench costs about 10-14 min under CI's load. At reltol
 
 ## Per bench and for a whole sign-off run
 
-| bench | runs in a sign-off run | measured (this round, work tree) |
-|---|---|---|
-| trip | 30 (10 seeds x 3 corners) | about 12.5 min a run at tt (above), more on a machine loaded as CI's is |
-| scan | 15 (5 inputs x 3 corners) | 6.2 min at tt (bypass and 4 ns bound; 8.5 min before), six runs on 8 cores |
-| sim | 1 | 35 min at tt (40.5 min before), six to eight runs on 8 cores |
-| settle | 3 | about 5.5 min a run (tt, ss) at reltol 5e-4 |
-| th_hd3, th_hd3_120 | 6 | 6 min a run at tt (th_hd3) |
-| th_acq, noise, clkgen, bias, array | 3 + 2 + 3 + 3 + 3 | short (a few minutes each) |
-| latch | 20 samples at tt + 2 | the latch alone: short |
-| signoff/fosca_array.toml | drc, lvs, pex and the array bench on the extraction at 3 corners | beside the converter's run |
-| project tests (pytest) | one trip run at tt (the planted case R6), the rest short | beside the converter's run |
+Measured in the clean-clone CI run on 23c7683 (`bash .ci/run`, 5,497 s on 8 cores, `make test` exit 0), from each
+run's files (first and last written, so a run's wall time on a machine shared by the converter's sign-off run, the
+drawn array's sign-off run and the project's tests):
 
-Sum: trip about 30 x 12.5 = 375 core-minutes, scan 90, sim 35, settle 17, the T/H benches 36, the rest about 40, and
-beside them the planted trip run and the drawn array's run (about 30): about 620 core-minutes, 78 minutes on 8 cores
-at best and more with the machine loaded past its cores, as CI's run is (its time: README). That is over the
-architecture's 480 core-minutes and the issue's hour. The
-order of the runs is signoff's (the specification's rows first): the sim bench's one long run starts once the 30 trip
-runs are under way and ends the run. Ways further down: one ngspice session a sample with the passes as `stop` and
-`resume` of one transient (no idle start and no expansion a pass: about a tenth of a sample), a trip bench at reltol
-1e-4 would cost about 1.7 x this one (its error: docs/failures.md), and the model's thresholds as the bracket once the
-model exists (next issue).
+| bench | runs | minutes a run | core-minutes | started, ended (minutes into the converter's run) |
+|---|---|---|---|---|
+| trip | 30 (10 seeds x 3 corners) | 9.7-14.2 (89-129 periods) | 347 | 0, 47 |
+| th_hd3 | 3 | 8.0-8.7 | 25 | 37, 52 |
+| noise | 2 | 0.1 | 0.3 | 44, 45 |
+| scan | 15 (5 inputs x 3 corners) | 6.7-7.2 | 104 | 44, 61 |
+| sim | 1 | 33.2 | 33 | 58, 92 |
+| array, latch (22), clkgen, settle, th_acq, th_hd3_120, bias | 40 | 0.0-7.5 | 77 | 58, 72 |
+| signoff/fosca_array.toml: drc, lvs, pex and the array bench on the extraction (3) | 3 + checks | 12.7-13.6 a bench run | about 45 | beside, ended at about 14 |
+| project tests (pytest, nice 5; the planted R6 trip run) | 52 tests | 52 min in all | about 15 | beside, ended at about 53 |
+
+Sum: about 650 core-minutes (the converter's sign-off run 590), 81 minutes on 8 cores at best; the run took 92. The
+trip runs are 59 % of the converter's run: 347 core-minutes against about 490 for the pass-based bench in the CI run on 6bd53ad (16 min a
+sample). The order of the runs is signoff's (the specification's rows first): the sim bench's one run is dispatched once
+the 30 trip, 3 th_hd3, 2 noise and 15 scan runs have been, 58 minutes in, and its 33 minutes end the run. That is over
+the architecture's 480 core-minutes and the issue's hour. What would bring it down, measured or estimated: a clocked
+period at reltol 1e-3 in place of 5e-4 (1/1.36 of the cost) needs another cure for the decision noise of
+docs/failures.md (a tighter trtol at 1e-3 was clean in the fixed-input runs, not costed in a trip run); fewer readings
+a trip point need held crossings that predict the decided trip points better than the 2-8 mV seen with mismatch
+(docs/failures.md, fourth round); the model's thresholds as the staircase's prediction once the model exists (next
+issue); the T/H benches' 10 ps step bound is not a lever (a 40 ps bound moved HD3 by 7 dB).

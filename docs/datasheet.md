@@ -2,7 +2,7 @@
 
 5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C, untrimmed. Corners: tt 1.8 V 27 C;
 ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure names the run that made it:
-"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit 6bd53ad (README), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
+"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit 23c7683 (README), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
 benches simulate the preamplifier array's schematic (signoff/pending: extracted.converter); where a block run held
 the array's extraction it says so.
 
@@ -26,12 +26,19 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of 10 seeds | 0.200 LSB | 0.222 | 0.227 | <= 0.5 LSB | trip, CI (reltol 5e-4: up to 0.08 LSB error of the bench a trip point) |
-| INL, worst of 10 seeds | 0.252 LSB | 0.258 | 0.429 | <= 0.75 LSB | trip, CI |
+| DNL, static trip points, worst of 10 seeds | 0.314 LSB | 0.331 | 0.252 | <= 0.5 LSB | trip, CI (brackets of +-1.25 mV a trip point and reltol 5e-4: the bench's spread, docs/review.md C7) |
+| INL, worst of 10 seeds | 0.329 LSB | 0.317 | 0.444 | <= 0.75 LSB | trip, CI |
 | missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
-| systematic DNL / INL, no mismatch | 0.062 / 0.117 LSB at reltol 1e-4; 0.164 / 0.133 at 5e-4 | not run | not run | 0.1 / 0.15 | trip with no mismatch, work tree (three-halving search) |
+| systematic DNL / INL, no mismatch | 0.131 / 0.190 LSB at reltol 5e-4 (0.062 / 0.117 at 1e-4, the pass-based search) | 0.103 / 0.151 | 0.166 / 0.229 | 0.1 / 0.15 | trip with no mismatch, work tree (one-session bench; its spread is as large as the budget: docs/review.md, C7) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp DNL 0.17, INL 0.10 LSB); 30.6 dB; 0 | 12.3 mW; no missing code; 32.2 dB; 4 of 64 (ss -40 C, second cut's run) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40`, work tree, second cut (ss) |
+| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.14 LSB); 30.7 dB; 0 | 12.3 mW; no missing code; 32.2 dB; 4 of 64 (ss -40 C, second cut's run) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40`, work tree, second cut (ss) |
+
+DNL and INL of the 30 trip runs (10 seeds at each corner) and the sim bench's ramp and 121 MHz sine at tt, from the
+clean-clone CI run on 23c7683 (written by scripts/plots.py from that run's folders):
+
+![DNL and INL, 30 runs](plots/trip_dnl_inl.png)
+
+![Ramp and sine, whole converter as transistors](plots/sim_codes.png)
 
 The first cut's whole-converter figures at tt (17.2 mW, no missing code on the ramp, SNDR 29.9 dB at 121 MHz) are
 not repeated here: its cells have changed.
@@ -55,7 +62,7 @@ not repeated here: its cells have changed.
 | latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, work tree |
 | bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, work tree |
 | latch inputs from final at lclk after a full-scale step | 0.144 LSB | 0.073 | 0.069 | <= 0.1 LSB | settle, CI (reltol 5e-4), schematic |
-| clocked chain's systematic DNL / INL, no mismatch | 0.062 / 0.117 LSB (reltol 1e-4) | not run | not run | 0.1 / 0.15 | trip with no mismatch, work tree |
+| clocked chain's systematic DNL / INL, no mismatch | 0.131 / 0.190 LSB (0.062 / 0.117 at reltol 1e-4) | 0.103 / 0.151 | 0.166 / 0.229 | 0.1 / 0.15 | trip with no mismatch, work tree (as above) |
 
 ## Layout of the preamplifier array
 

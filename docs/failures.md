@@ -339,6 +339,12 @@ ladder's transfer, no mismatch), run while the array was designed.
   (docs/review.md) is the check. Result at tt, no mismatch: 90 periods, 8.9 min on a machine with two other runs
   (DNL 0.131, INL 0.190 LSB; the first one-session run's trip points lie up to 2.70 mV from these, within the two
   brackets of +-1.25 mV and the tolerance's noise).
+- **With mismatch the held crossings still miss by several mV, so the search takes 89-129 periods.** At tt sample 2
+  (work tree) the held crossings missed the decided trip points by -6 to +8 mV (latches 28-30: +6 to +8 mV), against
+  -3 to +5 mV along a smooth trend with no mismatch; the latch's own offset over the array's gain is about 0.7 mV
+  sigma (latch bench), so most of it is something the snapshot at lclk's half-way rise does not see (not traced this round).
+  A latch whose staircase level misses by more than 2.5 mV takes three to five readings. Not mended this round: the
+  sign-off's samples take 89-129 periods (row trip_periods, at most 150, met).
 - **The warm-up's settling test never passed at ss.** It watched latches 15-17 at vid = 0; latches 15 and 17, one LSB
   off their crossings (+-125 mV at the latch), jitter by +-3 mV from sample to sample at ss (+-1 mV at ff) at the
   bench's tolerance, so the warm-up ran its 12 samples unsettled (ss, no mismatch) while latch 16, at its crossing,

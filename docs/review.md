@@ -12,7 +12,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | R2 statistics and the gain-averaging trade | array bench (A, F: rows array_gain, array_avg), latch bench (row latch_offset), sigma bench (threshold sigma split by source, 10 samples a corner), trip (DNL over 10 seeds x 3 corners: row dnl) | A >= 4.07, F 2.32 / 2.25 / 2.35 (array bench, work tree); latch offset 2.72 mV sigma, 20 seeds at tt (latch bench, work tree); threshold sigma at the pins 2.04 / 2.13 / 1.96 mV at tt / ss / ff against the 1.8 mV budget, split array 1.86-1.94 (taps 0.10), latch / A 0.78-0.89 mV; DNL sigma a code 0.051-0.057 LSB (sigma bench, 10 samples a corner; docs/failures.md); DNL over the seeds: sign-off run |
 | R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt not run |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
-| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 88-121 periods a sample (work tree, this round) against 94-188 for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run's time: README. Over the architecture's 480 core-minutes and the issue's hour |
+| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour |
 | R6 trip search robustness | trip bench at tt, ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt); tests/test_trip_search.py on a stand-in chain | the planted case passes with the one-session bench (latch 16 nan, a missing code, DNL nan; work tree, 20 min beside seven other runs); the stand-in tests pass: every trip point found to +-1.25 mV within 150 periods with crossings that miss by a common shift of -11 to +6 mV and a trend, far crossings (4 and 10 mV rms) give no wrong figure, a stuck latch prints nan and a missing code, no reading right after a large step, the warm-up measured; every trip point of the 30 sign-off runs found: sign-off run (README) |
 | R7 same draw for the model's offsets | model bench: not built yet (signoff/pending: model); the trip bench prints the draw fingerprint fp1_mv..fp31_mv | not run: the model is the next issue's |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
@@ -22,7 +22,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | C4 held common mode against the ladder centre, end preamps | th_span bench: held CM minus ladder centre at every corner; array bench headroom at ff | held CM minus ladder centre -6.1 / -9.0 / -10.9 mV at ss / tt / ff (th_span, work tree; budget 20 mV); with the held CM 11 mV low the end thresholds move to within 0.034 LSB at tt (array bench section 2b, work tree; ss and ff: sign-off run); tail headroom at ss +93 mV (array bench, work tree; -75 mV at ff, which the budget does not name) |
 | C5 hold node after the sampling instant | th_acq bench at ss: hold node at clk's rise against at lclk's rise after a full-scale step | the step's trace on the hold node at lclk's rise 1.20 mV (0.048 LSB) at ss (th_acq, work tree): under the 0.05 LSB that asks for a fix; the settle bench's overshoot at ss is larger (2.5-4 mV at the input): open under the settle row |
 | C6 `make sim CORNER=ss TEMP=-40` failed on a fresh clone | tests/test_spec_commands.py: each specification command on a clean clone up to its first simulation or drawing step; `make sim CORNER=ss TEMP=-40` run once in full | TEMP, CORNER, SEEDS and VIN unexported in the Makefile; tests/test_spec_commands.py runs `make sim CORNER=ss TEMP=-40`, `make mc SEEDS=10`, `make scan VIN=0.12`, `make layout`, `make lvs` on a clean clone up to their first simulation or drawing step (passes); `make sim CORNER=ss TEMP=-40` in full (work tree, second attempt; the first timed out on a loaded machine): 12.3 mW, no missing code, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples more than one code off |
-| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | one netlist expansion and one ngspice session a sample (levels set by `alter` at a stop after every clk rise), warm-up measured at a trip point (3-5 samples with mismatch), 88-121 clocked periods a sample (work tree; at most 150: met in every run of this round; row trip_periods in the sign-off run). The pair on tt sample 1: trip points up to 3.59 mV (0.14 LSB) apart, 1.34 mV rms, DNL 0.202 against 0.143 LSB: more than the 0.02 LSB asked. Open (signoff/pending: trip.tolerance): the search's brackets (+-1.25 mV) and the time step's noise at reltol 5e-4 (up to 3 mV against 1e-4) are both larger than 0.5 mV |
+| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | one netlist expansion and one ngspice session a sample (levels set by `alter` at a stop after every clk rise), warm-up measured at a trip point (3-5 samples with mismatch), 89-129 clocked periods a sample in the sign-off run (row trip_periods, at most 150: met; 88-120 in the held-out runs). The pair on tt sample 1: trip points up to 3.59 mV (0.14 LSB) apart, 1.34 mV rms, DNL 0.202 against 0.143 LSB: more than the 0.02 LSB asked. Open (signoff/pending: trip.tolerance): the search's brackets (+-1.25 mV) and the time step's noise at reltol 5e-4 (up to 3 mV against 1e-4) are both larger than 0.5 mV |
 | C8 bench hooks in the drawn cell | LVS of the drawn fosca_array against its schematic (`make lvs`); the array bench's variants generated beside the cell | `make lvs` (signoff run signoff/fosca_array.toml --only drc,lvs,pex): drc, lvs (500 devices, 90 ports match) and pex pass, 55,137 um2, 3,643 fF of wiring; fosca_array.spice has no source and no parameter (scripts/gen_array.py) |
 | C9 dummy latch loads on the ring smaller than a latch's input | array bench: end thresholds with the corrected loads (row array_end) | xdl1/xdl2 now the latch pair's device (W 10, L 0.7); end thresholds 0.061 / 0.118 / 0.100 LSB at tt / ss / ff after the termination's unit sweep (array bench, work tree): open, row array_end (attempts and analysis in docs/failures.md) |
 | C10 the locked scan_code row bounded the error from above only | the lock bounds it both ways; the project row scan_code_low is gone | lock copied; scan_code judged both ways in the sign-off run |
@@ -41,7 +41,11 @@ and the same at ff: samples 10001-10003), one-session bench, work tree, beside s
 | ff | 10002 | 0.1724 | 0.3291 | 0 | 99 |
 | ff | 10003 | 0.3480 | 0.4493 | 0 | 105 |
 
-The sign-off's ten seeds a corner with the same bench: SIGNOFF_SEEDS_PLACEHOLDER
+The sign-off's ten seeds a corner with the same bench (`signoff sim signoff/fosca_flash.toml trip --corner tt,ss,ff
+--samples 10`, work tree, the commit before the clean-clone CI run, whose figures it gave again: README): DNL 0.181-0.331
+and INL 0.177-0.317 LSB at ss, DNL 0.150-0.252 and INL 0.259-0.444 at ff (tt: DNL 0.134-0.314, INL 0.142-0.329), no
+missing code, 89-129 periods. The held-out seeds fall in the same ranges but one: ff sample 10003's DNL of 0.348 LSB
+lies above the ten sign-off seeds' 0.252 at ff (under the 0.5 LSB limit, over the 0.3 stretch).
 
 ## C7: the same seed twice, and the bench's tolerance
 
