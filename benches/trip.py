@@ -64,18 +64,20 @@ N = 31
 PERIOD = 4e-9          # 250 MS/s
 T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias have settled (bias bench: 281 ns to 1 % at ss)
 T_STEP = 2.3e-9        # the session stops, and the level changes, 2.3 ns after a clk rise: the T/H tracks again by then
-                       # (phs rises ~2.0 ns), and lclk has reached 90 % (1.6 ns at tt, 2.0 ns at ss in the CI run's pass 0)
+                       # (phs rises ~2.0 ns), and lclk has passed half of vdd (it reached 90 % 1.6 ns after clk at tt,
+                       # 2.0 ns at ss, in the pass-based bench's runs)
 T_READ = 3.8e-9        # a decision is read 3.8 ns after its clk rise (lclk rises ~1.4-2.0 ns; the SR latch holds it)
 LCLK_READ = 0.5        # the latch inputs are read as lclk rises through this fraction of vdd, as the latch starts:
                        # there the held differential is linear in the input over +-3 LSB (about 105 mV an LSB at tt),
-                       # and its crossings follow the decided trip points within 1.1 mV rms of a smooth trend (tt, no
+                       # and its crossings follow the decided trip points within 1.0 mV rms of a straight line (tt, no
                        # mismatch; 100 ps after lclk reached 90 %, as the second cut read them, 4.4 mV rms: docs/failures.md)
 LSB_NOMINAL = 0.025    # 0.8 V / 32
 STEP = 2.5e-3          # the first step of the search from the staircase's reading
 TARGET = 2.5e-3        # found when two readings of opposite sides lie at most this far apart: the middle is within
                        # +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves (docs/failures.md)
-BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first (the settle bench's
-                       # error right after a full-scale step is over 0.1 LSB)
+BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first: the settle bench's
+                       # error right after a full-scale step (0.14 LSB at tt), scaled to 2.5 LSB, is under 0.02 LSB, and
+                       # the interleaved levels (two LSB back up after a search level) then need no unread period
 GAIN0 = 4.2            # latch-input differential per volt of input, before the run has measured one (tt, above)
 D_LINEAR = 0.35        # a differential larger than this (volts at the latch) is not used to predict a crossing
 SETTLED = 0.5e-3       # warm-up: a differential at the latch input that moves less than this (0.12 mV input-referred)
