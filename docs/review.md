@@ -17,7 +17,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | R7 same draw for the model's offsets | model bench: not built yet (signoff/pending: model); the trip bench prints the draw fingerprint fp1_mv..fp31_mv | not run: the model is the next issue's |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
 | C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch (`signoff sim ... trip --samples 0`, work tree, reltol 5e-4): tt 0.131 / 0.190 LSB (one-session bench; its first version 0.095 / 0.159), ss 0.103 / 0.151, ff 0.166 / 0.229; at reltol 1e-4 with the pass-based search, tt 0.062 / 0.117 (met). The bench's own spread (brackets of +-1.25 mV a trip point, and the tolerance's noise: C7) is up to about 0.1 LSB of DNL, as large as the budget, so the rows trip_sys / trip_sys_inl stay out of the sign-off run (signoff/pending: trip.systematic) |
-| C2 array outputs recover from saturation with no reset | settle bench at tt, ss, ff (row settle); the chain's memory in the real chain at ss: trip points approached from below and from above (trip, TRIP_ORDER) | equalisers in fosca_array on eqb from fosca_clkgen: settle 0.37 -> 0.21 LSB at ss (settle bench, work tree); the rest fits the T/H (C5); hysteresis in the real chain at ss by the trip bench's two orders: not run (C7 below) |
+| C2 array outputs recover from saturation with no reset | settle bench at tt, ss, ff (row settle); the chain's memory in the real chain at ss: trip points approached from below and from above (trip, TRIP_ORDER) | equalisers in fosca_array on eqb from fosca_clkgen: settle 0.37 -> 0.21 LSB at ss (settle bench, work tree); the rest fits the T/H (C5); hysteresis in the real chain at ss by the trip bench's two orders (ss samples 1 and 2, staircase falling, work tree, against the clean-clone CI run's rising runs on 23c7683): mean move of the 31 trip points -0.11 and +0.06 mV, spread 1.70 and 2.06 mV rms, largest 4.59 and 4.65 mV; no hysteresis seen at the size of the bench's resolution (C7 below) |
 | C3 converter gain at the corners | scan at tt, ss, ff (rows scan, scan_code: zero both ways); held hp-hn against r17-r0 at +-0.4 V (th_span bench) | ladder corrections from a res_high_po replica, span on the held transfer, C_H 0.92 pF: held gain against the ladder span -1.34 / +0.06 / +1.81 % at ss / tt / ff (th_span, work tree; first cut +6.1 / +2.5 / -1.5 %); scan at vid = +-0.3125 V, ss and ff: code error 0, bits 0 (scan, work tree); every corner and input: sign-off run |
 | C4 held common mode against the ladder centre, end preamps | th_span bench: held CM minus ladder centre at every corner; array bench headroom at ff | held CM minus ladder centre -6.1 / -9.0 / -10.9 mV at ss / tt / ff (th_span, work tree; budget 20 mV); with the held CM 11 mV low the end thresholds move to within 0.034 LSB at tt (array bench section 2b, work tree; ss and ff: sign-off run); tail headroom at ss +93 mV (array bench, work tree; -75 mV at ff, which the budget does not name) |
 | C5 hold node after the sampling instant | th_acq bench at ss: hold node at clk's rise against at lclk's rise after a full-scale step | the step's trace on the hold node at lclk's rise 1.20 mV (0.048 LSB) at ss (th_acq, work tree): under the 0.05 LSB that asks for a fix; the settle bench's overshoot at ss is larger (2.5-4 mV at the input): open under the settle row |
@@ -63,6 +63,12 @@ The trip bench's own settings against its figures (tt, work tree or the clean-cl
   0.2762. Sample 2 with a warm-up of 12 against 3 samples (the old settling test against the sign-off's; same order
   and periods a level): up to 2.53 mV apart, 1.11 mV rms, mean -0.06 mV. In all three comparisons the mean move is
   under 0.25 mV: no sign of the chain's memory at that size; the spread of about 1.2 mV rms is the bench's resolution.
+- The two orders at ss (design review C2's hysteresis): ss samples 1 and 2 with the staircase falling (TRIP_ORDER
+  descending, all else default; work tree, b627a42) against the same samples rising in the clean-clone CI run on
+  23c7683: mean moves -0.11 and +0.06 mV, 1.70 and 2.06 mV rms, largest 4.59 and 4.65 mV (27 and 23 of 31 within
+  2.5 mV); DNL 0.2314 against 0.2100 and 0.2050 against 0.1895, INL 0.1992 against 0.2577 and 0.2915 against 0.2561;
+  120 and 104 periods against 110 and 129. The spread at ss is larger than at tt (latches one LSB off their crossings
+  jitter by +-3 mV at ss at this tolerance: docs/failures.md, fourth round).
 - No mismatch, tt: the first one-session version (crossings read 100 ps after lclk reached 90 %, sweeps after the
   staircase; 139 periods) and the sign-off's version (read at lclk's half-way rise, interleaved; 90 periods) put the
   trip points up to 2.70 mV apart (DNL 0.095 against 0.131, INL 0.159 against 0.190).
