@@ -29,9 +29,12 @@ sim: cosim
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
 	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
 
+# signoff sim exits 1 when a row it prints is missed or not measured (model_dnl: the model is not built yet,
+# signoff/pending), which is no failure of this command: the trip points are still printed. Any other exit stops
+# here, and a run that did not finish leaves no trips.csv, which collect.py refuses.
 mc:
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) seeds=$(SEEDS)
-	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS)
+	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS) || test $$? -eq 1
 	@$(PYTHON) scripts/collect.py mc $(SIGNOFF_SIM).trip/spec/trip build/mc
 
 scan: cosim

@@ -54,6 +54,10 @@ def sim(folder, out):
 
 
 def mc(folder, out):
+    for log in runs(folder, "command.log"):
+        point = os.path.dirname(log)
+        if not os.path.isfile(os.path.join(point, "trips.csv")):
+            sys.exit(f"collect: the trip run {os.path.basename(point)} left no trips.csv: it did not finish; see {log}")
     table = {}
     for path in sorted(glob.glob(os.path.join(folder, "*", "trips.csv"))):
         point = os.path.basename(os.path.dirname(path))
