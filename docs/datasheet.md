@@ -31,7 +31,7 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
 | systematic DNL / INL, no mismatch | 0.131 / 0.190 LSB at reltol 5e-4 (0.062 / 0.117 at 1e-4, the pass-based search) | 0.103 / 0.151 | 0.166 / 0.229 | 0.1 / 0.15 | trip with no mismatch, work tree (one-session bench; its spread is as large as the budget: docs/review.md, C7) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.14 LSB); 30.7 dB; 0 | 12.3 mW; no missing code; 32.2 dB; 4 of 64 (ss -40 C, second cut's run) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40`, work tree, second cut (ss) |
+| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.14 LSB); 30.7 dB; 0 | 12.4 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB); 32.2 dB; 4 of 64, at most 2 codes off (ss -40 C) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` typed on a clean clone of 26b490e (ss) |
 
 DNL and INL of the 30 trip runs (10 seeds at each corner) and the sim bench's ramp and 121 MHz sine at tt, from the
 clean-clone CI run on 23c7683 (written by scripts/plots.py from that run's folders):

@@ -349,6 +349,12 @@ ladder's transfer, no mismatch), run while the array was designed.
   off their crossings (+-125 mV at the latch), jitter by +-3 mV from sample to sample at ss (+-1 mV at ff) at the
   bench's tolerance, so the warm-up ran its 12 samples unsettled (ss, no mismatch) while latch 16, at its crossing,
   held within 0.1 mV from the third sample. Fix: the test watches latch 16 alone, where the error matters.
+- **`make mc SEEDS=10` stopped before its table.** Typed on a clean clone (this round, after the CI run), it ran the ten
+  trip runs (every trip point found) and then stopped with exit 2: `signoff sim` exits 1 whenever a row it prints is
+  missed or not measured, and model_dnl is not measured until the model exists, so the Makefile never reached
+  scripts/collect.py and the per-seed table. tests/test_spec_commands.py runs each command only up to its first
+  simulation, so it could not see this. Fix: the mc target accepts exit 1 from `signoff sim` (any other exit stops
+  it) and collect.py refuses a trip run that left no trips.csv (a run that did not finish).
 - **A looser step bound in the T/H benches is the bench's, not the circuit's.** th_hd3 with a 40 ps step bound in
   place of 10 ps (work tree, tt and ss, 3.5 min a run beside four other runs; 8-9 min at 10 ps in the clean-clone CI
   run): HD3 -55.2 against -62.2 dBc at tt and -51.6 against -53.4 at ss (the CI run's figures at 10 ps). The figure
