@@ -91,9 +91,11 @@ MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17
 WARMUP_SCALE = int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"Unable to open|is not a valid|Too (few|many) parameters|measure .* failed|"
-                     r"meas.*: no such|out of interval")
+# What voids a run in an ngspice log: BATCH_FAILURE for a batch deck (the settle bench's, through run()); the session
+# adds a failed measure, since its readings are all measures.
+BATCH_FAILURE = (r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                 r"Unable to open|is not a valid|Too (few|many) parameters")
+FAILURE = re.compile(BATCH_FAILURE + r"|measure .* failed|meas.*: no such|out of interval")
 
 
 def env(name):
@@ -138,9 +140,7 @@ def run(deck_text, name):
     with open(log, "w") as f:
         f.write(done.stdout + done.stderr)
     text = done.stdout + done.stderr
-    bad = [line for line in text.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"no such vector|Unable to open|is not a valid|Too (few|many) parameters", line)]
+    bad = [line for line in text.split("\n") if re.search(BATCH_FAILURE, line)]
     if done.returncode != 0 or bad:
         sys.exit(f"trip: ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     if "Transient op finished" in text:
