@@ -9,8 +9,13 @@ Reads sim.txt from the run folder ($SIGNOFF_DIR, or the folder given as the firs
     quantization of the ramp; printed;
   - ramp: samples whose instants lie inside the ramp window; DNL and INL from the code histogram
     (end codes 0 and 31 dropped), missing codes = codes that never occur (ends included);
-  - sine: the 64 samples of the coherent window (31 cycles); SNDR of the codes; code errors = samples whose
-    code differs from the ideal quantization of vid at its sampling instant by more than one code.
+  - sine: the 64 samples of the coherent window (31 cycles); SNDR of the codes;
+  - aperture delay: the converter's own sampling instant against phs's fall. A sine of the known frequency is
+    fitted to the sine's codes (each code at the middle of its interval; least squares, with offset); its phase
+    against the input's gives the delay (the held value is the input that long after phs falls: negative when the
+    T/H's bandwidth makes it lag). Code errors = samples whose code differs by more than one code from the ideal
+    quantization of vid at phs's fall plus that delay (code_errors); the same count at phs's fall alone is printed
+    too (code_errors_at_phs).
 Writes codes.csv (instant, vid, code, ideal code) in the run folder. Prints name = number lines.
 """
 import math
@@ -28,6 +33,22 @@ NRAMP, NSETTLE, NSINE, CYCLES = 136, 8, 64, 31
 TR0 = T0 + 4 * PER
 TR1 = TR0 + NRAMP * PER
 TS0 = TR1 + NSETTLE * PER
+FIN = 121.09375e6          # the deck's sine: vid = AMP sin(2 pi FIN (t - TR1))
+LSB = 0.025
+
+
+def aperture_delay(instants, codes):
+    """The delay from the sampling instants (phs's falls) at which the input matches the codes best: a sine of
+    frequency FIN fitted to the codes (code c stands for the middle of its interval, (c - 15.5) LSB), its phase
+    against the input's. Wrapped into +-half the input's period."""
+    w = 2 * math.pi * FIN
+    x = (np.asarray(codes, dtype=float) - 15.5) * LSB
+    basis = np.column_stack([np.sin(w * instants), np.cos(w * instants), np.ones(len(instants))])
+    (a, b, _), *_ = np.linalg.lstsq(basis, x, rcond=None)
+    phase = math.atan2(b, a)                   # codes ~ R sin(w t + phase); input at t + tau: sin(w (t + tau - TR1))
+    tau = phase / w + TR1
+    half = 0.5 / FIN
+    return (tau + half) % (2 * half) - half
 
 
 def edges(t, v, level, rising):
@@ -77,9 +98,14 @@ def main():
                "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ideal[ramp][: len(ramp_codes)])))}
     if len(sine) == NSINE and np.all(aligned[sine] >= 0):
         spec = adc_metrics.spectrum_figures(aligned[sine].astype(float), CYCLES)
-        errors = np.abs(aligned[sine] - ideal[sine])
+        at_phs = np.abs(aligned[sine] - ideal[sine])
+        tau = aperture_delay(instants[sine], aligned[sine])
+        ideal_tau = adc_metrics.quantize(np.interp(instants[sine] + tau, t, vid), adc_metrics.ideal_trips())
+        errors = np.abs(aligned[sine] - ideal_tau)
         figures |= {"sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],
-                    "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max())}
+                    "aperture_delay_ps": tau * 1e12,
+                    "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max()),
+                    "code_errors_at_phs": int(np.count_nonzero(at_phs > 1)), "max_code_error_at_phs": int(at_phs.max())}
     else:
         figures |= {"sndr_db": math.nan, "code_errors": math.nan}
         print(f"note: the sine window holds {len(sine)} aligned samples, not {NSINE}")
