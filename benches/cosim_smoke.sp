@@ -5,9 +5,9 @@ fosca_encoder cosimulation smoke test: ngspice drives the Icarus image through b
 * come back through dac_bridges as analog nodes c0..c4, so. Every bridge and the cosim have their delays.
 *
 * clk: 250 MHz, rising at 1 + 4k ns (edges E0 = 1 ns, E1 = 5 ns, ...). rst_n rises at 2.5 ns.
-* Word A, t1..t13 = 1 (code 13), until 30.5 ns: code_a is read at 27.5 ns (word of E4, code after E6).
+* Word A, t1..t13 = 1 (code 13), until 30.5 ns: code_a is read at 27.5 ns (word of E3, code after E6).
 * Word B from 30.55 ns: t1..t20 = 1 except t5 = 0, and t25 = 1 (20 ones): registered at E8 = 33 ns,
-*   code_b read at 43.5 ns (after E10). scan_en rises at 39 ns: capture at E10 = 41 ns loads word B.
+*   code_b read at 47.5 ns (after E11; latency 3). scan_en rises at 39 ns: capture at E10 = 41 ns loads word B.
 * Word C = not B from 45.05 ns, after the capture: it must not reach the scan register.
 * scan_out bit i is read at 43 + 4i ns (after E10+i); scan_word = sum of bit i x 2^i, expected 17825775;
 * scan_bits_differ counts the bits that differ from word B; code_c at 175 ns checks that conversion ran on.
@@ -71,7 +71,7 @@ set num_threads=1
 tran 20p 176n
 let vh = 0.5*vecmax(v(clk))
 * code read back: bit i is 1 when its analog node is above vdd/2
-foreach tm 27.5n 43.5n 175n
+foreach tm 27.5n 47.5n 175n
   let cv = 0
   let b = 0
   while b < 5
@@ -84,7 +84,7 @@ foreach tm 27.5n 43.5n 175n
   let code_$tm = cv
 end
 let code_a = code_27.5n
-let code_b = code_43.5n
+let code_b = code_47.5n
 let code_c = code_175n
 print code_a code_b code_c
 let expect = vector(31)

@@ -8,8 +8,8 @@
 //     after an edge). therm is sampled with the same window.
 //
 //   Normal conversion (scan_en = 0). Word W = therm sampled at edge En (therm[0] = t1, the lowest
-//     threshold). code = number of ones in W (0..31) is valid after edge E(n+2) and stays until E(n+3):
-//     latency 2 cycles (E(n+1) registers the word half sorted, E(n+2) the code).
+//     threshold). code = number of ones in W (0..31) is valid after edge E(n+3) and stays until E(n+4):
+//     latency 3 cycles (E(n+1) and E(n+2) register the word partly sorted, E(n+3) the code).
 //     The count of ones equals the thermometer code for a clean word. It is bubble tolerant: a word
 //     with bubbles is counted off by at most the number of bits that are wrong, wherever they are (no
 //     gross error as in a one-hot ROM encoder), and the usual flash bubble, a 0 just below the edge
@@ -23,7 +23,7 @@
 //     edge at which scan_en = 1 (other than Ec). code keeps converting in test mode (its pipeline is not
 //     stopped), so the analog part sees the same load.
 //     At the first edge with scan_en = 0 the mode ends: scan_out = 0 after it, and the next edge with
-//     scan_en = 1 starts a new capture. Normal conversion never stops, so code is valid 2 cycles after
+//     scan_en = 1 starts a new capture. Normal conversion never stops, so code is valid 3 cycles after
 //     any edge, test mode or not.
 //
 // Synthesisable SystemVerilog (Yosys / OpenROAD flow on sky130_fd_sc_hd at a 4.0 ns clock).
@@ -42,47 +42,61 @@ module fosca_encoder (
   // The count of ones is taken by sorting the word: a sorter of AND (the lesser) and OR (the greater) gates
   // moves every one to the top, leaving a clean thermometer whose edge is the count. Its gates are two-input,
   // one gate a level, with no carry chain. It is a bitonic sorter of 32 bits (the word and one 0): 15 levels,
-  // 10 in stage 1 (sorted runs of 16, alternately rising and falling) and the last merge of 5 levels in stage 2,
-  // with the thermometer-to-binary read-out.
+  // 7 in stage 1, 7 in stage 2, and the last with the thermometer-to-binary read-out in stage 3. With the sorter's
+  // 10 levels in stage 1 and the last 5 with the read-out in stage 2 (latency 2), the flow left -0.80 ns of setup
+  // slack at the slow Liberty corner in stage 2 (docs/failures.md, "Encoder stage 2 over 4.0 ns at the slow
+  // corner"); the architecture allows a latency of 3.
 
   // Stage 0: input register (the flash latches' outputs are settled >= 1 ns before clk rises).
   logic [30:0] w_q;
-  // Stage 1: the word (and a 0 in bit 31) sorted into two runs of 16, one rising and one falling.
+  // Stage 1: the word (and a 0 in bit 31) after the sorter's levels 1 to 7.
   logic [31:0] h_q;
-  // Stage 2: the code.
+  // Stage 2: after levels 8 to 14.
+  logic [31:0] g_q;
+  // Stage 3: the code.
   logic [4:0]  code_q;
   // Scan: 31-bit shift register, and the mode flag (scan_en at the last edge: 1 = a capture has been taken).
   logic [30:0] sr_q;
   logic        shifting_q;
 
-  // The bitonic sorter's levels for run lengths k_lo..k_hi (powers of two): at each level, the pair (i, i ^ j)
-  // is put in order, rising where bit k of i is 0 and falling where it is 1 (a rising run ends with its ones).
-  function automatic logic [31:0] bitonic(input logic [31:0] v, input int k_lo, input int k_hi);
+  // The bitonic sorter's levels l_lo..l_hi, counted from 1 over the run lengths k = 2, 4, ..., 32 and, in each,
+  // the distances j = k/2, ..., 1 (15 levels): at each level, the pair (i, i ^ j) is put in order, rising where
+  // bit k of i is 0 and falling where it is 1 (a rising run ends with its ones).
+  function automatic logic [31:0] bitonic(input logic [31:0] v, input int l_lo, input int l_hi);
     logic [31:0] x;
     logic a, b;
+    int level;
     x = v;
-    for (int k = k_lo; k <= k_hi; k = k * 2)
-      for (int j = k / 2; j > 0; j = j / 2)
-        for (int i = 0; i < 32; i++)
-          if ((i ^ j) > i) begin
-            a = x[i];
-            b = x[i ^ j];
-            if ((i & k) == 0) begin x[i] = a & b; x[i ^ j] = a | b; end
-            else              begin x[i] = a | b; x[i ^ j] = a & b; end
-          end
+    level = 0;
+    for (int k = 2; k <= 32; k = k * 2)
+      for (int j = k / 2; j > 0; j = j / 2) begin
+        level++;
+        if (level >= l_lo && level <= l_hi)
+          for (int i = 0; i < 32; i++)
+            if ((i ^ j) > i) begin
+              a = x[i];
+              b = x[i ^ j];
+              if ((i & k) == 0) begin x[i] = a & b; x[i ^ j] = a | b; end
+              else              begin x[i] = a | b; x[i ^ j] = a & b; end
+            end
+      end
     return x;
   endfunction
 
-  // Stage 1 logic: runs of 2, 4, 8 and 16 (levels 1 to 10).
+  // Stage 1 logic: runs of 2, 4 and 8, and the first level of the runs of 16 (levels 1 to 7).
   logic [31:0] h_d;
-  assign h_d = bitonic({1'b0, w_q}, 2, 16);
+  assign h_d = bitonic({1'b0, w_q}, 1, 7);
 
-  // Stage 2 logic: the last merge (levels 11 to 15) leaves the ones at the top: t[i] = 1 when the count exceeds i.
+  // Stage 2 logic: the rest of the runs of 16 and the first four levels of the last merge (levels 8 to 14).
+  logic [31:0] g_d;
+  assign g_d = bitonic(h_q, 8, 14);
+
+  // Stage 3 logic: the last level (15) leaves the ones at the top: t[i] = 1 when the count exceeds i.
   // Bit m of the count is 1 when the count lies in [lo, lo + 2^m) for some lo = 2^m, 3 x 2^m, ... (t[lo - 1] set
   // and t[lo + 2^m - 1] clear; t[31] is always clear, as the word has 31 bits).
   logic [31:0] sorted, t;
   logic [4:0]  code_d;
-  assign sorted = bitonic(h_q, 32, 32);
+  assign sorted = bitonic(g_q, 15, 15);
   always_comb begin
     for (int i = 0; i < 32; i++) t[i] = sorted[31 - i];
     for (int m = 0; m < 5; m++) begin
@@ -96,10 +110,12 @@ module fosca_encoder (
     if (!rst_n) begin
       w_q    <= '0;
       h_q    <= '0;
+      g_q    <= '0;
       code_q <= '0;
     end else begin
       w_q    <= therm;
       h_q    <= h_d;
+      g_q    <= g_d;
       code_q <= code_d;
     end
   end

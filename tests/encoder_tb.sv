@@ -2,7 +2,7 @@
 // testbench runs on the RTL (rtl/fosca_encoder.sv) and on the hardened gate-level netlist (the encoder bench).
 //
 // A contract model beside the design gives, for every clock edge, what code and scan_out must show after it:
-//   code after edge E(n) = number of ones in the word sampled at E(n-2) (words before reset release count as 0);
+//   code after edge E(n) = number of ones in the word sampled at E(n-3) (words before reset release count as 0);
 //   scan: at Ec (first edge with scan_en = 1 after an edge with scan_en = 0, or after reset) the word sampled at Ec
 //   is captured; scan_out shows W[0] after Ec, W[i] after E(c+i), 0 after E(c+31) and on; 0 after any edge with
 //   scan_en = 0; code keeps converting throughout.
@@ -24,7 +24,7 @@ module encoder_tb;
   always #2 clk = ~clk;   // 250 MHz
 
   // Contract model state.
-  logic [30:0] m_w1 = '0, m_w2 = '0;   // words sampled one and two edges ago
+  logic [30:0] m_w1 = '0, m_w2 = '0, m_w3 = '0;   // words sampled one, two and three edges ago
   logic [30:0] m_cap = '0;             // captured word
   int          m_idx = 0;              // bit shown after this edge (scan)
   bit          m_mode = 0;             // a capture has been taken and scan_en stayed 1
@@ -61,12 +61,15 @@ module encoder_tb;
   // both outputs checked 1 ns after the edge.
   task automatic cycle(input logic [30:0] w, input bit s, input string what);
     logic [4:0] exp_code;
+    logic [30:0] check_word;
     bit exp_scan;
     @(negedge clk);
     therm = w;
     scan_en = s;
     @(posedge clk);
-    exp_code = ones(m_w2);
+    exp_code = ones(m_w3);
+    check_word = m_w3;
+    m_w3 = m_w2;
     m_w2 = m_w1;
     m_w1 = w;
     if (s) begin
@@ -78,13 +81,13 @@ module encoder_tb;
       exp_scan = 1'b0;
     end
     #1;
-    check(code === exp_code, $sformatf("%s: code %b, expected %0d (word %b)", what, code, exp_code, m_w2));
+    check(code === exp_code, $sformatf("%s: code %b, expected %0d (word %b)", what, code, exp_code, check_word));
     check(scan_out === exp_scan, $sformatf("%s: scan_out %b, expected %b (scan bit %0d)", what, scan_out,
                                            exp_scan, m_idx));
   endtask
 
   task automatic model_reset();
-    m_w1 = '0; m_w2 = '0; m_cap = '0; m_idx = 0; m_mode = 0;
+    m_w1 = '0; m_w2 = '0; m_w3 = '0; m_cap = '0; m_idx = 0; m_mode = 0;
   endtask
 
   // A capture of word w, then `n` more edges in test mode while other words arrive (they must not enter).
@@ -161,6 +164,7 @@ module encoder_tb;
     // After release: code counts from the zero words, test mode off, so scan_en = 1 captures at the first edge.
     capture(31'h0F0F_0F0F, 31, "scan H after reset release");
     for (int k = 31; k >= 0; k--) cycle(thermo(k), 1'b0, $sformatf("clean code %0d after reset", k));
+    cycle('0, 1'b0, "flush");
     cycle('0, 1'b0, "flush");
     cycle('0, 1'b0, "flush");
 
