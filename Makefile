@@ -5,6 +5,7 @@
 #   make test                    what CI runs: signoff, the project's Python tests, the pending list
 #   make layout                  draws the preamplifier array in Magic: build/layout/fosca_array.gds
 #   make lvs                     signoff's drc, lvs and pex of the drawn array (signoff/fosca_array.toml)
+#   make flow                    the encoder hardened by the OpenROAD flow (build/flow): slacks, DRC, power
 CORNER ?= tt
 TEMP ?= 27
 SEEDS ?= 10
@@ -19,6 +20,7 @@ SIGNOFF_SIM := build/signoff/fosca_flash.sim
 .PHONY: sim mc scan test cosim core pytest signoff pending clean layout lvs
 
 -include mk/encoder.mk
+-include mk/flow.mk
 
 core: cells/fosca_core.spice
 cells/fosca_core.spice: scripts/gen_core.py
