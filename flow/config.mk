@@ -10,11 +10,10 @@ export SDC_FILE      = $(FOSCA_FLOW_DIR)/fosca_encoder.sdc
 # Yosys reads the SystemVerilog with its built-in slang front end.
 export SYNTH_HDL_FRONTEND = slang
 
-# Yosys's ABC maps with the typical Liberty, to a delay target in ps. The flow reads the target from the SDC's
-# -period, which this SDC gives as $period: the flow's clock_period.txt came out empty, so ABC had no target and
-# its mapping (an or4_4 of 1.15 ns at the slow corner in stage 2) left -0.81 ns of setup slack after the clock
-# tree's repair. The target is given here: 2000 ps at the typical corner, half the period, leaves the slow corner's
-# slower gates room in 4.0 ns.
+# Yosys's ABC maps with the typical Liberty, to a delay target in ps that the flow reads from the SDC's -period;
+# this SDC gives it as $period, and the flow's clock_period.txt came out empty (no target). The target is given
+# here, half the period. In the two-stage encoder it did not change the mapping: the same stage-2 path (an or4_4 of
+# 1.15 ns at the slow corner) and -0.80 ns of setup slack with and without it; the third pipeline stage closed it.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 
 # Timed and repaired at the kit's slow and fast Liberty corners (the corners the project's timing is judged at):
@@ -27,8 +26,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 130 registers and a 32-bit sorter, 5,400 um2 after synthesis: on a 90 x 90 um core it filled 90 % after
-# timing repair and the clock tree's detailed placement failed (DPL-0036); placed loosely so that routing is easy.
+# 132 registers and a 32-bit sorter, 5,980 um2 after synthesis. On a 90 x 90 um core the two-stage encoder filled
+# 90 % after timing repair and the clock tree's detailed placement failed (DPL-0036); on this 130 x 130 um core the
+# final design is 46 % (7,679 um2), placed loosely so that routing is easy.
 export DIE_AREA       = 0 0 150 150
 export CORE_AREA      = 10 10 140 140
 export PLACE_DENSITY  = 0.55

@@ -13,7 +13,7 @@ the array's extraction it says so.
 | vip, vin | 0.8 V p-p differential at 0.5 V common mode, from 50 ohm a side (LSB 25 mV) |
 | vrefp, vrefn | 0.7125 V, 0.2875 V from the chip's reference buffer (17 x 25 mV) |
 | clk | 250 MHz, 0 to vdd, 40-60 % duty; only its rising edge is used |
-| code[4:0], scan_out | the encoder's outputs (sky130_fd_sc_hd logic, latency 3 clock periods) |
+| code[4:0], scan_out | the encoder's outputs (sky130_fd_sc_hd logic); code 4 clock periods after its sample by design: 1 to the encoder's input register and the encoder's 3 stages (the sim bench measured 3 with the earlier two-stage encoder and has not been rerun) |
 | scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
 | vdd, vss | 1.71-1.89 V |
 

@@ -134,6 +134,35 @@ encoder's Icarus self-check, run while the blocks were designed.
   bits to bit n mod 32 (clk landed on bit 1 with t30). Fix: one d_cosim input list split by the wrapper over two
   ports of at most 32 bits (ctl[2:0], therm[30:0]) and one output port (dout[5:0]); benches/fosca_encoder_cosim.sv.
 
+## Encoder hardened (rtl/fosca_encoder.sv, flow/)
+
+Figures from the OpenROAD flow (benches/flow.py in build/flow, sky130hd, 4.0 ns, CORNERS slow fast), run while the
+encoder was hardened; each run's slacks from its own final report with extracted parasitics.
+
+- **The clock tree's detailed placement failed (DPL-0036).** On a 90 x 90 um core the two-stage encoder filled
+  90 % after timing repair. Fix: a 130 x 130 um core (46 % in the final design).
+- **Hold and removal with inputs that may change at the clock edge.** With therm, scan_en and rst_n given a
+  minimum input delay of 0, rst_n's removal missed by 0.34 ns at placement (the slow corner's removal time of
+  0.72 ns) and the hold repair after the clock tree made no move on -0.96 ns. Cause: the constraint, not the
+  circuit: therm changes no earlier than lclk rises (D1 = 1.3-1.5 ns after clk, architecture "Clock schedule"),
+  and the benches change scan_en and rst_n 2 ns after an edge. Fix: a window from 1.0 ns after an edge to
+  1.0 ns before the next for all three, written into the encoder's contract.
+- **Scan capture through two gates and a fan-out of 31 on scan_en.** therm reached the scan register through a
+  multiplexer and the mode logic: -0.54 ns of setup slack at placement (slow). Fix: the scan register loads therm
+  at every edge until the mode flag (scan_en registered) freezes it; therm meets one multiplexer selected by a
+  register, scan_en none. The same contract, the same testbench.
+- **Encoder stage 2 over 4.0 ns at the slow corner.** With the sorter's 10 levels in stage 1 and its last 5 with the
+  read-out in stage 2, the final report gave -0.80 ns of setup slack at the slow corner (h_q to code[0]: a
+  dfrtp_1 clock-to-output of 0.77 ns and an or4_4 of 1.15 ns), the same with an ABC delay target of 2000 ps.
+  Fix: three stages (levels 1-7, 8-14, the last with the read-out), latency 3, which the architecture allows:
+  +0.2125 ns at the slow corner, hold +0.2485 ns at the fast, 0 DRC violations (190 s).
+- **Open: rst_n's removal at the slow corner, -0.047 ns** in the same run (the hold row is judged at the fast
+  corner, +0.2485 ns). The flow's hold repair did not move it.
+- **Open: encoder power 3.94 mW at the fast corner (2.70 mW at the slow)** against the architecture's 1 mW, in
+  the same run, with OpenSTA's default switching activity: sequential 44 %, clock 42 %, logic 14 % (the two-stage
+  encoder gave 3.24 mW). 132 registers clocked at 250 MHz; the scan register now loads at every edge in normal
+  mode. Not a row; the converter's power row is the analog part's.
+
 ## Preamplifier array (fosca_preamp, fosca_array)
 
 Figures from benches/array.sp (the real ladder and bias, held inputs from ideal sources that follow the
