@@ -2,6 +2,7 @@
 #   make sim CORNER=tt TEMP=27   whole converter as transistors (encoder cosimulated): codes, DNL, INL, SNDR, power
 #   make mc SEEDS=10 CORNER=tt   every trip point of each fixed mismatch seed
 #   make scan VIN=0.12           the 31-bit thermometer word shifted out at that differential input (volts)
+#   make model CORNER=tt         the real-number model from block runs at that corner: SNDR against input frequency
 #   make test                    what CI runs: signoff, the project's Python tests, the pending list
 #   make layout                  draws the preamplifier array in Magic: build/layout/fosca_array.gds
 #   make lvs                     signoff's drc, lvs and pex of the drawn array (signoff/fosca_array.toml)
@@ -19,6 +20,7 @@ SIGNOFF_SIM := build/signoff/fosca_flash.sim
 .PHONY: sim mc scan test cosim core pytest signoff pending clean layout lvs
 
 -include mk/encoder.mk
+-include mk/model.mk
 
 core: cells/fosca_core.spice
 cells/fosca_core.spice: scripts/gen_core.py

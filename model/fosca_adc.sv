@@ -107,6 +107,8 @@ module fosca_adc (
     real x, r, e;
     #(H_PS);
     x = vin;
+    v2 = v1;                                 // shift the history before the step, so that after it v, v1 and v2
+    v1 = v;                                  // are the hold node at this step and one and two steps before
     if (tracking) begin
       if (th_tau_s <= 0.0) begin
         v = x;                               // ideal T/H: the hold node is the input
@@ -116,8 +118,6 @@ module fosca_adc (
         v = x - r * th_tau_s + (v - x_last + r * th_tau_s) * e;
       end
     end
-    v2 = v1;
-    v1 = v;
     x_last = x;
   end
 
@@ -129,7 +129,7 @@ module fosca_adc (
     int ones;
     // The track step at this instant has run (the integrator steps on the same grid and clk rises on it
     // half a step later: see the testbench), so v, v1, v2 are the hold node's last three points.
-    slope = (v - v1) / H;
+    slope = (3.0 * v - 4.0 * v1 + v2) / (2.0 * H);     // second-order backward difference: the slope at the instant
     curve = (v - 2.0 * v1 + v2) / (H * H);
     u = v / FULL_SCALE;
     held = v - u * u * (th_d1_s * slope + th_d2_s2 * curve);

@@ -1,9 +1,11 @@
 """Gathers what a `signoff sim` run of a bench left, for the Makefile's targets.
 
-usage: python3 scripts/collect.py sim|mc|scan RUNS_FOLDER OUT_FOLDER
+usage: python3 scripts/collect.py sim|mc|scan|model RUNS_FOLDER OUT_FOLDER
   sim:  copies codes.csv and the figures of each run into OUT_FOLDER and prints the figures
   mc:   prints every trip point of each seed (one column a seed) and writes OUT_FOLDER/trips.csv
   scan: prints the shifted-out 31-bit word (t1 first) and the latch outputs at the capture edge
+  model: prints the model's SNDR against input frequency of each run (its sndr.csv), its SNDR on the sim bench's
+        stimulus and the block parameters it used; copies sndr.csv, model_params.txt and the figures into OUT_FOLDER
 A run folder that is missing, or a run without its figures, is an error (exit 1), never an empty table.
 """
 import csv
@@ -97,7 +99,38 @@ def scan(folder, out):
               f"ones = {v['ones']}, code_in = {v['code_in']}")
 
 
+def model(folder, out):
+    for log in runs(folder, "command.log"):
+        point = os.path.basename(os.path.dirname(log))
+        table = os.path.join(os.path.dirname(log), "sndr.csv")
+        v = figures(log)
+        if not os.path.isfile(table) or "sndr_sim_stimulus_db" not in v:
+            sys.exit(f"collect: the model run {point} left no sndr.csv or printed no sndr_sim_stimulus_db: it did not "
+                     f"finish; see {log}")
+        with open(table) as f:
+            rows = list(csv.DictReader(f))
+        if not rows:
+            sys.exit(f"collect: the model run {point} wrote an empty sndr.csv; see {log}")
+        target = os.path.join(out, point)
+        os.makedirs(target, exist_ok=True)
+        for name in ("sndr.csv", "model_params.txt"):
+            shutil.copy(os.path.join(os.path.dirname(log), name), target)
+        with open(os.path.join(target, "figures.txt"), "w") as f:
+            for name, value in v.items():
+                f.write(f"{name} = {value}\n")
+        standin = " (core blocks: the nominal stand-in)" if v.get("core_blocks_standin") == "1" else ""
+        print(f"model {point}{standin}: SNDR at -0.5 dBFS, 1024 coherent samples at 250 MS/s")
+        print("  fin (MHz)   SNDR (dB)")
+        for row in rows:
+            print(f"  {float(row['fin_mhz']):9.3f}   {float(row['sndr_db']):9.2f}")
+        print(f"  sim bench's stimulus (121.09 MHz, 64 samples): {float(v['sndr_sim_stimulus_db']):.2f} dB")
+        print(f"  T/H: f3db {v.get('th_f3db_ghz')} GHz, HD3 {v.get('th_hd3_60_dbc')} / {v.get('th_hd3_120_dbc')} dBc "
+              f"at {v.get('th_f60_mhz')} / {v.get('th_f120_mhz')} MHz; settle_frac {v.get('settle_frac')}; "
+              f"noise {v.get('noise_mv')} mV rms; model DNL {v.get('model_dnl_lsb')} LSB")
+        print(f"  written to {target}/ (sndr.csv, model_params.txt, figures.txt)")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("sim", "mc", "scan"):
+    if len(sys.argv) != 4 or sys.argv[1] not in ("sim", "mc", "scan", "model"):
         sys.exit(__doc__)
-    {"sim": sim, "mc": mc, "scan": scan}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"sim": sim, "mc": mc, "scan": scan, "model": model}[sys.argv[1]](sys.argv[2], sys.argv[3])

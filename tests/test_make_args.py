@@ -19,6 +19,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
     (["mc", "SEEDS=x"], "SEEDS"),
     (["mc", "SEEDS=1"], "SEEDS"),
     (["mc", "CORNER=TT"], "CORNER"),
+    (["model", "CORNER=nokit"], "CORNER"),
+    (["model", "CORNER="], "CORNER"),
 ])
 def test_bad_arguments_are_refused(args, word):
     done = subprocess.run(["make", "-s", *args, "SIGNOFF_SIM=/nonexistent"], cwd=ROOT, capture_output=True, text=True,

@@ -63,3 +63,63 @@ def test_third_order_term_vanishes_at_dc(tmp_path):
     params |= {"th_tau_s": 150e-12, "th_d1_s": 2e-11, "th_d2_s2": 1e-20, "th_track_s": 1.9e-9, "settle_frac": 0.003}
     trips = fosca_model.thresholds(params, str(tmp_path))
     assert max(abs(t - i) for t, i in zip(trips, IDEAL)) <= 0.03e-3
+
+
+@pytest.mark.parametrize("d1, d2", [(20e-12, 0.0), (0.0, 4e-20)])
+def test_third_order_term_gives_the_hd3_the_bench_fits(tmp_path, d1, d2):
+    """On a full-scale sine the held values' HD3 is (1/4) sqrt((th_d1_s w)^2 + (th_d2_s2 w^2)^2) (fosca_adc.sv), the
+    relation the model bench inverts to set both terms from the T/H's measured HD3."""
+    fin = fosca_model.coherent(117e6, 256)
+    cycles = int(round(fin * 256 / fosca_model.FS_HZ))
+    params = ideal_params() | {"th_d1_s": d1, "th_d2_s2": d2}
+    _, held, _ = fosca_model.run(params, str(tmp_path), {"kind": 1, "samples": 256, "settle": 4, "amplitude_v": 0.4,
+                                                         "freq_hz": fin, "phase_rad": 0.3, "offset_v": 0.0}, "hd3")
+    measured = bench_module().hd3_dbc(held, cycles)         # the bench's own reading (third harmonic folded)
+    w = 2 * math.pi * fin
+    expected = 20 * math.log10(math.hypot(d1 * w, d2 * w * w) / 4)
+    assert abs(measured - expected) < 0.5
+
+
+# ------------------------------------------------------------------------------------------------------------
+# The model bench (benches/model.py): its fit and its refusals, without a simulator.
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "..", "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_fit_recovers_both_third_order_terms():
+    bench = bench_module()
+    f1, f2 = 54.6875e6, 117.1875e6
+    d1, d2 = 15e-12, 4e-21
+
+    def hd3(f):
+        w = 2 * math.pi * f
+        return 20 * math.log10(math.sqrt((d1 * w) ** 2 + (d2 * w * w) ** 2) / 4)
+    got1, got2 = bench.fit_third_order(hd3(f1), hd3(f2), f1, f2)
+    assert got1 == pytest.approx(d1, rel=1e-6) and got2 == pytest.approx(d2, rel=1e-6)
+    # HD3 6 dB an octave: the first term alone
+    got1, got2 = bench.fit_third_order(-54.0, -54.0 + 20 * math.log10(f2 / f1), f1, f2)
+    w2 = 2 * math.pi * f2
+    assert got1 > 0 and got2 * w2 * w2 < 1e-6 * got1 * w2
+
+
+def test_bench_refuses_a_core_run_with_a_crossing_not_found():
+    bench = bench_module()
+    core = {"crossing_v": list(IDEAL), "gain": [4.2] * 31, "latch_offset_v": [0.0] * 31, "fingerprint_v": [0.0] * 31}
+    assert bench.checked_core(core) is core
+    core["crossing_v"][4] = math.nan
+    with pytest.raises(SystemExit, match="crossing_v at latch"):
+        bench.checked_core(core)
+
+
+def test_bench_outside_signoff_fails_plainly(tmp_path):
+    """Run by hand without signoff's variables, the bench stops at once with one line and a non-zero exit."""
+    import subprocess
+    environ = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "model.py")], cwd=str(tmp_path),
+                          env=environ, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_VDD is not set" in done.stderr

@@ -43,6 +43,8 @@ MAGIC = "magic -dnull -noconsole -rcfile"
     (["sim", "CORNER=ss", "TEMP=-40"], ["signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
     (["mc", "SEEDS=10"], ["signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
     (["scan", "VIN=0.12"], ["signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
+    (["model"], ["signoff sim signoff/fosca_flash.toml model --corner tt --samples 0"]),
+    (["model", "CORNER=ss"], ["signoff sim signoff/fosca_flash.toml model --corner ss --samples 0"]),
     (["layout"], [MAGIC]),
     (["lvs"], [MAGIC, "signoff run signoff/fosca_array.toml --only drc,lvs,pex"]),
 ])
