@@ -1,25 +1,30 @@
 #!/usr/bin/env python3
-"""sim bench, post: codes, DNL, INL and missing codes from the ramp; SNDR and code errors on the sine.
+"""sim bench, post: codes, DNL, INL and missing codes from the two ramp halves; SNDR and code errors on the sine.
 
-Reads sim.txt from the run folder ($SIGNOFF_DIR, or the folder given as the first argument): columns of
-(time, value) pairs for clk, phs, vid, c0..c4 as benches/sim.sp writes them.
+Reads the three runs of benches/sim.py from the bench's folder ($SIGNOFF_DIR, or the folder given as the first
+argument): RUN/sim.txt for RUN in ramp_lo, ramp_hi, sine, each in columns of (time, value) pairs for clk, phs, vid,
+c0..c4 as the template of benches/sim.py writes them, and sine/run.log for the sine run's power_mw.
   - sampling instants: each fall of phs (the T/H's hold starts) after the clock starts;
   - codes: the five code bits read 2 ns after each clk rise (the encoder registers on clk rise);
   - latency: the shift (0..6 clock periods) between a sample and its code that best matches the ideal
-    quantization of the ramp; printed;
-  - ramp: samples whose instants lie inside the ramp window; DNL and INL from the code histogram
-    (end codes 0 and 31 dropped), missing codes = codes that never occur (ends included);
-  - sine: the 64 samples of the coherent window (31 cycles); SNDR of the codes;
+    quantization of the ramp, found on each ramp half on its own; the two must agree (else exit 1). The sine's
+    codes are aligned by it;
+  - ramp: the samples of each half whose instants lie inside its ramp window (E4 to E4 + 68 periods; 68 a half),
+    both halves together: DNL and INL from the code histogram (end codes 0 and 31 dropped), missing codes = codes
+    that never occur (ends included), the mean code error against the ideal quantization;
+  - sine: the 64 samples of the coherent window (31 cycles); SNDR, ENOB and HD3 of the codes;
   - aperture delay: the converter's own sampling instant against phs's fall. A sine of the known frequency is
     fitted to the sine's codes (each code at the middle of its interval; least squares, with offset); its phase
     against the input's gives the delay (the held value is the input that long after phs falls: negative when the
     T/H's bandwidth makes it lag). Code errors = samples whose code differs by more than one code from the ideal
     quantization of vid at phs's fall plus that delay (code_errors); the same count at phs's fall alone is printed
     too (code_errors_at_phs).
-Writes codes.csv (instant, vid, code, ideal code) in the run folder. Prints name = number lines.
+Writes codes.csv (run, instant, vid, code, ideal code, window) in the folder. Prints name = number lines. A missing
+file, an unparsed value, latencies that disagree or a window short of its samples exit non-zero.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -30,23 +35,29 @@ import adc_metrics  # noqa: E402
 
 T0, PER = 400e-9, 4e-9
 NRAMP, NSETTLE, NSINE, CYCLES = 136, 8, 64, 31
-TR0 = T0 + 4 * PER
-TR1 = TR0 + NRAMP * PER
-TS0 = TR1 + NSETTLE * PER
-FIN = 121.09375e6          # the deck's sine: vid = AMP sin(2 pi FIN (t - TR1))
+NHALF = NRAMP // 2          # periods (and samples) of each ramp half
+TR0 = T0 + 4 * PER          # E4: each ramp half and the sine start here, in their own runs
+TS0 = TR0 + NSETTLE * PER   # the sine run's first sample of the coherent window
+FIN = 121.09375e6           # the sine run: vid = AMP sin(2 pi FIN (t - TR0))
 LSB = 0.025
+LAGS = range(0, 7)
+RUNS = ("ramp_lo", "ramp_hi", "sine")
 
 
-def aperture_delay(instants, codes):
+class PostError(Exception):
+    """A run whose data cannot give its figures: the bench fails."""
+
+
+def aperture_delay(instants, codes, t_start=TR0):
     """The delay from the sampling instants (phs's falls) at which the input matches the codes best: a sine of
-    frequency FIN fitted to the codes (code c stands for the middle of its interval, (c - 15.5) LSB), its phase
-    against the input's. Wrapped into +-half the input's period."""
+    frequency FIN, starting at t_start, fitted to the codes (code c stands for the middle of its interval,
+    (c - 15.5) LSB), its phase against the input's. Wrapped into +-half the input's period."""
     w = 2 * math.pi * FIN
     x = (np.asarray(codes, dtype=float) - 15.5) * LSB
     basis = np.column_stack([np.sin(w * instants), np.cos(w * instants), np.ones(len(instants))])
     (a, b, _), *_ = np.linalg.lstsq(basis, x, rcond=None)
-    phase = math.atan2(b, a)                   # codes ~ R sin(w t + phase); input at t + tau: sin(w (t + tau - TR1))
-    tau = phase / w + TR1
+    phase = math.atan2(b, a)                   # codes ~ R sin(w t + phase); input at t + tau: sin(w (t + tau - t_start))
+    tau = phase / w + t_start
     half = 0.5 / FIN
     return (tau + half) % (2 * half) - half
 
@@ -59,9 +70,17 @@ def edges(t, v, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = np.loadtxt(os.path.join(folder, "sim.txt"))
+def read_run(path):
+    """One run's sim.txt: the waveforms, the sampling instants, vid at them, the codes read after each clk rise and
+    their ideal quantization."""
+    if not os.path.isfile(path):
+        raise PostError(f"no {path}: the run wrote no waveforms")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as err:
+        raise PostError(f"{path} does not parse: {err}") from err
+    if data.ndim != 2 or data.shape[1] < 16 or data.shape[0] < 100:
+        raise PostError(f"{path} holds {data.shape} values, not the 16 columns of a run")
     t = data[:, 0]
     clk, phs, vid = data[:, 1], data[:, 3], data[:, 5]
     bits = [data[:, 7 + 2 * b] for b in range(5)]
@@ -79,49 +98,136 @@ def main():
     for b in range(5):
         codes += (np.interp(read_at, t, bits[b]) > vdd / 2).astype(int) << b
     ideal = adc_metrics.quantize(vid_at, adc_metrics.ideal_trips())
-    ramp = np.nonzero((instants >= TR0) & (instants <= TR1))[0]
+    return {"t": t, "vid": vid, "instants": instants, "vid_at": vid_at, "codes": codes, "ideal": ideal}
+
+
+def ramp_window(run):
+    """Indices of a half's samples inside its ramp window: E4 to E4 + NHALF periods."""
+    s = run["instants"]
+    return np.nonzero((s >= TR0) & (s <= TR0 + NHALF * PER))[0]
+
+
+def sine_window(run):
+    return np.nonzero(run["instants"] >= TS0 - 0.5 * PER)[0][:NSINE]
+
+
+def find_latency(run, window):
+    """The shift (clock periods) between a sample and its code that matches the ideal quantization best."""
     best, latency = None, None
-    for lag in range(0, 7):
-        idx = ramp[ramp + lag < len(codes)]
+    codes, ideal = run["codes"], run["ideal"]
+    for lag in LAGS:
+        idx = window[window + lag < len(codes)]
+        if idx.size == 0:
+            continue
         err = np.mean(np.abs(codes[idx + lag] - ideal[idx]))
         if best is None or err < best:
             best, latency = err, lag
+    if latency is None:
+        raise PostError("no code of the ramp was read: no latency")
+    return latency
+
+
+def align(run, latency):
+    """Each sample's code, latency periods later (-1 where the run ended before it)."""
+    n = len(run["instants"])
     aligned = np.full(n, -1)
-    ok = np.arange(n) + latency < len(codes)
-    aligned[ok] = codes[np.arange(n)[ok] + latency]
-    ramp_codes = aligned[ramp]
-    ramp_codes = ramp_codes[ramp_codes >= 0]
+    ok = np.arange(n) + latency < len(run["codes"])
+    aligned[ok] = run["codes"][np.arange(n)[ok] + latency]
+    return aligned
+
+
+def figures_of(runs):
+    """Figures of the three runs (dict RUN -> read_run's dict). Returns (figures, rows of codes.csv, histogram)."""
+    windows = {name: ramp_window(runs[name]) for name in ("ramp_lo", "ramp_hi")}
+    latencies = {name: find_latency(runs[name], windows[name]) for name in windows}
+    if latencies["ramp_lo"] != latencies["ramp_hi"]:
+        raise PostError(f"the ramp halves disagree on the encoder's latency: {latencies['ramp_lo']} periods on the "
+                        f"low half, {latencies['ramp_hi']} on the high half")
+    latency = latencies["ramp_lo"]
+    aligned = {name: align(run, latency) for name, run in runs.items()}
+    ramp_codes, ramp_ideal = [], []
+    for name, window in windows.items():
+        codes = aligned[name][window]
+        if window.size != NHALF or np.any(codes < 0):
+            raise PostError(f"{name}: the ramp window holds {np.count_nonzero(codes >= 0)} coded samples, not {NHALF}")
+        ramp_codes.append(codes)
+        ramp_ideal.append(runs[name]["ideal"][window])
+    ramp_codes, ramp_ideal = np.concatenate(ramp_codes), np.concatenate(ramp_ideal)
     hist = adc_metrics.histogram_figures(ramp_codes)
-    sine = np.nonzero(instants >= TS0 - 0.5 * PER)[0][:NSINE]
+    sine_run = runs["sine"]
+    sine = sine_window(sine_run)
+    if len(sine) != NSINE or np.any(aligned["sine"][sine] < 0):
+        raise PostError(f"the sine window holds {np.count_nonzero(aligned['sine'][sine] >= 0)} aligned samples, "
+                        f"not {NSINE}")
+    codes = aligned["sine"][sine]
+    spec = adc_metrics.spectrum_figures(codes.astype(float), CYCLES)
+    at_phs = np.abs(codes - sine_run["ideal"][sine])
+    tau = aperture_delay(sine_run["instants"][sine], codes)
+    ideal_tau = adc_metrics.quantize(np.interp(sine_run["instants"][sine] + tau, sine_run["t"], sine_run["vid"]),
+                                     adc_metrics.ideal_trips())
+    errors = np.abs(codes - ideal_tau)
     figures = {"latency_cycles": latency, "ramp_samples": len(ramp_codes), "missing_codes": hist["missing_codes"],
                "dnl_lsb": hist["dnl_lsb"], "inl_lsb": hist["inl_lsb"],
-               "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ideal[ramp][: len(ramp_codes)])))}
-    if len(sine) == NSINE and np.all(aligned[sine] >= 0):
-        spec = adc_metrics.spectrum_figures(aligned[sine].astype(float), CYCLES)
-        at_phs = np.abs(aligned[sine] - ideal[sine])
-        tau = aperture_delay(instants[sine], aligned[sine])
-        ideal_tau = adc_metrics.quantize(np.interp(instants[sine] + tau, t, vid), adc_metrics.ideal_trips())
-        errors = np.abs(aligned[sine] - ideal_tau)
-        figures |= {"sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],
-                    "aperture_delay_ps": tau * 1e12,
-                    "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max()),
-                    "code_errors_at_phs": int(np.count_nonzero(at_phs > 1)), "max_code_error_at_phs": int(at_phs.max())}
-    else:
-        figures |= {"sndr_db": math.nan, "code_errors": math.nan}
-        print(f"note: the sine window holds {len(sine)} aligned samples, not {NSINE}")
-    with open(os.path.join(folder, "codes.csv"), "w") as f:
-        f.write("instant_ns,vid_v,code,ideal_code\n")
-        for i in range(n):
-            f.write(f"{instants[i] * 1e9:.4f},{vid_at[i]:.6f},{aligned[i]},{ideal[i]}\n")
+               "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ramp_ideal))),
+               "sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],
+               "aperture_delay_ps": tau * 1e12,
+               "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max()),
+               "code_errors_at_phs": int(np.count_nonzero(at_phs > 1)), "max_code_error_at_phs": int(at_phs.max())}
     for name, value in figures.items():
-        if isinstance(value, float) and math.isnan(value):
-            print(f"{name} = nan")
-        elif isinstance(value, (int, np.integer)):
+        if isinstance(value, float) and not math.isfinite(value):
+            raise PostError(f"{name} is {value}")
+    rows = []
+    for name, run in runs.items():
+        marks = np.full(len(run["instants"]), "", dtype=object)      # the window a sample is counted in, if any
+        if name == "sine":
+            marks[sine] = "sine"
+        else:
+            marks[windows[name]] = "ramp"
+        for i in range(len(run["instants"])):
+            rows.append((name, run["instants"][i] * 1e9, run["vid_at"][i], int(aligned[name][i]), int(run["ideal"][i]),
+                         marks[i]))
+    return figures, rows, np.bincount(ramp_codes, minlength=32)
+
+
+def power_from_log(path):
+    """power_mw as the sine run's ngspice printed it."""
+    if not os.path.isfile(path):
+        raise PostError(f"no {path}: the sine run left no log")
+    with open(path) as f:
+        found = re.findall(r"(?m)^\s*power_mw\s*=\s*(\S+)\s*$", f.read())
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError) as err:
+        raise PostError(f"{path} holds no power_mw = number") from err
+    if not math.isfinite(value):
+        raise PostError(f"power_mw is {value} in {path}")
+    return value
+
+
+def report(folder):
+    """Reads the three runs in folder, writes codes.csv, prints the figures. Raises PostError."""
+    runs = {name: read_run(os.path.join(folder, name, "sim.txt")) for name in RUNS}
+    figures, rows, counts = figures_of(runs)
+    figures["power_mw"] = power_from_log(os.path.join(folder, "sine", "run.log"))
+    with open(os.path.join(folder, "codes.csv"), "w") as f:
+        f.write("run,instant_ns,vid_v,code,ideal_code,window\n")
+        for name, instant, vid, code, ideal, window in rows:
+            f.write(f"{name},{instant:.4f},{vid:.6f},{code},{ideal},{window}\n")
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
             print(f"{name} = {int(value)}")
         else:
             print(f"{name} = {value:.4f}")
-    counts = np.bincount(ramp_codes, minlength=32)
-    print("note: ramp histogram, codes 0..31: " + " ".join(str(c) for c in counts))
+    print("note: ramp histogram (both halves), codes 0..31: " + " ".join(str(c) for c in counts))
+    return figures
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        report(folder)
+    except PostError as err:
+        sys.exit(f"sim post: {err}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """Gathers what a `signoff sim` run of a bench left, for the Makefile's targets.
 
 usage: python3 scripts/collect.py sim|mc|scan RUNS_FOLDER OUT_FOLDER
-  sim:  copies codes.csv and the figures of each run into OUT_FOLDER and prints the figures
+  sim:  copies codes.csv (the three runs' samples) and the figures of each corner's run into OUT_FOLDER and prints
+        the figures
   mc:   prints every trip point of each seed (one column a seed) and writes OUT_FOLDER/trips.csv
   scan: prints the shifted-out 31-bit word (t1 first) and the latch outputs at the capture edge
 A run folder that is missing, or a run without its figures, is an error (exit 1), never an empty table.
@@ -31,20 +32,17 @@ def runs(folder, log_name):
 
 def sim(folder, out):
     os.makedirs(out, exist_ok=True)
-    for log in runs(folder, "run.log"):
+    for log in runs(folder, "command.log"):
         point = os.path.basename(os.path.dirname(log))
         values = figures(log)
-        post = os.path.join(os.path.dirname(log), "post.log")
-        if os.path.exists(post):
-            values |= figures(post)
         if "power_mw" not in values or "missing_codes" not in values:
             sys.exit(f"collect: the sim run {point} printed no power or codes; see {log}")
+        source = os.path.join(os.path.dirname(log), "codes.csv")
+        if not os.path.isfile(source):
+            sys.exit(f"collect: the sim run {point} wrote no codes.csv; see {log}")
         target = os.path.join(out, point)
         os.makedirs(target, exist_ok=True)
-        for name in ("codes.csv", "sim.txt"):
-            source = os.path.join(os.path.dirname(log), name)
-            if os.path.exists(source) and name != "sim.txt":
-                shutil.copy(source, target)
+        shutil.copy(source, target)
         with open(os.path.join(target, "figures.txt"), "w") as f:
             for name, value in values.items():
                 f.write(f"{name} = {value}\n")
