@@ -4,7 +4,7 @@ run: python3 scripts/plots.py [OUT [SIM_OUT]]
 OUT is the sign-off run's folder (default build/signoff/fosca_flash), or a `signoff sim` run's folder of the
 trip bench; SIM_OUT (default OUT) the folder holding the sim bench's runs. It reads
   spec/trip/*/trips.csv   the trip points of every corner and seed        -> docs/plots/trip_dnl_inl.png
-  spec/sim/*/codes.csv    the whole converter's ramp and sine at tt       -> docs/plots/sim_codes.png
+  spec/sim/*/codes.csv    the whole converter's ramp halves and sine at tt -> docs/plots/sim_codes.png
 A missing input is an error, never an empty plot. The PNGs are generated files: rerun this after a sign-off run.
 """
 import csv
@@ -61,16 +61,24 @@ def sim_plot(out, target):
     if not files:
         sys.exit(f"plots: no codes.csv under {out}/spec/sim")
     with open(files[0]) as f:
-        rows = [row for row in csv.DictReader(f)]
-    t = np.array([float(r["instant_ns"]) for r in rows])
+        rows = [row for row in csv.DictReader(f) if row["window"]]
+    # the three runs' windows one after the other: ramp low half, ramp high half, sine
+    order = ["ramp_lo", "ramp_hi", "sine"]
+    rows.sort(key=lambda r: (order.index(r["run"]), float(r["instant_ns"])))
+    if [r for r in order if not any(row["run"] == r for row in rows)]:
+        sys.exit(f"plots: {files[0]} lacks a run's window")
     vid = np.array([float(r["vid_v"]) for r in rows])
     code = np.array([int(r["code"]) for r in rows])
+    n = np.arange(len(rows))
     fig, a = plt.subplots(figsize=(7, 3.2))
-    a.plot(t, code, ".", ms=2.5, label="code (latency aligned)")
-    a.plot(t, vid / 0.025 + 15.5, lw=0.8, label="input / LSB + 15.5")
-    a.set_xlabel("sampling instant (ns)")
+    a.plot(n, code, ".", ms=2.5, label="code (latency aligned)")
+    a.plot(n, vid / 0.025 + 15.5, lw=0.8, label="input / LSB + 15.5")
+    for j in range(1, len(rows)):
+        if rows[j]["run"] != rows[j - 1]["run"]:
+            a.axvline(j - 0.5, color="k", lw=0.6, ls=":")
+    a.set_xlabel("sample (ramp low half, ramp high half, sine: three runs)")
     a.set_ylabel("code")
-    a.set_title(f"Whole converter as transistors, ramp then 121 MHz sine ({os.path.basename(os.path.dirname(files[0]))})",
+    a.set_title(f"Whole converter as transistors, ramp and 121 MHz sine ({os.path.basename(os.path.dirname(files[0]))})",
                 fontsize=10)
     a.legend(fontsize=8, loc="lower right")
     a.grid(alpha=0.3)
