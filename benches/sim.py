@@ -17,8 +17,9 @@ on NTAIL periods past its last sample so that a code up to 6 periods late is rea
 The clock starts at t0 = 400 ns after a 5 ns supply ramp (the T/H tracks while clk is low, and the bias settles:
 281 ns to 1 % at ss); rst_n rises 2 ns after edge E1 (E_n = t0 + n x 4 ns).
 Each deck writes clk, phs (the sampling instants), vid and the five code bits (as analog nodes through dac_bridges)
-to its sim.txt; benches/sim_post.py finds the sampling instants and the codes, aligns the encoder's latency on each
-ramp half (they must agree), and prints DNL, INL and missing codes from the histogram of both halves, and SNDR,
+to its sim.txt; benches/sim_post.py finds the sampling instants and the codes, finds the encoder's latency on each
+run and on the three together (a ramp half may lie one period off, which it cannot tell from a quarter LSB of
+offset; the sine must agree), and prints DNL, INL and missing codes from the histogram of both halves, and SNDR,
 aperture delay and code errors on the sine; power_mw comes from the sine run.
 Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs), as the one-deck
 bench had them: run against the deck without them (sim at tt: 17.40 mW against 17.38, no missing code either way,

@@ -7,8 +7,10 @@ c0..c4 as the template of benches/sim.py writes them, and sine/run.log for the s
   - sampling instants: each fall of phs (the T/H's hold starts) after the clock starts;
   - codes: the five code bits read 2 ns after each clk rise (the encoder registers on clk rise);
   - latency: the shift (0..6 clock periods) between a sample and its code that best matches the ideal
-    quantization of the ramp, found on each ramp half on its own; the two must agree (else exit 1). The sine's
-    codes are aligned by it;
+    quantization (mean |code error|) of the three runs' windows together; every run's own best shift is printed
+    too. The sine's must be the same; each ramp half's, and the two halves', may differ by one period and no more
+    (else exit 1): a half of 0.25 LSB a sample cannot tell one period of latency from a quarter LSB of offset
+    (find_latency). All three runs' codes are aligned by the common shift;
   - ramp: the samples of each half whose instants lie inside its ramp window (E4 to E4 + 68 periods; 68 a half),
     both halves together: DNL and INL from the code histogram (end codes 0 and 31 dropped), missing codes = codes
     that never occur (ends included), the mean code error against the ideal quantization;
@@ -20,7 +22,7 @@ c0..c4 as the template of benches/sim.py writes them, and sine/run.log for the s
     quantization of vid at phs's fall plus that delay (code_errors); the same count at phs's fall alone is printed
     too (code_errors_at_phs).
 Writes codes.csv (run, instant, vid, code, ideal code, window) in the folder. Prints name = number lines. A missing
-file, an unparsed value, latencies that disagree or a window short of its samples exit non-zero.
+file, an unparsed value, latencies that disagree (above) or a window short of its samples exit non-zero.
 """
 import math
 import os
@@ -111,20 +113,31 @@ def sine_window(run):
     return np.nonzero(run["instants"] >= TS0 - 0.5 * PER)[0][:NSINE]
 
 
-def find_latency(run, window):
-    """The shift (clock periods) between a sample and its code that matches the ideal quantization best."""
-    best, latency = None, None
+def lag_errors(run, window):
+    """Mean |code - ideal code| over a window for each shift (clock periods) between a sample and its code; a shift
+    whose codes the run ended before is left out."""
     codes, ideal = run["codes"], run["ideal"]
-    for lag in LAGS:
-        idx = window[window + lag < len(codes)]
-        if idx.size == 0:
-            continue
-        err = np.mean(np.abs(codes[idx + lag] - ideal[idx]))
-        if best is None or err < best:
-            best, latency = err, lag
-    if latency is None:
-        raise PostError("no code of the ramp was read: no latency")
-    return latency
+    return {lag: float(np.mean(np.abs(codes[window + lag] - ideal[window])))
+            for lag in LAGS if window.size and window[-1] + lag < len(codes)}
+
+
+def find_latency(errors):
+    """The encoder's latency from the windows' lag errors (dict RUN -> lag_errors): each run's own best shift, and the
+    shift that is best for the three runs together. A ramp of 0.25 LSB a sample tells one period of latency from
+    0.25 LSB of offset only on average over its span: a half alone finds its best shift one period off wherever the
+    converter's codes sit a quarter of an LSB off on its half (a gain error does that to both halves, in opposite
+    directions). The sine, whose samples lie up to half the range apart, tells every shift from the next. Returns
+    (latency, {RUN: its own best shift})."""
+    own = {}
+    for name, table in errors.items():
+        if not table:
+            raise PostError(f"{name}: no code of its window was read: no latency")
+        own[name] = min(table, key=lambda lag: (table[lag], lag))
+    common = [lag for lag in LAGS if all(lag in table for table in errors.values())]
+    if not common:
+        raise PostError("no shift has the codes of every run's window")
+    latency = min(common, key=lambda lag: (sum(table[lag] for table in errors.values()), lag))
+    return latency, own
 
 
 def align(run, latency):
@@ -139,11 +152,16 @@ def align(run, latency):
 def figures_of(runs):
     """Figures of the three runs (dict RUN -> read_run's dict). Returns (figures, rows of codes.csv, histogram)."""
     windows = {name: ramp_window(runs[name]) for name in ("ramp_lo", "ramp_hi")}
-    latencies = {name: find_latency(runs[name], windows[name]) for name in windows}
-    if latencies["ramp_lo"] != latencies["ramp_hi"]:
-        raise PostError(f"the ramp halves disagree on the encoder's latency: {latencies['ramp_lo']} periods on the "
-                        f"low half, {latencies['ramp_hi']} on the high half")
-    latency = latencies["ramp_lo"]
+    sine_run = runs["sine"]
+    sine = sine_window(sine_run)
+    errors = {name: lag_errors(runs[name], window) for name, window in windows.items()}
+    errors["sine"] = lag_errors(sine_run, sine)
+    latency, own = find_latency(errors)
+    if (own["sine"] != latency or abs(own["ramp_lo"] - own["ramp_hi"]) > 1
+            or max(abs(own[name] - latency) for name in windows) > 1):
+        raise PostError(f"the runs disagree on the encoder's latency: best shifts {own} (periods), {latency} for the "
+                        f"three together; the sine's must be it, and a ramp half may lie one period off it (an offset "
+                        f"of 0.25 LSB), no more")
     aligned = {name: align(run, latency) for name, run in runs.items()}
     ramp_codes, ramp_ideal = [], []
     for name, window in windows.items():
@@ -154,8 +172,6 @@ def figures_of(runs):
         ramp_ideal.append(runs[name]["ideal"][window])
     ramp_codes, ramp_ideal = np.concatenate(ramp_codes), np.concatenate(ramp_ideal)
     hist = adc_metrics.histogram_figures(ramp_codes)
-    sine_run = runs["sine"]
-    sine = sine_window(sine_run)
     if len(sine) != NSINE or np.any(aligned["sine"][sine] < 0):
         raise PostError(f"the sine window holds {np.count_nonzero(aligned['sine'][sine] >= 0)} aligned samples, "
                         f"not {NSINE}")
@@ -166,7 +182,8 @@ def figures_of(runs):
     ideal_tau = adc_metrics.quantize(np.interp(sine_run["instants"][sine] + tau, sine_run["t"], sine_run["vid"]),
                                      adc_metrics.ideal_trips())
     errors = np.abs(codes - ideal_tau)
-    figures = {"latency_cycles": latency, "ramp_samples": len(ramp_codes), "missing_codes": hist["missing_codes"],
+    figures = {"latency_cycles": latency, "latency_lo_cycles": own["ramp_lo"], "latency_hi_cycles": own["ramp_hi"],
+               "latency_sine_cycles": own["sine"], "ramp_samples": len(ramp_codes), "missing_codes": hist["missing_codes"],
                "dnl_lsb": hist["dnl_lsb"], "inl_lsb": hist["inl_lsb"],
                "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ramp_ideal))),
                "sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],

@@ -1,6 +1,7 @@
 """The sim bench's post on synthetic runs (no simulation): an ideal quantizer, sampled at phs's fall and coded
 `latency` clock periods later, written as the three runs of benches/sim.py write their sim.txt. Two ramp halves must
-give the histogram of the one 136-period ramp; halves whose latencies disagree, or a run's missing file, fail."""
+give the histogram of the one 136-period ramp; runs whose latencies disagree (by more than the period a ramp half
+cannot resolve, or the sine's by any), or a run's missing file, fail."""
 import os
 import subprocess
 import sys
@@ -66,7 +67,7 @@ def test_two_halves_give_the_one_ramps_histogram(tmp_path, capsys):
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("note: ramp histogram")]
     assert printed and printed[0].split(": ")[-1] == " ".join(str(c) for c in counts)
     reference = adc_metrics.histogram_figures(expected)
-    assert figures["latency_cycles"] == 4
+    assert figures["latency_cycles"] == figures["latency_lo_cycles"] == figures["latency_hi_cycles"] == 4
     assert figures["ramp_samples"] == post.NRAMP
     assert figures["missing_codes"] == reference["missing_codes"] == 0
     assert figures["dnl_lsb"] == pytest.approx(reference["dnl_lsb"])
@@ -83,12 +84,24 @@ def test_two_halves_give_the_one_ramps_histogram(tmp_path, capsys):
     assert sum(r[0] == "sine" and r[5] == "sine" for r in used) == post.NSINE
 
 
-def test_latencies_that_disagree_fail(tmp_path):
-    make_runs(tmp_path, latencies=(4, 5, 4))
+@pytest.mark.parametrize("latencies", [(4, 6, 4), (6, 6, 4), (3, 5, 4), (4, 4, 6)])
+def test_latencies_that_disagree_fail(tmp_path, latencies):
+    # a ramp half two periods off the others, both halves two off the sine, the halves two apart, the sine two off both
+    make_runs(tmp_path, latencies=latencies)
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sim_post.py"), str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "disagree on the encoder's latency" in done.stderr
+    assert not (tmp_path / "codes.csv").exists()
+
+
+def test_a_half_one_period_off_is_an_offset_it_cannot_tell(tmp_path):
+    # One period on a half is 0.25 LSB of offset to it (find_latency): its own best shift is printed, the common one
+    # aligns it.
+    make_runs(tmp_path, latencies=(4, 5, 4))
+    figures = post.report(str(tmp_path))
+    assert (figures["latency_cycles"], figures["latency_lo_cycles"], figures["latency_hi_cycles"],
+            figures["latency_sine_cycles"]) == (4, 4, 5, 4)
 
 
 def test_missing_run_or_power_fails(tmp_path):
