@@ -71,3 +71,12 @@ docs/failures.md (a tighter trtol at 1e-3 was clean in the fixed-input runs, not
 a trip point need held crossings that predict the decided trip points better than the 2-8 mV seen with mismatch
 (docs/failures.md, fourth round); the model's thresholds as the staircase's prediction once the model exists (next
 issue); the T/H benches' 10 ps step bound is not a lever (a 40 ps bound moved HD3 by 7 dB).
+
+## The sim bench as three runs at once
+
+benches/sim.py runs the sim bench as three ngspice runs at the same time, one thread each: the ramp's low half and
+high half (68 periods each) and the sine from E4, 79, 79 and 83 clocked periods after the 400 ns start against the
+one deck's 217. `signoff sim signoff/fosca_flash.toml sim --corner tt` in the sim-split work tree (4c79617): 270 s wall,
+the runs ending 247, 251 and 268 s after their start, with two other ngspice runs (another worker's) on the machine as
+it started (load average 2.2 at its start, 8.4 at its end). The one deck took 33.2 min in the CI run on 23c7683
+above, under the sign-off run's load; the three runs have not run in CI yet.
