@@ -50,210 +50,29 @@ downward (and the search's choice of the latch nearest goes with it).
 """
 import math
 import os
-import re
 import statistics
-import subprocess
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import adc_metrics  # noqa: E402
 
-N = 31
-PERIOD = 4e-9          # 250 MS/s
-T_CLOCK0 = 400e-9      # clock starts once the supply ramp (5 ns) and the bias have settled (bias bench: 281 ns to 1 % at ss)
-T_STEP = 2.3e-9        # the session stops, and the level changes, 2.3 ns after a clk rise: the T/H tracks again by then
-                       # (phs rises ~2.0 ns), and lclk has passed half of vdd (it reached 90 % 1.6 ns after clk at tt,
-                       # 2.0 ns at ss, in the pass-based bench's runs)
-T_READ = 3.8e-9        # a decision is read 3.8 ns after its clk rise (lclk rises ~1.4-2.0 ns; the SR latch holds it)
-LCLK_READ = 0.5        # the latch inputs are read as lclk rises through this fraction of vdd, as the latch starts:
-                       # there the held differential is linear in the input over +-3 LSB (about 105 mV an LSB at tt),
-                       # and its crossings follow the decided trip points within 1.0 mV rms of a straight line (tt, no
-                       # mismatch; 100 ps after lclk reached 90 %, as the second cut read them, 4.4 mV rms: docs/failures.md)
-LSB_NOMINAL = 0.025    # 0.8 V / 32
+from blocks import (N, PERIOD, T_CLOCK0, T_STEP, LSB_NOMINAL, SETTLED, WARMUP_MIN, WARMUP_MAX, MID,  # noqa: E402,F401
+                    BIG_STEP, env, common, run, values, CoreSession, Runner, warm_up, staircase)
+import blocks  # noqa: E402
+
 STEP = 2.5e-3          # the first step of the search from the staircase's reading
 TARGET = 2.5e-3        # found when two readings of opposite sides lie at most this far apart: the middle is within
                        # +-1.25 mV (0.05 LSB), the size of the error that reltol 5e-4 leaves (docs/failures.md)
-BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first: the settle bench's
-                       # error right after a full-scale step (0.14 LSB at tt), scaled to 2.5 LSB, is under 0.02 LSB, and
-                       # the interleaved levels (two LSB back up after a search level) then need no unread period
 GAIN0 = 4.2            # latch-input differential per volt of input, before the run has measured one (tt, above)
 D_LINEAR = 0.35        # a differential larger than this (volts at the latch) is not used to predict a crossing
-SETTLED = 0.5e-3       # warm-up: a differential at the latch input that moves less than this (0.12 mV input-referred)
-WARMUP_MIN = 2
-WARMUP_MAX = 12
 READS_MAX = 8          # readings of one latch after its staircase reading
-PERIODS_MAX = 250      # a sample's clocked periods at most; the session's transient is this long
-MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
-                       # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
-                       # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
+PERIODS_MAX = 250      # clocked periods of the search at most (after the warm-up and the block runs)
+FP_TOL = 1e-3          # the two fingerprints (latch 16 at vid = 0) agree within this at the latch input: on one draw
+                       # they held within 0.1 mV in the warm-up; two draws differ by the preamps' offset x A (~5 mV)
 WARMUP_SCALE = int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
 DESCENDING = os.environ.get("TRIP_ORDER", "ascending") == "descending"
-# What voids a run in an ngspice log: BATCH_FAILURE for a batch deck (the settle bench's, through run()); the session
-# adds a failed measure, since its readings are all measures.
-BATCH_FAILURE = (r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
-                 r"Unable to open|is not a valid|Too (few|many) parameters")
-FAILURE = re.compile(BATCH_FAILURE + r"|measure .* failed|meas.*: no such|out of interval")
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"trip: {name} is not set; run this bench through signoff")
-    return value
-
-
-def common(title):
-    root = os.getcwd()
-    return [f"* {title}",
-            f'.include "{env("SIGNOFF_HEADER")}"',
-            f'.include "{env("SIGNOFF_NETLIST")}"',
-            f'.include "{root}/cells/fosca_core.spice"',
-            "vrefp vrefp 0 dc 0.7125",
-            "vrefn vrefn 0 dc 0.2875",
-            # The differential input from two 50 ohm sources around 0.5 V; vidn carries vid in volts.
-            "bip vps 0 v = 0.5 + v(vidn)/2",
-            "bin vns 0 v = 0.5 - v(vidn)/2",
-            "rsp vps vip 50",
-            "rsn vns vin 50",
-            "xcore vip vin vrefp vrefn clk " + " ".join(f"t{k}" for k in range(1, N + 1)) + " vdd 0 fosca_core",
-            # KLU: three times faster than Sparse 1.3 on this core (measured); not used in the noise bench.
-            # reltol 5e-4: at the default 1e-3 a latch 0.5 mV (input) above its threshold decided 1 in only 19-20 of
-            # 28 periods at a fixed input, and saturated latch inputs jumped by up to 60 mV from period to period:
-            # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 the second cut's
-            # pass-based search gave trip points up to 3.07 mV from those at 1e-4 (tt, no mismatch), which costs
-            # about 1.9 x and the sign-off's time cannot pay for: an error of the bench (signoff/pending: trip.tolerance).
-            ".option klu reltol=5e-4"]
-
-
-def run(deck_text, name):
-    """One batch ngspice run of a deck (the settle bench's)."""
-    folder = env("SIGNOFF_DIR")
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as f:
-        f.write(deck_text)
-    start = time.time()
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(log, "w") as f:
-        f.write(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    bad = [line for line in text.split("\n") if re.search(BATCH_FAILURE, line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"trip: ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    if "Transient op finished" in text:
-        print(f"note: {name}: the operating point converged only by the transient fallback")
-    return text, time.time() - start
-
-
-def values(text):
-    found = {}
-    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
-        try:
-            found[match[1].lower()] = float(match[2])
-        except ValueError:
-            pass
-    return found
-
-
-class CoreSession:
-    """fosca_core in one ngspice session (ngspice -p, driven line by line). Stop n lies T_STEP after clk rise n;
-    start() runs to stop 0, advance(level) sets the level of the next sample and runs to the next stop."""
-    MARK = "@@trip-session-mark@@"
-
-    def __init__(self, vdd):
-        self.vdd = vdd
-        self.folder = env("SIGNOFF_DIR")
-        self.n = None
-        self.started = time.time()
-
-    def _cmd(self, lines):
-        self.proc.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
-        self.proc.stdin.flush()
-        out = []
-        for line in self.proc.stdout:
-            if line.strip() == self.MARK:
-                break
-            out.append(line)
-        else:
-            self.log.write("".join(out))
-            self.log.close()
-            sys.exit(f"trip: ngspice ended (exit {self.proc.wait()}) during '{lines[0][:60]}'; see session.log")
-        text = "".join(out)
-        self.log.write(text)
-        bad = [line for line in text.split("\n") if FAILURE.search(line)]
-        if bad:
-            self.log.close()
-            sys.exit(f"trip: ngspice failed during '{lines[0][:60]}': {bad[:2]}; see session.log")
-        return text
-
-    def _stop_time(self, n):
-        return T_CLOCK0 + n * PERIOD + T_STEP
-
-    def _read(self, analog):
-        """Decisions of sample n - 1 (none at stop 0) and, if asked, the differentials of sample n."""
-        n, lines = self.n, []
-        if n > 0:
-            t = T_CLOCK0 + (n - 1) * PERIOD + T_READ
-            lines += [f"meas tran r{k} find v(t{k}) at={t:.6e}" for k in range(1, N + 1)]
-        if analog:
-            lines += [f"meas tran ta when v(xcore.lclk)={LCLK_READ * self.vdd:.4f} rise=1 td={T_CLOCK0 + n * PERIOD:.6e}"]
-            for k in range(1, N + 1):
-                lines += [f"meas tran p{k} find v(xcore.li{k}) at=$&ta", f"meas tran m{k} find v(xcore.on{k}) at=$&ta"]
-        found = values(self._cmd(lines)) if lines else {}
-
-        def take(key):
-            if key not in found:
-                sys.exit(f"trip: stop {n} printed no {key}; see session.log")
-            return found[key]
-        decisions = [take(f"r{k}") for k in range(1, N + 1)] if n > 0 else None
-        diff = [take(f"p{k}") - take(f"m{k}") for k in range(1, N + 1)] if analog else None
-        return diff, decisions
-
-    def start(self, level):
-        lines = common("trip bench: one session, levels set by alter at every stop") + [
-            f"vdd vdd 0 pwl(0 0 5n {self.vdd})",
-            f"vclk clk 0 pulse(0 {self.vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
-            f"vid vidn 0 dc {level:.7f}",
-            ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)) + " v(xcore.lclk) "
-            + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
-            # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
-            # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
-            # period: the clock's edges bound the steps while it runs, so it only lengthens the idle start's steps.
-            ".option bypass=1",
-            ".end"]
-        deck = os.path.join(self.folder, "session.sp")
-        with open(deck, "w") as f:
-            f.write("\n".join(lines) + "\n")
-        self.log = open(os.path.join(self.folder, "session.log"), "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        t_end = T_CLOCK0 + (PERIODS_MAX + 4) * PERIOD
-        text = self._cmd(["set num_threads=1", f"stop when time > {self._stop_time(0):.6e}",
-                          f"tran 20p {t_end:.6e} 0 {PERIOD:.4e}"])
-        if "Transient op finished" in text:
-            print("note: the operating point converged only by the transient fallback")
-        self.n = 0
-        return self._read(True)[0]
-
-    def advance(self, level, analog=True):
-        self._cmd([f"alter vid dc = {level:.7f}", "delete all",
-                   f"stop when time > {self._stop_time(self.n + 1):.6e}", "resume"])
-        self.n += 1
-        return self._read(analog)
-
-    def close(self):
-        text = self._cmd(["rusage all"])
-        try:
-            self.proc.stdin.write("quit\n")
-            self.proc.stdin.flush()
-            self.proc.wait(timeout=60)
-        except (BrokenPipeError, subprocess.TimeoutExpired):
-            self.proc.kill()
-        self.log.close()
-        return text, time.time() - self.started
 
 
 def nominal(k):
@@ -261,17 +80,16 @@ def nominal(k):
     return (k + 1 - 16) * LSB_NOMINAL
 
 
-def measure(chain, vdd):
-    """The warm-up, the staircase and the search on a chain (start / advance, as CoreSession). Returns a dict."""
-    levels, readable, owner, decided = [], [], [], []
+def measure(chain, vdd, model=None):
+    """The warm-up, the model's block runs (when a model is given: model(params) -> 31 thresholds), the staircase
+    and the search on a chain (start / advance, as CoreSession), and the second fingerprint. Returns a dict."""
     lo, hi = [-math.inf] * N, [math.inf] * N
     bad = {"undecided": [False] * N, "inconsistent": [False] * N, "no_crossing": [False] * N}
     centres, last, last_sample, reads, gallops = [math.nan] * N, [None] * N, [None] * N, [0] * N, [0] * N
 
     def absorb(m, readings):
         """Every decision of a read sample bounds its latch's trip point (see the module's rules)."""
-        decided[m] = readings
-        if not readable[m]:
+        if not runner.read[m]:
             return
         level = levels[m]
         for i in range(N):
@@ -280,7 +98,7 @@ def measure(chain, vdd):
             v = readings[i]
             if not (v > 0.9 * vdd or v < 0.1 * vdd):
                 ref = centres[i] if not math.isnan(centres[i]) else nominal(i)
-                if i == owner[m]:
+                if i == runner.owner[m]:
                     bad["undecided"][i] = True
                 elif level < min(lo[i], ref) - 0.01 or level > max(hi[i], ref) + 0.01:
                     bad["inconsistent"][i] = True
@@ -292,18 +110,12 @@ def measure(chain, vdd):
             if lo[i] > hi[i] + 1e-3:
                 bad["inconsistent"][i] = True
 
+    runner = Runner(chain, absorb)
+    levels, decided = runner.levels, runner.decisions
+
     def period(level, read, own, analog=True):
         """Sets the next sample's level and runs it; returns its differentials (None when not asked)."""
-        if not levels:
-            diff = chain.start(level)
-        else:
-            diff, readings = chain.advance(level, analog)
-            absorb(len(levels) - 1, readings)
-        levels.append(level)
-        readable.append(read)
-        owner.append(own)
-        decided.append(None)
-        return diff
+        return runner.sample(level, vos=[0.0] * N, analog=analog, read=read, owner=own)
 
     def reading(level, own, analog=True):
         """One level, read: an unread period first after a large step, and PPL - 1 more before the read one."""
@@ -316,26 +128,30 @@ def measure(chain, vdd):
             reads[own] += 1
         return diff
 
-    # Warm-up at vid = 0, until latch 16 (at its crossing) settles.
-    diff = period(0.0, False, None)
-    stable, settled = 0, False
-    while len(levels) < WARMUP_MAX:
-        previous = diff
-        diff = period(0.0, False, None)
-        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in MID) < SETTLED else 0
-        if len(levels) >= WARMUP_MIN and stable >= 2:
-            settled = True
-            break
-    warmup = len(levels)
-    for _ in range((WARMUP_SCALE - 1) * warmup):
-        diff = period(0.0, False, None)
-    fingerprint = list(diff)
+    # Warm-up at vid = 0, until latch 16 (at its crossing) settles: the model's fingerprint of the draw.
+    fingerprint, warmup, settled = warm_up(runner, WARMUP_SCALE)
+    diff = fingerprint
+    analog = {len(levels) - 1: diff}
+
+    # The model's block runs on this draw, then its thresholds (from its own equations) place the staircase.
+    params, model_trips, block_periods = None, [math.nan] * N, 0
+    if model is not None:
+        found = staircase(runner, vdd)
+        analog.update(found["readings"])
+        params = {key: found[key] for key in ("crossing_v", "gain", "latch_offset_v")}
+        model_trips = [float(t) for t in model(params)]
+        # A latch whose block runs left a parameter unmeasured has no model threshold (never a number the model
+        # made up from a missing value).
+        model_trips = [math.nan if any(math.isnan(params[key][k]) for key in params) else t
+                       for k, t in enumerate(model_trips)]
+        params = dict(found)
+        block_periods = len(levels) - warmup * WARMUP_SCALE
+    search_start = len(levels)
 
     # Staircase and search, interleaved: a staircase level (latch k at its predicted trip point), then a search
     # level for the latch already read whose level lies nearest, and so on; once the staircase is done, search
     # levels only. A latch whose last decision is not known yet waits (alone, for a repeated level).
     order = list(range(N))[::-1] if DESCENDING else list(range(N))
-    analog = {len(levels) - 1: diff}
     gains, stair = {0: [], 1: []}, {}
 
     def shift_estimate():
@@ -360,7 +176,9 @@ def measure(chain, vdd):
         """Latch k's held crossing: the straight line through its two differentials nearest zero so far (levels at
         least 5 mV apart), or from the nearest one over the gain measured on the latches of its parity; with no
         usable differential, one nominal LSB on from the latch before it in the staircase. Returns (crossing,
-        gain) with gain None when it was not measured on latch k itself."""
+        gain) with gain None when it was not measured on latch k itself. With a model, its threshold."""
+        if not math.isnan(model_trips[k]):
+            return model_trips[k], None
         usable = sorted((abs(d[k]), levels[m], d[k]) for m, d in analog.items()
                         if d is not None and abs(d[k]) < D_LINEAR)
         if usable:
@@ -441,7 +259,7 @@ def measure(chain, vdd):
 
     queue = list(order)
     stair_turn = True
-    while len(levels) < PERIODS_MAX:
+    while len(levels) - search_start < PERIODS_MAX:
         ready = [k for k in stair if active(k) and last_sample[k] != len(levels) - 1]
         near = [k for k in ready if abs(next_level_peek(k) - levels[-1]) <= BIG_STEP]
         backlog = sum(active(k) and abs(last[k] - levels[-1]) <= BIG_STEP for k in stair)
@@ -459,8 +277,10 @@ def measure(chain, vdd):
             analog[len(levels) - 1] = None
         else:
             break
-    # The last sample's decisions come with one more period at the same level.
-    period(levels[-1], False, None, analog=False)
+    # Back to vid = 0 until latch 16 settles again (its first sample brings the last reading's decisions): the trip
+    # search's fingerprint of the draw.
+    search_periods = len(levels) - search_start
+    fingerprint2, _, _ = warm_up(runner)
 
     trips, unbracketed = [], 0
     for k in range(N):
@@ -474,35 +294,71 @@ def measure(chain, vdd):
     return {"trips": trips, "centres": centres, "fingerprint": fingerprint, "unbracketed": unbracketed,
             "undecided": sum(bad["undecided"]), "inconsistent": sum(bad["inconsistent"]),
             "no_crossing": sum(bad["no_crossing"]), "periods": len(levels), "warmup": warmup,
-            "settled": settled}
+            "settled": settled, "model_trips": model_trips, "params": params, "fingerprint2": fingerprint2,
+            "block_periods": block_periods, "search_periods": search_periods}
+
+
+def number(value, digits=4):
+    return "nan" if math.isnan(value) else f"{value:.{digits}f}"
+
+
+def model_dnl_error(model_trips, trips, fingerprints_agree):
+    """max over codes of |model DNL - transistor DNL| (nan when either has a missing trip point or the fingerprints
+    of the model's block runs and the trip search differ: not one draw, design review R7)."""
+    model = adc_metrics.static_figures(model_trips)
+    chip = adc_metrics.static_figures(trips)
+    if not fingerprints_agree or math.isnan(model["dnl_lsb"]) or math.isnan(chip["dnl_lsb"]):
+        return math.nan, model
+    return max(abs(a - b) for a, b in zip(model["dnl"], chip["dnl"])), model
 
 
 def main():
     vdd = float(env("SIGNOFF_VDD"))
+    import fosca_model    # scripts/fosca_model.py: the real-number model (model/fosca_adc.sv) in Icarus
+    folder = env("SIGNOFF_DIR")
     session = CoreSession(vdd)
-    result = measure(session, vdd)
+    result = measure(session, vdd, model=lambda params: fosca_model.thresholds(params, folder))
     usage, seconds = session.close()
-    trips = result["trips"]
+    trips, model_trips = result["trips"], result["model_trips"]
     figures = adc_metrics.static_figures(trips)
+    fp1, fp2 = result["fingerprint"], result["fingerprint2"]
+    agree = all(abs(fp2[i] - fp1[i]) <= FP_TOL for i in MID)
+    error, model = model_dnl_error(model_trips, trips, agree)
     for k in range(N):
-        print(f"t{k + 1}_mv = {trips[k] * 1e3:.4f}" if not math.isnan(trips[k]) else f"t{k + 1}_mv = nan")
+        print(f"t{k + 1}_mv = {number(trips[k] * 1e3)}")
     for k in range(N):
-        print(f"fp{k + 1}_mv = {result['fingerprint'][k] * 1e3:.4f}")
+        print(f"model_t{k + 1}_mv = {number(model_trips[k] * 1e3)}")
+    for k in range(N):
+        print(f"fp{k + 1}_mv = {fp1[k] * 1e3:.4f}")
+    for k in range(N):
+        print(f"fp_trip{k + 1}_mv = {fp2[k] * 1e3:.4f}")
+    print(f"fingerprints_agree = {int(agree)}")
     for key in ("dnl_lsb", "inl_lsb"):
-        print(f"{key} = {figures[key]:.4f}" if not math.isnan(figures[key]) else f"{key} = nan")
+        print(f"{key} = {number(figures[key])}")
     print(f"missing_codes = {figures['missing_codes']}")
-    print(f"lsb_mv = {figures['lsb_mv']:.4f}" if not math.isnan(figures["lsb_mv"]) else "lsb_mv = nan")
+    print(f"lsb_mv = {number(figures['lsb_mv'])}")
+    print(f"model_dnl_lsb = {number(model['dnl_lsb'])}")
+    print(f"model_inl_lsb = {number(model['inl_lsb'])}")
+    print(f"model_dnl_error_lsb = {number(error)}")
     for key in ("unbracketed", "undecided", "inconsistent", "no_crossing"):
         print(f"{key} = {result[key]}")
     print(f"warmup_periods = {result['warmup']}")
     print(f"warmup_settled = {int(result['settled'])}")
+    params = result["params"]
+    print(f"source_slope = {number(params['source_slope'])}")
+    print(f"block_periods = {result['block_periods']}")
+    print(f"search_periods = {result['search_periods']}")
     print(f"periods = {result['periods']}")
     print(f"sim_seconds = {seconds:.1f}")
-    with open(os.path.join(env("SIGNOFF_DIR"), "trips.csv"), "w") as f:
-        f.write("k,trip_mv,crossing_mv,fingerprint_mv\n")
+    with open(os.path.join(folder, "trips.csv"), "w") as f:
+        f.write("k,trip_mv,model_trip_mv,crossing_mv,gain,latch_offset_mv,offset_width_mv,offset_raw_mv,"
+                "offset_vos_mv,fingerprint_mv,fingerprint_trip_mv\n")
         for k in range(N):
-            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{result['centres'][k] * 1e3:.4f},"
-                    f"{result['fingerprint'][k] * 1e3:.4f}\n")
+            f.write(f"{k + 1},{trips[k] * 1e3:.4f},{model_trips[k] * 1e3:.4f},{params['crossing_v'][k] * 1e3:.4f},"
+                    f"{params['gain'][k]:.4f},{params['latch_offset_v'][k] * 1e3:.4f},"
+                    f"{params['offset_width_v'][k] * 1e3:.4f},{params['offset_raw_v'][k] * 1e3:.4f},"
+                    f"{params['offset_vos_v'][k] * 1e3:.4f},{fp1[k] * 1e3:.4f},"
+                    f"{fp2[k] * 1e3:.4f}\n")
 
 
 if __name__ == "__main__":
