@@ -37,7 +37,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sim_post  # noqa: E402
-from trip import BATCH_FAILURE  # noqa: E402  (what voids an ngspice run, one list for the project's benches)
+from blocks import BATCH_FAILURE  # noqa: E402  (what voids an ngspice run, one list for the project's benches)
 
 FAILURE = re.compile(BATCH_FAILURE + r"|measure .* failed|meas.*: no such|out of interval")
 NTAIL = 7
