@@ -389,6 +389,63 @@ ladder's transfer, no mismatch), run while the array was designed.
   run): HD3 -55.2 against -62.2 dBc at tt and -51.6 against -53.4 at ss (the CI run's figures at 10 ps). The figure
   moves with the bench's step, so the bound stays at 10 ps and the cost stays.
 
+### Fifth round (the model's issue): the model's block runs on fosca_core
+
+The trip bench runs the model's block runs first on its own draw (benches/blocks.py, design review R7) and prints
+model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/fosca_flash.toml trip --corner X
+--samples 2` (samples 1 and 2 of the sign-off's seeds), unless it says otherwise.
+
+- **The series sources' sign.** vos_k runs from op_k (+) to li_k (-), so `alter v.xcore.vosK dc = v` lowers latch k's
+  input differential by v; the first session code added it. Fix: CoreSession.advance takes volts added at the latch
+  input and writes their negative.
+- **Attempt 1: one parallel bisection of the 31 sources at vid = 0 (the plan's R7 fix as written) cannot work.** At
+  vid = 0 a latch k far from the middle sees up to +-0.86 V from the array (saturated; about 90 mV an LSB near its
+  crossing), so its source must cancel that much, which moves its input's common mode by up to 0.43 V; those latches'
+  inputs then wandered by 10-50 mV from sample to sample and their decisions did not bracket. Only latch 16, at its
+  crossing, bisected (to about +-1 mV). (tt, two samples, the previous session's work tree; its run files were lost
+  with that machine.) Fix: each latch is bisected near its own threshold: a staircase of 17 levels two LSB apart,
+  each level 0.5 LSB from two thresholds, bisects those two latches (about 50 mV to cancel).
+- **Attempt 2: the offset as bisected moves with the series source.** Per-level bisection (up to six samples a
+  level): model_dnl_error 0.446 and 0.311 LSB at tt; the transistor trip point minus the model's alternated with the
+  latch's parity, +2 to +4 mV on odd latches (bisected from below, source about +50 mV) and -1 to -4 mV on even ones
+  (from above, about -50 mV); 214 and 215 periods (97 of block runs). Cause: the latch's offset, read at lclk's
+  half-way rise, depends on the source it is bisected at (the input's common mode moves by half the source, and the
+  array's output still moves after the reading). Fix: three calibration levels bisect latches 9, 10, 17, 18, 25 and
+  26 from both sides; their mean slope (offset against source: -0.24 and -0.26 at tt, -0.23 to -0.31 at ss) takes
+  every offset back to zero source, where the latch is at its trip point. At tt: 0.231 and 0.260 LSB with up to four
+  samples a level (170 and 173 periods), 0.249 and 0.198 with up to three (159 and 146); at ss 0.273 and 0.400 (167
+  and 180).
+- **Attempt 3: the first sample of a level was wasted.** Its source came from the last level's reading extrapolated
+  two LSB with a gain of 4.2 (tt measures 3.6-4.0): the latch's input missed its target by up to 25 mV. Fix: every
+  bisection sample stops 150 ps before lclk's half-way rise (as the last reading found it), reads the two latches'
+  inputs there and sets their sources, with the motion until lclk that the level's last sample showed; a step of 8
+  mV beyond a one-sided bound (the offsets' spread about the last two on the same side is 4-8 mV at the latch); two
+  samples a level, up to four while a latch is not bracketed. At ss: 0.287 and 0.529 LSB, 164 and 184 periods (58-59
+  of block runs, 98-119 of search), slopes -0.30 and -0.31. These are the settings of the sign-off run.
+- **model_dnl is not met, and not within CI's time.** The transistor trip points are found to +-1.25 mV (the search's
+  bracket; signoff/pending trip.tolerance), so a code's DNL carries up to +-0.1 LSB from the search alone; the
+  model's thresholds carry the offset's final bracket over the gain (+-1 mV at tt; at ss the latches' decisions near
+  their offset are noisy enough that four samples leave brackets of 15-30 mV at the latch on a third of them). The
+  largest of 30 differences then lies at 0.2-0.5 LSB against 0.15. Brackets of +-0.5 mV on both sides would cost two
+  to three more readings a trip point and about four more samples an offset, some 250 periods a sample against the
+  architecture's 150, which CI's time cannot pay (docs/cost.md). The block runs also do not shorten the search: the
+  model's thresholds miss by 1-6 mV, about as much as the crossing-based predictor's (98-119 search periods at ss
+  against 89-129 for the whole of the last sign-off's samples), so row trip_periods is missed too.
+- **A latch whose block runs left its offset unbracketed got a model threshold.** In the tt runs with up to three
+  samples a level, latch 2's offset was not bracketed (nan) and the model still gave it a threshold. Fix: the trip bench gives that latch no model threshold (nan: model_dnl nan, the row
+  missed), and the model bench refuses a core block run with a parameter not found.
+- **The model's third-order T/H terms did nothing** (docs/model.md): the hold node's history was shifted after the
+  step, so its slope and curvature at the sampling instant were zero (a test found HD3 at -243 dBc against the -48.8
+  it sets). Fix: the history shifts before the step; tests/test_model.py checks each term's HD3 within 0.5 dB.
+- **The sim bench's 33 minutes ended the sign-off run.** One ngspice run (a 136-period ramp and the 64-sample sine,
+  217 clocked periods with the encoder cosimulated), dispatched after the trip, model and scan runs. Fix: three runs
+  at once (ramp halves and sine; benches/sim.py), 270 s at tt in a work tree. The two ramp halves' own best latencies
+  came out 4 and 5 periods: one period is 0.25 LSB of ramp, so a half cannot tell a period of latency from a quarter
+  LSB of gain error; the sine can (one period off is about 19 codes of mean error against 0.66). The latency is the
+  one that fits all three runs, and the bench stops if the sine's own differs from it or a half is more than a period
+  off. Ramp INL moved 0.14 -> 0.17 LSB against the one-deck run (the same input values; samples near a threshold took
+  the other code), the other figures by at most 0.02 mW and 0.03 LSB.
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
