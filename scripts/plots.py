@@ -5,6 +5,11 @@ OUT is the sign-off run's folder (default build/signoff/fosca_flash), or a `sign
 trip bench; SIM_OUT (default OUT) the folder holding the sim bench's runs. It reads
   spec/trip/*/trips.csv   the trip points of every corner and seed        -> docs/plots/trip_dnl_inl.png
   spec/sim/*/codes.csv    the whole converter's ramp halves and sine at tt -> docs/plots/sim_codes.png
+  spec/model/*/sndr.csv   the model's SNDR against frequency (ss seeds), with the sim bench's transistor SNDR at
+                          121 MHz (tt)                                     -> docs/plots/sndr_frequency.png
+  spec/th_hd3*/*/run.log  the T/H's HD3 at 58.6 and 121.1 MHz at each corner, with the model bench's own T/H runs
+                          (ss seeds, about 55 and 117 MHz)                 -> docs/plots/th_hd3.png
+  spec/th_hd3/tt*, spec/latch/tt*, spec/flow/*: the power by block at tt  -> docs/plots/power_blocks.png
 A missing input is an error, never an empty plot. The PNGs are generated files: rerun this after a sign-off run.
 """
 import csv
@@ -86,6 +91,108 @@ def sim_plot(out, target):
     fig.savefig(target, dpi=90)
 
 
+def bench_figures(out, bench):
+    """{run point: {name: value}} from each run's log of one bench (run.log for a deck, command.log for a command)."""
+    found = {}
+    for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "*"))):
+        if not os.path.isdir(folder):
+            continue
+        values = {}
+        for log in ("run.log", "command.log"):
+            path = os.path.join(folder, log)
+            if os.path.exists(path):
+                with open(path) as f:
+                    for line in f:
+                        parts = line.split("=")
+                        if len(parts) == 2 and parts[0].strip().isidentifier():
+                            try:
+                                values[parts[0].strip()] = float(parts[1].split()[0])
+                            except (ValueError, IndexError):
+                                pass
+        if values:
+            found[os.path.basename(folder)] = values
+    if not found:
+        sys.exit(f"plots: no run of the {bench} bench under {out}/spec/{bench}")
+    return found
+
+
+def sndr_plot(out, sim_out, target):
+    files = sorted(glob.glob(os.path.join(out, "spec", "model", "*", "sndr.csv")))
+    if not files:
+        sys.exit(f"plots: no sndr.csv under {out}/spec/model")
+    sim = bench_figures(sim_out, "sim")
+    fig, a = plt.subplots(figsize=(7, 3.4))
+    for path in files:
+        with open(path) as f:
+            rows = list(csv.DictReader(f))
+        a.plot([float(r["fin_mhz"]) for r in rows], [float(r["sndr_db"]) for r in rows], "o-", color="tab:red",
+               alpha=0.4, lw=0.8, ms=3)
+    a.plot([], [], "o-", color="tab:red", label=f"model, ss, {len(files)} seeds (1024 samples, -0.5 dBFS)")
+    for point, values in sim.items():
+        if "sndr_db" in values:
+            a.plot([121.09375], [values["sndr_db"]], "ks", ms=6, label=f"transistors, sim bench ({point}, 64 samples)")
+    a.axhline(28, color="k", ls="--", lw=0.8, label="limit at 120 MHz (ss with mismatch)")
+    a.set_xlabel("input frequency (MHz)")
+    a.set_ylabel("SNDR (dB)")
+    a.set_ylim(26, 33)
+    a.grid(alpha=0.3)
+    a.legend(fontsize=7, loc="lower left")
+    a.set_title("SNDR against input frequency", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+
+
+def hd3_plot(out, target):
+    low, high = bench_figures(out, "th_hd3"), bench_figures(out, "th_hd3_120")
+    model = bench_figures(out, "model")
+    colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    fig, a = plt.subplots(figsize=(7, 3.4))
+    for point in sorted(set(low) | set(high)):
+        xs, ys = [], []
+        if "hd3_dbc" in low.get(point, {}):
+            xs.append(15 / 64 * 250)
+            ys.append(low[point]["hd3_dbc"])
+        if "hd3_120_dbc" in high.get(point, {}):
+            xs.append(31 / 64 * 250)
+            ys.append(high[point]["hd3_120_dbc"])
+        a.plot(xs, ys, "o-", color=colours.get(point[:2], "grey"), label=f"T/H benches, {point}")
+    for point, values in model.items():
+        if "th_hd3_60_dbc" in values and "th_hd3_120_dbc" in values:
+            a.plot([7 / 32 * 250, 15 / 32 * 250], [values["th_hd3_60_dbc"], values["th_hd3_120_dbc"]], "x:",
+                   color="tab:red", alpha=0.5)
+    a.plot([], [], "x:", color="tab:red", label="model bench's T/H runs, ss seeds")
+    a.set_xlabel("input frequency (MHz)")
+    a.set_ylabel("HD3 of the held samples (dBc)")
+    a.grid(alpha=0.3)
+    a.legend(fontsize=7)
+    a.set_title("T/H third harmonic, full-scale input", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+
+
+def power_plot(out, target):
+    th = bench_figures(out, "th_hd3")
+    latch = bench_figures(out, "latch")
+    flow = bench_figures(out, "flow")
+    tt = next((v for k, v in th.items() if k.startswith("tt")), None)
+    lt = next((v for k, v in latch.items() if k.startswith("tt")), None)
+    fl = next(iter(flow.values()))
+    if tt is None or lt is None or "latch_uw" not in lt or "power_mw" not in fl:
+        sys.exit("plots: the power by block needs th_hd3 and latch at tt and the flow's power")
+    names = ["bias", "T/H", "ladder", "clock gen.", "preamp array", "33 latches", "encoder (flow)"]
+    values = [tt["p_bias_mw"], tt["p_th_mw"], tt["p_ladder_mw"], tt["p_clkgen_mw"], tt["p_array_mw"],
+              33 * lt["latch_uw"] / 1e3, fl["power_mw"]]
+    fig, a = plt.subplots(figsize=(7, 3.2))
+    a.barh(names, values, color="tab:blue")
+    for y, v in enumerate(values):
+        a.text(v, y, f" {v:.2f}", va="center", fontsize=8)
+    a.set_xlabel("mW at tt (the encoder: OpenSTA's default activity at the fast corner)")
+    a.set_title("Power by block", fontsize=10)
+    a.grid(alpha=0.3, axis="x")
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "fosca_flash")
     sim_out = sys.argv[2] if len(sys.argv) > 2 else out
@@ -93,7 +200,10 @@ def main():
     os.makedirs(folder, exist_ok=True)
     trip_plot(out, os.path.join(folder, "trip_dnl_inl.png"))
     sim_plot(sim_out, os.path.join(folder, "sim_codes.png"))
-    print(f"wrote {folder}/trip_dnl_inl.png from {out} and sim_codes.png from {sim_out}")
+    sndr_plot(out, sim_out, os.path.join(folder, "sndr_frequency.png"))
+    hd3_plot(out, os.path.join(folder, "th_hd3.png"))
+    power_plot(out, os.path.join(folder, "power_blocks.png"))
+    print(f"wrote {folder}: trip_dnl_inl, sndr_frequency, th_hd3, power_blocks from {out}; sim_codes from {sim_out}")
 
 
 if __name__ == "__main__":
