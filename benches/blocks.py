@@ -472,11 +472,18 @@ def staircase(runner, vdd):
     readings.sort(key=lambda r: r[1])
     crossings, gains = [math.nan] * N, [math.nan] * N
     for i in range(N):
-        for (_, l1, d1), (_, l2, d2) in zip(readings, readings[1:]):
-            if d1[i] <= 0 < d2[i]:
-                gains[i] = (d2[i] - d1[i]) / (l2 - l1)
-                crossings[i] = l1 - d1[i] / gains[i]
-                break
+        pairs = [(a, b) for a, b in zip(readings, readings[1:]) if a[2][i] <= 0 < b[2][i]]
+        if not pairs:
+            # An end latch whose crossing lies beyond the staircase's end level (latch 1 at ff, no mismatch: its
+            # reading at -0.3875 V already positive): the line through its two readings nearest zero, both inside
+            # the array's linear range, extended by less than an LSB.
+            near = sorted((r for r in readings if abs(r[2][i]) < D_GUESS), key=lambda r: abs(r[2][i]))[:2]
+            if len(near) == 2 and near[0][1] != near[1][1] and (near[0][2][i] > 0) == (near[1][2][i] > 0):
+                pairs = [tuple(sorted(near, key=lambda r: r[1]))]
+        if pairs:
+            (_, l1, d1), (_, l2, d2) = pairs[0]
+            gains[i] = (d2[i] - d1[i]) / (l2 - l1)
+            crossings[i] = l1 - d1[i] / gains[i] if gains[i] > 0 else math.nan
     return {"crossing_v": crossings, "gain": gains, "latch_offset_v": offsets, "offset_width_v": widths,
             "offset_raw_v": raws, "offset_vos_v": sources, "source_slope": slope, "source_slopes": slopes,
             "readings": {m: d for m, _, d in readings}}

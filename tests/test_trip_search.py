@@ -192,6 +192,16 @@ def test_search_from_the_model_thresholds(seed, error):
     assert all(abs(a - b) <= trip.FP_TOL for a, b in zip(result["fingerprint"], result["fingerprint2"]))
 
 
+def test_end_crossing_beyond_the_staircase():
+    """Latch 1's crossing below the staircase's lowest level (as at ff with no mismatch): found on the line through
+    its two readings nearest zero."""
+    trips, standin = chain(0, 0.009, 0.001)
+    assert standin.crossings[0] < trip.blocks.ARRAY_LEVELS[0]
+    blocks = trip.blocks.core_blocks(standin, VDD)
+    assert abs(blocks["crossing_v"][0] - standin.crossings[0]) < 1e-6
+    assert abs(blocks["gain"][0] - StandIn.GAIN) < 1e-6
+
+
 def test_unmeasured_parameter_gives_no_model_threshold():
     """A latch whose block runs leave its offset unbracketed has a nan model threshold, never a made-up number."""
     trips, standin = chain(1, 0.0, 0.001, stuck=15)
