@@ -1,7 +1,7 @@
 """Writes the README's results table from a sign-off run's spec folder (signoff's own table.md and values.csv).
 
 usage: python3 scripts/results_table.py SPEC_FOLDER > table.md
-Prints signoff's table as it is, then every sample's figure of the trip rows (dnl_lsb, missing_codes, inl_lsb, periods) read
+Prints signoff's table as it is, then every sample's figure of the trip rows (dnl_lsb, missing_codes, inl_lsb, model_dnl_error_lsb, periods) read
 from each trip run's command.log (SPEC_FOLDER/trip/CORNER_sample_N/), one line a figure and corner. A folder without
 table.md, or without a trip run's figures, is an error (exit 1).
 """
@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import collect  # noqa: E402  (reads a log's name = number lines)
 
-SAMPLED = ["dnl_lsb", "missing_codes", "inl_lsb", "periods"]
+SAMPLED = ["dnl_lsb", "missing_codes", "inl_lsb", "model_dnl_error_lsb", "periods"]
 
 
 def main():
