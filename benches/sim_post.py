@@ -8,9 +8,10 @@ c0..c4 as the template of benches/sim.py writes them, and sine/run.log for the s
   - codes: the five code bits read 2 ns after each clk rise (the encoder registers on clk rise);
   - latency: the shift (0..6 clock periods) between a sample and its code that best matches the ideal
     quantization (mean |code error|) of the three runs' windows together; every run's own best shift is printed
-    too. The sine's must be the same; each ramp half's, and the two halves', may differ by one period and no more
-    (else exit 1): a half of 0.25 LSB a sample cannot tell one period of latency from a quarter LSB of offset
-    (find_latency). All three runs' codes are aligned by the common shift;
+    too. The sine's must be the same; each ramp half's may differ from it by one period and no more (else exit 1):
+    a half of 0.25 LSB a sample cannot tell one period of latency from a quarter LSB of offset, and the converter's
+    gain error moves the two halves' best shifts opposite ways (3 and 5 about the sine's 4 at ss -40 C, `make sim
+    CORNER=ss TEMP=-40`) (find_latency). All three runs' codes are aligned by the common shift;
   - ramp: the samples of each half whose instants lie inside its ramp window (E4 to E4 + 68 periods; 68 a half),
     both halves together: DNL and INL from the code histogram (end codes 0 and 31 dropped), missing codes = codes
     that never occur (ends included), the mean code error against the ideal quantization;
@@ -157,8 +158,7 @@ def figures_of(runs):
     errors = {name: lag_errors(runs[name], window) for name, window in windows.items()}
     errors["sine"] = lag_errors(sine_run, sine)
     latency, own = find_latency(errors)
-    if (own["sine"] != latency or abs(own["ramp_lo"] - own["ramp_hi"]) > 1
-            or max(abs(own[name] - latency) for name in windows) > 1):
+    if own["sine"] != latency or max(abs(own[name] - latency) for name in windows) > 1:
         raise PostError(f"the runs disagree on the encoder's latency: best shifts {own} (periods), {latency} for the "
                         f"three together; the sine's must be it, and a ramp half may lie one period off it (an offset "
                         f"of 0.25 LSB), no more")

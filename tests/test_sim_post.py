@@ -1,6 +1,6 @@
 """The sim bench's post on synthetic runs (no simulation): an ideal quantizer, sampled at phs's fall and coded
 `latency` clock periods later, written as the three runs of benches/sim.py write their sim.txt. Two ramp halves must
-give the histogram of the one 136-period ramp; runs whose latencies disagree (by more than the period a ramp half
+give the histogram of the one 136-period ramp; runs whose latencies disagree (a ramp half's by more than the period it
 cannot resolve, or the sine's by any), or a run's missing file, fail."""
 import os
 import subprocess
@@ -84,9 +84,9 @@ def test_two_halves_give_the_one_ramps_histogram(tmp_path, capsys):
     assert sum(r[0] == "sine" and r[5] == "sine" for r in used) == post.NSINE
 
 
-@pytest.mark.parametrize("latencies", [(4, 6, 4), (6, 6, 4), (3, 5, 4), (4, 4, 6)])
+@pytest.mark.parametrize("latencies", [(4, 6, 4), (6, 6, 4), (4, 4, 6)])
 def test_latencies_that_disagree_fail(tmp_path, latencies):
-    # a ramp half two periods off the others, both halves two off the sine, the halves two apart, the sine two off both
+    # a ramp half two periods off the others, both halves two off the sine, the sine two off both
     make_runs(tmp_path, latencies=latencies)
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sim_post.py"), str(tmp_path)],
                           capture_output=True, text=True)
@@ -102,6 +102,17 @@ def test_a_half_one_period_off_is_an_offset_it_cannot_tell(tmp_path):
     figures = post.report(str(tmp_path))
     assert (figures["latency_cycles"], figures["latency_lo_cycles"], figures["latency_hi_cycles"],
             figures["latency_sine_cycles"]) == (4, 4, 5, 4)
+
+
+def test_halves_one_period_either_side_of_the_sine(tmp_path):
+    # The halves two apart, each one period off the sine's: what the converter's gain error gave at ss -40 C (best
+    # shifts 3 and 5 about the sine's 4, `make sim CORNER=ss TEMP=-40` on a clean clone of e73d7b1). The bench
+    # first refused it (the halves had to agree within a period); each half alone cannot tell a period from a
+    # quarter LSB, so the sine's shift aligns all three.
+    make_runs(tmp_path, latencies=(3, 5, 4))
+    figures = post.report(str(tmp_path))
+    assert (figures["latency_cycles"], figures["latency_lo_cycles"], figures["latency_hi_cycles"],
+            figures["latency_sine_cycles"]) == (4, 3, 5, 4)
 
 
 def test_missing_run_or_power_fails(tmp_path):
