@@ -92,13 +92,13 @@ def sim_plot(out, target):
 
 
 def bench_figures(out, bench):
-    """{run point: {name: value}} from each run's log of one bench (run.log for a deck, command.log for a command)."""
+    """{run point: {name: value}} from each run's logs of one bench (run.log and post.log for a deck, command.log for a command)."""
     found = {}
     for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "*"))):
         if not os.path.isdir(folder):
             continue
         values = {}
-        for log in ("run.log", "command.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = os.path.join(folder, log)
             if os.path.exists(path):
                 with open(path) as f:

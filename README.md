@@ -28,36 +28,41 @@ and checked on its RTL and its routed netlist. What is not met or not built yet 
 ## Results
 
 The table below is the sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`) of a clean-clone CI
-run (`bash .ci/run`, empty HOME, CI=true) on commit 23c7683, written by scripts/results_table.py from that run's
-spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in 5,497 s on
-8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`; SIGNOFF PASS for
-the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its extraction); 52
-project tests passed, the planted R6 case among them. The trip bench is one ngspice session a sample at reltol
-5e-4; each trip point is the middle of a bracket of at most 2.5 mV, and one seed run twice with the bench's own
-settings changed moved trip points by up to 3.6 mV (0.14 LSB; signoff/pending: trip.tolerance). Every block row
-comes from the same run; the converter's benches simulate the array's schematic ("met on the schematic"). What misses
-stands in `signoff/pending`; the model and the encoder's hardening are the next issue's.
+run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit e73d7b1, written by scripts/results_table.py
+from that run's spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in
+2,850 s on 8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`;
+SIGNOFF PASS for the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its
+extraction); 87 project tests passed, the planted cases among them. The trip bench is one ngspice session a sample at
+reltol 5e-4: first the model's block runs on that sample's draw, then the transistors' trip search from the model's
+thresholds; each trip point is the middle of a bracket of at most 2.5 mV, and the same seed run twice with the bench's
+own settings changed moved trip points by up to 0.12 LSB (row trip_settings). The row model_dnl reads "not measured"
+because one of its 30 runs (ss sample 4) printed nan: its two draw fingerprints differed by more than the bench's
+tolerance (docs/failures.md); the other 29 lie at 0.13-0.53 LSB against 0.15 (the seed table below). Every block row
+comes from the same run; the converter's benches simulate the array's schematic ("met on the schematic").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.3305 | LSB | ss sample 9 | 0.1341 | 0.3305 | met on the schematic |
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.3362 | LSB | ff sample 1 | 0.1188 | 0.3362 | met on the schematic |
 | missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
-| INL (end-point), same runs | at most 0.75 | 0.444 | LSB | ff sample 5 | 0.1415 | 0.444 | met on the schematic |
-| DNL stretch, same runs | at most 0.3 | 0.3305 | LSB | ss sample 9 | 0.1341 | 0.3305 | missed on the schematic (stretch) |
+| INL (end-point), same runs | at most 0.75 | 0.4099 | LSB | ff sample 6 | 0.1325 | 0.4099 | met on the schematic |
+| DNL stretch, same runs | at most 0.3 | 0.3362 | LSB | ff sample 1 | 0.1188 | 0.3362 | missed on the schematic (stretch) |
 | T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.35 | dBc | ss | -62.17 | -53.35 | met on the schematic |
 | input-referred noise, .noise plus kT/C | at most 1 | 0.32998 | mV rms | tt temp=85 | 0.2986 | 0.32998 | met on the schematic |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 |  | dB |  |  |  | not measured |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 |  | dB |  |  |  | not measured (stretch) |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.068 | dB | ss sample 2 | 30.068 | 31.197 | met on the schematic |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.068 | dB | ss sample 2 | 30.068 | 31.197 | met on the schematic (stretch) |
 | model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the schematic |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.406 | mW | tt | 17.406 | 17.406 | met on the schematic |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.389 | mW | tt | 17.389 | 17.389 | met on the schematic |
 | missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| encoder bench failures, RTL and hardened netlist | at most 0 |  | failures |  |  |  | not measured |
-| encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 |  | ns |  |  |  | not measured |
-| encoder worst hold slack, fast Liberty corner | at least 0 |  | ns |  |  |  | not measured |
-| encoder layout DRC violations | at most 0 |  | violations |  |  |  | not measured |
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 129 | periods | ss sample 2 | 89 | 129 | met on the schematic |
+| encoder bench failures, RTL and hardened netlist | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
+| encoder worst hold slack, fast Liberty corner | at least 0 | 0.2485 | ns | tt | 0.2485 | 0.2485 | met |
+| encoder layout DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 184 | periods | ss sample 2 | 143 | 184 | missed on the schematic |
+| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.2338 | LSB | ss | 0.1298 | 0.2338 | missed on the schematic |
+| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.3311 | LSB | ff | 0.1661 | 0.3311 | missed on the schematic |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1184 | LSB | tt sample 1 | 0.1006 | 0.1184 | missed on the schematic |
 | array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
 | array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
 | array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
@@ -79,18 +84,21 @@ Every sample (seed) of the trip rows, in seed order:
 
 | Row | Corner | Seeds 1..10 |
 |---|---|---|
-| dnl_lsb | tt | 0.2021 0.1549 0.1341 0.2036 0.1746 0.2003 0.1485 0.1765 0.3138 0.2043 |
-| dnl_lsb | ss | 0.2100 0.1895 0.2384 0.2146 0.2030 0.1812 0.2057 0.2305 0.3305 0.2020 |
-| dnl_lsb | ff | 0.1862 0.2068 0.1550 0.1729 0.2523 0.2067 0.2352 0.2034 0.2002 0.1499 |
+| dnl_lsb | tt | 0.2113 0.1576 0.1393 0.1669 0.1981 0.1188 0.1620 0.1596 0.2271 0.2438 |
+| dnl_lsb | ss | 0.2497 0.1617 0.2011 0.2049 0.1792 0.1539 0.1869 0.1625 0.2394 0.2457 |
+| dnl_lsb | ff | 0.3362 0.2120 0.1768 0.1859 0.2603 0.2473 0.1638 0.1566 0.1614 0.2051 |
 | missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
-| inl_lsb | tt | 0.2991 0.1736 0.1693 0.1841 0.2347 0.2217 0.2011 0.2288 0.3285 0.1415 |
-| inl_lsb | ss | 0.2577 0.2561 0.3165 0.2011 0.2523 0.1980 0.2340 0.1768 0.2050 0.2172 |
-| inl_lsb | ff | 0.3702 0.3067 0.3169 0.3436 0.4440 0.3149 0.3316 0.3510 0.3566 0.2591 |
-| periods | tt | 104 98 102 101 105 91 102 101 94 93 |
-| periods | ss | 110 129 119 116 115 101 110 106 95 116 |
-| periods | ff | 110 89 98 95 94 96 103 105 96 92 |
+| inl_lsb | tt | 0.2858 0.2411 0.2044 0.1572 0.2106 0.1844 0.1715 0.1325 0.2309 0.2098 |
+| inl_lsb | ss | 0.2116 0.2427 0.2523 0.1440 0.2043 0.2746 0.2222 0.2100 0.2068 0.2316 |
+| inl_lsb | ff | 0.3704 0.2571 0.3866 0.3253 0.3687 0.4099 0.2759 0.3793 0.3397 0.2783 |
+| model_dnl_error_lsb | tt | 0.2105 0.2090 0.1889 0.1822 0.2906 0.1306 0.1883 0.3236 0.2984 0.2799 |
+| model_dnl_error_lsb | ss | 0.2872 0.5294 0.3089 nan 0.2020 0.3069 0.3146 0.3156 0.3015 0.2613 |
+| model_dnl_error_lsb | ff | 0.2035 0.2765 0.2831 0.3792 0.2880 0.2819 0.2779 0.1575 0.2337 0.2836 |
+| periods | tt | 147 149 148 157 162 143 147 154 157 167 |
+| periods | ss | 164 184 172 167 150 161 164 165 175 164 |
+| periods | ff | 154 158 166 176 164 160 150 147 163 167 |
 
 The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
 

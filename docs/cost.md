@@ -80,3 +80,47 @@ one deck's 217. `signoff sim signoff/fosca_flash.toml sim --corner tt` in the si
 the runs ending 247, 251 and 268 s after their start, with two other ngspice runs (another worker's) on the machine as
 it started (load average 2.2 at its start, 8.4 at its end). The one deck took 33.2 min in the CI run on 23c7683
 above, under the sign-off run's load; the three runs have not run in CI yet.
+
+## This round: the model's block runs, and the machine
+
+The machine that ran this round's work (8 cores, after a restart) runs a clocked period of fosca_core about 2.7 times
+faster than the one that ran the clean-clone CI run on 23c7683 above: a load test of 8 trip samples at once (`signoff
+sim signoff/fosca_flash.toml trip --corner tt --samples 8`, work tree, stopped after four minutes) did 26-30 periods
+a minute a run, about 2.1 s a period, against 6.8-7.2 s with eight runs in that CI run; `make scan VIN=0.12` took
+about 4 minutes beside three to five other runs, against 6.7-7.2 min a scan run in that CI run. Figures of this
+round's own runs (work tree, one thread a run):
+
+| run | periods | time | machine |
+|---|---|---|---|
+| trip, tt samples 1 and 2 (block runs of up to three samples a level) | 159, 146 | 388, 370 s | two to four other runs |
+| trip, ss samples 1 and 2 (the sign-off's settings) | 164, 184 | 309, 348 s | two other runs |
+| trip, no mismatch, tt / ss / ff | 157 / 153 / 152 | | three runs at once |
+| model bench, ss samples 1 and 2: core session, T/H, settle, noise, Icarus | 58-59 of block runs | 130-136, 103-106, 40-43, 3, 13 s (293-297 s a sample, over the architecture's 4 minutes) | two runs at once |
+| trip_settings, tt samples 1 and 2 (two trip sessions at once each) | 147 + 255, 149 + 254 | 500, 474 s | four sessions at once |
+| sim (three runs at once) | 79, 79, 83 | 270 s | two other runs |
+
+The model's block runs add 53-60 periods to every trip sample (the search from the model's thresholds takes 80-119,
+no fewer than the crossing-based search's), so a trip sample now takes about 150-185 periods: over the architecture's
+150 (row trip_periods, pending). The sign-off run adds the model bench (10 samples at ss), the trip bench with no
+mismatch at three corners (rows trip_sys, trip_sys_inl), trip_settings (2 samples, two sessions each), the encoder
+and flow benches (each runs the OpenROAD flow, about 2.5 minutes on two threads), and the sim bench now runs as three
+runs of about 4.5 minutes. The clean-clone CI run's own time on this commit is the figure that counts (README).
+
+Measured in the clean-clone CI run on e73d7b1 (`bash .ci/run`, 2,850 s, `make test` exit 0), from each run's files
+(first and last written; signoff writes every run's folder at the start, so a start is only known for the benches
+dispatched later):
+
+| bench | runs | minutes a run | core-minutes | started, ended (minutes into the converter's run) |
+|---|---|---|---|---|
+| trip (30 seeds and 3 with no mismatch) | 33 | 5.1-8.1 (143-184 periods) | 209 | 0, 43.5 |
+| th_hd3 | 3 | 2.1-2.2 | 6.5 | 19, 23.5 |
+| model | 10 | 4.6-5.3 | 51 | 22, 33 |
+| scan | 15 | | | ended 36 |
+| encoder, flow (each the OpenROAD flow on two threads) | 1, 1 | | | ended 37, 38 |
+| sim (three runs at once) | 1 | | | ended 41 |
+| trip_settings (two sessions at once) | 2 | 10.9-11.1 | 44 | 36, 47.5 |
+| array, latch (22), clkgen, settle, th_acq, th_hd3_120, bias | 40 | 0.0-2.2 | 37 | 37, 46 |
+
+The run ended with trip_settings, dispatched last among the long runs, 47.5 minutes in; the converter's sign-off run
+took 2,848 s, inside the issue's hour on this machine. On the machine of the run on 23c7683 (about 2.7 x slower a
+period) the same work would take some two hours: that estimate, not a run, is all this round has of it.

@@ -1,10 +1,13 @@
-# fosca-flash datasheet (second cut)
+# fosca-flash datasheet
 
-5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C, untrimmed. Corners: tt 1.8 V 27 C;
-ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure names the run that made it:
-"CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit 23c7683 (README), "work tree" a `signoff sim` run of the bench named while the blocks were designed. The converter's
-benches simulate the preamplifier array's schematic (signoff/pending: extracted.converter); where a block run held
-the array's extraction it says so.
+5-bit, 250 MS/s interpolating flash ADC on SKY130, 1.71-1.89 V, -40 to 85 C, untrimmed, for the baseband of an OFDM
+receiver: T/H, res_high_po ladder, 16 preamplifiers and two interface amplifiers with averaging, 2x interpolation and
+the triple-cross termination, 31 StrongARM latches and a bubble-tolerant encoder with a thermometer scan mode.
+Corners: tt 1.8 V 27 C; ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure
+names the run that made it: "CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit
+e73d7b1 (README: 2,850 s on 8 cores, `make test` exit 0), "work tree" a `signoff sim` run of the bench named while
+the blocks were designed. The converter's benches simulate the preamplifier array's schematic (signoff/pending:
+extracted.converter); where a block run held the array's extraction it says so.
 
 ## Pins and levels
 
@@ -13,7 +16,7 @@ the array's extraction it says so.
 | vip, vin | 0.8 V p-p differential at 0.5 V common mode, from 50 ohm a side (LSB 25 mV) |
 | vrefp, vrefn | 0.7125 V, 0.2875 V from the chip's reference buffer (17 x 25 mV) |
 | clk | 250 MHz, 0 to vdd, 40-60 % duty; only its rising edge is used |
-| code[4:0], scan_out | the encoder's outputs (sky130_fd_sc_hd logic); code 4 clock periods after its sample by design: 1 to the encoder's input register and the encoder's 3 stages (the sim bench measured 3 with the earlier two-stage encoder and has not been rerun) |
+| code[4:0], scan_out | the encoder's outputs (sky130_fd_sc_hd logic); code 4 clock periods after its sample: 1 to the encoder's input register and its 3 stages (the sim bench's latency_cycles = 4, CI) |
 | scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
 | vdd, vss | 1.71-1.89 V |
 
@@ -26,43 +29,94 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of 10 seeds | 0.314 LSB | 0.331 | 0.252 | <= 0.5 LSB | trip, CI (brackets of +-1.25 mV a trip point and reltol 5e-4: the bench's spread, docs/review.md C7) |
-| INL, worst of 10 seeds | 0.329 LSB | 0.317 | 0.444 | <= 0.75 LSB | trip, CI |
+| DNL, static trip points, worst of 10 seeds | 0.244 LSB | 0.250 | 0.336 | <= 0.5 LSB (stretch 0.3) | trip, CI (brackets of +-1.25 mV a trip point: the bench moves them 0.10-0.12 LSB when its own settings change, row trip_settings) |
+| INL, worst of 10 seeds | 0.286 LSB | 0.275 | 0.410 | <= 0.75 LSB | trip, CI |
 | missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
-| systematic DNL / INL, no mismatch | 0.131 / 0.190 LSB at reltol 5e-4 (0.062 / 0.117 at 1e-4, the pass-based search) | 0.103 / 0.151 | 0.166 / 0.229 | 0.1 / 0.15 | trip with no mismatch, work tree (one-session bench; its spread is as large as the budget: docs/review.md, C7) |
+| systematic DNL / INL, no mismatch | 0.130 / 0.183 LSB | 0.234 / 0.166 | 0.194 / 0.331 | 0.1 / 0.15 (budget) | trip with no mismatch, CI (the bench's spread is as large as the budget) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes; SNDR at 121 MHz; sine code errors | 17.4 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.14 LSB); 30.7 dB; 0 | 12.4 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB); 32.2 dB; 4 of 64, at most 2 codes off (ss -40 C) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` typed on a clean clone of 26b490e (ss) |
+| power; ramp codes | 17.39 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.17 LSB) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of e73d7b1, its post run again after the fix of its latency check (ss; docs/failures.md) |
+| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 30.75 dB; 0 (0); aperture -80.8 ps | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.07-31.20 dB | | >= 28 dB (stretch 29.5) | model, CI |
+| model DNL minus transistor DNL, same seed | 0.131-0.324 LSB | 0.202-0.529 (sample 4: nan) | 0.158-0.379 | <= 0.15 LSB | trip, CI (pending: model_dnl) |
 
-DNL and INL of the 30 trip runs (10 seeds at each corner) and the sim bench's ramp and 121 MHz sine at tt, from the
-clean-clone CI run on 23c7683 (written by scripts/plots.py from that run's folders):
+The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
+fosca_core, benches/blocks.py), then the transistors' trip search from the model's thresholds; both DNLs come from
+one session and draw. At ss sample 4 the two draw fingerprints (latch 16 at vid = 0 before and after) differed by
+1.53 mV against the bench's 1 mV, so its model_dnl is nan (docs/failures.md).
+
+### SNDR against input frequency
+
+The real-number model (model/fosca_adc.sv, docs/model.md) with its parameters from block runs on the same corner and
+seed, against the transistors on the sim bench's own 64-sample record:
+
+| input | model, ss, 10 seeds (CI) | model, tt, no mismatch (`make model`) | model, ss -40 C, no mismatch (`make model CORNER=ss`) | transistors (sim bench) |
+|---|---|---|---|---|
+| 10.01 MHz | 29.93-31.36 dB | 31.13 dB | 31.24 dB | |
+| 30.03 MHz | 29.90-31.30 | 31.10 | 31.27 | |
+| 59.81 MHz | 29.95-31.28 | 31.11 | 31.26 | |
+| 90.09 MHz | 30.00-31.31 | 31.14 | 31.27 | |
+| 120.85 MHz | 30.07-31.20 | 31.16 | 31.23 | |
+| the sim bench's record: 121.09 MHz, 64 samples, its phase | 29.75-32.05 | 30.54 (an ideal quantizer: 31.61) | 31.26 (ideal: 31.04) | 30.75 dB at tt (sim, CI); 31.71 dB at ss -40 C (`make sim CORNER=ss TEMP=-40`, as above) |
+
+A 64-sample SNDR moves by about +-1.5 dB with the sampling phase and gain even for an ideal quantizer, so only the
+same record compares; the model is judged wrong if it is more than 1 dB above the transistors there. On that record
+the model lies 0.21 dB below the transistors at tt and 0.45 dB below at ss -40 C (`make model` and `make model
+CORNER=ss` on clean clones of e73d7b1, both with no mismatch, as the sim bench). The 1024-sample figures hardly fall
+with frequency: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the quantization noise of 5 bits.
+
+### Encoder (rtl/fosca_encoder.sv, hardened by flow/)
+
+| parameter | value | run |
+|---|---|---|
+| latency | 3 stages after the input register: code 4 periods after its sample | sim, CI (latency_cycles = 4) |
+| encoder bench: every code, one- and two-bit bubbles in every place, scan contract, reset | 0 failures in 33,067 cases on the RTL and on the routed netlist (sky130_fd_sc_hd models, Icarus) | encoder, CI |
+| setup slack at 4.0 ns, slow Liberty corner (ss 1.60 V 100 C) | +0.2125 ns | flow, CI |
+| hold slack, fast Liberty corner (ff 1.95 V -40 C) | +0.2485 ns | flow, CI |
+| DRC (the flow's KLayout deck on the final GDS) | 0 | flow, CI |
+| power at 250 MHz, OpenSTA's default activity | 3.94 mW (fast corner), 2.70 mW (slow): over the architecture's 1 mW | flow, CI (fast); the encoder branch's work tree (slow) |
+| core | 130 x 130 um, 46 % utilised | flow, the encoder branch's work tree |
+| open | rst_n's removal slack at the slow corner -0.047 ns (the hold row is judged at the fast corner, where it is met) | flow, the encoder branch's work tree (docs/failures.md) |
+
+### Plots
+
+DNL and INL of the 30 trip runs (10 seeds at each corner), the sim bench's ramp halves and 121 MHz sine at tt, the
+model's SNDR against frequency with the transistor point, the T/H's HD3 against frequency and the power by block, all
+from the clean-clone CI run on e73d7b1 (written by scripts/plots.py from that run's folders):
 
 ![DNL and INL, 30 runs](plots/trip_dnl_inl.png)
 
 ![Ramp and sine, whole converter as transistors](plots/sim_codes.png)
 
-The first cut's whole-converter figures at tt (17.2 mW, no missing code on the ramp, SNDR 29.9 dB at 121 MHz) are
-not repeated here: its cells have changed.
+![SNDR against input frequency](plots/sndr_frequency.png)
+
+![T/H HD3 against frequency](plots/th_hd3.png)
+
+The analog blocks sum to 17.2 mW against the sim bench's 17.39 mW (the T/H benches' supplies at tt and 33 latches at
+the latch bench's power, which toggles every period); the encoder's is the flow's estimate:
+
+![Power by block](plots/power_blocks.png)
 
 ## Blocks
 
 | block figure | tt | ss | ff | budget | run |
 |---|---|---|---|---|---|
-| T/H HD3, 58.6 MHz full scale (real load) | -61.4 dBc | -53.5 | -62.1 | <= -46 (row <= -40) | th_hd3, work tree, extracted array |
-| T/H HD3, 121 MHz full scale | see README | -47.7 (worst) | | <= -40 | th_hd3_120, CI |
-| T/H acquisition 0.7 ns into track / at the sampling instant | 6.66 / 0.25 mV | 0.98 / 1.06 | 7.51 / 0.18 | 2.5 mV | th_acq, work tree, extracted array |
-| input-referred noise, 27 / 85 C | 0.27 / 0.29 mV rms | | | <= 1 mV (budget 0.6) | noise, work tree, extracted array |
+| T/H HD3, 58.6 MHz full scale (real load) | -60.65 dBc | -53.35 | -62.17 | <= -46 (row <= -40) | th_hd3, CI |
+| T/H HD3, 121 MHz full scale | -55.63 dBc | -47.67 | -58.11 | <= -40 | th_hd3_120, CI |
+| T/H acquisition 0.7 ns into track / at the sampling instant | 6.13 / 0.27 mV | 1.10 / 0.80 | 6.20 / 0.19 | 2.5 mV | th_acq, CI |
+| input-referred noise, 27 / 85 C | 0.30 / 0.33 mV rms | | | <= 1 mV (budget 0.6) | noise, CI |
 | held gain against the ladder's span | +0.06 % | -1.34 % | +1.81 % | | th_span, work tree |
 | held CM minus ladder centre | -9.0 mV | -6.1 | -10.9 | 20 mV | th_span, work tree |
-| array least gain at a latch input | 4.07 | 4.12 | 4.12 | >= 3.5 | array, work tree, schematic |
-| array averaging factor F | 2.32 | 2.25 | 2.35 | >= 2.2 | array, work tree, schematic |
-| end thresholds (triple-cross) | 0.061 LSB | 0.118 | 0.100 | <= 0.05 | array, work tree, schematic |
+| array least gain at a latch input | 4.20 | 4.12 | 4.12 | >= 3.5 | array, CI, schematic |
+| array averaging factor F | 2.31 | 2.25 | 2.35 | >= 2.2 | array, CI, schematic |
+| end thresholds (triple-cross) | 0.061 LSB | 0.119 | 0.100 | <= 0.05 | array, CI, schematic |
 | threshold sigma at the pins (array; latch / A) | 2.04 mV (1.86; 0.83) | 2.13 (1.94; 0.89) | 1.96 (1.80; 0.78) | 1.8 mV | sigma, 10 samples a corner, work tree |
-| latch offset sigma (20 seeds) | 2.72 mV | | | <= 4 mV | latch, work tree |
-| latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree |
-| latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, work tree |
-| bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, work tree |
+| latch offset sigma (20 seeds) | 2.72 mV | | | <= 4 mV | latch, CI |
+| latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree (tt); CI (ss) |
+| latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, CI |
+| bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, CI |
 | latch inputs from final at lclk after a full-scale step | 0.144 LSB | 0.073 | 0.069 | <= 0.1 LSB | settle, CI (reltol 5e-4), schematic |
-| clocked chain's systematic DNL / INL, no mismatch | 0.131 / 0.190 LSB (0.062 / 0.117 at reltol 1e-4) | 0.103 / 0.151 | 0.166 / 0.229 | 0.1 / 0.15 | trip with no mismatch, work tree (as above) |
+| model's chain parameters: T/H f3db; settle_frac; noise | | 1.53-1.54 GHz; at most 0.20 % in magnitude; 0.25-0.27 mV | | | model, CI (ss seeds) |
+| clocked chain's systematic DNL / INL, no mismatch | 0.130 / 0.183 LSB (0.062 / 0.117 at reltol 1e-4, the pass-based search, work tree) | 0.234 / 0.166 | 0.194 / 0.331 | 0.1 / 0.15 | trip with no mismatch, CI |
 
 ## Layout of the preamplifier array
 

@@ -434,6 +434,13 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
 - **A latch whose block runs left its offset unbracketed got a model threshold.** In the tt runs with up to three
   samples a level, latch 2's offset was not bracketed (nan) and the model still gave it a threshold. Fix: the trip bench gives that latch no model threshold (nan: model_dnl nan, the row
   missed), and the model bench refuses a core block run with a parameter not found.
+- **Open: the draw fingerprint on latch 16 alone is a weak and noisy test.** In the clean-clone CI run on e73d7b1 the
+  two fingerprints of ss sample 4 (latch 16's input at vid = 0 before the block runs and after the search, one
+  session, so one draw) differed by 1.53 mV against FP_TOL = 1 mV, so its model_dnl printed nan; over the 30 samples
+  the difference was under 0.5 mV in 26 and 0.97 mV in one more (ss sample 9). Two draws can also lie close: the
+  first fingerprints of four seeds fell within 0.15 mV of each other (0.60-0.75 mV). Not mended this round (the CI
+  run's code is the sign-off's): a fingerprint of several latches near their crossings, or a longer second warm-up
+  after the search, are the next tries.
 - **The model's third-order T/H terms did nothing** (docs/model.md): the hold node's history was shifted after the
   step, so its slope and curvature at the sampling instant were zero (a test found HD3 at -243 dBc against the -48.8
   it sets). Fix: the history shifts before the step; tests/test_model.py checks each term's HD3 within 0.5 dB.
@@ -445,6 +452,11 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
   one that fits all three runs, and the bench stops if the sine's own differs from it or a half is more than a period
   off. Ramp INL moved 0.14 -> 0.17 LSB against the one-deck run (the same input values; samples near a threshold took
   the other code), the other figures by at most 0.02 mW and 0.03 LSB.
+- **`make sim CORNER=ss TEMP=-40` stopped on a clean clone of e73d7b1** after its three runs: the ramp halves' best
+  shifts were 3 and 5 about the sine's 4, and the post also asked the two halves to agree within a period. At ss -40 C
+  the converter's gain error moves the halves' best shifts opposite ways. Fix: each half within one period of the
+  sine's shift (which decides), no test between the halves; the post run again on that run's files gave 0 missing
+  codes, SNDR 31.71 dB, 0 code errors at the aperture delay, 12.36 mW (datasheet).
 
 ## The whole converter (fosca_core and its benches)
 

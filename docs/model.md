@@ -13,7 +13,7 @@ runs on the same corner, netlist and mismatch seed, and never from a trip search
 | T/H, third order | v_h = v - u^2 (th_d1_s v' + th_d2_s2 v''), u = v / 0.4 V, v' and v'' the hold node's slope and curvature at the instant: zero at DC | th_d1_s, th_d2_s2 | the same transient: HD3 of the held samples of a full-scale sine at 54.7 and 117.2 MHz (7 and 15 cycles in 32), fitted to HD3 = (1/4) sqrt((th_d1_s w)^2 + (th_d2_s2 w^2)^2); a pair that needs a negative square keeps one term alone |
 | chain at lclk | v_l = v_h + settle_frac (v_h,previous - v_h) + n | settle_frac | the settle bench's method on fosca_core (latches 4, 16, 28, each a quarter LSB above its threshold after the opposite full-scale extreme): (d1 - d2) / (gain_k x step), the largest in magnitude |
 | noise | n: one seeded normal draw a sample, common to the 31 latches | noise_v, noise_seed | the noise bench's own deck (.noise to the mid latch input referred to the input, plus 2kT/C); the seed is the sample's |
-| latches | latch k decides 1 when gain_k (v_l - crossing_v_k) > latch_offset_v_k, so threshold k = crossing_v_k + latch_offset_v_k / gain_k | crossing_v_k, gain_k, latch_offset_v_k | fosca_core in one ngspice session (benches/blocks.py, core_blocks, the lead's): crossings and gains from the latch-input differentials on a staircase, offsets from one bisection of the series sources vos1..vos31, and the draw fingerprint |
+| latches | latch k decides 1 when gain_k (v_l - crossing_v_k) > latch_offset_v_k, so threshold k = crossing_v_k + latch_offset_v_k / gain_k | crossing_v_k, gain_k, latch_offset_v_k | fosca_core in one ngspice session (benches/blocks.py, core_blocks, the same code as the trip bench's model part): crossings and gains from the latch-input differentials on a staircase of 17 levels two LSB apart; each latch's offset bisected on its series source vos_k at the level 0.5 LSB from its threshold, taken back to zero source with the slope of six latches bisected from both sides (docs/failures.md, fifth round); the draw fingerprint |
 | encoder | code = number of ones of the 31-bit word (bubble tolerant like rtl/fosca_encoder.sv; its latency left out) | | |
 
 The model's own thresholds are read from its codes on a DC ramp in 0.02 mV steps (noise off); its SNDR from
@@ -22,9 +22,9 @@ coherent sines of 1024 samples at -0.5 dBFS near 10, 30, 60, 90 and 121 MHz, and
 plus the measured delay of phs's fall). `make model [CORNER=tt|ss|ff]` runs the bench at that corner with no
 mismatch and prints the table.
 
-Until benches/blocks.py is on this branch, the bench uses a stand-in for core_blocks (nominal crossings
-(k - 16) x 25 mV, gain 4.2, no latch offset) and prints core_blocks_standin = 1; the T/H, settle and noise block
-runs are real.
+The bench's core block run is benches/blocks.py's (the trip bench runs the same one first on its own samples, so that
+the model's thresholds there and here come from the same method); it printed core_blocks_standin = 1 and used nominal
+crossings while blocks.py was not yet on the model's branch, in the runs of the table below.
 
 ## Figures (work tree: `make model` and `make model CORNER=ss` with the bench of commit ac8b5e8 less its ideal-quantizer line; core blocks the stand-in)
 
@@ -65,6 +65,23 @@ against the ladder span at ss, -1.34 % in the th_span bench) between 30.9 and 32
 these runs' parameter files); even the ideal quantizer's figure on that record moves from 31.04 to 30.76 and
 30.51 dB between the three ss runs, whose sampling instants differ by at most 1 ps. The 1024-sample figures carry no
 such spread.
+
+## Figures with the sign-off's block runs (commit e73d7b1)
+
+The tables above came from earlier versions of the core block run (the stand-in, then a version that bisected each
+latch without the series-source correction). With benches/blocks.py as the sign-off runs it:
+
+| | tt 27 C (`make model`, clean clone) | ss -40 C (`make model CORNER=ss`, clean clone) | ss, 10 seeds (CI on e73d7b1) |
+|---|---|---|---|
+| SNDR at 10 / 120.85 MHz | 31.13 / 31.16 dB | 31.24 / 31.23 dB | 29.93-31.36 / 30.07-31.20 dB |
+| SNDR on the sim bench's record: model; ideal quantizer; transistors | 30.54; 31.61; 30.75 dB (sim, CI) | 31.26; 31.04; 31.71 dB (`make sim CORNER=ss TEMP=-40`, clean clone) | 29.75-32.05 dB (model) |
+| T/H f3db; HD3 at 54.7 / 117.2 MHz | 1.784 GHz; -61.1 / -55.9 dBc | 1.537 GHz; -53.9 / -48.0 dBc | 1.531-1.543 GHz |
+| settle_frac; noise | -0.068 %; 0.299 mV | +0.086 %; 0.256 mV | up to 0.20 % in magnitude; 0.246-0.265 mV |
+| the model's own DNL | 0.209 LSB | 0.164 LSB | 0.207-0.604 LSB |
+
+On the sim bench's record the model lies 0.21 dB below the transistors at tt and 0.45 dB below at ss -40 C: not
+optimistic. The model's DNL on each ss seed equals, to four digits, the model DNL the trip bench printed on the same
+seed in the same CI run: the two benches run one method on one draw.
 
 ## Failures found
 

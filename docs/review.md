@@ -10,19 +10,19 @@ on the commit that carries this table, whose figures stand in the README's table
 |---|---|---|
 | R1 preamp pairs steered at their own thresholds | array bench at tt, ss, ff: gain at every latch input at its own crossing (row array_gain) | least gain at a latch input 4.07 / 4.12 / 4.12 at tt / ss / ff (array bench, schematic array, work tree); 4.17 at tt on the extraction (array bench through signoff/fosca_array.toml, work tree, after the front end's merge); every one of the 31 crossings found |
 | R2 statistics and the gain-averaging trade | array bench (A, F: rows array_gain, array_avg), latch bench (row latch_offset), sigma bench (threshold sigma split by source, 10 samples a corner), trip (DNL over 10 seeds x 3 corners: row dnl) | A >= 4.07, F 2.32 / 2.25 / 2.35 (array bench, work tree); latch offset 2.72 mV sigma, 20 seeds at tt (latch bench, work tree); threshold sigma at the pins 2.04 / 2.13 / 1.96 mV at tt / ss / ff against the 1.8 mV budget, split array 1.86-1.94 (taps 0.10), latch / A 0.78-0.89 mV; DNL sigma a code 0.051-0.057 LSB (sigma bench, 10 samples a corner; docs/failures.md); DNL over the seeds: sign-off run |
-| R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt not run |
+| R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt: 0 code errors at the converter's measured aperture delay (-80.8 ps) and 0 at phs's fall (sim bench, CI on e73d7b1) |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
-| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour |
+| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour; this round: the clean-clone CI run on e73d7b1 took 2,850 s on 8 cores on a machine about 2.7 x faster a clocked period than the one of the run on 23c7683 (docs/cost.md, this round) |
 | R6 trip search robustness | trip bench at tt, ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt); tests/test_trip_search.py on a stand-in chain | the planted case passes with the one-session bench (latch 16 nan, a missing code, DNL nan; work tree, 20 min beside seven other runs); the stand-in tests pass: every trip point found to +-1.25 mV within 150 periods with crossings that miss by a common shift of -11 to +6 mV and a trend, far crossings (4 and 10 mV rms) give no wrong figure, a stuck latch prints nan and a missing code, no reading right after a large step, the warm-up measured; every trip point of the 30 sign-off runs found: sign-off run (README) |
-| R7 same draw for the model's offsets | model bench: not built yet (signoff/pending: model); the trip bench prints the draw fingerprint fp1_mv..fp31_mv | not run: the model is the next issue's |
+| R7 same draw for the model's offsets | trip bench: the model's block runs first on each sample's own session and draw (benches/blocks.py: a staircase of 17 levels and three calibration levels, each latch bisected on its series source near its own threshold, offsets taken back to zero source), the model's thresholds from its own equations (model/fosca_adc.sv), then the trip search; the draw fingerprint (latch 16 at vid = 0) before the block runs and after the search; row model_dnl at tt, ss, ff x 10 seeds; the model bench (rows sndr, sndr_stretch) runs the same block runs | sign-off run (CI on e73d7b1): model DNL minus transistor DNL 0.131-0.324 / 0.202-0.529 / 0.158-0.379 LSB at tt / ss / ff against 0.15: open (signoff/pending: model_dnl, three attempts in docs/failures.md, fifth round); fingerprints agreed in 29 of 30 samples, ss sample 4 differed by 1.53 mV against the bench's 1 mV (a false alarm within one session: docs/failures.md); the model bench's own block runs give the model the same DNL as the trip bench's on each of the 10 ss samples (model_dnl_lsb 0.2070-0.6042, equal to four digits sample by sample, CI on e73d7b1): one method, one draw a seed in both benches; model SNDR 30.07-31.20 dB at 121 MHz, ss, 10 seeds (rows sndr and sndr_stretch met) |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
-| C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch (`signoff sim ... trip --samples 0`, work tree, reltol 5e-4): tt 0.131 / 0.190 LSB (one-session bench; its first version 0.095 / 0.159), ss 0.103 / 0.151, ff 0.166 / 0.229; at reltol 1e-4 with the pass-based search, tt 0.062 / 0.117 (met). The bench's own spread (brackets of +-1.25 mV a trip point, and the tolerance's noise: C7) is up to about 0.1 LSB of DNL, as large as the budget, so the rows trip_sys / trip_sys_inl stay out of the sign-off run (signoff/pending: trip.systematic) |
+| C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch (`signoff sim ... trip --samples 0`, work tree, reltol 5e-4): tt 0.131 / 0.190 LSB (one-session bench; its first version 0.095 / 0.159), ss 0.103 / 0.151, ff 0.166 / 0.229; at reltol 1e-4 with the pass-based search, tt 0.062 / 0.117 (met). The bench's own spread (brackets of +-1.25 mV a trip point, and the tolerance's noise: C7) is up to about 0.1 LSB of DNL, as large as the budget, so the rows trip_sys / trip_sys_inl stay out of the sign-off run (signoff/pending: trip.systematic); rows trip_sys and trip_sys_inl back in the sign-off run (CI on e73d7b1, the search from the model's thresholds): DNL 0.130 / 0.234 / 0.194, INL 0.183 / 0.166 / 0.331 LSB at tt / ss / ff: open (signoff/pending), inside the bench's own spread of 0.10-0.12 LSB (trip_settings) |
 | C2 array outputs recover from saturation with no reset | settle bench at tt, ss, ff (row settle); the chain's memory in the real chain at ss: trip points approached from below and from above (trip, TRIP_ORDER) | equalisers in fosca_array on eqb from fosca_clkgen: settle 0.37 -> 0.21 LSB at ss (settle bench, work tree); the rest fits the T/H (C5); hysteresis in the real chain at ss by the trip bench's two orders (ss samples 1 and 2, staircase falling, work tree, against the clean-clone CI run's rising runs on 23c7683): mean move of the 31 trip points -0.11 and +0.06 mV, spread 1.70 and 2.06 mV rms, largest 4.59 and 4.65 mV; no hysteresis seen at the size of the bench's resolution (C7 below) |
 | C3 converter gain at the corners | scan at tt, ss, ff (rows scan, scan_code: zero both ways); held hp-hn against r17-r0 at +-0.4 V (th_span bench) | ladder corrections from a res_high_po replica, span on the held transfer, C_H 0.92 pF: held gain against the ladder span -1.34 / +0.06 / +1.81 % at ss / tt / ff (th_span, work tree; first cut +6.1 / +2.5 / -1.5 %); scan at vid = +-0.3125 V, ss and ff: code error 0, bits 0 (scan, work tree); every corner and input: sign-off run |
 | C4 held common mode against the ladder centre, end preamps | th_span bench: held CM minus ladder centre at every corner; array bench headroom at ff | held CM minus ladder centre -6.1 / -9.0 / -10.9 mV at ss / tt / ff (th_span, work tree; budget 20 mV); with the held CM 11 mV low the end thresholds move to within 0.034 LSB at tt (array bench section 2b, work tree; ss and ff: sign-off run); tail headroom at ss +93 mV (array bench, work tree; -75 mV at ff, which the budget does not name) |
 | C5 hold node after the sampling instant | th_acq bench at ss: hold node at clk's rise against at lclk's rise after a full-scale step | the step's trace on the hold node at lclk's rise 1.20 mV (0.048 LSB) at ss (th_acq, work tree): under the 0.05 LSB that asks for a fix; the settle bench's overshoot at ss is larger (2.5-4 mV at the input): open under the settle row |
 | C6 `make sim CORNER=ss TEMP=-40` failed on a fresh clone | tests/test_spec_commands.py: each specification command on a clean clone up to its first simulation or drawing step; `make sim CORNER=ss TEMP=-40` run once in full | TEMP, CORNER, SEEDS and VIN unexported in the Makefile; tests/test_spec_commands.py runs `make sim CORNER=ss TEMP=-40`, `make mc SEEDS=10`, `make scan VIN=0.12`, `make layout`, `make lvs` on a clean clone up to their first simulation or drawing step (passes); `make sim CORNER=ss TEMP=-40` in full (work tree, second attempt; the first timed out on a loaded machine): 12.3 mW, no missing code, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples more than one code off; this round on a clean clone after the CI run: `make lvs` (drc, lvs, pex pass) and `make scan VIN=0.12` (20 ones, 0 bits differ) exit 0; `make mc SEEDS=10` ran its ten trip runs and stopped at signoff sim's exit 1 before its table (docs/failures.md), mended, and on a fresh clone of 26b490e it printed every seed's trip points (the CI run's figures), exit 0; `make sim CORNER=ss TEMP=-40` there: 12.37 mW, no missing code on the ramp, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples off by up to 2 codes, exit 0; `make sim` (tt): the CI run's figures, exit 0 |
-| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | one netlist expansion and one ngspice session a sample (levels set by `alter` at a stop after every clk rise), warm-up measured at a trip point (3-5 samples with mismatch), 89-129 clocked periods a sample in the sign-off run (row trip_periods, at most 150: met; 88-120 in the held-out runs). The pair on tt sample 1: trip points up to 3.59 mV (0.14 LSB) apart, 1.34 mV rms, DNL 0.202 against 0.143 LSB: more than the 0.02 LSB asked. Open (signoff/pending: trip.tolerance): the search's brackets (+-1.25 mV) and the time step's noise at reltol 5e-4 (up to 3 mV against 1e-4) are both larger than 0.5 mV |
+| C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | one netlist expansion and one ngspice session a sample (levels set by `alter` at a stop after every clk rise), warm-up measured at a trip point (3-5 samples with mismatch), 89-129 clocked periods a sample in the sign-off run (row trip_periods, at most 150: met; 88-120 in the held-out runs). The pair on tt sample 1: trip points up to 3.59 mV (0.14 LSB) apart, 1.34 mV rms, DNL 0.202 against 0.143 LSB: more than the 0.02 LSB asked. Open (signoff/pending: trip.tolerance): the search's brackets (+-1.25 mV) and the time step's noise at reltol 5e-4 (up to 3 mV against 1e-4) are both larger than 0.5 mV; this round the trip_settings bench runs the pair in the sign-off (row trip_settings, tt, 2 samples: CI on e73d7b1 moved trip points up to 0.118 and 0.101 LSB, 1.32 and 1.31 mV rms, mean -0.10 and +0.28 mV): open (signoff/pending: trip_settings) |
 | C8 bench hooks in the drawn cell | LVS of the drawn fosca_array against its schematic (`make lvs`); the array bench's variants generated beside the cell | `make lvs` (signoff run signoff/fosca_array.toml --only drc,lvs,pex): drc, lvs (500 devices, 90 ports match) and pex pass, 55,137 um2, 3,643 fF of wiring; fosca_array.spice has no source and no parameter (scripts/gen_array.py) |
 | C9 dummy latch loads on the ring smaller than a latch's input | array bench: end thresholds with the corrected loads (row array_end) | xdl1/xdl2 now the latch pair's device (W 10, L 0.7); end thresholds 0.061 / 0.118 / 0.100 LSB at tt / ss / ff after the termination's unit sweep (array bench, work tree): open, row array_end (attempts and analysis in docs/failures.md) |
 | C10 the locked scan_code row bounded the error from above only | the lock bounds it both ways; the project row scan_code_low is gone | lock copied; scan_code judged both ways in the sign-off run |
