@@ -34,7 +34,7 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
 | systematic DNL / INL, no mismatch | 0.130 / 0.183 LSB | 0.234 / 0.166 | 0.194 / 0.331 | 0.1 / 0.15 (budget) | trip with no mismatch, CI (the bench's spread is as large as the budget) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes | 17.39 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.17 LSB) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of e73d7b1, its post run again after the fix of its latency check (ss; docs/failures.md) |
+| power; ramp codes | 17.39 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.17 LSB) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 922ac31 (ss; on e73d7b1 it stopped at its latency check: docs/failures.md) |
 | SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 30.75 dB; 0 (0); aperture -80.8 ps | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
 | SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.07-31.20 dB | | >= 28 dB (stretch 29.5) | model, CI |
 | model DNL minus transistor DNL, same seed | 0.131-0.324 LSB | 0.202-0.529 (sample 4: nan) | 0.158-0.379 | <= 0.15 LSB | trip, CI (pending: model_dnl) |

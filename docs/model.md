@@ -74,7 +74,7 @@ latch without the series-source correction). With benches/blocks.py as the sign-
 | | tt 27 C (`make model`, clean clone) | ss -40 C (`make model CORNER=ss`, clean clone) | ss, 10 seeds (CI on e73d7b1) |
 |---|---|---|---|
 | SNDR at 10 / 120.85 MHz | 31.13 / 31.16 dB | 31.24 / 31.23 dB | 29.93-31.36 / 30.07-31.20 dB |
-| SNDR on the sim bench's record: model; ideal quantizer; transistors | 30.54; 31.61; 30.75 dB (sim, CI) | 31.26; 31.04; 31.71 dB (`make sim CORNER=ss TEMP=-40`, clean clone) | 29.75-32.05 dB (model) |
+| SNDR on the sim bench's record: model; ideal quantizer; transistors | 30.54; 31.61; 30.75 dB (sim, CI) | 31.26; 31.04; 31.71 dB (`make sim CORNER=ss TEMP=-40`, clean clone of 922ac31) | 29.75-32.05 dB (model) |
 | T/H f3db; HD3 at 54.7 / 117.2 MHz | 1.784 GHz; -61.1 / -55.9 dBc | 1.537 GHz; -53.9 / -48.0 dBc | 1.531-1.543 GHz |
 | settle_frac; noise | -0.068 %; 0.299 mV | +0.086 %; 0.256 mV | up to 0.20 % in magnitude; 0.246-0.265 mV |
 | the model's own DNL | 0.209 LSB | 0.164 LSB | 0.207-0.604 LSB |
