@@ -32,7 +32,8 @@ run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit e73d7b1, 
 from that run's spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in
 2,850 s on 8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`;
 SIGNOFF PASS for the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its
-extraction); 87 project tests passed, the planted cases among them. The trip bench is one ngspice session a sample at
+extraction); 87 project tests passed, the planted cases among them. The same CI run on 3613a98 (after the sim post's
+latency check was mended, docs/failures.md) gave the same table, figure for figure, in 2,569 s (`make test` exit 0). The trip bench is one ngspice session a sample at
 reltol 5e-4: first the model's block runs on that sample's draw, then the transistors' trip search from the model's
 thresholds; each trip point is the middle of a bracket of at most 2.5 mV, and the same seed run twice with the bench's
 own settings changed moved trip points by up to 0.12 LSB (row trip_settings). The row model_dnl reads "not measured"

@@ -124,3 +124,6 @@ dispatched later):
 The run ended with trip_settings, dispatched last among the long runs, 47.5 minutes in; the converter's sign-off run
 took 2,848 s, inside the issue's hour on this machine. On the machine of the run on 23c7683 (about 2.7 x slower a
 period) the same work would take some two hours: that estimate, not a run, is all this round has of it.
+
+The clean-clone CI run on 3613a98 (the sim post's latency check mended; the same benches) gave the same figures and took
+2,569 s (`make test` exit 0; the converter's sign-off run 2,566 s, the project tests 1,564 s beside it).

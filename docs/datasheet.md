@@ -20,7 +20,7 @@ extracted.converter); where a block run held the array's extraction it says so.
 | scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
 | vdd, vss | 1.71-1.89 V |
 
-Clock schedule (clkgen bench, work tree, tt / ss / ff): phs falls (sampling) 121 / 144 / 109 ps after clk; lclk
+Clock schedule (clkgen bench, CI, tt / ss / ff): phs falls (sampling) 121 / 144 / 109 ps after clk; lclk
 rises D1 = 1.40 / 1.80 / 1.13 ns after clk; track starts D2 = 0.65 / 0.83 / 0.51 ns after lclk; the array's
 equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.05 / 0.47 / 1.46 ns.
 
