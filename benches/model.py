@@ -52,6 +52,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import adc_metrics  # noqa: E402
 import fosca_model  # noqa: E402
+import settle  # noqa: E402  (the settle bench's deck, run on the model's three latches)
 import trip  # noqa: E402  (the deck's sources and the batch runner, shared with the settle bench)
 
 N = 31
@@ -241,37 +242,9 @@ def fit_third_order(h60_dbc, h120_dbc, f60, f120):
 # ------------------------------------------------------------------------------------------------------------
 # The chain's settling error at lclk: the settle bench's method on three latches.
 def settle_block(vdd, gains):
-    period, t0, warm = trip.PERIOD, trip.T_CLOCK0, 4
-    levels = [(-0.4, None)]
-    for k in SETTLE_TESTED:
-        target = (k - 16 + 0.25) * LSB
-        levels += [(+0.4 if k <= 16 else -0.4, None), (target, k)]
-    pwl = [(0.0, levels[0][0])]
-    for j in range(1, len(levels)):
-        t_change = t0 + (warm + 2 * j - 1) * period + trip.T_STEP
-        pwl += [(t_change, levels[j - 1][0]), (t_change + 20e-12, levels[j][0])]
-    n_samples = warm + 2 * len(levels)
-    t_stop = t0 + n_samples * period
-    meas = []
-    for j, (value, k) in enumerate(levels):
-        if k is None:
-            continue
-        first = warm + 2 * j
-        for name, rise in (("d1", first + 1), ("d2", first + 2)):
-            meas.append(f"meas tran {name}_{k} find dl{k} when v(xcore.lclk)={vdd / 2:.4f} rise={rise} "
-                        f"td={t0 - 1e-9:.6e}")
-    lines = trip.common("model bench: latch inputs at lclk rise after full-scale steps (settle method)") + [
-        f"vdd vdd 0 pwl(0 0 5n {vdd})",
-        f"vclk clk 0 pulse(0 {vdd} {t0:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-        "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
-        ".save v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in SETTLE_TESTED),
-        ".option bypass=1",
-        ".control",
-        f"tran 10p {t_stop:.6e} 0 {period:.4e}",
-        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in SETTLE_TESTED],
-        *meas,
-        ".endc", ".end"]
-    text, seconds = ngspice("\n".join(lines) + "\n", "settle_model")
+    text_deck, levels, _ = settle.deck(SETTLE_TESTED, vdd, "model bench: latch inputs at lclk rise after full-scale "
+                                       "steps (the settle bench's deck)")
+    text, seconds = ngspice(text_deck, "settle_model")
     found = trip.values(text)
     fractions = {}
     for j, (value, k) in enumerate(levels):

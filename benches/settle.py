@@ -26,12 +26,13 @@ A_MIN = 3.5
 LSB = 0.025
 
 
-def main():
-    vdd = float(trip.env("SIGNOFF_VDD"))
+def deck(tested, vdd, title):
+    """The settle method's deck on latches `tested` (see the module): returns (deck text, levels as (value, tested k
+    or None), clocked samples). The model bench runs the same deck on its own latches."""
     period, t0, warm = trip.PERIOD, trip.T_CLOCK0, 4
     # levels: (value, tested k or None); every level is held two samples.
     levels = [(-0.4, None)]
-    for k in TESTED:
+    for k in tested:
         target = (k - 16 + 0.25) * LSB
         levels += [(+0.4 if k <= 16 else -0.4, None), (target, k)]
     pwl = [(0.0, levels[0][0])]
@@ -49,17 +50,23 @@ def main():
             meas.append(f"meas tran {name}_{k} find dl{k} when v(xcore.lclk)={vdd / 2:.4f} rise={rise} td={t0 - 1e-9:.6e}")
     meas.append(f"meas tran tclk5 when v(clk)={vdd / 2:.4f} rise=5 td={t0 - 1e-9:.6e}")
     meas.append(f"meas tran tlclk5 when v(xcore.lclk)={vdd / 2:.4f} rise=5 td={t0 - 1e-9:.6e}")
-    lines = trip.common("settle bench: latch inputs at lclk rise after full-scale steps") + [
+    lines = trip.common(title) + [
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
         f"vclk clk 0 pulse(0 {vdd} {t0:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
-        ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in TESTED),
+        ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in tested),
         ".control",
         f"tran 10p {t_stop:.6e} 0 0.2n",
-        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in TESTED],
+        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in tested],
         *meas,
         ".endc", ".end"]
-    text, seconds = trip.run("\n".join(lines) + "\n", "settle_tran")
+    return "\n".join(lines) + "\n", levels, n_samples
+
+
+def main():
+    vdd = float(trip.env("SIGNOFF_VDD"))
+    text, levels, n_samples = deck(TESTED, vdd, "settle bench: latch inputs at lclk rise after full-scale steps")
+    text, seconds = trip.run(text, "settle_tran")
     found = trip.values(text)
     worst = 0.0
     for k in TESTED:
@@ -74,7 +81,7 @@ def main():
     print(f"settle_err_lsb = {worst:.4f}")
     if "tclk5" in found and "tlclk5" in found:
         print(f"lclk_after_clk_ns = {(found['tlclk5'] - found['tclk5']) * 1e9:.4f}")
-    print(f"periods = {n_samples + t0 / period:.0f}")
+    print(f"periods = {n_samples + trip.T_CLOCK0 / trip.PERIOD:.0f}")
     print(f"sim_seconds = {seconds:.1f}")
 
 

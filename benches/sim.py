@@ -28,7 +28,6 @@ Prints the post's figures and sim_seconds (the three runs' wall time, from the f
 non-zero when a run fails, a file is missing or a value does not parse.
 """
 import os
-import re
 import signal
 import subprocess
 import sys
@@ -37,9 +36,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sim_post  # noqa: E402
-from blocks import BATCH_FAILURE  # noqa: E402  (what voids an ngspice run, one list for the project's benches)
-
-FAILURE = re.compile(BATCH_FAILURE + r"|measure .* failed|meas.*: no such|out of interval")
+from blocks import FAILURE  # noqa: E402  (what voids an ngspice run, one list for the project's benches)
 NTAIL = 7
 COSIM = "build/cosim/fosca_encoder.vvp"
 

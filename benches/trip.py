@@ -139,11 +139,13 @@ def measure(chain, vdd, model=None):
         found = staircase(runner, vdd)
         analog.update(found["readings"])
         params = {key: found[key] for key in ("crossing_v", "gain", "latch_offset_v")}
-        model_trips = [float(t) for t in model(params)]
-        # A latch whose block runs left a parameter unmeasured has no model threshold (never a number the model
-        # made up from a missing value).
-        model_trips = [math.nan if any(math.isnan(params[key][k]) for key in params) else t
-                       for k, t in enumerate(model_trips)]
+        # A latch whose block runs left a parameter unmeasured has no model threshold. The model takes only finite
+        # parameters, so such a latch runs on nominal ones (its threshold is not read) while the others run on theirs.
+        unmeasured = {k for k in range(N) if any(math.isnan(params[key][k]) for key in params)}
+        nominal_k = {"crossing_v": nominal, "gain": lambda k: GAIN0, "latch_offset_v": lambda k: 0.0}
+        runnable = {key: [nominal_k[key](k) if k in unmeasured else v for k, v in enumerate(values)]
+                    for key, values in params.items()}
+        model_trips = [math.nan if k in unmeasured else float(t) for k, t in enumerate(model(runnable))]
         params = dict(found)
         block_periods = len(levels) - warmup * WARMUP_SCALE
     search_start = len(levels)

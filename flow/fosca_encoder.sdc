@@ -7,8 +7,9 @@ set_clock_uncertainty -setup 0.1 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # therm (t1..t31 from the latches' SR latches) is settled at least 1.0 ns before clk rises (architecture, "Clock
-# schedule"): it arrives at most period - 1.0 ns after the edge. It changes no earlier than lclk rises, D1 = 1.3 to
-# 1.5 ns after clk, and the latch's decision after that: 1.0 ns is taken as its earliest change (hold).
+# schedule"): it arrives at most period - 1.0 ns after the edge. It changes no earlier than lclk rises, D1 = 1.13 /
+# 1.40 / 1.80 ns after clk at ff / tt / ss (clkgen bench), and the latch's decision after that: 1.0 ns is taken as
+# its earliest change (hold).
 # scan_en and rst_n (asynchronous in assertion) come from the chip's test and reset logic, which changes them, as
 # the benches do (2 ns after an edge), in the same window: their release is timed (recovery and removal) to it.
 set from_core [get_ports {therm[*] scan_en rst_n}]

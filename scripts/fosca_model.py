@@ -46,9 +46,13 @@ def write_params(params, path):
             values = list(params[key])
             if len(values) != N:
                 raise ValueError(f"{key} has {len(values)} values, not {N}")
+            if not all(math.isfinite(float(v)) for v in values):
+                raise ValueError(f"{key} holds a value that is not a finite number: the model takes no such parameter")
             lines += [f"{key}_{k + 1} {float(v):.12e}" for k, v in enumerate(values)]
     for key in SCALAR_KEYS:
         if key in params and params[key] is not None:
+            if not math.isfinite(float(params[key])):
+                raise ValueError(f"{key} is not a finite number: the model takes no such parameter")
             lines.append(f"{key} {float(params[key]):.12e}")
     unknown = set(params) - set(VECTOR_KEYS) - set(SCALAR_KEYS)
     if unknown:

@@ -123,3 +123,17 @@ def test_bench_outside_signoff_fails_plainly(tmp_path):
                           env=environ, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "SIGNOFF_VDD is not set" in done.stderr
+
+
+def test_parameters_that_are_not_numbers_are_refused(tmp_path):
+    """The model takes no nan or infinite parameter (Icarus would read "nan" as some number and the model would
+    make up a threshold): the writer refuses it."""
+    import fosca_model
+    params = {"crossing_v": [(k - 16) * 0.025 for k in range(1, 32)], "gain": [4.0] * 31,
+              "latch_offset_v": [0.0] * 30 + [float("nan")]}
+    with pytest.raises(ValueError):
+        fosca_model.write_params(params, str(tmp_path / "p.txt"))
+    params["latch_offset_v"][30] = 0.0
+    params["noise_v"] = float("inf")
+    with pytest.raises(ValueError):
+        fosca_model.write_params(params, str(tmp_path / "p.txt"))
