@@ -28,13 +28,14 @@ and checked on its RTL and its routed netlist. What is not met or not built yet 
 ## Results
 
 The table below is the sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`) of a clean-clone CI
-run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit e73d7b1, written by scripts/results_table.py
+run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit 134e868, written by scripts/results_table.py
 from that run's spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in
-2,850 s on 8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`;
+2,662 s on 8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`;
 SIGNOFF PASS for the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its
-extraction); 87 project tests passed, the planted cases among them. The same CI run on 3613a98 (after the sim post's
-latency check was mended, docs/failures.md) gave the same table, figure for figure, in 2,569 s (`make test` exit 0). The trip bench is one ngspice session a sample at
-reltol 5e-4: first the model's block runs on that sample's draw, then the transistors' trip search from the model's
+extraction); 88 project tests passed, the planted cases among them. The runs on e73d7b1 (2,850 s) and 3613a98
+(2,569 s) gave the same table but for the model's SNDR rows (30.068 dB worst there; the model bench's settle block run
+now takes the settle bench's own deck: docs/failures.md). The trip bench is one ngspice session a sample at reltol
+5e-4: first the model's block runs on that sample's draw, then the transistors' trip search from the model's
 thresholds; each trip point is the middle of a bracket of at most 2.5 mV, and the same seed run twice with the bench's
 own settings changed moved trip points by up to 0.12 LSB (row trip_settings). The row model_dnl reads "not measured"
 because one of its 30 runs (ss sample 4) printed nan: its two draw fingerprints differed by more than the bench's
@@ -49,8 +50,8 @@ comes from the same run; the converter's benches simulate the array's schematic 
 | DNL stretch, same runs | at most 0.3 | 0.3362 | LSB | ff sample 1 | 0.1188 | 0.3362 | missed on the schematic (stretch) |
 | T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.35 | dBc | ss | -62.17 | -53.35 | met on the schematic |
 | input-referred noise, .noise plus kT/C | at most 1 | 0.32998 | mV rms | tt temp=85 | 0.2986 | 0.32998 | met on the schematic |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.068 | dB | ss sample 2 | 30.068 | 31.197 | met on the schematic |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.068 | dB | ss sample 2 | 30.068 | 31.197 | met on the schematic (stretch) |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 29.927 | dB | ss sample 2 | 29.927 | 31.197 | met on the schematic |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 29.927 | dB | ss sample 2 | 29.927 | 31.197 | met on the schematic (stretch) |
 | model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the schematic |

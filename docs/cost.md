@@ -127,3 +127,7 @@ period) the same work would take some two hours: that estimate, not a run, is al
 
 The clean-clone CI run on 3613a98 (the sim post's latency check mended; the same benches) gave the same figures and took
 2,569 s (`make test` exit 0; the converter's sign-off run 2,566 s, the project tests 1,564 s beside it).
+
+After the review's mend (134e868: the model bench's settle block run on the settle bench's own deck, 0.2 ns step
+bound, no bypass), the clean-clone CI run took 2,662 s (`make test` exit 0; the converter's sign-off run 2,660 s), with
+two `make model` runs on clean clones sharing the machine for its first ten minutes.

@@ -5,7 +5,8 @@ receiver: T/H, res_high_po ladder, 16 preamplifiers and two interface amplifiers
 the triple-cross termination, 31 StrongARM latches and a bubble-tolerant encoder with a thermometer scan mode.
 Corners: tt 1.8 V 27 C; ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure
 names the run that made it: "CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit
-e73d7b1 (README: 2,850 s on 8 cores, `make test` exit 0), "work tree" a `signoff sim` run of the bench named while
+134e868 (README: 2,662 s on 8 cores, `make test` exit 0; the runs on e73d7b1 and 3613a98 gave the same figures but
+for the model's SNDR), "work tree" a `signoff sim` run of the bench named while
 the blocks were designed. The converter's benches simulate the preamplifier array's schematic (signoff/pending:
 extracted.converter); where a block run held the array's extraction it says so.
 
@@ -36,7 +37,7 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
 | power; ramp codes | 17.39 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.17 LSB) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 922ac31 (ss; on e73d7b1 it stopped at its latency check: docs/failures.md) |
 | SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 30.75 dB; 0 (0); aperture -80.8 ps | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
-| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.07-31.20 dB | | >= 28 dB (stretch 29.5) | model, CI |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 29.93-31.20 dB | | >= 28 dB (stretch 29.5) | model, CI |
 | model DNL minus transistor DNL, same seed | 0.131-0.324 LSB | 0.202-0.529 (sample 4: nan) | 0.158-0.379 | <= 0.15 LSB | trip, CI (pending: model_dnl) |
 
 The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
@@ -51,18 +52,19 @@ seed, against the transistors on the sim bench's own 64-sample record:
 
 | input | model, ss, 10 seeds (CI) | model, tt, no mismatch (`make model`) | model, ss -40 C, no mismatch (`make model CORNER=ss`) | transistors (sim bench) |
 |---|---|---|---|---|
-| 10.01 MHz | 29.93-31.36 dB | 31.13 dB | 31.24 dB | |
-| 30.03 MHz | 29.90-31.30 | 31.10 | 31.27 | |
-| 59.81 MHz | 29.95-31.28 | 31.11 | 31.26 | |
-| 90.09 MHz | 30.00-31.31 | 31.14 | 31.27 | |
-| 120.85 MHz | 30.07-31.20 | 31.16 | 31.23 | |
-| the sim bench's record: 121.09 MHz, 64 samples, its phase | 29.75-32.05 | 30.54 (an ideal quantizer: 31.61) | 31.26 (ideal: 31.04) | 30.75 dB at tt (sim, CI); 31.71 dB at ss -40 C (`make sim CORNER=ss TEMP=-40`, as above) |
+| 10.01 MHz | 29.95-31.36 dB | 31.11 dB | 31.25 dB | |
+| 30.03 MHz | 29.95-31.30 | 31.06 | 31.28 | |
+| 59.81 MHz | 29.92-31.28 | 31.02 | 31.26 | |
+| 90.09 MHz | 29.88-31.31 | 30.89 | 31.26 | |
+| 120.85 MHz | 29.93-31.20 | 30.86 | 31.23 | |
+| the sim bench's record: 121.09 MHz, 64 samples, its phase | 29.72-31.95 | 30.01 (an ideal quantizer: 31.61) | 31.26 (ideal: 31.04) | 30.75 dB at tt (sim, CI); 31.71 dB at ss -40 C (`make sim CORNER=ss TEMP=-40`, as above) |
 
 A 64-sample SNDR moves by about +-1.5 dB with the sampling phase and gain even for an ideal quantizer, so only the
 same record compares; the model is judged wrong if it is more than 1 dB above the transistors there. On that record
-the model lies 0.21 dB below the transistors at tt and 0.45 dB below at ss -40 C (`make model` and `make model
-CORNER=ss` on clean clones of e73d7b1, both with no mismatch, as the sim bench). The 1024-sample figures hardly fall
-with frequency: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the quantization noise of 5 bits.
+the model lies 0.74 dB below the transistors at tt and 0.45 dB below at ss -40 C (`make model` and `make model
+CORNER=ss` on clean clones of 134e868, both with no mismatch, as the sim bench). At tt its settling term carries the
+settle bench's own error at latch 4 (settle_frac -0.47 %; the settle row misses at tt). The 1024-sample figures hardly fall
+with frequency at ss: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the quantization noise of 5 bits.
 
 ### Encoder (rtl/fosca_encoder.sv, hardened by flow/)
 
@@ -81,7 +83,7 @@ with frequency: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the quan
 
 DNL and INL of the 30 trip runs (10 seeds at each corner), the sim bench's ramp halves and 121 MHz sine at tt, the
 model's SNDR against frequency with the transistor point, the T/H's HD3 against frequency and the power by block, all
-from the clean-clone CI run on e73d7b1 (written by scripts/plots.py from that run's folders):
+from the clean-clone CI run on 134e868 (written by scripts/plots.py from that run's folders):
 
 ![DNL and INL, 30 runs](plots/trip_dnl_inl.png)
 
@@ -115,7 +117,7 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 | latch power (toggling every period) | 71.6 uW | | | <= 51.5 uW | latch, CI |
 | bias settling from the supply ramp | 215 ns | 281 | 174 | <= 350 ns | bias, CI |
 | latch inputs from final at lclk after a full-scale step | 0.144 LSB | 0.073 | 0.069 | <= 0.1 LSB | settle, CI (reltol 5e-4), schematic |
-| model's chain parameters: T/H f3db; settle_frac; noise | | 1.53-1.54 GHz; at most 0.20 % in magnitude; 0.25-0.27 mV | | | model, CI (ss seeds) |
+| model's chain parameters: T/H f3db; settle_frac; noise | | 1.53-1.54 GHz; at most 0.14 % in magnitude; 0.25-0.27 mV | | | model, CI (ss seeds) |
 | clocked chain's systematic DNL / INL, no mismatch | 0.130 / 0.183 LSB (0.062 / 0.117 at reltol 1e-4, the pass-based search, work tree) | 0.234 / 0.166 | 0.194 / 0.331 | 0.1 / 0.15 | trip with no mismatch, CI |
 
 ## Layout of the preamplifier array

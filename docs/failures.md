@@ -433,7 +433,7 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
   against 89-129 for the whole of the last sign-off's samples), so row trip_periods is missed too.
 - **A latch whose block runs left its offset unbracketed got a model threshold.** In the tt runs with up to three
   samples a level, latch 2's offset was not bracketed (nan) and the model still gave it a threshold. Fix: the trip bench gives that latch no model threshold (nan: model_dnl nan, the row
-  missed), and the model bench refuses a core block run with a parameter not found.
+  missed), and the model bench refuses a core block run with a parameter not found (see also the review's fix below).
 - **Open: the draw fingerprint on latch 16 alone is a weak and noisy test.** In the clean-clone CI run on e73d7b1 the
   two fingerprints of ss sample 4 (latch 16's input at vid = 0 before the block runs and after the search, one
   session, so one draw) differed by 1.53 mV against FP_TOL = 1 mV, so its model_dnl printed nan; over the 30 samples
@@ -441,6 +441,16 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
   first fingerprints of four seeds fell within 0.15 mV of each other (0.60-0.75 mV). Not mended this round (the CI
   run's code is the sign-off's): a fingerprint of several latches near their crossings, or a longer second warm-up
   after the search, are the next tries.
+- **The model bench's settle block run was a copy of the settle bench's deck with other numerics** (found reading the
+  diff at the review): the same level schedule written again, but with device bypass and a 4 ns step bound where the
+  settle bench has neither bypass nor more than 0.2 ns, so the model's settle_frac came from a run the settle bench
+  does not make. Fix: benches/settle.py's deck() builds the deck for both. Work tree after the fix: the settle bench
+  at tt gives 0.1439 LSB as before; the model at ss samples 1 and 2: settle_frac -0.084 and -0.069 % (was -0.10 and
+  +0.09 %), SNDR at 120.85 MHz 30.60 and 29.93 dB (was 30.58 and 30.07).
+- **The model took "nan" parameters as numbers.** The trip bench masked the resulting threshold afterwards (a special
+  case above the model). Fix at the model: its parameter writer refuses a value that is not a finite number; the
+  trip bench runs an unmeasured latch on nominal parameters only so that the model runs for the others, and gives
+  that latch no threshold.
 - **The model's third-order T/H terms did nothing** (docs/model.md): the hold node's history was shifted after the
   step, so its slope and curvature at the sampling instant were zero (a test found HD3 at -243 dBc against the -48.8
   it sets). Fix: the history shifts before the step; tests/test_model.py checks each term's HD3 within 0.5 dB.

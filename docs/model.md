@@ -66,20 +66,22 @@ these runs' parameter files); even the ideal quantizer's figure on that record m
 30.51 dB between the three ss runs, whose sampling instants differ by at most 1 ps. The 1024-sample figures carry no
 such spread.
 
-## Figures with the sign-off's block runs (commit e73d7b1)
+## Figures with the sign-off's block runs and the settle bench's own deck (commit 134e868)
 
 The tables above came from earlier versions of the core block run (the stand-in, then a version that bisected each
-latch without the series-source correction). With benches/blocks.py as the sign-off runs it:
+latch without the series-source correction) and of the settle block run (a copy of the settle bench's deck with
+device bypass and a 4 ns step bound: docs/failures.md, fifth round). With benches/blocks.py and benches/settle.py's
+deck as the sign-off runs them:
 
-| | tt 27 C (`make model`, clean clone) | ss -40 C (`make model CORNER=ss`, clean clone) | ss, 10 seeds (CI on e73d7b1) |
+| | tt 27 C (`make model`, clean clone) | ss -40 C (`make model CORNER=ss`, clean clone) | ss, 10 seeds (CI on 134e868) |
 |---|---|---|---|
-| SNDR at 10 / 120.85 MHz | 31.13 / 31.16 dB | 31.24 / 31.23 dB | 29.93-31.36 / 30.07-31.20 dB |
-| SNDR on the sim bench's record: model; ideal quantizer; transistors | 30.54; 31.61; 30.75 dB (sim, CI) | 31.26; 31.04; 31.71 dB (`make sim CORNER=ss TEMP=-40`, clean clone of 922ac31) | 29.75-32.05 dB (model) |
+| SNDR at 10 / 120.85 MHz | 31.11 / 30.86 dB | 31.25 / 31.23 dB | 29.95-31.36 / 29.93-31.20 dB |
+| SNDR on the sim bench's record: model; ideal quantizer; transistors | 30.01; 31.61; 30.75 dB (sim, CI) | 31.26; 31.04; 31.71 dB (`make sim CORNER=ss TEMP=-40`, clean clone of 922ac31) | 29.72-31.95 dB (model) |
 | T/H f3db; HD3 at 54.7 / 117.2 MHz | 1.784 GHz; -61.1 / -55.9 dBc | 1.537 GHz; -53.9 / -48.0 dBc | 1.531-1.543 GHz |
-| settle_frac; noise | -0.068 %; 0.299 mV | +0.086 %; 0.256 mV | up to 0.20 % in magnitude; 0.246-0.265 mV |
+| settle_frac; noise | -0.47 % (latch 4); 0.299 mV | +0.075 %; 0.256 mV | up to 0.14 % in magnitude; 0.246-0.265 mV |
 | the model's own DNL | 0.209 LSB | 0.164 LSB | 0.207-0.604 LSB |
 
-On the sim bench's record the model lies 0.21 dB below the transistors at tt and 0.45 dB below at ss -40 C: not
+On the sim bench's record the model lies 0.74 dB below the transistors at tt and 0.45 dB below at ss -40 C: not
 optimistic. The model's DNL on each ss seed equals, to four digits, the model DNL the trip bench printed on the same
 seed in the same CI run: the two benches run one method on one draw.
 

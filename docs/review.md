@@ -14,7 +14,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
 | R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour; this round: the clean-clone CI run on e73d7b1 took 2,850 s on 8 cores on a machine about 2.7 x faster a clocked period than the one of the run on 23c7683 (docs/cost.md, this round) |
 | R6 trip search robustness | trip bench at tt, ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt); tests/test_trip_search.py on a stand-in chain | the planted case passes with the one-session bench (latch 16 nan, a missing code, DNL nan; work tree, 20 min beside seven other runs); the stand-in tests pass: every trip point found to +-1.25 mV within 150 periods with crossings that miss by a common shift of -11 to +6 mV and a trend, far crossings (4 and 10 mV rms) give no wrong figure, a stuck latch prints nan and a missing code, no reading right after a large step, the warm-up measured; every trip point of the 30 sign-off runs found: sign-off run (README) |
-| R7 same draw for the model's offsets | trip bench: the model's block runs first on each sample's own session and draw (benches/blocks.py: a staircase of 17 levels and three calibration levels, each latch bisected on its series source near its own threshold, offsets taken back to zero source), the model's thresholds from its own equations (model/fosca_adc.sv), then the trip search; the draw fingerprint (latch 16 at vid = 0) before the block runs and after the search; row model_dnl at tt, ss, ff x 10 seeds; the model bench (rows sndr, sndr_stretch) runs the same block runs | sign-off run (CI on e73d7b1): model DNL minus transistor DNL 0.131-0.324 / 0.202-0.529 / 0.158-0.379 LSB at tt / ss / ff against 0.15: open (signoff/pending: model_dnl, three attempts in docs/failures.md, fifth round); fingerprints agreed in 29 of 30 samples, ss sample 4 differed by 1.53 mV against the bench's 1 mV (a false alarm within one session: docs/failures.md); the model bench's own block runs give the model the same DNL as the trip bench's on each of the 10 ss samples (model_dnl_lsb 0.2070-0.6042, equal to four digits sample by sample, CI on e73d7b1): one method, one draw a seed in both benches; model SNDR 30.07-31.20 dB at 121 MHz, ss, 10 seeds (rows sndr and sndr_stretch met) |
+| R7 same draw for the model's offsets | trip bench: the model's block runs first on each sample's own session and draw (benches/blocks.py: a staircase of 17 levels and three calibration levels, each latch bisected on its series source near its own threshold, offsets taken back to zero source), the model's thresholds from its own equations (model/fosca_adc.sv), then the trip search; the draw fingerprint (latch 16 at vid = 0) before the block runs and after the search; row model_dnl at tt, ss, ff x 10 seeds; the model bench (rows sndr, sndr_stretch) runs the same block runs | sign-off run (CI on e73d7b1): model DNL minus transistor DNL 0.131-0.324 / 0.202-0.529 / 0.158-0.379 LSB at tt / ss / ff against 0.15: open (signoff/pending: model_dnl, three attempts in docs/failures.md, fifth round); fingerprints agreed in 29 of 30 samples, ss sample 4 differed by 1.53 mV against the bench's 1 mV (a false alarm within one session: docs/failures.md); the model bench's own block runs give the model the same DNL as the trip bench's on each of the 10 ss samples (model_dnl_lsb 0.2070-0.6042, equal to four digits sample by sample, CI on e73d7b1): one method, one draw a seed in both benches; model SNDR 29.93-31.20 dB at 121 MHz, ss, 10 seeds (rows sndr and sndr_stretch met; CI on 134e868) |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
 | C1 latch kickback moves the ladder taps | trip with no mismatch (the chain's systematic DNL, budget 0.1 LSB); the taps' kick around lclk (th_span bench) | 1 pF MIM on each of r1..r16: the latches' kick on the taps 8.0 / 5.2 / 2.3 mV on r4 / r8 / r13 against 71.7 / 53.7 / 29.8 mV without (th_span at tt, work tree). The clocked chain's systematic DNL / INL with no mismatch (`signoff sim ... trip --samples 0`, work tree, reltol 5e-4): tt 0.131 / 0.190 LSB (one-session bench; its first version 0.095 / 0.159), ss 0.103 / 0.151, ff 0.166 / 0.229; at reltol 1e-4 with the pass-based search, tt 0.062 / 0.117 (met). The bench's own spread (brackets of +-1.25 mV a trip point, and the tolerance's noise: C7) is up to about 0.1 LSB of DNL, as large as the budget, so the rows trip_sys / trip_sys_inl stay out of the sign-off run (signoff/pending: trip.systematic); rows trip_sys and trip_sys_inl back in the sign-off run (CI on e73d7b1, the search from the model's thresholds): DNL 0.130 / 0.234 / 0.194, INL 0.183 / 0.166 / 0.331 LSB at tt / ss / ff: open (signoff/pending), inside the bench's own spread of 0.10-0.12 LSB (trip_settings) |
 | C2 array outputs recover from saturation with no reset | settle bench at tt, ss, ff (row settle); the chain's memory in the real chain at ss: trip points approached from below and from above (trip, TRIP_ORDER) | equalisers in fosca_array on eqb from fosca_clkgen: settle 0.37 -> 0.21 LSB at ss (settle bench, work tree); the rest fits the T/H (C5); hysteresis in the real chain at ss by the trip bench's two orders (ss samples 1 and 2, staircase falling, work tree, against the clean-clone CI run's rising runs on 23c7683): mean move of the 31 trip points -0.11 and +0.06 mV, spread 1.70 and 2.06 mV rms, largest 4.59 and 4.65 mV; no hysteresis seen at the size of the bench's resolution (C7 below) |
