@@ -28,7 +28,7 @@ core: cells/fosca_core.spice
 cells/fosca_core.spice: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py
 
-sim: cosim
+sim: cosim layout
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) temp=$(TEMP)
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
 	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
@@ -36,12 +36,12 @@ sim: cosim
 # signoff sim exits 1 when a row it prints is missed or not measured (model_dnl: the model is not built yet,
 # signoff/pending), which is no failure of this command: the trip points are still printed. Any other exit stops
 # here, and a run that did not finish leaves no trips.csv, which collect.py refuses.
-mc:
+mc: layout
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) seeds=$(SEEDS)
 	signoff sim $(CONFIG) trip --corner $(CORNER) --samples $(SEEDS) || test $$? -eq 1
 	@$(PYTHON) scripts/collect.py mc $(SIGNOFF_SIM).trip/spec/trip build/mc
 
-scan: cosim
+scan: cosim layout
 	@test -n "$(VIN)" || { echo "error: VIN is not set; allowed: a differential input in volts from -0.5 to 0.5" >&2; exit 2; }
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER) vin=$(VIN)
 	signoff sim $(CONFIG) scan --corner $(CORNER) --at vid=$(VIN)

@@ -9,7 +9,7 @@
 
 .PHONY: model
 
-model:
+model: layout
 	@$(PYTHON) scripts/check_args.py corner=$(CORNER)
 	@echo "signoff sim $(CONFIG) model --corner $(CORNER) --samples 0"
 	@signoff sim $(CONFIG) model --corner $(CORNER) --samples 0; rc=$$?; \

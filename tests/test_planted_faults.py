@@ -37,6 +37,8 @@ def figures(log_text):
 def test_shorted_latch_shows_nan_and_missing_code(tmp_path):
     where = copy_project(str(tmp_path / "copy"))
     apply(where, "tests/faults/short_latch16_inputs.patch")
+    # The sign-off simulates the drawn array's extraction: the copy draws its own (build/ is not copied).
+    subprocess.run(["make", "layout"], cwd=where, check=True, capture_output=True, timeout=600)
     # The time-out is three hours: in `make test` this test runs at a lower priority beside the sign-off run, and its
     # trip run gets little of a core while the sign-off's own trip runs hold all of them (at nice 10 a clean-clone CI
     # run timed it out at 1 h).
