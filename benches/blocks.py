@@ -24,8 +24,8 @@ Runner keeps the record of a session's samples. core_blocks() is the model's blo
                  line through its two readings on either side of zero.
 
 A reading more than 10 % of vdd off a rail is undecided and bounds nothing. The differentials are read as lclk rises
-through LCLK_READ of vdd, when the latch starts; they are v(li_k) - v(on_k), the latch's own input, so the series
-source is inside them.
+through LCLK_READ of vdd, when the latch starts; they are v(li_k) - v(lin_k), the latch's own input, so the series
+sources are inside them.
 """
 import math
 import os
@@ -55,14 +55,14 @@ WARMUP_MAX = 12
 MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
                        # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
                        # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
-OFFSET_STEP = 8e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
-                       # one-sided: about the offsets' spread about the last two found on the same side (tt, work tree)
-OFFSET_WIDTH = 8e-3    # an offset is found when its bracket is this narrow at the latch input: +-4 mV there, +-1.05 mV
-                       # (0.04 LSB) at the converter's input through the array's gain of about 3.8, within the trip
-                       # search's own +-1.25 mV
+OFFSET_STEP = 4e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
+                       # one-sided: a bracket of one step is already OFFSET_WIDTH wide
+OFFSET_WIDTH = 4e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-2 mV
+                       # there, +-0.5 mV (0.02 LSB) at the converter's input through the array's gain of about 3.8.
+                       # An offset whose bracket is wider after BISECT_LAST samples is unmeasured (nan), never a number
 BISECT_MIN = 2         # samples a staircase level at least (its reading is the last, a whole track after the step)
-BISECT_MAX = 2         # and at most (CI's time: docs/cost.md), or up to BISECT_LAST while a latch is not bracketed
-BISECT_LAST = 4
+BISECT_LAST = 8        # and at most: a level ends when both its offsets are found (or at this count); the first
+                       # level starts with no offset known, and gallops from 4 to 32 mV before it bisects
 CAL_AFTER = (4, 8, 12) # main levels followed by a calibration level (latches 9, 10; 17, 18; 25, 26 from both sides)
 D_GUESS = 0.35         # a reading larger than this (volts at the latch) is past the array's linear range: not used to guess
 PRE_LEAD = 150e-12     # the bisection's samples read the array 150 ps before the latch starts and set the series
@@ -189,7 +189,7 @@ class CoreSession:
         if analog:
             lines += [f"meas tran ta when v(xcore.lclk)={LCLK_READ * self.vdd:.4f} rise=1 td={T_CLOCK0 + n * PERIOD:.6e}"]
             for k in range(1, N + 1):
-                lines += [f"meas tran p{k} find v(xcore.li{k}) at=$&ta", f"meas tran m{k} find v(xcore.on{k}) at=$&ta"]
+                lines += [f"meas tran p{k} find v(xcore.li{k}) at=$&ta", f"meas tran m{k} find v(xcore.lin{k}) at=$&ta"]
         found = values(self._cmd(lines)) if lines else {}
 
         def take(key):
@@ -208,7 +208,7 @@ class CoreSession:
             f"vclk clk 0 pulse(0 {self.vdd} {T_CLOCK0:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
             f"vid vidn 0 dc {level:.7f}",
             ".save " + " ".join(f"v(t{k})" for k in range(1, N + 1)) + " v(xcore.lclk) "
-            + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in range(1, N + 1)),
+            + " ".join(f"v(xcore.li{k}) v(xcore.lin{k})" for k in range(1, N + 1)),
             # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
             # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
             # period: the clock's edges bound the steps while it runs, so it only lengthens the idle start's steps.
@@ -218,7 +218,10 @@ class CoreSession:
         with open(deck, "w") as f:
             f.write("\n".join(lines) + "\n")
         self.log = open(os.path.join(self.folder, "session.log"), "w")
+        # An interactive session appends every command to $HOME/.ngspice_history: its HOME is the run folder, so
+        # no run writes outside the clone.
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
+                                     env=dict(os.environ, HOME=self.folder),
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         t_end = T_CLOCK0 + (self.periods_max + 4) * PERIOD
         text = self._cmd(["set num_threads=1", f"stop when time > {self._stop_time(0):.6e}",
@@ -228,27 +231,36 @@ class CoreSession:
         self.n = 0
         return self._read(True)[0]
 
+    @staticmethod
+    def _sources(vos):
+        """alter lines for {k: volts added to latch k's input differential}: half on each leg (design review D5), so
+        v(li_k) - v(lin_k) moves by the whole and the latch's input common mode does not move. vos_k runs from op_k (+)
+        to li_k (-) and vosn_k from on_k (+) to lin_k (-): li_k = op_k + v/2 takes vos_k = -v/2, lin_k = on_k - v/2
+        takes vosn_k = +v/2."""
+        lines = []
+        for k, v in sorted(vos.items()):
+            lines += [f"alter v.xcore.vos{k} dc = {-v / 2:.7f}", f"alter v.xcore.vosn{k} dc = {v / 2:.7f}"]
+        return lines
+
     def advance(self, level, analog=True, vos=None, late=False, pre=None):
         """vos: {k: volts} for the series sources that change (k = 1..31), as volts added to latch k's input
-        differential: v(li_k) = v(op_k) + vos_k. The source vos_k runs from op_k (+) to li_k (-), so its value is
-        -vos_k. pre: (latches, callback): the run first stops PRE_LEAD before lclk's half-way rise (as the last
+        differential, half on each leg (_sources). pre: (latches, callback): the run first stops PRE_LEAD before lclk's half-way rise (as the last
         analog reading found it), reads those latches' input differentials there, and sets the series sources that
         callback(differentials as {k: volts}) returns before the latch starts. Returns _read's triple."""
         if self.n + 1 > self.periods_max:
             sys.exit(f"{BENCH}: more than {self.periods_max} clocked samples asked of one session")
-        lines = [f"alter vid dc = {level:.7f}"]
-        lines += [f"alter v.xcore.vos{k} dc = {-v:.7f}" for k, v in sorted((vos or {}).items())]
+        lines = [f"alter vid dc = {level:.7f}"] + self._sources(vos or {})
         if pre is not None and self.lclk_delay is not None:
             latches, callback = pre
             t_pre = T_CLOCK0 + (self.n + 1) * PERIOD + self.lclk_delay - PRE_LEAD
             self._cmd(lines + ["delete all", f"stop when time > {t_pre:.6e}", "resume"])
             found = values(self._cmd([f"meas tran q{k} find v(xcore.li{k}) at={t_pre:.6e}\n"
-                                      f"meas tran w{k} find v(xcore.on{k}) at={t_pre:.6e}" for k in latches]))
+                                      f"meas tran w{k} find v(xcore.lin{k}) at={t_pre:.6e}" for k in latches]))
             try:
                 early = {k: found[f"q{k}"] - found[f"w{k}"] for k in latches}
             except KeyError:
                 sys.exit(f"{BENCH}: stop before lclk {self.n + 1} printed no latch input; see session.log")
-            lines = [f"alter v.xcore.vos{k} dc = {-v:.7f}" for k, v in sorted(callback(early).items())]
+            lines = self._sources(callback(early))
         self._cmd(lines + ["delete all", f"stop when time > {self._stop_time(self.n + 1, late):.6e}", "resume"])
         self.n += 1
         return self._read(analog, late)
@@ -376,7 +388,9 @@ def staircase(runner, vdd):
         return math.isfinite(lo[key]) and math.isfinite(hi[key])
 
     def done(key):
-        return bracketed(key) and hi[key] - lo[key] <= OFFSET_WIDTH * (1 + 1e-9)
+        """Found to OFFSET_WIDTH. A bracket whose ends crossed (a 1 below a 0: the decision's noise) counts as found at
+        its middle when they crossed by no more than OFFSET_WIDTH, else the offset is unmeasured."""
+        return bracketed(key) and abs(hi[key] - lo[key]) <= OFFSET_WIDTH * (1 + 1e-9)
 
     # One unread period at the first level: the step from vid = 0 is large.
     runner.sample(ARRAY_LEVELS[0], vos=[0.0] * N, analog=False)
@@ -429,8 +443,6 @@ def staircase(runner, vdd):
                     lo[key] = max(lo[key], x)
             if count >= BISECT_MIN and all(done(key) or (bracketed(key) and lo[key] > hi[key]) for key in serve):
                 break
-            if count >= BISECT_MAX and all(bracketed(key) for key in serve):
-                break
         # The level's reading: its last sample (a whole track after the level changed), the series sources taken out.
         reading = [diff[i] - vos[i] for i in range(N)]
         readings.append((len(runner.levels) - 1, level, reading))
@@ -445,23 +457,26 @@ def staircase(runner, vdd):
                 if d1[i] <= 0 < d2[i]:
                     gain_seen[i % 2].append((d2[i] - d1[i]) / (l2 - l1))
 
-    # The offset as bisected moves with the series source it was bisected at (about 0.2 of it at tt: the latch
-    # input's common mode moves by half the source, and the array's output is still moving at the reading): the
-    # calibration latches, bisected from both sides, give the slope, and each offset is taken back to zero source.
+    # The offset as bisected moves with the series source it was bisected at: the array's output is still moving
+    # when the latch starts, so the latch decides on more of the array's differential than the reading at lclk holds.
+    # The balanced sources (design review D5) keep the latch's input common mode in place, and the slope stays:
+    # -0.23 on the extraction and -0.35 on the schematic at tt, no mismatch (trip bench with the balanced sources and
+    # the calibration levels, work tree; docs/review.md, D5). So the calibration latches, bisected from both sides,
+    # give the slope, and each offset is taken back to zero source. Only offsets found to OFFSET_WIDTH count.
     def raw(key):
         return (lo[key] + hi[key]) / 2 if bracketed(key) else math.nan
     slopes = []
     for level, serve in plan():
         for key in serve:
             other = (key[0], 1 - key[1])
-            if key[1] == 0 and other in lo and bracketed(key) and bracketed(other):
+            if key[1] == 0 and other in lo and done(key) and done(other):
                 dv = at_vos[other] - at_vos[key]
                 if abs(dv) > 0.02:
                     slopes.append((raw(other) - raw(key)) / dv)
     slope = statistics.mean(slopes) if slopes else math.nan
     offsets, widths, raws, sources = [math.nan] * N, [math.nan] * N, [math.nan] * N, [math.nan] * N
     for i in range(N):
-        keys = [key for key in ((i, 0), (i, 1)) if key in lo and bracketed(key)]
+        keys = [key for key in ((i, 0), (i, 1)) if key in lo and done(key)]
         if not keys or math.isnan(slope):
             continue
         zero = [raw(key) - slope * at_vos[key] for key in keys]
@@ -469,6 +484,10 @@ def staircase(runner, vdd):
         main = (i, 0) if i % 2 == 0 else (i, 1)          # the main level's bisection (index i even: latch k odd)
         main = main if main in keys else keys[0]
         widths[i], raws[i], sources[i] = hi[main] - lo[main], raw(main), at_vos[main]
+    for i in range(N):                  # the widths of offsets left unmeasured, for the bench's record
+        if math.isnan(widths[i]):
+            keys = [key for key in ((i, 0), (i, 1)) if key in lo]
+            widths[i] = min((hi[key] - lo[key] for key in keys), default=math.inf)
     readings.sort(key=lambda r: r[1])
     crossings, gains = [math.nan] * N, [math.nan] * N
     for i in range(N):
@@ -486,7 +505,8 @@ def staircase(runner, vdd):
             crossings[i] = l1 - d1[i] / gains[i] if gains[i] > 0 else math.nan
     return {"crossing_v": crossings, "gain": gains, "latch_offset_v": offsets, "offset_width_v": widths,
             "offset_raw_v": raws, "offset_vos_v": sources, "source_slope": slope, "source_slopes": slopes,
-            "readings": {m: d for m, _, d in readings}}
+            "readings": {m: d for m, _, d in readings}, "reading_list": list(readings),
+            "unmeasured_offsets": sum(math.isnan(v) for v in offsets)}
 
 
 def core_blocks(chain, vdd):
@@ -496,5 +516,6 @@ def core_blocks(chain, vdd):
     fingerprint, warmup, settled = warm_up(runner)
     found = staircase(runner, vdd)
     found.pop("readings")
+    found.pop("reading_list")
     return dict(found, fingerprint_v=fingerprint, warmup_periods=warmup, warmup_settled=settled,
                 block_periods=len(runner.levels) - warmup, periods=len(runner.levels))

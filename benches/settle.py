@@ -54,10 +54,10 @@ def deck(tested, vdd, title):
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
         f"vclk clk 0 pulse(0 {vdd} {t0:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
-        ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.on{k})" for k in tested),
+        ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.lin{k})" for k in tested),
         ".control",
         f"tran 10p {t_stop:.6e} 0 0.2n",
-        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.on{k})" for k in tested],
+        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.lin{k})" for k in tested],
         *meas,
         ".endc", ".end"]
     return "\n".join(lines) + "\n", levels, n_samples

@@ -20,11 +20,13 @@ lines = [
     "xth vip vin phs phsb vbp hp hn vdd vss fosca_th",
     f"xlad vrefp vrefn vbp {taps} vdd vss fosca_ladder",
     f"xarr hp hn {taps} vbn eqb {outs} vdd vss fosca_array",
-    "* Signal latches: vos<k> in series with inp (0 V; a bench alters it to add an offset at the latch input).",
+    "* Signal latches: vos<k> in series with inp and vosn<k> in series with inn (0 V; a bench alters them to add",
+    "* an offset at the latch input: v(li<k>) - v(lin<k>) = v(op<k>) - v(on<k>) - vos<k> + vosn<k>).",
 ]
 for k in range(1, 32):
     lines.append(f"vos{k} op{k} li{k} dc 0")
-    lines.append(f"xl{k} li{k} on{k} lclk t{k} vdd vss fosca_latch")
+    lines.append(f"vosn{k} on{k} lin{k} dc 0")
+    lines.append(f"xl{k} li{k} lin{k} lclk t{k} vdd vss fosca_latch")
 lines += [
     "* Clocked dummy latches on k = 0 and 32, so latches 1 and 31 see the same kickback neighbours as the rest.",
     "xld0 op0 on0 lclk qd0 vdd vss fosca_latch",
