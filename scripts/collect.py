@@ -4,7 +4,8 @@ usage: python3 scripts/collect.py sim|mc|scan|model RUNS_FOLDER OUT_FOLDER
   sim:  copies codes.csv (the three runs' samples) and the figures of each corner's run into OUT_FOLDER and prints
         the figures
   mc:   prints every trip point of each seed (one column a seed) and writes OUT_FOLDER/trips.csv
-  scan: prints the shifted-out 31-bit word (t1 first) and the latch outputs at the capture edge
+  scan: prints the shifted-out 31-bit word (t1 first) and the latch outputs at the capture edge, and writes them
+        to OUT_FOLDER/POINT/word.txt (with the run's figures in figures.txt)
   model: prints the model's SNDR against input frequency of each run (its sndr.csv), its SNDR on the sim bench's
         stimulus and the block parameters it used; copies sndr.csv, model_params.txt and the figures into OUT_FOLDER
 A run folder that is missing, or a run without its figures, is an error (exit 1), never an empty table.
@@ -86,15 +87,26 @@ def scan(folder, out):
         point = os.path.basename(os.path.dirname(log))
         v = figures(log)
         bits = [v.get(f"bit{k}") for k in range(1, 32)]
-        if None in bits:
+        needed = ("latch_lo", "latch_hi", "bits_differ", "code_error", "ones", "code_in")
+        if None in bits or any(name not in v for name in needed):
             sys.exit(f"collect: the scan run {point} printed no word; see {log}")
         word = "".join(str(int(float(b))) for b in bits)
         lo, hi = int(float(v["latch_lo"])), int(float(v["latch_hi"]))
         latch = "".join(str((lo >> i) & 1) for i in range(16)) + "".join(str((hi >> i) & 1) for i in range(15))
-        print(f"scan {point}: shifted word (t1..t31) {word}")
-        print(f"scan {point}: latch outputs       {latch}")
-        print(f"scan {point}: bits_differ = {v['bits_differ']}, code_error = {v['code_error']}, "
-              f"ones = {v['ones']}, code_in = {v['code_in']}")
+        lines = [f"shifted word (t1..t31) {word}",
+                 f"latch outputs         {latch}",
+                 f"bits_differ = {v['bits_differ']}, code_error = {v['code_error']}, ones = {v['ones']}, "
+                 f"code_in = {v['code_in']}"]
+        target = os.path.join(out, point)
+        os.makedirs(target, exist_ok=True)
+        with open(os.path.join(target, "word.txt"), "w") as f:
+            f.write(f"scan run {point} ({log})\n" + "\n".join(lines) + "\n")
+        with open(os.path.join(target, "figures.txt"), "w") as f:
+            for name, value in v.items():
+                f.write(f"{name} = {value}\n")
+        for line in lines:
+            print(f"scan {point}: {line}")
+        print(f"  written to {target}/ (word.txt, figures.txt)")
 
 
 def model(folder, out):

@@ -40,11 +40,16 @@ MAGIC = "magic -dnull -noconsole -rcfile"
 
 
 @pytest.mark.parametrize("args, steps", [
+    (["sim", "CORNER=ss"], ["signoff sim signoff/fosca_flash.toml sim --corner ss"]),
     (["sim", "CORNER=ss", "TEMP=-40"], ["signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
     (["mc", "SEEDS=10"], ["signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
+    (["mc", "SEEDS=10", "CORNER=ff", "TEMP=27"],
+     ["signoff sim signoff/fosca_flash.toml trip --corner ff --samples 10 --at temp=27"]),
     (["scan", "VIN=0.12"], ["signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
     (["model"], ["signoff sim signoff/fosca_flash.toml model --corner tt --samples 0"]),
     (["model", "CORNER=ss"], ["signoff sim signoff/fosca_flash.toml model --corner ss --samples 0"]),
+    (["model", "CORNER=ss", "TEMP=85"],
+     ["signoff sim signoff/fosca_flash.toml model --corner ss --samples 0 --at temp=85"]),
     (["layout"], [MAGIC]),
     (["lvs"], [MAGIC, "signoff run signoff/fosca_array.toml --only drc,lvs,pex"]),
 ])
@@ -59,7 +64,8 @@ def test_command_reaches_its_first_step(clone, args, steps):
     assert reached, f"make {' '.join(args)} stopped before its first step:\n{done.stdout}\n{done.stderr}"
     assert len(reached) == len(steps), reached
     for line, step in zip(reached, steps):
-        assert line.startswith(step), (line, step)
+        # signoff's arguments whole (a corner with no TEMP has no --at temp); Magic's up to its script
+        assert line == step if step.startswith("signoff") else line.startswith(step), (line, step)
     if steps[-1].startswith("signoff"):
         assert "stand-in: signoff reached" in done.stderr and done.returncode != 0
     else:
