@@ -1,7 +1,7 @@
 """The specification's commands, typed on a clean clone as a new user would (design review C6), each run up to its
 first simulation or drawing step: there a stand-in for signoff (or Magic) records its arguments and stops the run.
 Everything before that step is real (the encoder's Icarus build among it), so a command that breaks before it
-simulates fails here. The stand-ins do not judge the design; the real runs are CI's sign-off run."""
+simulates fails here; every command that simulates the converter draws the array first (Magic's stand-in). The stand-ins do not judge the design; the real runs are CI's sign-off run."""
 import os
 import shutil
 import subprocess
@@ -40,16 +40,16 @@ MAGIC = "magic -dnull -noconsole -rcfile"
 
 
 @pytest.mark.parametrize("args, steps", [
-    (["sim", "CORNER=ss"], ["signoff sim signoff/fosca_flash.toml sim --corner ss"]),
-    (["sim", "CORNER=ss", "TEMP=-40"], ["signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
-    (["mc", "SEEDS=10"], ["signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
+    (["sim", "CORNER=ss"], [MAGIC, "signoff sim signoff/fosca_flash.toml sim --corner ss"]),
+    (["sim", "CORNER=ss", "TEMP=-40"], [MAGIC, "signoff sim signoff/fosca_flash.toml sim --corner ss --at temp=-40"]),
+    (["mc", "SEEDS=10"], [MAGIC, "signoff sim signoff/fosca_flash.toml trip --corner tt --samples 10"]),
     (["mc", "SEEDS=10", "CORNER=ff", "TEMP=27"],
-     ["signoff sim signoff/fosca_flash.toml trip --corner ff --samples 10 --at temp=27"]),
-    (["scan", "VIN=0.12"], ["signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
-    (["model"], ["signoff sim signoff/fosca_flash.toml model --corner tt --samples 0"]),
-    (["model", "CORNER=ss"], ["signoff sim signoff/fosca_flash.toml model --corner ss --samples 0"]),
+     [MAGIC, "signoff sim signoff/fosca_flash.toml trip --corner ff --samples 10 --at temp=27"]),
+    (["scan", "VIN=0.12"], [MAGIC, "signoff sim signoff/fosca_flash.toml scan --corner tt --at vid=0.12"]),
+    (["model"], [MAGIC, "signoff sim signoff/fosca_flash.toml model --corner tt --samples 0"]),
+    (["model", "CORNER=ss"], [MAGIC, "signoff sim signoff/fosca_flash.toml model --corner ss --samples 0"]),
     (["model", "CORNER=ss", "TEMP=85"],
-     ["signoff sim signoff/fosca_flash.toml model --corner ss --samples 0 --at temp=85"]),
+     [MAGIC, "signoff sim signoff/fosca_flash.toml model --corner ss --samples 0 --at temp=85"]),
     (["layout"], [MAGIC]),
     (["lvs"], [MAGIC, "signoff run signoff/fosca_array.toml --only drc,lvs,pex"]),
 ])
