@@ -1,7 +1,8 @@
 """The specification's commands, typed on a clean clone as a new user would (design review C6), each run up to its
 first simulation or drawing step: there a stand-in for signoff (or Magic) records its arguments and stops the run.
 Everything before that step is real (the encoder's Icarus build among it), so a command that breaks before it
-simulates fails here; every command that simulates the converter draws the array first (Magic's stand-in). The stand-ins do not judge the design; the real runs are CI's sign-off run."""
+simulates fails here; every command that simulates the converter draws the array first (Magic's stand-in). The
+stand-ins do not judge the design; the real runs are CI's sign-off run."""
 import os
 import shutil
 import subprocess
