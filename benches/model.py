@@ -36,6 +36,10 @@ instants: what that record allows), the model's own static figures (model_dnl_ls
 model_missing_codes), every parameter it used (crossing_k_mv, gain_k, latch_offset_k_mv, th_*, settle_frac,
 noise_mv, noise_seed), the fingerprint fp1_mv .. fp31_mv, and each block run's seconds. Writes model_params.txt
 (the model's own parameter file) and sndr.csv in its folder. Exits non-zero when a simulation fails.
+While it runs it prints `progress:` lines (flushed; `make model` shows them as they come): each block run as it
+starts and ends (four of them), then each of the model's six conversions. Its simulators run with HOME in its folder
+($SIGNOFF_DIR/home): the core block run's ngspice session (ngspice -p) appends its command history there, inside
+the clone.
 """
 import math
 import os
@@ -279,19 +283,32 @@ def noise_block():
 
 
 # ------------------------------------------------------------------------------------------------------------
+def progress(text):
+    """One line of the project's progress convention: `progress:` on stdout, flushed."""
+    print(f"progress: model: {text}", flush=True)
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
     folder = env("SIGNOFF_DIR")
+    home = os.path.join(folder, "home")
+    os.makedirs(home, exist_ok=True)
+    os.environ["HOME"] = home          # every simulator this bench starts inherits it
     start = time.time()
 
+    progress("block run 1 of 4 (core: crossings, gains and latch offsets on fosca_core) started")
     session = blocks.CoreSession(vdd)
     core = checked_core(blocks.core_blocks(session, vdd))
     session.close()
     core_seconds = time.time() - start
+    progress(f"block run 1 of 4 (core) done in {core_seconds:.0f} s; block run 2 of 4 (the loaded T/H) started")
     th = th_block(vdd)
+    progress(f"block run 2 of 4 (T/H) done in {th['seconds']:.0f} s; block run 3 of 4 (settle) started")
     settle = settle_block(vdd, core["gain"])
+    progress(f"block run 3 of 4 (settle) done in {settle['seconds']:.0f} s; block run 4 of 4 (noise) started")
     noise = noise_block()
+    progress(f"block run 4 of 4 (noise) done in {noise['seconds']:.0f} s; the model's conversions started")
 
     d1, d2 = fit_third_order(th["hd3_60_dbc"], th["hd3_120_dbc"], th["f60_hz"], th["f120_hz"])
     params = {"crossing_v": core["crossing_v"], "gain": core["gain"], "latch_offset_v": core["latch_offset_v"],
@@ -304,10 +321,11 @@ def main():
     try:
         trips = fosca_model.thresholds(params, work)
         rows = []
-        for f_mhz in FREQS_MHZ:
+        for j, f_mhz in enumerate(FREQS_MHZ):
             fin = fosca_model.coherent(f_mhz * 1e6, 1024)
             value, _ = fosca_model.sndr(params, work, fin, samples=1024)
             rows.append((f_mhz, fin, value))
+            progress(f"conversion {j + 1} of {len(FREQS_MHZ) + 1} ({fin / 1e6:.2f} MHz) done")
         phase = 2 * math.pi * SIM_FIN * (SIM_SETTLE_PERIODS * PERIOD + th["aperture_s"])
         sim_sndr, _ = fosca_model.sndr(params, work, SIM_FIN, samples=SIM_SAMPLES, amplitude_v=SIM_AMP,
                                        phase=phase, name="sim_stimulus")

@@ -26,8 +26,14 @@ bench had them: run against the deck without them (sim at tt: 17.40 mW against 1
 35 min against 40.5; docs/cost.md).
 Prints the post's figures and sim_seconds (the three runs' wall time, from the first start to the last end). Exits
 non-zero when a run fails, a file is missing or a value does not parse.
+While the runs go on it prints a `progress:` line every PROGRESS_S (flushed; `make sim` shows them as they come):
+each run's clock periods done of its planned, from the last simulated time ngspice reports in its run.log
+("Reference value"; the log is block-buffered, so it lags by up to a few tens of seconds). signoff's ngspice
+start-up file ($SPICE_USERINIT_DIR/.spiceinit) sets norefvalue, which silences that report: each run reads a copy
+of it without that one line, in $SIGNOFF_DIR/home, which is also the runs' HOME (no run writes outside the clone).
 """
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -39,6 +45,8 @@ import sim_post  # noqa: E402
 from blocks import FAILURE  # noqa: E402  (what voids an ngspice run, one list for the project's benches)
 NTAIL = 7
 COSIM = "build/cosim/fosca_encoder.vvp"
+PROGRESS_S = 60
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 
 TEMPLATE = """* fosca-flash sim bench, run @NAME@: @ABOUT@
 .include "@HEADER@"
@@ -117,9 +125,25 @@ def env(name):
     return value
 
 
+def stop_time(spec):
+    """A run's end: its samples and NTAIL periods after E4."""
+    return sim_post.TR0 + (spec["samples"] + NTAIL) * sim_post.PER
+
+
+def periods_done(log):
+    """Whole clock periods (from t0) that ngspice reports simulated in a run's log so far; 0 before the clock."""
+    try:
+        with open(log, "rb") as f:
+            f.seek(max(0, os.path.getsize(log) - 4096))
+            found = REFERENCE.findall(f.read())
+        return max(0, int((float(found[-1]) - sim_post.T0) / sim_post.PER)) if found else 0
+    except (OSError, ValueError):
+        return 0
+
+
 def deck(name, spec):
     """The deck of one run, from the template."""
-    t_stop = sim_post.TR0 + (spec["samples"] + NTAIL) * sim_post.PER
+    t_stop = stop_time(spec)
     text = TEMPLATE
     for key, value in (("NAME", name), ("ABOUT", spec["about"]), ("HEADER", env("SIGNOFF_HEADER")),
                        ("NETLIST", env("SIGNOFF_NETLIST")), ("ROOT", os.getcwd()), ("VID", spec["vid"]),
@@ -137,6 +161,17 @@ def main():
     if not os.path.isfile(image):
         sys.exit(f"sim: no {COSIM}: the encoder's cosimulation image is built by `make cosim`")
     procs, logs = {}, {}
+    home = os.path.join(folder, "home")
+    os.makedirs(home, exist_ok=True)
+    run_env = dict(os.environ, OMP_NUM_THREADS="1", HOME=home)
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.environ.get("SPICE_USERINIT_DIR") and os.path.isfile(init):
+        with open(init) as f:
+            kept = [line for line in f.read().split("\n") if line.split()[:2] != ["set", "norefvalue"]]
+        with open(os.path.join(home, ".spiceinit"), "w") as f:
+            f.write("\n".join(kept))
+        run_env["SPICE_USERINIT_DIR"] = home
+    planned = {name: int((stop_time(spec) - sim_post.T0) / sim_post.PER + 1e-6) for name, spec in RUNS.items()}
 
     def stop(*_):
         for proc in procs.values():
@@ -159,11 +194,17 @@ def main():
             f.write(deck(name, spec))
         logs[name] = open(os.path.join(sub, "run.log"), "w")
         procs[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=sub, stdout=logs[name],
-                                       stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                       stderr=subprocess.STDOUT, env=run_env)
     failed = []
     seconds = {}
     pending = dict(procs)
+    said = start
     while pending:
+        if time.time() - said >= PROGRESS_S:
+            said = time.time()
+            done = ", ".join(f"{name} {periods_done(os.path.join(folder, name, 'run.log')) if name in pending else n}"
+                             f" of {n}" for name, n in planned.items())
+            print(f"progress: sim: clock periods done {done} ({(said - start) / 60:.0f} min)", flush=True)
         for name, proc in list(pending.items()):
             if proc.poll() is not None:
                 seconds[name] = time.time() - start
@@ -171,7 +212,8 @@ def main():
                 del pending[name]
                 with open(os.path.join(folder, name, "run.log")) as f:
                     text = f.read()
-                bad = [line for line in text.split("\n") if FAILURE.search(line)]
+                # ngspice's progress reports end in a carriage return, so a message may follow one on its line
+                bad = [line for line in re.split(r"[\r\n]", text) if FAILURE.search(line)]
                 if proc.returncode != 0 or bad:
                     failed.append(f"{name} (exit {proc.returncode}): {bad[:2]}")
                     for other in pending.values():

@@ -31,8 +31,10 @@ CHANGED = {"TRIP_WARMUP_SCALE": "2", "TRIP_PERIODS_PER_LEVEL": "2", "TRIP_ORDER"
 
 
 def start(folder, extra):
-    os.makedirs(folder, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_DIR=folder, **extra)
+    # each run's ngspice session (ngspice -p) gets a HOME in its own folder: its command history stays in the clone
+    home = os.path.join(folder, "home")
+    os.makedirs(home, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_DIR=folder, HOME=home, **extra)
     for key in ("TRIP_WARMUP_SCALE", "TRIP_PERIODS_PER_LEVEL", "TRIP_ORDER"):
         if key not in extra:
             env.pop(key, None)

@@ -3,56 +3,22 @@
 usage: python3 scripts/follow.py RUNS_FOLDER -- signoff sim CONFIG BENCH ...
 
 signoff prints a bench's figures only when the bench has ended; a command bench's stdout and stderr go to
-RUNS_FOLDER/POINT/command.log as it runs, a deck's ngspice output to RUNS_FOLDER/POINT/run.log. The convention of
-the project's benches: a line on the bench's stdout that starts with `progress:` (flushed) says how far the run is,
-in periods done of the planned. This script starts the command, and every few seconds prints each new such line of
-each run folder, with the point's name (tt, ss_sample_3, tt_vid_0.12, ...). For a deck, which prints no such line,
-it reads ngspice's own "Reference value" (the simulated time) from run.log and the deck's stop time from run.sp,
-and prints the simulated time (and clock periods, where the deck's .param gives t0 and per) at most once a minute.
+RUNS_FOLDER/POINT/command.log as it runs (seen while it runs: a probe bench's flushed lines appeared there as they
+were printed). The convention of the project's benches: a line on the bench's stdout that starts with `progress:`
+(flushed) says how far the run is, in periods done of the planned. This script starts the command, and every few
+seconds prints each new such line of each run folder, with the point's name (tt, ss_sample_3, ...).
+A plain deck shows nothing here: signoff's ngspice start-up file sets norefvalue, so ngspice prints no simulated time
+into the deck's run.log while it runs.
 It ends when the command ends, with the command's exit code (what a bench printed last, signoff's own summary then
 shows); it reads only files written since it started (signoff empties the folder first).
 """
 import glob
 import os
-import re
 import subprocess
 import sys
 import time
 
 POLL_S = 3
-DECK_EVERY_S = 60
-REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def seconds(text):
-    """A SPICE time such as 562n, 4e-9 or 1.5us, in seconds; None when it is no plain number."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnum]?)s?", text.strip().lower())
-    if not match or match[2] == "meg":
-        return None
-    try:
-        return float(match[1]) * SCALE[match[2]]
-    except ValueError:
-        return None
-
-
-def deck_times(run_sp):
-    """(stop, t0, per) of a deck's first transient, in seconds; t0 and per from its .param lines, else None."""
-    stop = t0 = per = None
-    try:
-        with open(run_sp) as f:
-            text = f.read()
-    except OSError:
-        return None, None, None
-    match = re.search(r"(?im)^\s*\.?tran\s+\S+\s+(\S+)", text)
-    if match:
-        stop = seconds(match[1])
-    for name, value in re.findall(r"(?im)\b(t0|per)\s*=\s*([-+0-9.eE]+[a-z]*)", text):
-        if name.lower() == "t0" and t0 is None:
-            t0 = seconds(value)
-        elif name.lower() == "per" and per is None:
-            per = seconds(value)
-    return stop, t0, per
 
 
 class Follower:
@@ -60,7 +26,6 @@ class Follower:
         self.folder = folder
         self.start = time.time()
         self.seen = {}       # path -> (inode, offset, unfinished line)
-        self.deck_said = {}  # path -> (time printed, simulated time printed)
 
     def fresh(self, path):
         try:
@@ -98,32 +63,8 @@ class Follower:
                 if text.startswith("progress:"):
                     print(f"progress: {point}: {text[len('progress:'):].strip()}", flush=True)
 
-    def deck_logs(self):
-        for path in sorted(glob.glob(os.path.join(self.folder, "*", "run.log"))):
-            if not self.fresh(path):
-                continue
-            values = REFERENCE.findall(self.new_bytes(path))
-            if not values:
-                continue
-            try:
-                now = float(values[-1])
-            except ValueError:
-                continue
-            said_at, said_value = self.deck_said.get(path, (0.0, None))
-            if time.time() - said_at < DECK_EVERY_S or now == said_value:
-                continue
-            self.deck_said[path] = (time.time(), now)
-            point = os.path.basename(os.path.dirname(path))
-            stop, t0, per = deck_times(os.path.join(os.path.dirname(path), "run.sp"))
-            text = f"{now * 1e9:.0f} ns" + (f" of {stop * 1e9:.0f} ns" if stop else "") + " simulated"
-            if t0 is not None and per and stop:
-                done, planned = (max(0, int((t - t0) / per + 1e-6)) for t in (now, stop))   # whole periods
-                text += f" (clock period {done} of {planned})"
-            print(f"progress: {point}: {text}", flush=True)
-
     def sweep(self):
         self.command_logs()
-        self.deck_logs()
 
 
 def main(argv):

@@ -35,26 +35,6 @@ def test_progress_lines_are_shown_while_the_command_runs(tmp_path):
     assert not any("not progress" in line for line in lines)
 
 
-def test_a_deck_shows_its_simulated_time(tmp_path):
-    runs = tmp_path / "spec" / "scan"
-    stand_in = tmp_path / "signoff_stand_in.py"
-    stand_in.write_text(textwrap.dedent(f"""
-        import os, time
-        folder = os.path.join({str(runs)!r}, "tt_vid_0.12")
-        os.makedirs(folder)
-        with open(os.path.join(folder, "run.sp"), "w") as f:
-            f.write(".param t0=400n per=4n\\n.control\\ntran 20p 562n 0 4n\\n.endc\\n")
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            log.write(" Reference value :  4.80000e-07\\r")
-            log.flush()
-            time.sleep(5)
-    """))
-    done = subprocess.run([sys.executable, "scripts/follow.py", str(runs), "--", sys.executable, str(stand_in)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0
-    assert "progress: tt_vid_0.12: 480 ns of 562 ns simulated (clock period 20 of 40)" in done.stdout, done.stdout
-
-
 def test_scan_keeps_its_word_in_the_output_folder(tmp_path):
     point = tmp_path / "runs" / "tt_vid_0.12"
     point.mkdir(parents=True)
