@@ -1,21 +1,18 @@
 # fosca-flash
 
-fosca-flash is a 5-bit, 250 MS/s interpolating flash ADC on SKY130 (1.8 V) for the baseband of an OFDM
-receiver: an open-loop track-and-hold (nMOS switch with a half-size dummy, MIM hold capacitors, a
-pfet_01v8_lvt source follower whose n-well a replica follower drives), a res_high_po reference ladder whose
-end followers copy the T/H's transfer (their corrections from a res_high_po replica, each tap decoupled), an
-array of 16 resistor-loaded double differential pairs and two interface amplifiers with offset averaging, 2x
-resistive interpolation, the triple-cross termination and output equalisers that start each hold from
-balance (drawn in Magic, extracted), 31 StrongARM latches with SR latches, and a bubble-tolerant thermometer-to-binary encoder with a
-thermometer scan mode for production test. It is meant to have no missing codes over corners and mismatch,
-untrimmed. Input 0.8 V p-p differential at 0.5 V common mode from 50 ohm (LSB 25 mV).
+fosca-flash is an analog-to-digital converter for SKY130 at 1.8 V. It turns a 0.8 V p-p differential input
+(0.5 V common mode, from 50 ohm; LSB 25 mV) into a 5-bit code at 250 MS/s. It is meant for the baseband of an OFDM
+receiver. It is an interpolating flash converter: a track-and-hold, a resistor ladder, an array of preamplifiers
+with offset averaging and 2x resistive interpolation, 31 latches and a thermometer-to-binary encoder. It is meant to
+have no missing codes over corners and mismatch, untrimmed. A scan mode shifts the 31-bit thermometer word out for
+production test.
 
-Every block is in transistors, closed over the corners and mismatch where the runs below say so, with the
-preamplifier array drawn, checked (drc, lvs, pex) and its own bench run on its extraction (capacitance only); the
-whole-converter benches still simulate the array's schematic (signoff/pending says why). A real-number
-SystemVerilog model (model/fosca_adc.sv) takes its parameters from block runs on the same corner and mismatch draw
-and gives the SNDR against input frequency; the encoder is hardened in sky130_fd_sc_hd by the OpenROAD flow (flow/)
-and checked on its RTL and its routed netlist. What is not met or not built yet stands in `signoff/pending`.
+The analog blocks are transistor-level SPICE subcircuits (cells/), one a file. The preamplifier array is drawn in
+Magic (layout/fosca_array.tcl) and checked (drc, lvs, pex); the converter's benches simulate Magic's extraction of it
+(capacitance only) and the other blocks' schematics. The encoder is SystemVerilog (rtl/), hardened in sky130_fd_sc_hd
+by the OpenROAD flow (flow/). A real-number model (model/fosca_adc.sv) takes its parameters from block runs on the
+same corner and mismatch draw and gives the SNDR against input frequency. What is not met or not built yet stands in
+`signoff/pending`.
 
 ```
  vip,vin ──► fosca_th ──hp,hn──► fosca_array ──op1..31,on1..31──► 31 x fosca_latch ──t1..t31──► fosca_encoder ──► code[4:0]
@@ -25,22 +22,28 @@ and checked on its RTL and its routed netlist. What is not met or not built yet 
  clk ──► fosca_clkgen ──phs, phsb (T/H), lclk (latches), eqb (array) ┘   fosca_bias ──vbn, vbp──► th, ladder, array
 ```
 
-## Results
+The blocks: fosca_th, an open-loop track-and-hold (nMOS switch with a half-size dummy, MIM hold capacitors, a
+pfet_01v8_lvt source follower whose n-well a replica follower drives); fosca_ladder, a res_high_po ladder whose end
+followers copy the T/H's transfer (each tap decoupled); fosca_array, 16 resistor-loaded double differential pairs and
+two interface amplifiers, 2x interpolation, the triple-cross termination and output equalisers that start each hold
+from balance; fosca_latch, a StrongARM latch with an SR latch; fosca_clkgen, the clock phases; fosca_bias, the bias;
+fosca_encoder, a bubble-tolerant encoder with the scan mode.
 
-The table below is the sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`) of a clean-clone CI
-run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit 134e868, written by scripts/results_table.py
-from that run's spec folder (signoff's own table.md, then every trip seed's figures from its logs). That run passed in
-2,662 s on 8 cores (`make test` exit 0): SIGNOFF OPEN for the converter, with every miss in `signoff/pending`;
-SIGNOFF PASS for the drawn array (`signoff run signoff/fosca_array.toml`: drc, lvs, pex and the array bench on its
-extraction); 88 project tests passed, the planted cases among them. The runs on e73d7b1 (2,850 s) and 3613a98
-(2,569 s) gave the same table but for the model's SNDR rows (30.068 dB worst there; the model bench's settle block run
-now takes the settle bench's own deck: docs/failures.md). The trip bench is one ngspice session a sample at reltol
-5e-4: first the model's block runs on that sample's draw, then the transistors' trip search from the model's
-thresholds; each trip point is the middle of a bracket of at most 2.5 mV, and the same seed run twice with the bench's
-own settings changed moved trip points by up to 0.12 LSB (row trip_settings). The row model_dnl reads "not measured"
-because one of its 30 runs (ss sample 4) printed nan: its two draw fingerprints differed by more than the bench's
-tolerance (docs/failures.md); the other 29 lie at 0.13-0.53 LSB against 0.15 (the seed table below). Every block row
-comes from the same run; the converter's benches simulate the array's schematic ("met on the schematic").
+## Specification
+
+The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the corners tt 1.8 V 27 C, ss 1.71 V
+-40 C and ff 1.89 V 85 C. The architecture's budget rows (the project's own) are in the datasheet
+(docs/datasheet.md, "Budget rows").
+
+**Which run these figures are from.** They are from the sign-off run (`signoff run signoff/fosca_flash.toml` inside
+`make test`) of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit 134e868:
+2,662 s on 8 cores, `make test` exit 0, SIGNOFF OPEN for the converter with every miss in `signoff/pending`, SIGNOFF
+PASS for the drawn array (`signoff run signoff/fosca_array.toml`), 88 project tests passed. In that run the
+converter's benches simulated the array's schematic, hence "met on the schematic". Since commit 126a53c they simulate
+the array's Magic extraction; no sign-off run has been made on that yet, and these figures will be replaced by that
+run's. scripts/results_table.py writes this table and the datasheet's from a run's spec folder; it says "met on the
+extracted array" for a row whose bench held the extraction (the array drawn and extracted, the other blocks'
+schematics) and "met on the schematic" for one whose bench did not.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,30 +64,10 @@ comes from the same run; the converter's benches simulate the array's schematic 
 | encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
 | encoder worst hold slack, fast Liberty corner | at least 0 | 0.2485 | ns | tt | 0.2485 | 0.2485 | met |
 | encoder layout DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 184 | periods | ss sample 2 | 143 | 184 | missed on the schematic |
-| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.2338 | LSB | ss | 0.1298 | 0.2338 | missed on the schematic |
-| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.3311 | LSB | ff | 0.1661 | 0.3311 | missed on the schematic |
-| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1184 | LSB | tt sample 1 | 0.1006 | 0.1184 | missed on the schematic |
-| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
-| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
-| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
-| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1111 | LSB | ff | 0.038002 | 0.1111 | met on the schematic |
-| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.253 |  | ss | 2.253 | 2.3529 | met on the schematic |
-| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the schematic |
-| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 2.7224 | mV | tt, sigma of 20 samples | 2.7224 | 2.7224 | met on the schematic |
-| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.4758 | ns | ss | 0.4758 | 0.4758 | met on the schematic |
-| latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
-| latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
-| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.1439 | LSB | tt | 0.0694 | 0.1439 | missed on the schematic |
-| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.67 | dBc | ss | -58.11 | -47.67 | met on the schematic |
-| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 6.1977 | mV | ff | 1.1001 | 6.1977 | missed on the schematic |
-| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 0.7952 | mV | ss | 0.1889 | 0.7952 | met on the schematic |
-| bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
 
-Every sample (seed) of the trip rows, in seed order:
+Every sample (seed) of the trip rows, in seed order (same run):
 
-| Row | Corner | Seeds 1..10 |
+| Figure | Corner | Seeds 1..10 |
 |---|---|---|
 | dnl_lsb | tt | 0.2113 0.1576 0.1393 0.1669 0.1981 0.1188 0.1620 0.1596 0.2271 0.2438 |
 | dnl_lsb | ss | 0.2497 0.1617 0.2011 0.2049 0.1792 0.1539 0.1869 0.1625 0.2394 0.2457 |
@@ -98,40 +81,77 @@ Every sample (seed) of the trip rows, in seed order:
 | model_dnl_error_lsb | tt | 0.2105 0.2090 0.1889 0.1822 0.2906 0.1306 0.1883 0.3236 0.2984 0.2799 |
 | model_dnl_error_lsb | ss | 0.2872 0.5294 0.3089 nan 0.2020 0.3069 0.3146 0.3156 0.3015 0.2613 |
 | model_dnl_error_lsb | ff | 0.2035 0.2765 0.2831 0.3792 0.2880 0.2819 0.2779 0.1575 0.2337 0.2836 |
-| periods | tt | 147 149 148 157 162 143 147 154 157 167 |
-| periods | ss | 164 184 172 167 150 161 164 165 175 164 |
-| periods | ff | 154 158 166 176 164 160 150 147 163 167 |
 
-The datasheet (docs/datasheet.md) has the block figures at each corner and the main curves.
+The trip bench is one ngspice session a sample at reltol 5e-4: first the model's block runs on that sample's draw,
+then the transistors' trip search from the model's thresholds; each trip point is the middle of a bracket of at most
+2.5 mV, and the same seed run twice with the bench's own settings changed moved trip points by up to 0.12 LSB (the
+datasheet's row trip_settings). The row model_dnl reads "not measured" because one of its 30 runs (ss sample 4)
+printed nan: its two draw fingerprints differed by more than the bench's tolerance (docs/failures.md); the other 29
+lie at 0.13-0.53 LSB against 0.15. The runs on e73d7b1 (2,850 s) and 3613a98 (2,569 s) gave the same table but for
+the model's SNDR rows (30.068 dB worst there).
+
+The datasheet (docs/datasheet.md) has the budget rows, the block figures at each corner and the main curves.
 
 ## Use
 
-Two commands do all the set-up and the work on a fresh machine of this kind (the tools below installed):
+Two commands do all the set-up and the work on a fresh machine of this kind (the tools below installed); each
+installs numpy and pytest with `python3 -m pip` when they are missing:
 
-    make sim            # the whole converter as transistors (CORNER=tt TEMP=27 by default; CORNER is tt, ss or ff):
-                        # ramp and near-Nyquist sine, encoder cosimulated; codes, DNL, INL, SNDR, power in build/sim/
+    make sim            # the whole converter as transistors at CORNER (tt, ss or ff; tt by default): ramp and
+                        # near-Nyquist sine, encoder cosimulated; codes, DNL, INL, SNDR, power in build/sim/
     make test           # what CI runs: the project's Python tests, `signoff run signoff/fosca_flash.toml`,
                         # `signoff run signoff/fosca_array.toml` (the drawn array), and the list of what is
                         # not met or not built yet (signoff/pending)
 
-More: `make mc SEEDS=10 CORNER=ss` prints every trip point of each fixed mismatch seed; `make scan VIN=0.12`
-prints the 31-bit thermometer word shifted out in test mode at that differential input (volts, within ±0.5);
-`make model [CORNER=ss]` prints the real-number model's SNDR against input frequency from block runs at that corner
-(no mismatch); `make flow` hardens the encoder (OpenROAD flow, build/flow) and prints its slacks, DRC count and
-power; `make layout` draws the preamplifier array in Magic (build/layout/fosca_array.gds) and `make lvs` runs
-signoff's drc, lvs and pex on it (signoff/fosca_array.toml).
-A wrong corner, a non-number, or an input out of range is refused with a one-line error before any
-simulation.
+More: `make mc SEEDS=10 CORNER=ss` prints every trip point of each fixed mismatch seed (build/mc/trips.csv);
+`make scan VIN=0.12` prints the 31-bit thermometer word shifted out in test mode at that differential input (volts,
+within ±0.5) and the latch outputs, and keeps them in build/scan/POINT/word.txt; `make model CORNER=ss` prints the
+real-number model's SNDR against input frequency from block runs at that corner (no mismatch; build/model/);
+`make flow` hardens the encoder (OpenROAD flow, build/flow) and prints its slacks, DRC count and power;
+`make layout` draws the preamplifier array in Magic (build/layout/fosca_array.gds) and `make lvs` runs signoff's drc,
+lvs and pex on it (signoff/fosca_array.toml). Every command that simulates the converter draws the array first.
+
+A corner means the same conditions in every command: its own supply and temperature as the locked limits give them
+(tt 1.8 V 27 C, ss 1.71 V -40 C, ff 1.89 V 85 C); each command prints the conditions it runs at. `TEMP=X` on make's
+command line (-40 to 85) runs `make sim`, `mc`, `scan` and `model` at X C instead (`signoff sim ... --at temp=X`);
+`make layout`, `lvs`, `flow`, `test` and `pytest` refuse it with one line, as they simulate nothing at a temperature
+of their own. TEMP in the environment is not read (it is many tools' temporary folder). A wrong corner, a non-number,
+or an input out of range is refused with a one-line error before any simulation.
+
+Runs of minutes print their progress while they run: `signoff sim` shows a bench's figures only when it has ended,
+so the make targets follow the run's command.log files (scripts/follow.py) and print each line a bench writes that
+starts with `progress:`. The sim bench prints each of its three runs' clock periods done of the planned every minute;
+the model bench prints its four block runs and its six conversions. The trip bench (`make mc`) and the scan deck
+(`make scan`) print none yet: a plain deck under signoff runs with ngspice's simulated-time report turned off.
 
 ## Tools
 
-- `signoff`, the project's sign-off command (it judges; it builds nothing). Only a last line `SIGNOFF PASS`
-  is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list.
-- ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Magic (with the kit's device generators), the sky130A
-  kit under `$PDK_ROOT` (with its sky130_fd_sc_hd library), the OpenROAD flow scripts at `$FLOW_HOME` with Yosys,
-  OpenROAD and KLayout (the encoder's flow bench), GNU make,
-  Python 3 with numpy and pytest (`.ci/run` installs what a registry serves); matplotlib for
-  scripts/plots.py, which writes the datasheet's plots from a sign-off run (CI does not run it).
+Nothing here comes from a registry but numpy and pytest (and matplotlib for scripts/plots.py, which CI does not run).
+The tools are installed on this machine's image, at these paths (versions as they report themselves); `.ci/run`
+checks that signoff, ngspice, iverilog, vvp, magic, netgen, klayout, yosys and openroad are on PATH, that
+`$PDK_ROOT` holds sky130A and that `$FLOW_HOME` holds the OpenROAD flow scripts, and fails plainly if one is missing.
+
+| tool | version | where | used for |
+|---|---|---|---|
+| signoff | | /opt/signoff/bin/signoff | judging: `signoff run` (sign-off), `signoff sim` (one bench); it builds nothing |
+| ngspice | 45, with KLU and XSPICE d_cosim | /usr/local/bin/ngspice | every analog bench |
+| Magic | 8.3.629 | /usr/local/bin/magic, with the kit's `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` | drawing the array (`make layout`); signoff's drc and extraction |
+| netgen | 1.5.321 | /usr/local/bin/netgen | signoff's lvs |
+| KLayout | 0.30.8 | /usr/local/bin/klayout | the OpenROAD flow's DRC of the encoder |
+| Icarus Verilog | 13.0 | /opt/sim/bin/iverilog, /opt/sim/bin/vvp | the encoder's cosimulation in ngspice (d_cosim), its bench, the model |
+| Yosys | 0.69 | /usr/local/bin/yosys | the flow's synthesis |
+| OpenROAD, OpenROAD flow scripts | 26Q2 | /usr/local/bin/openroad; the flow scripts at `$FLOW_HOME` (/opt/orfs/flow) | hardening the encoder (`make flow`) |
+| sky130A kit | | `$PDK_ROOT/sky130A` (/opt/pdk/sky130A), with sky130_fd_sc_hd | device models, Magic's tech and device generators, the standard cells |
+| GNU make, Python 3 | Python 3.11 | python3 on PATH | the commands; benches' scripts |
+| numpy, pytest | | the Python package index, installed by `make` when missing | benches' post-processing; the tests |
+
+`signoff` ends every `signoff run` with one verdict (read `signoff help`): `SIGNOFF PASS`, every check passed (only
+this is signed off); `SIGNOFF OPEN`, all that failed is on the pending list (`signoff/pending`; exit 0);
+`SIGNOFF PARTIAL`, some checks were left out by `--only` or `--early`, so the run judged only part of the design
+(exit 0; `make lvs` runs `signoff run signoff/fosca_array.toml --only drc,lvs,pex`, which leaves the array's bench
+row out, so by that rule its verdict is PARTIAL, not a sign-off); `SIGNOFF FAIL`
+(exit 1) or `SIGNOFF ERROR` (a configuration that cannot be read, exit 2). `signoff sim` judges one bench while
+designing and says "Not a sign-off".
 
 ## Files
 
@@ -153,4 +173,8 @@ simulation.
 - `docs/`: the datasheet (datasheet.md), the block contract (interfaces.md), the model (model.md), design failures
   (failures.md), the design-review table (review.md), simulation cost (cost.md).
 - `scripts/adc_metrics.py`: DNL, INL, SNDR as the specification defines them; `tests/` checks them on cases
-  with known answers, the encoder, and the planted cases.
+  with known answers, the encoder, the make commands' arguments and the planted cases.
+- `scripts/check_args.py` checks the make variables and states a run's conditions; `scripts/follow.py` shows the
+  benches' `progress:` lines while `signoff sim` runs; `scripts/collect.py` gathers a make target's results into
+  build/; `scripts/results_table.py` writes the README's and the datasheet's tables from a sign-off run's spec folder;
+  `scripts/plots.py` the datasheet's plots.

@@ -7,8 +7,9 @@ Corners: tt 1.8 V 27 C; ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C wi
 names the run that made it: "CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit
 134e868 (README: 2,662 s on 8 cores, `make test` exit 0; the runs on e73d7b1 and 3613a98 gave the same figures but
 for the model's SNDR), "work tree" a `signoff sim` run of the bench named while
-the blocks were designed. The converter's benches simulate the preamplifier array's schematic (signoff/pending:
-extracted.converter); where a block run held the array's extraction it says so.
+the blocks were designed. In the CI run on 134e868 the converter's benches simulated the preamplifier array's
+schematic; since commit 126a53c they simulate its Magic extraction, and no sign-off run has been made on that yet.
+Where a block run held the array's extraction it says so.
 
 ## Pins and levels
 
@@ -97,6 +98,45 @@ The analog blocks sum to 17.2 mW against the sim bench's 17.39 mW (the T/H bench
 the latch bench's power, which toggles every period); the encoder's is the flow's estimate:
 
 ![Power by block](plots/power_blocks.png)
+
+## Budget rows
+
+The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
+bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
+same sign-off run as the README's table: the clean-clone CI run on 134e868, whose converter benches simulated the
+array's schematic ("on the schematic"). scripts/results_table.py writes this table from a run's spec folder
+(project.md), with "on the extracted array" for a row whose bench held the array's extraction.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 184 | periods | ss sample 2 | 143 | 184 | missed on the schematic |
+| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.2338 | LSB | ss | 0.1298 | 0.2338 | missed on the schematic |
+| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.3311 | LSB | ff | 0.1661 | 0.3311 | missed on the schematic |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1184 | LSB | tt sample 1 | 0.1006 | 0.1184 | missed on the schematic |
+| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
+| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
+| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1111 | LSB | ff | 0.038002 | 0.1111 | met on the schematic |
+| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.253 |  | ss | 2.253 | 2.3529 | met on the schematic |
+| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the schematic |
+| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 2.7224 | mV | tt, sigma of 20 samples | 2.7224 | 2.7224 | met on the schematic |
+| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.4758 | ns | ss | 0.4758 | 0.4758 | met on the schematic |
+| latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
+| latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
+| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.1439 | LSB | tt | 0.0694 | 0.1439 | missed on the schematic |
+| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.67 | dBc | ss | -58.11 | -47.67 | met on the schematic |
+| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 6.1977 | mV | ff | 1.1001 | 6.1977 | missed on the schematic |
+| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 0.7952 | mV | ss | 0.1889 | 0.7952 | met on the schematic |
+| bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
+
+The trip bench's periods of every sample, in seed order (same run):
+
+| Figure | Corner | Seeds 1..10 |
+|---|---|---|
+| periods | tt | 147 149 148 157 162 143 147 154 157 167 |
+| periods | ss | 164 184 172 167 150 161 164 165 175 164 |
+| periods | ff | 154 158 166 176 164 160 150 147 163 167 |
 
 ## Blocks
 
