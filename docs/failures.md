@@ -565,3 +565,24 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   what-if on the pex netlist: 33 fF off ap0, 18 fF off ap17, 21 fF of their coupling, 45 fF onto each of cpn and cnp)
   gave 1.95 ns.
 
+
+## The commands (Makefile, scripts), as a new user found them (issue 12)
+
+- **A corner meant two temperatures.** `make sim CORNER=ss` ran at 27 C, while `make model CORNER=ss` ran at the
+  corner's own -40 C; `make scan`, `mc` and `model` took TEMP and dropped it. Cause: the Makefile set TEMP ?= 27 and
+  passed it to sim alone as `--at temp=27`. Fix: no TEMP, no `--at temp` (signoff's corner: tt 27, ss -40, ff 85 C,
+  as the locked limits give them); TEMP on make's command line reaches sim, mc, scan and model as `--at temp=X` and
+  layout, lvs, flow, test and pytest refuse it in one line; tests/test_make_args.py shows both with `make -n`.
+- **`make test` needed pytest and numpy that only .ci/run installed**, so the README's two commands did not set up a
+  fresh machine. Fix: the make targets that simulate or test install them with `python3 -m pip` when missing.
+- **tests/test_spec_commands.py failed on 126a53c** (8 of 8 converter commands): that commit made sim, mc, scan and
+  model draw the array first, and the test's list of steps still expected signoff's call first. Fix: Magic's
+  stand-in's step before signoff's in each case.
+- **An ngspice session wrote outside the clone**: `ngspice -p` appends every command to $HOME/.ngspice_history.
+  Fix: the model bench and each trip_settings session set HOME inside their run folder (the trip bench's session
+  in benches/blocks.py is the lead's); the sim bench's batch runs get one too.
+- **No progress while a run of minutes ran**: `signoff sim` prints a bench's figures only when it has ended. Seen
+  with a probe command bench: its flushed lines reach RUN/command.log as they are printed. Fix: scripts/follow.py
+  follows those logs and prints each `progress:` line; the sim and model benches print such lines. A plain deck
+  shows none: signoff's ngspice start-up file sets norefvalue (`set norefvalue`; and `unset norefvalue` in a
+  deck's .control did not bring the report back in a probe deck), so ngspice reports no simulated time there.
