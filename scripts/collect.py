@@ -95,8 +95,7 @@ def scan(folder, out):
         latch = "".join(str((lo >> i) & 1) for i in range(16)) + "".join(str((hi >> i) & 1) for i in range(15))
         lines = [f"shifted word (t1..t31) {word}",
                  f"latch outputs         {latch}",
-                 f"bits_differ = {v['bits_differ']}, code_error = {v['code_error']}, ones = {v['ones']}, "
-                 f"code_in = {v['code_in']}"]
+                 ", ".join(f"{name} = {float(v[name]):g}" for name in ("bits_differ", "code_error", "ones", "code_in"))]
         target = os.path.join(out, point)
         os.makedirs(target, exist_ok=True)
         with open(os.path.join(target, "word.txt"), "w") as f:
