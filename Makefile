@@ -10,7 +10,7 @@
 # A corner means the same conditions in every command: its own supply and temperature from the locked limits
 # (tt 1.8 V 27 C, ss 1.71 V -40 C, ff 1.89 V 85 C). TEMP=X given on make's command line runs sim, mc, scan and
 # model at X C instead (signoff sim ... --at temp=X); the commands that simulate nothing at a temperature of
-# their own (layout, lvs, flow, test, pytest, encoder-tb) refuse it with one line.
+# their own (layout, lvs, flow, test, signoff, pytest, encoder-tb) refuse it with one line.
 CORNER ?= tt
 SEEDS ?= 10
 VIN ?=
@@ -29,7 +29,7 @@ ifneq ($(filter sim mc scan model,$(MAKECMDGOALS)),)
 $(info note: TEMP in the environment ($(TEMP)) is not read; give TEMP=X on make's command line for another temperature)
 endif
 endif
-NOTEMP_GOALS := $(filter layout lvs flow test pytest encoder-tb,$(MAKECMDGOALS))
+NOTEMP_GOALS := $(filter layout lvs flow test signoff pytest encoder-tb,$(MAKECMDGOALS))
 ifneq ($(and $(TEMP_GIVEN),$(NOTEMP_GOALS)),)
 # refused while make reads this file, before any step: the checker's one line goes to stderr
 $(shell $(PYTHON) scripts/check_args.py notemp=$(firstword $(NOTEMP_GOALS)) $(TEMP_ARG) >&2)
@@ -99,6 +99,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim layout
+	$(PYDEPS)
 	signoff run $(CONFIG)
 	signoff run signoff/fosca_array.toml
 

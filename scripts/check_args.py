@@ -21,7 +21,9 @@ NO_TEMP = {
     "layout": "Magic draws the array; nothing is simulated",
     "lvs": "signoff's drc, lvs and pex of the drawn array simulate nothing",
     "test": "the sign-off runs every row at the corners and temperatures the limits name",
+    "signoff": "the sign-off runs every row at the corners and temperatures the limits name",
     "pytest": "the project's tests run at the conditions each test names",
+    "encoder-tb": "the encoder's logic bench has no temperature",
 }
 
 

@@ -91,7 +91,7 @@ def test_temp_in_the_environment_is_not_read():
     assert "TEMP in the environment" in done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("target", ["flow", "test", "lvs", "layout", "pytest"])
+@pytest.mark.parametrize("target", ["flow", "test", "signoff", "lvs", "layout", "pytest", "encoder-tb"])
 def test_temp_is_refused_where_it_is_not_taken(target):
     done = subprocess.run(["make", "-s", target, "TEMP=27"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
