@@ -114,9 +114,9 @@ lvs and pex on it (signoff/fosca_array.toml). Every command that simulates the c
 A corner means the same conditions in every command: its own supply and temperature as the locked limits give them
 (tt 1.8 V 27 C, ss 1.71 V -40 C, ff 1.89 V 85 C); each command prints the conditions it runs at. `TEMP=X` on make's
 command line (-40 to 85) runs `make sim`, `mc`, `scan` and `model` at X C instead (`signoff sim ... --at temp=X`);
-`make layout`, `lvs`, `flow`, `test` and `pytest` refuse it with one line, as they simulate nothing at a temperature
-of their own. TEMP in the environment is not read (it is many tools' temporary folder). A wrong corner, a non-number,
-or an input out of range is refused with a one-line error before any simulation.
+`make layout`, `lvs`, `flow`, `test`, `signoff` and `pytest` refuse it with one line, as they simulate nothing at a
+temperature of their own. TEMP in the environment is not read (it is many tools' temporary folder). A wrong corner,
+a non-number, or an input out of range is refused with a one-line error before any simulation.
 
 Runs of minutes print their progress while they run: `signoff sim` shows a bench's figures only when it has ended,
 so the make targets follow the run's command.log files (scripts/follow.py) and print each line a bench writes that
