@@ -40,8 +40,7 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 2,662 s on 8 cores, `make test` exit 0, SIGNOFF OPEN for the converter with every miss in `signoff/pending`, SIGNOFF
 PASS for the drawn array (`signoff run signoff/fosca_array.toml`), 88 project tests passed. In that run the
 converter's benches simulated the array's schematic, hence "met on the schematic". Since commit 126a53c they simulate
-the array's Magic extraction; no sign-off run has been made on that yet, and these figures will be replaced by that
-run's. scripts/results_table.py writes this table and the datasheet's from a run's spec folder; it says "met on the
+the array's Magic extraction; these figures are from before that, and the next sign-off run's will replace them. scripts/results_table.py writes this table and the datasheet's from a run's spec folder; it says "met on the
 extracted array" for a row whose bench held the extraction (the array drawn and extracted, the other blocks'
 schematics) and "met on the schematic" for one whose bench did not.
 

@@ -8,7 +8,7 @@ names the run that made it: "CI" is the `signoff run signoff/fosca_flash.toml` o
 134e868 (README: 2,662 s on 8 cores, `make test` exit 0; the runs on e73d7b1 and 3613a98 gave the same figures but
 for the model's SNDR), "work tree" a `signoff sim` run of the bench named while
 the blocks were designed. In the CI run on 134e868 the converter's benches simulated the preamplifier array's
-schematic; since commit 126a53c they simulate its Magic extraction, and no sign-off run has been made on that yet.
+schematic; since commit 126a53c they simulate its Magic extraction, and the figures here are from before that.
 Where a block run held the array's extraction it says so.
 
 ## Pins and levels
