@@ -55,8 +55,11 @@ WARMUP_MAX = 12
 MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
                        # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
                        # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
-OFFSET_STEP = 4e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
-                       # one-sided: a bracket of one step is already OFFSET_WIDTH wide
+OFFSET_STEP = 3e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
+                       # one-sided: a bracket of one step is OFFSET_WIDTH wide with 1 mV to spare for where the series
+                       # sources actually put the input (a step of 4 mV left brackets of 4.1-4.5 mV and a third sample)
+FIRST_STEP = 12e-3     # the same step while no offset of that side is known yet (the first levels): offsets there lay
+                       # 10-50 mV from zero at the latch (tt, work tree), and 3 mV steps could not bracket them in time
 OFFSET_WIDTH = 4e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-2 mV
                        # there, +-0.5 mV (0.02 LSB) at the converter's input through the array's gain of about 3.8.
                        # An offset whose bracket is wider after BISECT_LAST samples is unmeasured (nan), never a number
@@ -328,19 +331,26 @@ class Runner:
         return diff
 
 
-def warm_up(runner, scale=1):
-    """vid = 0 until latch 16's differential settles (see the module); then (scale - 1) x as many samples more.
-    Returns (fingerprint: the last sample's differentials, samples, settled)."""
-    diff = runner.sample(0.0, vos=[0.0] * N)
+def settle_at(runner, level, latches):
+    """Samples at this level until the latches' differentials move less than SETTLED from one sample to the next, twice
+    running (WARMUP_MIN .. WARMUP_MAX samples). Returns (the last sample's differentials, samples, settled)."""
+    diff = runner.sample(level, vos=[0.0] * N)
     count, stable, settled = 1, 0, False
     while count < WARMUP_MAX:
         previous = diff
-        diff = runner.sample(0.0)
+        diff = runner.sample(level)
         count += 1
-        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in MID) < SETTLED else 0
+        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in latches) < SETTLED else 0
         if count >= WARMUP_MIN and stable >= 2:
             settled = True
             break
+    return list(diff), count, settled
+
+
+def warm_up(runner, scale=1):
+    """vid = 0 until latch 16's differential settles (see the module); then (scale - 1) x as many samples more.
+    Returns (fingerprint: the last sample's differentials, samples, settled)."""
+    diff, count, settled = settle_at(runner, 0.0, MID)
     for _ in range((scale - 1) * count):
         diff = runner.sample(0.0)
     return list(diff), count, settled
@@ -376,12 +386,14 @@ def staircase(runner, vdd):
 
     def target(key):
         c, l, h = centre(key[1]), lo[key], hi[key]
+        # With no offset found yet on this side there is no centre to start from: steps of FIRST_STEP.
+        step = OFFSET_STEP if found[key[1]] else FIRST_STEP
         if math.isfinite(l) and math.isfinite(h):
             return (l + h) / 2
         if math.isfinite(h):
-            return min(c, h - OFFSET_STEP * 2 ** gallop[key])
+            return min(c, h - step * 2 ** gallop[key])
         if math.isfinite(l):
-            return max(c, l + OFFSET_STEP * 2 ** gallop[key])
+            return max(c, l + step * 2 ** gallop[key])
         return c
 
     def bracketed(key):

@@ -49,6 +49,7 @@ from the top latch down and probes each estimate from above first.
 """
 import math
 import os
+import statistics
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -56,7 +57,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import adc_metrics  # noqa: E402
 
 from blocks import (N, PERIOD, T_CLOCK0, T_STEP, LSB_NOMINAL, SETTLED, WARMUP_MIN, WARMUP_MAX, MID,  # noqa: E402,F401
-                    ARRAY_LEVELS, env, common, run, values, CoreSession, Runner, warm_up, staircase)
+                    ARRAY_LEVELS, env, common, run, values, CoreSession, Runner, warm_up, settle_at, staircase)
 import blocks  # noqa: E402
 
 CONFIRM = 0.3e-3       # each trip point is confirmed by decisions at its estimate -0.3 and +0.3 mV (0.012 LSB; design
@@ -67,10 +68,16 @@ LEVEL_MAX = 0.45       # the search's levels stay within +-0.45 V (the architect
 GAIN0 = 4.2            # latch-input differential per volt of input, for a latch whose block runs measured none
 READS_MAX = 12         # readings of one latch at most
 PERIODS_MAX = 250      # clocked periods of the search at most (after the warm-up and the block runs)
-CHECK_LEVELS = (3, 8, 13)  # the draw check: block-run levels read again after the search (latches 6, 7; 16, 17; 26, 27
-                       # at 0.5 LSB from their crossings, where the array is linear)
-DRIFT_TOL = 0.5e-3     # the draw check passes when no checked latch's held crossing moved more than this, input-referred:
-                       # one draw over a session; two draws differ by the preamps' offsets after averaging (~1.2 mV)
+CHECK = ((0.2, 23), (-0.2, 7))  # the draw check's latches besides latch 16 (warm-up at vid = 0): latch 24 at +0.2 V and
+                       # latch 8 at -0.2 V, each at its nominal threshold, settled there before the block runs and again
+                       # after the search. Re-reading block-run levels once after an unread period did not do: they
+                       # moved 2.6-3.3 mV input-referred (tt samples 1 and 2, work tree): the chain's memory of the
+                       # search's last level, 0.6 V away, not the draw
+DRIFT_TOL = 0.5e-3     # the draw check passes when no checked latch's differential moved more than this, input-referred
+                       # (0.02 LSB): one draw over a session; two draws differ by their preamps' offsets (mV)
+CORRECT_N = 3          # the search's first probe: the model's threshold plus the median of (trip point - model threshold)
+                       # over the last CORRECT_N latches found; on the transistors the model missed by a trend of about
+                       # -1 mV at the bottom to +1.5 mV at the top (tt, work tree), which cost two more readings a latch
 FP_TOL = 1e-3          # two runs' warm-up fingerprints (latch 16 at vid = 0, at the latch input) agree within this
 WARMUP_SCALE = int(os.environ.get("TRIP_WARMUP_SCALE", "1"))
 PPL = int(os.environ.get("TRIP_PERIODS_PER_LEVEL", "1"))
@@ -137,10 +144,14 @@ def measure(chain, vdd, model=None):
         reads[own] += 1
         own_last[own] = level
 
-    # Warm-up at vid = 0, until latch 16 (at its crossing) settles: the draw's fingerprint.
+    # Warm-up at vid = 0, until latch 16 (at its crossing) settles: the draw's fingerprint. Then the draw check's other
+    # two latches, each settled at its nominal threshold.
     fingerprint, warmup, settled = warm_up(runner, WARMUP_SCALE)
+    check_start = {i: settle_at(runner, level, (i,))[0][i] for level, i in CHECK}
+    check_start.update({i: fingerprint[i] for i in MID})
 
     # The model's block runs on this draw, then its thresholds (from its own equations) start the search.
+    block_start = len(levels)
     found = staircase(runner, vdd)
     params = {key: found[key] for key in ("crossing_v", "gain", "latch_offset_v")}
     # A latch whose block runs left a parameter unmeasured has no model threshold. The model takes only finite
@@ -157,7 +168,7 @@ def measure(chain, vdd, model=None):
     # Where the model has no threshold, the search starts from the held crossing, else from the nominal one.
     estimate[:] = [model_trips[k] if not math.isnan(model_trips[k]) else
                    found["crossing_v"][k] if not math.isnan(found["crossing_v"][k]) else nominal(k) for k in range(N)]
-    block_periods = len(levels) - warmup * WARMUP_SCALE
+    block_periods = len(levels) - block_start
     search_start = len(levels)
 
     def done(k):
@@ -181,7 +192,10 @@ def measure(chain, vdd, model=None):
         return last - size
 
     order = list(range(N))[::-1] if DESCENDING else list(range(N))
+    corrections = []
     for k in order:
+        if not math.isnan(model_trips[k]) and corrections:
+            estimate[k] = model_trips[k] + statistics.median(corrections[-CORRECT_N:])
         while not done(k) and not any(flag[k] for flag in bad.values()) and reads[k] < READS_MAX \
                 and len(levels) - search_start < PERIODS_MAX:
             level = min(LEVEL_MAX, max(-LEVEL_MAX, next_level(k)))
@@ -189,23 +203,21 @@ def measure(chain, vdd, model=None):
                 exhausted[k] = True          # clamped at the reach and read there already: no bracket within it
                 break
             reading(level, k)
+        if done(k) and not math.isnan(model_trips[k]):
+            corrections.append((lo[k] + hi[k]) / 2 - model_trips[k])
     search_periods = len(levels) - search_start
 
-    # The draw check: the block-run levels CHECK_LEVELS read again (one unread period first); the latches that level
-    # served, at 0.5 LSB from their crossings, must read as they did in the block runs.
-    by_level = {round(level, 9): reading for _, level, reading in found["reading_list"]}
+    # The draw check (design review D4): latches 24, 16 and 8 settled again at the levels where they were settled
+    # before the block runs; their differentials' moves over the session, input-referred by their block-run gains.
     drift = [math.nan] * N
-    for j in CHECK_LEVELS:
-        level = ARRAY_LEVELS[j]
-        sample(level)
-        diff = sample(level, analog=True)
-        before = by_level[round(level, 9)]
-        for i in (2 * j, 2 * j - 1):
-            g = found["gain"][i]
-            if 0 <= i < N and math.isfinite(g) and g > 0:
-                drift[i] = (diff[i] - before[i]) / g
+    for level, i in ((0.2, 23), (0.0, MID[0]), (-0.2, 7)):
+        diff = settle_at(runner, level, (i,))[0]
+        g = found["gain"][i]
+        if math.isfinite(g) and g > 0:
+            drift[i] = (diff[i] - check_start[i]) / g
+    check_periods = len(levels) - search_start - search_periods
     checked = [abs(d) for d in drift if not math.isnan(d)]
-    drift_max = max(checked) if len(checked) == 2 * len(CHECK_LEVELS) else math.nan
+    drift_max = max(checked) if len(checked) == len(CHECK) + len(MID) else math.nan
 
     trips, unbracketed = [], 0
     for k in range(N):
@@ -221,6 +233,7 @@ def measure(chain, vdd, model=None):
             "no_crossing": sum(bad["no_crossing"]), "periods": len(levels), "warmup": warmup,
             "settled": settled, "model_trips": model_trips, "params": found, "drift": drift,
             "drift_max": drift_max, "block_periods": block_periods, "search_periods": search_periods,
+            "check_periods": check_periods + block_start - warmup,
             "reads": reads, "widths": [hi[k] - lo[k] for k in range(N)]}
 
 
@@ -281,6 +294,7 @@ def main():
     print(f"unmeasured_offsets = {params['unmeasured_offsets']}")
     print(f"block_periods = {result['block_periods']}")
     print(f"search_periods = {result['search_periods']}")
+    print(f"check_periods = {result['check_periods']}")
     print(f"periods = {result['periods']}")
     print(f"sim_seconds = {seconds:.1f}")
     with open(os.path.join(folder, "trips.csv"), "w") as f:
