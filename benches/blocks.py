@@ -73,7 +73,9 @@ PRE_LEAD = 150e-12     # the bisection's samples read the array 150 ps before th
 GAIN_FIRST = 3.7       # latch-input differential per volt of input before the run has measured one (3.6-4.0 at tt,
                        # on the staircase's two-LSB steps)
 ARRAY_LEVELS = [-0.3875 + 0.05 * j for j in range(17)]   # 0.5 LSB off the nominal thresholds, two LSB apart
-BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first (trip bench)
+# Numerics for design review D6's comparison only (the sign-off runs the defaults): FOSCA_RELTOL and FOSCA_BYPASS=0.
+RELTOL = float(os.environ.get("FOSCA_RELTOL", "5e-4"))
+BYPASS = int(os.environ.get("FOSCA_BYPASS", "1"))
 # What voids a run in an ngspice log: BATCH_FAILURE for a batch deck (the settle bench's, through run()); the session
 # adds a failed measure, since its readings are all measures.
 BATCH_FAILURE = (r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -111,7 +113,7 @@ def common(title):
             # the time step's error (reltol x trtol), not the circuit, set the decision. At 5e-4 the second cut's
             # pass-based search gave trip points up to 3.07 mV from those at 1e-4 (tt, no mismatch), which costs
             # about 1.9 x and the sign-off's time cannot pay for: an error of the bench (signoff/pending: trip.tolerance).
-            ".option klu reltol=5e-4"]
+            f".option klu reltol={RELTOL}"]
 
 
 def run(deck_text, name):
@@ -215,7 +217,7 @@ class CoreSession:
             # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
             # evaluation): a quarter off a clocked period of the core (docs/cost.md). The step bound is the clock
             # period: the clock's edges bound the steps while it runs, so it only lengthens the idle start's steps.
-            ".option bypass=1",
+            f".option bypass={BYPASS}",
             ".end"]
         deck = os.path.join(self.folder, "session.sp")
         with open(deck, "w") as f:

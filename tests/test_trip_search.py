@@ -26,7 +26,7 @@ class StandIn:
     settling after clock start), plus its series source; decision 1 above trip_k. With a series source the latch turns
     where its input differential is GAIN (trip_k - crossing_k + model_error_k): the latch offset the model's
     bisection finds, off by model_error_k from what the latch does at its trip point. stuck: that latch's inputs are
-    shorted (differential 0, decision 0). A decision taken right after a level change of more than BIG_STEP is
+    shorted (differential 0, decision 0). A decision at zero series sources right after a level change of more than NEAR is
     wrong (the chain's memory). late: the decisions of the sample just run, else of the one before."""
     GAIN = 3.8
 
