@@ -14,11 +14,12 @@ sources) for the next sample by `alter`, then `resume`s.
   model     the model's block runs on this draw (benches/blocks.py, staircase: the array's crossings and gains, each
             latch's offset bisected on its balanced series sources to OFFSET_WIDTH), then the model's 31 thresholds
             from its own equations (model/fosca_adc.sv in Icarus), never from a trip point (design review R7, D5).
-  search    latch by latch (ascending; descending under TRIP_ORDER), from the model's threshold e: decisions at e - 0.3 mV
-            and e + 0.3 mV (mirrored when descending); where a decision contradicts the estimate, steps of 0.6 mV from
-            the last level toward the side it points to, doubled while no reading of the other side lies within twice
-            the step, then halves of the bracket, until the trip point lies in a bracket at most 0.6 mV wide (confirmed
-            at its middle +-0.3 mV, 0.012 LSB; design review D4). Each read sample stops late (T_LATE), so its own
+  search    latch by latch (ascending; descending under TRIP_ORDER), from the model's threshold e (plus the median miss
+            of the last CORRECT_N latches found): decisions on the grid of 0.6 mV (GRID) at the grid levels just below
+            and just above e (mirrored when descending); where a decision contradicts the estimate, steps of one grid
+            from the last level toward the side it points to, doubled while no reading of the other side lies within
+            twice the step, then halves of the bracket on the grid, until the trip point lies in one grid cell: its
+            middle, confirmed by decisions at +-0.3 mV (0.012 LSB; design review D4). Each read sample stops late (T_LATE), so its own
             decisions choose the next level. A level more than NEAR (10 mV) from the one before gets one unread period
             first, so no reading follows a step that carries the chain's memory into the decision.
   check     the draw check (design review D4): block-run levels CHECK_LEVELS read again after the search; the latches
@@ -62,6 +63,9 @@ import blocks  # noqa: E402
 
 CONFIRM = 0.3e-3       # each trip point is confirmed by decisions at its estimate -0.3 and +0.3 mV (0.012 LSB; design
                        # review D4): its final bracket is at most 2 CONFIRM wide, and the trip point is its middle
+GRID = 2 * CONFIRM     # every read level of the search lies on this grid (multiples of 0.6 mV), so the bracket a trip
+                       # point ends in is one grid cell whatever the estimate, the order or the periods a level: the
+                       # trip_settings change cannot move a trip point of a chain without memory or noise at all
 NEAR = 0.010           # a level more than 10 mV from the one before gets one unread period first (design review D4):
                        # no reading right after a step that carries the chain's memory into the decision
 LEVEL_MAX = 0.45       # the search's levels stay within +-0.45 V (the architecture's staircase reach)
@@ -174,18 +178,23 @@ def measure(chain, vdd, model=None):
     def done(k):
         return math.isfinite(lo[k]) and math.isfinite(hi[k]) and hi[k] - lo[k] <= 2 * CONFIRM * (1 + 1e-6)
 
+    def on_grid(v):
+        return round(v / GRID) * GRID
+
     def next_level(k):
-        """The estimate -CONFIRM first (+CONFIRM when descending); from then on a step from the last level toward the
-        side its decision points to, 2 CONFIRM at first and doubled while no reading of the other side lies within
-        twice the step; then the middle of the bracket."""
-        e, first = estimate[k], (1 if DESCENDING else -1)
+        """Every read level lies on the grid of GRID (2 CONFIRM): first the grid level just below the estimate (just
+        above when descending); from then on a step from the last level toward the side its decision points to, one
+        grid step at first and doubled while no reading of the other side lies within twice the step; then the
+        middle of the bracket, on the grid. A trip point ends in one grid cell, whichever way it was approached."""
+        e = estimate[k]
         if reads[k] == 0:
-            return e + first * CONFIRM
-        size = 2 * CONFIRM * 2 ** max(0, gallop[k] - 1)
+            below = math.floor(e / GRID + 1e-9) * GRID
+            return below + GRID if DESCENDING else below
+        size = GRID * 2 ** max(0, gallop[k] - 1)
         if math.isfinite(lo[k]) and math.isfinite(hi[k]) and hi[k] - lo[k] <= 2 * size:
-            return (lo[k] + hi[k]) / 2
+            return on_grid((lo[k] + hi[k]) / 2)
         gallop[k] += 1
-        size = 2 * CONFIRM * 2 ** max(0, gallop[k] - 1)
+        size = GRID * 2 ** max(0, gallop[k] - 1)
         last = own_last[k]
         if lo[k] >= last:                    # the last reading was a 0: the trip point lies above it
             return last + size

@@ -160,6 +160,8 @@ def test_order_and_periods_a_level_do_not_move_a_trip_point(monkeypatch):
     for k in range(31):
         assert abs(base[k] - trips[k]) <= half_interval() + 1e-12
         assert abs(other[k] - trips[k]) <= half_interval() + 1e-12
+        # every read level on one grid: the same cell either way (design review D4: trip_settings by construction)
+        assert abs(other[k] - base[k]) <= 1e-9
 
 
 def test_model_block_runs_on_the_stand_in():
