@@ -58,6 +58,8 @@ MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17
 OFFSET_STEP = 3e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
                        # one-sided: a bracket of one step is OFFSET_WIDTH wide with 1 mV to spare for where the series
                        # sources actually put the input (a step of 4 mV left brackets of 4.1-4.5 mV and a third sample)
+SLOPE_PRIOR = -0.22    # the offset's move per volt of series source before the first calibration latch gives one: -0.21
+                       # to -0.23 on the extraction at tt (trip bench, work tree); it centres the bisections
 FIRST_STEP = 12e-3     # the same step while no offset of that side is known yet (the first levels): offsets there lay
                        # 10-50 mV from zero at the latch (tt, work tree), and 3 mV steps could not bracket them in time
 OFFSET_WIDTH = 4e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-2 mV
@@ -378,16 +380,27 @@ def staircase(runner, vdd):
     was bisected at), source_slope (the offset's change per volt of series source, from the calibration latches),
     readings ({sample index: array differentials})."""
     lo, hi, gallop, at_vos = {}, {}, {}, {}
-    found = {0: [], 1: []}                  # offsets found so far, by side: the last two of a side centre the next
-                                            # search on it (the offset as bisected moves with the series source,
-                                            # whose sign the side sets, and drifts along the array: docs/failures.md)
+    found = {0: [], 1: []}                  # offsets found so far, by side, with the series source each was found at:
+                                            # the last two of a side centre the next search on it, each taken back to
+                                            # zero source and moved to the next latch's source by the slope (the offset
+                                            # as bisected moves with the series source: see below)
+    slope_seen = []                         # the slope from each calibration latch so far
+    trace = []                              # every bisection sample: (sample, level, latch, side, wanted x, x, decision,
+                                            # bracket before it), for the bench's record (blocks.csv)
 
-    def centre(side):
-        own = found[side]
-        return statistics.mean(own[-2:]) if own else 0.0
+    def slope_now():
+        return statistics.mean(slope_seen) if slope_seen else SLOPE_PRIOR
 
-    def target(key):
-        c, l, h = centre(key[1]), lo[key], hi[key]
+    def centre(side, source):
+        own = found[side][-2:]
+        if not own:
+            return 0.0
+        s = slope_now()
+        return statistics.mean(m - s * v for m, v in own) + s * source
+
+    def target(key, source):
+        """Where latch key[0]'s input differential goes next; source: the series source that puts it near zero."""
+        c, l, h = centre(key[1], source), lo[key], hi[key]
         # With no offset found yet on this side there is no centre to start from: steps of FIRST_STEP.
         step = OFFSET_STEP if found[key[1]] else FIRST_STEP
         if math.isfinite(l) and math.isfinite(h):
@@ -424,9 +437,9 @@ def staircase(runner, vdd):
                     guess = readings[-1][2][i] + g * (level - readings[-1][1])
                 else:                       # the gain times the distance to the nominal threshold
                     guess = g * (level - (i + 1 - 16) * LSB_NOMINAL)
-                vos[i] = target(key) - guess
+                vos[i] = target(key, -guess) - guess
             first = list(vos)
-            early_out = {}
+            early_out, wanted = {}, {}
 
             def place(early, first=first, early_out=early_out):
                 """Before the latch starts: the array's differential now, plus its motion until lclk as the last
@@ -435,7 +448,8 @@ def staircase(runner, vdd):
                 for key in serve:
                     i = key[0]
                     early_out[i] = early[i] - first[i]
-                    moved[i] = target(key) - early_out[i] - motion.get(i, 0.0)
+                    wanted[i] = target(key, -early_out[i] - motion.get(i, 0.0))
+                    moved[i] = wanted[i] - early_out[i] - motion.get(i, 0.0)
                 return moved
             diff = runner.sample(level, vos=vos, late=True, pre=([key[0] for key in serve], place))
             vos = runner.vos[-1]
@@ -445,6 +459,8 @@ def staircase(runner, vdd):
             for key in serve:
                 i = key[0]
                 x = diff[i]                 # latch i's own input differential in this sample
+                trace.append((len(runner.levels) - 1, level, i + 1, key[1], wanted.get(i, math.nan), x, decisions[i],
+                               lo[key], hi[key]))
                 array_out[i] = x - vos[i]
                 v = decisions[i]
                 if v > 0.9 * vdd:
@@ -463,8 +479,13 @@ def staircase(runner, vdd):
         for key in serve:
             if bracketed(key):
                 mid = (lo[key] + hi[key]) / 2
-                found[key[1]].append(mid)
                 at_vos[key] = mid - reading[key[0]]
+                found[key[1]].append((mid, at_vos[key]))
+            other = (key[0], 1 - key[1])
+            if key[1] == 1 and other in lo and done(key) and done(other):     # a calibration latch's second side
+                dv = at_vos[key] - at_vos[other]
+                if abs(dv) > 0.02:
+                    slope_seen.append(((lo[key] + hi[key]) / 2 - (lo[other] + hi[other]) / 2) / dv)
         if len(readings) >= 2:
             (_, l1, d1), (_, l2, d2) = sorted(readings[-2:], key=lambda r: r[1])
             for i in range(N):
@@ -519,7 +540,7 @@ def staircase(runner, vdd):
             crossings[i] = l1 - d1[i] / gains[i] if gains[i] > 0 else math.nan
     return {"crossing_v": crossings, "gain": gains, "latch_offset_v": offsets, "offset_width_v": widths,
             "offset_raw_v": raws, "offset_vos_v": sources, "source_slope": slope, "source_slopes": slopes,
-            "readings": {m: d for m, _, d in readings}, "reading_list": list(readings),
+            "readings": {m: d for m, _, d in readings}, "reading_list": list(readings), "trace": trace,
             "unmeasured_offsets": sum(math.isnan(v) for v in offsets)}
 
 
@@ -529,7 +550,7 @@ def core_blocks(chain, vdd):
     runner = Runner(chain)
     fingerprint, warmup, settled = warm_up(runner)
     found = staircase(runner, vdd)
-    found.pop("readings")
-    found.pop("reading_list")
+    for key in ("readings", "reading_list", "trace"):
+        found.pop(key)
     return dict(found, fingerprint_v=fingerprint, warmup_periods=warmup, warmup_settled=settled,
                 block_periods=len(runner.levels) - warmup, periods=len(runner.levels))

@@ -306,6 +306,10 @@ def main():
     print(f"check_periods = {result['check_periods']}")
     print(f"periods = {result['periods']}")
     print(f"sim_seconds = {seconds:.1f}")
+    with open(os.path.join(folder, "blocks.csv"), "w") as f:
+        f.write("sample,level_mv,latch,side,wanted_mv,x_mv,decision_v,lo_mv,hi_mv\n")
+        for m, level, k, side, want, x, v, l, h in params["trace"]:
+            f.write(f"{m},{level * 1e3:.4f},{k},{side},{want * 1e3:.4f},{x * 1e3:.4f},{v:.3f},{l * 1e3:.4f},{h * 1e3:.4f}\n")
     with open(os.path.join(folder, "trips.csv"), "w") as f:
         f.write("k,trip_mv,width_mv,reads,model_trip_mv,crossing_mv,gain,latch_offset_mv,offset_width_mv,offset_raw_mv,"
                 "offset_vos_mv,fingerprint_mv,drift_mv\n")
