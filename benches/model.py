@@ -34,7 +34,9 @@ Prints (name = number): sndr_10mhz_db, sndr_30mhz_db, sndr_60mhz_db, sndr_90mhz_
 frequency, f*_mhz), sndr_sim_stimulus_db, sndr_sim_stimulus_ideal_db (an ideal 5-bit quantizer on the same 64
 instants: what that record allows), the model's own static figures (model_dnl_lsb, model_inl_lsb,
 model_missing_codes), every parameter it used (crossing_k_mv, gain_k, latch_offset_k_mv, th_*, settle_frac,
-noise_mv, noise_seed), the fingerprint fp1_mv .. fp31_mv, and each block run's seconds. Writes model_params.txt
+noise_mv, noise_seed), the fingerprint fp1_mv .. fp31_mv, each block run's seconds, and periods: the clocked periods
+of fosca_core it simulates (core_periods of the core session and settle_periods of the settle block; th_periods, the
+loaded T/H's, apart). Writes model_params.txt
 (the model's own parameter file) and sndr.csv in its folder. Exits non-zero when a simulation fails.
 """
 import math
@@ -216,7 +218,8 @@ def th_block(vdd):
     aperture = float(np.median(falls[:2 * n1] - clk_starts[:len(falls[:2 * n1])]))
     tracks = [f - r for r in rises for f in falls[falls > r][:1]]
     return {"f3db_hz": found["f3db_hz"], "hd3_60_dbc": h60, "hd3_120_dbc": h120, "f60_hz": f1, "f120_hz": f2,
-            "aperture_s": aperture, "track_s": float(np.median(tracks)), "seconds": seconds}
+            "aperture_s": aperture, "track_s": float(np.median(tracks)), "seconds": seconds,
+            "periods": 2 * n1 + 1}          # the transient's clocked periods (t_stop in th_deck), of the T/H, not fosca_core
 
 
 def fit_third_order(h60_dbc, h120_dbc, f60, f120):
@@ -242,8 +245,8 @@ def fit_third_order(h60_dbc, h120_dbc, f60, f120):
 # ------------------------------------------------------------------------------------------------------------
 # The chain's settling error at lclk: the settle bench's method on three latches.
 def settle_block(vdd, gains):
-    text_deck, levels, _ = settle.deck(SETTLE_TESTED, vdd, "model bench: latch inputs at lclk rise after full-scale "
-                                       "steps (the settle bench's deck)")
+    text_deck, levels, n_samples = settle.deck(SETTLE_TESTED, vdd, "model bench: latch inputs at lclk rise after "
+                                               "full-scale steps (the settle bench's deck)")
     text, seconds = ngspice(text_deck, "settle_model")
     found = trip.values(text)
     fractions = {}
@@ -255,7 +258,7 @@ def settle_block(vdd, gains):
         step = levels[j - 1][0] - value            # previous level minus this one
         fractions[k] = (found[f"d1_{k}"] - found[f"d2_{k}"]) / (gains[k - 1] * step)
     worst = max(fractions.values(), key=abs)
-    return {"fractions": fractions, "settle_frac": worst, "seconds": seconds}
+    return {"fractions": fractions, "settle_frac": worst, "seconds": seconds, "periods": n_samples}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -364,6 +367,13 @@ def main():
     for key in ("warmup_periods", "bisect_periods", "periods"):
         if key in core:
             print(f"core_{key} = {int(core[key])}")
+    # The clocked periods of fosca_core this bench simulates (docs/cost.md): the core session's (blocks.core_blocks
+    # counts them, warm-up included) and the settle block's deck (its transient after the clock's start). The
+    # loaded T/H's run holds no fosca_core: its periods are printed apart and not counted.
+    print(f"settle_periods = {settle['periods']}")
+    print(f"th_periods = {th['periods']}")
+    periods = core.get("periods", math.nan) + settle["periods"]      # nan (no count) when the session gave none
+    print(f"periods = {int(periods) if math.isfinite(periods) else 'nan'}")
     print(f"core_seconds = {core_seconds:.1f}")
     print(f"th_seconds = {th['seconds']:.1f}")
     print(f"settle_seconds = {settle['seconds']:.1f}")

@@ -7,7 +7,9 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 * 50 ps before it, where the SR latches hold the previous decision); code_error is the number of ones of the
 * shifted word minus the input's code, code = number of thresholds (k - 16) x 25 mV below vid.
 * Prints: bits_differ, code_error, ones, code_in, word_lo, word_hi (the shifted word, bits 1-16 and 17-31 as
-* binary numbers, bit 1 first), latch_lo, latch_hi (the latch outputs, likewise), and bit1 .. bit31.
+* binary numbers, bit 1 first), latch_lo, latch_hi (the latch outputs, likewise), and bit1 .. bit31; periods, the
+* clocked periods of fosca_core it simulates (the transient's end less the clock's start t0, over per: 40.5), and
+* ngspice's own rusage at the end (its "Total elapsed time" is the run's wall time; docs/cost.md).
 * Clock: 250 MHz from t0 = 400 ns (supply ramp in the first 5 ns; the T/H tracks while clk is low and the bias
 * settles, 281 ns to 1 % at ss); edges
 * E_n = t0 + n x 4 ns. rst_n rises 2 ns after E1; scan_en rises 2 ns after E8.
@@ -21,6 +23,9 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 
 .param vid=0.0125
 .param t0=400n per=4n
+* t0 and per as vectors of the control section, for the count of clocked periods
+.csparam t0={t0}
+.csparam per={per}
 vdd vdd 0 pwl(0 0 5n {vdd})
 vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {per/2-50p} {per})
 vrst rst_n 0 pwl(0 0 {t0+per+2n} 0 {t0+per+2.05n} {vdd})
@@ -105,5 +110,9 @@ let code_error = ones - code_in
 print bits_differ code_error ones code_in word_lo word_hi latch_lo latch_hi
 print bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16
 print bit17 bit18 bit19 bit20 bit21 bit22 bit23 bit24 bit25 bit26 bit27 bit28 bit29 bit30 bit31
+* clocked periods of fosca_core in this run: from the clock's start to the transient's last time point
+let periods = (vecmax(time) - t0)/per
+print periods
+rusage
 .endc
 .end

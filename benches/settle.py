@@ -12,7 +12,9 @@ least gain, A = 3.5 (the array bench shows every latch input's own gain at or ab
 error too small), in LSB of 25 mV.
 
 Prints: err_k_lsb for each tested k, settle_err_lsb (worst magnitude), d1_k_mv and d2_k_mv,
-lclk_after_clk_ns (D1 seen in this run), periods, sim_seconds.
+lclk_after_clk_ns (D1 seen in this run), periods (the clocked periods of fosca_core the run simulates: the deck's
+transient after the clock starts, excluding the 400 ns idle start; docs/cost.md counts every bench's so), sim_seconds
+(the ngspice run's wall time).
 """
 import os
 import sys
@@ -81,7 +83,8 @@ def main():
     print(f"settle_err_lsb = {worst:.4f}")
     if "tclk5" in found and "tlclk5" in found:
         print(f"lclk_after_clk_ns = {(found['tlclk5'] - found['tclk5']) * 1e9:.4f}")
-    print(f"periods = {n_samples + trip.T_CLOCK0 / trip.PERIOD:.0f}")
+    # The deck's transient ends n_samples clock periods after the clock's start (deck(): t_stop): its clocked periods.
+    print(f"periods = {n_samples}")
     print(f"sim_seconds = {seconds:.1f}")
 
 

@@ -24,7 +24,9 @@ aperture delay and code errors on the sine; power_mw comes from the sine run.
 Device bypass and a step bound of one clock period (the clock's edges bound the steps while it runs), as the one-deck
 bench had them: run against the deck without them (sim at tt: 17.40 mW against 17.38, no missing code either way,
 35 min against 40.5; docs/cost.md).
-Prints the post's figures and sim_seconds (the three runs' wall time, from the first start to the last end). Exits
+Prints the post's figures, each run's clocked periods (ramp_lo_periods, ramp_hi_periods, sine_periods: its transient
+after the clock's start) and their sum (periods), and sim_seconds (the three runs' wall time, from the first start to
+the last end; the three run at once, one thread each, so the run costs about three times it in core-seconds). Exits
 non-zero when a run fails, a file is missing or a value does not parse.
 """
 import os
@@ -117,13 +119,22 @@ def env(name):
     return value
 
 
+def t_stop(spec):
+    """The end of one run's transient: NTAIL periods past its last sample."""
+    return sim_post.TR0 + (spec["samples"] + NTAIL) * sim_post.PER
+
+
+def clocked_periods(spec):
+    """The clocked periods of fosca_core one run simulates: its transient from the clock's start (T0) to its end."""
+    return round((t_stop(spec) - sim_post.T0) / sim_post.PER)
+
+
 def deck(name, spec):
     """The deck of one run, from the template."""
-    t_stop = sim_post.TR0 + (spec["samples"] + NTAIL) * sim_post.PER
     text = TEMPLATE
     for key, value in (("NAME", name), ("ABOUT", spec["about"]), ("HEADER", env("SIGNOFF_HEADER")),
                        ("NETLIST", env("SIGNOFF_NETLIST")), ("ROOT", os.getcwd()), ("VID", spec["vid"]),
-                       ("TSTOP", f"{t_stop:.6e}"), ("MEASURE", spec["measure"])):
+                       ("TSTOP", f"{t_stop(spec):.6e}"), ("MEASURE", spec["measure"])):
         text = text.replace(f"@{key}@", value)
     if "@" in text:
         raise ValueError("a placeholder of the template is left")
@@ -188,6 +199,11 @@ def main():
         sim_post.report(folder)
     except sim_post.PostError as err:
         sys.exit(f"sim post: {err}")
+    # The clocked periods of fosca_core the three runs simulate (each its transient after the clock's start, the
+    # 400 ns idle start left out): one figure of the sign-off run's cost that no machine moves (docs/cost.md).
+    for name, spec in RUNS.items():
+        print(f"{name}_periods = {clocked_periods(spec)}")
+    print(f"periods = {sum(clocked_periods(spec) for spec in RUNS.values())}")
     print(f"sim_seconds = {wall:.1f}")
 
 

@@ -14,7 +14,8 @@ Both runs draw the same mismatch (the same netlist and seed) and both print the 
 fails if either run fails. Prints (name = number): move_max_lsb (the largest |difference| of the 31 trip points,
 over the default run's LSB; nan when either run has a trip point missing), move_rms_mv, move_mean_mv, move_k (the
 latch that moved most), both runs' dnl_lsb and periods, and whether their fingerprints agree within the trip
-bench's FP_TOL on latch 16.
+bench's FP_TOL on latch 16; periods (the two sessions' clocked periods together) and bench_seconds (the wall time of
+the two at once, one thread each: about twice it in core-seconds).
 """
 import csv
 import math
@@ -95,6 +96,10 @@ def main():
         for key in ("dnl_lsb", "inl_lsb", "periods", "warmup_periods"):
             print(f"{name}_{key} = {number(found.get(key, math.nan))}")
     print(f"fingerprints_agree = {int(agree)}")
+    # The clocked periods of fosca_core of both sessions (each trip run's own count, warm-up included): the bench's
+    # share of the sign-off run's cost in periods (docs/cost.md); nan when a run printed none.
+    both = fa.get("periods", math.nan) + fb.get("periods", math.nan)
+    print(f"periods = {int(both) if math.isfinite(both) else 'nan'}")
     print(f"bench_seconds = {time.time() - began:.1f}")
 
 
