@@ -4,6 +4,13 @@ Design review R5 asks for the sign-off run's cost from measured costs. Figures b
 (8 cores, one ngspice thread a run); each names its run and how many other simulations shared the machine, since a
 period costs more on a loaded machine. The clean-clone CI run's own time is the figure that counts (README).
 
+**The sign-off run is now on the array's extraction.** Since 126a53c the converter's configuration holds fosca_array's
+layout key, so every bench that holds the array (trip, trip_settings, settle, model, scan, sim, and the array, T/H and
+noise benches) simulates Magic's extraction of the drawn array; the other cells stay schematics. Every section below
+up to "This round: the sign-off run on the extraction" describes runs on the array's schematic (unless it says
+otherwise); the last section has the first figures on the extraction and the count of clocked periods that no
+machine moves.
+
 ## Seconds per clock period of fosca_core
 
 Profile runs of the trip bench's clocked deck (fosca_core at tt, schematic array, a fixed staircase, `rusage`), three
@@ -131,3 +138,50 @@ The clean-clone CI run on 3613a98 (the sim post's latency check mended; the same
 After the review's mend (134e868: the model bench's settle block run on the settle bench's own deck, 0.2 ns step
 bound, no bypass), the clean-clone CI run took 2,662 s (`make test` exit 0; the converter's sign-off run 2,660 s), with
 two `make model` runs on clean clones sharing the machine for its first ten minutes.
+
+## This round: the sign-off run on the extraction, and its cost in clocked periods
+
+The architecture (section "Benches") asks for the sign-off run's cost also as a figure no machine moves: the clocked
+periods of fosca_core that a whole `signoff run signoff/fosca_flash.toml` simulates. Every bench that simulates
+fosca_core now prints its own as `periods`, counted from what it ran (the 400 ns idle start before the clock is not
+counted; netlist expansion and the idle start are in each run's time, so a short run's seconds a period are high):
+
+| bench | periods of one run, as the bench counts them | one run |
+|---|---|---|
+| trip | clocked samples of its one session: warm-up, the model's block runs and the search (benches/trip.py) | 143-184 (CI on e73d7b1) |
+| trip_settings | the two trip sessions' periods, summed | 402, 403 (tt samples 1 and 2, work tree of the round before) |
+| settle | its deck's transient after the clock's start: 4 warm-up samples and 19 levels of two | 42 |
+| model | the core session's periods (blocks.core_blocks returns them) and the settle block's deck (4 + 2 x 7); the loaded T/H's 71 periods hold no fosca_core and are printed apart (th_periods) | 52 + 18 = 70 (below) |
+| scan | (end of the transient - clock start) / period = (562 - 400) / 4 ns | 40.5 |
+| sim | its three runs' transients after the clock's start: 79 + 79 + 83 | 241 |
+
+scripts/cost_table.py reads a sign-off run's folder (build/signoff/fosca_flash/spec/BENCH/POINT/: command.log of a
+command bench, run.log of a deck, and spec/values.csv once the run has ended) and prints per bench the runs, their
+clocked periods, minutes a run (from the seconds the bench printed, ngspice's `rusage` in a deck's log, or else the
+run folder's file times), threads at once and core-minutes; and for the whole run its periods, core-minutes and
+seconds a period (the core-seconds of the fosca_core runs over their periods). It exits 1 when a run that simulates
+fosca_core printed no periods. Runs a whole sign-off run holds: trip 33 (10 seeds x 3 corners and 3 with no
+mismatch), trip_settings 2, model 10, settle 3, scan 15, sim 1. With the counts above that is, by estimate and not
+from a run, about 7,200-8,600 periods (trip 4,700-6,100 of them, trip_settings about 800, model 700-780, scan 608,
+sim 241, settle 126); the CI run's own table from the script is the figure.
+
+First runs on the extraction, on this machine (work tree, the benches as committed in 8a90529; `make layout`, then
+`signoff sim signoff/fosca_flash.toml BENCH --corner tt`, no mismatch, one thread a run, at most two of mine at once),
+beside the same benches with `--schematic` run just after on the same code:
+
+| run | periods | time (ngspice run) | seconds a period | machine | figure |
+|---|---|---|---|---|---|
+| settle, extraction | 42 | 226.9 s (signoff sim: 235.8 s) | 5.40 | with scan beside it and one to two other workers' trip sessions (load average 0.5 at start, 3.6 at end) | settle_err 0.0746 LSB |
+| settle, schematic | 42 | 149.8 s (151.0 s) | 3.57 | with scan beside it and two other workers' trip sessions (load average 2.7 at start, 4.5 at end) | settle_err 0.1439 LSB, as before |
+| scan vid = 0.12, extraction | 40.5 | 198.9 s elapsed, 195.0 s analysis (207.6 s) | 4.91 | beside settle's extraction run, the same two trip sessions (load average 0.5, 3.9) | bits_differ 0, code_error 0 |
+| scan vid = 0.12, schematic | 40.5 | 189.7 s elapsed, 185.3 s analysis (190.7 s) | 4.68 | beside settle's schematic run, the same two trip sessions, and another worker's scan for its last 40 s (load average 2.7, 3.9) | bits_differ 0, code_error 0 |
+| model, extraction, `--samples 0` | 70 (core 52, settle block 18) | 593.7 s: core session 209.2, T/H 234.4, settle block 128.9, noise 5.3, Icarus 16.0 | 8.48 (the core session alone 4.0) | alone of mine; one to four other workers' runs (a scan, then four trip sessions; load average 2.5 at start, 4.1 at end) | sndr_120mhz_db 31.23 |
+
+So on the extraction a clocked period of the settle deck (0.2 ns step bound, no bypass) costs 1.51 x the schematic's
+and one of the scan deck (bypass, 4 ns bound) 1.05 x; one run each, on a machine shared as the table says. The
+model bench at tt with no mismatch on the extraction took 9.9 minutes against the architecture's 4 a sample (293-297 s a
+sample at ss on the schematic, the round before, with the settle block then a copy with bypass); its T/H block alone
+took 3.9 minutes (103-106 s then). The sign-off's model runs (ss, 10 seeds) were not run here.
+The settle figure moved from 0.1439 LSB (schematic) to 0.0746 LSB on the extraction in these two runs of the same
+code.
+
