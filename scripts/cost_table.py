@@ -174,8 +174,8 @@ def report(top):
              "| bench | runs | clocked periods of fosca_core | minutes a run | threads | core-minutes | s a period | time from |",
              "|---|---|---|---|---|---|---|---|"]
     for b in benches:
-        span = number(b["min_minutes"], 1) if b["min_minutes"] == b["max_minutes"] else \
-            f"{number(b['min_minutes'], 1)}-{number(b['max_minutes'], 1)}"
+        low, high = number(b["min_minutes"], 1), number(b["max_minutes"], 1)
+        span = low if low == high else f"{low}-{high}"
         lines.append(f"| {b['bench']} | {b['runs']} | {number(b['periods'], 1) if b['core'] else '-'} | {span} | "
                      f"{b['threads']} | {number(b['core_minutes'], 1)} | {number(b['s_period'], 2) if b['core'] else '-'} | "
                      f"{b['source']} |")
