@@ -175,6 +175,7 @@ beside the same benches with `--schematic` run just after on the same code:
 | settle, schematic | 42 | 149.8 s (151.0 s) | 3.57 | with scan beside it and two other workers' trip sessions (load average 2.7 at start, 4.5 at end) | settle_err 0.1439 LSB, as before |
 | scan vid = 0.12, extraction | 40.5 | 198.9 s elapsed, 195.0 s analysis (207.6 s) | 4.91 | beside settle's extraction run, the same two trip sessions (load average 0.5, 3.9) | bits_differ 0, code_error 0 |
 | scan vid = 0.12, schematic | 40.5 | 189.7 s elapsed, 185.3 s analysis (190.7 s) | 4.68 | beside settle's schematic run, the same two trip sessions, and another worker's scan for its last 40 s (load average 2.7, 3.9) | bits_differ 0, code_error 0 |
+| sim, extraction, its three runs held to two cores (`taskset -c 0,1`) | 241 (79 + 79 + 83) | 864.3 s (the runs ended 838, 863 and 861 s after the start; signoff sim 875.1 s) | 7.2 core-seconds (2 cores x 864.3 s / 241) | four to seven other workers' runs on the other cores (load average 3.4 at start, 7.6 at end) | missing_codes 0, power_mw 17.45, sndr_db 32.48 |
 | model, extraction, `--samples 0` | 70 (core 52, settle block 18) | 593.7 s: core session 209.2, T/H 234.4, settle block 128.9, noise 5.3, Icarus 16.0 | 8.48 (the core session alone 4.0) | alone of mine; one to four other workers' runs (a scan, then four trip sessions; load average 2.5 at start, 4.1 at end) | sndr_120mhz_db 31.23 |
 
 So on the extraction a clocked period of the settle deck (0.2 ns step bound, no bypass) costs 1.51 x the schematic's
@@ -182,6 +183,8 @@ and one of the scan deck (bypass, 4 ns bound) 1.05 x; one run each, on a machine
 model bench at tt with no mismatch on the extraction took 9.9 minutes against the architecture's 4 a sample (293-297 s a
 sample at ss on the schematic, the round before, with the settle block then a copy with bypass); its T/H block alone
 took 3.9 minutes (103-106 s then). The sign-off's model runs (ss, 10 seeds) were not run here.
-The settle figure moved from 0.1439 LSB (schematic) to 0.0746 LSB on the extraction in these two runs of the same
+The sim bench held to two cores is no cost figure of the sign-off's three-core run (scripts/cost_table.py counts it
+at three threads, 43.2 core-minutes, where it had two: 28.8); the round before, on the schematic and three cores, it
+took 270 s (3.4 core-seconds a period). The settle figure moved from 0.1439 LSB (schematic) to 0.0746 LSB on the extraction in these two runs of the same
 code.
 
