@@ -72,11 +72,13 @@ LEVEL_MAX = 0.45       # the search's levels stay within +-0.45 V (the architect
 GAIN0 = 4.2            # latch-input differential per volt of input, for a latch whose block runs measured none
 READS_MAX = 12         # readings of one latch at most
 PERIODS_MAX = 250      # clocked periods of the search at most (after the warm-up and the block runs)
-CHECK = ((0.2, 23), (-0.2, 7))  # the draw check's latches besides latch 16 (warm-up at vid = 0): latch 24 at +0.2 V and
-                       # latch 8 at -0.2 V, each at its nominal threshold, settled there before the block runs and again
-                       # after the search. Re-reading block-run levels once after an unread period did not do: they
-                       # moved 2.6-3.3 mV input-referred (tt samples 1 and 2, work tree): the chain's memory of the
-                       # search's last level, 0.6 V away, not the draw
+CHECK = ((0.2125, 23), (-0.2125, 7))  # the draw check's latches besides latch 16 (warm-up at vid = 0): latch 24 at
+                       # +0.2125 V and latch 8 at -0.2125 V, half an LSB from their nominal thresholds (so each decides
+                       # the same way every period), settled there before the block runs and again after the search.
+                       # At their thresholds themselves latch 24 never settled in 12 periods (its decisions, and so its
+                       # kick on its inputs, changed from period to period: tt sample 1, work tree). Re-reading block-run
+                       # levels once after an unread period did not do either: they moved 2.6-3.3 mV input-referred
+                       # (tt samples 1 and 2, work tree), the chain's memory of the search's last level 0.6 V away
 DRIFT_TOL = 0.5e-3     # the draw check passes when no checked latch's differential moved more than this, input-referred
                        # (0.02 LSB): one draw over a session; two draws differ by their preamps' offsets (mV)
 CORRECT_N = 3          # the search's first probe: the model's threshold plus the median of (trip point - model threshold)
@@ -219,7 +221,7 @@ def measure(chain, vdd, model=None):
     # The draw check (design review D4): latches 24, 16 and 8 settled again at the levels where they were settled
     # before the block runs; their differentials' moves over the session, input-referred by their block-run gains.
     drift = [math.nan] * N
-    for level, i in ((0.2, 23), (0.0, MID[0]), (-0.2, 7)):
+    for level, i in (CHECK[0], (0.0, MID[0]), CHECK[1]):
         diff = settle_at(runner, level, (i,))[0]
         g = found["gain"][i]
         if math.isfinite(g) and g > 0:
