@@ -68,7 +68,10 @@ OFFSET_WIDTH = 4e-3    # an offset is found when its bracket is this narrow at t
 BISECT_MIN = 2         # samples a staircase level at least (its reading is the last, a whole track after the step)
 BISECT_LAST = 8        # and at most: a level ends when both its offsets are found (or at this count); the first
                        # level starts with no offset known, and gallops from 4 to 32 mV before it bisects
-CAL_AFTER = (4, 8, 12) # main levels followed by a calibration level (latches 9, 10; 17, 18; 25, 26 from both sides)
+CAL_AFTER = (8,)       # main levels followed by a calibration level (latches 17 and 18 from both sides): the slope came
+                       # out -0.213 to -0.225 at tt from three such levels (six latches) in four runs, so one level
+                       # (two latches) gives it to about 0.01 (0.13 mV input-referred at 50 mV of source) for four
+                       # to six periods less
 D_GUESS = 0.35         # a reading larger than this (volts at the latch) is past the array's linear range: not used to guess
 PRE_LEAD = 150e-12     # the bisection's samples read the array 150 ps before the latch starts and set the series
                        # sources there, so that a latch's first sample of a level lies where its search wants it

@@ -266,7 +266,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     import fosca_model    # scripts/fosca_model.py: the real-number model (model/fosca_adc.sv) in Icarus
     folder = env("SIGNOFF_DIR")
-    session = CoreSession(vdd)
+    session = CoreSession(vdd, periods_max=600)
     result = measure(session, vdd, model=lambda params: fosca_model.thresholds(params, folder))
     usage, seconds = session.close()
     trips, model_trips = result["trips"], result["model_trips"]
