@@ -468,6 +468,43 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
   sine's shift (which decides), no test between the halves; the post run again on that run's files gave 0 missing
   codes, SNDR 31.71 dB, 0 code errors at the aperture delay, 12.36 mW (datasheet).
 
+### Sixth round (issue: trip points to a third of a millivolt, the converter on its drawn array)
+
+From this round the converter's benches simulate Magic's extraction of the drawn array (design review D8). Each item
+names its work-tree run: `signoff sim signoff/fosca_flash.toml trip --corner tt --samples 0` or `--samples 2` (the
+no-mismatch point and samples 1 and 2), one thread a run, beside up to eight other runs.
+
+- **The balanced sources did not remove the offset's slope.** With vos<k> and vosn<k> set to +-v/2 (design review D5),
+  so the latch's input common mode stays put, the offset as bisected still moved with the series source: -0.23 on the
+  extraction and -0.35 on the schematic at tt with no mismatch (the two runs side by side, the calibration levels of
+  the fifth round), -0.213 to -0.225 in four later runs on the extraction. So the common mode was not its cause; the
+  array's output still moving after the reading at lclk's half-way rise is (the latch decides on more of it than the
+  reading holds, in proportion to what the source cancels). Fix kept: a calibration level bisects two latches from
+  both sides and every offset is taken back to zero source; its slope (-0.22 as a prior until it is measured) now
+  also centres each bisection.
+- **Offsets to a stated width (D5).** A level now ends when both its offsets lie in brackets of 4 mV at the latch
+  (+-0.5 mV at the input), after at most eight samples; an offset left wider is nan. With trip points confirmed to
+  +-0.3 mV (below), the model's DNL against the transistors' came to 0.050, 0.094 and 0.119 LSB (tt no mismatch,
+  samples 1 and 2; computed from the runs' trips.csv, since the bench printed nan for the draw check below) and 0.096
+  and 0.117 in a second pair: under the 0.15 LSB limit, where the fifth round's coarser method gave 0.13-0.53.
+- **The trip search confirmed at +-0.3 mV (D4).** Latch by latch from the model's thresholds, with an unread period
+  after every step over 10 mV and each decision read at its own sample's late stop: every trip point in a bracket of
+  0.6 mV. Cost: 238-279 clocked periods a sample (block runs 86-100, search 131-143, of which 31 unread periods and
+  2-6 readings a latch, the model missing the trip points by about 1 mV rms), against the architecture's 150. The
+  first probe corrected by the median miss of the last three latches found saved little (the miss is about 1 mV rms
+  at random, with a trend of 2-3 mV from end to end).
+- **Draw check, first try: block-run levels read again after the search.** After one unread period the six latches
+  read 2.6-3.3 mV (input-referred) from their block-run readings at tt: the search's last level lay 0.6 V away, and one
+  period does not clear the chain's memory of it (design review D1). Second try: latches 8, 16 and 24 settled at their
+  nominal thresholds before the block runs and after the search: latch 16 moved 0.04-0.06 mV, latch 24 0.11-0.15 mV,
+  latch 8 0.57 and 1.55 mV, and at tt sample 2 latch 24 never settled in 12 periods: a latch at its own threshold
+  changes its decision, and so its kick on its inputs, from period to period. That run also passed the session's
+  300 samples and failed. Fix: latches 8 and 24 are settled half an LSB from their thresholds; the session holds
+  600 samples.
+- **trip_settings by construction.** Every read level of the search lies on one grid of 0.6 mV, so a trip point ends in
+  the same grid cell whatever the estimate, the order or the periods a level; on the stand-in chain the change now
+  moves no trip point at all (tests/test_trip_search.py).
+
 ## The whole converter (fosca_core and its benches)
 
 - **Every latch read 1 in the first whole-converter runs.** The benches started the clock 40 ns after the supply
