@@ -55,16 +55,19 @@ WARMUP_MAX = 12
 MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
                        # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
                        # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
-OFFSET_STEP = 3e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
+OFFSET_STEP = 5e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
                        # one-sided: a bracket of one step is OFFSET_WIDTH wide with 1 mV to spare for where the series
-                       # sources actually put the input (a step of 4 mV left brackets of 4.1-4.5 mV and a third sample)
+                       # sources actually put the input
 SLOPE_PRIOR = -0.22    # the offset's move per volt of series source before the first calibration latch gives one: -0.21
                        # to -0.23 on the extraction at tt (trip bench, work tree); it centres the bisections
 FIRST_STEP = 12e-3     # the same step while no offset of that side is known yet (the first levels): offsets there lay
                        # 10-50 mV from zero at the latch (tt, work tree), and 3 mV steps could not bracket them in time
-OFFSET_WIDTH = 4e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-2 mV
-                       # there, +-0.5 mV (0.02 LSB) at the converter's input through the array's gain of about 3.8.
-                       # An offset whose bracket is wider after BISECT_LAST samples is unmeasured (nan), never a number
+OFFSET_WIDTH = 6e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-3 mV
+                       # there, +-0.8 mV (0.03 LSB) at the converter's input through the array's gain of about 3.8: the
+                       # size of the latch inputs' own jitter from period to period at a fixed input (up to +-4 mV at the
+                       # latch, tt, work tree), below which a narrower bracket costs samples and says no more. (4 mV took
+                       # four to seven samples a level and 86-100 periods of block runs a sample.) An offset whose
+                       # bracket is wider after BISECT_LAST samples is unmeasured (nan), never a number
 BISECT_MIN = 2         # samples a staircase level at least (its reading is the last, a whole track after the step)
 BISECT_LAST = 8        # and at most: a level ends when both its offsets are found (or at this count); the first
                        # level starts with no offset known, and gallops from 4 to 32 mV before it bisects

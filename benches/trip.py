@@ -22,10 +22,9 @@ sources) for the next sample by `alter`, then `resume`s.
             middle, confirmed by decisions at +-0.3 mV (0.012 LSB; design review D4). Each read sample stops late (T_LATE), so its own
             decisions choose the next level. A level more than NEAR (10 mV) from the one before gets one unread period
             first, so no reading follows a step that carries the chain's memory into the decision.
-  check     the draw check (design review D4): block-run levels CHECK_LEVELS read again after the search; the latches
-            they served (0.5 LSB from their crossings) must read as in the block runs within DRIFT_TOL, input-referred.
-            Its largest move is printed (draw_drift_mv); model_dnl_error_lsb is nan when the check fails (not one draw
-            over the session).
+  check     the draw check (design review D4): vid = 0 again after the search until latch 16 settles; latches 15, 16
+            and 17 must read as in the warm-up's last sample within DRIFT_TOL, input-referred. Its largest move is
+            printed (draw_drift_mv); model_dnl_error_lsb is nan when the check fails (not one draw over the session).
   Every reading of every latch bounds its trip point (a 1 above it, a 0 below), whoever's level it is.
   Transients: step bound one clock period, device bypass, reltol 5e-4 (see blocks.common).
 
@@ -72,15 +71,16 @@ LEVEL_MAX = 0.45       # the search's levels stay within +-0.45 V (the architect
 GAIN0 = 4.2            # latch-input differential per volt of input, for a latch whose block runs measured none
 READS_MAX = 12         # readings of one latch at most
 PERIODS_MAX = 250      # clocked periods of the search at most (after the warm-up and the block runs)
-CHECK = ((0.2125, 23), (-0.2125, 7))  # the draw check's latches besides latch 16 (warm-up at vid = 0): latch 24 at
-                       # +0.2125 V and latch 8 at -0.2125 V, half an LSB from their nominal thresholds (so each decides
-                       # the same way every period), settled there before the block runs and again after the search.
-                       # At their thresholds themselves latch 24 never settled in 12 periods (its decisions, and so its
-                       # kick on its inputs, changed from period to period: tt sample 1, work tree). Re-reading block-run
-                       # levels once after an unread period did not do either: they moved 2.6-3.3 mV input-referred
-                       # (tt samples 1 and 2, work tree), the chain's memory of the search's last level 0.6 V away
-DRIFT_TOL = 0.5e-3     # the draw check passes when no checked latch's differential moved more than this, input-referred
-                       # (0.02 LSB): one draw over a session; two draws differ by their preamps' offsets (mV)
+CHECK = (14, 15, 16)   # the draw check: latches 15, 16 and 17 at vid = 0 (latch 16 at its crossing, 15 and 17 one LSB off,
+                       # inside the array's linear range), in the warm-up's last sample and again after the search, once
+                       # latch 16 has settled there. Tried first (tt, work tree): block-run levels read again after one
+                       # unread period moved 2.6-3.3 mV input-referred (the chain's memory of the search's last level);
+                       # latches 8 and 24 settled at or half an LSB off their thresholds away from the middle did not
+                       # settle within 12 periods (their readings jitter by up to +-4 mV at the latch from period to
+                       # period at a fixed input) and cost 12-38 periods a sample
+DRIFT_TOL = 1e-3       # the draw check passes when none of them moved more than this, input-referred (0.04 LSB): above
+                       # the readings' jitter (+-4 mV at the latch, about +-1 mV at the input); two draws differ by
+                       # their preamps' offsets after averaging, about 1.2 mV rms a latch
 CORRECT_N = 3          # the search's first probe: the model's threshold plus the median of (trip point - model threshold)
                        # over the last CORRECT_N latches found; on the transistors the model missed by a trend of about
                        # -1 mV at the bottom to +1.5 mV at the top (tt, work tree), which cost two more readings a latch
@@ -150,11 +150,8 @@ def measure(chain, vdd, model=None):
         reads[own] += 1
         own_last[own] = level
 
-    # Warm-up at vid = 0, until latch 16 (at its crossing) settles: the draw's fingerprint. Then the draw check's other
-    # two latches, each settled at its nominal threshold.
+    # Warm-up at vid = 0, until latch 16 (at its crossing) settles: the draw's fingerprint.
     fingerprint, warmup, settled = warm_up(runner, WARMUP_SCALE)
-    check_start = {i: settle_at(runner, level, (i,))[0][i] for level, i in CHECK}
-    check_start.update({i: fingerprint[i] for i in MID})
 
     # The model's block runs on this draw, then its thresholds (from its own equations) start the search.
     block_start = len(levels)
@@ -218,17 +215,17 @@ def measure(chain, vdd, model=None):
             corrections.append((lo[k] + hi[k]) / 2 - model_trips[k])
     search_periods = len(levels) - search_start
 
-    # The draw check (design review D4): latches 24, 16 and 8 settled again at the levels where they were settled
-    # before the block runs; their differentials' moves over the session, input-referred by their block-run gains.
+    # The draw check (design review D4): vid = 0 again until latch 16 settles; latches 15, 16 and 17 against the
+    # warm-up's fingerprint, input-referred by their block-run gains.
     drift = [math.nan] * N
-    for level, i in (CHECK[0], (0.0, MID[0]), CHECK[1]):
-        diff = settle_at(runner, level, (i,))[0]
+    diff = settle_at(runner, 0.0, MID)[0]
+    for i in CHECK:
         g = found["gain"][i]
         if math.isfinite(g) and g > 0:
-            drift[i] = (diff[i] - check_start[i]) / g
+            drift[i] = (diff[i] - fingerprint[i]) / g
     check_periods = len(levels) - search_start - search_periods
     checked = [abs(d) for d in drift if not math.isnan(d)]
-    drift_max = max(checked) if len(checked) == len(CHECK) + len(MID) else math.nan
+    drift_max = max(checked) if len(checked) == len(CHECK) else math.nan
 
     trips, unbracketed = [], 0
     for k in range(N):
@@ -244,7 +241,7 @@ def measure(chain, vdd, model=None):
             "no_crossing": sum(bad["no_crossing"]), "periods": len(levels), "warmup": warmup,
             "settled": settled, "model_trips": model_trips, "params": found, "drift": drift,
             "drift_max": drift_max, "block_periods": block_periods, "search_periods": search_periods,
-            "check_periods": check_periods + block_start - warmup,
+            "check_periods": check_periods,
             "reads": reads, "widths": [hi[k] - lo[k] for k in range(N)]}
 
 
