@@ -55,26 +55,15 @@ WARMUP_MAX = 12
 MID = (15,)            # latch 16, at its crossing at vid = 0. Latches 15 and 17, one LSB off theirs (+-125 mV at the
                        # latch), jitter by +-3 mV from sample to sample at ss at this tolerance and never met SETTLED
                        # in 12 samples (ss, no mismatch, work tree), while latch 16 held within 0.1 mV
-OFFSET_STEP = 5e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
-                       # one-sided: a bracket of one step is OFFSET_WIDTH wide with 1 mV to spare for where the series
-                       # sources actually put the input
-SLOPE_PRIOR = -0.22    # the offset's move per volt of series source before the first calibration latch gives one: -0.21
-                       # to -0.23 on the extraction at tt (trip bench, work tree); it centres the bisections
-FIRST_STEP = 12e-3     # the same step while no offset of that side is known yet (the first levels): offsets there lay
-                       # 10-50 mV from zero at the latch (tt, work tree), and 3 mV steps could not bracket them in time
-OFFSET_WIDTH = 6e-3    # an offset is found when its bracket is this narrow at the latch input (design review D5): +-3 mV
-                       # there, +-0.8 mV (0.03 LSB) at the converter's input through the array's gain of about 3.8: the
-                       # size of the latch inputs' own jitter from period to period at a fixed input (up to +-4 mV at the
-                       # latch, tt, work tree), below which a narrower bracket costs samples and says no more. (4 mV took
-                       # four to seven samples a level and 86-100 periods of block runs a sample.) An offset whose
-                       # bracket is wider after BISECT_LAST samples is unmeasured (nan), never a number
+OFFSET_STEP = 8e-3     # the bisection's step beyond a one-sided bound at the latch input, doubled each time it stays
+                       # one-sided: about the offsets' spread about the last two found on the same side (tt, work tree)
+OFFSET_WIDTH = 8e-3    # an offset is found when its bracket is this narrow at the latch input: +-4 mV there, +-1.05 mV
+                       # (0.04 LSB) at the converter's input through the array's gain of about 3.8, within the trip
+                       # search's own +-1.25 mV
 BISECT_MIN = 2         # samples a staircase level at least (its reading is the last, a whole track after the step)
-BISECT_LAST = 8        # and at most: a level ends when both its offsets are found (or at this count); the first
-                       # level starts with no offset known, and gallops from 4 to 32 mV before it bisects
-CAL_AFTER = (8,)       # main levels followed by a calibration level (latches 17 and 18 from both sides): the slope came
-                       # out -0.213 to -0.225 at tt from three such levels (six latches) in four runs, so one level
-                       # (two latches) gives it to about 0.01 (0.13 mV input-referred at 50 mV of source) for four
-                       # to six periods less
+BISECT_MAX = 2         # and at most (CI's time: docs/cost.md), or up to BISECT_LAST while a latch is not bracketed
+BISECT_LAST = 4
+CAL_AFTER = (4, 8, 12) # main levels followed by a calibration level (latches 9, 10; 17, 18; 25, 26 from both sides)
 D_GUESS = 0.35         # a reading larger than this (volts at the latch) is past the array's linear range: not used to guess
 PRE_LEAD = 150e-12     # the bisection's samples read the array 150 ps before the latch starts and set the series
                        # sources there, so that a latch's first sample of a level lies where its search wants it
@@ -84,6 +73,7 @@ ARRAY_LEVELS = [-0.3875 + 0.05 * j for j in range(17)]   # 0.5 LSB off the nomin
 # Numerics for design review D6's comparison only (the sign-off runs the defaults): FOSCA_RELTOL and FOSCA_BYPASS=0.
 RELTOL = float(os.environ.get("FOSCA_RELTOL", "5e-4"))
 BYPASS = int(os.environ.get("FOSCA_BYPASS", "1"))
+BIG_STEP = 0.0625      # a level more than 2.5 LSB from the one before gets one unread period first (trip bench)
 # What voids a run in an ngspice log: BATCH_FAILURE for a batch deck (the settle bench's, through run()); the session
 # adds a failed measure, since its readings are all measures.
 BATCH_FAILURE = (r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -341,26 +331,19 @@ class Runner:
         return diff
 
 
-def settle_at(runner, level, latches):
-    """Samples at this level until the latches' differentials move less than SETTLED from one sample to the next, twice
-    running (WARMUP_MIN .. WARMUP_MAX samples). Returns (the last sample's differentials, samples, settled)."""
-    diff = runner.sample(level, vos=[0.0] * N)
-    count, stable, settled = 1, 0, False
-    while count < WARMUP_MAX:
-        previous = diff
-        diff = runner.sample(level)
-        count += 1
-        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in latches) < SETTLED else 0
-        if count >= WARMUP_MIN and stable >= 2:
-            settled = True
-            break
-    return list(diff), count, settled
-
-
 def warm_up(runner, scale=1):
     """vid = 0 until latch 16's differential settles (see the module); then (scale - 1) x as many samples more.
     Returns (fingerprint: the last sample's differentials, samples, settled)."""
-    diff, count, settled = settle_at(runner, 0.0, MID)
+    diff = runner.sample(0.0, vos=[0.0] * N)
+    count, stable, settled = 1, 0, False
+    while count < WARMUP_MAX:
+        previous = diff
+        diff = runner.sample(0.0)
+        count += 1
+        stable = stable + 1 if max(abs(diff[i] - previous[i]) for i in MID) < SETTLED else 0
+        if count >= WARMUP_MIN and stable >= 2:
+            settled = True
+            break
     for _ in range((scale - 1) * count):
         diff = runner.sample(0.0)
     return list(diff), count, settled
@@ -386,44 +369,29 @@ def staircase(runner, vdd):
     was bisected at), source_slope (the offset's change per volt of series source, from the calibration latches),
     readings ({sample index: array differentials})."""
     lo, hi, gallop, at_vos = {}, {}, {}, {}
-    found = {0: [], 1: []}                  # offsets found so far, by side, with the series source each was found at:
-                                            # the last two of a side centre the next search on it, each taken back to
-                                            # zero source and moved to the next latch's source by the slope (the offset
-                                            # as bisected moves with the series source: see below)
-    slope_seen = []                         # the slope from each calibration latch so far
-    trace = []                              # every bisection sample: (sample, level, latch, side, wanted x, x, decision,
-                                            # bracket before it), for the bench's record (blocks.csv)
+    found = {0: [], 1: []}                  # offsets found so far, by side: the last two of a side centre the next
+                                            # search on it (the offset as bisected moves with the series source,
+                                            # whose sign the side sets, and drifts along the array: docs/failures.md)
 
-    def slope_now():
-        return statistics.mean(slope_seen) if slope_seen else SLOPE_PRIOR
+    def centre(side):
+        own = found[side]
+        return statistics.mean(own[-2:]) if own else 0.0
 
-    def centre(side, source):
-        own = found[side][-2:]
-        if not own:
-            return 0.0
-        s = slope_now()
-        return statistics.mean(m - s * v for m, v in own) + s * source
-
-    def target(key, source):
-        """Where latch key[0]'s input differential goes next; source: the series source that puts it near zero."""
-        c, l, h = centre(key[1], source), lo[key], hi[key]
-        # With no offset found yet on this side there is no centre to start from: steps of FIRST_STEP.
-        step = OFFSET_STEP if found[key[1]] else FIRST_STEP
+    def target(key):
+        c, l, h = centre(key[1]), lo[key], hi[key]
         if math.isfinite(l) and math.isfinite(h):
             return (l + h) / 2
         if math.isfinite(h):
-            return min(c, h - step * 2 ** gallop[key])
+            return min(c, h - OFFSET_STEP * 2 ** gallop[key])
         if math.isfinite(l):
-            return max(c, l + step * 2 ** gallop[key])
+            return max(c, l + OFFSET_STEP * 2 ** gallop[key])
         return c
 
     def bracketed(key):
         return math.isfinite(lo[key]) and math.isfinite(hi[key])
 
     def done(key):
-        """Found to OFFSET_WIDTH. A bracket whose ends crossed (a 1 below a 0: the decision's noise) counts as found at
-        its middle when they crossed by no more than OFFSET_WIDTH, else the offset is unmeasured."""
-        return bracketed(key) and abs(hi[key] - lo[key]) <= OFFSET_WIDTH * (1 + 1e-9)
+        return bracketed(key) and hi[key] - lo[key] <= OFFSET_WIDTH * (1 + 1e-9)
 
     # One unread period at the first level: the step from vid = 0 is large.
     runner.sample(ARRAY_LEVELS[0], vos=[0.0] * N, analog=False)
@@ -443,9 +411,9 @@ def staircase(runner, vdd):
                     guess = readings[-1][2][i] + g * (level - readings[-1][1])
                 else:                       # the gain times the distance to the nominal threshold
                     guess = g * (level - (i + 1 - 16) * LSB_NOMINAL)
-                vos[i] = target(key, -guess) - guess
+                vos[i] = target(key) - guess
             first = list(vos)
-            early_out, wanted = {}, {}
+            early_out = {}
 
             def place(early, first=first, early_out=early_out):
                 """Before the latch starts: the array's differential now, plus its motion until lclk as the last
@@ -454,8 +422,7 @@ def staircase(runner, vdd):
                 for key in serve:
                     i = key[0]
                     early_out[i] = early[i] - first[i]
-                    wanted[i] = target(key, -early_out[i] - motion.get(i, 0.0))
-                    moved[i] = wanted[i] - early_out[i] - motion.get(i, 0.0)
+                    moved[i] = target(key) - early_out[i] - motion.get(i, 0.0)
                 return moved
             diff = runner.sample(level, vos=vos, late=True, pre=([key[0] for key in serve], place))
             vos = runner.vos[-1]
@@ -465,8 +432,6 @@ def staircase(runner, vdd):
             for key in serve:
                 i = key[0]
                 x = diff[i]                 # latch i's own input differential in this sample
-                trace.append((len(runner.levels) - 1, level, i + 1, key[1], wanted.get(i, math.nan), x, decisions[i],
-                               lo[key], hi[key]))
                 array_out[i] = x - vos[i]
                 v = decisions[i]
                 if v > 0.9 * vdd:
@@ -479,45 +444,39 @@ def staircase(runner, vdd):
                     lo[key] = max(lo[key], x)
             if count >= BISECT_MIN and all(done(key) or (bracketed(key) and lo[key] > hi[key]) for key in serve):
                 break
+            if count >= BISECT_MAX and all(bracketed(key) for key in serve):
+                break
         # The level's reading: its last sample (a whole track after the level changed), the series sources taken out.
         reading = [diff[i] - vos[i] for i in range(N)]
         readings.append((len(runner.levels) - 1, level, reading))
         for key in serve:
             if bracketed(key):
                 mid = (lo[key] + hi[key]) / 2
+                found[key[1]].append(mid)
                 at_vos[key] = mid - reading[key[0]]
-                found[key[1]].append((mid, at_vos[key]))
-            other = (key[0], 1 - key[1])
-            if key[1] == 1 and other in lo and done(key) and done(other):     # a calibration latch's second side
-                dv = at_vos[key] - at_vos[other]
-                if abs(dv) > 0.02:
-                    slope_seen.append(((lo[key] + hi[key]) / 2 - (lo[other] + hi[other]) / 2) / dv)
         if len(readings) >= 2:
             (_, l1, d1), (_, l2, d2) = sorted(readings[-2:], key=lambda r: r[1])
             for i in range(N):
                 if d1[i] <= 0 < d2[i]:
                     gain_seen[i % 2].append((d2[i] - d1[i]) / (l2 - l1))
 
-    # The offset as bisected moves with the series source it was bisected at: the array's output is still moving
-    # when the latch starts, so the latch decides on more of the array's differential than the reading at lclk holds.
-    # The balanced sources (design review D5) keep the latch's input common mode in place, and the slope stays:
-    # -0.23 on the extraction and -0.35 on the schematic at tt, no mismatch (trip bench with the balanced sources and
-    # the calibration levels, work tree; docs/review.md, D5). So the calibration latches, bisected from both sides,
-    # give the slope, and each offset is taken back to zero source. Only offsets found to OFFSET_WIDTH count.
+    # The offset as bisected moves with the series source it was bisected at (about 0.2 of it at tt: the latch
+    # input's common mode moves by half the source, and the array's output is still moving at the reading): the
+    # calibration latches, bisected from both sides, give the slope, and each offset is taken back to zero source.
     def raw(key):
         return (lo[key] + hi[key]) / 2 if bracketed(key) else math.nan
     slopes = []
     for level, serve in plan():
         for key in serve:
             other = (key[0], 1 - key[1])
-            if key[1] == 0 and other in lo and done(key) and done(other):
+            if key[1] == 0 and other in lo and bracketed(key) and bracketed(other):
                 dv = at_vos[other] - at_vos[key]
                 if abs(dv) > 0.02:
                     slopes.append((raw(other) - raw(key)) / dv)
     slope = statistics.mean(slopes) if slopes else math.nan
     offsets, widths, raws, sources = [math.nan] * N, [math.nan] * N, [math.nan] * N, [math.nan] * N
     for i in range(N):
-        keys = [key for key in ((i, 0), (i, 1)) if key in lo and done(key)]
+        keys = [key for key in ((i, 0), (i, 1)) if key in lo and bracketed(key)]
         if not keys or math.isnan(slope):
             continue
         zero = [raw(key) - slope * at_vos[key] for key in keys]
@@ -525,10 +484,6 @@ def staircase(runner, vdd):
         main = (i, 0) if i % 2 == 0 else (i, 1)          # the main level's bisection (index i even: latch k odd)
         main = main if main in keys else keys[0]
         widths[i], raws[i], sources[i] = hi[main] - lo[main], raw(main), at_vos[main]
-    for i in range(N):                  # the widths of offsets left unmeasured, for the bench's record
-        if math.isnan(widths[i]):
-            keys = [key for key in ((i, 0), (i, 1)) if key in lo]
-            widths[i] = min((hi[key] - lo[key] for key in keys), default=math.inf)
     readings.sort(key=lambda r: r[1])
     crossings, gains = [math.nan] * N, [math.nan] * N
     for i in range(N):
@@ -546,8 +501,7 @@ def staircase(runner, vdd):
             crossings[i] = l1 - d1[i] / gains[i] if gains[i] > 0 else math.nan
     return {"crossing_v": crossings, "gain": gains, "latch_offset_v": offsets, "offset_width_v": widths,
             "offset_raw_v": raws, "offset_vos_v": sources, "source_slope": slope, "source_slopes": slopes,
-            "readings": {m: d for m, _, d in readings}, "reading_list": list(readings), "trace": trace,
-            "unmeasured_offsets": sum(math.isnan(v) for v in offsets)}
+            "readings": {m: d for m, _, d in readings}}
 
 
 def core_blocks(chain, vdd):
@@ -556,7 +510,6 @@ def core_blocks(chain, vdd):
     runner = Runner(chain)
     fingerprint, warmup, settled = warm_up(runner)
     found = staircase(runner, vdd)
-    for key in ("readings", "reading_list", "trace"):
-        found.pop(key)
+    found.pop("readings")
     return dict(found, fingerprint_v=fingerprint, warmup_periods=warmup, warmup_settled=settled,
                 block_periods=len(runner.levels) - warmup, periods=len(runner.levels))

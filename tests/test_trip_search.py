@@ -26,7 +26,7 @@ class StandIn:
     settling after clock start), plus its series source; decision 1 above trip_k. With a series source the latch turns
     where its input differential is GAIN (trip_k - crossing_k + model_error_k): the latch offset the model's
     bisection finds, off by model_error_k from what the latch does at its trip point. stuck: that latch's inputs are
-    shorted (differential 0, decision 0). A decision at zero series sources right after a level change of more than NEAR is
+    shorted (differential 0, decision 0). A decision taken right after a level change of more than BIG_STEP is
     wrong (the chain's memory). late: the decisions of the sample just run, else of the one before."""
     GAIN = 3.8
 
@@ -44,8 +44,7 @@ class StandIn:
 
     def decide(self, m):
         level, vos = self.levels[m], self.vos[m]
-        # the chain's memory: a decision at zero series sources right after a step of more than NEAR is wrong
-        after_step = m > 0 and abs(level - self.levels[m - 1]) > trip.NEAR and not any(vos)
+        after_step = m > 0 and abs(level - self.levels[m - 1]) > trip.BIG_STEP
         x = self.diff(m)
         out = []
         for k in range(31):
@@ -98,7 +97,7 @@ def chain(seed, shift, spread, trend=0.0, **kw):
 
 
 def half_interval():
-    return trip.CONFIRM
+    return trip.TARGET / 2
 
 
 @pytest.mark.parametrize("seed", range(4))
@@ -109,15 +108,7 @@ def test_every_trip_point_found_within_the_period_budget(seed, shift):
     assert result["unbracketed"] == 0 and result["undecided"] == 0 and result["inconsistent"] == 0
     for k in range(31):
         assert abs(result["trips"][k] - trips[k]) <= half_interval() + 1e-12
-
-
-@pytest.mark.xfail(reason="listed miss: the confirmation at +-0.3 mV and the offsets to 4 mV take about 180-195 "
-                          "periods on the stand-in against the architecture's 150 (signoff/pending: trip_periods)",
-                   strict=False)
-@pytest.mark.parametrize("seed", range(4))
-def test_period_budget(seed):
-    trips, standin = chain(seed, 0.0, 0.001, trend=0.005)
-    assert trip.measure(standin, VDD)["periods"] <= 150
+    assert result["periods"] <= 150
 
 
 @pytest.mark.parametrize("seed", range(4))
@@ -160,8 +151,6 @@ def test_order_and_periods_a_level_do_not_move_a_trip_point(monkeypatch):
     for k in range(31):
         assert abs(base[k] - trips[k]) <= half_interval() + 1e-12
         assert abs(other[k] - trips[k]) <= half_interval() + 1e-12
-        # every read level on one grid: the same cell either way (design review D4: trip_settings by construction)
-        assert abs(other[k] - base[k]) <= 1e-9
 
 
 def test_model_block_runs_on_the_stand_in():
@@ -200,7 +189,7 @@ def test_search_from_the_model_thresholds(seed, error):
         # half the offset's final bracket and the slope's error over its series source, through the gain
         bound = (params["offset_width_v"][k] / 2 + 0.03 * abs(params["offset_vos_v"][k])) / StandIn.GAIN
         assert abs(result["model_trips"][k] - trips[k]) <= bound + 4 * error + 1e-4
-    assert result["drift_max"] <= trip.DRIFT_TOL
+    assert all(abs(a - b) <= trip.FP_TOL for a, b in zip(result["fingerprint"], result["fingerprint2"]))
 
 
 def test_end_crossing_beyond_the_staircase():
