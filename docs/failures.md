@@ -472,38 +472,49 @@ model_dnl_error_lsb. Each attempt below is a work-tree run `signoff sim signoff/
 
 From this round the converter's benches simulate Magic's extraction of the drawn array (design review D8). Each item
 names its work-tree run: `signoff sim signoff/fosca_flash.toml trip --corner tt --samples 0` or `--samples 2` (the
-no-mismatch point and samples 1 and 2), one thread a run, beside up to eight other runs.
+no-mismatch point and samples 1 and 2), one thread a run, beside up to eight other runs; the commit named is the code
+the run used.
 
 - **The balanced sources did not remove the offset's slope.** With vos<k> and vosn<k> set to +-v/2 (design review D5),
   so the latch's input common mode stays put, the offset as bisected still moved with the series source: -0.23 on the
-  extraction and -0.35 on the schematic at tt with no mismatch (the two runs side by side, the calibration levels of
-  the fifth round), -0.213 to -0.225 in four later runs on the extraction. So the common mode was not its cause; the
-  array's output still moving after the reading at lclk's half-way rise is (the latch decides on more of it than the
-  reading holds, in proportion to what the source cancels). Fix kept: a calibration level bisects two latches from
-  both sides and every offset is taken back to zero source; its slope (-0.22 as a prior until it is measured) now
-  also centres each bisection.
-- **Offsets to a stated width (D5).** A level now ends when both its offsets lie in brackets of 4 mV at the latch
-  (+-0.5 mV at the input), after at most eight samples; an offset left wider is nan. With trip points confirmed to
-  +-0.3 mV (below), the model's DNL against the transistors' came to 0.050, 0.094 and 0.119 LSB (tt no mismatch,
-  samples 1 and 2; computed from the runs' trips.csv, since the bench printed nan for the draw check below) and 0.096
-  and 0.117 in a second pair: under the 0.15 LSB limit, where the fifth round's coarser method gave 0.13-0.53.
-- **The trip search confirmed at +-0.3 mV (D4).** Latch by latch from the model's thresholds, with an unread period
-  after every step over 10 mV and each decision read at its own sample's late stop: every trip point in a bracket of
-  0.6 mV. Cost: 238-279 clocked periods a sample (block runs 86-100, search 131-143, of which 31 unread periods and
-  2-6 readings a latch, the model missing the trip points by about 1 mV rms), against the architecture's 150. The
-  first probe corrected by the median miss of the last three latches found saved little (the miss is about 1 mV rms
-  at random, with a trend of 2-3 mV from end to end).
-- **Draw check, first try: block-run levels read again after the search.** After one unread period the six latches
-  read 2.6-3.3 mV (input-referred) from their block-run readings at tt: the search's last level lay 0.6 V away, and one
-  period does not clear the chain's memory of it (design review D1). Second try: latches 8, 16 and 24 settled at their
-  nominal thresholds before the block runs and after the search: latch 16 moved 0.04-0.06 mV, latch 24 0.11-0.15 mV,
-  latch 8 0.57 and 1.55 mV, and at tt sample 2 latch 24 never settled in 12 periods: a latch at its own threshold
-  changes its decision, and so its kick on its inputs, from period to period. That run also passed the session's
-  300 samples and failed. Fix: latches 8 and 24 are settled half an LSB from their thresholds; the session holds
-  600 samples.
-- **trip_settings by construction.** Every read level of the search lies on one grid of 0.6 mV, so a trip point ends in
-  the same grid cell whatever the estimate, the order or the periods a level; on the stand-in chain the change now
-  moves no trip point at all (tests/test_trip_search.py).
+  extraction and -0.35 on the schematic at tt with no mismatch (the landed search with the balanced sources, the two
+  runs side by side), -0.213 to -0.225 in four later runs on the extraction (8a4b596, 7887ebe). So the common mode was
+  not its cause; the array's output still moving after the reading at lclk's half-way rise is (the latch decides on
+  more of it than the reading holds, in proportion to what the source cancels). Kept: the calibration levels, which
+  take every offset back to zero source.
+- **The confirmed search (D4) with offsets to width (D5), attempt 1 (8a4b596).** Offsets bisected until their brackets
+  are 4 mV wide at the latch (+-0.5 mV at the input), nan when wider after up to eight samples; then the search latch
+  by latch from the model's thresholds, an unread period after every step over 10 mV, each decision read at its own
+  sample's late stop, every trip point in a bracket of 0.6 mV (+-0.3 mV). The model's DNL against the transistors'
+  came to 0.050, 0.094 and 0.119 LSB (tt no mismatch, samples 1 and 2; from the runs' trips.csv, since the bench printed
+  nan for its draw check, below): under the 0.15 LSB limit, where the landed method gave 0.13-0.53. Cost: 238-245
+  clocked periods a sample (block runs 86-97, search 137-143 of which 31 unread periods), 962-1,017 s a sample.
+- **Attempts 2-4 (7887ebe, cb4a7fb, 893dc56): cheaper, and a draw check that works.** The first probe corrected by the
+  median miss of the last three latches found, every read level on a 0.6 mV grid (so the trip_settings change cannot
+  move a trip point of a chain without noise: the stand-in chain's test), the bisection centred by the slope, one
+  calibration level in place of three, offsets to 6 mV: 272-290 periods a sample (block runs 82-100, search 131-161,
+  the check 38-52), 1,158-1,299 s a sample at tt; model DNL error 0.096 and 0.117 (7887ebe), 0.150 and nan (cb4a7fb: an
+  offset left wider than 4 mV, so that latch had no model threshold). The draw check: block-run levels re-read once
+  after an unread period moved 2.6-3.3 mV input-referred (the chain's memory of the search's last level, 0.6 V away:
+  design review D1); latches 8 and 24 settled at or half an LSB off their thresholds moved up to 1.55 mV and often
+  did not settle within 12 periods (their readings jitter by up to +-4 mV at the latch from period to period at a
+  fixed input, tt sample 1), and one run passed the session's 300 samples and stopped; latch 16 alone at vid = 0
+  moved 0.01-0.08 mV. The trip_settings pair of cb4a7fb was stopped unfinished when the clean-clone CI run began.
+- **Why the sign-off does not run it.** At 240-290 periods and 4.1-4.3 s a period on the extraction under CI's load, a
+  trip sample costs 17-21 minutes; the sign-off runs 33 trip sessions (30 seeds, 3 without mismatch), 2 x 2 in
+  trip_settings and the model bench's same block runs on 10 seeds, which adds up to about 110-130 minutes of 8 cores,
+  past CI's two hours with the rest of the run. The landed search costs 143-184 periods. The D4 method's floor is
+  about 31 unread periods + 62 confirming readings + the block runs (about 55 at the least), and the model missed
+  the trip points by about 1 mV rms (0.7 mV rms after the running correction), so most latches took four readings,
+  not two. So the sign-off keeps the landed search and block runs (with the balanced sources), and D4, D5 and
+  model_dnl stay open (signoff/pending). The method is in the history at 893dc56 for a faster machine or a cheaper
+  chain model; its cost was not brought under 150 in four attempts.
+- **The numerics (D6).** The same search (7887ebe) at tt with no mismatch, reltol 1e-4 without device bypass against
+  the sign-off's 5e-4 with bypass: trip points up to 1.26 mV apart (0.05 LSB), 0.67 mV rms, mean -0.02 mV, with a
+  trend from -1.2 mV at the bottom to +1.3 mV at the top (a gain difference); DNL 0.038 against 0.070 LSB, INL 0.090
+  against 0.057; the model's thresholds moved up to 1.42 mV; 2,264 s against 1,163 s (1.95 x). The sign-off's
+  numerics alone carry about 0.7 mV rms of the trip points: larger than the 0.5 mV (0.02 LSB) that trip_settings
+  asks, whichever search is used.
 
 ## The whole converter (fosca_core and its benches)
 
