@@ -502,7 +502,7 @@ the run used.
   moved 0.01-0.08 mV. The trip_settings pair of cb4a7fb was stopped unfinished when the clean-clone CI run began.
 - **Why the sign-off does not run it.** At 240-290 periods and 4.1-4.3 s a period on the extraction under CI's load, a
   trip sample costs 17-21 minutes; the sign-off runs 33 trip sessions (30 seeds, 3 without mismatch), 2 x 2 in
-  trip_settings and the model bench's same block runs on 10 seeds, which adds up to about 110-130 minutes of 8 cores,
+  trip_settings and the model bench's same block runs on 10 seeds, which adds up, by estimate (docs/cost.md, this round), to about 110-130 minutes of 8 cores,
   past CI's two hours with the rest of the run. The landed search costs 143-184 periods. The D4 method's floor is
   about 31 unread periods + 62 confirming readings + the block runs (about 55 at the least), and the model missed
   the trip points by about 1 mV rms (0.7 mV rms after the running correction), so most latches took four readings,

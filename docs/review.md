@@ -1,7 +1,8 @@
 # fosca-flash: design review table
 
 Each finding of the design review of the plan ("fosca-flash design review of the plan", R1-R7) and of the review of the
-first cut ("Review of the first cut", C1-C10): the run that covers it, and its result now. A result names the run that
+first cut ("Review of the first cut", C1-C10) and of the third landing ("Review of the third landing", D1-D8, at the
+end): the run that covers it, and its result now. A result names the run that
 made it; "not run" says so plainly. "Sign-off run" is the `signoff run signoff/fosca_flash.toml` of CI (`make test`)
 on the commit that carries this table, whose figures stand in the README's table; block figures come from the
 `signoff sim` runs named (work tree, while designing).
@@ -83,3 +84,21 @@ The trip bench's own settings against its figures (tt, work tree or the clean-cl
 - Determinism: the same run twice gives the same figures (the pass-based bench's sample 2 in a work-tree run and the
   CI run: DNL 0.1788, INL 0.1969, 116 periods; the one-session bench with extra readings of the latch inputs added,
   which do not touch the simulation, gave the same trip points as without them).
+
+## Review of the third landing (D1-D8)
+
+Runs named as in docs/failures.md, sixth round: work-tree `signoff sim signoff/fosca_flash.toml trip --corner tt`
+runs on the array's extraction, the commit being the code each used; "CI run" is the clean-clone CI run whose
+figures stand in the README (this issue's closing note names its commit).
+
+| finding | the run that covers it | result now |
+|---|---|---|
+| D1 the taps' memory | not run as asked (a clocked bench reading r1, r8, r16 at lclk: issue "The chain's memory and the array's ends, closed on the extraction"); seen in this issue's trip runs | seen: block-run levels read again once after an unread period moved 2.6-3.3 mV input-referred when the level before lay 0.6 V away (tt samples 1 and 2, 7887ebe); latch 16 settled at vid = 0 after the search moved 0.01-0.08 mV. Open |
+| D2 the ends at lclk | array bench on the extraction (row array_end, every corner; sign-off run) | the termination not retuned this issue; array_end on the extraction in the CI run (README, datasheet); the clocked crossings at lclk not run. Open |
+| D3 the ends' wiring | not run (the redrawn ends: next issue) | open |
+| D4 the trip search's bracket | trip bench with each trip point confirmed at its estimate +-0.3 mV, on a 0.6 mV grid (893dc56 and the three commits before it); tests/test_trip_search.py on the stand-in | built and run at tt (four attempts, docs/failures.md): every trip point in a 0.6 mV bracket, the stand-in's trip_settings move 0 by construction; 238-290 periods a sample against 150, so the sign-off runs the landed search (brackets of +-1.25 mV) and trip_settings, trip_periods stay open (signoff/pending). The trip_settings pair of the confirmed search was not finished |
+| D5 model_dnl's resolution | fosca_core's second source vosn<k>, set +-v/2 by the block runs (in the sign-off); offsets to a stated width (8a4b596 .. 893dc56) | balanced sources in the sign-off: the offset's slope stays (-0.23 extraction, -0.35 schematic, tt, no mismatch: not the common mode); with offsets to 4 mV and the confirmed search, model DNL error 0.050-0.150 LSB at tt in five runs (one nan: an offset left wider than 4 mV); not in the sign-off (cost, D4), so model_dnl stays open with the landed method's figures (CI run) |
+| D6 the bench's numerics | the same search at tt, no mismatch, reltol 1e-4 without bypass against 5e-4 with bypass (7887ebe) | trip points up to 1.26 mV apart, 0.67 mV rms, a gain-like trend (-1.2 mV bottom, +1.3 mV top); DNL 0.038 against 0.070 LSB, INL 0.090 against 0.057; 1.95 x the time |
+| D7 pending's reasons | each row of signoff/pending rewritten from the runs named in it | rewritten from the CI run and the runs above; the runs that separate causes by ideal taps, ideal R_T or ideal held inputs were not run, and no row claims such a cause |
+| D8 the converter on the extraction | fosca_flash.toml with fosca_array's layout key: every converter bench on Magic's extraction (sign-off run); docs/cost.md | done: the CI run's rows on the extracted array (README); a clocked period 3.9 s against 2.46 s on the schematic at tt (1.58 x, two runs side by side), so the run takes longer than the hour (docs/cost.md). A reduced extraction (couplings under 0.3 fF split to ground, through signoff's `extracted` key) was built and accepted by signoff but not taken: 0.89 x a Newton iteration of the settle deck, and it moved single latches' settle readings by up to 0.074 LSB |
+
