@@ -188,3 +188,31 @@ at three threads, 43.2 core-minutes, where it had two: 28.8); the round before, 
 took 270 s (3.4 core-seconds a period). The settle figure moved from 0.1439 LSB (schematic) to 0.0746 LSB on the extraction in these two runs of the same
 code.
 
+
+### The trip bench on the extraction, and the confirmed search (design review D4) that did not fit
+
+Work-tree runs at tt (`signoff sim signoff/fosca_flash.toml trip --corner tt --samples 0` and `--samples 2`), one
+thread a run, beside up to eight other runs (load average 5-8); the commit is the code each used
+(docs/failures.md, sixth round):
+
+| run | periods | seconds | seconds a period |
+|---|---|---|---|
+| the landed search, balanced sources, schematic array, no mismatch | 160 | 393.6 | 2.46 |
+| the same on the extraction, side by side with it | 148 | 574.7 | 3.88 |
+| confirmed search, offsets to 4 mV (8a4b596), no mismatch and samples 1, 2 | 238, 243, 245 | 1,017, 962, 969 | 4.0-4.3 |
+| its attempts 2-3 (7887ebe, cb4a7fb), samples 1, 2 | 272-290 | 1,158-1,299 | 4.3-4.5 |
+| 7887ebe at reltol 1e-4 without bypass (D6), no mismatch | 253 | 2,264 | 8.9 |
+
+A clocked period on the extraction costs 1.58 x the schematic's (the two runs side by side). By estimate (not a run):
+33 trip sessions of the confirmed search at 240-290 periods and 4.2 s a period are 550-670 core-minutes, and with the
+model bench's block runs at the same width, trip_settings (two pairs), scan, sim and the rest (about 300 core-minutes
+on the extraction) the sign-off run would take 110-130 minutes of 8 cores: past CI's two hours. The sign-off keeps the
+landed search (143-184 periods a sample on the schematic in the CI run on e73d7b1).
+
+A reduced extraction (branch work of this round, not merged): Magic's extraction with its couplings under 0.3 fF
+between signal nets split to ground at both nodes, through signoff's own `extracted` key, which accepted it ("Circuits
+match uniquely"; a copy with one tail finger changed was refused). The settle deck run directly in ngspice, two at a
+time at tt: 0.89 x Magic's netlist a Newton iteration with the same iterations and time points; settle_err 0.0642
+against 0.0812 LSB, single latches' readings moved by up to 0.074 LSB; the array bench 75-103 s a run on either. An
+11 % saving did not change what fits in CI's time, and a netlist that moves a row's latch readings that much is no
+stand-in for Magic's, so it was not taken.
