@@ -35,61 +35,53 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 -40 C and ff 1.89 V 85 C. The architecture's budget rows (the project's own) are in the datasheet
 (docs/datasheet.md, "Budget rows").
 
-**Which run these figures are from.** They are from the sign-off run (`signoff run signoff/fosca_flash.toml` inside
-`make test`) of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit 134e868:
-2,662 s on 8 cores, `make test` exit 0, SIGNOFF OPEN for the converter with every miss in `signoff/pending`, SIGNOFF
-PASS for the drawn array (`signoff run signoff/fosca_array.toml`), 88 project tests passed. In that run the
-converter's benches simulated the array's schematic, hence "met on the schematic". Since commit 126a53c they simulate
-the array's Magic extraction; these figures are from before that, and the next sign-off run's will replace them. scripts/results_table.py writes this table and the datasheet's from a run's spec folder; it says "met on the
-extracted array" for a row whose bench held the extraction (the array drawn and extracted, the other blocks'
-schematics) and "met on the schematic" for one whose bench did not.
+**Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
+of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit ba553ca: 6,620 s on 8 cores.
+Its converter's benches simulated Magic's extraction of the drawn array (capacitance only) and the other blocks'
+schematics, hence "met on the extracted array". In that run every row of the specification below was met but
+model_dnl, which printed nan at two ss seeds and 0.164-0.397 LSB elsewhere (signoff/pending); the converter's verdict
+was SIGNOFF FAIL (`make test` exit 2) only because signoff/pending still listed the settle row, which the extraction
+now meets. That row is gone since; every other failing item of that run is under a row of signoff/pending (checked on
+the run's report.json with signoff's own row matcher, not by a second run), so the same run on the commit that carries
+this table ends SIGNOFF OPEN, by that check. The drawn array's own run (`signoff run signoff/fosca_array.toml`) ended SIGNOFF PASS; 131 project tests passed.
+scripts/results_table.py wrote the tables here and in the datasheet from that run's spec folder.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.3362 | LSB | ff sample 1 | 0.1188 | 0.3362 | met on the schematic |
-| missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
-| INL (end-point), same runs | at most 0.75 | 0.4099 | LSB | ff sample 6 | 0.1325 | 0.4099 | met on the schematic |
-| DNL stretch, same runs | at most 0.3 | 0.3362 | LSB | ff sample 1 | 0.1188 | 0.3362 | missed on the schematic (stretch) |
-| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.35 | dBc | ss | -62.17 | -53.35 | met on the schematic |
-| input-referred noise, .noise plus kT/C | at most 1 | 0.32998 | mV rms | tt temp=85 | 0.2986 | 0.32998 | met on the schematic |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 29.927 | dB | ss sample 2 | 29.927 | 31.197 | met on the schematic |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 29.927 | dB | ss sample 2 | 29.927 | 31.197 | met on the schematic (stretch) |
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.2864 | LSB | ss sample 3 | 0.1248 | 0.2864 | met on the extracted array |
+| missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the extracted array |
+| INL (end-point), same runs | at most 0.75 | 0.3917 | LSB | ff sample 8 | 0.1535 | 0.3917 | met on the extracted array |
+| DNL stretch, same runs | at most 0.3 | 0.2864 | LSB | ss sample 3 | 0.1248 | 0.2864 | met on the extracted array (stretch) |
+| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.49 | dBc | ss | -62.13 | -53.49 | met on the extracted array |
+| input-referred noise, .noise plus kT/C | at most 1 | 0.29328 | mV rms | tt temp=85 | 0.26585 | 0.29328 | met on the extracted array |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.135 | dB | ss sample 2 | 30.135 | 31.043 | met on the extracted array |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.135 | dB | ss sample 2 | 30.135 | 31.043 | met on the extracted array (stretch) |
 | model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
-| scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the schematic |
-| scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the schematic |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.389 | mW | tt | 17.389 | 17.389 | met on the schematic |
-| missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
+| scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.452 | mW | tt | 17.452 | 17.452 | met on the extracted array |
+| missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the extracted array |
 | encoder bench failures, RTL and hardened netlist | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
 | encoder worst hold slack, fast Liberty corner | at least 0 | 0.2485 | ns | tt | 0.2485 | 0.2485 | met |
 | encoder layout DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 
-Every sample (seed) of the trip rows, in seed order (same run):
+Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| dnl_lsb | tt | 0.2113 0.1576 0.1393 0.1669 0.1981 0.1188 0.1620 0.1596 0.2271 0.2438 |
-| dnl_lsb | ss | 0.2497 0.1617 0.2011 0.2049 0.1792 0.1539 0.1869 0.1625 0.2394 0.2457 |
-| dnl_lsb | ff | 0.3362 0.2120 0.1768 0.1859 0.2603 0.2473 0.1638 0.1566 0.1614 0.2051 |
+| dnl_lsb | tt | 0.1278 0.1926 0.1991 0.1439 0.1480 0.1432 0.2219 0.2057 0.1645 0.1819 |
+| dnl_lsb | ss | 0.2338 0.2585 0.2864 0.2297 0.1319 0.2821 0.1821 0.2648 0.2256 0.1248 |
+| dnl_lsb | ff | 0.1526 0.1410 0.2705 0.2042 0.1623 0.1765 0.2003 0.2746 0.2006 0.1924 |
 | missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
-| inl_lsb | tt | 0.2858 0.2411 0.2044 0.1572 0.2106 0.1844 0.1715 0.1325 0.2309 0.2098 |
-| inl_lsb | ss | 0.2116 0.2427 0.2523 0.1440 0.2043 0.2746 0.2222 0.2100 0.2068 0.2316 |
-| inl_lsb | ff | 0.3704 0.2571 0.3866 0.3253 0.3687 0.4099 0.2759 0.3793 0.3397 0.2783 |
-| model_dnl_error_lsb | tt | 0.2105 0.2090 0.1889 0.1822 0.2906 0.1306 0.1883 0.3236 0.2984 0.2799 |
-| model_dnl_error_lsb | ss | 0.2872 0.5294 0.3089 nan 0.2020 0.3069 0.3146 0.3156 0.3015 0.2613 |
-| model_dnl_error_lsb | ff | 0.2035 0.2765 0.2831 0.3792 0.2880 0.2819 0.2779 0.1575 0.2337 0.2836 |
-
-The trip bench is one ngspice session a sample at reltol 5e-4: first the model's block runs on that sample's draw,
-then the transistors' trip search from the model's thresholds; each trip point is the middle of a bracket of at most
-2.5 mV, and the same seed run twice with the bench's own settings changed moved trip points by up to 0.12 LSB (the
-datasheet's row trip_settings). The row model_dnl reads "not measured" because one of its 30 runs (ss sample 4)
-printed nan: its two draw fingerprints differed by more than the bench's tolerance (docs/failures.md); the other 29
-lie at 0.13-0.53 LSB against 0.15. The runs on e73d7b1 (2,850 s) and 3613a98 (2,569 s) gave the same table but for
-the model's SNDR rows (30.068 dB worst there).
-
-The datasheet (docs/datasheet.md) has the budget rows, the block figures at each corner and the main curves.
+| inl_lsb | tt | 0.1851 0.2778 0.2040 0.2145 0.1535 0.1909 0.2195 0.3335 0.1725 0.1973 |
+| inl_lsb | ss | 0.1946 0.2351 0.2605 0.3420 0.2327 0.2561 0.2084 0.1840 0.3542 0.1930 |
+| inl_lsb | ff | 0.2223 0.1888 0.2955 0.3167 0.2896 0.1950 0.2390 0.3917 0.2365 0.1809 |
+| model_dnl_error_lsb | tt | 0.2087 0.3973 0.2277 0.2237 0.2223 0.1641 0.1895 0.2212 0.1969 0.2259 |
+| model_dnl_error_lsb | ss | nan 0.2958 0.3053 0.2633 nan 0.2439 0.3127 0.2871 0.3666 0.2783 |
+| model_dnl_error_lsb | ff | 0.1973 0.2847 0.1983 0.2388 0.1921 0.2435 0.2571 0.1671 0.2942 0.2901 |
 
 ## Use
 
