@@ -4,12 +4,11 @@
 receiver: T/H, res_high_po ladder, 16 preamplifiers and two interface amplifiers with averaging, 2x interpolation and
 the triple-cross termination, 31 StrongARM latches and a bubble-tolerant encoder with a thermometer scan mode.
 Corners: tt 1.8 V 27 C; ss 1.71 V -40 C with res and cap high; ff 1.89 V 85 C with res and cap low. Every figure
-names the run that made it: "CI" is the `signoff run signoff/fosca_flash.toml` of a clean clone's `.ci/run` on commit
-134e868 (README: 2,662 s on 8 cores, `make test` exit 0; the runs on e73d7b1 and 3613a98 gave the same figures but
-for the model's SNDR), "work tree" a `signoff sim` run of the bench named while
-the blocks were designed. In the CI run on 134e868 the converter's benches simulated the preamplifier array's
-schematic; since commit 126a53c they simulate its Magic extraction, and the figures here are from before that.
-Where a block run held the array's extraction it says so.
+names the run that made it: "CI on ba553ca" is the `signoff run signoff/fosca_flash.toml` of a clean clone's
+`.ci/run` on commit ba553ca (README: 6,620 s on 8 cores), whose converter benches simulated Magic's extraction of the
+drawn array; "CI" alone is the older clean-clone run on 134e868 (2,662 s), whose benches simulated the array's
+schematic, and its figures stand only where this round did not run the bench again; "work tree" is a `signoff sim`
+run of the bench named while the blocks were designed. Where a block run held the array's extraction it says so.
 
 ## Pins and levels
 
@@ -31,20 +30,20 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of 10 seeds | 0.244 LSB | 0.250 | 0.336 | <= 0.5 LSB (stretch 0.3) | trip, CI (brackets of +-1.25 mV a trip point: the bench moves them 0.10-0.12 LSB when its own settings change, row trip_settings) |
-| INL, worst of 10 seeds | 0.286 LSB | 0.275 | 0.410 | <= 0.75 LSB | trip, CI |
-| missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI |
-| systematic DNL / INL, no mismatch | 0.130 / 0.183 LSB | 0.234 / 0.166 | 0.194 / 0.331 | 0.1 / 0.15 (budget) | trip with no mismatch, CI (the bench's spread is as large as the budget) |
+| DNL, static trip points, worst of 10 seeds | 0.222 LSB | 0.286 | 0.275 | <= 0.5 LSB (stretch 0.3) | trip on the extracted array, CI on ba553ca (brackets of +-1.25 mV a trip point: the bench moves them 0.09-0.17 LSB when its own settings change, row trip_settings) |
+| INL, worst of 10 seeds | 0.334 LSB | 0.354 | 0.392 | <= 0.75 LSB | trip, CI on ba553ca |
+| missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI on ba553ca |
+| systematic DNL / INL, no mismatch | 0.092 / 0.091 LSB | 0.173 / 0.199 | 0.188 / 0.235 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on ba553ca (causes not separated: signoff/pending) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes | 17.39 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.17 LSB) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 922ac31 (ss; on e73d7b1 it stopped at its latency check: docs/failures.md) |
-| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 30.75 dB; 0 (0); aperture -80.8 ps | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
-| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 29.93-31.20 dB | | >= 28 dB (stretch 29.5) | model, CI |
-| model DNL minus transistor DNL, same seed | 0.131-0.324 LSB | 0.202-0.529 (sample 4: nan) | 0.158-0.379 | <= 0.15 LSB | trip, CI (pending: model_dnl) |
+| power; ramp codes | 17.45 mW; no missing code (ramp of 4.05 samples a code: DNL 0.20, INL 0.16 LSB; CI on ba553ca) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 922ac31 (ss; on e73d7b1 it stopped at its latency check: docs/failures.md) |
+| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.48 dB; 0 (0) (CI on ba553ca) | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.14-31.04 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on ba553ca |
+| model DNL minus transistor DNL, same seed | 0.164-0.397 LSB | 0.244-0.367 (samples 1, 5: nan) | 0.167-0.294 | <= 0.15 LSB | trip, CI on ba553ca (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
 
 The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
 fosca_core, benches/blocks.py), then the transistors' trip search from the model's thresholds; both DNLs come from
-one session and draw. At ss sample 4 the two draw fingerprints (latch 16 at vid = 0 before and after) differed by
-1.53 mV against the bench's 1 mV, so its model_dnl is nan (docs/failures.md).
+one session and draw. At ss samples 1 and 5 (CI on ba553ca) the two draw fingerprints (latch 16 at vid = 0 before and
+after) differed by 1.53 and 1.41 mV against the bench's 1 mV, so their model_dnl is nan (docs/failures.md).
 
 ### SNDR against input frequency
 
@@ -84,7 +83,8 @@ with frequency at ss: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under th
 
 DNL and INL of the 30 trip runs (10 seeds at each corner), the sim bench's ramp halves and 121 MHz sine at tt, the
 model's SNDR against frequency with the transistor point, the T/H's HD3 against frequency and the power by block, all
-from the clean-clone CI run on 134e868 (written by scripts/plots.py from that run's folders):
+from the clean-clone CI run on ba553ca (the converter on the extracted array; written by scripts/plots.py from that
+run's folders; the DNL and INL plot holds the 30 seeds and the 3 runs with no mismatch):
 
 ![DNL and INL, 30 runs](plots/trip_dnl_inl.png)
 
@@ -94,7 +94,7 @@ from the clean-clone CI run on 134e868 (written by scripts/plots.py from that ru
 
 ![T/H HD3 against frequency](plots/th_hd3.png)
 
-The analog blocks sum to 17.2 mW against the sim bench's 17.39 mW (the T/H benches' supplies at tt and 33 latches at
+The analog blocks sum to about 17.2 mW against the sim bench's 17.45 mW (the T/H benches' supplies at tt and 33 latches at
 the latch bench's power, which toggles every period); the encoder's is the flow's estimate:
 
 ![Power by block](plots/power_blocks.png)
@@ -103,40 +103,41 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 
 The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
 bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
-same sign-off run as the README's table: the clean-clone CI run on 134e868, whose converter benches simulated the
-array's schematic ("on the schematic"). scripts/results_table.py writes this table from a run's spec folder
+same sign-off run as the README's table: the clean-clone CI run on ba553ca, whose converter benches simulated Magic's
+extraction of the drawn array ("on the extracted array"; the latch, clock and bias benches hold no array: "on the
+schematic"). scripts/results_table.py writes this table from a run's spec folder
 (project.md), with "on the extracted array" for a row whose bench held the array's extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 184 | periods | ss sample 2 | 143 | 184 | missed on the schematic |
-| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.2338 | LSB | ss | 0.1298 | 0.2338 | missed on the schematic |
-| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.3311 | LSB | ff | 0.1661 | 0.3311 | missed on the schematic |
-| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1184 | LSB | tt sample 1 | 0.1006 | 0.1184 | missed on the schematic |
-| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.123 |  | ff | 4.123 | 4.1951 | met on the schematic |
-| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.11852 | LSB | ss | 0.061044 | 0.11852 | missed on the schematic |
-| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075158 | LSB | ff | 0.024847 | 0.075158 | met on the schematic |
-| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.1111 | LSB | ff | 0.038002 | 0.1111 | met on the schematic |
-| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.253 |  | ss | 2.253 | 2.3529 | met on the schematic |
-| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the schematic |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 186 | periods | ss sample 2 | 137 | 186 | missed on the extracted array |
+| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.1882 | LSB | ff | 0.0919 | 0.1882 | missed on the extracted array |
+| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.2347 | LSB | ff | 0.0906 | 0.2347 | missed on the extracted array |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1652 | LSB | tt sample 1 | 0.0931 | 0.1652 | missed on the extracted array |
+| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.0798 |  | ss | 4.0798 | 4.1743 | met on the extracted array |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.12075 | LSB | ss | 0.062832 | 0.12075 | missed on the extracted array |
+| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075047 | LSB | ff | 0.025171 | 0.075047 | met on the extracted array |
+| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.11085 | LSB | ff | 0.037635 | 0.11085 | met on the extracted array |
+| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.3599 |  | ss | 2.3599 | 2.4436 | met on the extracted array |
+| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the extracted array |
 | latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 2.7224 | mV | tt, sigma of 20 samples | 2.7224 | 2.7224 | met on the schematic |
 | latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.4758 | ns | ss | 0.4758 | 0.4758 | met on the schematic |
 | latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
 | latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
 | clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.1439 | LSB | tt | 0.0694 | 0.1439 | missed on the schematic |
-| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.67 | dBc | ss | -58.11 | -47.67 | met on the schematic |
-| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 6.1977 | mV | ff | 1.1001 | 6.1977 | missed on the schematic |
-| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 0.7952 | mV | ss | 0.1889 | 0.7952 | met on the schematic |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0825 | LSB | ss | 0.0568 | 0.0825 | met on the extracted array |
+| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.7 | dBc | ss | -58.47 | -47.7 | met on the extracted array |
+| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 7.5123 | mV | ff | 0.9809 | 7.5123 | missed on the extracted array |
+| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.0611 | mV | ss | 0.1809 | 1.0611 | met on the extracted array |
 | bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
 
-The trip bench's periods of every sample, in seed order (same run):
+Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| periods | tt | 147 149 148 157 162 143 147 154 157 167 |
-| periods | ss | 164 184 172 167 150 161 164 165 175 164 |
-| periods | ff | 154 158 166 176 164 160 150 147 163 167 |
+| periods | tt | 152 158 164 151 160 148 146 137 144 144 |
+| periods | ss | 166 186 172 173 161 173 169 174 167 158 |
+| periods | ff | 159 163 154 147 154 157 155 151 176 168 |
 
 ## Blocks
 
