@@ -216,3 +216,45 @@ time at tt: 0.89 x Magic's netlist a Newton iteration with the same iterations a
 against 0.0812 LSB, single latches' readings moved by up to 0.074 LSB; the array bench 75-103 s a run on either. An
 11 % saving did not change what fits in CI's time, and a netlist that moves a row's latch readings that much is no
 stand-in for Magic's, so it was not taken.
+
+### The clean-clone CI run on ba553ca (the converter on the extraction)
+
+`bash .ci/run` on a clean clone of ba553ca (empty HOME, CI=true, no standard input, 8 cores): `make test` exit 2 after
+6,620 s, the converter's sign-off run 6,618 s (SIGNOFF FAIL only by the stale settle row of signoff/pending: README),
+the drawn array's run SIGNOFF PASS beside it, the project tests (131 passed) 3,365 s beside it at nice 5. For its first
+69 minutes a `nice -n 19` run of the specification's commands on another clone shared the machine (`make lvs` took
+902 s there). `python3 scripts/cost_table.py build/signoff/fosca_flash` on that run's folder (generated; its minutes
+are wall minutes on a machine loaded to 10-12 runs on 8 cores, so its core-minutes count waiting as work):
+
+| bench | runs | clocked periods of fosca_core | minutes a run | threads | core-minutes | s a period | time from |
+|---|---|---|---|---|---|---|---|
+| array | 3 | - | 3.1-3.9 | 1 | 10.3 | - | files |
+| bias | 3 | - | 0.0 | 1 | 0.0 | - | files |
+| clkgen | 3 | - | 0.2 | 1 | 0.6 | - | files |
+| encoder | 1 | - | 4.2 | 2 | 8.3 | - | files |
+| flow | 1 | - | 4.2 | 2 | 8.5 | - | files |
+| latch | 22 | - | 0.6-1.1 | 1 | 17.2 | - | files |
+| model | 10 | 780.0 | 11.8-13.1 | 1 | 124.6 | 9.59 | bench_seconds |
+| noise | 2 | - | 0.1-0.2 | 1 | 0.3 | - | files |
+| scan | 15 | 607.5 | 4.3-9.2 | 1 | 90.2 | 8.91 | rusage |
+| settle | 3 | 126.0 | 5.4-5.8 | 1 | 17.0 | 8.10 | sim_seconds |
+| sim | 1 | 241.0 | 17.1 | 3 | 51.4 | 12.80 | sim_seconds |
+| th_acq | 3 | - | 0.8-1.0 | 1 | 2.7 | - | files |
+| th_hd3 | 3 | - | 6.5-9.9 | 1 | 26.2 | - | files |
+| th_hd3_120 | 3 | - | 5.4-6.5 | 1 | 18.1 | - | files |
+| trip | 33 | 5257.0 | 11.2-20.7 | 1 | 483.1 | 5.51 | sim_seconds |
+| trip_settings | 2 | 785.0 | 23.5-24.8 | 2 | 96.8 | 7.40 | bench_seconds |
+
+periods = 7796.5
+core_minutes = 955.4
+core_minutes_fosca_core = 863.1
+seconds_a_period = 6.64
+
+The trip runs were dispatched first (the specification's rows' order); the three runs with no mismatch (rows trip_sys,
+trip_sys_inl) and trip_settings came with the project's rows about 85 minutes in and ended the run (trip_settings
+23.5-24.8 min, two sessions each). 7,797 clocked periods of fosca_core in all (trip 5,257 of them), about 6.6 s a
+period of wall time at that load. Against the issue's hour: missed; against CI's two hours the margin is about ten
+minutes. What would bring it down, by the figures above: the trip runs are half the run's work (483 of 955
+core-minutes), and the confirmed search that design review D4 asks for would add half as much again to them; a
+cheaper clocked period (the reduced extraction: 0.89 x) or fewer clocked periods a sample are the levers, and both
+were tried this round without enough gain (above).
