@@ -509,6 +509,11 @@ the run used.
   not two. So the sign-off keeps the landed search and block runs (with the balanced sources), and D4, D5 and
   model_dnl stay open (signoff/pending). The method is in the history at 893dc56 for a faster machine or a cheaper
   chain model; its cost was not brought under 150 in four attempts.
+- **settle on the extraction.** The settle row, missed on the schematic (0.144 LSB at tt), is met on Magic's extraction
+  at every corner: 0.081 / 0.083 / 0.057 LSB at tt / ss / ff (CI run on ba553ca); the same code on the schematic and
+  the extraction side by side at tt gave 0.144 and 0.075 (work tree, 8a90529). Not explained: a netlist with 3 % of the
+  wiring capacitance moved to ground moved single latches' settle readings by up to 0.074 LSB (docs/cost.md), so the
+  bench's figure is sensitive to small changes of the array's loads, and its margin to 0.1 LSB is not large.
 - **The numerics (D6).** The same search (7887ebe) at tt with no mismatch, reltol 1e-4 without device bypass against
   the sign-off's 5e-4 with bypass: trip points up to 1.26 mV apart (0.05 LSB), 0.67 mV rms, mean -0.02 mV, with a
   trend from -1.2 mV at the bottom to +1.3 mV at the top (a gain difference); DNL 0.038 against 0.070 LSB, INL 0.090
