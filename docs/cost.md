@@ -203,11 +203,10 @@ thread a run, beside up to eight other runs (load average 5-8); the commit is th
 | its attempts 2-3 (7887ebe, cb4a7fb), samples 1, 2 | 272-290 | 1,158-1,299 | 4.3-4.5 |
 | 7887ebe at reltol 1e-4 without bypass (D6), no mismatch | 253 | 2,264 | 8.9 |
 
-A clocked period on the extraction costs 1.58 x the schematic's (the two runs side by side). By estimate (not a run):
-33 trip sessions of the confirmed search at 240-290 periods and 4.2 s a period are 550-670 core-minutes, and with the
-model bench's block runs at the same width, trip_settings (two pairs), scan, sim and the rest (about 300 core-minutes
-on the extraction) the sign-off run would take 110-130 minutes of 8 cores: past CI's two hours. The sign-off keeps the
-landed search (143-184 periods a sample on the schematic in the CI run on e73d7b1).
+A clocked period on the extraction costs 1.58 x the schematic's (the two runs side by side). By estimate (not a run),
+from the clean-clone CI run on ba553ca below (the landed search, 137-186 periods a sample; 6,620 s): the confirmed
+search at about 1.6 x the periods, with the model bench's block runs and trip_settings grown alike, would add some 400
+wall core-minutes to its 955, about 165 minutes of 8 cores: past CI's two hours. The sign-off keeps the landed search.
 
 A reduced extraction (branch work of this round, not merged): Magic's extraction with its couplings under 0.3 fF
 between signal nets split to ground at both nodes, through signoff's own `extracted` key, which accepted it ("Circuits

@@ -501,9 +501,10 @@ the run used.
   fixed input, tt sample 1), and one run passed the session's 300 samples and stopped; latch 16 alone at vid = 0
   moved 0.01-0.08 mV. The trip_settings pair of cb4a7fb was stopped unfinished when the clean-clone CI run began.
 - **Why the sign-off does not run it.** At 240-290 periods and 4.1-4.3 s a period on the extraction under CI's load, a
-  trip sample costs 17-21 minutes; the sign-off runs 33 trip sessions (30 seeds, 3 without mismatch), 2 x 2 in
-  trip_settings and the model bench's same block runs on 10 seeds, which adds up, by estimate (docs/cost.md, this round), to about 110-130 minutes of 8 cores,
-  past CI's two hours with the rest of the run. The landed search costs 143-184 periods. The D4 method's floor is
+  trip sample costs 17-21 minutes. The clean-clone CI run on ba553ca, with the landed search (137-186 periods a
+  sample), took 6,620 s, its 33 trip sessions 483 of its 955 wall core-minutes (docs/cost.md); the confirmed search at
+  about 1.6 x the periods, with the model bench's block runs and trip_settings grown alike, would by estimate add some
+  400 core-minutes: about 165 minutes of 8 cores, past CI's two hours. The landed search costs 143-184 periods. The D4 method's floor is
   about 31 unread periods + 62 confirming readings + the block runs (about 55 at the least), and the model missed
   the trip points by about 1 mV rms (0.7 mV rms after the running correction), so most latches took four readings,
   not two. So the sign-off keeps the landed search and block runs (with the balanced sources), and D4, D5 and
