@@ -332,6 +332,8 @@ def main():
         phase = 2 * math.pi * SIM_FIN * (SIM_SETTLE_PERIODS * PERIOD + th["aperture_s"])
         sim_sndr, _ = fosca_model.sndr(params, work, SIM_FIN, samples=SIM_SAMPLES, amplitude_v=SIM_AMP,
                                        phase=phase, name="sim_stimulus")
+        progress(f"conversion {len(FREQS_MHZ) + 1} of {len(FREQS_MHZ) + 1} (the sim bench's stimulus, "
+                 f"{SIM_FIN / 1e6:.2f} MHz) done")
     except fosca_model.ModelError as error:
         sys.exit(f"model: {error}")
     model_seconds = time.time() - model_start
