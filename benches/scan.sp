@@ -8,11 +8,15 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 * shifted word minus the input's code, code = number of thresholds (k - 16) x 25 mV below vid.
 * Prints: bits_differ, code_error, ones, code_in, word_lo, word_hi (the shifted word, bits 1-16 and 17-31 as
 * binary numbers, bit 1 first), latch_lo, latch_hi (the latch outputs, likewise), and bit1 .. bit31; periods, the
-* clocked periods of fosca_core it simulates (the transient's end less the clock's start t0, over per: 40.5), and
+* clocked periods of fosca_core it simulates (from the clock's start t0 to the end of its clock tcore, over per: 9.75), and
 * ngspice's own rusage at the end (its "Total elapsed time" is the run's wall time; docs/cost.md).
 * Clock: 250 MHz from t0 = 400 ns (supply ramp in the first 5 ns; the T/H tracks while clk is low and the bias
 * settles, 281 ns to 1 % at ss); edges
 * E_n = t0 + n x 4 ns. rst_n rises 2 ns after E1; scan_en rises 2 ns after E8.
+* The encoder's clock runs to the end; fosca_core's clock (clkc, the same pulses) stops low 3 ns after the capture
+* edge E9, once that edge's pulse has ended: the shift reads only the encoder's scan register, frozen since E9, so
+* the 31 shift edges need no clocked transistors (at a DC input the latches would decide the same word again), and
+* the run simulates 9.75 clocked periods of fosca_core in place of 40.5 (docs/cost.md).
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_clkgen.spice
 .include ../cells/fosca_th.spice
@@ -28,6 +32,10 @@ fosca-flash scan bench: the shifted-out thermometer word against the latch outpu
 .csparam per={per}
 vdd vdd 0 pwl(0 0 5n {vdd})
 vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {per/2-50p} {per})
+* fosca_core's clock: clk until tcore (clk is low there, so the switch makes no step), then low
+.param tcore={t0+9*per+3n}
+.csparam tcore={tcore}
+bclkc clkc 0 v = time < {tcore} ? v(clk) : 0
 vrst rst_n 0 pwl(0 0 {t0+per+2n} 0 {t0+per+2.05n} {vdd})
 vscan scan_en 0 pwl(0 0 {t0+8*per+2n} 0 {t0+8*per+2.05n} {vdd})
 vrefp vrefp 0 dc 0.7125
@@ -38,7 +46,7 @@ bip vps 0 v = 0.5 + v(vidn)/2
 bin vns 0 v = 0.5 - v(vidn)/2
 rsp vps vip 50
 rsn vns vin 50
-xcore vip vin vrefp vrefn clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd 0 fosca_core
+xcore vip vin vrefp vrefn clkc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd 0 fosca_core
 
 * analog -> digital at mid-supply, 10 ps bridge delay
 aadc [clk rst_n scan_en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31] [dclk drst dscan td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 td16 td17 td18 td19 td20 td21 td22 td23 td24 td25 td26 td27 td28 td29 td30 td31] abr
@@ -110,8 +118,8 @@ let code_error = ones - code_in
 print bits_differ code_error ones code_in word_lo word_hi latch_lo latch_hi
 print bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16
 print bit17 bit18 bit19 bit20 bit21 bit22 bit23 bit24 bit25 bit26 bit27 bit28 bit29 bit30 bit31
-* clocked periods of fosca_core in this run: from the clock's start to the transient's last time point
-let periods = (vecmax(time) - t0)/per
+* clocked periods of fosca_core in this run: from the clock's start to the end of its clock (tcore)
+let periods = (tcore - t0)/per
 print periods
 rusage
 .endc
