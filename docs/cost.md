@@ -152,7 +152,7 @@ counted; netlist expansion and the idle start are in each run's time, so a short
 | trip_settings | the two trip sessions' periods, summed | 402, 403 (tt samples 1 and 2, work tree of the round before) |
 | settle | its deck's transient after the clock's start: 4 warm-up samples and 19 levels of two | 42 |
 | model | the core session's periods (blocks.core_blocks returns them) and the settle block's deck (4 + 2 x 7); the loaded T/H's 71 periods hold no fosca_core and are printed apart (th_periods) | 52 + 18 = 70 (below) |
-| scan | (end of the transient - clock start) / period = (562 - 400) / 4 ns | 40.5 |
+| scan | (end of fosca_core's clock - clock start) / period = (439 - 400) / 4 ns; (562 - 400) / 4 ns = 40.5 before 147db5c (below) | 9.75 |
 | sim | its three runs' transients after the clock's start: 79 + 79 + 83 | 241 |
 
 scripts/cost_table.py reads a sign-off run's folder (build/signoff/fosca_flash/spec/BENCH/POINT/: command.log of a
@@ -162,7 +162,7 @@ run folder's file times), threads at once and core-minutes; and for the whole ru
 seconds a period (the core-seconds of the fosca_core runs over their periods). It exits 1 when a run that simulates
 fosca_core printed no periods. Runs a whole sign-off run holds: trip 33 (10 seeds x 3 corners and 3 with no
 mismatch), trip_settings 2, model 10, settle 3, scan 15, sim 1. With the counts above that is, by estimate and not
-from a run, about 7,200-8,600 periods (trip 4,700-6,100 of them, trip_settings about 800, model 700-780, scan 608,
+from a run, about 7,200-8,600 periods (trip 4,700-6,100 of them, trip_settings about 800, model 700-780, scan 608 (146 since 147db5c),
 sim 241, settle 126); the CI run's own table from the script is the figure.
 
 First runs on the extraction, on this machine (work tree, the benches as committed in 8a90529; `make layout`, then
@@ -257,3 +257,37 @@ minutes. What would bring it down, by the figures above: the trip runs are half 
 core-minutes), and the confirmed search that design review D4 asks for would add half as much again to them; a
 cheaper clocked period (the reduced extraction: 0.89 x) or fewer clocked periods a sample are the levers, and both
 were tried this round without enough gain (above).
+
+## This round: the scan bench's clock, and the order of the project's rows
+
+Since 147db5c the scan bench clocks fosca_core only up to its capture edge: its clock stops low 3 ns after E9, while
+the encoder's clock runs on for the 31 shift edges, which read only the encoder's scan register, frozen at E9 (header
+of the scan bench). A scan run simulates 9.75 clocked periods of fosca_core in place of 40.5; the 15 runs of a sign-off
+run 146 in place of 608. `make scan VIN=0.12` at tt on the work tree of 147db5c, beside three trip sessions (load
+average about 4 on 8 cores): bits_differ 0, code_error 0, ones 20; ngspice 104.4 s elapsed, 99.5 s of analysis,
+against 198.9 s for the full clock in the run on the extraction above. Signoff dispatches rows in the order of the
+configuration (the locked rows first); the long project rows (trip_settings, trip_sys, trip_sys_inl, trip_periods,
+settle) now come first among the project's rows, so they no longer start last and end the run, as trip_settings did
+in the CI run on ba553ca (dispatched about 85 minutes in).
+
+The machine of this round (after a restart; 8 cores) ran the trip bench at tt on the work tree of 274f6cc, three
+sessions at once with the scan run above (`signoff sim signoff/fosca_flash.toml trip --corner tt --samples 2`):
+
+| run | periods (warm-up, block runs, search) | seconds | seconds a period | dnl / inl (LSB) | model_dnl_error (LSB) |
+|---|---|---|---|---|---|
+| no mismatch | 148 (3, 49, 92) | 766 | 5.2 | 0.0919 / 0.0906 | 0.1960 |
+| sample 1 | 152 (3, 50, 95) | 802 | 5.3 | 0.1278 / 0.1851 | 0.2087 |
+| sample 2 | 158 (3, 53, 99) | 825 | 5.2 | 0.1926 / 0.2778 | 0.3973 |
+
+Its `rusage` for the run with no mismatch: 17,744 accepted and 6,335 rejected time points (120 and 43 a period),
+115,000 Newton iterations; of 738 s of analysis, 536 s loading the device models, 94 s factoring and 24 s solving.
+Device evaluation is the cost of a period, so fewer devices simulated, or fewer time points a period, would move it;
+the bench's numerics were not changed this round (design review D6 asks that a change of them be compared trip point
+by trip point, which was not run). The same session's log holds one "Too many iterations without convergence" with
+"tran simulation interrupted" at its 95th stop (t about 402 ns, two periods into the clock); the bench resumed and
+ended normally, and the bench's failure pattern does not catch that message (noted, not changed this round).
+
+By the counts of the CI run on ba553ca with the scan runs' 462 periods fewer, a sign-off run simulates about 7,335
+clocked periods of fosca_core; at the 4.1 s a period that the review measured for the extraction with eight runs on 8
+cores, that is about 500 core-minutes of fosca_core alone, past an hour of 8 cores before the other benches and the
+project's tests. The clean-clone CI run's own figures are the ones that count (README and below).
