@@ -10,6 +10,9 @@ fosca_array bench: DC transfer of the preamplifier array with ladder and bias, r
 * changes beyond one per output (0 = monotonic). DNL/INL against the line through x1 and x31, as the trip
 * row. gain<k>: slope of d_k over vid at its crossing; gain_res_min: least slope within +-1 LSB of each
 * crossing. cm_min_v/cm_max_v: over all 31 latch inputs and the whole sweep. F: section 3.
+* Its post (benches/array_loads.py) prints the loads that the netlist's capacitors hang on ap0, an0, ap17, an17,
+* op1/on1 (odd) and op2/on2 (even), to ground and couplings, in fF: load_<node>_ff on the extraction,
+* load_<node>_schematic_ff with --schematic (design review D3).
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_ladder.spice
 .include ../cells/fosca_array.spice
