@@ -79,6 +79,15 @@ def coherent_bins(n_samples, cycles):
     return cycles, {h: alias(h * cycles) for h in range(2, 6)}
 
 
+def power_spectrum(samples):
+    """The one-sided power of a record in each bin 0..n/2 (no window, the mean removed): |rfft|^2, doubled above
+    DC. A sine of amplitude A on a bin gives A^2 n^2 / 2 there."""
+    x = np.asarray(samples, dtype=float)
+    spec = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    spec[1:] *= 2.0
+    return spec
+
+
 def spectrum_figures(samples, cycles):
     """SNDR, SFDR-free figures and harmonics (dBc) of a coherent record (no window):
     sndr_db, hd2_dbc, hd3_dbc, enob."""
@@ -86,8 +95,7 @@ def spectrum_figures(samples, cycles):
     n = x.size
     if math.gcd(n, cycles) != 1 or not 0 < cycles < n / 2:
         raise ValueError("a coherent record needs cycles coprime with the record length, below n/2")
-    spec = np.abs(np.fft.rfft(x - x.mean())) ** 2
-    spec[1:] *= 2.0
+    spec = power_spectrum(x)
     fund_bin, harm = coherent_bins(n, cycles)
     p_fund = spec[fund_bin]
     p_rest = spec[1:].sum() - p_fund

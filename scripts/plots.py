@@ -61,32 +61,45 @@ def trip_plot(out, target):
     fig.savefig(target, dpi=90)
 
 
-def sim_plot(out, target):
-    files = sorted(glob.glob(os.path.join(out, "spec", "sim", "*", "codes.csv")))
-    if not files:
-        sys.exit(f"plots: no codes.csv under {out}/spec/sim")
-    with open(files[0]) as f:
-        rows = [row for row in csv.DictReader(f) if row["window"]]
-    # the three runs' windows one after the other: ramp low half, ramp high half, sine
-    order = ["ramp_lo", "ramp_hi", "sine"]
-    rows.sort(key=lambda r: (order.index(r["run"]), float(r["instant_ns"])))
-    if [r for r in order if not any(row["run"] == r for row in rows)]:
-        sys.exit(f"plots: {files[0]} lacks a run's window")
+def read_codes(path, runs=("ramp_lo", "ramp_hi", "sine")):
+    """The counted samples (window not empty) of the sim bench's codes.csv, of the given runs in that order, each in
+    time order. A missing file, or a run without its window, is an error."""
+    if not os.path.isfile(path):
+        sys.exit(f"plots: no {path}")
+    with open(path) as f:
+        rows = [row for row in csv.DictReader(f) if row["window"] and row["run"] in runs]
+    rows.sort(key=lambda r: (runs.index(r["run"]), float(r["instant_ns"])))
+    if [r for r in runs if not any(row["run"] == r for row in rows)]:
+        sys.exit(f"plots: {path} lacks a run's window")
+    return rows
+
+
+def draw_codes(a, rows):
+    """The codes of rows (read_codes) against their sample number, with the input in LSB; a dotted line between runs."""
     vid = np.array([float(r["vid_v"]) for r in rows])
     code = np.array([int(r["code"]) for r in rows])
     n = np.arange(len(rows))
-    fig, a = plt.subplots(figsize=(7, 3.2))
     a.plot(n, code, ".", ms=2.5, label="code (latency aligned)")
     a.plot(n, vid / 0.025 + 15.5, lw=0.8, label="input / LSB + 15.5")
     for j in range(1, len(rows)):
         if rows[j]["run"] != rows[j - 1]["run"]:
             a.axvline(j - 0.5, color="k", lw=0.6, ls=":")
-    a.set_xlabel("sample (ramp low half, ramp high half, sine: three runs)")
     a.set_ylabel("code")
+    a.grid(alpha=0.3)
+
+
+def sim_plot(out, target):
+    files = sorted(glob.glob(os.path.join(out, "spec", "sim", "*", "codes.csv")))
+    if not files:
+        sys.exit(f"plots: no codes.csv under {out}/spec/sim")
+    # the three runs' windows one after the other: ramp low half, ramp high half, sine
+    rows = read_codes(files[0])
+    fig, a = plt.subplots(figsize=(7, 3.2))
+    draw_codes(a, rows)
+    a.set_xlabel("sample (ramp low half, ramp high half, sine: three runs)")
     a.set_title(f"Whole converter as transistors, ramp and 121 MHz sine ({os.path.basename(os.path.dirname(files[0]))})",
                 fontsize=10)
     a.legend(fontsize=8, loc="lower right")
-    a.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(target, dpi=90)
 
@@ -116,6 +129,17 @@ def bench_figures(out, bench):
     return found
 
 
+def read_sndr(path):
+    """(input frequencies in MHz, SNDR in dB) of the model bench's sndr.csv; a missing or empty table is an error."""
+    if not os.path.isfile(path):
+        sys.exit(f"plots: no {path}")
+    with open(path) as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        sys.exit(f"plots: {path} holds no row")
+    return [float(r["fin_mhz"]) for r in rows], [float(r["sndr_db"]) for r in rows]
+
+
 def sndr_plot(out, sim_out, target):
     files = sorted(glob.glob(os.path.join(out, "spec", "model", "*", "sndr.csv")))
     if not files:
@@ -123,10 +147,7 @@ def sndr_plot(out, sim_out, target):
     sim = bench_figures(sim_out, "sim")
     fig, a = plt.subplots(figsize=(7, 3.4))
     for path in files:
-        with open(path) as f:
-            rows = list(csv.DictReader(f))
-        a.plot([float(r["fin_mhz"]) for r in rows], [float(r["sndr_db"]) for r in rows], "o-", color="tab:red",
-               alpha=0.4, lw=0.8, ms=3)
+        a.plot(*read_sndr(path), "o-", color="tab:red", alpha=0.4, lw=0.8, ms=3)
     a.plot([], [], "o-", color="tab:red", label=f"model, ss, {len(files)} seeds (1024 samples, -0.5 dBFS)")
     for point, values in sim.items():
         if "sndr_db" in values:
