@@ -1,8 +1,10 @@
 # fosca-flash: 5-bit 250 MS/s interpolating flash ADC on SKY130.
 #   make sim CORNER=tt [TEMP=27]   whole converter as transistors (encoder cosimulated): codes, DNL, INL, SNDR, power
+#                                  (build/sim/POINT/: ramp_codes.png, sine_spectrum.png)
 #   make mc SEEDS=10 CORNER=tt     every trip point of each fixed mismatch seed
 #   make scan VIN=0.12             the 31-bit thermometer word shifted out at that differential input (volts)
 #   make model CORNER=tt           the real-number model from block runs at that corner: SNDR against input frequency
+#                                  (build/model/POINT/sndr_frequency.png)
 #   make test                      what CI runs: signoff, the project's Python tests, the pending list
 #   make layout                    draws the preamplifier array in Magic: build/layout/fosca_array.gds
 #   make lvs                       signoff's drc, lvs and pex of the drawn array (signoff/fosca_array.toml)
@@ -38,10 +40,12 @@ endif
 # signoff sim prints a bench's figures when it has ended; scripts/follow.py shows the `progress:` lines that the
 # benches print while they run (periods done of the planned).
 FOLLOW = $(PYTHON) scripts/follow.py
-# What the benches and tests import that a registry serves, installed when missing (pip, no cache).
+# What the benches, the plots of sim and model (scripts/build_plots.py) and the tests import that a registry serves,
+# installed when missing (pip, no cache).
 define PYDEPS
 @$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir numpy
 @$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir pytest
+@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
 endef
 
 .PHONY: sim mc scan test cosim core pytest signoff pending clean layout lvs pydeps
@@ -63,6 +67,7 @@ sim: cosim layout
 	@echo "signoff sim $(CONFIG) sim --corner $(CORNER)$(AT_TEMP)"
 	@$(FOLLOW) $(SIGNOFF_SIM).sim/spec/sim -- signoff sim $(CONFIG) sim --corner $(CORNER)$(AT_TEMP)
 	@$(PYTHON) scripts/collect.py sim $(SIGNOFF_SIM).sim/spec/sim build/sim
+	@$(PYTHON) scripts/build_plots.py sim build/sim
 
 # signoff sim exits 1 when a row it prints is missed or not measured (model_dnl: the model is not built yet,
 # signoff/pending), which is no failure of this command: the trip points are still printed. Any other exit stops

@@ -86,10 +86,13 @@ Every sample (seed) of the trip rows, in seed order:
 ## Use
 
 Two commands do all the set-up and the work on a fresh machine of this kind (the tools below installed); each
-installs numpy and pytest with `python3 -m pip` when they are missing:
+installs numpy, pytest and matplotlib with `python3 -m pip` when they are missing:
 
     make sim            # the whole converter as transistors at CORNER (tt, ss or ff; tt by default): ramp and
                         # near-Nyquist sine, encoder cosimulated; codes, DNL, INL, SNDR, power in build/sim/
+                        # and two plots of each run point POINT: build/sim/POINT/ramp_codes.png, the ramp
+                        # halves' codes against the input and the sample, and build/sim/POINT/sine_spectrum.png,
+                        # the sine's spectrum with its SNDR in the title
     make test           # what CI runs: the project's Python tests, `signoff run signoff/fosca_flash.toml`,
                         # `signoff run signoff/fosca_array.toml` (the drawn array), and the list of what is
                         # not met or not built yet (signoff/pending)
@@ -97,7 +100,8 @@ installs numpy and pytest with `python3 -m pip` when they are missing:
 More: `make mc SEEDS=10 CORNER=ss` prints every trip point of each fixed mismatch seed (build/mc/trips.csv);
 `make scan VIN=0.12` prints the 31-bit thermometer word shifted out in test mode at that differential input (volts,
 within ±0.5) and the latch outputs, and keeps them in build/scan/POINT/word.txt; `make model CORNER=ss` prints the
-real-number model's SNDR against input frequency from block runs at that corner (no mismatch; build/model/);
+real-number model's SNDR against input frequency from block runs at that corner (no mismatch; build/model/) and
+draws it in build/model/POINT/sndr_frequency.png, with the model's SNDR on the sim bench's stimulus;
 `make flow` hardens the encoder (OpenROAD flow, build/flow) and prints its slacks, DRC count and power;
 `make layout` draws the preamplifier array in Magic (build/layout/fosca_array.gds) and `make lvs` runs signoff's drc,
 lvs and pex on it (signoff/fosca_array.toml). Every command that simulates the converter draws the array first.
@@ -117,7 +121,8 @@ the model bench prints its four block runs and its six conversions. The trip ben
 
 ## Tools
 
-Nothing here comes from a registry but numpy and pytest (and matplotlib for scripts/plots.py, which CI does not run).
+Nothing here comes from a registry but numpy, pytest and matplotlib (the plots of `make sim` and `make model`, their
+test, and scripts/plots.py).
 The tools are installed on this machine's image, at these paths (versions as they report themselves); `.ci/run`
 checks that signoff, ngspice, iverilog, vvp, magic, netgen, klayout, yosys and openroad are on PATH, that
 `$PDK_ROOT` holds sky130A and that `$FLOW_HOME` holds the OpenROAD flow scripts, and fails plainly if one is missing.
@@ -168,4 +173,6 @@ designing and says "Not a sign-off".
 - `scripts/check_args.py` checks the make variables and states a run's conditions; `scripts/follow.py` shows the
   benches' `progress:` lines while `signoff sim` runs; `scripts/collect.py` gathers a make target's results into
   build/; `scripts/results_table.py` writes the README's and the datasheet's tables from a sign-off run's spec folder;
-  `scripts/plots.py` the datasheet's plots.
+  `scripts/plots.py` the datasheet's plots (docs/plots) from a sign-off run; `scripts/build_plots.py` the plots that
+  `make sim` and `make model` write beside their results in build/ (a run without its data is an error, never an
+  empty plot).
