@@ -35,6 +35,7 @@ import numpy as np  # noqa: E402
 plt = plots.plt
 FS_MHZ = 1e-6 / sim_post.PER          # 250 MS/s
 FULL_SCALE_CODES = adc_metrics.FULL_SCALE_V / sim_post.LSB     # a full-scale sine's amplitude in codes (16)
+FLOOR_DBFS = -100.0     # the spectrum's axis: a 64-sample record of 5-bit codes puts its bins near -45 dBFS
 
 
 def fail(message):
@@ -113,15 +114,20 @@ def spectrum_plot(folder, point, values, target):
     bins = np.arange(spec.size)
     fund, harmonics = adc_metrics.coherent_bins(n, sim_post.CYCLES)
     fig, a = plt.subplots(figsize=(7, 3.4))
-    floor = min(-80.0, float(np.floor(dbfs[1:].min() / 10) * 10))
-    a.vlines(bins[1:] * FS_MHZ / n, floor, dbfs[1:], color="tab:blue", lw=1.2)
-    a.plot(bins[1:] * FS_MHZ / n, dbfs[1:], ".", color="tab:blue", ms=4)
+    # a bin of no power at all (a record with a symmetry has them) would stretch the axis to -300 dBFS and below:
+    # bins under the floor are drawn at it, and counted in the legend
+    floor = FLOOR_DBFS
+    shown = np.maximum(dbfs, floor)
+    under = int(np.count_nonzero(dbfs[1:] < floor))
+    a.vlines(bins[1:] * FS_MHZ / n, floor, shown[1:], color="tab:blue", lw=1.2)
+    a.plot(bins[1:] * FS_MHZ / n, shown[1:], ".", color="tab:blue", ms=4,
+           label=f"bins ({under} below {floor:.0f} dBFS, drawn at it)" if under else "bins")
     a.plot([fund * FS_MHZ / n], [dbfs[fund]], "o", color="tab:red", ms=5,
            label=f"fundamental, {sim_post.FIN / 1e6:.2f} MHz: {dbfs[fund]:.2f} dBFS")
     for h, k in harmonics.items():
-        a.annotate(f"H{h}", (k * FS_MHZ / n, dbfs[k]), textcoords="offset points", xytext=(0, 4), ha="center",
+        a.annotate(f"H{h}", (k * FS_MHZ / n, shown[k]), textcoords="offset points", xytext=(0, 4), ha="center",
                    fontsize=7)
-    a.set_ylim(floor, 5)
+    a.set_ylim(floor, 12)
     a.set_xlim(0, FS_MHZ / 2 + 3)
     a.set_xlabel(f"frequency (MHz; {FS_MHZ:.0f} MS/s, {n} samples, bin {FS_MHZ / n:.2f} MHz)")
     a.set_ylabel("dBFS")
