@@ -165,8 +165,8 @@ def model(folder):
         fig, a = plt.subplots(figsize=(7, 3.4))
         a.plot(fins, sndrs, "o-", color="tab:red", lw=1, ms=4, label="model (1024 samples, -0.5 dBFS)")
         for fin, value in zip(fins, sndrs):
-            a.annotate(f"{value:.2f}", (fin, value), textcoords="offset points", xytext=(0, 5), ha="center",
-                       fontsize=7)
+            a.annotate(f"{value:.2f}", (fin, value), textcoords="offset points", xytext=(0, -6), ha="center",
+                       va="top", fontsize=7)
         a.plot([sim_post.FIN / 1e6], [values["sndr_sim_stimulus_db"]], "s", color="tab:blue", ms=6,
                label=f"model on the sim bench's stimulus (64 samples): {values['sndr_sim_stimulus_db']:.2f} dB")
         if "sndr_sim_stimulus_ideal_db" in values:
