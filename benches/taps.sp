@@ -20,11 +20,14 @@ taps: the ladder taps at lclk's rise over the periods after a level change (desi
 *                     after the clock starts (idle to clocked at the first level: the trip bench's warm-up), apart from mem
 *   periods           clocked periods of fosca_core in the clocked transient
 * Start as the other clocked benches: supply ramp in 5 ns, clock from t0 = 400 ns, 4 ns period.
-* Numerics as the settle bench (KLU, reltol 5e-4, step bound 0.2 ns, no device bypass): the figure is a difference
+* Numerics as the settle bench (KLU, reltol 5e-4, step bound 0.2 ns, no bypass option): the figure is a difference
 * of tap readings of ~0.5 mV between periods of different history, on taps that move by mV within a period around
-* eqb's release; a 0.2 ns bound puts every reading within 0.2 ns of a time point on the same grid in every period,
-* and bypass (which skips devices whose terminals moved less than the tolerance) is left off, since sub-mV moves
+* eqb's release; a 0.2 ns bound keeps each reading at lclk within 0.2 ns of a computed time point in every period,
+* and device bypass (which skips devices whose terminals moved less than the tolerance) is not asked for: sub-mV moves
 * are what is measured.
+* The same deck at reltol 1e-4 (tt, a copy of the work tree of d366c16): mem_lsb 0.147 against 0.148 at 5e-4, each
+* change's figure within 0.003 LSB, tail 0.005 against 0.008 LSB; the readings moved by up to 0.50 mV, 0.22 mV once
+* each tap's mean move is taken out; 1.36 x the clocked transient's time (376 s against 277 s).
 .include ../cells/fosca_bias.spice
 .include ../cells/fosca_clkgen.spice
 .include ../cells/fosca_th.spice

@@ -151,6 +151,7 @@ counted; netlist expansion and the idle start are in each run's time, so a short
 | trip | clocked samples of its one session: warm-up, the model's block runs and the search (benches/trip.py) | 143-184 (CI on e73d7b1) |
 | trip_settings | the two trip sessions' periods, summed | 402, 403 (tt samples 1 and 2, work tree of the round before) |
 | settle | its deck's transient after the clock's start: 4 warm-up samples and 19 levels of two | 42 |
+| taps | its deck's clocked transient after the clock's start: five levels, 10 + 4 x 12 periods (its second transient, the idle start to 1200 ns with the clock held low, has no clocked period; its time is in the run's) | 58 |
 | model | the core session's periods (blocks.core_blocks returns them) and the settle block's deck (4 + 2 x 7); the loaded T/H's 71 periods hold no fosca_core and are printed apart (th_periods) | 52 + 18 = 70 (below) |
 | scan | (end of fosca_core's clock - clock start) / period = (439 - 400) / 4 ns; (562 - 400) / 4 ns = 40.5 before 147db5c (below) | 9.75 |
 | sim | its three runs' transients after the clock's start: 79 + 79 + 83 | 241 |
@@ -291,3 +292,11 @@ By the counts of the CI run on ba553ca with the scan runs' 462 periods fewer, a 
 clocked periods of fosca_core; at the 4.1 s a period that the review measured for the extraction with eight runs on 8
 cores, that is about 500 core-minutes of fosca_core alone, past an hour of 8 cores before the other benches and the
 project's tests. The clean-clone CI run's own figures are the ones that count (README and below).
+
+## The taps bench (design review D1)
+
+benches/taps.sp (a deck and benches/taps_post.py) at tt on the array's extraction, work tree of d366c16, `signoff sim
+signoff/fosca_flash.toml taps --corner tt` beside one other run of mine (load average 3-5 on 8 cores): 58
+clocked periods, ngspice 277 s for the clocked transient (0.2 ns step bound, reltol 5e-4, no bypass option: 4.8 s a period
+with its 400 ns idle start) and 55 s for the idle one, 332 s in all (`rusage`); 5 min 41 s for the whole `signoff
+sim`. Three corners add about 17 minutes of one core to a sign-off run.

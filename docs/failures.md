@@ -107,6 +107,29 @@ designed (tt unless named).
   first ~0.4 ns of track) costs ~0.2 mA on average against a T/H budget already at 3.78 of 3.8 mW; a flipped
   follower would change the transfer the ladder copies. Open (signoff/pending: th_acq).
 - **Open: bias power 0.53 mW at ff** (its budget, 0.4 mW, is stated at tt, where it is 0.36 mW).
+- **The taps carry earlier levels (design review D1; row tap_memory).** The taps bench (fosca_core at DC levels
+  +12.5 mV, +0.45, -0.45, +12.5 mV, +0.45 V of 10-12 periods, every tap read at lclk's rise; `signoff sim
+  signoff/fosca_flash.toml taps --corner tt`, work tree of d366c16, array extracted) gives mem_lsb 0.148 LSB against
+  0.02: r13 sits 3.7 mV off its final in the first period after +12.5 mV -> +0.45 V (r16 2.2 mV, 0.089 LSB; second
+  period 0.089 LSB at most); 0.142 and 0.140 LSB on the other changes between the middle and an end of the range,
+  0.013 LSB between +0.45 and -0.45 V, where every preamp is saturated either way and each tap serves both sides (the
+  hp side of preamp i, the hn side of preamp 17 - i). On preamp i's own reference, r_i - r_(17-i), it is 0.196 LSB:
+  the two ends move in opposite directions, and the followers' outputs r0 and r17 themselves jump 2-3 mV at the
+  change (0.8 and 1.2 mV off their final in its first period). vbn moves 1.2 mV at a change and is still recovering
+  after 12 periods; the taps' slow common drift follows it in time (not separated). Cause, as the review traced it:
+  the equalisers' release kicks the taps through the saturated preamps' reference devices; this bench shows that
+  the kick and its mean depend on which preamps are saturated, and that 1 pF a tap leaves several periods of it.
+  Start-up is not the cause: the idle taps at 400 ns sit within 0.0002 LSB of their idle final (the deck's second
+  transient, clock held low to 1200 ns).
+  Attempt (one, not taken): ~5 pF a tap, three w = l = 28.7 um MIMs (the kit's Magic generator draws a MIM at most
+  30 um a side), the bench run on a copy of the work tree. With the benches' 400 ns start the taps are still
+  charging: up to 136 mV (5.44 LSB; r8 135 mV) below their idle final at the clock's start (they rise once the bias
+  starts, 100-200 ns, then settle with about 95 ns), so the figure is the start-up (mem_lsb 1.27, tail 0.31 LSB).
+  With the same deck's times moved 1000 ns later (1400 ns idle start; a diagnostic copy, not the bench) mem_lsb is
+  0.027 LSB (r1, r2 in the first period after a change; r7, r8 0.005-0.007), the pair figure 0.052, vbn's move
+  unchanged (1.1 mV), and the levels' ends still drift by up to 0.07 mV over two periods. So 5 pF alone reaches
+  neither 0.02 LSB nor the benches' start. Next, not tried: a precharge of the taps at start-up, the reference
+  devices' Cgd neutralised, vbn's recovery.
 
 ## Latch and logic (fosca_latch, rtl/fosca_encoder.sv, the cosimulation)
 
