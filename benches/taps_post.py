@@ -34,11 +34,13 @@ def load(run, name):
     if not os.path.exists(path):
         print(f"taps: {path} is missing")
         print("mem_lsb = nan")
+        print("mem_pair_lsb = nan")
         sys.exit(1)
     d = np.loadtxt(path, skiprows=1)
     if d.ndim != 2 or d.shape[1] != len(COLS):
         print(f"taps: {path} has {d.shape} columns, expected {len(COLS)}")
         print("mem_lsb = nan")
+        print("mem_pair_lsb = nan")
         sys.exit(1)
     return {c: d[:, k] for k, c in enumerate(COLS)}
 
@@ -57,6 +59,7 @@ def main():
     if len(ts) != expected:
         print(f"taps: {len(ts)} lclk rises found in {expected} clocked periods")
         print("mem_lsb = nan")
+        print("mem_pair_lsb = nan")
         sys.exit(1)
     at = {c: np.interp(ts, t, w[c]) for c in COLS[2:]}
     vid = np.round(at["vid"], 4)
@@ -66,6 +69,7 @@ def main():
     if len(levels) < 2 or min(b - a for a, b in levels) < 4:
         print(f"taps: levels found {[(float(vid[a]), b - a) for a, b in levels]}: need two or more of 4 periods or more")
         print("mem_lsb = nan")
+        print("mem_pair_lsb = nan")
         sys.exit(1)
     print("taps: levels (vid V, periods): " + ", ".join(f"{vid[a]:+.3f} x {b - a}" for a, b in levels))
 
@@ -119,6 +123,7 @@ def main():
     if ti[-1] < 1199e-9:
         print("taps: the idle transient ended early")
         print("mem_lsb = nan")
+        print("mem_pair_lsb = nan")
         sys.exit(1)
     fin = {i: float(np.interp(ti[-1], ti, idle[f"r{i}"])) for i in TAPS}
     startup = max(abs(np.interp(T0, ti, idle[f"r{i}"]) - fin[i]) for i in TAPS)

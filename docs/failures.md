@@ -113,7 +113,7 @@ designed (tt unless named).
   0.02: r13 sits 3.7 mV off its final in the first period after +12.5 mV -> +0.45 V (r16 2.2 mV, 0.089 LSB; second
   period 0.089 LSB at most); 0.142 and 0.140 LSB on the other changes between the middle and an end of the range,
   0.013 LSB between +0.45 and -0.45 V, where every preamp is saturated either way and each tap serves both sides (the
-  hp side of preamp i, the hn side of preamp 17 - i). On preamp i's own reference, r_i - r_(17-i), it is 0.196 LSB:
+  hp side of preamp i, the hn side of preamp 17 - i). On preamp i's own reference, r_i - r_(17-i), which sets its threshold and is the figure row tap_memory judges (mem_pair_lsb), it is 0.196 LSB:
   the two ends move in opposite directions, and the followers' outputs r0 and r17 themselves jump 2-3 mV at the
   change (0.8 and 1.2 mV off their final in its first period). vbn moves 1.2 mV at a change and is still recovering
   after 12 periods; the taps' slow common drift follows it in time (not separated). Cause, as the review traced it:
