@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""ends bench: the end thresholds k = 1, 2, 30, 31 as clocked crossings at lclk (design review D2; row array_end).
+
+A command bench on fosca_core (T/H, ladder, bias, clock generator, array, 31 latches and 2 dummies) at one corner,
+no mismatch, one batch ngspice run. It keeps the settle bench's start and numerics (benches/settle.py, through
+benches/trip.py: supply ramp in 5 ns, 400 ns idle start with the clock held low, clock from 400 ns, 4 ns period;
+klu, reltol 5e-4, step bound 0.2 ns, no device bypass) and its lclk reading: latch k's input differential
+v(li_k) - v(lin_k) as lclk rises through half of vdd.
+
+Levels: vid held at DC levels 10 mV apart, LEVELS_LO (-0.400 ... -0.310 V) for latches 1 and 2, then LEVELS_HI
+(+0.400 ... +0.310 V) for latches 30 and 31, each end run from its outside in, one sample a level. The first level
+is held WARMUP periods more from the clock's start (the warm-up, stated; its move from period to period is printed);
+the jump from the low end's last level to the high end's first (0.71 V) gets one unread period first (design review
+D1: the taps carry memory of earlier periods). A step between read levels is 10 mV (0.4 LSB), none large. Every
+sample's readings are taken whether it is used or not.
+
+Latch k's clocked crossing: the input level where its differential at lclk crosses zero, on the straight line through
+the readings at the nearest levels below and above it (pair 1). Resolution: the same line through the other pairs of
+one level from each side among the two nearest each side (pairs (b2, a1), (b1, a2), (b2, a2)); res_k_mv is the
+largest difference from pair 1. A crossing with fewer than two levels on either side in the read set is not
+bracketed: nan.
+
+From ideal, as the array bench's end_err_lsb: there the held inputs follow the ladder's own transfer,
+hp - hn = vid (r17 - r0) / 0.425, so that vid is the input on the ladder's line, and errv_k = (x_k - (k - 16) 25 mV)
+/ 25 mV. Here the T/H stands between the pins and the array, so each level's input on the ladder's line is read from
+the chain itself: u = 0.425 (v(hp) - v(hn)) / (v(r17) - v(r0)), all four read 30 ps before lclk's 50 % rise, as the
+th_span bench reads the held levels on the ladder's line (before the latches' kick reaches hp, hn and the taps; the
+held differential moves 3.7 mV in those 30 ps at vid = -0.38 V, tt, extraction: the first run of this bench).
+x_k is latch k's crossing in u; err_k_lsb = (x_k - (k - 16) 25 mV) / 25 mV; end_err_lsb = the largest magnitude of
+the four (the row array_end). Printed beside it, not judged: the crossings at the pins against (k - 16) 25 mV
+(xpin_k, errpin_k, end_err_pins_lsb: the chain's gain against the ladder's span included), and in u read at lclk's
+50 % rise itself (errlclk_k, end_err_lclk_lsb). held_gain_err_pct is the held differential's slope against vid over
+the ladder's span (least squares over every read level of both ends, read as u), minus one; span_dc_mv is r17 - r0
+1 ns before the clock starts, span_mv its mean over the read levels 30 ps before lclk.
+
+Prints (met or not): x_k_mv, err_k_lsb, xpin_k_mv, errpin_k_lsb, errlclk_k_lsb, gain_k (V/V at the latch input
+against u, pair 1), res_k_mv (in u), resolution_mv (the largest res_k_mv), end_err_lsb, end_err_pins_lsb,
+end_err_lclk_lsb, held_gain_err_pct, held_offset_mv (v(hp) - v(hn) on that line at vid = 0), span_dc_mv, span_mv,
+warmup_move_mv (latches 1 and 2, at the latch input, from the warm-up's last period to the first level's read one),
+jump_move_mv (latches 30 and 31, from the unread period after the jump to the read one), lclk_after_clk_ns,
+periods (the transient after the clock's start, in clock periods, as docs/cost.md counts them), sim_seconds.
+"""
+import math
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import trip  # noqa: E402  (the deck's sources, the batch runner and the clock's timing, shared with the settle bench)
+
+ENDS = (1, 2, 30, 31)
+LSB = 0.025
+WARMUP = 4                                                   # the settle bench's warm-up samples, unread by it
+LEVELS_LO = [round(-0.400 + 0.010 * j, 4) for j in range(10)]   # -0.400 ... -0.310 V, rising (outside in)
+LEVELS_HI = [-v for v in LEVELS_LO]                             # +0.400 ... +0.310 V, falling (outside in)
+UNREAD_JUMP = 1                                              # unread periods after the jump from one end to the other
+REF_LEAD = 30e-12                                            # the held levels and the span are read this long before
+                                                             # lclk's 50 % rise (th_span's reading)
+
+
+def schedule():
+    """The samples as (level, read, note): sample p (1-based) is held at clk rise p and read at lclk rise p."""
+    samples = [(LEVELS_LO[0], False, "warm-up")] * WARMUP
+    samples += [(v, True, "") for v in LEVELS_LO]
+    samples += [(LEVELS_HI[0], False, "after the jump")] * UNREAD_JUMP
+    samples += [(v, True, "") for v in LEVELS_HI]
+    return samples
+
+
+def deck(vdd, samples):
+    period, t0 = trip.PERIOD, trip.T_CLOCK0
+    pwl = [(0.0, samples[0][0])]
+    for p in range(2, len(samples) + 1):
+        before, now = samples[p - 2][0], samples[p - 1][0]
+        if now != before:
+            # the level of sample p is set T_STEP after clk rise p - 1, while the T/H tracks again (trip.T_STEP)
+            t_change = t0 + (p - 2) * period + trip.T_STEP
+            pwl += [(t_change, before), (t_change + 20e-12, now)]
+    # the transient ends T_STEP after the last sample's clk rise: its lclk has risen by then (trip.T_STEP)
+    t_stop = t0 + (len(samples) - 1) * period + trip.T_STEP
+    half = vdd / 2
+    meas = [f"meas tran q_r0 find v(xcore.r0) at={t0 - 1e-9:.6e}",
+            f"meas tran q_r17 find v(xcore.r17) at={t0 - 1e-9:.6e}",
+            f"meas tran tclk5 when v(clk)={half:.4f} rise=5 td={t0 - 1e-9:.6e}",
+            f"meas tran tlclk5 when v(xcore.lclk)={half:.4f} rise=5 td={t0 - 1e-9:.6e}"]
+    for p in range(1, len(samples) + 1):
+        # lclk's 50 % rise of sample p: the latches' differentials there (trip, settle: LCLK_READ), the held
+        # differential and the span there and REF_LEAD before it (th_span's reading of the ladder's line)
+        meas.append(f"meas tran tl_{p} when v(xcore.lclk)={half:.4f} rise={p} td={t0 - 1e-9:.6e}")
+        meas.append(f"let tq = tl_{p} - {REF_LEAD:.3e}")
+        for k in ENDS:
+            meas.append(f"meas tran d{k}_{p} find dl{k} at=$&tl_{p}")
+        meas += [f"meas tran h_{p} find dh at=$&tq", f"meas tran s_{p} find ds at=$&tq",
+                 f"meas tran hl_{p} find dh at=tl_{p}", f"meas tran sl_{p} find ds at=tl_{p}"]
+    lines = trip.common("ends bench: end latches' input differentials at lclk rise, DC levels") + [
+        f"vdd vdd 0 pwl(0 0 5n {vdd})",
+        f"vclk clk 0 pulse(0 {vdd} {t0:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
+        ".save v(clk) v(xcore.lclk) v(xcore.hp) v(xcore.hn) v(xcore.r0) v(xcore.r17) "
+        + " ".join(f"v(xcore.li{k}) v(xcore.lin{k})" for k in ENDS),
+        ".control",
+        f"tran 10p {t_stop:.6e} 0 0.2n",
+        *[f"let dl{k} = v(xcore.li{k}) - v(xcore.lin{k})" for k in ENDS],
+        "let dh = v(xcore.hp) - v(xcore.hn)",
+        "let ds = v(xcore.r17) - v(xcore.r0)",
+        *meas,
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n", (t_stop - t0) / period
+
+
+def line_zero(a, b):
+    """(level, differential) pairs a, b: the level where their straight line crosses zero, and its slope."""
+    slope = (b[1] - a[1]) / (b[0] - a[0])
+    return a[0] - a[1] / slope, slope
+
+
+def crossing(points):
+    """points: (level, differential) of one latch at its end's read levels. Returns (crossing of pair 1, its slope,
+    largest difference of the other pairs' crossings from it), nan when fewer than two levels lie on either side."""
+    below = sorted((p for p in points if p[1] < 0), key=lambda p: -p[1])   # nearest zero first
+    above = sorted((p for p in points if p[1] > 0), key=lambda p: p[1])
+    if len(below) < 2 or len(above) < 2:
+        return math.nan, math.nan, math.nan
+    x1, slope = line_zero(below[0], above[0])
+    others = [line_zero(b, a)[0] for b, a in ((below[1], above[0]), (below[0], above[1]), (below[1], above[1]))]
+    return x1, slope, max(abs(x - x1) for x in others)
+
+
+def main():
+    vdd = float(trip.env("SIGNOFF_VDD"))
+    samples = schedule()
+    text_deck, periods = deck(vdd, samples)
+    text, seconds = trip.run(text_deck, "ends_tran")
+    found = trip.values(text)
+
+    def take(key):
+        if key not in found:
+            sys.exit(f"ends: no {key} in the run's measures; see ends_tran.log")
+        return found[key]
+
+    read = [p for p in range(1, len(samples) + 1) if samples[p - 1][1]]
+    vid = {p: samples[p - 1][0] for p in read}
+    u = {p: 0.425 * take(f"h_{p}") / take(f"s_{p}") for p in read}            # input on the ladder's line, 30 ps before
+    u_lclk = {p: 0.425 * take(f"hl_{p}") / take(f"sl_{p}") for p in read}     # the same at lclk's 50 % rise
+    mx = sum(vid.values()) / len(read)
+    my = sum(u.values()) / len(read)
+    slope = sum((vid[p] - mx) * (u[p] - my) for p in read) / sum((vid[p] - mx) ** 2 for p in read)
+    span_dc = take("q_r17") - take("q_r0")
+    span = sum(take(f"s_{p}") for p in read) / len(read)
+    print(f"span_dc_mv = {span_dc * 1e3:.3f}")
+    print(f"span_mv = {span * 1e3:.3f}")
+    print(f"held_gain_err_pct = {(slope - 1) * 100:.4f}")
+    print(f"held_offset_mv = {(my - slope * mx) * span / 0.425 * 1e3:.4f}")
+
+    figures = {"": [], "pins": [], "lclk": []}
+    res_worst = 0.0
+    for k in ENDS:
+        levels = LEVELS_LO if k <= 16 else LEVELS_HI
+        mine = [p for p in read if vid[p] in levels]
+        d = {p: take(f"d{k}_{p}") for p in mine}
+        for p in mine:
+            print(f"note: latch {k} at vid {vid[p] * 1e3:+.1f} mV (u {u[p] * 1e3:+.3f} mV): {d[p] * 1e3:+.3f} mV at lclk")
+        x, gain, res = crossing([(u[p], d[p]) for p in mine])
+        xpin = crossing([(vid[p], d[p]) for p in mine])[0]
+        xl = crossing([(u_lclk[p], d[p]) for p in mine])[0]
+        ideal = (k - 16) * LSB
+        err, errpin, errl = (x - ideal) / LSB, (xpin - ideal) / LSB, (xl - ideal) / LSB
+        print(f"x{k}_mv = {x * 1e3:.4f}")
+        print(f"err{k}_lsb = {err:.4f}")
+        print(f"xpin{k}_mv = {xpin * 1e3:.4f}")
+        print(f"errpin{k}_lsb = {errpin:.4f}")
+        print(f"errlclk{k}_lsb = {errl:.4f}")
+        print(f"gain{k} = {gain:.4f}")
+        print(f"res{k}_mv = {res * 1e3:.4f}")
+        figures[""].append(abs(err))
+        figures["pins"].append(abs(errpin))
+        figures["lclk"].append(abs(errl))
+        res_worst = math.nan if math.isnan(res) or math.isnan(res_worst) else max(res_worst, res)
+
+    def worst(values):
+        return math.nan if any(math.isnan(v) for v in values) else max(values)
+    print(f"resolution_mv = {res_worst * 1e3:.4f}")
+    print(f"end_err_lsb = {worst(figures['']):.4f}")
+    print(f"end_err_pins_lsb = {worst(figures['pins']):.4f}")
+    print(f"end_err_lclk_lsb = {worst(figures['lclk']):.4f}")
+
+    # The warm-up's last period against the first level's read period (the same level), and the unread period
+    # after the jump against the read one: the move of the end's own latches' differentials, at the latch input.
+    first_read = WARMUP + 1
+    jump_read = WARMUP + len(LEVELS_LO) + UNREAD_JUMP + 1
+    warm = max(abs(take(f"d{k}_{first_read}") - take(f"d{k}_{first_read - 1}")) for k in (1, 2))
+    jump = max(abs(take(f"d{k}_{jump_read}") - take(f"d{k}_{jump_read - 1}")) for k in (30, 31))
+    print(f"warmup_periods = {WARMUP}")
+    print(f"warmup_move_mv = {warm * 1e3:.4f}")
+    print(f"jump_move_mv = {jump * 1e3:.4f}")
+    if "tclk5" in found and "tlclk5" in found:
+        print(f"lclk_after_clk_ns = {(found['tlclk5'] - found['tclk5']) * 1e9:.4f}")
+    print(f"periods = {periods:.3f}")
+    print(f"sim_seconds = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main()
