@@ -155,7 +155,7 @@ designing and says "Not a sign-off".
   self-checking bench, run by benches/encoder.py on the RTL and on the flow's routed netlist.
 - `model/fosca_adc.sv`: the real-number model (docs/model.md: its equations and where each parameter comes from);
   `scripts/fosca_model.py` runs it in Icarus.
-- `benches/`: plain ngspice decks and the command benches (trip, trip_settings, settle, sim, model, encoder, flow)
+- `benches/`: plain ngspice decks and the command benches (trip, trip_settings, settle, ends, sim, model, encoder, flow)
   with their post-processing; `benches/blocks.py` is fosca_core in one ngspice session and the model's block runs on
   it (crossings, gains, latch offsets), shared by the trip and model benches; `benches/sigma.sp` with
   `scripts/sigma_split.py` splits the threshold sigma by source; `scripts/term_sweep.py` is the termination sweep

@@ -151,6 +151,7 @@ counted; netlist expansion and the idle start are in each run's time, so a short
 | trip | clocked samples of its one session: warm-up, the model's block runs and the search (benches/trip.py) | 143-184 (CI on e73d7b1) |
 | trip_settings | the two trip sessions' periods, summed | 402, 403 (tt samples 1 and 2, work tree of the round before) |
 | settle | its deck's transient after the clock's start: 4 warm-up samples and 19 levels of two | 42 |
+| ends | its deck's transient after the clock's start: 4 warm-up samples, 10 levels at each end, one unread period after the jump between the ends, to 2.3 ns past the last clk rise | 24.575 |
 | model | the core session's periods (blocks.core_blocks returns them) and the settle block's deck (4 + 2 x 7); the loaded T/H's 71 periods hold no fosca_core and are printed apart (th_periods) | 52 + 18 = 70 (below) |
 | scan | (end of fosca_core's clock - clock start) / period = (439 - 400) / 4 ns; (562 - 400) / 4 ns = 40.5 before 147db5c (below) | 9.75 |
 | sim | its three runs' transients after the clock's start: 79 + 79 + 83 | 241 |
@@ -291,3 +292,12 @@ By the counts of the CI run on ba553ca with the scan runs' 462 periods fewer, a 
 clocked periods of fosca_core; at the 4.1 s a period that the review measured for the extraction with eight runs on 8
 cores, that is about 500 core-minutes of fosca_core alone, past an hour of 8 cores before the other benches and the
 project's tests. The clean-clone CI run's own figures are the ones that count (README and below).
+
+## This round: the ends bench (design review D2)
+
+The row array_end is judged on the ends bench since 1c401ea (benches/ends.py: fosca_core at DC levels, the settle
+deck's numerics, one batch ngspice run a corner, no mismatch): 24.575 clocked periods a run, three runs a sign-off run
+(one a corner), about 74 periods in all. `signoff sim signoff/fosca_flash.toml ends --corner tt` on the work tree of
+1c401ea, on the extraction, after `make layout`, with one other worker's runs on the machine (load average 2.0 at
+start): 108.8 s of ngspice (sim_seconds), 117.0 s for signoff sim, 4.4 s a period with the 400 ns idle start in it.
+

@@ -568,6 +568,23 @@ the run used.
   W = 10, L = 0.7 (found by reading the diff at review). The ring's two midpoints see less gate load than the
   k-numbered nodes. Fix in the next issue (resize to the latch's pair, rerun the array and trip benches); the
   first cut's figures are with the smaller load.
+- **Open: the end thresholds at lclk (design review D2).** Row array_end on the ends bench (benches/ends.py, since
+  1c401ea: fosca_core clocked at 250 MS/s, DC levels 10 mV apart, each latch's crossing on the straight line through
+  its differentials at lclk's 50 % rise, referred to the ladder's line by v(hp) - v(hn) and r17 - r0 read 30 ps
+  before that rise, as th_span reads held levels). `signoff sim signoff/fosca_flash.toml ends --corner tt`, work tree
+  of 1c401ea, extraction, no mismatch: end_err_lsb 0.0511 against 0.05 (errors -0.039 / -0.028 / +0.051 / +0.049 LSB
+  at k = 1 / 2 / 30 / 31, all outward; crossings -375.97 / -350.71 / +351.28 / +376.23 mV), the four level pairs
+  of each crossing within 0.23 mV of each other; the array bench's DC figure at tt on the extraction is 0.0628.
+  The figure rests on where the held differential is read: the T/H's hold node is not still while the array
+  decides. Read in the first version of the bench's deck run in ngspice with its vectors written (not committed;
+  tt, extraction, vid = -0.38 V): v(hp) - v(hn) jumps from -351.3 to -334.3 mV at eqb's release (1.2 ns before
+  lclk), comes back to -349.6 mV 30 ps before lclk's 50 % rise, -353.2 mV at it (the latches' kick) and -371.3 mV
+  100 ps after. The same crossings referred at lclk's 50 % rise give 0.19 LSB (outward), 200 ps before it 0.06 LSB
+  (inward); at the pins, against (k - 16) 25 mV with the chain's gain in, 0.47 LSB: the held differential's slope is
+  2.68 % under the ladder's span at lclk (401.2 mV there, 404.2 mV at DC before the clock). The review's figures
+  (ideal held inputs, a stiff source) put latch 1 at -368.6 mV and latch 2 at -342.7 mV on the extraction, inward.
+  Not separated: the array's kick into the hold node (its input capacitance and eqb's coupling, design review D3)
+  from the termination and the taps' memory (D1). Not retuned this issue (termination, layout unchanged).
 
 ## Layout (fosca_array drawn, layout/fosca_array.tcl)
 
