@@ -152,6 +152,7 @@ counted; netlist expansion and the idle start are in each run's time, so a short
 | trip_settings | the two trip sessions' periods, summed | 402, 403 (tt samples 1 and 2, work tree of the round before) |
 | settle | its deck's transient after the clock's start: 4 warm-up samples and 19 levels of two | 42 |
 | taps | its deck's clocked transient after the clock's start: five levels, 10 + 4 x 12 periods (its second transient, the idle start to 1200 ns with the clock held low, has no clocked period; its time is in the run's) | 58 |
+| ends | its deck's transient after the clock's start: 4 warm-up samples, 10 levels at each end, one unread period after the jump between the ends, to 2.3 ns past the last clk rise | 24.575 |
 | model | the core session's periods (blocks.core_blocks returns them) and the settle block's deck (4 + 2 x 7); the loaded T/H's 71 periods hold no fosca_core and are printed apart (th_periods) | 52 + 18 = 70 (below) |
 | scan | (end of fosca_core's clock - clock start) / period = (439 - 400) / 4 ns; (562 - 400) / 4 ns = 40.5 before 147db5c (below) | 9.75 |
 | sim | its three runs' transients after the clock's start: 79 + 79 + 83 | 241 |
@@ -300,3 +301,12 @@ signoff/fosca_flash.toml taps --corner tt` beside one other run of mine (load av
 clocked periods, ngspice 277 s for the clocked transient (0.2 ns step bound, reltol 5e-4, no bypass option: 4.8 s a period
 with its 400 ns idle start) and 55 s for the idle one, 332 s in all (`rusage`); 5 min 41 s for the whole `signoff
 sim`. Three corners add about 17 minutes of one core to a sign-off run.
+## This round: the ends bench (design review D2)
+
+The ends bench (benches/ends.py, 1c401ea; no row judges it yet, docs/failures.md: fosca_core at DC levels, the settle
+deck's numerics, one batch ngspice run a corner, no mismatch): 24.575 clocked periods a run; at three corners it
+would add about 74 periods to a sign-off run if a row took it (the sign-off runs the benches its rows name: the CI
+run on ba553ca ran no sigma or th_span bench). `signoff sim signoff/fosca_flash.toml ends --corner tt` on the work tree of
+1c401ea, on the extraction, after `make layout`, with one other worker's runs on the machine (load average 2.0 at
+start): 108.8 s of ngspice (sim_seconds), 117.0 s for signoff sim, 4.4 s a period with the 400 ns idle start in it.
+
