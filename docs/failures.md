@@ -130,6 +130,21 @@ designed (tt unless named).
   unchanged (1.1 mV), and the levels' ends still drift by up to 0.07 mV over two periods. So 5 pF alone reaches
   neither 0.02 LSB nor the benches' start. Next, not tried: a precharge of the taps at start-up, the reference
   devices' Cgd neutralised, vbn's recovery.
+  Separating runs (design review D1's second run; D7): the trip bench with no mismatch, `signoff sim
+  signoff/fosca_flash.toml trip --corner CORNER --samples 0`, on two copies of 48a0047 side by side (array
+  extracted): as committed, and with every tap r0..r17 driven by a unity-gain ideal buffer (VCVS) of the real
+  ladder's own node, so the taps hold the ladder's values and take no kick (fosca_ladder edited in the copy only).
+  At ff: DNL / INL 0.188 / 0.235 LSB as committed, 0.138 / 0.086 with ideal taps; the trip points move outward by
+  4-8 mV at the ends (the kick pulls the span in by about 10 mV), and latches 1 and 2 go from 0.19 and 0.14 LSB off
+  the line through latches 3-29 to within 0.03. So at ff the taps' kick and memory set the INL bow and part of the
+  DNL. At ss: 0.173 / 0.199 as committed, 0.132 / 0.213 with ideal taps: the INL is not the taps' there (an S shape,
+  -0.12 LSB in the lower half and +0.12 in the upper, remains), and that ideal-tap run's own draw check failed
+  (fingerprints_agree 0: latch 16 at vid = 0 moved more than 1 mV over the session), so its figures are not clean
+  either; the cause of the S shape at ss was not separated.
+  A trip run at ff with ~5 pF a tap (one w = l = 49 um MIM a tap, a copy of 48a0047) gave DNL / INL 0.132 / 0.122,
+  but the taps bench shows that start-up with 5 pF is not done at the 400 ns start (above), and the trip bench's
+  warm-up, which watches latch 16 at vid = 0, did not see it (warmup_settled 1 in 3 periods): a common drift of the
+  taps hardly moves latch 16's reference r8 - r9. That figure is not one of the 5 pF circuit.
 
 ## Latch and logic (fosca_latch, rtl/fosca_encoder.sv, the cosimulation)
 
