@@ -36,14 +36,13 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 (docs/datasheet.md, "Budget rows").
 
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
-of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit ba553ca: 6,620 s on 8 cores.
-Its converter's benches simulated Magic's extraction of the drawn array (capacitance only) and the other blocks'
-schematics, hence "met on the extracted array". In that run every row of the specification below was met but
-model_dnl, which printed nan at two ss seeds and 0.164-0.397 LSB elsewhere (signoff/pending); the converter's verdict
-was SIGNOFF FAIL (`make test` exit 2) only because signoff/pending still listed the settle row, which the extraction
-now meets. That row is gone since; every other failing item of that run is under a row of signoff/pending (checked on
-the run's report.json with signoff's own row matcher, not by a second run), so the same run on the commit that carries
-this table ends SIGNOFF OPEN, by that check. The drawn array's own run (`signoff run signoff/fosca_array.toml`) ended SIGNOFF PASS; 131 project tests passed.
+of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit a7a5348: `make test` exit 0
+after 4,686 s on 8 cores, the converter's verdict SIGNOFF OPEN (every item that failed stands under a row of
+signoff/pending), the drawn array's own run (`signoff run signoff/fosca_array.toml`) SIGNOFF PASS, 151 project tests
+passed. Its converter's benches simulated Magic's extraction of the drawn array (capacitance only) and the other
+blocks' schematics, hence "met on the extracted array". In that run every row of the specification below was met but
+model_dnl, which printed nan at two ss seeds and 0.164-0.397 LSB elsewhere (signoff/pending). The table written from
+it holds the same figures as the one from the CI run on ba553ca before it (the circuit did not change between them).
 scripts/results_table.py wrote the tables here and in the datasheet from that run's spec folder.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -310,3 +310,47 @@ run on ba553ca ran no sigma or th_span bench). `signoff sim signoff/fosca_flash.
 1c401ea, on the extraction, after `make layout`, with one other worker's runs on the machine (load average 2.0 at
 start): 108.8 s of ngspice (sim_seconds), 117.0 s for signoff sim, 4.4 s a period with the 400 ns idle start in it.
 
+
+### The clean-clone CI run on a7a5348
+
+`bash .ci/run` on a clean clone of a7a5348 (empty HOME, CI=true, no standard input, 8 cores, nothing else of mine on
+the machine): `make test` exit 0 after 4,686 s (78.1 minutes); the converter's sign-off run SIGNOFF OPEN after
+4,683 s, the drawn array's run SIGNOFF PASS beside it, the project tests (151 passed) 2,538 s beside it at nice 5.
+`python3 scripts/cost_table.py build/signoff/fosca_flash` on that run's folder (generated; wall minutes on a machine
+loaded to 8-12 runs, so its core-minutes count waiting as work):
+
+| bench | runs | clocked periods of fosca_core | minutes a run | threads | core-minutes | s a period | time from |
+|---|---|---|---|---|---|---|---|
+| array | 3 | - | 1.0 | 1 | 3.0 | - | files |
+| bias | 3 | - | 0.0 | 1 | 0.0 | - | files |
+| clkgen | 3 | - | 0.1 | 1 | 0.4 | - | files |
+| encoder | 1 | - | 4.2 | 2 | 8.4 | - | files |
+| flow | 1 | - | 4.6 | 2 | 9.2 | - | files |
+| latch | 22 | - | 0.5-0.6 | 1 | 11.9 | - | files |
+| model | 10 | 780.0 | 9.1-12.1 | 1 | 100.9 | 7.76 | bench_seconds |
+| noise | 2 | - | 0.1 | 1 | 0.2 | - | files |
+| scan | 15 | 146.2 | 1.0-1.8 | 1 | 21.1 | 8.66 | rusage |
+| settle | 3 | 126.0 | 4.2-6.2 | 1 | 15.9 | 7.59 | sim_seconds |
+| sim | 1 | 241.0 | 13.4 | 3 | 40.2 | 10.00 | sim_seconds |
+| taps | 3 | 174.0 | 4.7-6.0 | 1 | 16.5 | 5.70 | rusage |
+| th_acq | 3 | - | 0.6-0.7 | 1 | 1.9 | - | files |
+| th_hd3 | 3 | - | 5.1-5.5 | 1 | 16.1 | - | files |
+| th_hd3_120 | 3 | - | 3.9-4.5 | 1 | 12.7 | - | files |
+| trip | 33 | 5257.0 | 8.0-14.0 | 1 | 342.7 | 3.91 | sim_seconds |
+| trip_settings | 2 | 785.0 | 18.3-19.1 | 2 | 74.8 | 5.72 | bench_seconds |
+
+periods = 7509.2
+core_minutes = 676.2
+core_minutes_fosca_core = 612.1
+seconds_a_period = 4.89
+
+Against the run on ba553ca (7,797 periods, 955 core-minutes, 6,620 s): the scan runs' 146 periods in place of 608
+(147db5c), the taps bench's 174 added, and the trip, trip_settings, model, settle and sim benches' periods the same to
+the period (5,257 for trip: the trip bench is deterministic on one circuit). The runs' last files, in minutes after
+the array was drawn: trip 71.7 (its three runs with no mismatch, rows trip_sys and trip_sys_inl, last among them),
+trip_settings 73.4, taps 73.4, th_hd3_120 78.1 (the last row's bench, dispatched 73.6 minutes in). Against the
+issue's hour: missed by 18 minutes. The trip runs are half the work (343 of 676 core-minutes) and were dispatched from
+the start; at about 150 periods a sample, 33 samples and 3.9 s a period under this load they hold some 43 minutes of
+8 cores by themselves, and the model bench's ten samples (101 core-minutes) and trip_settings (75) most of the rest.
+What would bring it under the hour is fewer clocked periods of the trip runs or a cheaper period: the levers tried are
+in the sections above (the reduced extraction, 0.89 x; the confirmed search, 1.6 x the periods) and neither was taken.

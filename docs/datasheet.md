@@ -9,6 +9,9 @@ names the run that made it: "CI on ba553ca" is the `signoff run signoff/fosca_fl
 drawn array; "CI" alone is the older clean-clone run on 134e868 (2,662 s), whose benches simulated the array's
 schematic, and its figures stand only where this round did not run the bench again; "work tree" is a `signoff sim`
 run of the bench named while the blocks were designed. Where a block run held the array's extraction it says so.
+The clean-clone CI run on a7a5348 (`make test` exit 0 after 4,686 s; the same circuit) gave the same figures in the
+specification's and the budget rows' tables (scripts/results_table.py on both runs' folders), and scripts/plots.py
+rerun on its folders wrote the same plots byte for byte; its one new row, tap_memory, is in the budget rows below.
 
 ## Pins and levels
 
@@ -103,17 +106,19 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 
 The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
 bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
-same sign-off run as the README's table: the clean-clone CI run on ba553ca, whose converter benches simulated Magic's
+same sign-off run as the README's table: the clean-clone CI run on a7a5348, whose converter benches simulated Magic's
 extraction of the drawn array ("on the extracted array"; the latch, clock and bias benches hold no array: "on the
 schematic"). scripts/results_table.py writes this table from a run's spec folder
 (project.md), with "on the extracted array" for a row whose bench held the array's extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 186 | periods | ss sample 2 | 137 | 186 | missed on the extracted array |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1652 | LSB | tt sample 1 | 0.0931 | 0.1652 | missed on the extracted array |
 | clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.1882 | LSB | ff | 0.0919 | 0.1882 | missed on the extracted array |
 | clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.2347 | LSB | ff | 0.0906 | 0.2347 | missed on the extracted array |
-| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1652 | LSB | tt sample 1 | 0.0931 | 0.1652 | missed on the extracted array |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 186 | periods | ss sample 2 | 137 | 186 | missed on the extracted array |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0825 | LSB | ss | 0.0568 | 0.0825 | met on the extracted array |
+| ladder taps at lclk after a level change, from the level's last period: earlier periods carried, input-referred on each preamp's reference r_i - r_(17-i), which sets its threshold (design review D1; architecture, fosca_ladder); one tap alone is printed as mem_lsb | at most 0.02 | 0.2463 | LSB | ss | 0.164 | 0.2463 | missed on the extracted array |
 | array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.0798 |  | ss | 4.0798 | 4.1743 | met on the extracted array |
 | array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.12075 | LSB | ss | 0.062832 | 0.12075 | missed on the extracted array |
 | array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075047 | LSB | ff | 0.025171 | 0.075047 | met on the extracted array |
@@ -125,7 +130,6 @@ schematic"). scripts/results_table.py writes this table from a run's spec folder
 | latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
 | latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
 | clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0825 | LSB | ss | 0.0568 | 0.0825 | met on the extracted array |
 | T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.7 | dBc | ss | -58.47 | -47.7 | met on the extracted array |
 | T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 7.5123 | mV | ff | 0.9809 | 7.5123 | missed on the extracted array |
 | T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.0611 | mV | ss | 0.1809 | 1.0611 | met on the extracted array |
