@@ -130,6 +130,9 @@ designed (tt unless named).
   unchanged (1.1 mV), and the levels' ends still drift by up to 0.07 mV over two periods. So 5 pF alone reaches
   neither 0.02 LSB nor the benches' start. Next, not tried: a precharge of the taps at start-up, the reference
   devices' Cgd neutralised, vbn's recovery.
+  The sign-off run's taps runs (clean-clone CI run on a7a5348): on a preamp's reference 0.196 / 0.246 / 0.164 LSB at
+  tt / ss / ff (one tap 0.148 / 0.155 / 0.148); vbn moves 1.19 / 1.50 / 0.56 mV at a change; and at ss the idle taps
+  at 400 ns still sit 0.033 LSB (0.8 mV) from their idle final with today's 1 pF (0.0002 at tt, 0.0000 at ff).
   Separating runs (design review D1's second run; D7): the trip bench with no mismatch, `signoff sim
   signoff/fosca_flash.toml trip --corner CORNER --samples 0`, on two copies of 48a0047 side by side (array
   extracted): as committed, and with every tap r0..r17 driven by a unity-gain ideal buffer (VCVS) of the real
