@@ -40,6 +40,9 @@ endif
 # signoff sim prints a bench's figures when it has ended; scripts/follow.py shows the `progress:` lines that the
 # benches print while they run (periods done of the planned).
 FOLLOW = $(PYTHON) scripts/follow.py
+# matplotlib keeps its font cache and settings in the clone (build/), not in $HOME (one `make sim` in a clean clone
+# with an empty HOME left $HOME/.cache/matplotlib and $HOME/.config/matplotlib).
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 # What the benches, the plots of sim and model (scripts/build_plots.py) and the tests import that a registry serves,
 # installed when missing (pip, no cache).
 define PYDEPS
