@@ -38,8 +38,8 @@ equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.0
 | missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI on ba553ca |
 | systematic DNL / INL, no mismatch | 0.092 / 0.091 LSB | 0.173 / 0.199 | 0.188 / 0.235 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on ba553ca (causes not separated: signoff/pending) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes | 17.45 mW; no missing code (ramp of 4.05 samples a code: DNL 0.20, INL 0.16 LSB; CI on ba553ca) | 12.36 mW; no missing code (ramp DNL 0.22, INL 0.20 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 922ac31 (ss; on e73d7b1 it stopped at its latency check: docs/failures.md) |
-| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.48 dB; 0 (0) (CI on ba553ca) | 31.71 dB; 0 (4, at most 2 codes off); aperture -110.4 ps | | | sim, as above |
+| power; ramp codes | 17.45 mW; no missing code (ramp of 4.05 samples a code: DNL 0.20, INL 0.16 LSB; CI on ba553ca) | 12.39 mW; no missing code (ramp DNL 0.27, INL 0.32 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 69c5fc3 with an empty HOME, the array extracted (ss; 12.36 mW, DNL 0.22, INL 0.20 on a clean clone of 922ac31 with the array's schematic) |
+| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.48 dB; 0 (0) (CI on ba553ca) | 31.99 dB; 0 (6, at most 2 codes off); aperture -115.1 ps | | | sim, as above (ss on 922ac31 with the schematic: 31.71 dB; 0 (4)) |
 | SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.14-31.04 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on ba553ca |
 | model DNL minus transistor DNL, same seed | 0.164-0.397 LSB | 0.244-0.367 (samples 1, 5: nan) | 0.167-0.294 | <= 0.15 LSB | trip, CI on ba553ca (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
 
@@ -55,19 +55,20 @@ seed, against the transistors on the sim bench's own 64-sample record:
 
 | input | model, ss, 10 seeds (CI) | model, tt, no mismatch (`make model`) | model, ss -40 C, no mismatch (`make model CORNER=ss`) | transistors (sim bench) |
 |---|---|---|---|---|
-| 10.01 MHz | 29.95-31.36 dB | 31.11 dB | 31.25 dB | |
-| 30.03 MHz | 29.95-31.30 | 31.06 | 31.28 | |
-| 59.81 MHz | 29.92-31.28 | 31.02 | 31.26 | |
-| 90.09 MHz | 29.88-31.31 | 30.89 | 31.26 | |
-| 120.85 MHz | 29.93-31.20 | 30.86 | 31.23 | |
-| the sim bench's record: 121.09 MHz, 64 samples, its phase | 29.72-31.95 | 30.01 (an ideal quantizer: 31.61) | 31.26 (ideal: 31.04) | 30.75 dB at tt (sim, CI); 31.71 dB at ss -40 C (`make sim CORNER=ss TEMP=-40`, as above) |
+| 10.01 MHz | 29.95-31.36 dB | 31.27 dB | 31.26 dB | |
+| 30.03 MHz | 29.95-31.30 | 31.26 | 31.25 | |
+| 59.81 MHz | 29.92-31.28 | 31.26 | 31.22 | |
+| 90.09 MHz | 29.88-31.31 | 31.27 | 31.22 | |
+| 120.85 MHz | 29.93-31.20 | 31.28 | 31.15 | |
+| the sim bench's record: 121.09 MHz, 64 samples, its phase | 29.72-31.95 | 31.44 (an ideal quantizer: 31.61) | 32.14 (ideal: 31.04) | 32.48 dB at tt (sim, CI on a7a5348, and `make sim` on the clean clone of 69c5fc3); 31.99 dB at ss -40 C (`make sim CORNER=ss TEMP=-40`, as above) |
 
 A 64-sample SNDR moves by about +-1.5 dB with the sampling phase and gain even for an ideal quantizer, so only the
 same record compares; the model is judged wrong if it is more than 1 dB above the transistors there. On that record
-the model lies 0.74 dB below the transistors at tt and 0.45 dB below at ss -40 C (`make model` and `make model
-CORNER=ss` on clean clones of 134e868, both with no mismatch, as the sim bench). At tt its settling term carries the
-settle bench's own error at latch 4 (settle_frac -0.47 %; the settle row misses at tt). The 1024-sample figures hardly fall
-with frequency at ss: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the quantization noise of 5 bits.
+the model lies 1.04 dB below the transistors at tt and 0.15 dB above them at ss -40 C (`make model`, `make model
+CORNER=ss`, `make sim` and `make sim CORNER=ss TEMP=-40` on a clean clone of 69c5fc3 with an empty HOME, the array
+extracted, all with no mismatch; the model columns of the 10 ss seeds are from the CI run on ba553ca). The
+1024-sample figures hardly fall with frequency: the T/H's HD3 (-48 dBc at 117 MHz at ss) lies far under the
+quantization noise of 5 bits.
 
 ### Encoder (rtl/fosca_encoder.sv, hardened by flow/)
 
