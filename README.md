@@ -37,7 +37,7 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
 of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit a7a5348: `make test` exit 0
-after 4,686 s on 8 cores, the converter's verdict SIGNOFF OPEN (every item that failed stands under a row of
+after 4,686 s on 8 cores (on 7828c9f, the same work: exit 0 after 3,823 s, every figure of these tables the same), the converter's verdict SIGNOFF OPEN (every item that failed stands under a row of
 signoff/pending), the drawn array's own run (`signoff run signoff/fosca_array.toml`) SIGNOFF PASS, 151 project tests
 passed. Its converter's benches simulated Magic's extraction of the drawn array (capacitance only) and the other
 blocks' schematics, hence "met on the extracted array". In that run every row of the specification below was met but

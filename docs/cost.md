@@ -354,3 +354,15 @@ the start; at about 150 periods a sample, 33 samples and 3.9 s a period under th
 8 cores by themselves, and the model bench's ten samples (101 core-minutes) and trip_settings (75) most of the rest.
 What would bring it under the hour is fewer clocked periods of the trip runs or a cheaper period: the levers tried are
 in the sections above (the reduced extraction, 0.89 x; the confirmed search, 1.6 x the periods) and neither was taken.
+
+### The clean-clone CI run on 7828c9f
+
+`bash .ci/run` on a clean clone of 7828c9f (empty HOME, CI=true, no standard input, 8 cores, nothing else of mine on
+the machine), run again because a commit after the run on a7a5348 changed the Makefile (matplotlib's cache in
+build/): `make test` exit 0 after 3,823 s (63.7 minutes); SIGNOFF OPEN after 3,821 s with the same nine failing rows,
+each under its row of signoff/pending; the drawn array's run SIGNOFF PASS; 151 project tests passed in 2,133 s beside
+it. The same 7,509.2 clocked periods (every bench's count equal to the run on a7a5348), but 556 wall core-minutes
+against 676 and 4.00 s a period against 4.89: the trip runs took 2.95 s a period against 3.91 on the same machine and
+load of the sign-off's own runs, a spread of the machine that no setting of the project moved. Last files, minutes
+after the array was drawn: model 49.1, trip 57.4, trip_settings 59.2, taps 60.0, th_hd3_120 63.7. Against the
+issue's hour: missed by 3.7 minutes in this run and by 18 in the run before it, on the same work.

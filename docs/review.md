@@ -13,7 +13,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | R2 statistics and the gain-averaging trade | array bench (A, F: rows array_gain, array_avg), latch bench (row latch_offset), sigma bench (threshold sigma split by source, 10 samples a corner), trip (DNL over 10 seeds x 3 corners: row dnl) | A >= 4.07, F 2.32 / 2.25 / 2.35 (array bench, work tree); latch offset 2.72 mV sigma, 20 seeds at tt (latch bench, work tree); threshold sigma at the pins 2.04 / 2.13 / 1.96 mV at tt / ss / ff against the 1.8 mV budget, split array 1.86-1.94 (taps 0.10), latch / A 0.78-0.89 mV; DNL sigma a code 0.051-0.057 LSB (sigma bench, 10 samples a corner; docs/failures.md); DNL over the seeds: sign-off run |
 | R3 track restarts during regeneration | latch bench at ss (row latch_flips); sim bench: code errors on the 121 MHz sine | no flip at ss (latch bench, work tree; row latch_flips); sim at ss -40 C: 4 of 64 samples of the 121 MHz sine more than one code off, max 2 (`make sim CORNER=ss TEMP=-40`, work tree); tt: 0 code errors at the converter's measured aperture delay (-80.8 ps) and 0 at phs's fall (sim bench, CI on e73d7b1) |
 | R4 noise bench's hold node floated in .op | noise bench in track: hold nodes against the inputs, mid latch input at 0 V, DC gain printed (row noise) | hold nodes within 1.3e-6 mV of the inputs, mid latch input 9e-11 mV, gain 4.31; vn 0.27 mV at 27 C, 0.29 mV at 85 C (noise bench, work tree; row noise met); a ladder strip's contribution printed (0.08 uV at the output) |
-| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour; this round: the clean-clone CI run on e73d7b1 took 2,850 s on 8 cores on a machine about 2.7 x faster a clocked period than the one of the run on 23c7683 (docs/cost.md, this round); the clean-clone CI run on ba553ca, every converter bench on the array's extraction: 6,620 s, 7,797 clocked periods of fosca_core, 955 wall core-minutes (docs/cost.md): over the hour, inside CI's two hours by about ten minutes; the clean-clone CI run on a7a5348 (scan runs clocked to their capture edge only, 147db5c; the taps bench added): 4,686 s, 7,509 clocked periods, 676 wall core-minutes, `make test` exit 0: over the hour by 18 minutes |
+| R5 simulation cost over the CI limit | docs/cost.md from measured costs; the sign-off run's time in CI's log | docs/cost.md: about 5.9 s a clock period of the schematic core at tt with two other runs on the machine, 6.8-7.2 s with eight (reltol 5e-4, bypass, a one-period step bound); the one-session trip bench 89-129 periods and 9.7-14.2 min a sample (clean-clone CI run on 23c7683) against 94-188 periods and 13-23 min for the pass-based bench (clean-clone CI run on 6bd53ad); the clean-clone CI run on 23c7683: 5,497 s, about 650 core-minutes. Over the architecture's 480 core-minutes and the issue's hour; this round: the clean-clone CI run on e73d7b1 took 2,850 s on 8 cores on a machine about 2.7 x faster a clocked period than the one of the run on 23c7683 (docs/cost.md, this round); the clean-clone CI run on ba553ca, every converter bench on the array's extraction: 6,620 s, 7,797 clocked periods of fosca_core, 955 wall core-minutes (docs/cost.md): over the hour, inside CI's two hours by about ten minutes; the clean-clone CI run on a7a5348 (scan runs clocked to their capture edge only, 147db5c; the taps bench added): 4,686 s, 7,509 clocked periods, 676 wall core-minutes, `make test` exit 0: over the hour by 18 minutes; on 7828c9f the same 7,509 periods took 3,823 s (556 wall core-minutes; 2.95 s a trip period against 3.91): over the hour by 3.7 minutes |
 | R6 trip search robustness | trip bench at tt, ss and ff (sign-off run, 10 seeds each); planted case tests/faults/short_latch16_inputs.patch in tests/test_planted_faults.py (one trip run at tt); tests/test_trip_search.py on a stand-in chain | the planted case passes with the one-session bench (latch 16 nan, a missing code, DNL nan; work tree, 20 min beside seven other runs); the stand-in tests pass: every trip point found to +-1.25 mV within 150 periods with crossings that miss by a common shift of -11 to +6 mV and a trend, far crossings (4 and 10 mV rms) give no wrong figure, a stuck latch prints nan and a missing code, no reading right after a large step, the warm-up measured; every trip point of the 30 sign-off runs found: sign-off run (README) |
 | R7 same draw for the model's offsets | trip bench: the model's block runs first on each sample's own session and draw (benches/blocks.py: a staircase of 17 levels and three calibration levels, each latch bisected on its series source near its own threshold, offsets taken back to zero source), the model's thresholds from its own equations (model/fosca_adc.sv), then the trip search; the draw fingerprint (latch 16 at vid = 0) before the block runs and after the search; row model_dnl at tt, ss, ff x 10 seeds; the model bench (rows sndr, sndr_stretch) runs the same block runs | sign-off run (CI on e73d7b1): model DNL minus transistor DNL 0.131-0.324 / 0.202-0.529 / 0.158-0.379 LSB at tt / ss / ff against 0.15: open (signoff/pending: model_dnl, three attempts in docs/failures.md, fifth round); fingerprints agreed in 29 of 30 samples, ss sample 4 differed by 1.53 mV against the bench's 1 mV (a false alarm within one session: docs/failures.md); the model bench's own block runs give the model the same DNL as the trip bench's on each of the 10 ss samples (model_dnl_lsb 0.2070-0.6042, equal to four digits sample by sample, CI on e73d7b1): one method, one draw a seed in both benches; model SNDR 29.93-31.20 dB at 121 MHz, ss, 10 seeds (rows sndr and sndr_stretch met; CI on 134e868) |
 | second review of the plan, case 1: the array settled when the latches fire | settle bench at tt, ss, ff (row settle) | 0.13 LSB at tt, 0.21 at ss (settle bench, schematic array, work tree), from 0.22 / 0.37 before the equalisers: open (signoff/pending: settle; three attempts in docs/failures.md) |
