@@ -12,7 +12,8 @@ taps: the ladder taps at lclk's rise over the periods after a level change (desi
 *                     the change - tap at lclk in the level's last period| over n >= 1 (the first sample counts:
 *                     in a running converter every sample follows a level change); max over taps and changes
 *   mem_r<i>_lsb      the same per tap; mem_c<j>_lsb per change; mem_n1_lsb, mem_n2_lsb the first and second
-*                     period after a change alone; mem_pair_lsb the same on r_i - r_(17-i) (preamp i's threshold)
+*                     period after a change alone; mem_pair_lsb the same on r_i - r_(17-i) (preamp i's threshold, i = 0..8,
+*                     the interface amplifier's r0 - r17 too): the figure the row tap_memory judges
 *   tail_lsb          the steady state shown: largest |last - second last| and |last - third last| period of a level
 *   startup_lsb       taps at the clock's start (400 ns, idle) against their final idle value, from a second
 *                     transient of the same deck with the clock held low to 1200 ns (startup_drift_lsb: 1000 ns

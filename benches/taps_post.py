@@ -9,7 +9,7 @@ For change j and tap i (r1 .. r16), with x_n the tap at lclk in the level's n-th
 memory = max over n = 1 .. H - 1 of |x_n - x_H|, in LSB (25 mV): a tap's error in volts is input-referred, since
 the taps are the preamps' references. Prints mem_lsb (max over taps and changes), mem_r<i>_lsb, mem_c<j>_lsb,
 mem_n1_lsb and mem_n2_lsb (first and second period alone), first/second-period figures of r1, r8, r16 per change,
-mem_pair_lsb (the same on r_i - r_(17-i), preamp i's threshold), vbn and vbp's memory in mV (the bias, which the
+mem_pair_lsb (the same on r_i - r_(17-i), preamp i's threshold, i = 0 .. 8: the row tap_memory's figure), vbn and vbp's memory in mV (the bias, which the
 review saw move), tail_lsb (the steady state's evidence: max over levels and taps of |x_H - x_(H-1)| and
 |x_H - x_(H-2)|), clockstart_lsb (the first level's memory after the clock starts), kick_dc_mv (clocked
 steady state at vid = 0 minus the idle final, largest tap: the kicks' mean shift), startup_lsb (idle taps at the
@@ -95,7 +95,7 @@ def main():
             if i in WATCH:
                 print(f"r{i}_c{j}_n1_lsb = {dev[0] / LSB:.4f}")
                 print(f"r{i}_c{j}_n2_lsb = {dev[1] / LSB:.4f}")
-        for i in range(1, 9):
+        for i in range(0, 9):      # preamps 0..8 (and 17..9, the same pairs mirrored); 0 is the interface amplifier
             m, _ = memory(at[f"r{i}"] - at[f"r{17 - i}"], a, b)
             pair = max(pair, m)
         for key in bias:
