@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""ends bench: the end thresholds k = 1, 2, 30, 31 as clocked crossings at lclk (design review D2; row array_end).
+"""ends bench: the end thresholds k = 1, 2, 30, 31 as clocked crossings at lclk (design review D2). No row takes it:
+its end_err_lsb moves with the instant at which the held differential is read (0.05-0.19 LSB at tt, docs/failures.md),
+so row array_end stays on the array bench's DC crossings; `signoff sim signoff/fosca_flash.toml ends --corner C` prints it.
 
 A command bench on fosca_core (T/H, ladder, bias, clock generator, array, 31 latches and 2 dummies) at one corner,
 no mismatch, one batch ngspice run. It keeps the settle bench's start and numerics (benches/settle.py, through
@@ -27,7 +29,7 @@ the chain itself: u = 0.425 (v(hp) - v(hn)) / (v(r17) - v(r0)), all four read 30
 th_span bench reads the held levels on the ladder's line (before the latches' kick reaches hp, hn and the taps; the
 held differential moves 3.7 mV in those 30 ps at vid = -0.38 V, tt, extraction: the first run of this bench).
 x_k is latch k's crossing in u; err_k_lsb = (x_k - (k - 16) 25 mV) / 25 mV; end_err_lsb = the largest magnitude of
-the four (the row array_end). Printed beside it, not judged: the crossings at the pins against (k - 16) 25 mV
+the four (not a row's figure: see above). Printed beside it, not judged: the crossings at the pins against (k - 16) 25 mV
 (xpin_k, errpin_k, end_err_pins_lsb: the chain's gain against the ladder's span included), and in u read at lclk's
 50 % rise itself (errlclk_k, end_err_lclk_lsb). held_gain_err_pct is the held differential's slope against vid over
 the ladder's span (least squares over every read level of both ends, read as u), minus one; span_dc_mv is r17 - r0
