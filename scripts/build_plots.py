@@ -20,13 +20,13 @@ and no PNG of that point is written.
 import csv
 import math
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import adc_metrics  # noqa: E402
+import collect  # noqa: E402
 import plots  # noqa: E402  (sets matplotlib's Agg back end)
 import sim_post  # noqa: E402
 
@@ -61,8 +61,7 @@ def needed(folder, *names):
 def figures(folder, *names):
     """{name: number} of the run's figures.txt (name = value lines); each of names must be there and parse."""
     path = os.path.join(folder, "figures.txt")
-    with open(path) as f:
-        found = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", f.read()))
+    found = collect.figures(path)        # the make targets' own reader of name = value lines
     values = {}
     for name, text in found.items():
         try:
