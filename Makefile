@@ -43,6 +43,9 @@ FOLLOW = $(PYTHON) scripts/follow.py
 # matplotlib keeps its font cache and settings in the clone (build/), not in $HOME (one `make sim` in a clean clone
 # with an empty HOME left $HOME/.cache/matplotlib and $HOME/.config/matplotlib).
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+# yosys (the encoder's benches and its flow) keeps its command history under XDG_STATE_HOME, in the clone too (the
+# clean-clone CI run on 7828c9f left $HOME/.local/state/yosys/history in its empty HOME).
+export XDG_STATE_HOME := $(CURDIR)/build/state
 # What the benches, the plots of sim and model (scripts/build_plots.py) and the tests import that a registry serves,
 # installed when missing (pip, no cache).
 define PYDEPS
@@ -122,7 +125,7 @@ pending:
 test: cosim layout
 	$(PYDEPS)
 	@mkdir -p build; \
-	nice -n 5 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	nice -n 5 $(PYTHON) -m pytest -q --durations=12 tests > build/pytest.log 2>&1 & pid=$$!; \
 	nice -n 5 signoff run signoff/fosca_array.toml > build/fosca_array_signoff.log 2>&1 & aid=$$!; \
 	signoff run $(CONFIG); s=$$?; \
 	wait $$aid; a=$$?; \
