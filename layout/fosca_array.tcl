@@ -7,22 +7,36 @@
 #   - preamp pitch P = 10 u = 33.3 um, so the latch pitch is 16.65 um: preamp p serves the latch of its own odd k
 #     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
 #   - bottom, away from the latches: the two dummy latch-input nfets on the closing midpoints, channel B (the
-#     interface amplifiers' outputs), resistor row 2: the termination R_T and the closing halves of each end as
-#     one serpentine (at most 90 units at each end), dummy units between the two ends. A closing half of
-#     n + 0.5 units is n units in series and then two units side by side in parallel (the schematic's half
-#     unit), strapped on both pads;
+#     interface amplifiers' outputs and the closing midpoints, each track between vss shields), resistor row 2: at
+#     each end its R_T and the halves of both closing resistors R_A' that touch that end's outputs, dummy units
+#     between the two ends. A closing half of n + 0.5 units is n units in series and then two units side by side
+#     in parallel (the schematic's half unit), strapped on both pads;
 #   - then the input buses (metal2, one track a net) and the preamp row: per preamp, tail TA, pair A as four
 #     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
 #   - resistor row 1, on the latches' side: per column, for each polarity, three load units in series from vdd
 #     and the two averaging halves towards the next preamp, strapped to their neighbours; dummy units at both
 #     ends of both rows;
 #   - top edge, where the latches sit: the vdd rail and the output pins (metal3). Each output leaves the cell
-#     across row 1 only (the odd ones from the preamp, the even ones from row 1's top pads): the output
-#     route through both rows to a top edge beyond row 2 was 31 fF on each odd output and slowed the settling.
+#     across row 1 only, odd and even on the same stub (metal3 from channel A's track of its polarity to the top
+#     edge, 3u and 4u, 8u and 9u of a column): the output route through both rows to a top edge beyond row 2 was
+#     31 fF on each odd output and slowed the settling.
 #   The tails are the mirror's outputs on vbn; its reference stays in fosca_bias (the array's schematic has none).
 #   Dummy preamps (a pair diffusion with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
 #   signoff's LVS drops them as shorted dummies.
 # Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
+#
+# The ends, redrawn (design review, third landing, D3; the schematic is unchanged). Before, each end's serpentine
+# held R_T and the whole closing resistor that starts there (an0 - cpn - ap17, an17 - cnp - ap0), so two tracks
+# closed the ring across the whole row on the interface amplifiers' positive outputs: Magic's extraction gave ap0
+# 86.5 fF against an0 38.1, ap17 68.8 against an17 30.0, 23.2 fF between ap0 and ap17, and even latch outputs
+# 2.9 fF against 22 on odd ones (the array bench's loads, `signoff sim signoff/fosca_flash.toml array --corner tt`,
+# on 6e65b15). Now: (1) each closing resistor is split into its halves at the two ends (each
+# end holds R_T, the half on its n output and the half on its p output), so only the closing midpoints cpn and
+# cnp cross the row, which carry a dummy latch input already; (2) every track of channel B lies between vss
+# shields: the ends' p and n tracks over the same span at each end, the midpoints' side by side with a shield
+# between them (cpn = -cnp for a differential signal, so their coupling would count twice); (3) even outputs take
+# the same metal3 stub as the odd ones beside them; (4) the last column's metal3 lines leave at 3u / 8u like the
+# first's. Figures of the redraw: the design failures, section "D3, the ends' wiring (redraw)".
 
 # NT (units of each termination resistor R_T) and NC (units of each closing half R_A'/2: a whole number, or n + 0.5,
 # n units and a parallel pair) are read from the schematic that scripts/gen_array.py writes, so the two cannot differ.
@@ -115,7 +129,7 @@ set YR1 44.58                             ;# resistor row 1 centre
 set YVDD 54.0                             ;# vdd rail (metal1, 2 um)
 set YTOP 56.0                              ;# top edge: output pins (the latches' side)
 # below the input buses (YR2 etc. are set once the buses are laid out, from their lowest track):
-#   resistor row 2 centre YR2, channel B (YT3, YT2, YT1 downwards: an0/an17, ap17, ap0), dummy latch-input nfets YDL
+#   resistor row 2 centre YR2, channel B (tracks YEP, YEN, YMP, YMN between shields), dummy latch-input nfets YDL
 set PT 6.5                                ;# via places on the resistor pads (pads 5.475..7.52 from the unit centre)
 
 # input tracks, top to bottom. eqb (the equalisers' clock), vbn, hp and hn each lie between vss shields,
@@ -132,8 +146,6 @@ set y [expr {$y + 0.3}]
 for {set i 0} {$i < $NP} {incr i} { set YIN(r$i) $y ; lappend tracks r$i ; set y [expr {$y - 0.6}] }
 set YLOW [expr {$y + 0.3}]
 set YR2 [expr {round(($YLOW - 8.3)*100)/100.0}]   ;# row 2's top pads 0.78 um below the lowest tap track
-set YT3 [expr {$YR2 - 8.38}] ; set YT2 [expr {$YT3 - 0.8}] ; set YT1 [expr {$YT2 - 0.8}]
-set YDL [expr {$YT1 - 6.0}]                       ;# the gate pad's via 0.86 um below channel B
 foreach t $tracks {
     m2h $YIN($t) 0 $XEND
     pin $t metal2 0.3 $YIN($t)
@@ -178,11 +190,12 @@ for {set p 0} {$p < $NP} {incr p} {
         padstrap $t1 [sx [expr {$g0+3}]] [sx [expr {$g0+4}]]
         padstrap $b1 [sx [expr {$g0+7}]] [sx [expr {$g0+8}]]
         padstrap $t1 [sx [expr {$g0+8}]] [sx [expr {$g0+9}]]
-        # mids: metal3 up to the top edge
-        foreach {s nm} [list 4 op[expr {2*$p}] 9 on[expr {2*$p}]] {
+        # mids: metal3 up to the top edge, from channel A's track of their polarity as the odd outputs beside them
+        # (design review D3: the same stub, the same metal length and neighbours, on odd and even outputs)
+        foreach {s nm ys} [list 4 op[expr {2*$p}] $YTP 9 on[expr {2*$p}] $YTN] {
             set x [gx [expr {$g0+$s}]]
             v12 $x $t1
-            m3v $x $t1 $YTOP
+            m3v $x $ys $YTOP
             pin $nm metal3 $x [expr {$YTOP-0.3}]
         }
         # b -> next column on tracks P and N
@@ -193,11 +206,15 @@ for {set p 0} {$p < $NP} {incr p} {
             m2h $y $x [gx [expr {$g0+10+$sn}]]
         }
     }
-    # outputs of preamp p: op at 3u (2.5u on the last column), on at 8u (7.5u)
+    # outputs of preamp p: op at 3u, on at 8u. On the last column the output's pad is the load's alone (2.5u, 7.5u: the
+    # slot beyond is a dummy), joined to 3u / 8u by the averaging link's own metal2, so that both interface amplifiers'
+    # metal3 lines lie where the first's do (at 2.5u / 7.5u, an17 ran 0.9 um beside r0's gate line: 2.7 fF)
     foreach {s y pol} [list 3 $YTP p 8 $YTN n] {
-        if {$p == $NP-1} { set x [sx [expr {$g0+$s-1}]] } else { set x [gx [expr {$g0+$s}]] }
-        m1v $x $b1 $y
-        v12 $x $y
+        set x [gx [expr {$g0+$s}]]
+        if {$p == $NP-1} {
+            set xm [sx [expr {$g0+$s-1}]]
+            m1v $xm $b1 $y ; v1 $xm $y ; v2 $x $y
+        } else { m1v $x $b1 $y ; v12 $x $y }
         set XO($pol,$p) $x
     }
 }
@@ -230,25 +247,49 @@ proc chalf {ppfirst} {
     return $st
 }
 set gR [expr {180 - $LB}]
-# left: ap0 - R_T - an0 - closing 1 (an0 - cpn - ap17, each half's pair at its an0 / cpn end)
-serpentine 0 $YR2 [concat [lrepeat $NT 1] [chalf 1] [chalf 1]]
-# right: ap17 - R_T - an17 - closing 2 (an17 - cnp - ap0, each half's pair at its cnp / ap0 end)
-serpentine $gR $YR2 [concat [lrepeat $NT 1] [chalf 0] [chalf 0]]
+# Each closing R_A' is split into its halves at the two ends (design review D3), so that the tracks across the row
+# carry the closing midpoints cpn / cnp (which the dummy latch inputs load anyway) and no end node crosses the row.
+# Each end, from the cell's edge inwards: R_T from the p output, the n output, the half on n, the half on p; both
+# halves' midpoint ends face the row's centre, so each midpoint's track is the distance between the two ends only.
+# left:  ap0 - R_T - an0 - rc1b - cpn | ap0 - rc2b - cnp   (rc1b's pair at its an0 end, rc2b's at its ap0 end)
+serpentine 0 $YR2 [concat [lrepeat $NT 1] [chalf 1]]
+serpentine [expr {$NT + $NCS}] $YR2 [chalf 1]
+# right: cpn - rc1a - ap17 | cnp - rc2a - an17 - R_T - ap17 (rc1a's pair at its cpn end, rc2a's at its cnp end)
+serpentine $gR $YR2 [chalf 1]
+serpentine [expr {$gR + $NCS}] $YR2 [concat [chalf 1] [lrepeat $NT 1]]
 for {set g $LB} {$g < $gR} {incr g} { resdummy [sx $g] $YR2 }
+# channel B, top to bottom: the ends' tracks (p, then n) and the midpoints' (cnp, then cpn), each between vss shields
+# (a complementary pair's coupling is a differential load twice over, so no two signals lie side by side), 1.5 um
+# pitch: from 1.0 um it takes 4.9 fF off each end node and 4.7 off each midpoint (Magic's extraction, 4 um of height).
+set CBP 1.5
+set YS0 [expr {$YR2 - 8.38}]
+set YEP [expr {$YS0 - $CBP}] ; set YEN [expr {$YS0 - 3*$CBP}]
+set YMP [expr {$YS0 - 5*$CBP}] ; set YMN [expr {$YS0 - 7*$CBP}]
+set YS4 [expr {$YS0 - 8*$CBP}]
+set YDL [expr {$YS4 - 6.0}]                       ;# the gate pad's via 0.88 um below channel B
+for {set i 0} {$i <= 8} {incr i 2} { set ys [expr {$YS0 - $i*$CBP}] ; m2h $ys 0 $XEND ; lappend shields $ys }
 # stubs from the bottom pads of row 2 down to channel B's tracks
 proc stub2 {x ytrk} { m1v $x $::b2 $ytrk; v1 $x $ytrk }
-stub2 [sx 0] $YT1                         ;# ap0: start of rt0
-stub2 [gx $NT] $YT3                       ;# an0: rt0 end, closing 1 start
-stub2 [sx [expr {$LB-1}]] $YT2            ;# ap17: closing 1 end
-stub2 [sx $gR] $YT2                       ;# ap17: start of rt17
-stub2 [gx [expr {$gR+$NT}]] $YT3          ;# an17: rt17 end, closing 2 start
-stub2 [sx 179] $YT1                       ;# ap0: closing 2 end
-m2h $YT1 [sx 0] [sx 179]
-m2h $YT2 [sx [expr {$LB-1}]] $XO(p,17)
-m2h $YT3 $XO(n,0) [gx $NT]
-m2h $YT3 [gx [expr {$gR+$NT}]] $XO(n,17)
+set gL2 [expr {$NT + $NCS}] ; set gR2 [expr {$gR + $NCS}]
+stub2 [sx 0] $YEP                         ;# ap0: start of R_T
+stub2 [gx $NT] $YEN                       ;# an0: R_T end, rc1b start
+stub2 [sx [expr {$gL2-1}]] $YMN           ;# cpn: rc1b end
+stub2 [sx $gL2] $YEP                      ;# ap0: rc2b start
+stub2 [sx [expr {$LB-1}]] $YMP            ;# cnp: rc2b end
+stub2 [sx $gR] $YMN                       ;# cpn: rc1a end
+stub2 [sx [expr {$gR2-1}]] $YEP           ;# ap17: rc1a start
+stub2 [sx $gR2] $YMP                      ;# cnp: rc2a end
+stub2 [gx [expr {$gR2+$NCS}]] $YEN        ;# an17: rc2a start, R_T end
+stub2 [sx 179] $YEP                       ;# ap17: R_T start
+# an end's p and n tracks over the same span, from its outer to its inner stub (the n track's ends are only metal)
+foreach y [list $YEP $YEN] {
+    m2h $y [sx 0] [sx $gL2]
+    m2h $y [sx [expr {$gR2-1}]] [sx 179]
+}
+m2h $YMP [sx [expr {$LB-1}]] [sx $gR2]
+m2h $YMN [sx [expr {$gL2-1}]] [sx $gR]
 # the interface amplifiers' outputs reach channel B on metal3, down across the preamps, the buses and row 2
-foreach {pol p y} [list p 0 $YT1 n 0 $YT3 p 17 $YT2 n 17 $YT3] {
+foreach {pol p y} [list p 0 $YEP n 0 $YEN p 17 $YEP n 17 $YEN] {
     m3v $XO($pol,$p) $YTP $y
     v2 $XO($pol,$p) $y
 }
@@ -261,14 +302,16 @@ for {set p 1} {$p < $NP-1} {incr p} {
 rect metal1 0 [expr {$YVDD-1.0}] $XEND [expr {$YVDD+1.0}]
 pin vdd metal1 0.3 $YVDD
 
-# dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss)
-foreach {gm nm} [list [gx [expr {$NT+$NCS}]] cpn [gx [expr {$gR+$NT+$NCS}]] cnp] {
+# dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss), below channel B,
+# mirrored about the row's centre: each where its own track runs and the other's does not, so that neither gate
+# line crosses the other midpoint's track
+foreach {gm ym} [list [gx $gL2] $YMN [gx $gR2] $YMP] {
     place $DL $gm $YDL
-    # gate: top pad at YDL + 5.12, up to the midpoint on metal3 across channel B
+    # gate: top pad at YDL + 5.12, up to its track on metal3
     set yg [expr {$YDL + 5.12}]
     v12 $gm $yg
-    v12 $gm $b2
-    m3v $gm $b2 $yg
+    m3v $gm $yg $ym
+    v2 $gm $ym
     # drain, source, guard ring to vss on metal2, then the metal4 rail
     m2h $YDL [expr {$gm-1.3}] [expr {$gm+1.3}]
     foreach dx {-1.065 -0.495 0.495 1.065} { v1 [expr {$gm+$dx}] $YDL }
