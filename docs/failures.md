@@ -705,3 +705,51 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   follows those logs and prints each `progress:` line; the sim and model benches print such lines. A plain deck
   shows none: signoff's ngspice start-up file sets norefvalue (`set norefvalue`; and `unset norefvalue` in a
   deck's .control did not bring the report back in a probe deck), so ngspice reports no simulated time there.
+
+## D3, the ends' wiring (redraw)
+
+Design review, third landing, D3. Runs: the array bench (`signoff sim signoff/fosca_flash.toml array --corner tt`;
+its post prints the extraction's node loads), the settle and ends benches (`signoff sim signoff/fosca_flash.toml
+settle|ends --corner tt`) and `make lvs`, each on 6e65b15 (main's layout, drawn in a clone of it) and on da0069a
+(work tree d3), all on Magic's extraction of the array, tt, no mismatch.
+
+- **The ring closed across the row on the positive outputs.** Each end's serpentine in row 2 held R_T and a whole
+  closing resistor (an0 - cpn - ap17 on the left, an17 - cnp - ap0 on the right), so the track that closed the ring
+  ran on ap0 across the whole row and on ap17 across two thirds of it: ap0 86.49 fF against an0 38.07, ap17 68.8
+  against an17 29.96, 23.16 fF between ap0 and ap17; odd outputs 21.73 / 22.18 fF, even 2.91 / 2.82.
+  Fix (layout/fosca_array.tcl, the schematic unchanged): each closing resistor split into its halves at the two
+  ends (an end holds its R_T and the half on each of its outputs, both halves' midpoint ends towards the centre),
+  so only cpn and cnp cross the row; every channel-B track between vss shields at 1.5 um pitch (cpn and cnp with a
+  shield between them: cpn = -cnp for a differential signal); an end's p and n tracks over the same span; even
+  outputs on the same metal3 stub as odd ones; the last column's metal3 lines at 3u / 8u like the first's.
+
+  | figure (tt) | 6e65b15 | da0069a |
+  |---|---|---|
+  | ap0 / an0 / ap17 / an17 (fF) | 86.49 / 38.07 / 68.8 / 29.96 | 43.14 / 43.19 / 46.51 / 45.58 |
+  | ap0-ap17; cpn / cnp (fF; cpn, cnp: the same sums on `signoff extract`'s netlist) | 23.16; 4.79 / 5.05 | 0; 27.24 / 26.79 |
+  | odd op1 / on1; even op2 / on2 (fF) | 21.73 / 22.18; 2.91 / 2.82 | 21.94 / 22.39; 4.48 / 4.31 |
+  | cell; wiring (make lvs: drc, lvs, pex pass) | 619.38 x 89.08 um; 3643 fF | 619.38 x 99.47 um; 3716 fF |
+  | array: end_err / dnl_sys / inl_sys (LSB) | 0.0628 / 0.0376 / 0.0376 | 0.0628 / 0.0377 / 0.0377 |
+  | array: gain_min; avg_factor | 4.174; 2.415 | 4.175; 2.418 |
+  | array: settle_ns (k = 1); settle_lin_ns (k = 30, 31) | 1.922; 1.038 | 1.882; 1.088 |
+  | settle: settle_err_lsb (worst k) | 0.0812 (k = 20; k = 24 0.0746) | 0.0756 (k = 24; k = 20 0.0531) |
+  | ends: end_err_lsb; at lclk; at the pins | 0.0511; 0.190; 0.471 | 0.0744; 0.214; 0.495 |
+
+- **Open: what the redraw lost with the ap0-ap17 coupling.** The 23.16 fF that the old tracks put between ap0 and
+  ap17 was doing work. What-ifs on the benches' own netlists (the extraction's capacitors edited, the array
+  bench's deck and benches/ends.py rerun by hand, one ngspice thread): main's extraction without that capacitor
+  gives settle_lin_ns 1.082 and settle_ns 1.882, as the redraw (so the redraw's 50 ps on k = 30, 31 is this
+  coupling, not its loads); the redraw's extraction with 23.16 fF added between ap0 and ap17 gives ends
+  end_err_lsb 0.0322 and 0.166 at lclk, with 11.58 fF each between ap0-ap17 and an0-an17 0.0352 and 0.174 (array
+  settle_ns 1.910, settle_lin_ns 1.058). A drawn capacitor across the ends is a change of the schematic, not of
+  its wiring, and would need its own corner runs: not done here (design review D2). The two runs' lclk_after_clk
+  differs by 18 ps (1.4132 against 1.4311 ns) on one clock generator's schematic, so the ends bench's readings at
+  lclk carry some of the solver's steps: its differences of 0.02 LSB here are of that order.
+- **The equal stubs cost a little and do not equalise the loads.** Of an odd output's 22 fF the stub to the top
+  edge is about 1.6 fF (what the same stub adds to an even output); the rest is the preamp's own drains, its
+  output lines and the averaging link of channel A. What-ifs: the redraw's extraction with the even outputs'
+  capacitors scaled by 2.9 / 4.4 gives settle_ns 1.872, settle_lin_ns 1.072, k = 15 1.636 ns (1.656 with the
+  stubs); the redraw with its even stubs drawn as before gives ends end_err_lsb 0.0685, 0.198 at lclk (`signoff
+  sim ... ends` on a clone of da0069a with that change). Kept, as the review asks (every latch input sees the
+  same stub and neighbours), at 12-20 ps on the array bench's middle and top latches.
+- Not changed: eqb's coupling to hp and hn (1.53 and 3.58 fF, as before).
