@@ -747,9 +747,11 @@ settle|ends --corner tt`) and `make lvs`, each on 6e65b15 (main's layout, drawn 
   lclk carry some of the solver's steps: its differences of 0.02 LSB here are of that order.
 - **The equal stubs cost a little and do not equalise the loads.** Of an odd output's 22 fF the stub to the top
   edge is about 1.6 fF (what the same stub adds to an even output); the rest is the preamp's own drains, its
-  output lines and the averaging link of channel A. What-ifs: the redraw's extraction with the even outputs'
-  capacitors scaled by 2.9 / 4.4 gives settle_ns 1.872, settle_lin_ns 1.072, k = 15 1.636 ns (1.656 with the
-  stubs); the redraw with its even stubs drawn as before gives ends end_err_lsb 0.0685, 0.198 at lclk (`signoff
-  sim ... ends` on a clone of da0069a with that change). Kept, as the review asks (every latch input sees the
-  same stub and neighbours), at 12-20 ps on the array bench's middle and top latches.
+  output lines and the averaging link of channel A. The redraw with its even stubs drawn as before (a clone of
+  da0069a with that one change; the array, settle and ends benches at tt): settle_ns 1.874, settle_lin_ns 1.076,
+  k = 15 1.642 ns (1.882, 1.088, 1.656 with the stubs); settle_err 0.0789 LSB (0.0756); ends end_err 0.0685, 0.198
+  at lclk (0.0744, 0.214). Kept, as the review asks (every latch input sees the same stub and neighbours), at 8-14
+  ps on the array bench. The settle bench's single readings move by up to 0.067 LSB between these layouts (k = 24:
+  0.0088 against 0.0756) with lclk_after_clk 1.4065 against 1.4311 ns, so this bench does not tell apart the
+  settle_err of main, the redraw and this variant (0.0756-0.0812 LSB).
 - Not changed: eqb's coupling to hp and hn (1.53 and 3.58 fF, as before).
