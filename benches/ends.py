@@ -58,6 +58,77 @@ LEVELS_HI = [-v for v in LEVELS_LO]                             # +0.400 ... +0.
 UNREAD_JUMP = 1                                              # unread periods after the jump from one end to the other
 REF_LEAD = 30e-12                                            # the held levels and the span are read this long before
                                                              # lclk's 50 % rise (th_span's reading)
+# Mode "held" (python3 benches/ends.py held [standin] [warmup=N] [read_ps=P]): the array's held inputs from an ideal
+# sample-and-hold of the input on the ladder's line (see held_core); "standin" puts an ideal array with known
+# thresholds in place of fosca_array (the bench's resolution on a known answer); warmup=N and read_ps=P change the
+# warm-up and move the latches' reading by P ps from lclk's 50 % rise (the independence check's second run).
+ARGS = sys.argv[1:]
+HELD = "held" in ARGS
+STANDIN = "standin" in ARGS
+for a in ARGS:
+    if a.startswith("warmup="):
+        WARMUP = int(a.split("=")[1])
+# overrange=FILE (held mode): the array replaced by FILE's fosca_array_or (scripts/gen_array.py --overrange; an
+# attempt, never the product), its extra references rm1 = r0 - (r17 - r0)/17 and r18 = r17 + (r17 - r0)/17 from
+# ideal sources (one ladder segment beyond each end; the ladder itself is not extended).
+OVERRANGE = next((a.split("=", 1)[1] for a in ARGS if a.startswith("overrange=")), None)
+READ_SHIFT = next((float(a.split("=")[1]) * 1e-12 for a in ARGS if a.startswith("read_ps=")), 0.0)
+SIDE_READS = (-30e-12, 30e-12)                               # held mode: the crossings also read this far from the
+                                                             # reading instant, printed beside it (not judged)
+# The stand-in's known thresholds (on the ladder's line): (k - 16) 25 mV plus these, so that they fall at different
+# places between the 10 mV levels.
+STANDIN_DELTA = {1: 1.3e-3, 2: -3.7e-3, 30: 6.1e-3, 31: -2.2e-3}
+STANDIN_GAIN = 4.2                                           # latch-input differential per volt of held differential
+STANDIN_SWING = 0.6                                          # tanh's limit at the latch input, volts
+
+
+def held_core(vdd):
+    """fosca_core with the T/H's outputs cut from hp/hn (the T/H stays, unloaded, so phs, phsb and vbp keep its load)
+    and hp/hn from an ideal sample-and-hold: in track (phs high) a 1 ohm switch charges 1 pF to the input on the
+    ladder's line, (r0 + r17)/2 +- vid/2 (r17 - r0)/0.425 (the array bench's held inputs); at phs's fall it holds,
+    and a unity VCVS drives hp/hn stiffly from the held value. vid comes in on the extra port vid."""
+    text = open(os.path.join(HERE, "..", "cells", "fosca_core.spice")).read()
+    body = text[text.index(".subckt fosca_core"):text.index(".ends fosca_core") + len(".ends fosca_core")]
+    body = body.replace(".subckt fosca_core vip vin", ".subckt fosca_core_held vid vip vin", 1)
+    body = body.replace(".ends fosca_core", ".ends fosca_core_held")
+    th = "xth vip vin phs phsb vbp hp hn vdd vss fosca_th"
+    if th not in body:
+        sys.exit("ends: the T/H's instance line is not in cells/fosca_core.spice as expected")
+    ideal = [th.replace(" hp hn ", " thp thn ") + " $ the real T/H, its outputs unloaded",
+             "bshp shp 0 v = (v(r0)+v(r17))/2 + v(vid)/2*(v(r17)-v(r0))/0.425",
+             "bshn shn 0 v = (v(r0)+v(r17))/2 - v(vid)/2*(v(r17)-v(r0))/0.425",
+             "sshp shp chp phs 0 ends_idsw", "sshn shn chn phs 0 ends_idsw",
+             "cchp chp 0 1p", "cchn chn 0 1p",
+             "ehp hp 0 chp 0 1", "ehn hn 0 chn 0 1"]
+    body = body.replace(th, "\n".join(ideal))
+    if STANDIN:
+        # The real array stays (its outputs cut to xop/xon), so the bias, eqb, the taps and hp/hn keep their loads and
+        # kicks (without it the bias start-up rang and the run crawled: docs/failures.md, D2); the latches read the
+        # stand-in, which compares hp - hn with its known thresholds scaled by the span held at the sampling instant,
+        # so each crossing lies exactly at its known threshold in vid.
+        arr = [line for line in body.split("\n") if line.startswith("xarr ")]
+        if len(arr) != 1:
+            sys.exit("ends: the array's instance line is not in cells/fosca_core.spice as expected")
+        cut = arr[0]
+        for k in range(33):
+            cut = cut.replace(f" op{k} on{k} ", f" xop{k} xon{k} ")
+        stand = [cut, "* the ideal array stand-in (known thresholds)",
+                 "bshs shs 0 v = v(r17)-v(r0)", "sshs shs chs phs 0 ends_idsw", "cchs chs 0 1p"]
+        for k in range(33):
+            thr = (k - 16) * LSB + STANDIN_DELTA.get(k, 0.0)
+            d = (f"{STANDIN_SWING}*tanh({STANDIN_GAIN / STANDIN_SWING:.6f}*(v(hp)-v(hn)-({thr:.6e})*v(chs)/0.425))")
+            stand += [f"bsop{k} op{k} 0 v = v(vdd) - 0.6 + {d}/2", f"bson{k} on{k} 0 v = v(vdd) - 0.6 - {d}/2"]
+        body = body.replace(arr[0], "\n".join(stand))
+    if OVERRANGE:
+        arr = [line for line in body.split("\n") if line.startswith("xarr ")]
+        if len(arr) != 1 or " r0 " not in arr[0] or " r17 " not in arr[0]:
+            sys.exit("ends: the array's instance line is not in cells/fosca_core.spice as expected")
+        new = arr[0].replace(" r0 ", " rm1 r0 ").replace(" r17 ", " r17 r18 ").replace(" fosca_array", " fosca_array_or")
+        body = body.replace(arr[0], "\n".join([
+            "* the over-range attempt (not the product): references one ladder segment beyond each end, ideal",
+            "brm1 rm1 0 v = v(r0) - (v(r17)-v(r0))/17", "br18 r18 0 v = v(r17) + (v(r17)-v(r0))/17", new]))
+        body = f'.include "{os.path.abspath(OVERRANGE)}"\n' + body
+    return [body, f".model ends_idsw sw vt={vdd / 2:.4f} vh=0 ron=1 roff=1e12"]
 
 
 def schedule():
@@ -94,11 +165,26 @@ def deck(vdd, samples):
             meas.append(f"meas tran d{k}_{p} find dl{k} at=$&tl_{p}")
         meas += [f"meas tran h_{p} find dh at=$&tq", f"meas tran s_{p} find ds at=$&tq",
                  f"meas tran hl_{p} find dh at=tl_{p}", f"meas tran sl_{p} find ds at=tl_{p}"]
-    lines = trip.common("ends bench: end latches' input differentials at lclk rise, DC levels") + [
+    if HELD:
+        for p in range(1, len(samples) + 1):
+            meas.append(f"meas tran tp_{p} when v(xcore.phs)={half:.4f} fall={p} td={t0 - 1e-9:.6e}")
+            meas.append(f"meas tran sp_{p} find ds at=tp_{p}")
+            for j, shift in enumerate((READ_SHIFT,) + tuple(READ_SHIFT + x for x in SIDE_READS)):
+                meas.append(f"let tr = tl_{p} + {shift:.4e}")
+                for k in ENDS:
+                    meas.append(f"meas tran e{j}d{k}_{p} find dl{k} at=$&tr")
+    head = trip.common("ends bench: end latches' input differentials at lclk rise, DC levels")
+    if HELD:
+        xc = [i for i, line in enumerate(head) if line.startswith("xcore ")]
+        if len(xc) != 1:
+            sys.exit("ends: no xcore line in the bench's common lines")
+        head[xc[0]] = head[xc[0]].replace("xcore vip vin", "xcore vidn vip vin").replace(" fosca_core", " fosca_core_held")
+        head += held_core(vdd)
+    lines = head + [
         f"vdd vdd 0 pwl(0 0 5n {vdd})",
         f"vclk clk 0 pulse(0 {vdd} {t0:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
-        ".save v(clk) v(xcore.lclk) v(xcore.hp) v(xcore.hn) v(xcore.r0) v(xcore.r17) "
+        ".save v(clk) v(xcore.lclk)" + (" v(xcore.phs)" if HELD else "") + " v(xcore.hp) v(xcore.hn) v(xcore.r0) v(xcore.r17) "
         + " ".join(f"v(xcore.li{k}) v(xcore.lin{k})" for k in ENDS),
         ".control",
         f"tran 10p {t_stop:.6e} 0 0.2n",
@@ -142,6 +228,9 @@ def main():
 
     read = [p for p in range(1, len(samples) + 1) if samples[p - 1][1]]
     vid = {p: samples[p - 1][0] for p in read}
+    if HELD:
+        held_figures(samples, read, vid, take, found, periods, seconds)
+        return
     u = {p: 0.425 * take(f"h_{p}") / take(f"s_{p}") for p in read}            # input on the ladder's line, 30 ps before
     u_lclk = {p: 0.425 * take(f"hl_{p}") / take(f"sl_{p}") for p in read}     # the same at lclk's 50 % rise
     mx = sum(vid.values()) / len(read)
@@ -197,6 +286,72 @@ def main():
     print(f"jump_move_mv = {jump * 1e3:.4f}")
     if "tclk5" in found and "tlclk5" in found:
         print(f"lclk_after_clk_ns = {(found['tlclk5'] - found['tclk5']) * 1e9:.4f}")
+    print(f"periods = {periods:.3f}")
+    print(f"sim_seconds = {seconds:.1f}")
+
+
+def held_figures(samples, read, vid, take, found, periods, seconds):
+    """Held mode: the input on the ladder's line is vid itself (the ideal sample-and-hold holds exactly that), so the
+    crossing is read on vid with no reading of the held differential. Printed: x_k_mv, err_k_lsb, res_k_mv, gain_k as
+    above; errm30_k_lsb / errp30_k_lsb with the latches read 30 ps before / after the reading instant (not judged);
+    span_sample_mv and span_lclk_mv (r17 - r0 at the sampling instant and at lclk's rise, mean over the read levels);
+    warmup_move_mv, jump_move_mv; standin_err_k_lsb in standin mode (the crossing against the known threshold)."""
+    print(f"mode = {1 + STANDIN}")
+    print(f"warmup_periods = {WARMUP}")
+    print(f"read_shift_ps = {READ_SHIFT * 1e12:.1f}")
+    span_s = sum(take(f"sp_{p}") for p in read) / len(read)
+    span_l = sum(take(f"sl_{p}") for p in read) / len(read)
+    print(f"span_dc_mv = {(take('q_r17') - take('q_r0')) * 1e3:.3f}")
+    print(f"span_sample_mv = {span_s * 1e3:.3f}")
+    print(f"span_lclk_mv = {span_l * 1e3:.3f}")
+    errs, sides, res_worst, known, lines = [], {0: [], 1: []}, 0.0, [], {}
+    for k in ENDS:
+        levels = LEVELS_LO if k <= 16 else LEVELS_HI
+        mine = [p for p in read if vid[p] in levels]
+        d = {p: take(f"e0d{k}_{p}") for p in mine}
+        for p in mine:
+            print(f"note: latch {k} at vid {vid[p] * 1e3:+.1f} mV: {d[p] * 1e3:+.3f} mV at the reading")
+        x, gain, res = crossing([(vid[p], d[p]) for p in mine])
+        ideal = (k - 16) * LSB
+        err = (x - ideal) / LSB
+        print(f"x{k}_mv = {x * 1e3:.4f}")
+        print(f"err{k}_lsb = {err:.4f}")
+        print(f"gain{k} = {gain:.4f}")
+        print(f"res{k}_mv = {res * 1e3:.4f}")
+        errs.append(abs(err))
+        res_worst = math.nan if math.isnan(res) or math.isnan(res_worst) else max(res_worst, res)
+        for j, name in ((1, "errm30"), (2, "errp30")):
+            xs = crossing([(vid[p], take(f"e{j}d{k}_{p}")) for p in mine])[0]
+            print(f"{name}{k}_lsb = {(xs - ideal) / LSB:.4f}")
+            sides[j - 1].append(abs((xs - ideal) / LSB))
+        # Referred to the ladder's line at lclk (the span's move between the sampling instant and lclk taken out:
+        # the taps' kick, design review D1): the level's input on that line is vid x span at sampling / span at
+        # lclk's 50 % rise (and 30 ps before it), printed beside the figure, not judged.
+        for name, key in (("errline", "sl"), ("errline30", "s")):
+            xs = crossing([(vid[p] * take(f"sp_{p}") / take(f"{key}_{p}"), d[p]) for p in mine])[0]
+            print(f"{name}{k}_lsb = {(xs - ideal) / LSB:.4f}")
+            lines.setdefault(name, []).append(abs((xs - ideal) / LSB))
+        if STANDIN:
+            e = (x - ideal - STANDIN_DELTA[k]) / LSB
+            print(f"standin_err{k}_lsb = {e:.5f}")
+            known.append(abs(e))
+
+    def worst(values):
+        return math.nan if any(math.isnan(v) for v in values) else max(values)
+    print(f"resolution_mv = {res_worst * 1e3:.4f}")
+    print(f"end_err_lsb = {worst(errs):.4f}")
+    print(f"end_err_m30_lsb = {worst(sides[0]):.4f}")
+    print(f"end_err_p30_lsb = {worst(sides[1]):.4f}")
+    print(f"end_err_line_lsb = {worst(lines['errline']):.4f}")
+    print(f"end_err_line30_lsb = {worst(lines['errline30']):.4f}")
+    if STANDIN:
+        print(f"standin_err_lsb = {worst(known):.5f}")
+    first_read = WARMUP + 1
+    jump_read = WARMUP + len(LEVELS_LO) + UNREAD_JUMP + 1
+    warm = max(abs(take(f"e0d{k}_{first_read}") - take(f"e0d{k}_{first_read - 1}")) for k in (1, 2))
+    jump = max(abs(take(f"e0d{k}_{jump_read}") - take(f"e0d{k}_{jump_read - 1}")) for k in (30, 31))
+    print(f"warmup_move_mv = {warm * 1e3:.4f}")
+    print(f"jump_move_mv = {jump * 1e3:.4f}")
     print(f"periods = {periods:.3f}")
     print(f"sim_seconds = {seconds:.1f}")
 

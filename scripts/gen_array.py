@@ -5,6 +5,9 @@
     python3 scripts/gen_array.py --nt N --nc M --out DIR
                                                   the same with other termination units, into DIR (the termination
                                                   sweep of docs/failures.md; never the committed files)
+    python3 scripts/gen_array.py --overrange --out DIR
+                                                  an attempt, not the product (design review D2): DIR/fosca_array_or.spice,
+                                                  the array with one over-range preamp beyond each interface amplifier
 
 The array is regular: 18 preamps (cells/fosca_preamp.spice, hand-written), and one matched array of one resistor unit,
 res_high_po w = 2.85 um, l = 11 um (about 1.4 kohm at tt), in one orientation: each preamp's loads (3 units each, in the
@@ -14,6 +17,7 @@ bench hook (design review C8): the open ring and the added offset are variants b
 """
 import argparse
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=11"
@@ -43,7 +47,12 @@ def preamp_out(p, side):
     return f"a{side}{p}" if p in (0, 17) else f"o{side}{2 * p - 1}"
 
 
-def body(ring=True, vos8=False, preamp="fosca_preamp", nt=NT, nc=NC):
+NARROW = "sky130_fd_pr__res_high_po w=0.35 l=17.28"   # the narrow-strip R_T attempt (design review D2): 18.16 kohm a
+                                                      # strip at tt against 1.396 kohm a unit (one op at tt), so four
+                                                      # strips are 52 units; about a twelfth of the units' perimeter
+
+
+def body(ring=True, vos8=False, preamp="fosca_preamp", nt=NT, nc=NC, narrow=0):
     lines = []
     for p in range(18):
         ip = "hp8" if (vos8 and p == 8) else "hp"
@@ -65,8 +74,14 @@ def body(ring=True, vos8=False, preamp="fosca_preamp", nt=NT, nc=NC):
         lines += chain("rc2a", "an17", "cnp", nc, "closing R_A/2")
         lines += chain("rc2b", "cnp", "ap0", nc, "closing R_A/2")
         lines.append("* crossing 3: R_T across each interface amplifier's outputs")
-        lines += chain("rt0", "ap0", "an0", nt, "R_T")
-        lines += chain("rt17", "ap17", "an17", nt, "R_T, matched to rt0")
+        if narrow:
+            for name, a, b in (("rt0", "ap0", "an0"), ("rt17", "ap17", "an17")):
+                nodes = [a] + [f"{name}_{i}" for i in range(1, narrow)] + [b]
+                lines += [f"x{name}_{i} {nodes[i]} {nodes[i + 1]} vss {NARROW} $ R_T from narrow strips (attempt)"
+                          for i in range(narrow)]
+        else:
+            lines += chain("rt0", "ap0", "an0", nt, "R_T")
+            lines += chain("rt17", "ap17", "an17", nt, "R_T, matched to rt0")
         lines.append("* dummy latch inputs on the closing resistors' midpoints: a latch's input device (fosca_latch XM1)")
         lines.append("xdl1 vss cpn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 "
                      "$ as the latch pair's device: the ring's midpoints see a latch input's load (C9)")
@@ -96,14 +111,14 @@ HEADER = """* fosca_array: 18 double-pair preamplifiers, 2x resistive interpolat
 """
 
 
-def product(nt, nc):
+def product(nt, nc, narrow=0):
     return "\n".join([
         HEADER.rstrip("\n"),
         f"* Termination: R_T = {nt} units, closing R_A' halves {nc} units each.",
         ".include fosca_preamp.spice",
         "",
         f".subckt fosca_array hp hn {TAPS} vbn eqb {OUTS} vdd vss",
-        *body(nt=nt, nc=nc),
+        *body(nt=nt, nc=nc, narrow=narrow),
         ".ends fosca_array", ""])
 
 
@@ -130,19 +145,66 @@ def variants(nt, nc):
         ".ends fosca_array_f", ""])
 
 
+def overrange(nt, nc):
+    """The over-range attempt (design review D2; docs/failures.md, D2): 20 preamps p = -1 .. 18 on fosca_preamp_or (a
+    renamed copy of the hand-written preamp), p = -1 on references rm1 / r18 and p = 18 on r18 / rm1 (one ladder
+    segment beyond each end: threshold -/+475 mV), the averaging strings and the ring extended to them, R_T across
+    the new end amplifiers, the dummy latch loads on the closing midpoints as in the product. p = 0 and 17 become
+    interior amplifiers. Not the product: no layout, no latch on the new midpoints (k = -2, 34)."""
+    preamp = (ROOT / "cells" / "fosca_preamp.spice").read_text()
+    preamp = preamp.replace(".subckt fosca_preamp ", ".subckt fosca_preamp_or ").replace(
+        ".ends fosca_preamp", ".ends fosca_preamp_or")
+
+    def out(p, side):
+        return {-1: f"x{side}lo", 18: f"x{side}hi", 0: f"a{side}0", 17: f"a{side}17"}.get(p, f"o{side}{2 * p - 1}")
+
+    def ref(i):
+        return {-1: "rm1", 18: "r18"}.get(i, f"r{i}")
+    lines = [f".subckt fosca_array_or hp hn rm1 {TAPS} r18 vbn eqb {OUTS} vdd vss"]
+    for p in range(-1, 19):
+        lines.append(f"xp{p + 1} hp {ref(p)} hn {ref(17 - p)} {out(p, 'p')} {out(p, 'n')} vbn eqb vdd vss fosca_preamp_or")
+    for side in "pn":
+        for p in range(-1, 18):
+            a, b = out(p, side), out(p + 1, side)
+            mid = f"m{side}lo" if p == -1 else f"m{side}hi" if p == 17 else f"o{side}{2 * p}"
+            lines += chain(f"ra{side}{p + 1}a", a, mid, 1, "R_A/2")
+            lines += chain(f"ra{side}{p + 1}b", mid, b, 1, "R_A/2")
+    lines += chain("rc1a", "xphi", "cpn", nc, "closing R_A/2") + chain("rc1b", "cpn", "xnlo", nc, "closing R_A/2")
+    lines += chain("rc2a", "xnhi", "cnp", nc, "closing R_A/2") + chain("rc2b", "cnp", "xplo", nc, "closing R_A/2")
+    lines += chain("rt0", "xplo", "xnlo", nt, "R_T") + chain("rt17", "xphi", "xnhi", nt, "R_T")
+    lines.append("xdl1 vss cpn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58")
+    lines.append("xdl2 vss cnp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58")
+    lines.append(".ends fosca_array_or")
+    return "\n".join(["* fosca_array_or: the over-range attempt of design review D2 (scripts/gen_array.py --overrange). "
+                      "NOT the product.", f"* Termination: R_T = {nt} units, closing R_A' halves {nc} units each.",
+                      preamp.rstrip("\n"), *lines, ""])
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--nt", type=int, default=NT)
     ap.add_argument("--nc", type=float, default=NC)
     ap.add_argument("--out", default=None, help="folder for both files (default: cells/ and benches/)")
+    ap.add_argument("--overrange", action="store_true", help="write DIR/fosca_array_or.spice only (an attempt)")
+    ap.add_argument("--narrow", type=int, default=0, help="R_T as this many narrow strips (an attempt; needs --out)")
     args = ap.parse_args()
+    if args.overrange:
+        if not args.out:
+            sys.exit("gen_array: --overrange needs --out DIR (never the committed files)")
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "fosca_array_or.spice").write_text(overrange(args.nt, args.nc))
+        print(f"wrote {out / 'fosca_array_or.spice'}")
+        return
     if args.out:
         out = pathlib.Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         cell, var = out / "fosca_array.spice", out / "fosca_array_variants.spice"
     else:
         cell, var = ROOT / "cells" / "fosca_array.spice", ROOT / "benches" / "fosca_array_variants.spice"
-    cell.write_text(product(args.nt, args.nc))
+    if args.narrow and not args.out:
+        sys.exit("gen_array: --narrow needs --out DIR (an attempt, never the committed files)")
+    cell.write_text(product(args.nt, args.nc, args.narrow))
     var.write_text(variants(args.nt, args.nc))
     print(f"wrote {cell} and {var}")
 
