@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
-"""ends bench: the end thresholds k = 1, 2, 30, 31 as clocked crossings at lclk (design review D2). No row takes it:
-its end_err_lsb moves with the instant at which the held differential is read (0.05-0.19 LSB at tt, docs/failures.md),
-so row array_end stays on the array bench's DC crossings; `signoff sim signoff/fosca_flash.toml ends --corner C` prints it.
+"""ends bench: the end thresholds k = 1, 2, 30, 31 as clocked crossings at lclk (design review D2).
+
+Two modes. The default (`ends`) runs fosca_core as it is, T/H included; its end_err_lsb moves with the instant at which
+the held differential is read (0.05-0.19 LSB at tt, docs/failures.md), so no row takes it. Mode held (`ends_held`,
+`python3 benches/ends.py held`) cuts the T/H's outputs from the array and drives hp/hn from an ideal sample-and-hold
+of the input on the ladder's line, clocked by phs like the T/H (held_core below): the crossing at lclk is the array's
+and the latches' alone, read on vid with no reading of the held differential or the span. Its resolution is shown on
+a stand-in of known thresholds (`ends_held_standin`) and its independence of the warm-up and the reading instant by a
+second run (`ends_held_alt`); figures and runs in "fosca-flash: design failures", section "D2, the ends at lclk".
 
 A command bench on fosca_core (T/H, ladder, bias, clock generator, array, 31 latches and 2 dummies) at one corner,
 no mismatch, one batch ngspice run. It keeps the settle bench's start and numerics (benches/settle.py, through
@@ -62,7 +68,7 @@ REF_LEAD = 30e-12                                            # the held levels a
 # sample-and-hold of the input on the ladder's line (see held_core); "standin" puts an ideal array with known
 # thresholds in place of fosca_array (the bench's resolution on a known answer); warmup=N and read_ps=P change the
 # warm-up and move the latches' reading by P ps from lclk's 50 % rise (the independence check's second run).
-ARGS = sys.argv[1:]
+ARGS = sys.argv[1:] if __name__ == "__main__" else []   # modes from the command line only (not on import)
 HELD = "held" in ARGS
 STANDIN = "standin" in ARGS
 for a in ARGS:
@@ -84,9 +90,12 @@ STANDIN_SWING = 0.6                                          # tanh's limit at t
 
 def held_core(vdd):
     """fosca_core with the T/H's outputs cut from hp/hn (the T/H stays, unloaded, so phs, phsb and vbp keep its load)
-    and hp/hn from an ideal sample-and-hold: in track (phs high) a 1 ohm switch charges 1 pF to the input on the
-    ladder's line, (r0 + r17)/2 +- vid/2 (r17 - r0)/0.425 (the array bench's held inputs); at phs's fall it holds,
-    and a unity VCVS drives hp/hn stiffly from the held value. vid comes in on the extra port vid."""
+    and hp/hn from an ideal sample-and-hold of the input: in track (phs high) a 1 ohm switch charges 1 pF to vid, at
+    phs's fall it holds it (vh), and hp/hn are the held input on the ladder's line, (r0 + r17)/2 +- vh/2 (r17 - r0)/0.425
+    (the array bench's held inputs), from stiff sources. The ladder's span moves between the sampling instant and lclk
+    (the taps' kick, design review D1), and the span was set to the held transfer at lclk (fosca_ladder's header); so
+    the held value stays on the ladder's line as the latches see it, and each crossing is read on vid itself, with no
+    reading of the held differential or of the span. vid comes in on the extra port vid."""
     text = open(os.path.join(HERE, "..", "cells", "fosca_core.spice")).read()
     body = text[text.index(".subckt fosca_core"):text.index(".ends fosca_core") + len(".ends fosca_core")]
     body = body.replace(".subckt fosca_core vip vin", ".subckt fosca_core_held vid vip vin", 1)
@@ -95,28 +104,25 @@ def held_core(vdd):
     if th not in body:
         sys.exit("ends: the T/H's instance line is not in cells/fosca_core.spice as expected")
     ideal = [th.replace(" hp hn ", " thp thn ") + " $ the real T/H, its outputs unloaded",
-             "bshp shp 0 v = (v(r0)+v(r17))/2 + v(vid)/2*(v(r17)-v(r0))/0.425",
-             "bshn shn 0 v = (v(r0)+v(r17))/2 - v(vid)/2*(v(r17)-v(r0))/0.425",
-             "sshp shp chp phs 0 ends_idsw", "sshn shn chn phs 0 ends_idsw",
-             "cchp chp 0 1p", "cchn chn 0 1p",
-             "ehp hp 0 chp 0 1", "ehn hn 0 chn 0 1"]
+             "sshv vid vh phs 0 ends_idsw", "cchv vh 0 1p",
+             "bshp hp 0 v = (v(r0)+v(r17))/2 + v(vh)/2*(v(r17)-v(r0))/0.425",
+             "bshn hn 0 v = (v(r0)+v(r17))/2 - v(vh)/2*(v(r17)-v(r0))/0.425"]
     body = body.replace(th, "\n".join(ideal))
     if STANDIN:
         # The real array stays (its outputs cut to xop/xon), so the bias, eqb, the taps and hp/hn keep their loads and
-        # kicks (without it the bias start-up rang and the run crawled: docs/failures.md, D2); the latches read the
-        # stand-in, which compares hp - hn with its known thresholds scaled by the span held at the sampling instant,
-        # so each crossing lies exactly at its known threshold in vid.
+        # kicks (without it the run crawled at 44 ps steps through the idle start: design failures, D2); the latches
+        # read the stand-in, which compares hp - hn with its known thresholds on the ladder's line, so each crossing
+        # lies exactly at its known threshold in vid.
         arr = [line for line in body.split("\n") if line.startswith("xarr ")]
         if len(arr) != 1:
             sys.exit("ends: the array's instance line is not in cells/fosca_core.spice as expected")
         cut = arr[0]
         for k in range(33):
             cut = cut.replace(f" op{k} on{k} ", f" xop{k} xon{k} ")
-        stand = [cut, "* the ideal array stand-in (known thresholds)",
-                 "bshs shs 0 v = v(r17)-v(r0)", "sshs shs chs phs 0 ends_idsw", "cchs chs 0 1p"]
+        stand = [cut, "* the ideal array stand-in (known thresholds)"]
         for k in range(33):
             thr = (k - 16) * LSB + STANDIN_DELTA.get(k, 0.0)
-            d = (f"{STANDIN_SWING}*tanh({STANDIN_GAIN / STANDIN_SWING:.6f}*(v(hp)-v(hn)-({thr:.6e})*v(chs)/0.425))")
+            d = (f"{STANDIN_SWING}*tanh({STANDIN_GAIN / STANDIN_SWING:.6f}*(v(hp)-v(hn)-({thr:.6e})*(v(r17)-v(r0))/0.425))")
             stand += [f"bsop{k} op{k} 0 v = v(vdd) - 0.6 + {d}/2", f"bson{k} on{k} 0 v = v(vdd) - 0.6 - {d}/2"]
         body = body.replace(arr[0], "\n".join(stand))
     if OVERRANGE:
@@ -324,11 +330,11 @@ def held_figures(samples, read, vid, take, found, periods, seconds):
             xs = crossing([(vid[p], take(f"e{j}d{k}_{p}")) for p in mine])[0]
             print(f"{name}{k}_lsb = {(xs - ideal) / LSB:.4f}")
             sides[j - 1].append(abs((xs - ideal) / LSB))
-        # Referred to the ladder's line at lclk (the span's move between the sampling instant and lclk taken out:
-        # the taps' kick, design review D1): the level's input on that line is vid x span at sampling / span at
-        # lclk's 50 % rise (and 30 ps before it), printed beside the figure, not judged.
-        for name, key in (("errline", "sl"), ("errline30", "s")):
-            xs = crossing([(vid[p] * take(f"sp_{p}") / take(f"{key}_{p}"), d[p]) for p in mine])[0]
+        # Beside it, not judged: the crossing an ideal sample-and-hold of the line's value at the sampling instant
+        # would give (the span's move to lclk's 50 % rise, and to 30 ps before it, put back: vid x span at lclk / span
+        # at sampling).
+        for name, key in (("errspan", "sl"), ("errspan30", "s")):
+            xs = crossing([(vid[p] * take(f"{key}_{p}") / take(f"sp_{p}"), d[p]) for p in mine])[0]
             print(f"{name}{k}_lsb = {(xs - ideal) / LSB:.4f}")
             lines.setdefault(name, []).append(abs((xs - ideal) / LSB))
         if STANDIN:
@@ -342,8 +348,8 @@ def held_figures(samples, read, vid, take, found, periods, seconds):
     print(f"end_err_lsb = {worst(errs):.4f}")
     print(f"end_err_m30_lsb = {worst(sides[0]):.4f}")
     print(f"end_err_p30_lsb = {worst(sides[1]):.4f}")
-    print(f"end_err_line_lsb = {worst(lines['errline']):.4f}")
-    print(f"end_err_line30_lsb = {worst(lines['errline30']):.4f}")
+    print(f"end_err_span_lsb = {worst(lines['errspan']):.4f}")
+    print(f"end_err_span30_lsb = {worst(lines['errspan30']):.4f}")
     if STANDIN:
         print(f"standin_err_lsb = {worst(known):.5f}")
     first_read = WARMUP + 1

@@ -42,3 +42,17 @@ def test_schedule():
     jump = ends.WARMUP + len(ends.LEVELS_LO)
     assert samples[jump] == (ends.LEVELS_HI[0], False, "after the jump")
     assert len(samples) <= 40
+
+
+def test_held_core_cuts_the_th_from_the_array():
+    """Mode held: the T/H stays with its outputs unloaded, hp/hn come from the ideal sample-and-hold of vid put on the
+    ladder's line, and everything else of fosca_core is unchanged."""
+    body, model = ends.held_core(1.8)
+    core = open(os.path.join(ROOT, "cells", "fosca_core.spice")).read()
+    assert ".subckt fosca_core_held vid vip vin" in body
+    assert "xth vip vin phs phsb vbp thp thn vdd vss fosca_th" in body
+    assert "xth vip vin phs phsb vbp hp hn vdd vss fosca_th" not in body
+    assert "sshv vid vh phs 0 ends_idsw" in body and "vt=0.9000" in model
+    assert "bshp hp 0 v = (v(r0)+v(r17))/2 + v(vh)/2*(v(r17)-v(r0))/0.425" in body
+    kept = [line for line in core.split("\n") if line.startswith(("x", "v")) and not line.startswith("xth ")]
+    assert all(line in body for line in kept)
