@@ -21,11 +21,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=11"
-NT = 86   # R_T: 86 units, 120 kohm; NC = 2: closing R_A' halves of 2 units, 2.8 kohm. Tuned on the clocked crossings at
-NC = 2    # lclk with ideal held inputs (ends_held, extraction, tt: 0.058 LSB against 0.241 with NT = 52, NC = 3.5; design
-          # failures, "D2, the ends at lclk"): NC moves k = 1 about twice as fast as k = 2, NT moves both alike, so NC
-          # sets the balance of k = 1 against k = 2 (at 1.9 on a straight line; the layout's serpentine takes 1.5 or 2)
-          # and NT = 86 is the most that fits beside NC = 2 in row 2 (R_T and both closing halves, 86 + 2 + 2 <= 90 units)
+NT = 52   # R_T: 52 units, 73 kohm (termination sweep, DC: design failures, preamplifier array)
+NC = 3.5  # closing R_A halves: 3.5 units each (three units and a parallel pair), 4.9 kohm (termination sweep)
+          # Tuned on the clocked crossings at lclk instead (ends_held), NT = 86, NC = 2 takes the ends from 0.241 to
+          # 0.058 LSB at tt on the extraction, but the DC rows array_dnl_sys and array_inl_sys then miss (0.124 and
+          # 0.209 LSB at tt against 0.038 and 0.038): not taken (design failures, "D2, the ends at lclk").
 TAPS = " ".join(f"r{i}" for i in range(18))
 OUTS = " ".join(f"op{k} on{k}" for k in range(33))
 
@@ -105,8 +105,8 @@ HEADER = """* fosca_array: 18 double-pair preamplifiers, 2x resistive interpolat
 * Triple-cross termination: the strings close into one ring ap0..ap17 - R_A' - an0..an17 - R_A' - ap0
 * (crossings 1 and 2: beyond the top every output is the inverse of the bottom's), and crossing 3 is R_T
 * across each interface amplifier's outputs, which pulls its saturated swing toward what its missing
-* neighbours would give. R_T and the closing R_A' are tuned on the end thresholds' clocked crossings at lclk with
-* ideal held inputs and no mismatch (the ends_held bench; design failures, "D2, the ends at lclk").
+* neighbours would give. R_T and the closing R_A' come from a DC sweep of the array bench's circuit with no
+* mismatch (docs/failures.md, preamplifier array).
 * eqb (low in track) drives every preamp's output equaliser: each hold starts from balance (design review C2).
 * Resistors: one unit, res_high_po w = 2.85, l = 11 (115 ohm of heads + 325 ohm/sq x 11.25/2.85: 1.4 kohm at tt),
 * one orientation; loads 3 units, R_A 2 units (F = sqrt(1 + 4 R_out/R_A) = 2.4 for an all-linear string; the
