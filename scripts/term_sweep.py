@@ -7,7 +7,8 @@ array bench's circuit with no mismatch (bias, ladder, array; held inputs from id
 transfer, equalisers off) as DC sweeps around the end thresholds k = 1, 2, 30, 31, and prints each end threshold's error
 from ideal in LSB and the worst. The corner's models come from build/hdr/CORNER.spice, the header that `signoff sim`
 writes at the top of a run's deck (run.sp, up to `.param vdd`); make them with any `signoff sim` run at that corner.
-A tool for the designer: the array bench (row array_end) is what judges the product.
+A tool for the designer: the DC crossings only. Row array_end judges the clocked crossings at lclk (bench ends_held),
+which want another termination (design failures, "D2, the ends at lclk").
 """
 import argparse
 import os

@@ -705,3 +705,91 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   follows those logs and prints each `progress:` line; the sim and model benches print such lines. A plain deck
   shows none: signoff's ngspice start-up file sets norefvalue (`set norefvalue`; and `unset norefvalue` in a
   deck's .control did not bring the report back in a probe deck), so ngspice reports no simulated time there.
+
+## D2, the ends at lclk (design review, "Review of the third landing")
+
+Runs: `signoff sim signoff/fosca_flash.toml BENCH --corner C [--schematic]` in work tree d2 at the commit named, no
+mismatch, on the array's extraction unless "schematic" is said. The termination's, the narrow strips' and the
+over-range tries ran in copies of that tree under /tmp, each cell written by `python3 scripts/gen_array.py --nt N
+--nc M`, `--narrow 4` or `--overrange` with `--out` (none committed as the product).
+
+- **The clocked end crossings moved with the bench's own reading instant** (the ends bench above, 0.05-0.19 LSB).
+  Cause: it read the held differential on the real T/H's hold node, which is not still while the array decides.
+  Fix: mode held (benches/ends.py, bench ends_held). The T/H stays with its outputs unloaded. An ideal switch on phs
+  (1 ohm into 1 pF) samples vid, and stiff sources put it on the ladder's line: hp, hn = (r0 + r17)/2 +- vh/2 (r17 -
+  r0)/0.425. So the crossing at lclk belongs to the array and the latches alone and is read on vid: only the latch
+  inputs are read. In the first version the held value was the line's value at the sampling instant. The span falls
+  1.1 % from there to lclk (406.0 to 401.5 mV, the taps' kick, D1), and that version put 0.15 LSB of ladder gain on
+  the ends (0.40 LSB in all). It is still printed, as end_err_span_lsb. The ladder's span is set to the held transfer
+  at lclk (fosca_ladder), so the held value now follows the line that the latches see.
+  - Resolution on a known answer (ends_held_standin, b02d418, tt). The real array stays, unloaded. An ideal stand-in
+    feeds the latches, with thresholds at (k - 16) 25 mV + 1.3 / -3.7 / +6.1 / -2.2 mV. Every crossing came within
+    0.00004 LSB of its threshold, and the level pairs within 0.012 mV. A first stand-in without the array crawled
+    at 44 ps steps through the idle start (one probe of its deck, stopped after 5 minutes). With the array unloaded
+    it ran in 101 s.
+  - Independence (b02d418). ends_held at tt: 0.228 / 0.231 / -0.238 / -0.241 LSB at k = 1 / 2 / 30 / 31
+    (end_err_lsb 0.2409, level pairs within 0.064 mV). ends_held_alt (warm-up of 8 periods, latches read 30 ps
+    earlier): 0.236 / 0.232 / -0.238 / -0.246 (0.2458). At ss the two runs gave 0.3233 and 0.3194. No crossing moved
+    more than 0.008 LSB. At ss the first read level moved 6.7 mV at the latch input from the last warm-up period
+    (0.5 mV with 8 periods), without moving the crossings. In the same run, the latches read 30 ps before or after
+    lclk's 50 % rise gave 0.2449 and 0.2354.
+  - Against the review's failing case: x1 / x2 were -370.86 / -345.24 mV on the schematic (review: -370.8 / -344.5),
+    and -369.30 / -344.22 on the extraction (review: -368.6 / -342.7). All four ends sit inward.
+  - Row array_end now takes ends_held.end_err_lsb, with NT 52, NC 3.5: 0.2409 / 0.3233 / 0.2257 LSB at tt / ss / ff
+    (the DC figure was 0.063 / 0.121 / 0.101).
+- **Termination, attempt 3: tuned on the clocked crossings (tt).** With the first version of the mode, referred to
+  the line at lclk, at k = 1 / 2 / 30:
+
+  | NT, NC | k = 1 / 2 / 30 |
+  |---|---|
+  | 52, 3.5 | about 0.25 / 0.25 / -0.25 |
+  | 52, 4 | 0.287 / 0.273 / -0.280 |
+  | 20, 3.5 | 0.296 / 0.292 / -0.306 |
+  | 80, 3.5 | 0.234 / 0.241 / -0.240 |
+  | 84, 1.5 | -0.161 / 0.005 / -0.005 |
+  | 40, 1.5 | -0.127 / 0.030 / -0.033 |
+  | 86, 2 | -0.030 / 0.077 / -0.080 |
+
+  NT 90 does not fit row 2 of the layout (NT + 2 x a closing half's slots <= 90). NC moves k = 1 about twice as
+  fast as k = 2, and NT moves both alike, so the two knobs cannot zero both ends. The best balance lies near NC 1.9,
+  and the layout takes 1.5 or 2. Final mode with NT 86, NC 2 (6d4b33f): tt -0.049 / +0.058 / -0.057 / +0.046
+  (0.0575 LSB), ss 0.1385, ff 0.1517; on the schematic tt 0.1342, ss 0.1322. With NT 52, NC 3.5 on the same figure:
+  0.2409 / 0.3233 / 0.2257. `make layout && make lvs` passed with NT 86, NC 2 (drc, lvs, pex).
+  Not taken: eabd4c7 puts NT 52, NC 3.5 back. With NT 86, NC 2 the array bench's DC crossings miss two rows that
+  pass today (tt, extraction): array_dnl_sys 0.124 (0.038 with NT 52) and array_inl_sys 0.209 (0.038). Its DC
+  array_end becomes 0.293 (0.063), and the least gain 4.075 (4.174). The clocked and the DC crossings want
+  different terminations. With the DC rows on clocked crossings too, NT 86, NC 2 would be the choice. Even then the
+  corners spread by +0.08 / +0.09 LSB from tt, because the bias current moves +-30 % (attempt 2 above), so no fixed
+  setting meets 0.05 at ss and ff.
+- **R_T from narrow strips (schematic, tt).** The kit's res_high_po takes w = 0.35, but the layout script draws only
+  the 2.85 um unit (R_T would need a narrow-strip serpentine in layout/fosca_array.tcl). Tried: four strips of
+  w = 0.35, l = 17.28, each 18.16 kohm at tt against 1.396 kohm a unit (one op). That is the same 72.6 kohm as 52
+  units, with about a twelfth of the perimeter and a fiftieth of the area. With NC 3.5: 0.126 / 0.158 / -0.158 /
+  -0.126 LSB (0.1584), against 0.1904 with the units. The 0.03 LSB gained matches the review's ideal-R_T estimate
+  (3.4 -> 2.7 mV). Not enough alone; not taken.
+- **One over-range preamp beyond each interface amplifier (an attempt, schematic).** The cell is fosca_array_or
+  (`gen_array.py --overrange`, bench ends_held_or), with 20 preamps. p = -1 sits on rm1 / r18 and p = 18 on
+  r18 / rm1: one ladder segment beyond each end, from ideal sources (rm1 = r0 - (r17 - r0)/17, r18 likewise; the
+  ladder itself is not extended). The strings, the ring and R_T move to the new ends. Against the product on the
+  same bench:
+
+  | corner | NT, NC | with the over-range preamps | product |
+  |---|---|---|---|
+  | tt | 52, 3.5 | 0.140 / 0.137 / -0.134 | 0.166 / 0.190 / -0.189 |
+  | tt | 86, 2 | 0.0694 | 0.1342 |
+  | tt | 86, 1.5 | -0.007 / +0.042 / -0.041 / +0.008 (0.0421, met) | |
+  | tt | 86, 1 | 0.0858 | |
+  | ss | 86, 1.5 | 0.1336 | |
+  | ss | 86, 2 | 0.1660 | 0.1322 |
+  | ff | 86, 1.5 | 0.0596 | |
+  | ff | 86, 2 | | 0.2778 |
+
+  With its own termination it meets 0.05 at tt alone. The worst case over the corners halves (0.134 against
+  0.278 on the schematic), but at ss it does no better than the product. Adopting it would take:
+  - a ladder of 19 segments (end followers on rm1 and r18 with references 25 mV wider on each side, or taps beyond
+    the followers fed by the correction currents);
+  - two more preamps in the array and its layout (about 11 % more area, hp/hn load and preamp current; the T/H's
+    acquisition row th_acq already misses);
+  - the DC rows run on it.
+
+  Not taken.

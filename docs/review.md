@@ -94,7 +94,7 @@ whose figures stand in the README.
 | finding | the run that covers it | result now |
 |---|---|---|
 | D1 the taps' memory | the taps bench (benches/taps.sp, row tap_memory: r0..r17 at lclk over the periods after level changes, input-referred on each preamp's reference r_i - r_(17-i)) at tt; the trip bench with no mismatch at ff and ss with the taps from ideal buffers of the ladder's own nodes, beside the same bench as committed (two copies of 48a0047); the sign-off run's taps runs at every corner | tt, extraction (work tree of d366c16): 0.196 LSB on a preamp's reference (0.148 on one tap) against 0.02; the numerics at reltol 1e-4 move it by 0.001. ~5 pF a tap (one attempt) leaves the taps 5.4 LSB short at the 400 ns start, 0.027 (pair 0.052) with a 1400 ns start: not taken. Ideal taps: ff DNL / INL 0.188 / 0.235 -> 0.138 / 0.086 (the ff bow is the taps'); ss 0.173 / 0.199 -> 0.132 / 0.213 (the ss INL is not; that run's draw check failed). Seen before: block-run levels read again after an unread period moved 2.6-3.3 mV input-referred when the level before lay 0.6 V away (tt samples 1 and 2, 7887ebe). Open (signoff/pending: tap_memory) |
-| D2 the ends at lclk | array bench on the extraction (row array_end, every corner; sign-off run); the ends bench (benches/ends.py, 1c401ea: fosca_core clocked, DC levels 10 mV apart, latches 1, 2, 30, 31 at lclk's 50 % rise, referred to the ladder's line 30 ps before it) at tt | the termination not retuned; array_end on the extraction 0.063 / 0.121 / 0.101 LSB at tt / ss / ff (DC sweep, CI run on ba553ca). Ends bench, tt, extraction, no mismatch: 0.051 LSB (-0.039 / -0.028 / +0.051 / +0.049 at k = 1 / 2 / 30 / 31, outward; the four level pairs of a crossing within 0.23 mV); referred at lclk's rise 0.19 LSB, 200 ps before about 0.06, at the pins 0.47 (held slope 2.68 % under the ladder's span): the figure moves with the bench's reading instant, so no row takes it. The review's stiff held inputs put the ends inward. ss, ff, a narrow-strip R_T and an over-range preamp not run. Open |
+| D2 the ends at lclk | the ends bench's mode held (benches/ends.py, b02d418; bench ends_held: fosca_core with the T/H's outputs cut and hp/hn from an ideal sample-and-hold of vid on the ladder's line, latches 1, 2, 30, 31 at lclk's 50 % rise), its stand-in of known thresholds (ends_held_standin) and a second run with another warm-up and reading instant (ends_held_alt); the termination retuned on it; R_T from narrow strips and one over-range preamp per end (ends_held_or), schematic; design failures, "D2, the ends at lclk" | the figure's resolution 0.00004 LSB on the stand-in; two runs within 0.008 LSB (tt, ss); row array_end moved onto it: 0.2409 / 0.3233 / 0.2257 LSB at tt / ss / ff (extraction, NT 52, NC 3.5). Retuned: NT 86, NC 2 gives 0.0575 / 0.1385 / 0.1517, but the DC rows array_dnl_sys and array_inl_sys then miss (0.124 / 0.209 at tt): not taken. Narrow-strip R_T: 0.03 LSB better (schematic, tt). Over-range preamps (schematic, own termination): 0.0421 / 0.1336 / 0.0596 at tt / ss / ff against 0.1342 / 0.1322 / 0.2778 without: not taken. Open |
 | D3 the ends' wiring | the array bench's post (benches/array_loads.py, 5f99af8): the extraction's capacitance on ap0, an0, ap17, an17, op1/on1, op2/on2, summed from the netlist's capacitors (`signoff sim signoff/fosca_flash.toml array --corner tt`); the redraw not done | loads printed as the review found them: ap0 86.49 fF, an0 38.07, ap17 68.8, an17 29.96, op1/on1 21.73/22.18, op2/on2 2.911/2.818, ap0-ap17 23.16 fF (tt, extraction). layout/fosca_array.tcl not redrawn. Open |
 | D4 the trip search's bracket | trip bench with each trip point confirmed at its estimate +-0.3 mV, on a 0.6 mV grid (893dc56 and the three commits before it); tests/test_trip_search.py on the stand-in | built and run at tt (four attempts, docs/failures.md): every trip point in a 0.6 mV bracket, the stand-in's trip_settings move 0 by construction; 238-290 periods a sample against 150, so the sign-off runs the landed search (brackets of +-1.25 mV) and trip_settings, trip_periods stay open (signoff/pending). The trip_settings pair of the confirmed search was not finished |
 | D5 model_dnl's resolution | fosca_core's second source vosn<k>, set +-v/2 by the block runs (in the sign-off); offsets to a stated width (8a4b596 .. 893dc56) | balanced sources in the sign-off: the offset's slope stays (-0.23 extraction, -0.35 schematic, tt, no mismatch: not the common mode); with offsets to 4 mV and the confirmed search, model DNL error 0.050-0.150 LSB at tt in five runs (one nan: an offset left wider than 4 mV); not in the sign-off (cost, D4), so model_dnl stays open with the landed method's figures (CI run) |
