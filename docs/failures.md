@@ -629,6 +629,7 @@ the run used.
   circuit's, and no row takes it: array_end stays on the array bench's DC crossings (the row's figure before this
   round). A reference that does not move with the instant is still to be built (for example the chain's clocked
   crossings at the pins with gain and offset fitted out of the middle latches, or the review's ideal held inputs).
+  Built since: the ends bench's mode held (section "D2, the ends at lclk" below).
   Seen beside it (trip bench, ff, no mismatch, work trees of 48a0047, one run each): the decided trip points of
   latches 1 and 2 sit 0.19 and 0.14 LSB off the straight line through latches 3-29, and 0.01-0.03 LSB off it with
   the taps from ideal sources (the taps' entry above), while the block runs' clocked crossings of latches 1, 2, 30, 31
@@ -736,7 +737,7 @@ over-range tries ran in copies of that tree under /tmp, each cell written by `py
   - Against the review's failing case: x1 / x2 were -370.86 / -345.24 mV on the schematic (review: -370.8 / -344.5),
     and -369.30 / -344.22 on the extraction (review: -368.6 / -342.7). All four ends sit inward.
   - Row array_end now takes ends_held.end_err_lsb, with NT 52, NC 3.5: 0.2409 / 0.3233 / 0.2257 LSB at tt / ss / ff
-    (the DC figure was 0.063 / 0.121 / 0.101).
+    (tt b02d418, ss and ff eabd4c7; the DC figure was 0.063 / 0.121 / 0.101).
 - **Termination, attempt 3: tuned on the clocked crossings (tt).** With the first version of the mode, referred to
   the line at lclk, at k = 1 / 2 / 30:
 
@@ -758,13 +759,13 @@ over-range tries ran in copies of that tree under /tmp, each cell written by `py
   Not taken: eabd4c7 puts NT 52, NC 3.5 back. With NT 86, NC 2 the array bench's DC crossings miss two rows that
   pass today (tt, extraction): array_dnl_sys 0.124 (0.038 with NT 52) and array_inl_sys 0.209 (0.038). Its DC
   array_end becomes 0.293 (0.063), and the least gain 4.075 (4.174). The clocked and the DC crossings want
-  different terminations. With the DC rows on clocked crossings too, NT 86, NC 2 would be the choice. Even then the
-  corners spread by +0.08 / +0.09 LSB from tt, because the bias current moves +-30 % (attempt 2 above), so no fixed
-  setting meets 0.05 at ss and ff.
+  different terminations. With the DC rows on clocked crossings too, NT 86, NC 2 would be the choice. Even then k = 1
+  moves +0.14 LSB from tt to ss and -0.10 to ff. As in attempt 2, the bias current moves +-30 % over the corners, so
+  no fixed setting meets 0.05 at ss and ff.
 - **R_T from narrow strips (schematic, tt).** The kit's res_high_po takes w = 0.35, but the layout script draws only
   the 2.85 um unit (R_T would need a narrow-strip serpentine in layout/fosca_array.tcl). Tried: four strips of
   w = 0.35, l = 17.28, each 18.16 kohm at tt against 1.396 kohm a unit (one op). That is the same 72.6 kohm as 52
-  units, with about a twelfth of the perimeter and a fiftieth of the area. With NC 3.5: 0.126 / 0.158 / -0.158 /
+  units, with about a tenth of the perimeter and a seventieth of the area. With NC 3.5: 0.126 / 0.158 / -0.158 /
   -0.126 LSB (0.1584), against 0.1904 with the units. The 0.03 LSB gained matches the review's ideal-R_T estimate
   (3.4 -> 2.7 mV). Not enough alone; not taken.
 - **One over-range preamp beyond each interface amplifier (an attempt, schematic).** The cell is fosca_array_or
