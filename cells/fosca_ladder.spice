@@ -1,19 +1,16 @@
 * fosca_ladder: reference ladder whose span and centre follow the T/H's held transfer.
 * Two end followers, 1/4-scale replicas of the T/H follower (one W=25 L=0.35 pfet_01v8_lvt finger against the
 * T/H's four, 25 I_U against 100: the same density, 10 uA/um), each with its own 1/20 well replica as in the
-* T/H, drive the ends of 17 equal res_high_po segments (R_L = 17 x ~241 ohm): r17 ~ F(vrefp), r0 ~ F(vrefn),
+* T/H, drive the ends of 17 equal res_high_po segments (R_L = 17 x ~482 ohm): r17 ~ F(vrefp), r0 ~ F(vrefn),
 * r_i = r0 + i (r17 - r0)/17, F the T/H follower's tracked transfer. The ladder current I_L = (r17 - r0)/R_L
-* (~97 uA at tt) leaves r17 and enters r0.
+* (~48 uA at tt) leaves r17 and enters r0.
 * Correction currents (design review C3): the end pMOS run at the T/H follower's density only if I_L is supplied
 * at r17 and removed at r0 beside them. The first cut added and took a multiple of the constant-gm I_U, which
 * falls ~40 % at ss while the res_high_po I_L hardly moves: span 3.6 % short at ss, 3.5 % long at ff. Here
-* every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/20 from a res_high_po replica of the ladder
-* (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 23.5 I_R sourced into r17
-* (I_L + I_R + ~2 I_R) and 21.5 I_R sunk from r0 (I_L + ~2 I_R). With the two-branch ladder (R_L = 17 x ~482 ohm)
-* these were 13 and 12 I_R; the four-branch ladder doubles I_L and keeps I_R, and the copies were counted on the
-* DC operating point (the ladder with fosca_bias, a deck in /tmp, work tree d1): r0 / r17 move by +0.2 / +0.7 mV
-* at tt, +0.7 / -2.0 mV at ss (1.71 V, -40 C), +1.6 / +1.2 mV at ff (1.89 V, 85 C) against the two-branch ladder.
-* The ~2 I_R beyond I_L (with br's offset, I_R comes out ~0.06 I_L, so ~12 uA at tt) put the top follower above
+* every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/10 from a res_high_po replica of the ladder
+* (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17
+* (I_L + I_R + 2 I_R) and 12 I_R sunk from r0 (I_L + 2 I_R).
+* The 2 I_R beyond I_L (with br's offset, I_R comes out ~0.12 I_L, so ~0.4 I_L at tt) put the top follower above
 * and the bottom one below 25 units: each end moves out by ~ΔI/gm, so the taps' span is wider than F's. That is
 * the held transfer: the switch's charge depends on the input (held gain ~1.5 % above the tracked one with
 * C_H = 0.92 pF), and the latches compare the held signal in the clocked converter, where the held transfer
@@ -23,20 +20,18 @@
 * nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
 * sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~80-135 mV above F(vrefn) at every
 * corner; R_R's length (~51 kohm) is set on th_span's clocked held transfer. An error e in I_R moves each end by
-* ~e x 32 mV (I_L/gm; 16 mV with the two-branch ladder).
-* The mirrors are small (2 um2 a device): the diode nodes carry ~50 gates and must settle from start-up within
+* ~e x 16 mV (I_L/gm).
+* The mirrors are small (2 um2 a device): the diode nodes carry ~30 gates and must settle from start-up within
 * the 400 ns before the benches' clock starts (a first try with 20 um2 devices and I_R = I_L/20 took ~750 ns).
-* Taps r1..r16 each carry 2 pF of MIM to vss (design review C1; two w = l = 22 um a tap): ~20 x the tap's own
-* capacitance (two W=32 L=0.25 preamp gates ~0.1 pF), so a kick through a tap device's Cgd moves the tap ~1/20 as
-* much. Not more: the ladder's slowest mode is R_L x 32 pF / pi^2 ~ 13 ns at tt (R_L halved, so the same as 1 pF
-* on the two-branch ladder), and after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB before the
-* benches' clock starts at 400 ns; 32 x 484 um2 of MIM.
-* Design review D1 (the equalisers' release kicks the taps through the reference devices' Cgd): the taps bench at
-* tt on the extracted array (`signoff sim signoff/fosca_flash.toml taps --corner tt`, a copy of work tree d1) reads
-* 0.112 LSB on a preamp's reference (row tap_memory, at most 0.02; 0.196 with two branches and 1 pF), 0.077 on one
-* tap, and the idle taps sit 0.0074 LSB from final at the 400 ns start (0.0002 before).
-* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 24.5 I_R: DC operating point of the ladder with fosca_bias at
-* tt 0.838 mA against 0.787 mA with two branches (+0.09 mW; 1.02 mW in th_hd3 before, so ~1.11 mW; budget 1.1 mW).
+* Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
+* L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
+* more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
+* after the bias settles (at most 281 ns) the taps must settle to 0.01 LSB (~6 tau, 80-90 ns) before the
+* benches' clock starts at 400 ns; 16 x 484 um2 of MIM.
+* Not sized against the equalisers' release kick (design review D1): the taps bench reads up to 0.148 LSB of
+* earlier levels on a tap at lclk at tt (row tap_memory, budget 0.02 LSB). ~5 pF a tap was tried and left the taps
+* 5.4 LSB short of final at the benches' 400 ns start (design failures, front end: the taps carry earlier levels).
+* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R: 1.02 mW at tt (th_hd3; budget 1.1 mW).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17
 XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
@@ -72,211 +67,119 @@ XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the same vbp unit as XRBS: the reference of the subtraction below
 XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode (a vbn unit)
 XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
-XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of I_R: 2 um2, L = 1 for output resistance; small so that dr settles in ~25 ns from start-up with 14 gates (two-branch ladder); 24 gates with the four-branch ladder's copies
-XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 1 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 2 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 3 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 4 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 5 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 6 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 7 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 8 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 9 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 10 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 11 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 12 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB12 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 13 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB13 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 14 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB14 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 15 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB15 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 16 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB16 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 17 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB17 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 18 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB18 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 19 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB19 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 20 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNB20 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 21 of 21 and a half: I_R each, 21.5 I_R = I_L + ~2 I_R taken from r0
-XNBH r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, the half: I_R/2; 21.5 copies hold r0 within 0.2 mV of the two-branch ladder's r0 at tt (DC operating point, the ladder with fosca_bias)
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of I_R: 2 um2, L = 1 for output resistance; small so that dr (14 gates) settles in ~25 ns from start-up
+XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 1 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 2 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 3 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 4 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 5 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 6 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 7 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 8 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 9 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 10 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 11 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
+XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 12 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
 XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_R into the pMOS diode of the top correction
-XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of I_R: W/L = 8 for a low Vdsat, so its copies stay saturated at ss (vdd - r17 ~ 0.3 V); 2 um2, so dp settles in ~50 ns with 14 gates (two-branch ladder); 25 gates with the four-branch ladder's copies
-XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT13 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 14 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT14 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 15 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT15 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 16 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT16 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 17 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT17 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 18 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT18 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 19 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT19 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 20 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT20 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 21 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT21 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 22 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPT22 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 23 of 23 and a half: I_R each, 23.5 I_R = I_L + I_R (the replica's own) + ~2 I_R into r17
-XPTH r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top correction, the half: I_R/2; 23.5 copies hold r17 within 0.8 mV of the two-branch ladder's r17 at tt (the copies at vdd - r17 ~ 0.48 V carry a little less than the diode's I_R)
+XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of I_R: W/L = 8 for a low Vdsat, so its copies stay saturated at ss (vdd - r17 ~ 0.3 V); 2 um2, so dp (14 gates) settles in ~50 ns
+XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
 * ---- tap decoupling (design review C1): 1 pF MIM (w = l = 22 um) on each of r1..r16 to vss
-XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r1: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r2: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r3: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r4: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r5: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r6: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r7: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD8 r8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r8: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD9 r9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r9: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r10: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r11: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD12 r12 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r12: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD13 r13 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r13: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r14: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD15 r15 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r15: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-XCD16 r16 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ tap r16: ~2 pF, two w = l = 22 um MIMs; the same ~80 ns start-up as 1 pF on the halved R_L (see above)
-* ---- 17 segments r0 (vrefn end) ... r17 (vrefp end); each four parallel branches of two series strips,
-*      W = 5.73 (the kit's widest), l = 7.4, one orientation: ~241 ohm a segment (R_L ~ 4.1 kohm), 8 x 42 um2 of
-*      strip a segment. Four branches rather than two (design review D1): half the Thevenin resistance that the
-*      preamps' kicks see, and half the ladder's time constant, so each tap carries twice the decoupling at the same
-*      start-up (below)
+XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r1: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r2: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r3: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r4: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r5: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r6: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r7: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD8 r8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r8: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD9 r9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r9: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r10: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r11: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD12 r12 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r12: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD13 r13 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r13: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r14: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD15 r15 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r15: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+XCD16 r16 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r16: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
+* ---- 17 segments r0 (vrefn end) ... r17 (vrefp end); each two parallel branches of two series strips,
+*      W = 5.73 (the kit's widest), l = 7.4, one orientation: ~482 ohm a segment, 4 x 42 um2 of strip a segment
 XR0a r0 r0m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 1, strip 1
 XR0b r0m1 r1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 1, strip 2
 XR0c r0 r0m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 2, strip 1
 XR0d r0m2 r1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 2, strip 2
-XR0e r0 r0m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 3, strip 1
-XR0f r0m3 r1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 3, strip 2
-XR0g r0 r0m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 4, strip 1
-XR0h r0m4 r1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 1, branch 4, strip 2
 XR1a r1 r1m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 1, strip 1
 XR1b r1m1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 1, strip 2
 XR1c r1 r1m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 2, strip 1
 XR1d r1m2 r2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 2, strip 2
-XR1e r1 r1m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 3, strip 1
-XR1f r1m3 r2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 3, strip 2
-XR1g r1 r1m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 4, strip 1
-XR1h r1m4 r2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 2, branch 4, strip 2
 XR2a r2 r2m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 1, strip 1
 XR2b r2m1 r3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 1, strip 2
 XR2c r2 r2m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 2, strip 1
 XR2d r2m2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 2, strip 2
-XR2e r2 r2m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 3, strip 1
-XR2f r2m3 r3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 3, strip 2
-XR2g r2 r2m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 4, strip 1
-XR2h r2m4 r3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 3, branch 4, strip 2
 XR3a r3 r3m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 1, strip 1
 XR3b r3m1 r4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 1, strip 2
 XR3c r3 r3m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 2, strip 1
 XR3d r3m2 r4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 2, strip 2
-XR3e r3 r3m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 3, strip 1
-XR3f r3m3 r4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 3, strip 2
-XR3g r3 r3m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 4, strip 1
-XR3h r3m4 r4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 4, branch 4, strip 2
 XR4a r4 r4m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 1, strip 1
 XR4b r4m1 r5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 1, strip 2
 XR4c r4 r4m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 2, strip 1
 XR4d r4m2 r5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 2, strip 2
-XR4e r4 r4m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 3, strip 1
-XR4f r4m3 r5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 3, strip 2
-XR4g r4 r4m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 4, strip 1
-XR4h r4m4 r5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 5, branch 4, strip 2
 XR5a r5 r5m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 1, strip 1
 XR5b r5m1 r6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 1, strip 2
 XR5c r5 r5m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 2, strip 1
 XR5d r5m2 r6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 2, strip 2
-XR5e r5 r5m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 3, strip 1
-XR5f r5m3 r6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 3, strip 2
-XR5g r5 r5m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 4, strip 1
-XR5h r5m4 r6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 6, branch 4, strip 2
 XR6a r6 r6m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 1, strip 1
 XR6b r6m1 r7 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 1, strip 2
 XR6c r6 r6m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 2, strip 1
 XR6d r6m2 r7 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 2, strip 2
-XR6e r6 r6m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 3, strip 1
-XR6f r6m3 r7 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 3, strip 2
-XR6g r6 r6m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 4, strip 1
-XR6h r6m4 r7 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 7, branch 4, strip 2
 XR7a r7 r7m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 1, strip 1
 XR7b r7m1 r8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 1, strip 2
 XR7c r7 r7m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 2, strip 1
 XR7d r7m2 r8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 2, strip 2
-XR7e r7 r7m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 3, strip 1
-XR7f r7m3 r8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 3, strip 2
-XR7g r7 r7m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 4, strip 1
-XR7h r7m4 r8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 8, branch 4, strip 2
 XR8a r8 r8m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 1, strip 1
 XR8b r8m1 r9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 1, strip 2
 XR8c r8 r8m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 2, strip 1
 XR8d r8m2 r9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 2, strip 2
-XR8e r8 r8m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 3, strip 1
-XR8f r8m3 r9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 3, strip 2
-XR8g r8 r8m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 4, strip 1
-XR8h r8m4 r9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 9, branch 4, strip 2
 XR9a r9 r9m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 1, strip 1
 XR9b r9m1 r10 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 1, strip 2
 XR9c r9 r9m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 2, strip 1
 XR9d r9m2 r10 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 2, strip 2
-XR9e r9 r9m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 3, strip 1
-XR9f r9m3 r10 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 3, strip 2
-XR9g r9 r9m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 4, strip 1
-XR9h r9m4 r10 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 10, branch 4, strip 2
 XR10a r10 r10m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 1, strip 1
 XR10b r10m1 r11 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 1, strip 2
 XR10c r10 r10m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 2, strip 1
 XR10d r10m2 r11 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 2, strip 2
-XR10e r10 r10m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 3, strip 1
-XR10f r10m3 r11 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 3, strip 2
-XR10g r10 r10m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 4, strip 1
-XR10h r10m4 r11 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 11, branch 4, strip 2
 XR11a r11 r11m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 1, strip 1
 XR11b r11m1 r12 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 1, strip 2
 XR11c r11 r11m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 2, strip 1
 XR11d r11m2 r12 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 2, strip 2
-XR11e r11 r11m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 3, strip 1
-XR11f r11m3 r12 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 3, strip 2
-XR11g r11 r11m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 4, strip 1
-XR11h r11m4 r12 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 12, branch 4, strip 2
 XR12a r12 r12m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 1, strip 1
 XR12b r12m1 r13 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 1, strip 2
 XR12c r12 r12m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 2, strip 1
 XR12d r12m2 r13 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 2, strip 2
-XR12e r12 r12m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 3, strip 1
-XR12f r12m3 r13 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 3, strip 2
-XR12g r12 r12m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 4, strip 1
-XR12h r12m4 r13 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 13, branch 4, strip 2
 XR13a r13 r13m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 1, strip 1
 XR13b r13m1 r14 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 1, strip 2
 XR13c r13 r13m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 2, strip 1
 XR13d r13m2 r14 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 2, strip 2
-XR13e r13 r13m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 3, strip 1
-XR13f r13m3 r14 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 3, strip 2
-XR13g r13 r13m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 4, strip 1
-XR13h r13m4 r14 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 14, branch 4, strip 2
 XR14a r14 r14m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 1, strip 1
 XR14b r14m1 r15 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 1, strip 2
 XR14c r14 r14m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 2, strip 1
 XR14d r14m2 r15 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 2, strip 2
-XR14e r14 r14m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 3, strip 1
-XR14f r14m3 r15 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 3, strip 2
-XR14g r14 r14m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 4, strip 1
-XR14h r14m4 r15 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 15, branch 4, strip 2
 XR15a r15 r15m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 1, strip 1
 XR15b r15m1 r16 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 1, strip 2
 XR15c r15 r15m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 2, strip 1
 XR15d r15m2 r16 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 2, strip 2
-XR15e r15 r15m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 3, strip 1
-XR15f r15m3 r16 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 3, strip 2
-XR15g r15 r15m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 4, strip 1
-XR15h r15m4 r16 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 16, branch 4, strip 2
 XR16a r16 r16m1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 1, strip 1
 XR16b r16m1 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 1, strip 2
 XR16c r16 r16m2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 2, strip 1
 XR16d r16m2 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 2, strip 2
-XR16e r16 r16m3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 3, strip 1
-XR16f r16m3 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 3, strip 2
-XR16g r16 r16m4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 4, strip 1
-XR16h r16m4 r17 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ segment 17, branch 4, strip 2
 .ends fosca_ladder
