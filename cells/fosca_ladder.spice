@@ -31,6 +31,8 @@
 * Not sized against the equalisers' release kick (design review D1): the taps bench reads up to 0.148 LSB of
 * earlier levels on a tap at lclk at tt (row tap_memory, budget 0.02 LSB). ~5 pF a tap was tried and left the taps
 * 5.4 LSB short of final at the benches' 400 ns start (design failures, front end: the taps carry earlier levels).
+* The kick is the reference devices' Cgd (design failures, D1 second round): cross-coupled MIMs in each preamp meet
+* the row at tt on the schematic array with this ladder; halving R_L with 2 pF a tap took it only to 0.112 LSB (not taken).
 * Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R: 1.02 mW at tt (th_hd3; budget 1.1 mW).
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17

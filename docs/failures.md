@@ -705,3 +705,61 @@ Figures from `make lvs` (signoff's drc, lvs and pex of signoff/fosca_array.toml)
   follows those logs and prints each `progress:` line; the sim and model benches print such lines. A plain deck
   shows none: signoff's ngspice start-up file sets norefvalue (`set norefvalue`; and `unset norefvalue` in a
   deck's .control did not bring the report back in a probe deck), so ngspice reports no simulated time there.
+
+## D1, the taps' memory (second round)
+
+Work tree d1 (from 6e65b15). Each run is the taps bench at tt, `signoff sim signoff/fosca_flash.toml taps --corner
+tt` (`--schematic` where said; else the array extracted), on a copy of the work tree in /tmp with the cell patched
+in the copy only, unless a commit is named. pair = mem_pair_lsb (row tap_memory, at most 0.02), tap = mem_lsb,
+startup = startup_lsb, all in LSB.
+
+- **As committed** (extracted): pair 0.196, tap 0.148, startup 0.0002, vbn moves 1.19 mV at a change; on the
+  schematic array 0.184 / 0.145 / 0.0001. A preamp's figure follows a bow along the ladder, largest at preamp 3
+  (r3 - r14).
+- **vbn has no share.** vbn from an ideal buffer (VCVS) of the bias's own output diode, so the tails neither load
+  nor kick it (extracted): pair 0.200, tap 0.154, startup 0.0002.
+- **The ladder's resistance: a quarter off for half of it.** Four branches a segment (R_L halved, I_L doubled), R_R
+  halved alike (extracted): pair 0.148, tap 0.123, startup 0.0000. Not the R x (charge a period)/T scaling, which
+  would halve it: 0.75 is the ladder's slow mode decaying faster over one period (e^(-T/tau) 0.74 -> 0.54, tau 13 ->
+  6.5 ns). The taps take a charge step at each change, which the slow mode returns; the 0.45 V changes move the mean
+  of r13 by ~3.3 mV over a period, on a ripple of ~12 mV peak to peak at the clock.
+- **Cause: the reference devices' Cgd.** Ideal capacitors from each preamp's rp to on and rn to op (cross-coupled
+  neutralisation of the reference devices' Cgd), in every preamp of the schematic array. 7.7 fF (two fingers; 3.75
+  to 3.9 fF a W = 16 L = 0.25 finger over bias, AC run at tt): pair 0.043, tap 0.077. 10 fF (with the four-branch
+  ladder): pair 0.003. MIMs of 10.1 fF (w = l = 2.1 um) with today's ladder: pair 0.006, tap 0.078, startup 0.0002.
+  What cancels is ~1.3 x the small-signal Cgd (why, not separated); the residual scales with the error (0.184 x
+  0.24 ~ 0.044 at 7.7 fF). The single-tap figure left (~0.08) is common to the taps and cancels in a preamp's
+  reference; the taps' ripple at the clock grows from ~12 to ~18 mV peak to peak, as it would if the outputs'
+  common-mode move now reached a tap through both capacitors.
+- **Attempt in the ladder, not taken** (8378260, reverted in 20790f9). Four branches a segment and 2 pF a tap (the
+  slow mode as before), the end corrections re-counted for I_L doubled with I_R kept (23.5 / 21.5 I_R). On the DC
+  operating point (the ladder with fosca_bias) r0 / r17 moved +0.2 / +0.7 mV at tt, +0.7 / -2.0 mV at ss, +1.6 /
+  +1.2 mV at ff. Extracted: pair 0.112, tap 0.077, startup 0.0074. With 7.65 fF MIM neutralisation (schematic):
+  pair 0.033 with four branches and 1 pF, 0.026 with 2 pF (startup 0.0039). Not taken: short of 0.02, ~0.09 mW more
+  (the ladder ~1.11 mW against its 1.1 mW in the architecture, section Budgets), less start-up margin (ss already
+  sits 0.033 LSB from final at 400 ns with 1 pF), and neutralisation meets the row without it.
+- **Neutralisation on the drawn array, from outside it** (MIMs from r_p to on_(2p-1) and from r_(17-p) to
+  op_(2p-1) for preamps 1-16, in a copy of fosca_core; preamps 0 and 17 drive no port, so they are left out):
+  10.1 fF pair 0.0246, tap 0.063; 12.1 fF (w = l = 2.3 um) pair 0.0168, tap 0.067, startup 0.0002, clockstart
+  0.048. The remaining bow peaks at preamp 5 (r5 - r12).
+- **Trip bench with no mismatch at tt**, `signoff sim signoff/fosca_flash.toml trip --corner tt --samples 0`:
+  as committed (extracted) DNL / INL 0.092 / 0.091, 148 periods; with the 12.1 fF MIMs on preamps 1-16 0.092 /
+  0.163, 138 periods (10.1 fF: 0.104 / 0.197, 146). Warm-up settled in 3 periods in each. The span widens by 8 mV
+  (the kick had pulled it in), but thresholds 1-2 and 30-31, which the interface amplifiers' unneutralised outputs
+  reach through the averaging, move 3.5-4.8 mV, less than thresholds 3-11 and 23-29 (2.4-7 mV): an S in the INL
+  against the end-point line, -0.16 / +0.14 LSB. On the schematic array with all 18 preamps neutralised (10.1 fF
+  MIMs in fosca_preamp; `--schematic`) every threshold moves out, the ends too (k = 1 by 7.8 mV): DNL / INL
+  0.204 / 0.175 against 0.174 / 0.166 unchanged, 137 against 160 periods.
+  The taps from ideal buffers (a VCVS from each ladder node r0..r17, so they take no kick at all; extracted):
+  DNL / INL 0.106 / 0.192, 142 periods, a bow in the upper half (+0.19 at threshold 22). So at tt the kick had been
+  cancelling part of another bow: with the kick taken away (ideal taps) or neutralised, row trip_sys_inl (at most
+  0.15) is missed at tt on the extraction. That bow's cause is not separated (at ff the same ideal taps took the INL
+  from 0.235 to 0.086: front end, the taps carry earlier levels).
+- **Fix (schematic only, not committed: fosca_array's schematic and its drawing change together).** In
+  fosca_preamp, `XCNA rp on sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1` and `XCNB rn op ...`: row tap_memory 0.006 on
+  the schematic at tt. The layout would need two MIMs in each of the 18 preamps, the interface amplifiers included
+  (the S above), each crossing a tap to the opposite output, the bottom plate on the tap (which carries 1 pF; the
+  outputs set the settle row) and the top plate on the output. Their value comes from a taps-bench sweep on the
+  extraction (about 12 fF there for preamps 1-16, against 10 fF on the schematic; the difference not separated).
+  Not run: ss and ff (MIM against gate-overlap capacitance over corners; ~10 % of error is ~0.02 LSB), the
+  settle bench (each output gains ~10 fF), and R_R's length on th_span with the kick gone.
