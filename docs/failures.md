@@ -726,7 +726,8 @@ startup = startup_lsb, all in LSB.
 - **Cause: the reference devices' Cgd.** Ideal capacitors from each preamp's rp to on and rn to op (cross-coupled
   neutralisation of the reference devices' Cgd), in every preamp of the schematic array. 7.7 fF (two fingers; 3.75
   to 3.9 fF a W = 16 L = 0.25 finger over bias, AC run at tt): pair 0.043, tap 0.077. 10 fF (with the four-branch
-  ladder): pair 0.003. MIMs of 10.1 fF (w = l = 2.1 um) with today's ladder: pair 0.006, tap 0.078, startup 0.0002.
+  ladder): pair 0.003. With today's ladder: 9 fF pair 0.0199, tap 0.078; MIMs of 10.1 fF (w = l = 2.1 um) pair
+  0.006, tap 0.078, startup 0.0002.
   What cancels is ~1.3 x the small-signal Cgd (why, not separated); the residual scales with the error (0.184 x
   0.24 ~ 0.044 at 7.7 fF). The single-tap figure left (~0.08) is common to the taps and cancels in a preamp's
   reference; the taps' ripple at the clock grows from ~12 to ~18 mV peak to peak, as it would if the outputs'
@@ -755,11 +756,16 @@ startup = startup_lsb, all in LSB.
   cancelling part of another bow: with the kick taken away (ideal taps) or neutralised, row trip_sys_inl (at most
   0.15) is missed at tt on the extraction. That bow's cause is not separated (at ff the same ideal taps took the INL
   from 0.235 to 0.086: front end, the taps carry earlier levels).
-- **Fix (schematic only, not committed: fosca_array's schematic and its drawing change together).** In
-  fosca_preamp, `XCNA rp on sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1` and `XCNB rn op ...`: row tap_memory 0.006 on
-  the schematic at tt. The layout would need two MIMs in each of the 18 preamps, the interface amplifiers included
-  (the S above), each crossing a tap to the opposite output, the bottom plate on the tap (which carries 1 pF; the
-  outputs set the settle row) and the top plate on the output. Their value comes from a taps-bench sweep on the
-  extraction (about 12 fF there for preamps 1-16, against 10 fF on the schematic; the difference not separated).
-  Not run: ss and ff (MIM against gate-overlap capacitance over corners; ~10 % of error is ~0.02 LSB), the
-  settle bench (each output gains ~10 fF), and R_R's length on th_span with the kick gone.
+  On the schematic array (`--schematic`, all 18 preamps): ideal taps 0.122 / 0.107 (160 periods, span 771 mV);
+  7.7 fF 0.117 / 0.103 (158, 775 mV); 9 fF 0.115 / 0.107 (146, 775 mV); the 10.1 fF MIMs 0.204 / 0.175 (137, 777
+  mV). Up to 9 fF the static thresholds follow the ideal taps; at 10.1 fF they do not (not separated).
+- **Fix (schematic only, not committed: fosca_array's schematic and its drawing change together).** In fosca_preamp,
+  a capacitor from rp to on and one from rn to op, ~9 fF each on the schematic at tt: row tap_memory 0.0199 (no
+  margin) and trip DNL / INL 0.115 / 0.107 against 0.174 / 0.166 as committed (schematic); 10.1 fF MIMs
+  (`sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1`) reach 0.006 but move the trip to 0.204 / 0.175. The layout would need
+  two MIMs in each of the 18 preamps, the interface amplifiers included (the S above), each crossing a tap to the
+  opposite output, the bottom plate on the tap (which carries 1 pF; the outputs set the settle row) and the top plate
+  on the output. Their value comes from a sweep on the extraction of both the taps and the trip bench (for the memory
+  about 12 fF there for preamps 1-16, against 9-10 fF on the schematic; the difference not separated). Not run: ss
+  and ff (MIM against gate-overlap capacitance over corners; ~10 % of error is ~0.02 LSB), the settle bench (each
+  output gains ~10 fF), and R_R's length on th_span with the kick gone.
