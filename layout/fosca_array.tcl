@@ -37,6 +37,15 @@
 # between them (cpn = -cnp for a differential signal, so their coupling would count twice); (3) even outputs take
 # the same metal3 stub as the odd ones beside them; (4) the last column's metal3 lines leave at 3u / 8u like the
 # first's. Figures of the redraw: the design failures, section "D3, the ends' wiring (redraw)".
+#
+# The neutralising MIMs (design review, third landing, D1; cells/fosca_preamp.spice XCNA rp-on, XCNB rn-op): two
+# sky130_fd_pr__cap_mim_m3_1 w = l = 2.1 a preamp, from the kit's generator in its one orientation, in the preamp's
+# column above channel A and below row 1's metal4 vss strap, between the vdd line (5u) and the on line (8u), one
+# above the other. The vss grid has no metal4 there (its straps lie on the two resistor rows and the dummy latch
+# inputs, joined at the two ends), so no strap is broken and the grid is as before. Each capm keeps 1.34 um from
+# any other metal3. The bottom plates (metal3) are on the taps, the top plates reach the outputs' metal3 lines on
+# metal4 (the interface amplifiers' lines are taken up from channel A to them, alike on p and n). The dummy
+# preamps at the ends get no dummy MIMs: the MIMs neutralise, they are not matched against each other.
 
 # NT (units of each termination resistor R_T) and NC (units of each closing half R_A'/2: a whole number, or n + 0.5,
 # n units and a parallel pair) are read from the schematic that scripts/gen_array.py writes, so the two cannot differ.
@@ -112,6 +121,7 @@ set DPAIR [gen sky130::sky130_fd_pr__nfet_01v8 g6 w 16 l 0.25 nf 4 guard 0]
 set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
 set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
 set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
+set MIM  [gen sky130::sky130_fd_pr__cap_mim_m3_1 g7 w 2.1 l 2.1]   ;# bottom plate metal3 with its via3 to metal4 on the right
 load fosca_array
 snap internal
 
@@ -323,6 +333,7 @@ foreach {gm ym} [list [gx $gL2] $YMN [gx $gR2] $YMP] {
 set TAX 5.0 ; set TBX 29.4 ; set EQX 18.2
 set XA 13.3 ; set XB 22.3                 ;# pair centres
 set yop [expr {$YP+1.0}] ; set yon [expr {$YP-1.0}]
+set YCB 38.0 ; set YCA 41.7 ; set YCA4 39.85 ; set YRH 37.5   ;# neutralising MIMs: centres, CNA's metal4, rp's metal2 hop
 set ysa [expr {$YP+4.0}] ; set yss [expr {$YP-4.0}]
 m2h $yss 0 $XEND                          ;# vss line of the preamp row
 pin vss metal2 0.3 $yss
@@ -397,6 +408,30 @@ for {set p 0} {$p < $NP} {incr p} {
     # outputs: metal3 from the op / on lines up to channel A
     m3v $XO(p,$p) $yop $YTP ; v2 $XO(p,$p) $yop
     m3v $XO(n,$p) $yon $YTN ; v2 $XO(n,$p) $yon
+    # neutralising MIMs (design review D1), above channel A and below row 1's vss strap, where metal4 is free, between
+    # the vdd line (5u) and the on line (8u): capm 1.34 um from every other metal3. CNB (bottom rn, top op) low:
+    # rn's gate line runs straight up into its bottom plate, its top plate reaches op's line on metal4 at YCB.
+    # CNA (bottom rp, top on) above it: rp's gate line up, across the vdd line on metal2 at YRH, up a metal3 riser
+    # into the bottom plate's right corner; its top plate down on metal4 and across at YCA4 to on's line.
+    set xnb [expr {$xc+22.1}] ; set xna [expr {$xc+23.0}]
+    set xrp [expr {$xa+1.75}] ; set xrn [expr {$xb+1.75}] ; set xrs [expr {$xc+25.3}]
+    place $MIM $xnb $YCB
+    m3v $xrn [expr {$YP+9.35}] [expr {$YCB-0.9}]
+    rect metal4 [expr {$XO(p,$p)-0.25}] [expr {$YCB-0.3}] [expr {$xnb-0.6}] [expr {$YCB+0.3}]
+    v3 $XO(p,$p) $YCB
+    place $MIM $xna $YCA
+    m3v $xrp [expr {$YP+9.35}] $YRH ; v2 $xrp $YRH
+    m2h $YRH $xrp $xrs ; v2 $xrs $YRH
+    m3v $xrs $YRH [expr {$YCA-0.6}]
+    rect metal3 [expr {$xna+1.9}] [expr {$YCA-1.25}] [expr {$xrs+0.15}] [expr {$YCA-0.6}]
+    rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$xna-0.6}] $YCA
+    rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$XO(n,$p)+0.25}] [expr {$YCA4+0.15}]
+    v3 $XO(n,$p) $YCA4
+    if {$p == 0 || $p == $NP-1} {
+        # the interface amplifiers' outputs turn down at channel A: their metal3 up to the MIMs' vias, alike on p and n
+        m3v $XO(p,$p) $YTP [expr {$YCB+0.25}]
+        m3v $XO(n,$p) $YTN [expr {$YCA4+0.25}]
+    }
 }
 # dummy preamps at both ends: one pair diffusion each, gates, drains and sources on vss
 foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {
