@@ -774,10 +774,10 @@ recorded figures and one trip run of c674d22 in a copy of it.
   node first and make lvs matches, so the bottom plate (the larger parasitic to substrate) sits on the tap.
 - **Drawn** (layout/fosca_array.tcl): both MIMs of a preamp in its column, above channel A and below row 1's
   metal4 vss strap, between the vdd line and the on line; the vss grid has no metal4 there, so no strap is broken.
-  No dummy MIMs at the ends. `make lvs`: drc, lvs and pex pass; the cell stays 619.38 x 99.47 um (make lvs: wiring_fF 3855.9). The drawing adds
-  parasitics that neutralise pair A more than pair B (p = 1, c674d22 -> e2f4fc2, the pex netlists' capacitors):
-  rp-on 0.27 -> 2.24 fF and rp-op 0.79 -> 0.90 fF beside XCNA; rn-op 0.15 -> 0.78 and rn-on 0.94 -> 1.43 beside
-  XCNB; wiring 3716 -> 3856 fF.
+  No dummy MIMs at the ends. `make lvs`: drc, lvs and pex pass; the cell stays 619.38 x 99.47 um; wiring_fF
+  3716.1 -> 3855.9 (c674d22 in a copy -> e2f4fc2). The drawing adds parasitics that neutralise pair A more than
+  pair B (p = 1, the two pex netlists' capacitors): rp-on 0.27 -> 2.24 fF and rp-op 0.79 -> 0.90 fF beside XCNA;
+  rn-op 0.15 -> 0.78 and rn-on 0.94 -> 1.43 beside XCNB.
 
   | figure (tt, extraction) | main, as recorded | e2f4fc2 |
   |---|---|---|
@@ -791,7 +791,7 @@ recorded figures and one trip run of c674d22 in a copy of it.
   | ends: end_err; at lclk; at the pins (LSB) | 0.0744; 0.214; 0.495 (worst of k = 1, 2, 30, 31) | k = 2 / 30: -0.090 / 0.113; -0.220 / 0.245; -0.632 / 0.649; k = 1, 31 nan |
   | trip, no mismatch: dnl_lsb / inl_lsb; lsb_mv; periods | 0.1369 / 0.1289; 25.648; 158 | 0.1117 / 0.1959; 26.041; 141 |
 
-  Main as recorded: array, settle and ends on da0069a (the D3 entry above; same layout, cells and benches as
+  Main as recorded: array, settle and ends on da0069a (section "D3, the ends' wiring (redraw)" above; same layout, cells and benches as
   c674d22), taps from the clean-clone CI run on a7a5348 (the taps' entry, front end), trip on c674d22 in a copy
   of it this session.
 - **Open: the neutralising capacitors cost settling and spread the clocked thresholds.** Each output now carries
