@@ -51,8 +51,8 @@ XTB  sb vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=1
 * neutralisation of the reference devices' Cgd (D1). sky130_fd_pr__cap_mim_m3_1 is (c0 c1): c0 the capm top plate
 * (reached through via3 from metal4; Magic extracts it first, and make lvs matches), c1 the metal3 bottom plate, the larger plate with the larger capacitance to
 * substrate: c1 on the tap (1 pF MIM to vss in the ladder, low impedance), c0 on the output.
-XCNA on rp sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ about 10 fF, the two fingers' Cgd of XMA2a/b (rp to op) at the outputs' swing (taps bench, tt; w = l = 1.8 fell short: design failures, D1)
-XCNB op rn sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ the same for XMB2a/b (rn to on)
+XCNA on rp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF: with the 1.8 fF net that the drawn wiring adds from rp to on, about the two fingers' Cgd of XMA2a/b (rp to op) at the outputs' swing
+XCNB op rn sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10.4 fF, the same for XMB2a/b (rn to on), whose drawn wiring adds 0.1 fF net (taps bench at tt, extraction: design failures, D1)
 * loads
 XRP1 vdd lp1 vss sky130_fd_pr__res_high_po w=2.85 l=11 $ load unit 1 of 3: R_L = 4.2 kohm, 0.6 V drop at 146 uA
 XRP2 lp1 lp2 vss sky130_fd_pr__res_high_po w=2.85 l=11 $ load unit 2 of 3

@@ -39,7 +39,8 @@
 # first's. Figures of the redraw: the design failures, section "D3, the ends' wiring (redraw)".
 #
 # The neutralising MIMs (design review, third landing, D1; cells/fosca_preamp.spice XCNA rp-on, XCNB rn-op): two
-# sky130_fd_pr__cap_mim_m3_1 w = l = 2.1 a preamp, from the kit's generator in its one orientation, in the preamp's
+# sky130_fd_pr__cap_mim_m3_1 a preamp (XCNA w = l = 2.0, the generator's least, as its wiring below adds about
+# 1.8 fF net from rp to on; XCNB 2.1), from the kit's generator in its one orientation, in the preamp's
 # column above channel A and below row 1's metal4 vss strap, between the vdd line (5u) and the on line (8u), one
 # above the other. The vss grid has no metal4 there (its straps lie on the two resistor rows and the dummy latch
 # inputs, joined at the two ends), so no strap is broken and the grid is as before. Each capm keeps 1.34 um from
@@ -121,7 +122,8 @@ set DPAIR [gen sky130::sky130_fd_pr__nfet_01v8 g6 w 16 l 0.25 nf 4 guard 0]
 set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
 set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
 set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
-set MIM  [gen sky130::sky130_fd_pr__cap_mim_m3_1 g7 w 2.1 l 2.1]   ;# bottom plate metal3 with its via3 to metal4 on the right
+set MIM  [gen sky130::sky130_fd_pr__cap_mim_m3_1 g7 w 2.1 l 2.1]   ;# XCNB; bottom plate metal3 with its via3 to metal4 on the right
+set MIMA [gen sky130::sky130_fd_pr__cap_mim_m3_1 g8 w 2.0 l 2.0]   ;# XCNA, smaller by its drawn rp-on wiring (cells/fosca_preamp.spice)
 load fosca_array
 snap internal
 
@@ -419,11 +421,11 @@ for {set p 0} {$p < $NP} {incr p} {
     m3v $xrn [expr {$YP+9.35}] [expr {$YCB-0.9}]
     rect metal4 [expr {$XO(p,$p)-0.25}] [expr {$YCB-0.3}] [expr {$xnb-0.6}] [expr {$YCB+0.3}]
     v3 $XO(p,$p) $YCB
-    place $MIM $xna $YCA
+    place $MIMA $xna $YCA
     m3v $xrp [expr {$YP+9.35}] $YRH ; v2 $xrp $YRH
     m2h $YRH $xrp $xrs ; v2 $xrs $YRH
     m3v $xrs $YRH [expr {$YCA-0.6}]
-    rect metal3 [expr {$xna+1.9}] [expr {$YCA-1.25}] [expr {$xrs+0.15}] [expr {$YCA-0.6}]
+    rect metal3 [expr {$xna+1.7}] [expr {$YCA-1.25}] [expr {$xrs+0.15}] [expr {$YCA-0.6}]
     rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$xna-0.6}] $YCA
     rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$XO(n,$p)+0.25}] [expr {$YCA4+0.15}]
     v3 $XO(n,$p) $YCA4
