@@ -177,8 +177,9 @@ wiring; 22 fF on each odd output, 4.5 fF on each even one, 43-47 fF on each inte
 bench's loads, tt, da0069a). The drawn array settles slower than its schematic (1.98 against 1.36 ns to 0.35 LSB at
 the worst latch input on the array alone, tt, before the ends' redraw; the array bench's settle_ns 1.922 ns on
 6e65b15, 1.882 on da0069a; design failures, sections Layout and "D3, the ends' wiring (redraw)"). Each preamp's two neutralising
-MIMs (design review D1, w = l = 2.1) sit in its column between channel A and row 1, clear of the metal4 vss
-grid; with them the cell's size is unchanged, its wiring 3,856 fF, 24-25 fF of wiring on each odd output, and the
-array bench's settle_ns 1.982 ns (tt, e2f4fc2; design failures, section "D1, Cgd neutralisation drawn").
+MIMs (design review D1; w = l = 2.0 from rp to on, 2.1 from rn to op) sit in its column between channel A and
+row 1, clear of the metal4 vss grid; with them the cell's size is unchanged, its wiring 3,854 fF, 24-25 fF of
+wiring on each odd output, and the array bench's settle_ns 1.978 ns (tt, 81a4eb4; design failures, section "D1,
+Cgd neutralisation drawn").
 
 ![The drawn array](plots/fosca_array_layout.png)

@@ -760,45 +760,56 @@ settle|ends --corner tt`) and `make lvs`, each on 6e65b15 (main's layout, drawn 
 
 Design review, third landing, D1 (row tap_memory: the taps carried 0.196 LSB of earlier levels on a preamp's
 reference at tt, 0.148 on one tap). Runs, each `signoff sim signoff/fosca_flash.toml BENCH --corner tt` on Magic's
-extraction of the drawn array, no mismatch (trip with `--samples 0`): on e2f4fc2 (work tree nz), against main's
-recorded figures and one trip run of c674d22 in a copy of it.
+extraction of the drawn array, no mismatch (trip with `--samples 0`), in work tree nz: e2f4fc2 (both MIMs
+w = l = 2.1) and 81a4eb4 (XCNA 2.0), against main's recorded figures and one trip run of c674d22 in a copy of it.
 
 - **Cause and fix.** The equalisers' release and the saturated preamps' output swing reach the ladder taps through
   the reference devices' Cgd (XMA2a/b: rp to op; XMB2a/b: rn to on), differently for each pattern of saturated
   preamps, and the 1 pF tap capacitors carry that into later periods. Fix (cells/fosca_preamp.spice): a MIM from
-  each reference gate to the other output of its pair, XCNA on-rp and XCNB op-rn, sky130_fd_pr__cap_mim_m3_1
-  w = l = 2.1 (about 10 fF), so the two outputs' opposite swings cancel on the tap. The size came from separating
-  runs on the array's schematic this session (taps bench with `--schematic` on a copy of main with the two
-  capacitors; figures as reported, not rerun here): mem_pair_lsb 0.006 LSB at w = l = 2.1, 0.0328 at 1.8 (7.65 fF).
+  each reference gate to the other output of its pair, XCNA on-rp and XCNB op-rn (sky130_fd_pr__cap_mim_m3_1), so
+  the two outputs' opposite swings cancel on the tap. The starting size came from separating runs on the array's
+  schematic this session (taps bench with `--schematic` on a copy of main with the two capacitors; figures as
+  reported, not rerun here): mem_pair_lsb 0.006 LSB at w = l = 2.1 (about 10 fF), 0.0328 at 1.8 (7.65 fF).
   The kit's model is (c0 c1) with c1 the metal3 bottom plate and c0 the capm top plate; Magic extracts the capm
   node first and make lvs matches, so the bottom plate (the larger parasitic to substrate) sits on the tap.
 - **Drawn** (layout/fosca_array.tcl): both MIMs of a preamp in its column, above channel A and below row 1's
   metal4 vss strap, between the vdd line and the on line; the vss grid has no metal4 there, so no strap is broken.
   No dummy MIMs at the ends. `make lvs`: drc, lvs and pex pass; the cell stays 619.38 x 99.47 um; wiring_fF
-  3716.1 -> 3855.9 (c674d22 in a copy -> e2f4fc2). The drawing adds parasitics that neutralise pair A more than
-  pair B (p = 1, the two pex netlists' capacitors): rp-on 0.27 -> 2.24 fF and rp-op 0.79 -> 0.90 fF beside XCNA;
-  rn-op 0.15 -> 0.78 and rn-on 0.94 -> 1.43 beside XCNB.
+  3716.1 (c674d22 in a copy), 3855.9 (e2f4fc2), 3854.4 (81a4eb4).
+- **The drawn wiring neutralised pair A more than pair B.** The pex netlists' capacitors at p = 1 (c674d22 ->
+  e2f4fc2): rp-on 0.27 -> 2.24 fF and rp-op 0.79 -> 0.90 beside XCNA (1.86 fF net more neutralisation); rn-op
+  0.15 -> 0.78 and rn-on 0.94 -> 1.43 beside XCNB (0.14 net). With both at 2.1 the trip bench's thresholds spread
+  outward (below). Fix: XCNA w = l = 2.0 (9.5 fF against 10.4; 2.0 is the least the kit's Magic generator draws:
+  asked for 1.9 it drew 2.0, and make lvs failed on w); 81a4eb4's pex: rp-on 2.19 fF.
 
-  | figure (tt, extraction) | main, as recorded | e2f4fc2 |
-  |---|---|---|
-  | taps: mem_pair_lsb (row tap_memory, max 0.02) / mem_lsb / startup_lsb | 0.196 / 0.148 / 0.0002 | 0.0079 / 0.0796 / 0.0002 |
-  | array: loads ap0 / an0 / ap17 / an17 (fF) | 43.14 / 43.19 / 46.51 / 45.58 | 44.98 / 45.35 / 49.02 / 48.37 |
-  | array: loads odd op1 / on1; even op2 / on2 (fF, the extraction's capacitors, the MIMs not counted) | 21.94 / 22.39; 4.48 / 4.31 | 24.25 / 24.87; 4.60 / 4.31 |
-  | array: end_err / dnl_sys / inl_sys (LSB) | 0.0628 / 0.0377 / 0.0377 | 0.0623 / 0.0375 / 0.0375 |
-  | array: gain_min; avg_factor | 4.175; 2.418 | 4.175; 2.466 |
-  | array: settle_ns (k = 1); settle_lin_ns | 1.882; 1.088 | 1.982; 1.228 |
-  | settle: settle_err_lsb (row settle, max 0.1) | 0.0756 (k = 24) | 0.0878 (k = 8; k = 24 0.0753) |
-  | ends: end_err; at lclk; at the pins (LSB) | 0.0744; 0.214; 0.495 (worst of k = 1, 2, 30, 31) | k = 2 / 30: -0.090 / 0.113; -0.220 / 0.245; -0.632 / 0.649; k = 1, 31 nan |
-  | trip, no mismatch: dnl_lsb / inl_lsb; lsb_mv; periods | 0.1369 / 0.1289; 25.648; 158 | 0.1117 / 0.1959; 26.041; 141 |
+  | figure (tt, extraction) | main, as recorded | e2f4fc2 (2.1 / 2.1) | 81a4eb4 (2.0 / 2.1) |
+  |---|---|---|---|
+  | taps: mem_pair_lsb (row tap_memory, max 0.02) / mem_lsb / startup_lsb | 0.196 / 0.148 / 0.0002 | 0.0079 / 0.0796 / 0.0002 | 0.0031 / 0.0666 / 0.0002 |
+  | taps: kick_dc_mv; vbn_mem_mv | | 1.652; 1.198 | 1.355; 1.159 |
+  | array: loads ap0 / an0 / ap17 / an17 (fF) | 43.14 / 43.19 / 46.51 / 45.58 | 44.98 / 45.35 / 49.02 / 48.37 | 44.98 / 45.29 / 49.02 / 48.31 |
+  | array: loads op1 / on1; op2 / on2 (fF; the extraction's capacitors, the MIMs not counted) | 21.94 / 22.39; 4.48 / 4.31 | 24.25 / 24.87; 4.60 / 4.31 | 24.25 / 24.81; 4.60 / 4.31 |
+  | array: end_err / dnl_sys / inl_sys (LSB) | 0.0628 / 0.0377 / 0.0377 | 0.0623 / 0.0375 / 0.0375 | 0.0623 / 0.0375 / 0.0375 |
+  | array: gain_min; avg_factor | 4.175; 2.418 | 4.175; 2.466 | 4.175; 2.464 |
+  | array: settle_ns (k = 1); settle_lin_ns | 1.882; 1.088 | 1.982; 1.228 | 1.978; 1.220 |
+  | settle: settle_err_lsb (row settle, max 0.1) | 0.0756 (k = 24) | 0.0878 (k = 8; k = 24 0.0753) | 0.0507 (k = 31) |
+  | ends: end_err; at lclk; at the pins (LSB) | 0.0744; 0.214; 0.495 (worst of k = 1, 2, 30, 31) | k = 2 / 30: -0.090 / 0.113; -0.220 / 0.245; -0.632 / 0.649; k = 1, 31 nan | k = 2 / 30: -0.089 / 0.107; -0.219 / 0.238; -0.603 / 0.622; k = 1, 31 nan |
+  | trip, no mismatch: dnl_lsb / inl_lsb (rows 0.1 / 0.15); lsb_mv; periods | 0.1369 / 0.1289; 25.648; 158 | 0.1117 / 0.1959; 26.041; 141 | 0.1224 / 0.1406; 25.957; 139 |
 
-  Main as recorded: array, settle and ends on da0069a (section "D3, the ends' wiring (redraw)" above; same layout, cells and benches as
-  c674d22), taps from the clean-clone CI run on a7a5348 (the taps' entry, front end), trip on c674d22 in a copy
-  of it this session.
-- **Open: the neutralising capacitors cost settling and spread the clocked thresholds.** Each output now carries
-  about 10 fF more to its tap: the array bench's settling to 0.35 LSB is 100 ps later at k = 1 and 140 ps later on
-  k = 30, 31. The ends bench reads k = 1 and 31 beyond its last read level but one (latch 1 crosses between -390 and
-  -400 mV, latch 31 between 390 and 400 mV), so its crossings there are nan. In the trip bench the thresholds of the
-  lower half sit 0.13-0.25 LSB below their ideal place (25.78 mV a code from the middle) and those of the upper half
-  0.1-0.26 above (c674d22: within +-0.1): an S-shaped INL of 0.196 LSB against c674d22's 0.129, over the row's 0.15;
-  the DNL is lower (0.112 against 0.137). The array bench's DC crossings do not move (inl_sys 0.0375), so the spread
-  is a reading at lclk.
+  Main as recorded: array, settle and ends on da0069a (section "D3, the ends' wiring (redraw)" above; same layout,
+  cells and benches as c674d22), taps from the clean-clone CI run on a7a5348 (the taps' entry, front end), trip on
+  c674d22 in a copy of it this session.
+- **Separating runs on the spread** (trip bench with `--schematic`, the array's schematic, tt, no mismatch, copies
+  of e2f4fc2): with the two MIMs as in e2f4fc2, dnl / inl 0.140 / 0.110 LSB, the thresholds of the lower half up
+  to 0.12 LSB below their ideal place (25.78 mV a code from the middle) and those of the upper half up to 0.12
+  above; with the same MIMs from op and on to vss instead (their load without the neutralisation), 0.205 / 0.132,
+  the lower half up to 0.20 LSB above and the upper half up to 0.20 below. So the spread's sign follows the
+  neutralisation, not the added load. The same bench on the schematic without the MIMs was stopped unfinished.
+- **Open: the neutralising capacitors cost settling and still spread the clocked thresholds.** Each output carries
+  about 10 fF more to its tap: the array bench's settling to 0.35 LSB is about 100 ps later at k = 1 and 130-140
+  ps later on k = 30, 31. In the trip bench on the extraction, with both MIMs at 2.1 the lower half's thresholds sat
+  0.13-0.25 LSB below their ideal place and the upper half's 0.1-0.26 above (c674d22: within +-0.1), inl 0.196 over
+  the row's 0.15; with XCNA at 2.0, 0.07-0.19 below and 0.05-0.21 above, inl 0.141 (dnl 0.122; c674d22 0.137). The
+  array bench's DC crossings do not move (inl_sys 0.0375), so the spread is a reading at lclk. One run each, with
+  the bench's +-1.25 mV brackets (0.05 LSB) on every trip point; ss and ff were not run. The ends bench reads
+  latch 1 between -390 and -400 mV and latch 31 between 390 and 400 mV, beyond its last read level but one, so its
+  crossings there are nan on both layouts (its levels end at +-400 mV).
