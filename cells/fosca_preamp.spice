@@ -49,8 +49,9 @@ XMB2a on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=1
 XMB2b on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMB1 (centre finger)
 XTB  sb vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
 * neutralisation of the reference devices' Cgd (D1). sky130_fd_pr__cap_mim_m3_1 is (c0 c1): c0 the capm top plate
-* (reached through via3 from metal4; Magic extracts it first, and make lvs matches), c1 the metal3 bottom plate, the larger plate with the larger capacitance to
-* substrate: c1 on the tap (1 pF MIM to vss in the ladder, low impedance), c0 on the output.
+* (reached through via3 from metal4; Magic extracts it first, and make lvs matches), c1 the metal3 bottom plate,
+* the larger plate with the larger capacitance to substrate: c1 on the tap (1 pF MIM to vss in the ladder, low
+* impedance), c0 on the output. On the array's schematic pair A is neutralised 1.8 fF less than drawn.
 XCNA on rp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF: with the 1.8 fF net that the drawn wiring adds from rp to on, about the two fingers' Cgd of XMA2a/b (rp to op) at the outputs' swing
 XCNB op rn sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10.4 fF, the same for XMB2a/b (rn to on), whose drawn wiring adds 0.1 fF net (taps bench at tt, extraction: design failures, D1)
 * loads
