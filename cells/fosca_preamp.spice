@@ -28,9 +28,6 @@
 *    output node settles with the preamp's own R_out C when all outputs move together (a full-scale
 *    step), which unfolded W 60 devices made 2.1 ns. The price is Vgs 0.73 V at 70 uA (tt, source at
 *    0.25 V), about 20 mV above L = 0.18: see the tail headroom in the array bench.
-*  - neutralisation (design review, third landing, D1): a MIM capacitor from each reference device's gate to the
-*    other output of its pair (rp to on, rn to op) carries the opposite of the reference device's Cgd, so the
-*    equalisers' release and the saturated preamps' output swing no longer kick the ladder taps into later periods.
 * Junction areas as drawn (layout/fosca_array.tcl: each pair one four-finger diffusion A B B A, common centroid):
 * the A fingers' drains are the outer diffusions (0.29 W), the B fingers share the centre drain (0.29 W/2), sources
 * shared (0.29 W/2): 13.9 um2 of drain on each output. The tails keep the first cut's junction values (drawn: 8.1 um2
@@ -48,12 +45,6 @@ XMB1b op in sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=4.64 as=2.32 pd=3
 XMB2a on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMB1 (centre finger)
 XMB2b on rn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matched to XMB1 (centre finger)
 XTB  sb vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units of vbn: 140 uA
-* neutralisation of the reference devices' Cgd (D1). sky130_fd_pr__cap_mim_m3_1 is (c0 c1): c0 the capm top plate
-* (reached through via3 from metal4; Magic extracts it first, and make lvs matches), c1 the metal3 bottom plate,
-* the larger plate with the larger capacitance to substrate: c1 on the tap (1 pF MIM to vss in the ladder, low
-* impedance), c0 on the output. On the array's schematic pair A is neutralised 1.8 fF less than drawn.
-XCNA on rp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF: with the 1.8 fF net that the drawn wiring adds from rp to on, about the two fingers' Cgd of XMA2a/b (rp to op) at the outputs' swing
-XCNB op rn sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10.4 fF, the same for XMB2a/b (rn to on), whose drawn wiring adds 0.1 fF net (taps bench at tt, extraction: design failures, D1)
 * loads
 XRP1 vdd lp1 vss sky130_fd_pr__res_high_po w=2.85 l=11 $ load unit 1 of 3: R_L = 4.2 kohm, 0.6 V drop at 146 uA
 XRP2 lp1 lp2 vss sky130_fd_pr__res_high_po w=2.85 l=11 $ load unit 2 of 3

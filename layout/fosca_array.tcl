@@ -7,46 +7,22 @@
 #   - preamp pitch P = 10 u = 33.3 um, so the latch pitch is 16.65 um: preamp p serves the latch of its own odd k
 #     (op/on at 3u and 8u of its column) and the interpolated even k (the mid of its averaging pair, 4u and 9u);
 #   - bottom, away from the latches: the two dummy latch-input nfets on the closing midpoints, channel B (the
-#     interface amplifiers' outputs and the closing midpoints, each track between vss shields), resistor row 2: at
-#     each end its R_T and the halves of both closing resistors R_A' that touch that end's outputs, dummy units
-#     between the two ends. A closing half of n + 0.5 units is n units in series and then two units side by side
-#     in parallel (the schematic's half unit), strapped on both pads;
+#     interface amplifiers' outputs), resistor row 2: the termination R_T and the closing halves of each end as
+#     one serpentine (at most 90 units at each end), dummy units between the two ends. A closing half of
+#     n + 0.5 units is n units in series and then two units side by side in parallel (the schematic's half
+#     unit), strapped on both pads;
 #   - then the input buses (metal2, one track a net) and the preamp row: per preamp, tail TA, pair A as four
 #     fingers A B B A on one diffusion (common centroid), the equaliser, pair B likewise, tail TB;
 #   - resistor row 1, on the latches' side: per column, for each polarity, three load units in series from vdd
 #     and the two averaging halves towards the next preamp, strapped to their neighbours; dummy units at both
 #     ends of both rows;
 #   - top edge, where the latches sit: the vdd rail and the output pins (metal3). Each output leaves the cell
-#     across row 1 only, odd and even on the same stub (metal3 from channel A's track of its polarity to the top
-#     edge, 3u and 4u, 8u and 9u of a column): the output route through both rows to a top edge beyond row 2 was
-#     31 fF on each odd output and slowed the settling.
+#     across row 1 only (the odd ones from the preamp, the even ones from row 1's top pads): the output
+#     route through both rows to a top edge beyond row 2 was 31 fF on each odd output and slowed the settling.
 #   The tails are the mirror's outputs on vbn; its reference stays in fosca_bias (the array's schematic has none).
 #   Dummy preamps (a pair diffusion with every terminal on vss) and dummy resistors (both ends on vss) at both ends:
 #   signoff's LVS drops them as shorted dummies.
 # Layers: metal1 device strips and straps, metal2 horizontal lines, metal3 vertical lines, metal4 vss grid.
-#
-# The ends, redrawn (design review, third landing, D3; the schematic is unchanged). Before, each end's serpentine
-# held R_T and the whole closing resistor that starts there (an0 - cpn - ap17, an17 - cnp - ap0), so two tracks
-# closed the ring across the whole row on the interface amplifiers' positive outputs: Magic's extraction gave ap0
-# 86.5 fF against an0 38.1, ap17 68.8 against an17 30.0, 23.2 fF between ap0 and ap17, and even latch outputs
-# 2.9 fF against 22 on odd ones (the array bench's loads, `signoff sim signoff/fosca_flash.toml array --corner tt`,
-# on 6e65b15). Now: (1) each closing resistor is split into its halves at the two ends (each
-# end holds R_T, the half on its n output and the half on its p output), so only the closing midpoints cpn and
-# cnp cross the row, which carry a dummy latch input already; (2) every track of channel B lies between vss
-# shields: the ends' p and n tracks over the same span at each end, the midpoints' side by side with a shield
-# between them (cpn = -cnp for a differential signal, so their coupling would count twice); (3) even outputs take
-# the same metal3 stub as the odd ones beside them; (4) the last column's metal3 lines leave at 3u / 8u like the
-# first's. Figures of the redraw: the design failures, section "D3, the ends' wiring (redraw)".
-#
-# The neutralising MIMs (design review, third landing, D1; cells/fosca_preamp.spice XCNA rp-on, XCNB rn-op): two
-# sky130_fd_pr__cap_mim_m3_1 a preamp (XCNA w = l = 2.0, the generator's least, as its wiring below adds about
-# 1.8 fF net from rp to on; XCNB 2.1), from the kit's generator in its one orientation, in the preamp's
-# column above channel A and below row 1's metal4 vss strap, between the vdd line (5u) and the on line (8u), one
-# above the other. The vss grid has no metal4 there (its straps lie on the two resistor rows and the dummy latch
-# inputs, joined at the two ends), so no strap is broken and the grid is as before. Each capm keeps 1.34 um from
-# any other metal3. The bottom plates (metal3) are on the taps, the top plates reach the outputs' metal3 lines on
-# metal4 (the interface amplifiers' lines are taken up from channel A to them, alike on p and n). The dummy
-# preamps at the ends get no dummy MIMs: the MIMs neutralise, they are not matched against each other.
 
 # NT (units of each termination resistor R_T) and NC (units of each closing half R_A'/2: a whole number, or n + 0.5,
 # n units and a parallel pair) are read from the schematic that scripts/gen_array.py writes, so the two cannot differ.
@@ -122,8 +98,6 @@ set DPAIR [gen sky130::sky130_fd_pr__nfet_01v8 g6 w 16 l 0.25 nf 4 guard 0]
 set TAIL [gen sky130::sky130_fd_pr__nfet_01v8 g3 w 14 l 1 nf 4 guard 1 viagl 100 viagr 100 topc 1 botc 0]
 set EQ   [gen sky130::sky130_fd_pr__pfet_01v8 g4 w 4 l 0.15 nf 1 guard 1 viagl 100 viagr 100 topc 0 botc 1]
 set DL   [gen sky130::sky130_fd_pr__nfet_01v8 g5 w 10 l 0.7 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0]
-set MIM  [gen sky130::sky130_fd_pr__cap_mim_m3_1 g7 w 2.1 l 2.1]   ;# XCNB; bottom plate metal3 with its via3 to metal4 on the right
-set MIMA [gen sky130::sky130_fd_pr__cap_mim_m3_1 g8 w 2.0 l 2.0]   ;# XCNA, smaller by its drawn rp-on wiring (cells/fosca_preamp.spice)
 load fosca_array
 snap internal
 
@@ -141,7 +115,7 @@ set YR1 44.58                             ;# resistor row 1 centre
 set YVDD 54.0                             ;# vdd rail (metal1, 2 um)
 set YTOP 56.0                              ;# top edge: output pins (the latches' side)
 # below the input buses (YR2 etc. are set once the buses are laid out, from their lowest track):
-#   resistor row 2 centre YR2, channel B (tracks YEP, YEN, YMP, YMN between shields), dummy latch-input nfets YDL
+#   resistor row 2 centre YR2, channel B (YT3, YT2, YT1 downwards: an0/an17, ap17, ap0), dummy latch-input nfets YDL
 set PT 6.5                                ;# via places on the resistor pads (pads 5.475..7.52 from the unit centre)
 
 # input tracks, top to bottom. eqb (the equalisers' clock), vbn, hp and hn each lie between vss shields,
@@ -158,6 +132,8 @@ set y [expr {$y + 0.3}]
 for {set i 0} {$i < $NP} {incr i} { set YIN(r$i) $y ; lappend tracks r$i ; set y [expr {$y - 0.6}] }
 set YLOW [expr {$y + 0.3}]
 set YR2 [expr {round(($YLOW - 8.3)*100)/100.0}]   ;# row 2's top pads 0.78 um below the lowest tap track
+set YT3 [expr {$YR2 - 8.38}] ; set YT2 [expr {$YT3 - 0.8}] ; set YT1 [expr {$YT2 - 0.8}]
+set YDL [expr {$YT1 - 6.0}]                       ;# the gate pad's via 0.86 um below channel B
 foreach t $tracks {
     m2h $YIN($t) 0 $XEND
     pin $t metal2 0.3 $YIN($t)
@@ -202,12 +178,11 @@ for {set p 0} {$p < $NP} {incr p} {
         padstrap $t1 [sx [expr {$g0+3}]] [sx [expr {$g0+4}]]
         padstrap $b1 [sx [expr {$g0+7}]] [sx [expr {$g0+8}]]
         padstrap $t1 [sx [expr {$g0+8}]] [sx [expr {$g0+9}]]
-        # mids: metal3 up to the top edge, from channel A's track of their polarity as the odd outputs beside them
-        # (design review D3: the same stub, the same metal length and neighbours, on odd and even outputs)
-        foreach {s nm ys} [list 4 op[expr {2*$p}] $YTP 9 on[expr {2*$p}] $YTN] {
+        # mids: metal3 up to the top edge
+        foreach {s nm} [list 4 op[expr {2*$p}] 9 on[expr {2*$p}]] {
             set x [gx [expr {$g0+$s}]]
             v12 $x $t1
-            m3v $x $ys $YTOP
+            m3v $x $t1 $YTOP
             pin $nm metal3 $x [expr {$YTOP-0.3}]
         }
         # b -> next column on tracks P and N
@@ -218,15 +193,11 @@ for {set p 0} {$p < $NP} {incr p} {
             m2h $y $x [gx [expr {$g0+10+$sn}]]
         }
     }
-    # outputs of preamp p: op at 3u, on at 8u. On the last column the output's pad is the load's alone (2.5u, 7.5u: the
-    # slot beyond is a dummy), joined to 3u / 8u by the averaging link's own metal2, so that both interface amplifiers'
-    # metal3 lines lie where the first's do (at 2.5u / 7.5u, an17 ran 0.9 um beside r0's gate line: 2.7 fF)
+    # outputs of preamp p: op at 3u (2.5u on the last column), on at 8u (7.5u)
     foreach {s y pol} [list 3 $YTP p 8 $YTN n] {
-        set x [gx [expr {$g0+$s}]]
-        if {$p == $NP-1} {
-            set xm [sx [expr {$g0+$s-1}]]
-            m1v $xm $b1 $y ; v1 $xm $y ; v2 $x $y
-        } else { m1v $x $b1 $y ; v12 $x $y }
+        if {$p == $NP-1} { set x [sx [expr {$g0+$s-1}]] } else { set x [gx [expr {$g0+$s}]] }
+        m1v $x $b1 $y
+        v12 $x $y
         set XO($pol,$p) $x
     }
 }
@@ -259,49 +230,25 @@ proc chalf {ppfirst} {
     return $st
 }
 set gR [expr {180 - $LB}]
-# Each closing R_A' is split into its halves at the two ends (design review D3), so that the tracks across the row
-# carry the closing midpoints cpn / cnp (which the dummy latch inputs load anyway) and no end node crosses the row.
-# Each end, from the cell's edge inwards: R_T from the p output, the n output, the half on n, the half on p; both
-# halves' midpoint ends face the row's centre, so each midpoint's track is the distance between the two ends only.
-# left:  ap0 - R_T - an0 - rc1b - cpn | ap0 - rc2b - cnp   (rc1b's pair at its an0 end, rc2b's at its ap0 end)
-serpentine 0 $YR2 [concat [lrepeat $NT 1] [chalf 1]]
-serpentine [expr {$NT + $NCS}] $YR2 [chalf 1]
-# right: cpn - rc1a - ap17 | cnp - rc2a - an17 - R_T - ap17 (rc1a's pair at its cpn end, rc2a's at its cnp end)
-serpentine $gR $YR2 [chalf 1]
-serpentine [expr {$gR + $NCS}] $YR2 [concat [chalf 1] [lrepeat $NT 1]]
+# left: ap0 - R_T - an0 - closing 1 (an0 - cpn - ap17, each half's pair at its an0 / cpn end)
+serpentine 0 $YR2 [concat [lrepeat $NT 1] [chalf 1] [chalf 1]]
+# right: ap17 - R_T - an17 - closing 2 (an17 - cnp - ap0, each half's pair at its cnp / ap0 end)
+serpentine $gR $YR2 [concat [lrepeat $NT 1] [chalf 0] [chalf 0]]
 for {set g $LB} {$g < $gR} {incr g} { resdummy [sx $g] $YR2 }
-# channel B, top to bottom: the ends' tracks (p, then n) and the midpoints' (cnp, then cpn), each between vss shields
-# (a complementary pair's coupling is a differential load twice over, so no two signals lie side by side), 1.5 um
-# pitch: from 1.0 um it takes 4.9 fF off each end node and 4.7 off each midpoint (Magic's extraction, 4 um of height).
-set CBP 1.5
-set YS0 [expr {$YR2 - 8.38}]
-set YEP [expr {$YS0 - $CBP}] ; set YEN [expr {$YS0 - 3*$CBP}]
-set YMP [expr {$YS0 - 5*$CBP}] ; set YMN [expr {$YS0 - 7*$CBP}]
-set YS4 [expr {$YS0 - 8*$CBP}]
-set YDL [expr {$YS4 - 6.0}]                       ;# the gate pad's via 0.88 um below channel B
-for {set i 0} {$i <= 8} {incr i 2} { set ys [expr {$YS0 - $i*$CBP}] ; m2h $ys 0 $XEND ; lappend shields $ys }
 # stubs from the bottom pads of row 2 down to channel B's tracks
 proc stub2 {x ytrk} { m1v $x $::b2 $ytrk; v1 $x $ytrk }
-set gL2 [expr {$NT + $NCS}] ; set gR2 [expr {$gR + $NCS}]
-stub2 [sx 0] $YEP                         ;# ap0: start of R_T
-stub2 [gx $NT] $YEN                       ;# an0: R_T end, rc1b start
-stub2 [sx [expr {$gL2-1}]] $YMN           ;# cpn: rc1b end
-stub2 [sx $gL2] $YEP                      ;# ap0: rc2b start
-stub2 [sx [expr {$LB-1}]] $YMP            ;# cnp: rc2b end
-stub2 [sx $gR] $YMN                       ;# cpn: rc1a end
-stub2 [sx [expr {$gR2-1}]] $YEP           ;# ap17: rc1a start
-stub2 [sx $gR2] $YMP                      ;# cnp: rc2a end
-stub2 [gx [expr {$gR2+$NCS}]] $YEN        ;# an17: rc2a start, R_T end
-stub2 [sx 179] $YEP                       ;# ap17: R_T start
-# an end's p and n tracks over the same span, from its outer to its inner stub (the n track's ends are only metal)
-foreach y [list $YEP $YEN] {
-    m2h $y [sx 0] [sx $gL2]
-    m2h $y [sx [expr {$gR2-1}]] [sx 179]
-}
-m2h $YMP [sx [expr {$LB-1}]] [sx $gR2]
-m2h $YMN [sx [expr {$gL2-1}]] [sx $gR]
+stub2 [sx 0] $YT1                         ;# ap0: start of rt0
+stub2 [gx $NT] $YT3                       ;# an0: rt0 end, closing 1 start
+stub2 [sx [expr {$LB-1}]] $YT2            ;# ap17: closing 1 end
+stub2 [sx $gR] $YT2                       ;# ap17: start of rt17
+stub2 [gx [expr {$gR+$NT}]] $YT3          ;# an17: rt17 end, closing 2 start
+stub2 [sx 179] $YT1                       ;# ap0: closing 2 end
+m2h $YT1 [sx 0] [sx 179]
+m2h $YT2 [sx [expr {$LB-1}]] $XO(p,17)
+m2h $YT3 $XO(n,0) [gx $NT]
+m2h $YT3 [gx [expr {$gR+$NT}]] $XO(n,17)
 # the interface amplifiers' outputs reach channel B on metal3, down across the preamps, the buses and row 2
-foreach {pol p y} [list p 0 $YEP n 0 $YEN p 17 $YEP n 17 $YEN] {
+foreach {pol p y} [list p 0 $YT1 n 0 $YT3 p 17 $YT2 n 17 $YT3] {
     m3v $XO($pol,$p) $YTP $y
     v2 $XO($pol,$p) $y
 }
@@ -314,16 +261,14 @@ for {set p 1} {$p < $NP-1} {incr p} {
 rect metal1 0 [expr {$YVDD-1.0}] $XEND [expr {$YVDD+1.0}]
 pin vdd metal1 0.3 $YVDD
 
-# dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss), below channel B,
-# mirrored about the row's centre: each where its own track runs and the other's does not, so that neither gate
-# line crosses the other midpoint's track
-foreach {gm ym} [list [gx $gL2] $YMN [gx $gR2] $YMP] {
+# dummy latch-input nfets on the closing midpoints (gate cpn / cnp, drain, source and body on vss)
+foreach {gm nm} [list [gx [expr {$NT+$NCS}]] cpn [gx [expr {$gR+$NT+$NCS}]] cnp] {
     place $DL $gm $YDL
-    # gate: top pad at YDL + 5.12, up to its track on metal3
+    # gate: top pad at YDL + 5.12, up to the midpoint on metal3 across channel B
     set yg [expr {$YDL + 5.12}]
     v12 $gm $yg
-    m3v $gm $yg $ym
-    v2 $gm $ym
+    v12 $gm $b2
+    m3v $gm $b2 $yg
     # drain, source, guard ring to vss on metal2, then the metal4 rail
     m2h $YDL [expr {$gm-1.3}] [expr {$gm+1.3}]
     foreach dx {-1.065 -0.495 0.495 1.065} { v1 [expr {$gm+$dx}] $YDL }
@@ -335,7 +280,6 @@ foreach {gm ym} [list [gx $gL2] $YMN [gx $gR2] $YMP] {
 set TAX 5.0 ; set TBX 29.4 ; set EQX 18.2
 set XA 13.3 ; set XB 22.3                 ;# pair centres
 set yop [expr {$YP+1.0}] ; set yon [expr {$YP-1.0}]
-set YCB 38.0 ; set YCA 41.7 ; set YCA4 39.85 ; set YRH 37.5   ;# neutralising MIMs: centres, CNA's metal4, rp's metal2 hop
 set ysa [expr {$YP+4.0}] ; set yss [expr {$YP-4.0}]
 m2h $yss 0 $XEND                          ;# vss line of the preamp row
 pin vss metal2 0.3 $yss
@@ -410,30 +354,6 @@ for {set p 0} {$p < $NP} {incr p} {
     # outputs: metal3 from the op / on lines up to channel A
     m3v $XO(p,$p) $yop $YTP ; v2 $XO(p,$p) $yop
     m3v $XO(n,$p) $yon $YTN ; v2 $XO(n,$p) $yon
-    # neutralising MIMs (design review D1), above channel A and below row 1's vss strap, where metal4 is free, between
-    # the vdd line (5u) and the on line (8u): capm 1.34 um from every other metal3. CNB (bottom rn, top op) low:
-    # rn's gate line runs straight up into its bottom plate, its top plate reaches op's line on metal4 at YCB.
-    # CNA (bottom rp, top on) above it: rp's gate line up, across the vdd line on metal2 at YRH, up a metal3 riser
-    # into the bottom plate's right corner; its top plate down on metal4 and across at YCA4 to on's line.
-    set xnb [expr {$xc+22.1}] ; set xna [expr {$xc+23.0}]
-    set xrp [expr {$xa+1.75}] ; set xrn [expr {$xb+1.75}] ; set xrs [expr {$xc+25.3}]
-    place $MIM $xnb $YCB
-    m3v $xrn [expr {$YP+9.35}] [expr {$YCB-0.9}]
-    rect metal4 [expr {$XO(p,$p)-0.25}] [expr {$YCB-0.3}] [expr {$xnb-0.6}] [expr {$YCB+0.3}]
-    v3 $XO(p,$p) $YCB
-    place $MIMA $xna $YCA
-    m3v $xrp [expr {$YP+9.35}] $YRH ; v2 $xrp $YRH
-    m2h $YRH $xrp $xrs ; v2 $xrs $YRH
-    m3v $xrs $YRH [expr {$YCA-0.6}]
-    rect metal3 [expr {$xna+1.7}] [expr {$YCA-1.25}] [expr {$xrs+0.15}] [expr {$YCA-0.6}]
-    rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$xna-0.6}] $YCA
-    rect metal4 [expr {$xna-1.2}] [expr {$YCA4-0.15}] [expr {$XO(n,$p)+0.25}] [expr {$YCA4+0.15}]
-    v3 $XO(n,$p) $YCA4
-    if {$p == 0 || $p == $NP-1} {
-        # the interface amplifiers' outputs turn down at channel A: their metal3 up to the MIMs' vias, alike on p and n
-        m3v $XO(p,$p) $YTP [expr {$YCB+0.25}]
-        m3v $XO(n,$p) $YTN [expr {$YCA4+0.25}]
-    }
 }
 # dummy preamps at both ends: one pair diffusion each, gates, drains and sources on vss
 foreach xd [list [expr {1.5*$u}] [expr {[XC $NP]+1.5*$u}]] {

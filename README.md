@@ -25,9 +25,8 @@ same corner and mismatch draw and gives the SNDR against input frequency. What i
 The blocks: fosca_th, an open-loop track-and-hold (nMOS switch with a half-size dummy, MIM hold capacitors, a
 pfet_01v8_lvt source follower whose n-well a replica follower drives); fosca_ladder, a res_high_po ladder whose end
 followers copy the T/H's transfer (each tap decoupled); fosca_array, 16 resistor-loaded double differential pairs and
-two interface amplifiers, 2x interpolation, the triple-cross termination, output equalisers that start each hold
-from balance, and two MIMs a preamp that neutralise its reference devices' Cgd, so that the equalisers' release does
-not kick the ladder taps into later periods; fosca_latch, a StrongARM latch with an SR latch; fosca_clkgen, the clock phases; fosca_bias, the bias;
+two interface amplifiers, 2x interpolation, the triple-cross termination and output equalisers that start each hold
+from balance; fosca_latch, a StrongARM latch with an SR latch; fosca_clkgen, the clock phases; fosca_bias, the bias;
 fosca_encoder, a bubble-tolerant encoder with the scan mode.
 
 ## Specification

@@ -171,15 +171,8 @@ Every sample (seed) of the trip rows, in seed order:
 
 `make layout` draws it (layout/fosca_array.tcl, Magic, the kit's device generators): 18 preamps at a 33.3 um pitch
 (two latch inputs a preamp), each pair one A B B A diffusion, and 296 res_high_po units (w 2.85, l 11) in two rows of
-one orientation with dummies at both ends; each end holds its R_T and a half of each closing resistor, so only the
-closing midpoints cross the row, on shielded tracks; 619 x 99 um. `make lvs`: drc, lvs and pex pass; 3,716 fF of
-wiring; 22 fF on each odd output, 4.5 fF on each even one, 43-47 fF on each interface amplifier's output (the array
-bench's loads, tt, da0069a). The drawn array settles slower than its schematic (1.98 against 1.36 ns to 0.35 LSB at
-the worst latch input on the array alone, tt, before the ends' redraw; the array bench's settle_ns 1.922 ns on
-6e65b15, 1.882 on da0069a; design failures, sections Layout and "D3, the ends' wiring (redraw)"). Each preamp's two neutralising
-MIMs (design review D1; w = l = 2.0 from rp to on, 2.1 from rn to op) sit in its column between channel A and
-row 1, clear of the metal4 vss grid; with them the cell's size is unchanged, its wiring 3,854 fF, 24-25 fF of
-wiring on each odd output, and the array bench's settle_ns 1.978 ns (tt, 81a4eb4; design failures, section "D1,
-Cgd neutralisation drawn").
+one orientation with dummies at both ends; 619 x 89 um. `make lvs`: drc, lvs and pex pass; 3,643 fF of wiring,
+22 fF on each odd output. The drawn array settles slower than its schematic (1.98 against 1.36 ns to 0.35 LSB at
+the worst latch input on the array alone, tt; docs/failures.md, Layout).
 
 ![The drawn array](plots/fosca_array_layout.png)
