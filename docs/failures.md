@@ -968,3 +968,31 @@ w = l = 2.1) and 81a4eb4 (XCNA 2.0), against main's recorded figures and one tri
   the bench's +-1.25 mV brackets (0.05 LSB) on every trip point; ss and ff were not run. The ends bench reads
   latch 1 between -390 and -400 mV and latch 31 between 390 and 400 mV, beyond its last read level but one, so its
   crossings there are nan on both layouts (its levels end at +-400 mV).
+
+## The redraw and the neutralisation in the clean-clone CI run, reverted
+
+Run: `bash .ci/run` on a clean clone of 4dd2e49 (the ends redrawn, section "D3, the ends' wiring (redraw)", and the
+neutralising MIMs, section "D1, Cgd neutralisation drawn"; empty HOME, CI=true, no standard input, 8 cores):
+`make test` exit 2 after 4,195 s, SIGNOFF FAIL. Before it, only tt runs of the two changes together and taps, settle
+and trip (no mismatch) at ss and ff had been run (a clone of 1ea27e8); no scan, sim or mismatch run.
+
+- **Locked rows missed.** scan_code: one code off at vid = -0.3125 (code 4 for 3) and +0.3125 (27 for 28) at tt and
+  ff, none at ss; missing_codes: one at tt sample 10 and one at ff sample 10 (t1 -400.92 and -401.04 mV, outside the
+  input's range);
+  power and sim_codes no value: the sim bench's post found its three runs' best latency shifts 2, 6 and 4 periods
+  (ramp low, ramp high, sine) and stopped, as it must.
+- **Cause, as far as the run shows.** The thresholds at the pins spread outward: trip bench, tt, no mismatch, t4
+  -313.29 and t28 +313.82 mV against -308.81 and +308.26 in the CI run on 7828c9f, so vid = -0.3125 lay 0.8 mV from
+  t4 instead of 3.7. The taps' kick had been shrinking the ladder's span at lclk (section "D2, the ends at lclk": 1.1 %
+  between the sampling instant and lclk), and the ladder replica R_R, whose length sets the span, was tuned on th_span
+  with that kick in (fosca_ladder's header). With the kick neutralised the span at lclk grows, and the scan bench's
+  inputs, half an LSB inside the outer thresholds, fall on them. Not separated: whether the redraw moved the span too,
+  and whether the sim bench's disagreeing latencies are the same cause.
+- **What the run measured of the two changes** (extraction, every corner): tap_memory 0.0031 / 0.0404 / 0.0310 LSB
+  at tt / ss / ff (0.196 / 0.246 / 0.164 before); trip with no mismatch DNL 0.122 / 0.166 / 0.129, INL 0.141 / 0.218 /
+  0.121 (the ff bow gone); settle 0.0507 / 0.0857 / 0.0444; array_end on ends_held 0.180 / 0.264 / 0.151; DNL over
+  the 30 seeds 0.105-0.248 LSB, INL 0.121-0.377, SNDR (model) 29.62-31.00 dB; trip_settings 0.103 / 0.110 LSB.
+- **Fix, not taken this session:** R_R retuned on th_span with the kick gone, then the scan and sim benches at every
+  corner before a CI run. Both changes were reverted (aec4880) to the circuit of the two green CI runs (a7a5348,
+  7828c9f), since no second CI run after a retune fitted the session; they stand in the history (c674d22, 608d601)
+  for the next one.

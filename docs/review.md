@@ -93,9 +93,9 @@ whose figures stand in the README.
 
 | finding | the run that covers it | result now |
 |---|---|---|
-| D1 the taps' memory | the taps bench (benches/taps.sp, row tap_memory: r0..r17 at lclk over the periods after level changes, input-referred on each preamp's reference r_i - r_(17-i)) at tt; the trip bench with no mismatch at ff and ss with the taps from ideal buffers of the ladder's own nodes, beside the same bench as committed (two copies of 48a0047); separating runs of the taps bench on copies (vbn from an ideal buffer, R_L halved, the reference devices' Cgd neutralised by ideal capacitors, schematic); the neutralising MIMs drawn (81a4eb4) with the taps, array, settle and trip benches at tt on the extraction, then taps, settle and trip at ss and ff on a clone of 1ea27e8; the sign-off run's taps runs at every corner | tt, extraction (work tree of d366c16): 0.196 LSB on a preamp's reference (0.148 on one tap) against 0.02; the numerics at reltol 1e-4 move it by 0.001. ~5 pF a tap (one attempt) leaves the taps 5.4 LSB short at the 400 ns start, 0.027 (pair 0.052) with a 1400 ns start: not taken. Ideal taps: ff DNL / INL 0.188 / 0.235 -> 0.138 / 0.086 (the ff bow is the taps'); ss 0.173 / 0.199 -> 0.132 / 0.213 (the ss INL is not; that run's draw check failed). Seen before: block-run levels read again after an unread period moved 2.6-3.3 mV input-referred when the level before lay 0.6 V away (tt samples 1 and 2, 7887ebe). This round (docs/failures.md, D1 second round; D1, Cgd neutralisation drawn): vbn no share (0.1996); R_L halved 0.148; R_L halved with 2 pF a tap 0.112 (not taken); ideal neutralising capacitors on the schematic 0.043 (7.7 fF) to 0.006 (10.1 fF). Taken: two MIMs a preamp (rp to on 9.5 fF, rn to op 10.4 fF), drawn, make lvs passes: 0.0031 / 0.0404 / 0.0310 LSB at tt / ss / ff (taps bench, extraction); trip with no mismatch DNL / INL 0.122 / 0.141, 0.166 / 0.218, 0.129 / 0.121 (the ff bow gone); settle 0.0507 / 0.0857 / 0.0444. Met at tt, open at ss and ff (signoff/pending: tap_memory) |
+| D1 the taps' memory | the taps bench (benches/taps.sp, row tap_memory: r0..r17 at lclk over the periods after level changes, input-referred on each preamp's reference r_i - r_(17-i)) at tt; the trip bench with no mismatch at ff and ss with the taps from ideal buffers of the ladder's own nodes, beside the same bench as committed (two copies of 48a0047); separating runs of the taps bench on copies (vbn from an ideal buffer, R_L halved, the reference devices' Cgd neutralised by ideal capacitors, schematic); the neutralising MIMs drawn (81a4eb4) with the taps, array, settle and trip benches at tt on the extraction, then taps, settle and trip at ss and ff on a clone of 1ea27e8; the sign-off run's taps runs at every corner | tt, extraction (work tree of d366c16): 0.196 LSB on a preamp's reference (0.148 on one tap) against 0.02; the numerics at reltol 1e-4 move it by 0.001. ~5 pF a tap (one attempt) leaves the taps 5.4 LSB short at the 400 ns start, 0.027 (pair 0.052) with a 1400 ns start: not taken. Ideal taps: ff DNL / INL 0.188 / 0.235 -> 0.138 / 0.086 (the ff bow is the taps'); ss 0.173 / 0.199 -> 0.132 / 0.213 (the ss INL is not; that run's draw check failed). Seen before: block-run levels read again after an unread period moved 2.6-3.3 mV input-referred when the level before lay 0.6 V away (tt samples 1 and 2, 7887ebe). This round (docs/failures.md, D1 second round; D1, Cgd neutralisation drawn): vbn no share (0.1996); R_L halved 0.148; R_L halved with 2 pF a tap 0.112 (not taken); ideal neutralising capacitors on the schematic 0.043 (7.7 fF) to 0.006 (10.1 fF). Taken: two MIMs a preamp (rp to on 9.5 fF, rn to op 10.4 fF), drawn, make lvs passes: 0.0031 / 0.0404 / 0.0310 LSB at tt / ss / ff (taps bench, extraction); trip with no mismatch DNL / INL 0.122 / 0.141, 0.166 / 0.218, 0.129 / 0.121 (the ff bow gone); settle 0.0507 / 0.0857 / 0.0444. Met at tt, open at ss and ff. In the clean-clone CI run on 4dd2e49 the converter with it missed scan_code and missing_codes (the thresholds at the pins spread outward; design failures, "The redraw and the neutralisation in the clean-clone CI run, reverted"), so it was reverted (aec4880) until R_R is retuned: open (signoff/pending: tap_memory) |
 | D2 the ends at lclk | the ends bench's mode held (benches/ends.py, b02d418; bench ends_held: fosca_core with the T/H's outputs cut and hp/hn from an ideal sample-and-hold of vid on the ladder's line, latches 1, 2, 30, 31 at lclk's 50 % rise), its stand-in of known thresholds (ends_held_standin) and a second run with another warm-up and reading instant (ends_held_alt); the termination retuned on it; R_T from narrow strips and one over-range preamp per end (ends_held_or), schematic; design failures, "D2, the ends at lclk" | the figure's resolution 0.00004 LSB on the stand-in; two runs within 0.008 LSB (tt, ss); row array_end moved onto it: 0.2409 / 0.3233 / 0.2257 LSB at tt / ss / ff (extraction of the layout before the D3 redraw, NT 52, NC 3.5). Retuned: NT 86, NC 2 gives 0.0575 / 0.1385 / 0.1517, but the DC rows array_dnl_sys and array_inl_sys then miss (0.124 / 0.209 at tt): not taken. Narrow-strip R_T: 0.03 LSB better (schematic, tt). Over-range preamps (schematic, own termination): 0.0421 / 0.1336 / 0.0596 at tt / ss / ff against 0.1342 / 0.1322 / 0.2778 without: not taken. Open |
-| D3 the ends' wiring | the array bench's post (benches/array_loads.py, 5f99af8): the extraction's capacitance on ap0, an0, ap17, an17, op1/on1, op2/on2, summed from the netlist's capacitors (`signoff sim signoff/fosca_flash.toml array --corner tt`); the ends redrawn (da0069a: closing halves at the two ends, shielded channel-B tracks, equal odd and even stubs), `make lvs`, the settle and ends benches at tt on 6e65b15 and da0069a | as the review found them (6e65b15): ap0 86.49 fF, an0 38.07, ap17 68.8, an17 29.96, op1/on1 21.73/22.18, op2/on2 2.911/2.818, ap0-ap17 23.16 fF. Redrawn (da0069a; drc, lvs, pex pass): ap0 43.14, an0 43.19, ap17 46.51, an17 45.58, op1/on1 21.94/22.39, op2/on2 4.48/4.31, ap0-ap17 0 (tt, extraction). Array settle_ns 1.922 -> 1.882 ns, settle_lin_ns 1.038 -> 1.088; settle_err 0.0812 -> 0.0756 LSB (within what the settle bench resolves between layouts); ends end_err 0.051 -> 0.074 LSB (at lclk 0.190 -> 0.214): what-ifs show the lost ap0-ap17 coupling held both (design failures, "D3, the ends' wiring (redraw)"). Odd outputs' 22 fF is the preamps' own wiring, not their stubs. Wiring done; the ends at lclk stay open under D2 |
+| D3 the ends' wiring | the array bench's post (benches/array_loads.py, 5f99af8): the extraction's capacitance on ap0, an0, ap17, an17, op1/on1, op2/on2, summed from the netlist's capacitors (`signoff sim signoff/fosca_flash.toml array --corner tt`); the ends redrawn (da0069a: closing halves at the two ends, shielded channel-B tracks, equal odd and even stubs), `make lvs`, the settle and ends benches at tt on 6e65b15 and da0069a | as the review found them (6e65b15): ap0 86.49 fF, an0 38.07, ap17 68.8, an17 29.96, op1/on1 21.73/22.18, op2/on2 2.911/2.818, ap0-ap17 23.16 fF. Redrawn (da0069a; drc, lvs, pex pass): ap0 43.14, an0 43.19, ap17 46.51, an17 45.58, op1/on1 21.94/22.39, op2/on2 4.48/4.31, ap0-ap17 0 (tt, extraction). Array settle_ns 1.922 -> 1.882 ns, settle_lin_ns 1.038 -> 1.088; settle_err 0.0812 -> 0.0756 LSB (within what the settle bench resolves between layouts); ends end_err 0.051 -> 0.074 LSB (at lclk 0.190 -> 0.214): what-ifs show the lost ap0-ap17 coupling held both (design failures, "D3, the ends' wiring (redraw)"). Odd outputs' 22 fF is the preamps' own wiring, not their stubs. Wiring done; the ends at lclk stay open under D2. Reverted with the neutralisation after the CI run on 4dd2e49 (aec4880; design failures, "The redraw and the neutralisation in the clean-clone CI run, reverted"): open |
 | D4 the trip search's bracket | trip bench with each trip point confirmed at its estimate +-0.3 mV, on a 0.6 mV grid (893dc56 and the three commits before it); tests/test_trip_search.py on the stand-in | built and run at tt (four attempts, docs/failures.md): every trip point in a 0.6 mV bracket, the stand-in's trip_settings move 0 by construction; 238-290 periods a sample against 150, so the sign-off runs the landed search (brackets of +-1.25 mV) and trip_settings, trip_periods stay open (signoff/pending). The trip_settings pair of the confirmed search was not finished |
 | D5 model_dnl's resolution | fosca_core's second source vosn<k>, set +-v/2 by the block runs (in the sign-off); offsets to a stated width (8a4b596 .. 893dc56) | balanced sources in the sign-off: the offset's slope stays (-0.23 extraction, -0.35 schematic, tt, no mismatch: not the common mode); with offsets to 4 mV and the confirmed search, model DNL error 0.050-0.150 LSB at tt in five runs (one nan: an offset left wider than 4 mV); not in the sign-off (cost, D4), so model_dnl stays open with the landed method's figures (CI run) |
 | D6 the bench's numerics | the same search at tt, no mismatch, reltol 1e-4 without bypass against 5e-4 with bypass (7887ebe) | trip points up to 1.26 mV apart, 0.67 mV rms, a gain-like trend (-1.2 mV bottom, +1.3 mV top); DNL 0.038 against 0.070 LSB, INL 0.090 against 0.057; 1.95 x the time |
