@@ -366,3 +366,51 @@ against 676 and 4.00 s a period against 4.89: the trip runs took 2.95 s a period
 load of the sign-off's own runs, a spread of the machine that no setting of the project moved. Last files, minutes
 after the array was drawn: model 49.1, trip 57.4, trip_settings 59.2, taps 60.0, th_hd3_120 63.7. Against the
 issue's hour: missed by 3.7 minutes in this run and by 18 in the run before it, on the same work.
+
+## This round: the project rows' order, and the clean-clone CI run on 4dd2e49
+
+Since b4acc72 the T/H's project rows (th_hd3_120, th_acq, th_acq_end) come right after the long project rows in
+signoff/fosca_flash.toml, so their runs (about 4 minutes each for th_hd3_120) no longer start last: in the CI run on
+7828c9f th_hd3_120's three runs were dispatched 59.8 minutes in and ended the run at 63.7. Since 05b16f4 `make test`
+prints pytest's twelve longest tests. The ends_held bench (row array_end since 8f67c47) adds three runs of about
+25 clocked periods; scripts/cost_table.py lists it without periods (its deck holds the chain's cells in place of the
+fosca_core instance that the script looks for), which this round did not change.
+
+`bash .ci/run` on a clean clone of 4dd2e49 (the ends redrawn and the neutralising MIMs; empty HOME, CI=true, no
+standard input, 8 cores, nothing else of mine on the machine): `make test` exit 2 after 4,195 s (69.9 minutes);
+SIGNOFF FAIL (scan_code, missing_codes, and the sim bench's post stopped: docs/failures.md, "The redraw and the
+neutralisation in the clean-clone CI run, reverted"); the drawn array's run SIGNOFF PASS; 152 project tests passed in
+2,223 s beside it, of which 1,880 s the planted R6 trip run (its one trip session at nice 5) and under 52 s each of
+the others. `python3 scripts/cost_table.py build/signoff/fosca_flash` on that run (generated; it exits 1 on this run
+because the sim bench's stopped post printed no periods):
+
+| bench | runs | clocked periods of fosca_core | minutes a run | threads | core-minutes | s a period | time from |
+|---|---|---|---|---|---|---|---|
+| array | 3 | - | 0.9-1.0 | 1 | 2.9 | - | files |
+| bias | 3 | - | 0.0 | 1 | 0.0 | - | files |
+| clkgen | 3 | - | 0.1 | 1 | 0.4 | - | files |
+| encoder | 1 | - | 3.4 | 2 | 6.8 | - | files |
+| ends_held | 3 | - | 1.9-2.1 | 1 | 6.0 | - | sim_seconds |
+| flow | 1 | - | 3.8 | 2 | 7.6 | - | files |
+| latch | 22 | - | 0.5-0.6 | 1 | 11.3 | - | files |
+| model | 10 | 779.0 | 7.9-10.4 | 1 | 85.7 | 6.60 | bench_seconds |
+| noise | 2 | - | 0.1 | 1 | 0.2 | - | files |
+| scan | 15 | 146.2 | 0.9-1.4 | 1 | 16.8 | 6.88 | rusage |
+| settle | 3 | 126.0 | 4.0-5.2 | 1 | 14.4 | 6.84 | sim_seconds |
+| sim | 1 | nan | 11.5 | 3 | 34.6 | nan | files |
+| taps | 3 | 174.0 | 5.7-6.3 | 1 | 18.0 | 6.19 | rusage |
+| th_acq | 3 | - | 0.6-0.7 | 1 | 1.9 | - | files |
+| th_hd3 | 3 | - | 4.5-4.9 | 1 | 14.2 | - | files |
+| th_hd3_120 | 3 | - | 3.7-4.1 | 1 | 11.8 | - | files |
+| trip | 33 | 5005.0 | 8.0-12.8 | 1 | 322.6 | 3.87 | sim_seconds |
+| trip_settings | 2 | 705.0 | 15.4-16.2 | 2 | 63.2 | 5.37 | bench_seconds |
+
+core_minutes = 618.3 (fosca_core's benches 555.2). The trip runs took 5,005 periods (the neutralised chain needed
+fewer search periods) at 3.87 s a period, against 2.95 in the run on 7828c9f: 323 core-minutes against 259. Last
+files, minutes after the CI run's start: trip's 30 seeded runs 38.4, model 54.6, sim 60.0, trip 65.1 (its three runs
+with no mismatch), trip_settings 65.7, th_hd3_120 68.9, latch 69.9: the T/H's rows no longer end the run alone, and
+the run's last 4 minutes hold the short rows. Against the issue's hour: missed by 10 minutes. What sets it is the
+trip work (the 33 trip sessions and trip_settings' four, 386 of 618 core-minutes) and, in this run, 1.3 x the seconds
+a trip period of the run on 7828c9f on the same machine; the project rows' trip runs and trip_settings cannot be
+dispatched before the locked rows' runs. The planted R6 test's trip session (nice 5, 31 minutes) shares the cores
+throughout.
