@@ -158,6 +158,7 @@ Every sample (seed) of the trip rows, in seed order:
 | array averaging factor F | 2.31 | 2.25 | 2.35 | >= 2.2 | array, CI, schematic |
 | end thresholds (triple-cross) | 0.061 LSB | 0.119 | 0.100 | <= 0.05 | array, CI, schematic |
 | end thresholds at lclk, clocked crossings (ladder's line 30 ps before lclk; at lclk; at the pins) | 0.051 LSB (0.19; 0.47) | | | <= 0.05 | ends, work tree 1c401ea, extraction; moves with the reading instant, so no row takes it (design failures, front end) |
+| end thresholds at lclk, clocked crossings with ideal held inputs on the ladder's line (row array_end since 8f67c47) | 0.241 LSB | 0.323 | 0.226 | <= 0.05 | ends_held, work tree d2 (8f67c47), extraction of this layout; resolution 0.00004 LSB on a stand-in of known thresholds, 0.008 LSB between two runs of other warm-up and reading instant (design failures, D2, the ends at lclk) |
 | threshold sigma at the pins (array; latch / A) | 2.04 mV (1.86; 0.83) | 2.13 (1.94; 0.89) | 1.96 (1.80; 0.78) | 1.8 mV | sigma, 10 samples a corner, work tree |
 | latch offset sigma (20 seeds) | 2.72 mV | | | <= 4 mV | latch, CI |
 | latch decision at 3.5 mV | 0.35 ns | 0.48 ns | | <= 0.5 ns at ss | latch, work tree (tt); CI (ss) |
