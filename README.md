@@ -44,6 +44,11 @@ blocks' schematics, hence "met on the extracted array". In that run every row of
 model_dnl, which printed nan at two ss seeds and 0.164-0.397 LSB elsewhere (signoff/pending). The table written from
 it holds the same figures as the one from the CI run on ba553ca before it (the circuit did not change between them).
 scripts/results_table.py wrote the tables here and in the datasheet from that run's spec folder.
+The clean-clone CI run on 4dd2e49, with the array's ends redrawn and the preamps' reference devices' Cgd
+neutralised (design review D1, D3), ended SIGNOFF FAIL (scan_code, missing_codes, the sim bench: docs/failures.md,
+"The redraw and the neutralisation in the clean-clone CI run, reverted"); both changes were reverted in aec4880, whose
+circuit is that of the run above, so its figures stand for it. Since 8f67c47 row array_end reads the end thresholds
+as clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
