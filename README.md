@@ -47,7 +47,9 @@ scripts/results_table.py wrote the tables here and in the datasheet from that ru
 The clean-clone CI run on 4dd2e49, with the array's ends redrawn and the preamps' reference devices' Cgd
 neutralised (design review D1, D3), ended SIGNOFF FAIL (scan_code, missing_codes, the sim bench: docs/failures.md,
 "The redraw and the neutralisation in the clean-clone CI run, reverted"); both changes were reverted in aec4880, whose
-circuit is that of the run above, so its figures stand for it. Since 8f67c47 row array_end reads the end thresholds
+circuit is that of the run above, so its figures stand for it. The clean-clone CI run on aec4880: `make test` exit 0
+after 3,651 s, SIGNOFF OPEN (the nine rows of signoff/pending and no other), the drawn array SIGNOFF PASS, 152 tests
+passed, the same 7,509 clocked periods (docs/cost.md). Since 8f67c47 row array_end reads the end thresholds
 as clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -414,3 +414,10 @@ trip work (the 33 trip sessions and trip_settings' four, 386 of 618 core-minutes
 a trip period of the run on 7828c9f on the same machine; the project rows' trip runs and trip_settings cannot be
 dispatched before the locked rows' runs. The planted R6 test's trip session (nice 5, 31 minutes) shares the cores
 throughout.
+
+The clean-clone CI run on aec4880 (the circuit of 7828c9f again, with the rows' order, ends_held and the Makefile
+changes of this round; same conditions): `make test` exit 0 after 3,651 s (60.9 minutes), SIGNOFF OPEN with the
+nine rows of signoff/pending failing and no other (checked on its report.json), the drawn array's run SIGNOFF PASS,
+152 project tests passed in 2,090 s beside it; HOME left empty. scripts/cost_table.py on it: 7,509.2 clocked periods
+(every bench's count as in the runs on a7a5348 and 7828c9f), 545.7 wall core-minutes (fosca_core's benches 487.7),
+3.90 s a period. Against the issue's hour: missed by 0.9 minutes.
