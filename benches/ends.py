@@ -220,6 +220,22 @@ def crossing(points):
     return x1, slope, max(abs(x - x1) for x in others)
 
 
+def worst(values):
+    """The largest of the figures, nan when any is nan (an unbracketed crossing is no figure)."""
+    return math.nan if any(math.isnan(v) for v in values) else max(values)
+
+
+def moves(take, prefix):
+    """The warm-up's last period against the first level's read period (the same level), and the unread period after
+    the jump against the read one: the end latches' differentials' moves at the latch input, from vectors
+    PREFIX<k>_<sample>. Returns (warm-up move, jump move) in volts."""
+    first_read = WARMUP + 1
+    jump_read = WARMUP + len(LEVELS_LO) + UNREAD_JUMP + 1
+    warm = max(abs(take(f"{prefix}{k}_{first_read}") - take(f"{prefix}{k}_{first_read - 1}")) for k in (1, 2))
+    jump = max(abs(take(f"{prefix}{k}_{jump_read}") - take(f"{prefix}{k}_{jump_read - 1}")) for k in (30, 31))
+    return warm, jump
+
+
 def main():
     vdd = float(trip.env("SIGNOFF_VDD"))
     samples = schedule()
@@ -274,19 +290,12 @@ def main():
         figures["lclk"].append(abs(errl))
         res_worst = math.nan if math.isnan(res) or math.isnan(res_worst) else max(res_worst, res)
 
-    def worst(values):
-        return math.nan if any(math.isnan(v) for v in values) else max(values)
     print(f"resolution_mv = {res_worst * 1e3:.4f}")
     print(f"end_err_lsb = {worst(figures['']):.4f}")
     print(f"end_err_pins_lsb = {worst(figures['pins']):.4f}")
     print(f"end_err_lclk_lsb = {worst(figures['lclk']):.4f}")
 
-    # The warm-up's last period against the first level's read period (the same level), and the unread period
-    # after the jump against the read one: the move of the end's own latches' differentials, at the latch input.
-    first_read = WARMUP + 1
-    jump_read = WARMUP + len(LEVELS_LO) + UNREAD_JUMP + 1
-    warm = max(abs(take(f"d{k}_{first_read}") - take(f"d{k}_{first_read - 1}")) for k in (1, 2))
-    jump = max(abs(take(f"d{k}_{jump_read}") - take(f"d{k}_{jump_read - 1}")) for k in (30, 31))
+    warm, jump = moves(take, "d")
     print(f"warmup_periods = {WARMUP}")
     print(f"warmup_move_mv = {warm * 1e3:.4f}")
     print(f"jump_move_mv = {jump * 1e3:.4f}")
@@ -342,8 +351,6 @@ def held_figures(samples, read, vid, take, found, periods, seconds):
             print(f"standin_err{k}_lsb = {e:.5f}")
             known.append(abs(e))
 
-    def worst(values):
-        return math.nan if any(math.isnan(v) for v in values) else max(values)
     print(f"resolution_mv = {res_worst * 1e3:.4f}")
     print(f"end_err_lsb = {worst(errs):.4f}")
     print(f"end_err_m30_lsb = {worst(sides[0]):.4f}")
@@ -352,10 +359,7 @@ def held_figures(samples, read, vid, take, found, periods, seconds):
     print(f"end_err_span30_lsb = {worst(lines['errspan30']):.4f}")
     if STANDIN:
         print(f"standin_err_lsb = {worst(known):.5f}")
-    first_read = WARMUP + 1
-    jump_read = WARMUP + len(LEVELS_LO) + UNREAD_JUMP + 1
-    warm = max(abs(take(f"e0d{k}_{first_read}") - take(f"e0d{k}_{first_read - 1}")) for k in (1, 2))
-    jump = max(abs(take(f"e0d{k}_{jump_read}") - take(f"e0d{k}_{jump_read - 1}")) for k in (30, 31))
+    warm, jump = moves(take, "e0d")
     print(f"warmup_move_mv = {warm * 1e3:.4f}")
     print(f"jump_move_mv = {jump * 1e3:.4f}")
     print(f"periods = {periods:.3f}")
