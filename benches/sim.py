@@ -10,6 +10,8 @@ $SIGNOFF_DIR of its own, one thread each, the three at the same time:
   sine     vid = 0 from t = 0, then vid = 0.3776 sin(2 pi 121.09375 MHz (t - E4)) from E4: -0.5 dBFS of the 0.8 V
            p-p range, 31 cycles in 64 samples (coherent); 8 periods to settle, then the 64 samples. The deck prints
            the mean supply power over those 64 whole periods (power_mw).
+`python3 benches/sim.py sine` (bench sim_sine) runs the sine alone and prints its figures (row sim_hot: the sine's
+code errors at ss 1.71 V 85 C).
 Both halves have the slope of one ramp of 0.84 V over 136 periods (4.05 samples per 25 mV code; the architecture
 asks at least 4), and their samples lie at the same phase against it: the union of the two halves' samples is the
 136-period ramp's samples, value for value (the high half's sample m is that ramp's sample 68 + m). Each run goes
@@ -161,6 +163,10 @@ def deck(name, spec):
 
 
 def main():
+    mode = sys.argv[1:]
+    if mode not in ([], ["sine"]):
+        sys.exit(f"sim: mode {' '.join(mode)}: none or sine")
+    runs = {"sine": RUNS["sine"]} if mode == ["sine"] else RUNS
     folder = env("SIGNOFF_DIR")
     env("SIGNOFF_VDD")
     image = os.path.join(os.getcwd(), COSIM)
@@ -177,7 +183,7 @@ def main():
         with open(os.path.join(home, ".spiceinit"), "w") as f:
             f.write("\n".join(kept))
         run_env["SPICE_USERINIT_DIR"] = home
-    planned = {name: clocked_periods(spec) for name, spec in RUNS.items()}
+    planned = {name: clocked_periods(spec) for name, spec in runs.items()}
 
     def stop(*_):
         for proc in procs.values():
@@ -186,7 +192,7 @@ def main():
         sys.exit("sim: stopped; the runs were killed")
     signal.signal(signal.SIGTERM, stop)
     start = time.time()
-    for name, spec in RUNS.items():
+    for name, spec in runs.items():
         sub = os.path.join(folder, name)
         os.makedirs(sub, exist_ok=True)
         for stale in ("sim.txt", "run.log"):
@@ -230,17 +236,17 @@ def main():
     wall = time.time() - start
     if failed:
         sys.exit("sim: ngspice failed in " + "; ".join(failed) + f"; see {folder}/RUN/run.log")
-    for name in RUNS:
+    for name in runs:
         print(f"note: {name} ended {seconds[name]:.0f} s after the start")
     try:
-        sim_post.report(folder)
+        sim_post.report(folder, tuple(runs))
     except sim_post.PostError as err:
         sys.exit(f"sim post: {err}")
     # The clocked periods of fosca_core the three runs simulate (each its transient after the clock's start, the
     # 400 ns idle start left out): one figure of the sign-off run's cost that no machine moves (docs/cost.md).
-    for name, spec in RUNS.items():
+    for name, spec in runs.items():
         print(f"{name}_periods = {clocked_periods(spec)}")
-    print(f"periods = {sum(clocked_periods(spec) for spec in RUNS.values())}")
+    print(f"periods = {sum(clocked_periods(spec) for spec in runs.values())}")
     print(f"sim_seconds = {wall:.1f}")
 
 

@@ -22,6 +22,8 @@ c0..c4 as the template of benches/sim.py writes them, and sine/run.log for the s
     T/H's bandwidth makes it lag). Code errors = samples whose code differs by more than one code from the ideal
     quantization of vid at phs's fall plus that delay (code_errors); the same count at phs's fall alone is printed
     too (code_errors_at_phs).
+With the sine run alone (benches/sim.py's mode sine) the latency is the sine's own best shift, and only the sine's
+figures are printed.
 Writes codes.csv (run, instant, vid, code, ideal code, window) in the folder. Prints name = number lines. A missing
 file, an unparsed value, latencies that disagree (above) or a window short of its samples exit non-zero.
 """
@@ -150,21 +152,59 @@ def align(run, latency):
     return aligned
 
 
+def sine_figures(sine_run, aligned):
+    """The sine's figures from its run and its codes aligned by the latency: SNDR, ENOB, HD3, aperture delay and the
+    code errors at it and at phs's fall."""
+    sine = sine_window(sine_run)
+    if len(sine) != NSINE or np.any(aligned[sine] < 0):
+        raise PostError(f"the sine window holds {np.count_nonzero(aligned[sine] >= 0)} aligned samples, "
+                        f"not {NSINE}")
+    codes = aligned[sine]
+    spec = adc_metrics.spectrum_figures(codes.astype(float), CYCLES)
+    at_phs = np.abs(codes - sine_run["ideal"][sine])
+    tau = aperture_delay(sine_run["instants"][sine], codes)
+    ideal_tau = adc_metrics.quantize(np.interp(sine_run["instants"][sine] + tau, sine_run["t"], sine_run["vid"]),
+                                     adc_metrics.ideal_trips())
+    errors = np.abs(codes - ideal_tau)
+    return {"sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],
+            "aperture_delay_ps": tau * 1e12,
+            "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max()),
+            "code_errors_at_phs": int(np.count_nonzero(at_phs > 1)), "max_code_error_at_phs": int(at_phs.max())}
+
+
+def check_finite(figures):
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise PostError(f"{name} is {value}")
+
+
+def csv_rows(runs, aligned, windows):
+    """Rows of codes.csv: (run, instant in ns, vid, aligned code, ideal code, the window a sample is counted in)."""
+    rows = []
+    for name, run in runs.items():
+        marks = np.full(len(run["instants"]), "", dtype=object)
+        marks[windows[name]] = "sine" if name == "sine" else "ramp"
+        for i in range(len(run["instants"])):
+            rows.append((name, run["instants"][i] * 1e9, run["vid_at"][i], int(aligned[name][i]), int(run["ideal"][i]),
+                         marks[i]))
+    return rows
+
+
 def figures_of(runs):
     """Figures of the three runs (dict RUN -> read_run's dict). Returns (figures, rows of codes.csv, histogram)."""
     windows = {name: ramp_window(runs[name]) for name in ("ramp_lo", "ramp_hi")}
     sine_run = runs["sine"]
-    sine = sine_window(sine_run)
+    windows["sine"] = sine_window(sine_run)
     errors = {name: lag_errors(runs[name], window) for name, window in windows.items()}
-    errors["sine"] = lag_errors(sine_run, sine)
     latency, own = find_latency(errors)
-    if own["sine"] != latency or max(abs(own[name] - latency) for name in windows) > 1:
+    if own["sine"] != latency or max(abs(own[name] - latency) for name in ("ramp_lo", "ramp_hi")) > 1:
         raise PostError(f"the runs disagree on the encoder's latency: best shifts {own} (periods), {latency} for the "
                         f"three together; the sine's must be it, and a ramp half may lie one period off it (an offset "
                         f"of 0.25 LSB), no more")
     aligned = {name: align(run, latency) for name, run in runs.items()}
     ramp_codes, ramp_ideal = [], []
-    for name, window in windows.items():
+    for name in ("ramp_lo", "ramp_hi"):
+        window = windows[name]
         codes = aligned[name][window]
         if window.size != NHALF or np.any(codes < 0):
             raise PostError(f"{name}: the ramp window holds {np.count_nonzero(codes >= 0)} coded samples, not {NHALF}")
@@ -172,38 +212,25 @@ def figures_of(runs):
         ramp_ideal.append(runs[name]["ideal"][window])
     ramp_codes, ramp_ideal = np.concatenate(ramp_codes), np.concatenate(ramp_ideal)
     hist = adc_metrics.histogram_figures(ramp_codes)
-    if len(sine) != NSINE or np.any(aligned["sine"][sine] < 0):
-        raise PostError(f"the sine window holds {np.count_nonzero(aligned['sine'][sine] >= 0)} aligned samples, "
-                        f"not {NSINE}")
-    codes = aligned["sine"][sine]
-    spec = adc_metrics.spectrum_figures(codes.astype(float), CYCLES)
-    at_phs = np.abs(codes - sine_run["ideal"][sine])
-    tau = aperture_delay(sine_run["instants"][sine], codes)
-    ideal_tau = adc_metrics.quantize(np.interp(sine_run["instants"][sine] + tau, sine_run["t"], sine_run["vid"]),
-                                     adc_metrics.ideal_trips())
-    errors = np.abs(codes - ideal_tau)
     figures = {"latency_cycles": latency, "latency_lo_cycles": own["ramp_lo"], "latency_hi_cycles": own["ramp_hi"],
                "latency_sine_cycles": own["sine"], "ramp_samples": len(ramp_codes), "missing_codes": hist["missing_codes"],
                "dnl_lsb": hist["dnl_lsb"], "inl_lsb": hist["inl_lsb"],
-               "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ramp_ideal))),
-               "sndr_db": spec["sndr_db"], "enob": spec["enob"], "hd3_dbc": spec["hd3_dbc"],
-               "aperture_delay_ps": tau * 1e12,
-               "code_errors": int(np.count_nonzero(errors > 1)), "max_code_error": int(errors.max()),
-               "code_errors_at_phs": int(np.count_nonzero(at_phs > 1)), "max_code_error_at_phs": int(at_phs.max())}
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise PostError(f"{name} is {value}")
-    rows = []
-    for name, run in runs.items():
-        marks = np.full(len(run["instants"]), "", dtype=object)      # the window a sample is counted in, if any
-        if name == "sine":
-            marks[sine] = "sine"
-        else:
-            marks[windows[name]] = "ramp"
-        for i in range(len(run["instants"])):
-            rows.append((name, run["instants"][i] * 1e9, run["vid_at"][i], int(aligned[name][i]), int(run["ideal"][i]),
-                         marks[i]))
-    return figures, rows, np.bincount(ramp_codes, minlength=32)
+               "ramp_mean_code_error": float(np.mean(np.abs(ramp_codes - ramp_ideal)))}
+    figures.update(sine_figures(sine_run, aligned["sine"]))
+    check_finite(figures)
+    return figures, csv_rows(runs, aligned, windows), np.bincount(ramp_codes, minlength=32)
+
+
+def figures_of_sine(sine_run):
+    """Figures of the sine run alone (mode sine of benches/sim.py): its own best shift is the latency. Returns
+    (figures, rows of codes.csv)."""
+    window = sine_window(sine_run)
+    latency, _ = find_latency({"sine": lag_errors(sine_run, window)})
+    aligned = align(sine_run, latency)
+    figures = {"latency_cycles": latency}
+    figures.update(sine_figures(sine_run, aligned))
+    check_finite(figures)
+    return figures, csv_rows({"sine": sine_run}, {"sine": aligned}, {"sine": window})
 
 
 def power_from_log(path):
@@ -221,10 +248,17 @@ def power_from_log(path):
     return value
 
 
-def report(folder):
-    """Reads the three runs in folder, writes codes.csv, prints the figures. Raises PostError."""
-    runs = {name: read_run(os.path.join(folder, name, "sim.txt")) for name in RUNS}
-    figures, rows, counts = figures_of(runs)
+def report(folder, names=RUNS):
+    """Reads the runs in folder (the three, or the sine alone), writes codes.csv, prints the figures. Raises
+    PostError."""
+    runs = {name: read_run(os.path.join(folder, name, "sim.txt")) for name in names}
+    if tuple(names) == ("sine",):
+        figures, rows = figures_of_sine(runs["sine"])
+        counts = None
+    elif tuple(names) == RUNS:
+        figures, rows, counts = figures_of(runs)
+    else:
+        raise PostError(f"runs {names}: the post reads the three runs or the sine alone")
     figures["power_mw"] = power_from_log(os.path.join(folder, "sine", "run.log"))
     with open(os.path.join(folder, "codes.csv"), "w") as f:
         f.write("run,instant_ns,vid_v,code,ideal_code,window\n")
@@ -235,7 +269,8 @@ def report(folder):
             print(f"{name} = {int(value)}")
         else:
             print(f"{name} = {value:.4f}")
-    print("note: ramp histogram (both halves), codes 0..31: " + " ".join(str(c) for c in counts))
+    if counts is not None:
+        print("note: ramp histogram (both halves), codes 0..31: " + " ".join(str(c) for c in counts))
     return figures
 
 

@@ -29,8 +29,9 @@ import re
 import sys
 
 # Benches that simulate fosca_core (each prints `periods`): trip, the trip bench twice (trip_settings), the settle
-# bench, the ends bench, the model bench's core session and settle block, the scan deck and the sim bench's three runs.
-CORE_BENCHES = ("trip", "trip_settings", "settle", "ends", "model", "scan", "sim")
+# bench, the ends bench, the model bench's core session and settle block, the scan deck, the sim bench's three runs and
+# its sine run alone (sim_sine).
+CORE_BENCHES = ("trip", "trip_settings", "settle", "ends", "model", "scan", "sim", "sim_sine")
 # Simulations a bench runs at the same time, one thread each: trip_settings two trip sessions, sim three ngspice
 # runs; the encoder and flow benches run the OpenROAD flow on two threads (flow/config.mk, NUM_CORES). Others: one.
 THREADS = {"trip_settings": 2, "sim": 3, "flow": 2, "encoder": 2}
