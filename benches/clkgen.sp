@@ -43,8 +43,8 @@ Cip inp 0 100f
 Cin inn 0 100f
 Xl inp inn lclk q vddl 0 fosca_latch
 Cq q 0 10f
-* Start every operating point from the one-shots' midpoints (a hold or an lclk half set): the .op must
-* still land in track (phs = vdd, phsb = 0, lclk = 0), the only DC solution.
+* Start every operating point from the hold one-shot's midpoint (a hold half set, q2 and q2b half way): the .op
+* must still land in track (phs = vdd, phsb = 0, lclk = 0), the only DC solution.
 .nodeset v(xck.qb)=0.85 v(xck.q)=0.75 v(xck.q2)=0.9 v(xck.q2b)=0.9
 .save v(clk) v(phs) v(phsb) v(lclk) v(eqb) v(xck.l1) v(xck.q2) v(xck.rr) v(q) i(vdd)
 .control

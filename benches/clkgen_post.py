@@ -2,9 +2,9 @@
 """clkgen bench, post: the clock schedule of fosca_clkgen read in every clock period.
 
 Reads clkgen_d0.5.txt, clkgen_d0.4.txt and clkgen_d0.6.txt that benches/clkgen.sp wrote in its run folder
-($SIGNOFF_DIR, or the folder given as the first argument): time and clk, phs, phsb, lclk, eqb, l1 (the lclk
-one-shot's set, inside fosca_clkgen), q2 (that one-shot's output), rr (chain B's delayed q2) and q (the 33rd latch's
-output). Every edge is the crossing of vdd/2, interpolated between the simulator's points.
+($SIGNOFF_DIR, or the folder given as the first argument): time and clk, phs, phsb, lclk, eqb, l1 (chain A's
+output, which starts lclk, inside fosca_clkgen), q2 (l1 and q, where lclk and chain B start), rr (chain B's delayed
+q2) and q (the 33rd latch's output). Every edge is the crossing of vdd/2, interpolated between the simulator's points.
 
 Periods: the clk rises from the (SKIP+1)-th on, each with the next one after it (the first SKIP periods are the
 start-up). In period n (clk rise c_n, next c_(n+1)):
@@ -13,9 +13,11 @@ start-up). In period n (clk rise c_n, next c_(n+1)):
   phs_rise   first rise of phs after phs_fall                D2 = phs_rise - lclk_rise (negative: track started
                                                              before the latches decided)
   lclk_fall  first fall of lclk after lclk_rise              lclk_high = lclk_fall - lclk_rise
-  l1_next    first rise of l1 after c_(n+1)                  lclk_to_l1 = l1_next - lclk_fall (the lclk one-shot
-                                                             is reset before the next period sets it)
-  rr_to_l1   l1_next - the first fall of rr after lclk_rise (chain B reset before the next set; printed)
+  l1_next    first rise of l1 after c_(n+1)                  lclk_to_l1 = l1_next - lclk_fall (lclk has fallen
+                                                             before the next period starts it)
+  rr_to_l1   l1_next - the first fall of rr after lclk_rise (chain B reset before the next l1; printed)
+  lclk_before_sample  the next period's phs_fall - lclk_fall (the latches' reset kick has this long to leave the
+             T/H and the array before the next sampling instant; printed)
   decision   the latch's q crossing after lclk_rise, before the next lclk rise (q toggles every period)
   d2_margin  D2 - (decision + 0.1 ns): the interface's D2 minimum, the latch's decision time at this corner,
              supply and temperature plus 0.1 ns, read against the same period's decision
@@ -113,6 +115,7 @@ def periods(wave):
             "period_margin": PER - (d1 + d2 + ACQ + GUARD),
             "phs_fall": phs_fall - c, "hold": phs_rise - phs_fall, "track": next_phs_fall - phs_rise,
             "lclk_high": lclk_fall - lclk_rise, "lclk_to_l1": l1_next - lclk_fall, "rr_to_l1": l1_next - rr_fall,
+            "lclk_before_sample": next_phs_fall - lclk_fall,
             "skew_fall": phsb_rise - phs_fall, "skew_rise": phsb_fall - phs_rise,
             "eqb_release": eqb_rise - phs_fall, "eqb_on": eqb_fall - phs_rise,
             "wrong": 0 if math.isfinite(decided) else 1})
@@ -145,6 +148,7 @@ def figures(rows):
         "hold_ns": worst(col["hold"], "min") * ns, "track_ns": worst(col["track"], "min") * ns,
         "lclk_high_ns": worst(col["lclk_high"], "max") * ns, "lclk_high_min_ns": worst(col["lclk_high"], "min") * ns,
         "lclk_to_l1_ns": worst(col["lclk_to_l1"], "min") * ns, "rr_to_l1_ns": worst(col["rr_to_l1"], "min") * ns,
+        "lclk_before_sample_ns": worst(col["lclk_before_sample"], "min") * ns,
         "phs_phsb_skew_ps": worst(skew, "max") * ps,
         "eqb_release_ps": worst(col["eqb_release"], "max") * ps, "eqb_on_after_phs_ps": worst(col["eqb_on"], "max") * ps,
         "wrong_decisions": int(sum(col["wrong"])),

@@ -24,13 +24,20 @@ sys.path.insert(0, HERE)
 import trip  # noqa: E402  (shares the deck's sources and the ngspice runner)
 
 TESTED = [1, 4, 8, 12, 16, 20, 24, 28, 31]
+# The bench's numerics: reltol 1e-4 and a step bound of 50 ps. At the chain's reltol 5e-4 with a 0.2 ns bound, one
+# latch's reading moved by up to 0.08 LSB between two clock generators 8 ps apart in D1, and by as much with the
+# numerics alone; at these settings and at 5e-5 with 25 ps the readings agree within 0.004 LSB ("fosca-flash: design
+# failures", section "The clock schedule when warm").
+RELTOL = 1e-4
+MAX_STEP = "0.05n"
 A_MIN = 3.5
 LSB = 0.025
 
 
-def deck(tested, vdd, title):
+def deck(tested, vdd, title, reltol=None, max_step="0.2n"):
     """The settle method's deck on latches `tested` (see the module): returns (deck text, levels as (value, tested k
-    or None), clocked samples). The model bench runs the same deck on its own latches."""
+    or None), clocked samples). reltol (None: the chain's benches' own, trip.RELTOL) and max_step set the transient's
+    numerics. The model bench runs the same deck on its own latches with the defaults."""
     period, t0, warm = trip.PERIOD, trip.T_CLOCK0, 4
     # levels: (value, tested k or None); every level is held two samples.
     levels = [(-0.4, None)]
@@ -58,16 +65,19 @@ def deck(tested, vdd, title):
         "vid vidn 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pwl) + ")",
         ".save v(clk) v(xcore.lclk) " + " ".join(f"v(xcore.li{k}) v(xcore.lin{k})" for k in tested),
         ".control",
-        f"tran 10p {t_stop:.6e} 0 0.2n",
+        f"tran 10p {t_stop:.6e} 0 {max_step}",
         *[f"let dl{k} = v(xcore.li{k}) - v(xcore.lin{k})" for k in tested],
         *meas,
         ".endc", ".end"]
+    if reltol is not None:
+        lines = [f".option klu reltol={reltol}" if line.startswith(".option klu reltol=") else line for line in lines]
     return "\n".join(lines) + "\n", levels, n_samples
 
 
 def main():
     vdd = float(trip.env("SIGNOFF_VDD"))
-    text, levels, n_samples = deck(TESTED, vdd, "settle bench: latch inputs at lclk rise after full-scale steps")
+    text, levels, n_samples = deck(TESTED, vdd, "settle bench: latch inputs at lclk rise after full-scale steps",
+                                   reltol=RELTOL, max_step=MAX_STEP)
     text, seconds = trip.run(text, "settle_tran")
     found = trip.values(text)
     worst = 0.0

@@ -68,7 +68,8 @@ def test_known_schedule(tmp_path):
               "d2_margin_ns": D2 - DECISION - 0.1e-9, "period_margin_ns": PER - (D1 + D2 + 0.9e-9),
               "hold_ns": D1 + D2 - PHS_FALL, "track_ns": PER - (D1 + D2) + PHS_FALL,
               "lclk_high_ns": LCLK_HIGH, "lclk_to_l1_ns": PER + L1_RISE - D1 - LCLK_HIGH,
-              "rr_to_l1_ns": PER + L1_RISE - D1 - LCLK_HIGH - 0.3e-9}
+              "rr_to_l1_ns": PER + L1_RISE - D1 - LCLK_HIGH - 0.3e-9,
+              "lclk_before_sample_ns": PER + PHS_FALL - D1 - LCLK_HIGH}
     for name, seconds in expect.items():
         assert f[name] == pytest.approx(seconds * 1e9, abs=1e-3), name
     assert f["phs_fall_ps"] == pytest.approx(PHS_FALL * 1e12, abs=1)

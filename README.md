@@ -35,6 +35,14 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 -40 C and ff 1.89 V 85 C. The architecture's budget rows (the project's own) are in the datasheet
 (docs/datasheet.md, "Budget rows").
 
+The specification's range is 1.71 to 1.89 V and -40 to 85 C. Beyond the three corners, the project's own rows read
+the clock schedule in every period at tt, ss and ff over that whole range (clkgen bench, 36 conditions: rows
+clock_period, clock_d2, clock_lclk), and convert the 121 MHz sine with the whole converter at ss 1.71 V 85 C, where the
+clock generator's delays are longest (row sim_hot). Work-tree runs of this circuit: track starts at least 0.12 ns
+after the latches have decided plus the 0.1 ns asked (ff 1.89 V 85 C), the period keeps at least 0.12 ns beyond D1,
+D2, acquisition and guard (ss 1.71 V 85 C), and the sine at ss 1.71 V 85 C has no sample more than one code off
+(SNDR 30.0 dB). `make sim CORNER=ss TEMP=85` runs the whole sim bench there.
+
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
 of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit a7a5348: `make test` exit 0
 after 4,686 s on 8 cores (on 7828c9f, the same work: exit 0 after 3,823 s, every figure of these tables the same), the converter's verdict SIGNOFF OPEN (every item that failed stands under a row of

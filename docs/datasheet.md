@@ -24,9 +24,16 @@ rerun on its folders wrote the same plots byte for byte; its one new row, tap_me
 | scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
 | vdd, vss | 1.71-1.89 V |
 
-Clock schedule (clkgen bench, CI, tt / ss / ff): phs falls (sampling) 121 / 144 / 109 ps after clk; lclk
-rises D1 = 1.40 / 1.80 / 1.13 ns after clk; track starts D2 = 0.65 / 0.83 / 0.51 ns after lclk; the array's
-equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.05 / 0.47 / 1.46 ns.
+Clock schedule (clkgen bench, every period of three duties; work tree), at tt / ss / ff: phs falls (sampling) 121 /
+144 / 110 ps after clk; lclk rises D1 = 1.40 / 1.82 / 1.13 ns after clk; track starts D2 = 0.65 / 0.87 / 0.53 ns
+after lclk, against the latch's decision 0.35 / 0.44 / 0.30 ns (D2 leads it by 0.20 / 0.33 / 0.12 ns beyond the
+0.1 ns asked); lclk falls as the hold ends, high 0.90 / 1.15 / 0.74 ns, 1.82 / 1.18 / 2.24 ns before the next
+sampling instant; the array's equalisers let go 92 / 119 / 78 ps after the sampling instant; period margin 1.04 /
+0.41 / 1.44 ns; 0.86 / 0.74 / 1.00 mW. Over 1.71-1.89 V and -40 to 85 C at each corner (36 conditions): D2's lead
+at least 0.12 ns (ff 1.89 V 85 C), period margin at least 0.12 ns (ss 1.71 V 85 C), lclk falls at least 0.87 ns
+before the next sampling instant (ss 1.71 V 85 C), no wrong decision of the latch on lclk (3.5 mV, alternating);
+phs falls at most 150 ps after clk (ss 1.71 V 85 C). The whole converter at ss 1.71 V 85 C (sim_sine, work tree,
+the array extracted): SNDR 30.0 dB at 121 MHz, no sample more than one code off.
 
 ## Converter
 

@@ -996,3 +996,56 @@ and trip (no mismatch) at ss and ff had been run (a clone of 1ea27e8); no scan, 
   corner before a CI run. Both changes were reverted (aec4880) to the circuit of the two green CI runs (a7a5348,
   7828c9f), since no second CI run after a retune fitted the session; they stand in the history (c674d22, 608d601)
   for the next one.
+
+## The clock schedule when warm (fosca_clkgen at ss 1.71 V, 27 to 85 C)
+
+Runs: the clkgen bench reading every period of three duties (commit dbd10d8), `signoff sim signoff/fosca_flash.toml
+clkgen --at temp=-40,27,55,85 --at vdd=1.71,1.8,1.89` at tt, ss and ff (36 conditions), work tree; the sim_sine bench
+(`signoff sim ... sim_sine --corner ss --at temp=85`, the array extracted), work tree.
+
+- **Every other hold ended before lclk at ss 1.71 V 55 and 85 C.** D2 -0.233 and -0.227 ns in every other period;
+  the converter's 121 MHz sine at ss 1.71 V 85 C: 30 of 64 samples more than one code off (up to 4), SNDR 15.5 dB.
+  Cause: chain C (the lclk one-shot's width: three long-L slow stages on 3.4 x 3.4 um MIMs) held lclk high 3.43 ns
+  there; q2 then fell only 0.4 ns before the next l1 set it again, too short for chain B's delayed q2 (rr) to fall,
+  so rb fell as soon as l1 rose and ended the hold 0.2 ns before lclk. The short lclk of that period let the next one
+  be right.
+- **The latch repeated its decision in every period at ss 1.71 V 27-85 C and ss 1.8 V 55-85 C** (not in the issue;
+  found by the bench's real latch on lclk, 3.5 mV, its sign alternating every period: 33 of 33 periods wrong).
+  Cause: lclk low 0.6-0.9 ns there; at ss 1.71 V 27 C the StrongARM's regeneration node dm had risen to 1.53 of
+  1.71 V when lclk rose again, and the half-reset latch kept its previous decision.
+- **The period margin missed where the schedule was right:** -0.031 ns at ss 1.71 V 85 C (D1 2.07 + D2 1.07 ns).
+  D2 from a long-L slow stage on a MIM spread 2.9 x over the range (0.37 ns at ff 1.89 V -40 C, 1.07 at ss 1.71 V
+  85 C) against 1.7 x of the latch's decision time (0.26-0.43 ns), so D2 led the decision by only 0.008 ns at ff
+  1.89 V -40 C while the period missed at ss 85 C: no size of that stage met both.
+- **Why the benches had passed.** They ran at the three corners only (ss at -40 C, where lclk was low 1.26 ns), and
+  the clkgen bench read the 4th edges alone: at ss 1.71 V 85 C that period was a failing one, D2 read -0.22 ns and
+  the margin 4 - (D1 + D2 + 0.9 ns) rose to 1.25 ns.
+- **First fix, not kept.** Chain C's MIMs 2.6 x 2.6 um and chain B as eight short-channel inverters loaded by nMOS
+  gates in place of the long-L stage on a MIM (D2 spreads 1.8 x), the device of each stage that carries chain B's
+  reset edge the wide one and its detector's pMOS short (L 0.15 for 0.5). Attempts on the grid (least D2 lead, least
+  period margin, rr before l1, at the worst condition): symmetric stages, loads L 1: 0.050 / 0.233 / 0.115 ns; loads
+  L 1.25: 0.135 / 0.079 / -0.033; the detector short, L 1.15: 0.100 / 0.155 / 0.177; the reset edge on wide devices,
+  L 1.15: 0.194 / 0.005 / 0.664; L 0.9: 0.111 / 0.154 / 0.723, no wrong decision at any of the 36 conditions, and
+  sim_sine at ss 1.71 V 85 C with no sample more than one code off (SNDR 31.4 dB). But the settle bench at ss (with
+  the numerics below) rose from 0.049 to 0.083 LSB: lclk now fell 0.39 ns before the next sampling instant there
+  (0.40 ns after it before), and the latches' reset kick, which depends on their decisions, reached the next sample
+  (errors of one sign for the steps from +0.4 V, of the other from -0.4 V). At tt, where lclk fell 1.21 ns before the
+  sampling instant against 0.60 before, settle went from 0.072 to 0.056 LSB; at ff (1.79 and 1.30 ns) 0.057 and 0.055.
+  No size of chain C's slow stages puts lclk's fall 1 ns or more before the sampling instant at ss 1.71 V 85 C (D1
+  2.05 ns) and still after the decision at ff 1.89 V -40 C.
+- **Fix.** lclk falls when the hold ends: q2 = l1 and q (chain C and the lclk one-shot's latch removed), so the
+  latches reset 0.25 ns after track starts at tt, and at least 0.87 ns before the next sampling instant anywhere in
+  the range (1.82 / 1.18 / 2.24 ns at tt / ss / ff). Two inverters between q2b and lclk's buffer, the rising edge
+  through their narrow devices, give D1 back its value (1.40 / 1.82 / 1.13 ns against 1.40 / 1.80 / 1.13); chain B
+  as in the first fix with loads L 1 (L 0.9 left 0.089 ns of D2 lead at ff 1.89 V 85 C against 0.178 of period at ss
+  1.71 V 85 C; L 1 shares them: 0.124 and 0.118 ns). Over the 36 conditions: no wrong decision, lclk high 0.68-1.20
+  ns, lclk falls 2.31 ns or more before the next l1. Settle (new numerics) 0.056 / 0.076 / 0.064 LSB at tt / ss /
+  ff; sim_sine at ss 1.71 V 85 C: no sample more than one code off (1 at most), SNDR 30.0 dB; scan at tt, ss and ff:
+  no bit and no code off; the latch bench at ss: decision 0.448 ns, no flip, offset sigma 2.97 mV (work tree).
+- **The settle bench's numerics.** Its transient ran at the chain's reltol 5e-4 with a 0.2 ns step bound. On two
+  clock generators 8 ps apart in D1 it read 0.081 and 0.116 LSB at tt, one latch's error moving by up to 0.08 LSB, and
+  D1 itself varied by +-40 ps from period to period in fosca_core (a constant to 0.1 ps in the clkgen bench). At
+  reltol 1e-4 with a 50 ps bound the circuit before and the first fix read 0.072 and 0.057 (0.081 and 0.130 at the
+  old numerics), and the first fix at 5e-5 with 25 ps 0.0588 against 0.0571 (no latch more than 0.004 LSB apart), at about the same run time (3.5-5 min). The settle bench now runs at
+  1e-4 and 50 ps (the model bench's settle block keeps the chain's numerics). On the clock generator as landed it
+  reads 0.072 / 0.049 / 0.055 LSB at tt / ss / ff (work tree, against 0.081 / 0.083 / 0.057 at the old numerics).

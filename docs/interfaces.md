@@ -54,13 +54,18 @@ outputs: low in track (equalised), high from just after the sampling instant to 
 `fosca_clkgen clk phs phsb lclk eqb vdd vss`; clk is a 250 MHz, 0-to-vdd square wave (40-60 % duty,
 50 ps edges in the benches). Only clk↑ is used.
 
+Every event holds in every period at tt, ss and ff over 1.71-1.89 V and -40 to 85 C; the figures are the clkgen
+bench's (every period of three duties, 40, 50 and 60 %; rows clock_period, clock_d2 and clock_lclk; work tree, on the
+circuit of the datasheet), at tt 1.8 V 27 C and, in brackets, the least and greatest over that range.
+
 | event | when |
 |---|---|
-| phs↓ (hold starts, the sampling instant) | clk↑ + ≤ 150 ps |
-| lclk↑ (latches decide) | clk↑ + D1, D1 ≈ 1.3-1.5 ns |
-| phs↑ (track starts) | lclk↑ + D2, D2 ≥ latch decision time at ss + 0.1 ns (about 0.6 ns) |
-| lclk↓ (latches reset, SR latches hold) | lclk↑ + about 2 ns, before the next lclk↑ |
+| phs↓ (hold starts, the sampling instant) | clk↑ + ≤ 150 ps: 121 ps (89-150 ps) |
+| lclk↑ (latches decide) | clk↑ + D1: 1.40 ns (0.95-2.08 ns) |
+| phs↑ (track starts) | lclk↑ + D2, D2 ≥ the latches' decision time (3.5 mV at the latch, 1 mV at the input; lclk↑ to q at vdd/2) at the same corner, supply and temperature + 0.1 ns: D2 0.65 ns (0.50-0.90 ns), decision 0.35 ns (0.26-0.46 ns) |
+| lclk↓ (latches reset, SR latches hold) | when the hold ends: phs↑ + 0.25 ns, lclk↑ + 0.90 ns (0.68-1.20 ns); 1.82 ns (at least 0.87 ns) before the next sampling instant |
 | encoder registers t1..t31 | next clk↑ (4.0 ns) |
+| the period | D1 + D2 + acquisition 0.7 ns + guard 0.2 ns ≤ 4.0 ns: 1.04 ns left (0.12 ns at ss 1.71 V 85 C) |
 
 phsb is the complement of phs (the T/H dummy switch). lclk drives 33 latches (about 33 x 10-20 fF). eqb follows
 phs inverted, two gate delays later (eqb rises just after phs falls, falls just after phs rises), and drives 18
