@@ -38,42 +38,40 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 The specification's range is 1.71 to 1.89 V and -40 to 85 C. Beyond the three corners, the project's own rows read
 the clock schedule in every period at tt, ss and ff over that whole range (clkgen bench, 36 conditions: rows
 clock_period, clock_d2, clock_lclk), and convert the 121 MHz sine with the whole converter at ss 1.71 V 85 C, where the
-clock generator's delays are longest (row sim_hot). Work-tree runs of this circuit: track starts at least 0.12 ns
+clock generator's delays are longest (row sim_hot). The CI run on fabe5ba: track starts at least 0.12 ns
 after the latches have decided plus the 0.1 ns asked (ff 1.89 V 85 C), the period keeps at least 0.12 ns beyond D1,
 D2, acquisition and guard (ss 1.71 V 85 C), and the sine at ss 1.71 V 85 C has no sample more than one code off
 (SNDR 30.0 dB). `make sim CORNER=ss TEMP=85` runs the whole sim bench there.
 
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
-of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input) on commit a7a5348: `make test` exit 0
-after 4,686 s on 8 cores (on 7828c9f, the same work: exit 0 after 3,823 s, every figure of these tables the same), the converter's verdict SIGNOFF OPEN (every item that failed stands under a row of
-signoff/pending), the drawn array's own run (`signoff run signoff/fosca_array.toml`) SIGNOFF PASS, 151 project tests
-passed. Its converter's benches simulated Magic's extraction of the drawn array (capacitance only) and the other
-blocks' schematics, hence "met on the extracted array". In that run every row of the specification below was met but
-model_dnl, which printed nan at two ss seeds and 0.164-0.397 LSB elsewhere (signoff/pending). The table written from
-it holds the same figures as the one from the CI run on ba553ca before it (the circuit did not change between them).
-scripts/results_table.py wrote the tables here and in the datasheet from that run's spec folder.
-The clean-clone CI run on 4dd2e49, with the array's ends redrawn and the preamps' reference devices' Cgd
-neutralised (design review D1, D3), ended SIGNOFF FAIL (scan_code, missing_codes, the sim bench: docs/failures.md,
-"The redraw and the neutralisation in the clean-clone CI run, reverted"); both changes were reverted in aec4880, whose
-circuit is that of the run above, so its figures stand for it. The clean-clone CI run on aec4880: `make test` exit 0
-after 3,651 s, SIGNOFF OPEN (the nine rows of signoff/pending and no other), the drawn array SIGNOFF PASS, 152 tests
-passed, the same 7,509 clocked periods (docs/cost.md). Since 8f67c47 row array_end reads the end thresholds
-as clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pending).
+of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input, 8 cores) on commit fabe5ba, the clock
+generator of "The clock schedule when warm" (design failures): `make test` exit 2 after 4,549 s, the converter's
+verdict SIGNOFF FAIL on one locked row, missing_codes (T31 at +400.7 and +401.3 mV at ff samples 1 and 10, outside
+the specification's +-0.4 V), every other failing item under a row of signoff/pending; the drawn array's own run
+(`signoff run signoff/fosca_array.toml`) SIGNOFF PASS; 157 project tests passed. The clock generator's new devices
+changed the mismatch draw of every device after it in fosca_core, so seeds 1-10 are new draws; with the same draws
+for the analog chain the clock generators before and after the change give the same missing codes (signoff/pending,
+missing_codes), which now stands there. Its converter's benches simulated Magic's extraction of the drawn array
+(capacitance only) and the other blocks' schematics, hence "met on the extracted array". scripts/results_table.py
+wrote the tables here and in the datasheet from that run's spec folder. Earlier runs of the clock generator before
+this change (a7a5348, 7828c9f, aec4880: every row of the specification met but model_dnl) are in docs/cost.md and the
+history. Since 8f67c47 row array_end reads the end thresholds as clocked crossings at lclk with ideal held inputs
+(bench ends_held; signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.2864 | LSB | ss sample 3 | 0.1248 | 0.2864 | met on the extracted array |
-| missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the extracted array |
-| INL (end-point), same runs | at most 0.75 | 0.3917 | LSB | ff sample 8 | 0.1535 | 0.3917 | met on the extracted array |
-| DNL stretch, same runs | at most 0.3 | 0.2864 | LSB | ss sample 3 | 0.1248 | 0.2864 | met on the extracted array (stretch) |
-| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.49 | dBc | ss | -62.13 | -53.49 | met on the extracted array |
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.1979 | LSB | ff sample 8 | 0.0964 | 0.1979 | met on the extracted array |
+| missing codes, same runs | at most 0 | 1 | codes | ff sample 1 | 0 | 1 | missed on the extracted array |
+| INL (end-point), same runs | at most 0.75 | 0.2688 | LSB | ff sample 9 | 0.1197 | 0.2688 | met on the extracted array |
+| DNL stretch, same runs | at most 0.3 | 0.1979 | LSB | ff sample 8 | 0.0964 | 0.1979 | met on the extracted array (stretch) |
+| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.5 | dBc | ss | -62.41 | -53.5 | met on the extracted array |
 | input-referred noise, .noise plus kT/C | at most 1 | 0.29328 | mV rms | tt temp=85 | 0.26585 | 0.29328 | met on the extracted array |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.135 | dB | ss sample 2 | 30.135 | 31.043 | met on the extracted array |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.135 | dB | ss sample 2 | 30.135 | 31.043 | met on the extracted array (stretch) |
-| model DNL minus transistor DNL, same corner and seed | at most 0.15 |  | LSB |  |  |  | not measured |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.476 | dB | ss sample 3 | 30.476 | 31.317 | met on the extracted array |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.476 | dB | ss sample 3 | 30.476 | 31.317 | met on the extracted array (stretch) |
+| model DNL minus transistor DNL, same corner and seed | at most 0.15 | 0.2913 | LSB | tt sample 6 | 0.1419 | 0.2913 | missed on the extracted array |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.452 | mW | tt | 17.452 | 17.452 | met on the extracted array |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.086 | mW | tt | 17.086 | 17.086 | met on the extracted array |
 | missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the extracted array |
 | encoder bench failures, RTL and hardened netlist | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
@@ -84,18 +82,18 @@ Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| dnl_lsb | tt | 0.1278 0.1926 0.1991 0.1439 0.1480 0.1432 0.2219 0.2057 0.1645 0.1819 |
-| dnl_lsb | ss | 0.2338 0.2585 0.2864 0.2297 0.1319 0.2821 0.1821 0.2648 0.2256 0.1248 |
-| dnl_lsb | ff | 0.1526 0.1410 0.2705 0.2042 0.1623 0.1765 0.2003 0.2746 0.2006 0.1924 |
+| dnl_lsb | tt | 0.1975 0.1686 0.1142 0.1691 0.1662 0.1411 0.1771 0.1340 0.1502 0.1781 |
+| dnl_lsb | ss | 0.1648 0.0964 0.1489 0.1553 0.1708 0.1510 0.1378 0.1367 0.1462 0.1516 |
+| dnl_lsb | ff | 0.1333 0.1599 0.1640 0.1638 0.1334 0.1517 0.1850 0.1979 0.1756 0.1920 |
 | missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
-| missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
-| inl_lsb | tt | 0.1851 0.2778 0.2040 0.2145 0.1535 0.1909 0.2195 0.3335 0.1725 0.1973 |
-| inl_lsb | ss | 0.1946 0.2351 0.2605 0.3420 0.2327 0.2561 0.2084 0.1840 0.3542 0.1930 |
-| inl_lsb | ff | 0.2223 0.1888 0.2955 0.3167 0.2896 0.1950 0.2390 0.3917 0.2365 0.1809 |
-| model_dnl_error_lsb | tt | 0.2087 0.3973 0.2277 0.2237 0.2223 0.1641 0.1895 0.2212 0.1969 0.2259 |
-| model_dnl_error_lsb | ss | nan 0.2958 0.3053 0.2633 nan 0.2439 0.3127 0.2871 0.3666 0.2783 |
-| model_dnl_error_lsb | ff | 0.1973 0.2847 0.1983 0.2388 0.1921 0.2435 0.2571 0.1671 0.2942 0.2901 |
+| missing_codes | ff | 1 0 0 0 0 0 0 0 0 1 |
+| inl_lsb | tt | 0.1533 0.2346 0.1780 0.1349 0.1750 0.1509 0.1227 0.1197 0.1311 0.1702 |
+| inl_lsb | ss | 0.1361 0.1423 0.2174 0.1511 0.1212 0.1619 0.1505 0.1923 0.1637 0.2121 |
+| inl_lsb | ff | 0.2326 0.1303 0.1955 0.1663 0.2197 0.2157 0.1839 0.2104 0.2688 0.1371 |
+| model_dnl_error_lsb | tt | 0.1976 0.1909 0.1948 0.1990 0.1961 0.2913 0.2899 0.2612 0.1948 0.1900 |
+| model_dnl_error_lsb | ss | 0.1582 0.1953 0.1910 0.1687 0.2123 0.1501 0.1541 0.2179 0.1599 0.1419 |
+| model_dnl_error_lsb | ff | 0.1692 0.2055 0.1911 0.2364 0.2154 0.2117 0.1876 0.2874 0.2443 0.1931 |
 
 ## Use
 

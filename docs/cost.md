@@ -421,3 +421,40 @@ nine rows of signoff/pending failing and no other (checked on its report.json), 
 152 project tests passed in 2,090 s beside it; HOME left empty. scripts/cost_table.py on it: 7,509.2 clocked periods
 (every bench's count as in the runs on a7a5348 and 7828c9f), 545.7 wall core-minutes (fosca_core's benches 487.7),
 3.90 s a period. Against the issue's hour: missed by 0.9 minutes.
+
+## This round: the clock schedule over the range, and the clean-clone CI run on fabe5ba
+
+New runs in the sign-off: the clkgen bench at 36 conditions (tt, ss, ff x 1.71, 1.8, 1.89 V x -40, 27, 55, 85 C;
+about 20 s each), the sim_sine bench at ss 1.71 V 85 C (83 clocked periods, one thread), and the settle bench at
+reltol 1e-4 with a 50 ps step bound (about twice its earlier run time in the CI run, 8.3-10.2 minutes a run).
+
+`bash .ci/run` on a clean clone of fabe5ba (empty HOME, CI=true, no standard input, 8 cores, nothing else of mine on
+the machine): `make test` exit 2 after 4,549 s (75.8 minutes), SIGNOFF FAIL on missing_codes alone (design
+failures, "The clock schedule when warm"); the drawn array SIGNOFF PASS; 157 project tests passed in 2,095 s beside
+it. `python3 scripts/cost_table.py build/signoff/fosca_flash` on that run (generated):
+
+| bench | runs | clocked periods of fosca_core | minutes a run | threads | core-minutes | s a period | time from |
+|---|---|---|---|---|---|---|---|
+| array | 3 | - | 1.2-1.5 | 1 | 4.1 | - | files |
+| bias | 3 | - | 0.0 | 1 | 0.0 | - | files |
+| clkgen | 36 | - | 0.3-0.4 | 1 | 14.1 | - | files |
+| encoder | 1 | - | 4.0 | 2 | 7.9 | - | files |
+| ends_held | 3 | - | 2.6-2.8 | 1 | 8.1 | - | sim_seconds |
+| flow | 1 | - | 4.4 | 2 | 8.9 | - | files |
+| latch | 22 | - | 0.5-0.7 | 1 | 12.1 | - | files |
+| model | 10 | 675.0 | 7.7-15.6 | 1 | 96.2 | 8.55 | bench_seconds |
+| noise | 2 | - | 0.1 | 1 | 0.2 | - | files |
+| scan | 15 | 146.2 | 1.1-1.6 | 1 | 19.5 | 8.00 | rusage |
+| settle | 3 | 126.0 | 8.3-10.2 | 1 | 28.8 | 13.69 | sim_seconds |
+| sim | 1 | 241.0 | 14.9 | 3 | 44.6 | 11.10 | sim_seconds |
+| sim_sine | 1 | 83.0 | 10.6 | 1 | 10.6 | 7.68 | sim_seconds |
+| taps | 3 | 174.0 | 6.3-6.8 | 1 | 19.8 | 6.82 | rusage |
+| th_acq | 3 | - | 0.9-1.0 | 1 | 2.9 | - | files |
+| th_hd3 | 3 | - | 4.1-4.7 | 1 | 12.9 | - | files |
+| th_hd3_120 | 3 | - | 5.5-6.7 | 1 | 18.0 | - | files |
+| trip | 33 | 4789.0 | 6.7-17.2 | 1 | 289.7 | 3.63 | sim_seconds |
+| trip_settings | 2 | 767.0 | 21.0-21.5 | 2 | 84.9 | 6.64 | bench_seconds |
+
+7,001 clocked periods, 683.3 wall core-minutes (fosca_core's benches 594.0), 5.09 s a period. Against the run on
+aec4880 (545.7 core-minutes, 60.9 minutes): the new runs add about 39 core-minutes (clkgen 14, settle 14 more,
+sim_sine 11), and model, sim, scan and trip_settings ran 15-35 % slower a period on this machine in this run.

@@ -12,6 +12,11 @@ run of the bench named while the blocks were designed. Where a block run held th
 The clean-clone CI run on a7a5348 (`make test` exit 0 after 4,686 s; the same circuit) gave the same figures in the
 specification's and the budget rows' tables (scripts/results_table.py on both runs' folders), and scripts/plots.py
 rerun on its folders wrote the same plots byte for byte; its one new row, tap_memory, is in the budget rows below.
+"CI on fabe5ba" is the clean-clone CI run on fabe5ba (`make test` exit 2 after 4,549 s, SIGNOFF FAIL on missing_codes
+alone: README), with the clock generator of this round; the specification's and the budget rows' tables and the
+rows marked so come from it. Its new devices changed the mismatch draws of the chain's devices for every seed, and
+its lclk falls as the hold ends: a figure still marked "CI on ba553ca" predates both. The plots (docs/plots) were
+not redrawn from it.
 
 ## Pins and levels
 
@@ -24,7 +29,7 @@ rerun on its folders wrote the same plots byte for byte; its one new row, tap_me
 | scan_en, rst_n | test mode (freezes the word and shifts it out), reset |
 | vdd, vss | 1.71-1.89 V |
 
-Clock schedule (clkgen bench, every period of three duties; work tree), at tt / ss / ff: phs falls (sampling) 121 /
+Clock schedule (clkgen bench, every period of three duties; CI on fabe5ba), at tt / ss / ff: phs falls (sampling) 121 /
 144 / 110 ps after clk; lclk rises D1 = 1.40 / 1.82 / 1.13 ns after clk; track starts D2 = 0.65 / 0.87 / 0.53 ns
 after lclk, against the latch's decision 0.35 / 0.44 / 0.30 ns (D2 leads it by 0.20 / 0.33 / 0.12 ns beyond the
 0.1 ns asked); lclk falls as the hold ends, high 0.90 / 1.15 / 0.74 ns, 1.82 / 1.18 / 2.24 ns before the next
@@ -32,7 +37,7 @@ sampling instant; the array's equalisers let go 92 / 119 / 78 ps after the sampl
 0.41 / 1.44 ns; 0.86 / 0.74 / 1.00 mW. Over 1.71-1.89 V and -40 to 85 C at each corner (36 conditions): D2's lead
 at least 0.12 ns (ff 1.89 V 85 C), period margin at least 0.12 ns (ss 1.71 V 85 C), lclk falls at least 0.87 ns
 before the next sampling instant (ss 1.71 V 85 C), no wrong decision of the latch on lclk (3.5 mV, alternating);
-phs falls at most 150 ps after clk (ss 1.71 V 85 C). The whole converter at ss 1.71 V 85 C (sim_sine, work tree,
+phs falls at most 150 ps after clk (ss 1.71 V 85 C). The whole converter at ss 1.71 V 85 C (sim_sine, CI on fabe5ba,
 the array extracted): SNDR 30.0 dB at 121 MHz, no sample more than one code off.
 
 ## Converter
@@ -40,15 +45,15 @@ the array extracted): SNDR 30.0 dB at 121 MHz, no sample more than one code off.
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of 10 seeds | 0.222 LSB | 0.286 | 0.275 | <= 0.5 LSB (stretch 0.3) | trip on the extracted array, CI on ba553ca (brackets of +-1.25 mV a trip point: the bench moves them 0.09-0.17 LSB when its own settings change, row trip_settings) |
-| INL, worst of 10 seeds | 0.334 LSB | 0.354 | 0.392 | <= 0.75 LSB | trip, CI on ba553ca |
-| missing codes | 0 (10 seeds) | 0 | 0 | 0 | trip, CI on ba553ca |
-| systematic DNL / INL, no mismatch | 0.092 / 0.091 LSB | 0.173 / 0.199 | 0.188 / 0.235 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on ba553ca (causes not separated: signoff/pending) |
+| DNL, static trip points, worst of 10 seeds | 0.198 LSB | 0.171 | 0.198 | <= 0.5 LSB (stretch 0.3) | trip on the extracted array, CI on fabe5ba (brackets of +-1.25 mV a trip point: the bench moves them 0.09-0.17 LSB when its own settings change, row trip_settings) |
+| INL, worst of 10 seeds | 0.235 LSB | 0.217 | 0.269 | <= 0.75 LSB | trip, CI on fabe5ba |
+| missing codes | 0 (10 seeds) | 0 | 1 at samples 1 and 10 (T31 +400.7, +401.3 mV) | 0 | trip, CI on fabe5ba: missed (signoff/pending: missing_codes; the same draws give the same misses with the clock generator before this round) |
+| systematic DNL / INL, no mismatch | 0.096 / 0.081 LSB | 0.093 / 0.083 | 0.136 / 0.177 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on fabe5ba (ff: causes not separated, signoff/pending) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes | 17.45 mW; no missing code (ramp of 4.05 samples a code: DNL 0.20, INL 0.16 LSB; CI on ba553ca) | 12.39 mW; no missing code (ramp DNL 0.27, INL 0.32 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 69c5fc3 with an empty HOME, the array extracted (ss; 12.36 mW, DNL 0.22, INL 0.20 on a clean clone of 922ac31 with the array's schematic) |
-| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.48 dB; 0 (0) (CI on ba553ca) | 31.99 dB; 0 (6, at most 2 codes off); aperture -115.1 ps | | | sim, as above (ss on 922ac31 with the schematic: 31.71 dB; 0 (4)) |
-| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.14-31.04 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on ba553ca |
-| model DNL minus transistor DNL, same seed | 0.164-0.397 LSB | 0.244-0.367 (samples 1, 5: nan) | 0.167-0.294 | <= 0.15 LSB | trip, CI on ba553ca (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
+| power; ramp codes | 17.09 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.18 LSB; CI on fabe5ba) | 12.39 mW; no missing code (ramp DNL 0.27, INL 0.32 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 69c5fc3 with an empty HOME, the array extracted (ss; 12.36 mW, DNL 0.22, INL 0.20 on a clean clone of 922ac31 with the array's schematic) |
+| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.14 dB; 0 (0) (CI on fabe5ba) | 31.99 dB; 0 (6, at most 2 codes off); aperture -115.1 ps | | | sim, as above (ss on 922ac31 with the schematic: 31.71 dB; 0 (4)) |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.48-31.32 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on fabe5ba |
+| model DNL minus transistor DNL, same seed | 0.190-0.291 LSB | 0.142-0.218 | 0.169-0.287 | <= 0.15 LSB | trip, CI on fabe5ba (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
 
 The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
 fosca_core, benches/blocks.py), then the transistors' trip search from the model's thresholds; both DNLs come from
@@ -114,42 +119,45 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 
 The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
 bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
-same sign-off run as the README's table: the clean-clone CI run on a7a5348, whose converter benches simulated Magic's
+same sign-off run as the README's table: the clean-clone CI run on fabe5ba, whose converter benches simulated Magic's
 extraction of the drawn array ("on the extracted array"; the latch, clock and bias benches hold no array: "on the
 schematic"). scripts/results_table.py writes this table from a run's spec folder
 (project.md), with "on the extracted array" for a row whose bench held the array's extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1652 | LSB | tt sample 1 | 0.0931 | 0.1652 | missed on the extracted array |
-| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.1882 | LSB | ff | 0.0919 | 0.1882 | missed on the extracted array |
-| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.2347 | LSB | ff | 0.0906 | 0.2347 | missed on the extracted array |
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 186 | periods | ss sample 2 | 137 | 186 | missed on the extracted array |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0825 | LSB | ss | 0.0568 | 0.0825 | met on the extracted array |
-| ladder taps at lclk after a level change, from the level's last period: earlier periods carried, input-referred on each preamp's reference r_i - r_(17-i), which sets its threshold (design review D1; architecture, fosca_ladder); one tap alone is printed as mem_lsb | at most 0.02 | 0.2463 | LSB | ss | 0.164 | 0.2463 | missed on the extracted array |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.0983 | LSB | tt sample 2 | 0.0948 | 0.0983 | missed on the extracted array |
+| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.1364 | LSB | ff | 0.0933 | 0.1364 | missed on the extracted array |
+| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.1767 | LSB | ff | 0.0805 | 0.1767 | missed on the extracted array |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 157 | periods | ff sample 5 | 128 | 157 | missed on the extracted array |
+| whole converter at 1.71 V 85 C: samples of the 121 MHz sine more than one code off the ideal quantizer at the converter's aperture delay | at most 0 | 0 | samples | ss temp=85 | 0 | 0 | met on the extracted array |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0761 | LSB | ss | 0.0558 | 0.0761 | met on the extracted array |
+| ladder taps at lclk after a level change, from the level's last period: earlier periods carried, input-referred on each preamp's reference r_i - r_(17-i), which sets its threshold (design review D1; architecture, fosca_ladder); one tap alone is printed as mem_lsb | at most 0.02 | 0.2258 | LSB | ss | 0.1583 | 0.2258 | missed on the extracted array |
+| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.66 | dBc | ss | -58.63 | -47.66 | met on the extracted array |
+| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 7.518 | mV | ff | 0.9746 | 7.518 | missed on the extracted array |
+| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.2393 | mV | ss | 0.1808 | 1.2393 | met on the extracted array |
 | array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.0798 |  | ss | 4.0798 | 4.1743 | met on the extracted array |
-| array: end thresholds k = 1, 2, 30, 31 from ideal, triple-cross termination, no mismatch | at most 0.05 | 0.12075 | LSB | ss | 0.062832 | 0.12075 | missed on the extracted array |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, clocked crossings at lclk with the held inputs from an ideal sample-and-hold on the ladder's line (bench ends_held), triple-cross termination, no mismatch | at most 0.05 | 0.2619 | LSB | ss | 0.2235 | 0.2619 | missed on the extracted array |
 | array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075047 | LSB | ff | 0.025171 | 0.075047 | met on the extracted array |
 | array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.11085 | LSB | ff | 0.037635 | 0.11085 | met on the extracted array |
 | array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.3599 |  | ss | 2.3599 | 2.4436 | met on the extracted array |
 | array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the extracted array |
-| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 2.7224 | mV | tt, sigma of 20 samples | 2.7224 | 2.7224 | met on the schematic |
-| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.4758 | ns | ss | 0.4758 | 0.4758 | met on the schematic |
+| latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 3.3413 | mV | tt, sigma of 20 samples | 3.3413 | 3.3413 | met on the schematic |
+| latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.44796 | ns | ss | 0.44796 | 0.44796 | met on the schematic |
 | latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
-| latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 71.599 | uW | tt | 71.599 | 71.599 | missed on the schematic |
-| clock: margin of D1 + D2 + acquisition 0.7 ns + guard 0.2 ns within the 4 ns period | at least 0 | 0.46789 | ns | ss | 0.46789 | 1.456 | met on the schematic |
-| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.7 | dBc | ss | -58.47 | -47.7 | met on the extracted array |
-| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 7.5123 | mV | ff | 0.9809 | 7.5123 | missed on the extracted array |
-| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.0611 | mV | ss | 0.1809 | 1.0611 | met on the extracted array |
+| latch: power of one latch with its SR latch at 250 MS/s, q toggling every period (budget 1.7 mW / 33) | at most 51.5 | 72.968 | uW | tt | 72.968 | 72.968 | missed on the schematic |
+| clock: 4 ns less D1 + D2 + acquisition 0.7 ns + guard 0.2 ns, worst period | at least 0 | 0.1181 | ns | ss temp=85 vdd=1.71 | 0.1181 | 1.6472 | met on the schematic |
+| clock: D2 (lclk rise to phs rise) less the latch's decision time at 3.5 mV and 0.1 ns (the interface's D2 minimum), worst period | at least 0 | 0.1238 | ns | ff temp=85 vdd=1.89 | 0.1238 | 0.342 | met on the schematic |
+| clock: lclk falls before the next period's l1 (chain A's output, which starts lclk), worst period | at least 0 | 2.3054 | ns | ss temp=85 vdd=1.71 | 2.3054 | 3.0186 | met on the schematic |
 | bias: settled within 1 % from the supply ramp, before the benches start the clock (400 ns) | at most 350 | 280.92 | ns | ss | 174.35 | 280.92 | met on the schematic |
 
 Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| periods | tt | 152 158 164 151 160 148 146 137 144 144 |
-| periods | ss | 166 186 172 173 161 173 169 174 167 158 |
-| periods | ff | 159 163 154 147 154 157 155 151 176 168 |
+| periods | tt | 148 147 148 135 142 147 151 153 151 148 |
+| periods | ss | 131 144 137 151 150 128 138 140 138 136 |
+| periods | ff | 139 156 156 148 157 149 146 150 149 151 |
 
 ## Blocks
 

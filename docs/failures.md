@@ -1049,3 +1049,17 @@ clkgen --at temp=-40,27,55,85 --at vdd=1.71,1.8,1.89` at tt, ss and ff (36 condi
   old numerics), and the first fix at 5e-5 with 25 ps 0.0588 against 0.0571 (no latch more than 0.004 LSB apart), at about the same run time (3.5-5 min). The settle bench now runs at
   1e-4 and 50 ps (the model bench's settle block keeps the chain's numerics). On the clock generator as landed it
   reads 0.072 / 0.049 / 0.055 LSB at tt / ss / ff (work tree, against 0.081 / 0.083 / 0.057 at the old numerics).
+- **The clean-clone CI run on fabe5ba: missing_codes at ff.** `bash .ci/run` on a clean clone of fabe5ba (empty
+  HOME, CI=true, no standard input, 8 cores): `make test` exit 2 after 4,549 s, SIGNOFF FAIL on the locked row
+  missing_codes alone: ff samples 1 and 10 put T31 at +400.7 and +401.3 mV, outside +-0.4 V. The clock rows, settle
+  (0.056 / 0.076 / 0.064 LSB), sim_hot (no sample off, SNDR 30.0 dB), scan, power (17.09 mW) and the other locked rows
+  were met. Cause, separated: mismatch draws follow instance order, and fosca_clkgen, instantiated first in
+  fosca_core, now has other devices, so every later device draws differently for the same seed (ff sample 1's span
+  moved +32 mV, sample 3's -18 mV, against 1.5 mV rms with no mismatch). In two copies with fosca_clkgen moved to the
+  end of fosca_core, the same draws for the T/H, ladder, array and latches, the clock generator before this round and
+  this one give the same missing codes at ff (sample 6: one; sample 8: two) and trip points 1.36 mV rms apart (work
+  tree, trip at ff, 10 seeds each): the ends' spread under mismatch at ff misses the specification's window in about 2
+  of 10 draws whichever clock generator runs. Not mended in this round (no other work): signoff/pending,
+  missing_codes. The same re-draw moved the latch bench's offset sigma at tt from 2.72 to 3.34 mV (20 seeds).
+- **The clkgen bench's midpoint operating point** at ff 1.71 V -40 C converged only through ngspice's transient
+  fallback (CI on fabe5ba; phsb 68 mV, still track); the transients that follow start from their own operating point.

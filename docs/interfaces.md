@@ -55,8 +55,8 @@ outputs: low in track (equalised), high from just after the sampling instant to 
 50 ps edges in the benches). Only clk↑ is used.
 
 Every event holds in every period at tt, ss and ff over 1.71-1.89 V and -40 to 85 C; the figures are the clkgen
-bench's (every period of three duties, 40, 50 and 60 %; rows clock_period, clock_d2 and clock_lclk; work tree, on the
-circuit of the datasheet), at tt 1.8 V 27 C and, in brackets, the least and greatest over that range.
+bench's (every period of three duties, 40, 50 and 60 %; rows clock_period, clock_d2 and clock_lclk; the clean-clone
+CI run on fabe5ba), at tt 1.8 V 27 C and, in brackets, the least and greatest over that range.
 
 | event | when |
 |---|---|

@@ -102,4 +102,4 @@ whose figures stand in the README.
 | D7 pending's reasons | each row of signoff/pending rewritten from the runs named in it | rewritten from the CI run and the runs above; the runs that separate causes by ideal taps, ideal R_T or ideal held inputs were not run, and no row claims such a cause |
 | D8 the converter on the extraction | fosca_flash.toml with fosca_array's layout key: every converter bench on Magic's extraction (sign-off run); docs/cost.md | done: the CI run's rows on the extracted array (README: every specification row met but model_dnl; DNL 0.125-0.286 LSB, within the 0.3 stretch at every seed; settle met at every corner, 0.057-0.083 LSB); a clocked period 3.9 s against 2.46 s on the schematic at tt (1.58 x, two runs side by side), so the run takes longer than the hour (docs/cost.md; 4,686 s in the clean-clone CI run on a7a5348, whose rows repeat those of the run on ba553ca figure for figure). A reduced extraction (couplings under 0.3 fF split to ground, through signoff's `extracted` key) was built and accepted by signoff but not taken: 0.89 x a Newton iteration of the settle deck, and it moved single latches' settle readings by up to 0.074 LSB |
 
-| clock generator drops every other hold, ss 1.71 V 55-85 C | clkgen bench every period, 36 conditions (clock_* rows); sim_sine ss 85 C (sim_hot); planted long one-shot | met (work tree): least margins 0.11, 0.15 ns; no sine code error; planted case caught |
+| clock generator drops every other hold, ss 1.71 V 55-85 C | clkgen bench every period, 36 conditions (clock_* rows); sim_sine ss 85 C (sim_hot); planted long one-shot | met (CI on fabe5ba): least margins 0.12, 0.12 ns; sine clean; planted case caught |
