@@ -39,7 +39,8 @@ Rules that make a missed trip point fail rather than pass (design review R6):
 A nan trip point is a missing code and makes dnl_lsb and inl_lsb nan.
 Final trip point: the middle of the last interval, at most TARGET wide (+-1.25 mV, 0.05 LSB).
 
-Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, unbracketed, undecided,
+Prints (name = number): t1_mv .. t31_mv, dnl_lsb, inl_lsb, missing_codes, lsb_mv, end_room_mv (the nearer of T1 and
+T31 to the edge of the +-0.4 V input range, measured inward: scripts/adc_metrics.py), unbracketed, undecided,
 inconsistent, no_crossing, fp1_mv .. fp31_mv, warmup_periods, warmup_settled, periods (clocked, warm-up included),
 sim_seconds. Writes trips.csv (k, trip point, predicted crossing, fingerprint). Exits non-zero when a
 simulation fails.
@@ -339,6 +340,7 @@ def main():
         print(f"{key} = {number(figures[key])}")
     print(f"missing_codes = {figures['missing_codes']}")
     print(f"lsb_mv = {number(figures['lsb_mv'])}")
+    print(f"end_room_mv = {number(figures['end_room_mv'])}")
     print(f"model_dnl_lsb = {number(model['dnl_lsb'])}")
     print(f"model_inl_lsb = {number(model['inl_lsb'])}")
     print(f"model_dnl_error_lsb = {number(error)}")

@@ -7,6 +7,8 @@ Static (trip bench): 31 trip points T1..T31 in volts of differential input.
     code k (1..30) is missing when its width T(k+1) - T(k) <= 0;
     code 0 is missing when T1 < -0.4 V, code 31 when T31 > +0.4 V (outside the input range);
     a trip point not found (nan) is a missing code and makes DNL and INL nan.
+    end room = min(T1 + 0.4 V, 0.4 V - T31): how far the outer thresholds lie inside the input range (negative
+    when one lies outside, a missing code); nan when T1 or T31 is not found.
 
 Histogram (sim bench): codes of a ramp that spans the range, end codes dropped.
     DNL_c = h(c) / mean(h(1..30)) - 1,  INL_c = cumulative sum of DNL (end-point adjusted)
@@ -23,7 +25,7 @@ N_THRESHOLDS = 31
 
 def static_figures(trips):
     """dict of dnl_lsb, inl_lsb (worst magnitudes, nan if any trip point is missing), missing_codes,
-    lsb_mv and the per-code lists, from 31 trip points in volts (nan for one not found)."""
+    lsb_mv, end_room_mv and the per-code lists, from 31 trip points in volts (nan for one not found)."""
     t = np.asarray(trips, dtype=float)
     if t.shape != (N_THRESHOLDS,):
         raise ValueError(f"expected {N_THRESHOLDS} trip points, got {t.shape}")
@@ -38,17 +40,18 @@ def static_figures(trips):
         missing += 1
     if found[-1] and t[-1] > FULL_SCALE_V:
         missing += 1
+    room = (min(t[0] + FULL_SCALE_V, FULL_SCALE_V - t[-1]) * 1e3 if found[0] and found[-1] else math.nan)
     if not found.all():
         return {"dnl_lsb": math.nan, "inl_lsb": math.nan, "missing_codes": missing, "lsb_mv": math.nan,
-                "dnl": [math.nan] * 30, "inl": [math.nan] * 31}
+                "end_room_mv": room, "dnl": [math.nan] * 30, "inl": [math.nan] * 31}
     lsb = (t[-1] - t[0]) / 30.0
     if lsb <= 0:
         return {"dnl_lsb": math.nan, "inl_lsb": math.nan, "missing_codes": max(missing, 1), "lsb_mv": lsb * 1e3,
-                "dnl": [math.nan] * 30, "inl": [math.nan] * 31}
+                "end_room_mv": room, "dnl": [math.nan] * 30, "inl": [math.nan] * 31}
     dnl = widths / lsb - 1.0
     inl = (t - (t[0] + np.arange(N_THRESHOLDS) * lsb)) / lsb
     return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))), "missing_codes": missing,
-            "lsb_mv": lsb * 1e3, "dnl": dnl.tolist(), "inl": inl.tolist()}
+            "lsb_mv": lsb * 1e3, "end_room_mv": room, "dnl": dnl.tolist(), "inl": inl.tolist()}
 
 
 def histogram_figures(codes, n_codes=32):

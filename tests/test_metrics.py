@@ -59,6 +59,22 @@ def test_end_codes_outside_range_are_missing():
     assert m.static_figures(t)["missing_codes"] == 2
 
 
+def test_end_room_is_the_nearer_end_inside_the_range():
+    # T1 = -0.380 V and T31 = +0.385 V (offset 2.5 mV, LSB 25.5 mV): 20 mV and 15 mV inside +-0.4 V; the least is 15.
+    t = m.ideal_trips(lsb=0.0255, offset=0.0025)
+    assert t[0] == pytest.approx(-0.3800) and t[-1] == pytest.approx(0.3850)
+    assert m.static_figures(t)["end_room_mv"] == pytest.approx(15.0)
+    t = m.ideal_trips(lsb=0.0275)             # both ends 12.5 mV outside
+    f = m.static_figures(t)
+    assert f["end_room_mv"] == pytest.approx(-12.5) and f["missing_codes"] == 2
+    t = m.ideal_trips()
+    t[30] = math.nan                          # T31 not found: no room is read
+    assert math.isnan(m.static_figures(t)["end_room_mv"])
+    t = m.ideal_trips()
+    t[5] = math.nan                           # an inner trip point missing leaves the ends' room readable
+    assert m.static_figures(t)["end_room_mv"] == pytest.approx(25.0)
+
+
 def test_histogram_of_ideal_ramp():
     v = np.linspace(-0.45, 0.45, 32 * 40, endpoint=False)
     codes = m.quantize(v, m.ideal_trips())
