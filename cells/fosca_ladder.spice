@@ -7,22 +7,29 @@
 * Correction currents (design review C3): the end pMOS run at the T/H follower's density only if I_L is supplied
 * at r17 and removed at r0 beside them. The first cut added and took a multiple of the constant-gm I_U, which
 * falls ~40 % at ss while the res_high_po I_L hardly moves: span 3.6 % short at ss, 3.5 % long at ff. Here
-* every correction is a multiple of I_R = (r17 - br)/R_R ~ I_L/10 from a res_high_po replica of the ladder
-* (R_R, 14 narrow strips, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17
-* (I_L + I_R + 2 I_R) and 12 I_R sunk from r0 (I_L + 2 I_R).
-* The 2 I_R beyond I_L (with br's offset, I_R comes out ~0.12 I_L, so ~0.4 I_L at tt) put the top follower above
-* and the bottom one below 25 units: each end moves out by ~ΔI/gm, so the taps' span is wider than F's. That is
-* the held transfer: the switch's charge depends on the input (held gain ~1.5 % above the tracked one with
-* C_H = 0.92 pF), and the latches compare the held signal in the clocked converter, where the held transfer
-* is steeper still at tt and ff (th_span on fosca_core; docs/failures.md). ΔI/gm over the span is ~ΔI/(I_L gm R_L):
-* gm of a device on the constant-gm bias times a res_high_po resistance, which the bias holds near constant.
+* every correction is a multiple of I_R = (r17 - br)/R_R from a res_high_po replica of the ladder (R_R, 14 narrow
+* strips, ~56 kohm, from r17 to node br, held near F(vrefn) by XRB): 13 I_R sourced into r17 (I_L and the
+* replica's own I_R) and 12 I_R sunk from r0 (I_L). I_R is 3.8 uA at tt, 12 I_R ~0.95 I_L.
 * XRB is the well replica's device (W = 1.25) at one I_U (taken back out at its drain by a 1:1 mirror, so the
 * nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
-* sits at ~0.5 V rather than vss: with the L = 0.35 lvt device's DIBL, br lies ~80-135 mV above F(vrefn) at every
-* corner; R_R's length (~51 kohm) is set on th_span's clocked held transfer. An error e in I_R moves each end by
-* ~e x 16 mV (I_L/gm).
-* The mirrors are small (2 um2 a device): the diode nodes carry ~30 gates and must settle from start-up within
-* the 400 ns before the benches' clock starts (a first try with 20 um2 devices and I_R = I_L/20 took ~750 ns).
+* sits on dr (~0.9 V) rather than vss: with the L = 0.35 lvt device's DIBL, br lies 140 / 180 / 210 mV above r0 at
+* ss / tt / ff, so I_R against I_L is ~20 % higher at ss and ~15 % lower at ff than at tt, and the ends move
+* by ~(12 I_R - I_L)/gm (gm of an end follower ~1.3 mS). That spread is the one the converter needs: the
+* held transfer against the tracked one is steepest at ss and flattest at ff (th_span on fosca_core;
+* docs/failures.md), so the thresholds' span ends within about 2 % of 750 mV at every corner. R_R's length
+* (strips l = 16) is set on the trip bench's block runs at tt, ss and ff so that the outer thresholds sit
+* 25-31 mV inside +-0.4 V with no mismatch, with ss's gain nearest 1 and ff's lowest (row end_room;
+* docs/failures.md, the ends' room at ff).
+* Matching: the span's spread under mismatch is set by these copies as much as by the followers. The bias and
+* ladder alone, 60 draws a corner: span sigma 7.5-8.0 mV with the first cut's 2 um2 mirrors in weak inversion (at
+* ff, 5.6 mV of it from the I_U subtraction, whose error lands whole on I_R ~ I_U/2), 4.1-5.0 mV with these. So
+* the subtraction's devices are large (XRBS, XNUP W = 16 L = 2; XNU, XNS W = 4 L = 8), the nMOS copies are long
+* (W = 1, L = 4: Vov ~0.33 V, so a Vt error moves their current about a third as much as in weak inversion), and
+* the pMOS diode is four copies' devices in parallel fed 4 I_R (its error half a copy's). What is left (~4 mV)
+* is mostly the two end followers' own Vt; a 1/2-scale follower pair would cut it by ~1/sqrt(2) for 0.9 mW.
+* Start-up: the diode nodes carry 17 gates (dr ~0.6 pF, dp ~0.6 pF, nu ~0.5 pF) and settle with the bias: at
+* ss the span is within 0.04 mV of final 300 ns after the supply ramp (ladder and bias alone), before the
+* benches' clock starts at 400 ns.
 * Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
 * L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
 * more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
@@ -33,7 +40,8 @@
 * 5.4 LSB short of final at the benches' 400 ns start (design failures, front end: the taps carry earlier levels).
 * The kick is the reference devices' Cgd (design failures, D1 second round): cross-coupled MIMs in each preamp meet
 * the row at tt on the schematic array with this ladder; halving R_L with 2 pF a tap took it only to 0.112 LSB (not taken).
-* Supply: 25 + 25 + 2 x 1.25 + 1 + 1 units (54.5 I_U) + 14 I_R: 1.02 mW at tt (th_hd3; budget 1.1 mW).
+* Supply: 25 + 25 + 2 x 1.25 units and the two ~0.8-unit subtraction sources (~54 I_U) + 17 I_R (13 copies and the
+* 4 of the pMOS diode, ~65 uA at tt): ~1.1 mW at tt by this count (budget 1.1 mW); the sim bench measures the converter's.
 .subckt fosca_ladder vrefp vrefn vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vdd vss
 * ---- top end follower: vrefp -> r17
 XFt vss vrefp r17 wellt sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=1 ad=3.63 as=7.25 pd=25.29 ps=50.58 $ 1/4 of the T/H follower (same finger, same L, same junctions): same Vsg at the same density
@@ -49,54 +57,60 @@ XCSb1 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=11.60 as=23.20 pd=
 XCSb2 r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=5.80 as=11.60 pd=40.29 ps=80.58 $ source finger 3/3: 5 units
 XRFb vss vrefn wellb wellb sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ well replica: 1/20 width at 1/20 current (the T/H replica's density)
 XRCb wellb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ replica source: 1.25 units (W = 10 at L = 1)
-* ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/10 (~4.8 uA at tt), tracking the ladder's res_high_po over corners
-XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 1 of 14: 14 x ~3.6 kohm = R_R ~ 51 kohm; length set so that the taps' span meets the held transfer at lclk (th_span on fosca_core at tt, ss, ff)
-XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 2 of 14
-XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 3 of 14
-XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 4 of 14
-XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 5 of 14
-XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 6 of 14
-XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 7 of 14
-XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 8 of 14
-XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 9 of 14
-XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 10 of 14
-XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 11 of 14
-XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 12 of 14
-XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 13 of 14
-XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=15.0 $ replica strip 14 of 14
+* ---- ladder replica: I_R = (r17 - br)/R_R ~ I_L/13 (~3.8 uA at tt), tracking the ladder's res_high_po over corners
+XRR0 r17 rr1 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 1 of 14: 14 x ~4.0 kohm = R_R ~ 56 kohm; length set on the trip bench's outer thresholds at tt, ss and ff (see above)
+XRR1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 2 of 14
+XRR2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 3 of 14
+XRR3 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 4 of 14
+XRR4 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 5 of 14
+XRR5 rr5 rr6 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 6 of 14
+XRR6 rr6 rr7 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 7 of 14
+XRR7 rr7 rr8 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 8 of 14
+XRR8 rr8 rr9 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 9 of 14
+XRR9 rr9 rr10 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 10 of 14
+XRR10 rr10 rr11 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 11 of 14
+XRR11 rr11 rr12 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 12 of 14
+XRR12 rr12 rr13 vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 13 of 14
+XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 14 of 14
 XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br near F(vrefn): the well replica's device at one I_U plus I_R (~1/3), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
-XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit into br: XRB's share that follows the end followers' bias
-XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the same vbp unit as XRBS: the reference of the subtraction below
-XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode (a vbn unit)
-XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
-XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of I_R: 2 um2, L = 1 for output resistance; small so that dr (14 gates) settles in ~25 ns from start-up
-XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 1 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 2 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 3 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 4 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 5 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 6 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 7 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 8 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 9 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 10 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 11 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom correction, 12 of 12: I_R each, 12 I_R = I_L + 2 I_R taken from r0
-XNP dp dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_R into the pMOS diode of the top correction
-XPD dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of I_R: W/L = 8 for a low Vdsat, so its copies stay saturated at ss (vdd - r17 ~ 0.3 V); 2 um2, so dp (14 gates) settles in ~50 ns
-XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
-XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 13: I_R each, 13 I_R = I_L + I_R (the replica's own) + 2 I_R into r17
+XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one vbp unit into br (W/L = 8 as the unit, at 4 x its area: its error in the subtraction halved): XRB's share that follows the end followers' bias
+XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ XRBS's twin: the reference of the subtraction below
+XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode: W = 4, L = 8 (32 um2, Vov ~0.3 V): the subtraction's error lands whole on I_R (~I_U/2), so large and in strong inversion
+XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of I_R: W = 1, L = 4 (Vov ~0.33 V at tt), the copies' unit; dr (17 gates, ~0.6 pF) settles in ~25 ns
+XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 1 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 2 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 3 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB3 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 4 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB4 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 5 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB5 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 6 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB6 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 7 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB7 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 8 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB8 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 9 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB9 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 10 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB10 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 11 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNB11 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 12 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
+XNP0 dp dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_R into the pMOS diode, 1 of 4 (XND's device): 4 I_R
+XNP1 dp dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_R into the pMOS diode, 2 of 4 (XND's device): 4 I_R
+XNP2 dp dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_R into the pMOS diode, 3 of 4 (XND's device): 4 I_R
+XNP3 dp dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_R into the pMOS diode, 4 of 4 (XND's device): 4 I_R
+XPD0 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of the top correction, 1 of 4 (4 I_R, I_R each): four in parallel halve its error against a copy's; W/L = 4 for Vdsat ~0.15-0.17 V, so the copies stay saturated at ss (vdd - r17 ~ 0.27 V)
+XPD1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of the top correction, 2 of 4 (4 I_R, I_R each): four in parallel halve its error against a copy's; W/L = 4 for Vdsat ~0.15-0.17 V, so the copies stay saturated at ss (vdd - r17 ~ 0.27 V)
+XPD2 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of the top correction, 3 of 4 (4 I_R, I_R each): four in parallel halve its error against a copy's; W/L = 4 for Vdsat ~0.15-0.17 V, so the copies stay saturated at ss (vdd - r17 ~ 0.27 V)
+XPD3 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pMOS diode of the top correction, 4 of 4 (4 I_R, I_R each): four in parallel halve its error against a copy's; W/L = 4 for Vdsat ~0.15-0.17 V, so the copies stay saturated at ss (vdd - r17 ~ 0.27 V)
+XPT0 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 1 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT1 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 2 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT2 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 3 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT3 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 4 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT4 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 5 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT5 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 6 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT6 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 7 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT7 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 8 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT8 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 9 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT9 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 10 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT10 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 11 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT11 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 12 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
+XPT12 r17 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top correction, 13 of 13: I_R each (one XPD device), 13 I_R = I_L + I_R (the replica's own) into r17
 * ---- tap decoupling (design review C1): 1 pF MIM (w = l = 22 um) on each of r1..r16 to vss
 XCD1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r1: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)
 XCD2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tap r2: ~1 pF, ~10 x the tap's own; ladder settles in ~80 ns (see above)

@@ -6,7 +6,8 @@ usage: python3 scripts/results_table.py SPEC_FOLDER OUT_FOLDER
                                       signoff/fosca_flash.limits.toml), for the README, with every trip seed's figures
                                       of those rows from the trip runs' logs
          OUT_FOLDER/project.md        the project's own rows (the [[spec]] rows of signoff/fosca_flash.toml itself:
-                                      the architecture's budgets), for the datasheet, with the trip runs' periods
+                                      the architecture's budgets), for the datasheet, with the trip runs' periods and the
+                                      outer thresholds' room (end_room_mv)
 
 Each row is signoff's own line of table.md. Its status words are signoff's, but for "on the schematic": where the
 row's bench held Magic's extraction of the drawn array (its run folders' cells.spice says "fosca_array, extracted by
@@ -28,7 +29,7 @@ import collect  # noqa: E402  (reads a log's name = number lines)
 LIMITS = os.path.join(ROOT, "signoff", "fosca_flash.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "fosca_flash.toml")
 EXTRACTED = "fosca_array, extracted by Magic"
-SAMPLED = {"specification": ["dnl_lsb", "missing_codes", "inl_lsb", "model_dnl_error_lsb"], "project": ["periods"]}
+SAMPLED = {"specification": ["dnl_lsb", "missing_codes", "inl_lsb", "model_dnl_error_lsb"], "project": ["periods", "end_room_mv"]}
 
 
 def rows(path):

@@ -32,7 +32,8 @@ def made_up_run(folder):
             run = folder / "trip" / f"{corner}_sample_{seed}"
             run.mkdir(parents=True)
             (run / "command.log").write_text(f"dnl_lsb = 0.{seed:02d}\nmissing_codes = 0\ninl_lsb = 0.2\n"
-                                             f"model_dnl_error_lsb = 0.1\nperiods = {140 + seed}\n")
+                                             f"model_dnl_error_lsb = 0.1\nperiods = {140 + seed}\n"
+                                             f"end_room_mv = {20 + seed}.5000\n")
     return limits, own
 
 
@@ -56,6 +57,7 @@ def test_two_tables_with_their_status_words(tmp_path):
     assert "| dnl_lsb | ss | 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.10 |" in readme
     assert "| periods | tt | 141 142 143 144 145 146 147 148 149 150 |" in datasheet
     assert "| periods |" not in readme
+    assert "| end_room_mv | ff | 21.5000 22.5000 23.5000 24.5000 25.5000 26.5000 27.5000 28.5000 29.5000 30.5000 |" in datasheet
 
 
 def test_a_row_missing_from_the_run_is_an_error(tmp_path):

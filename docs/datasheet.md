@@ -167,8 +167,8 @@ Every sample (seed) of the trip rows, in seed order:
 | T/H HD3, 121 MHz full scale | -55.63 dBc | -47.67 | -58.11 | <= -40 | th_hd3_120, CI |
 | T/H acquisition 0.7 ns into track / at the sampling instant | 6.13 / 0.27 mV | 1.10 / 0.80 | 6.20 / 0.19 | 2.5 mV | th_acq, CI |
 | input-referred noise, 27 / 85 C | 0.30 / 0.33 mV rms | | | <= 1 mV (budget 0.6) | noise, CI |
-| held gain against the ladder's span | +0.06 % | -1.34 % | +1.81 % | | th_span, work tree |
-| held CM minus ladder centre | -9.0 mV | -6.1 | -10.9 | 20 mV | th_span, work tree |
+| held gain against the ladder's span | +1.41 % | -0.91 % | +3.77 % | | th_span, work tree (the ladder of "The ends' room at ff") |
+| held CM minus ladder centre | -5.9 mV | -2.7 | -10.8 | 20 mV | th_span, work tree (the same) |
 | array least gain at a latch input | 4.20 | 4.12 | 4.12 | >= 3.5 | array, CI, schematic |
 | array averaging factor F | 2.31 | 2.25 | 2.35 | >= 2.2 | array, CI, schematic |
 | end thresholds (triple-cross) | 0.061 LSB | 0.119 | 0.100 | <= 0.05 | array, CI, schematic |

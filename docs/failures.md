@@ -1063,3 +1063,52 @@ clkgen --at temp=-40,27,55,85 --at vdd=1.71,1.8,1.89` at tt, ss and ff (36 condi
   missing_codes. The same re-draw moved the latch bench's offset sigma at tt from 2.72 to 3.34 mV (20 seeds).
 - **The clkgen bench's midpoint operating point** at ff 1.71 V -40 C converged only through ngspice's transient
   fallback (CI on fabe5ba; phsb 68 mV, still track); the transients that follow start from their own operating point.
+
+## The ends' room at ff (codes 0 and 31 under mismatch)
+
+Runs: the trip bench (`signoff sim signoff/fosca_flash.toml trip`, work tree: no mismatch at tt, ss and ff; 10 draws at
+ff); the T/H span bench (th_span) at tt, ss and ff; the scan bench at its five inputs and three corners; two scratch
+decks, not committed: a DC copy of fosca_core (the clock generator's outputs on dummy nets, so every device draws as
+in the trip bench; T/H tracking, equalisers off, lclk low, vid ramped at 0.1 mV/ns near each end, the crossings of
+op1 - on1 and op31 - on31) and the bias and ladder alone (.op after a supply ramp, r17 - r0, 60 draws a corner).
+
+- **Codes 0 and 31 left the input range in one or two draws of ten at ff.** T31 at +400.7 and +401.3 mV at ff
+  samples 1 and 10 (clean-clone CI run on fabe5ba). With no mismatch the outer thresholds sat 12.5 mV inside +-0.4 V
+  at ff (trip bench: t1 -386.3, t31 +386.8 mV), 21-23 mV at tt and ss. No figure printed the ends' room, so a margin
+  of about one sigma passed while the ten draws happened to keep inside. The trip bench now prints end_room_mv, and
+  row end_room (min 0 at every sample) judges it.
+- **Cause, separated: the ladder's span under mismatch.** The DC copy parts each end crossing into the T/H's offset
+  and gain, the ladder's tap difference r16 - r1 and the array's own offset at the crossing. Six draws at ff: the
+  crossings moved -10.0 to +13.6 mV from no mismatch (385.2 mV); the ladder's span r17 - r0 ran from 385.5 to
+  404.6 mV against 394.4 and carried most of it (draw 1: +9.1 mV on r16 - r1, +2.9 from the T/H's offset, +0.3 from
+  the array); the T/H's offset lay within -2.9 to +2.6 mV and the array's within 3.4 mV of its value with no
+  mismatch. The bias and ladder alone: span sigma 7.5 / 8.0 / 7.8 mV at ff / ss / tt. With the I_U subtraction
+  (XRBS, XNUP, XNU, XNS) replaced by an ideal copy of XRBS's current, 5.0 mV at ff; with every copy of I_R ideal,
+  3.8 mV. So the correction's 2 um2 mirrors in weak inversion, and a subtraction whose error lands whole on
+  I_R ~ I_U/2, made most of the ends' spread; the end followers' own Vt most of the rest (an ideal well bias changed
+  nothing).
+- **Cause, systematic: ff's span the longest.** The DC copy with no mismatch put the tracked crossings at +-386 /
+  +-384 / +-385 mV at tt / ss / ff, the ladder's span 3.1 / 3.1 / 2.1 % above the T/H's tracked gain times 0.425 V
+  (the 2 I_R beyond I_L of that design); clocked, the held transfer takes about 1.8 % off at tt and ss and adds
+  about 0.6 % at ff (th_span's spread over corners, section "The clocked converter's held transfer"), so the span
+  was 758 / 754 / 775 mV.
+- **Fix.** The correction chain drawn for matching: the subtraction's devices at 4 x the area (XRBS, XNUP W 16 L 2)
+  and 8 x (XNU, XNS W 4 L 8); the copies of I_R long nMOS (W 1 L 4, Vov about 0.33 V); the pMOS diode four copies'
+  devices in parallel fed 4 I_R. Span sigma, bias and ladder alone, 60 draws: 4.4 / 5.0 / 4.1 mV at tt / ss / ff.
+  XRB's drain now sits on the strong-inversion diode (about 0.9 V), so br lies 140 / 180 / 210 mV above r0 at ss /
+  tt / ff and I_R against I_L falls from ss to ff, which is the direction the held transfer needs; R_R's strips
+  (l = 16, about 56 kohm) set on the trip bench's block runs at the three corners so that ss's gain is nearest 1 and
+  ff's lowest (the block runs' end crossings at l = 14, scaled by the ladder's own span at each length, give the
+  least room at ss as 20.5, 22.8, 24.9, 26.9, 28.7 mV and ff's gain as -1.0, -1.3, -1.7, -2.0, -2.3 % for l = 14 to
+  18; scan's mid-code inputs 3 and 28 lie 12.5 mV from a threshold, so the gain stays within about 2 %). Trip bench, no mismatch: T1 / T31
+  -369.7 / +368.9 (tt), -372.9 / +374.0 (ss), -367.4 / +369.2 mV (ff), room 30.3 / 26.0 / 30.8 mV. Ten draws at ff
+  with the strips at l = 14 (span 0.3 % longer than landed): T1 -362.0 to -377.1, T31 +368.9 to +377.1 mV, the least
+  room 22.9 mV. th_span: gain error +1.41 / -0.91 / +3.77 % at tt / ss / ff, held CM minus ladder centre -5.9 / -2.7 /
+  -10.8 mV (20 mV budget). Scan at its five inputs and three corners: no bit and no code off. The start-up at ss:
+  span within 0.04 mV of final 300 ns after the supply ramp (bias and ladder alone).
+- **trip_sys at tt, missed now.** The trip bench with no mismatch reads DNL 0.175 / 0.105 / 0.134 LSB at tt / ss /
+  ff (0.096 / 0.093 / 0.136 on the ladder before, CI on fabe5ba): at tt, T23 lies 4.4 mV below its crossing at lclk.
+  With the bench's settings changed (warm-up and periods a level doubled, order reversed) it reads 0.167, and the
+  ladder before 0.124 against 0.096 (work tree, both at tt). The crossings' own DNL at lclk is 0.081 against 0.067
+  LSB (the LSB 4 % smaller now); the trip points scatter about their crossings by up to 4.5 mV (about 2 mV rms) on
+  both ladders, and where the largest falls sets the figure. Not separated further (signoff/pending, trip_sys).

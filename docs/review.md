@@ -103,3 +103,4 @@ whose figures stand in the README.
 | D8 the converter on the extraction | fosca_flash.toml with fosca_array's layout key: every converter bench on Magic's extraction (sign-off run); docs/cost.md | done: the CI run's rows on the extracted array (README: every specification row met but model_dnl; DNL 0.125-0.286 LSB, within the 0.3 stretch at every seed; settle met at every corner, 0.057-0.083 LSB); a clocked period 3.9 s against 2.46 s on the schematic at tt (1.58 x, two runs side by side), so the run takes longer than the hour (docs/cost.md; 4,686 s in the clean-clone CI run on a7a5348, whose rows repeat those of the run on ba553ca figure for figure). A reduced extraction (couplings under 0.3 fF split to ground, through signoff's `extracted` key) was built and accepted by signoff but not taken: 0.89 x a Newton iteration of the settle deck, and it moved single latches' settle readings by up to 0.074 LSB |
 
 | clock generator drops every other hold, ss 1.71 V 55-85 C | clkgen bench every period, 36 conditions (clock_* rows); sim_sine ss 85 C (sim_hot); planted long one-shot | met (CI on fabe5ba): least margins 0.12, 0.12 ns; sine clean; planted case caught |
+| codes 0 and 31 outside +-0.4 V at ff | trip bench's end_room_mv, row end_room (every sample, three corners); ladder mirrors redrawn | work tree: least room 26.0 mV (ss, no mismatch), 22.9 mV over 10 ff draws |
