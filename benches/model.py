@@ -164,6 +164,11 @@ def th_deck(vdd):
         f"xlad vrefp vrefn vbp {taps} vdd 0 fosca_ladder",
         f"xarr hp hn {taps} vbn eqb {outs} vdd 0 fosca_array",
         ".option klu",
+        # The .ac needs the T/H in track. With clk held low, track (qb high) is the clock generator's one stable
+        # state, but its hold latch also has an unstable midpoint, where the operating point landed at ss sample 6
+        # in the CI run on 9e0076f (qb 0.76, q 0.68 V, phs low: the switches off, no f3db); the nodeset starts
+        # Newton from track.
+        f".nodeset v(xck.qb)={vdd} v(xck.q)=0",
         ".save v(hp) v(hn) v(phs) v(clk) v(xth.holdp) v(xth.holdn)",
         ".control",
         "op",
