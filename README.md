@@ -38,40 +38,41 @@ The rows of the specification (signoff/fosca_flash.limits.toml, locked), at the 
 The specification's range is 1.71 to 1.89 V and -40 to 85 C. Beyond the three corners, the project's own rows read
 the clock schedule in every period at tt, ss and ff over that whole range (clkgen bench, 36 conditions: rows
 clock_period, clock_d2, clock_lclk), and convert the 121 MHz sine with the whole converter at ss 1.71 V 85 C, where the
-clock generator's delays are longest (row sim_hot). The CI run on fabe5ba: track starts at least 0.12 ns
+clock generator's delays are longest (row sim_hot). The CI run on 9e0076f: track starts at least 0.12 ns
 after the latches have decided plus the 0.1 ns asked (ff 1.89 V 85 C), the period keeps at least 0.12 ns beyond D1,
 D2, acquisition and guard (ss 1.71 V 85 C), and the sine at ss 1.71 V 85 C has no sample more than one code off
-(SNDR 30.0 dB). `make sim CORNER=ss TEMP=85` runs the whole sim bench there.
+(SNDR 32.1 dB). `make sim CORNER=ss TEMP=85` runs the whole sim bench there.
 
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
-of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input, 8 cores) on commit fabe5ba, the clock
-generator of "The clock schedule when warm" (design failures): `make test` exit 2 after 4,549 s, the converter's
-verdict SIGNOFF FAIL on one locked row, missing_codes (T31 at +400.7 and +401.3 mV at ff samples 1 and 10, outside
-the specification's +-0.4 V), every other failing item under a row of signoff/pending; the drawn array's own run
-(`signoff run signoff/fosca_array.toml`) SIGNOFF PASS; 157 project tests passed. The clock generator's new devices
-changed the mismatch draw of every device after it in fosca_core, so seeds 1-10 are new draws; with the same draws
-for the analog chain the clock generators before and after the change give the same missing codes (signoff/pending,
-missing_codes), which now stands there. Its converter's benches simulated Magic's extraction of the drawn array
-(capacitance only) and the other blocks' schematics, hence "met on the extracted array". scripts/results_table.py
-wrote the tables here and in the datasheet from that run's spec folder. Earlier runs of the clock generator before
-this change (a7a5348, 7828c9f, aec4880: every row of the specification met but model_dnl) are in docs/cost.md and the
-history. Since 8f67c47 row array_end reads the end thresholds as clocked crossings at lclk with ideal held inputs
-(bench ends_held; signoff/pending).
+of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input, 8 cores) on commit 9e0076f, the
+ladder of "The ends' room at ff" (design failures): `make test` exit 2 after 4,334 s, the converter's verdict SIGNOFF
+FAIL on one item outside signoff/pending: the model bench at ss sample 6 found no T/H bandwidth (its operating point
+landed on the clock generator's hold latch's unstable midpoint), so the SNDR rows read "not measured" there; the nine
+other ss samples gave 30.50-31.21 dB. The next commit starts that operating point from track (benches/model.py); the
+CI run on it is the last in the history. Every other failing item stood under a row of signoff/pending. The drawn
+array's own run (`signoff run signoff/fosca_array.toml`) SIGNOFF PASS; 158 project tests passed. No code is missing at
+any of the 30 draws, and the outer thresholds lie at least 17.0 mV inside +-0.4 V (row end_room, ss sample 10; 12.5 mV
+at ff with no mismatch before this ladder). The ladder's new devices changed the mismatch draw of every device after
+it in fosca_core (the array and the latches), so seeds 1-10 are new draws for those. Its converter's benches
+simulated Magic's extraction of the drawn array (capacitance only) and the other blocks' schematics, hence "met on
+the extracted array". scripts/results_table.py wrote the tables here and in the datasheet from that run's spec
+folder. Earlier runs are in docs/cost.md and the history. Since 8f67c47 row array_end reads the end thresholds as
+clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.1979 | LSB | ff sample 8 | 0.0964 | 0.1979 | met on the extracted array |
-| missing codes, same runs | at most 0 | 1 | codes | ff sample 1 | 0 | 1 | missed on the extracted array |
-| INL (end-point), same runs | at most 0.75 | 0.2688 | LSB | ff sample 9 | 0.1197 | 0.2688 | met on the extracted array |
-| DNL stretch, same runs | at most 0.3 | 0.1979 | LSB | ff sample 8 | 0.0964 | 0.1979 | met on the extracted array (stretch) |
-| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.5 | dBc | ss | -62.41 | -53.5 | met on the extracted array |
-| input-referred noise, .noise plus kT/C | at most 1 | 0.29328 | mV rms | tt temp=85 | 0.26585 | 0.29328 | met on the extracted array |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.476 | dB | ss sample 3 | 30.476 | 31.317 | met on the extracted array |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.476 | dB | ss sample 3 | 30.476 | 31.317 | met on the extracted array (stretch) |
-| model DNL minus transistor DNL, same corner and seed | at most 0.15 | 0.2913 | LSB | tt sample 6 | 0.1419 | 0.2913 | missed on the extracted array |
+| DNL, static trip points, 10 seeds at each corner | at most 0.5 | 0.2351 | LSB | ff sample 9 | 0.0972 | 0.2351 | met on the extracted array |
+| missing codes, same runs | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the extracted array |
+| INL (end-point), same runs | at most 0.75 | 0.3609 | LSB | ff sample 3 | 0.0917 | 0.3609 | met on the extracted array |
+| DNL stretch, same runs | at most 0.3 | 0.2351 | LSB | ff sample 9 | 0.0972 | 0.2351 | met on the extracted array (stretch) |
+| T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.48 | dBc | ss | -62.99 | -53.48 | met on the extracted array |
+| input-referred noise, .noise plus kT/C | at most 1 | 0.29221 | mV rms | tt temp=85 | 0.26489 | 0.29221 | met on the extracted array |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 |  | dB |  |  |  | not measured |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 |  | dB |  |  |  | not measured (stretch) |
+| model DNL minus transistor DNL, same corner and seed | at most 0.15 | 0.3534 | LSB | tt sample 1 | 0.1281 | 0.3534 | missed on the extracted array |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
-| power at 250 MS/s, whole converter as transistors | at most 25 | 17.086 | mW | tt | 17.086 | 17.086 | met on the extracted array |
+| power at 250 MS/s, whole converter as transistors | at most 25 | 17.083 | mW | tt | 17.083 | 17.083 | met on the extracted array |
 | missing codes on the whole converter's ramp, same run as power | at most 0 | 0 | codes | tt | 0 | 0 | met on the extracted array |
 | encoder bench failures, RTL and hardened netlist | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | encoder worst setup slack at 250 MHz, slow Liberty corner | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
@@ -82,18 +83,18 @@ Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| dnl_lsb | tt | 0.1975 0.1686 0.1142 0.1691 0.1662 0.1411 0.1771 0.1340 0.1502 0.1781 |
-| dnl_lsb | ss | 0.1648 0.0964 0.1489 0.1553 0.1708 0.1510 0.1378 0.1367 0.1462 0.1516 |
-| dnl_lsb | ff | 0.1333 0.1599 0.1640 0.1638 0.1334 0.1517 0.1850 0.1979 0.1756 0.1920 |
+| dnl_lsb | tt | 0.1658 0.1172 0.1763 0.1696 0.1699 0.2168 0.1320 0.1188 0.1556 0.1943 |
+| dnl_lsb | ss | 0.1697 0.1385 0.1244 0.1598 0.0972 0.1611 0.1291 0.1885 0.1533 0.1751 |
+| dnl_lsb | ff | 0.1994 0.1466 0.2026 0.1857 0.1481 0.1485 0.1589 0.1697 0.2351 0.1335 |
 | missing_codes | tt | 0 0 0 0 0 0 0 0 0 0 |
 | missing_codes | ss | 0 0 0 0 0 0 0 0 0 0 |
-| missing_codes | ff | 1 0 0 0 0 0 0 0 0 1 |
-| inl_lsb | tt | 0.1533 0.2346 0.1780 0.1349 0.1750 0.1509 0.1227 0.1197 0.1311 0.1702 |
-| inl_lsb | ss | 0.1361 0.1423 0.2174 0.1511 0.1212 0.1619 0.1505 0.1923 0.1637 0.2121 |
-| inl_lsb | ff | 0.2326 0.1303 0.1955 0.1663 0.2197 0.2157 0.1839 0.2104 0.2688 0.1371 |
-| model_dnl_error_lsb | tt | 0.1976 0.1909 0.1948 0.1990 0.1961 0.2913 0.2899 0.2612 0.1948 0.1900 |
-| model_dnl_error_lsb | ss | 0.1582 0.1953 0.1910 0.1687 0.2123 0.1501 0.1541 0.2179 0.1599 0.1419 |
-| model_dnl_error_lsb | ff | 0.1692 0.2055 0.1911 0.2364 0.2154 0.2117 0.1876 0.2874 0.2443 0.1931 |
+| missing_codes | ff | 0 0 0 0 0 0 0 0 0 0 |
+| inl_lsb | tt | 0.2329 0.2136 0.1891 0.2025 0.2076 0.1728 0.1946 0.1810 0.1850 0.2053 |
+| inl_lsb | ss | 0.2223 0.1986 0.2113 0.1928 0.0917 0.1426 0.1521 0.1190 0.1543 0.2316 |
+| inl_lsb | ff | 0.2219 0.2684 0.3609 0.3238 0.2507 0.2604 0.2370 0.2142 0.2886 0.1628 |
+| model_dnl_error_lsb | tt | 0.3534 0.1281 0.2037 0.2117 0.2800 0.1342 0.2036 0.1515 0.1426 0.2450 |
+| model_dnl_error_lsb | ss | 0.2393 0.2164 0.2123 0.1604 0.1723 0.1480 0.1938 0.1508 0.1725 0.2228 |
+| model_dnl_error_lsb | ff | 0.2517 0.1784 0.2995 0.1812 0.2983 0.1954 0.2838 0.3009 0.3084 0.2969 |
 
 ## Use
 

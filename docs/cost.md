@@ -458,3 +458,13 @@ it. `python3 scripts/cost_table.py build/signoff/fosca_flash` on that run (gener
 7,001 clocked periods, 683.3 wall core-minutes (fosca_core's benches 594.0), 5.09 s a period. Against the run on
 aec4880 (545.7 core-minutes, 60.9 minutes): the new runs add about 39 core-minutes (clkgen 14, settle 14 more,
 sim_sine 11), and model, sim, scan and trip_settings ran 15-35 % slower a period on this machine in this run.
+
+## The ends' room at ff: the clean-clone CI run on 9e0076f
+
+No new runs: row end_room reads the trip bench's runs. `bash .ci/run` on a clean clone of 9e0076f (empty HOME,
+CI=true, no standard input, 8 cores, nothing else of mine on the machine): `make test` exit 2 after 4,334 s (72.2
+minutes), SIGNOFF FAIL on the model bench's ss sample 6 alone (design failures, "The ends' room at ff"); the drawn
+array SIGNOFF PASS; 158 project tests passed in 2,102 s beside it. `python3 scripts/cost_table.py
+build/signoff/fosca_flash` on that run: 629.7 wall core-minutes (fosca_core's benches 548.0), trip 299.3 over 33 runs
+(3.77 s a period); its total of periods reads nan because the failed model run printed none. Against fabe5ba's
+683.3: the same runs, settle, sim, taps and trip_settings 25-35 % faster a period on this machine in this run.

@@ -13,8 +13,11 @@ The clean-clone CI run on a7a5348 (`make test` exit 0 after 4,686 s; the same ci
 specification's and the budget rows' tables (scripts/results_table.py on both runs' folders), and scripts/plots.py
 rerun on its folders wrote the same plots byte for byte; its one new row, tap_memory, is in the budget rows below.
 "CI on fabe5ba" is the clean-clone CI run on fabe5ba (`make test` exit 2 after 4,549 s, SIGNOFF FAIL on missing_codes
-alone: README), with the clock generator of this round; the specification's and the budget rows' tables and the
-rows marked so come from it. Its new devices changed the mismatch draws of the chain's devices for every seed, and
+alone: README), with the clock generator now in use; the rows marked so come from it. "CI on 9e0076f" is the
+clean-clone CI run on 9e0076f (`make test` exit 2 after 4,334 s, SIGNOFF FAIL on one item outside signoff/pending:
+the model bench's operating point at ss sample 6, README), with the ladder of "The ends' room at ff" (design
+failures); the specification's and the budget rows' tables and the rows marked so come from it. Its ladder's new
+devices changed the mismatch draws of the array and the latches for every seed. Its new devices changed the mismatch draws of the chain's devices for every seed, and
 its lclk falls as the hold ends: a figure still marked "CI on ba553ca" predates both. The plots (docs/plots) were
 not redrawn from it.
 
@@ -37,23 +40,23 @@ sampling instant; the array's equalisers let go 92 / 119 / 78 ps after the sampl
 0.41 / 1.44 ns; 0.86 / 0.74 / 1.00 mW. Over 1.71-1.89 V and -40 to 85 C at each corner (36 conditions): D2's lead
 at least 0.12 ns (ff 1.89 V 85 C), period margin at least 0.12 ns (ss 1.71 V 85 C), lclk falls at least 0.87 ns
 before the next sampling instant (ss 1.71 V 85 C), no wrong decision of the latch on lclk (3.5 mV, alternating);
-phs falls at most 150 ps after clk (ss 1.71 V 85 C). The whole converter at ss 1.71 V 85 C (sim_sine, CI on fabe5ba,
-the array extracted): SNDR 30.0 dB at 121 MHz, no sample more than one code off.
+phs falls at most 150 ps after clk (ss 1.71 V 85 C). The whole converter at ss 1.71 V 85 C (sim_sine, CI on 9e0076f,
+the array extracted): SNDR 32.1 dB at 121 MHz, no sample more than one code off.
 
 ## Converter
 
 | parameter | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | resolution, sample rate | 5 bit, 250 MS/s | | | | |
-| DNL, static trip points, worst of 10 seeds | 0.198 LSB | 0.171 | 0.198 | <= 0.5 LSB (stretch 0.3) | trip on the extracted array, CI on fabe5ba (brackets of +-1.25 mV a trip point: the bench moves them 0.09-0.17 LSB when its own settings change, row trip_settings) |
-| INL, worst of 10 seeds | 0.235 LSB | 0.217 | 0.269 | <= 0.75 LSB | trip, CI on fabe5ba |
-| missing codes | 0 (10 seeds) | 0 | 1 at samples 1 and 10 (T31 +400.7, +401.3 mV) | 0 | trip, CI on fabe5ba: missed (signoff/pending: missing_codes; the same draws give the same misses with the clock generator before this round) |
-| systematic DNL / INL, no mismatch | 0.096 / 0.081 LSB | 0.093 / 0.083 | 0.136 / 0.177 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on fabe5ba (ff: causes not separated, signoff/pending) |
+| DNL, static trip points, worst of 10 seeds | 0.217 LSB | 0.189 | 0.235 | <= 0.5 LSB (stretch 0.3) | trip on the extracted array, CI on 9e0076f (brackets of +-1.25 mV a trip point: the bench moves them 0.11-0.14 LSB when its own settings change, row trip_settings) |
+| INL, worst of 10 seeds | 0.233 LSB | 0.232 | 0.361 | <= 0.75 LSB | trip, CI on 9e0076f |
+| missing codes; outer thresholds' least room inside +-0.4 V | 0 (10 seeds); 21.4 mV | 0; 17.0 mV | 0; 23.9 mV | 0; room > 0 (row end_room) | trip, CI on 9e0076f |
+| systematic DNL / INL, no mismatch | 0.175 / 0.142 LSB | 0.105 / 0.098 | 0.134 / 0.201 | 0.1 / 0.15 (budget) | trip with no mismatch, CI on 9e0076f (causes not separated, signoff/pending) |
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
-| power; ramp codes | 17.09 mW; no missing code (ramp of 4.05 samples a code: DNL 0.21, INL 0.18 LSB; CI on fabe5ba) | 12.39 mW; no missing code (ramp DNL 0.27, INL 0.32 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 69c5fc3 with an empty HOME, the array extracted (ss; 12.36 mW, DNL 0.22, INL 0.20 on a clean clone of 922ac31 with the array's schematic) |
-| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.14 dB; 0 (0) (CI on fabe5ba) | 31.99 dB; 0 (6, at most 2 codes off); aperture -115.1 ps | | | sim, as above (ss on 922ac31 with the schematic: 31.71 dB; 0 (4)) |
-| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.48-31.32 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on fabe5ba |
-| model DNL minus transistor DNL, same seed | 0.190-0.291 LSB | 0.142-0.218 | 0.169-0.287 | <= 0.15 LSB | trip, CI on fabe5ba (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
+| power; ramp codes | 17.08 mW; no missing code (ramp of 4.05 samples a code: DNL 0.24, INL 0.21 LSB; CI on 9e0076f) | 12.25 mW; no missing code (ramp DNL 0.24, INL 0.12 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 3f562b3 with an empty HOME, the array extracted (ss) |
+| SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.17 dB; 0 (0) (CI on 9e0076f) | 30.29 dB; 0 (2); aperture -106.9 ps | | | sim, as above (a 64-sample SNDR moves by +-1.5 dB with phase and gain; 31.99 dB on the ladder before) |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.50-31.21 dB (9 seeds; sample 6 not measured) | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on 9e0076f (sample 6: the bench's operating point, mended in benches/model.py after that run) |
+| model DNL minus transistor DNL, same seed | 0.128-0.353 LSB | 0.148-0.239 | 0.178-0.308 | <= 0.15 LSB | trip, CI on 9e0076f (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
 
 The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
 fosca_core, benches/blocks.py), then the transistors' trip search from the model's thresholds; both DNLs come from
@@ -119,29 +122,30 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 
 The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
 bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
-same sign-off run as the README's table: the clean-clone CI run on fabe5ba, whose converter benches simulated Magic's
+same sign-off run as the README's table: the clean-clone CI run on 9e0076f, whose converter benches simulated Magic's
 extraction of the drawn array ("on the extracted array"; the latch, clock and bias benches hold no array: "on the
 schematic"). scripts/results_table.py writes this table from a run's spec folder
 (project.md), with "on the extracted array" for a row whose bench held the array's extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.0983 | LSB | tt sample 2 | 0.0948 | 0.0983 | missed on the extracted array |
-| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.1364 | LSB | ff | 0.0933 | 0.1364 | missed on the extracted array |
-| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.1767 | LSB | ff | 0.0805 | 0.1767 | missed on the extracted array |
-| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 157 | periods | ff sample 5 | 128 | 157 | missed on the extracted array |
+| trip points moved by the trip bench's own settings (warm-up and periods a level doubled, order reversed; design review C7) | at most 0.02 | 0.1408 | LSB | tt sample 1 | 0.113 | 0.1408 | missed on the extracted array |
+| clocked chain's systematic DNL: the trip bench with no mismatch (budget 0.1 LSB; design review C1) | at most 0.1 | 0.175 | LSB | tt | 0.1048 | 0.175 | missed on the extracted array |
+| clocked chain's systematic INL: the same runs (budget 0.15 LSB) | at most 0.15 | 0.2014 | LSB | ff | 0.0976 | 0.2014 | missed on the extracted array |
+| trip bench: clocked periods a sample in its one ngspice session (architecture, trip bench's budget; design review C7) | at most 150 | 166 | periods | ff sample 5 | 130 | 166 | missed on the extracted array |
+| trip bench: the nearer of T1 and T31 to the edge of the +-0.4 V input range, measured inward, every sample (codes 0 and 31 exist only while it is above 0: the specification's missing codes) | at least 0 | 17.034 | mV | ss sample 10 | 17.034 | 32.901 | met on the extracted array |
 | whole converter at 1.71 V 85 C: samples of the 121 MHz sine more than one code off the ideal quantizer at the converter's aperture delay | at most 0 | 0 | samples | ss temp=85 | 0 | 0 | met on the extracted array |
-| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0761 | LSB | ss | 0.0558 | 0.0761 | met on the extracted array |
-| ladder taps at lclk after a level change, from the level's last period: earlier periods carried, input-referred on each preamp's reference r_i - r_(17-i), which sets its threshold (design review D1; architecture, fosca_ladder); one tap alone is printed as mem_lsb | at most 0.02 | 0.2258 | LSB | ss | 0.1583 | 0.2258 | missed on the extracted array |
-| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.66 | dBc | ss | -58.63 | -47.66 | met on the extracted array |
-| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 7.518 | mV | ff | 0.9746 | 7.518 | missed on the extracted array |
-| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.2393 | mV | ss | 0.1808 | 1.2393 | met on the extracted array |
-| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 4.0798 |  | ss | 4.0798 | 4.1743 | met on the extracted array |
-| array: end thresholds k = 1, 2, 30, 31 from ideal, clocked crossings at lclk with the held inputs from an ideal sample-and-hold on the ladder's line (bench ends_held), triple-cross termination, no mismatch | at most 0.05 | 0.2619 | LSB | ss | 0.2235 | 0.2619 | missed on the extracted array |
-| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.075047 | LSB | ff | 0.025171 | 0.075047 | met on the extracted array |
-| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.11085 | LSB | ff | 0.037635 | 0.11085 | met on the extracted array |
-| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.3599 |  | ss | 2.3599 | 2.4436 | met on the extracted array |
-| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 92.637 | mV | ss | 92.637 | 92.637 | met on the extracted array |
+| latch inputs at lclk rise after a full-scale step, from final, input-referred | at most 0.1 | 0.0767 | LSB | ss | 0.0569 | 0.0767 | met on the extracted array |
+| ladder taps at lclk after a level change, from the level's last period: earlier periods carried, input-referred on each preamp's reference r_i - r_(17-i), which sets its threshold (design review D1; architecture, fosca_ladder); one tap alone is printed as mem_lsb | at most 0.02 | 0.2227 | LSB | ss | 0.1534 | 0.2227 | missed on the extracted array |
+| T/H third harmonic at 120 MHz full scale (budget; it feeds the model) | at most -40 | -47.66 | dBc | ss | -58.95 | -47.66 | met on the extracted array |
+| T/H acquisition of a full-scale step: hold-node error from the input's differential 0.7 ns into track (budget 0.1 LSB) | at most 2.5 | 6.6767 | mV | tt | 0.9689 | 6.6767 | missed on the extracted array |
+| T/H: hold-node error from the input's differential at the end of track (sampling instant) after a full-scale step | at most 2.5 | 1.2464 | mV | ss | 0.1925 | 1.2464 | met on the extracted array |
+| array: least gain at a latch input at its own crossing (budget A >= 3.5) | at least 3.5 | 3.931 |  | ff | 3.931 | 4.0346 | met on the extracted array |
+| array: end thresholds k = 1, 2, 30, 31 from ideal, clocked crossings at lclk with the held inputs from an ideal sample-and-hold on the ladder's line (bench ends_held), triple-cross termination, no mismatch | at most 0.05 | 0.2592 | LSB | ss | 0.2116 | 0.2592 | missed on the extracted array |
+| array: systematic DNL of the crossings, no mismatch | at most 0.1 | 0.083503 | LSB | ff | 0.023911 | 0.083503 | met on the extracted array |
+| array: systematic INL of the crossings, no mismatch | at most 0.15 | 0.12893 | LSB | ff | 0.046679 | 0.12893 | met on the extracted array |
+| array: averaging factor F (offset of one preamp alone over that seen at the latch inputs) | at least 2.2 | 2.3636 |  | ss | 2.3636 | 2.4496 | met on the extracted array |
+| array: tail Vds above Vdsat + 50 mV at the lowest tap | at least 0 | 96.597 | mV | ss | 96.597 | 96.597 | met on the extracted array |
 | latch: input-referred offset sigma at the latch input (budget 4 mV) | at most 4 | 3.3413 | mV | tt, sigma of 20 samples | 3.3413 | 3.3413 | met on the schematic |
 | latch: decision time at 1 mV converter-input overdrive (3.5 mV at the latch) | at most 0.5 | 0.44796 | ns | ss | 0.44796 | 0.44796 | met on the schematic |
 | latch: decisions flipped by a full-scale opposite step at track start | at most 0 | 0 | flips | ss | 0 | 0 | met on the schematic |
@@ -155,9 +159,12 @@ Every sample (seed) of the trip rows, in seed order:
 
 | Figure | Corner | Seeds 1..10 |
 |---|---|---|
-| periods | tt | 148 147 148 135 142 147 151 153 151 148 |
-| periods | ss | 131 144 137 151 150 128 138 140 138 136 |
-| periods | ff | 139 156 156 148 157 149 146 150 149 151 |
+| periods | tt | 153 134 138 146 158 139 145 137 134 143 |
+| periods | ss | 137 144 145 135 134 135 135 133 130 139 |
+| periods | ff | 165 138 163 144 166 152 155 155 151 153 |
+| end_room_mv | tt | 24.6299 21.3800 27.8600 27.5800 28.1033 32.0572 29.9502 26.6000 29.4000 21.6086 |
+| end_room_mv | ss | 21.3130 17.2800 22.4000 27.7000 26.7457 28.0740 25.8385 20.2600 24.5328 17.0336 |
+| end_room_mv | ff | 26.6639 24.3600 28.5600 30.3600 29.6836 32.4780 32.4400 27.5400 32.9013 23.9234 |
 
 ## Blocks
 
@@ -169,6 +176,7 @@ Every sample (seed) of the trip rows, in seed order:
 | input-referred noise, 27 / 85 C | 0.30 / 0.33 mV rms | | | <= 1 mV (budget 0.6) | noise, CI |
 | held gain against the ladder's span | +1.41 % | -0.91 % | +3.77 % | | th_span, work tree (the ladder of "The ends' room at ff") |
 | held CM minus ladder centre | -5.9 mV | -2.7 | -10.8 | 20 mV | th_span, work tree (the same) |
+| outer thresholds T1 / T31, no mismatch (room inside +-0.4 V) | -369.7 / +368.9 mV (30.3) | -372.9 / +374.0 (26.0) | -367.4 / +369.2 (30.8) | room > 0 (row end_room, every sample) | trip, work tree 9e0076f |
 | array least gain at a latch input | 4.20 | 4.12 | 4.12 | >= 3.5 | array, CI, schematic |
 | array averaging factor F | 2.31 | 2.25 | 2.35 | >= 2.2 | array, CI, schematic |
 | end thresholds (triple-cross) | 0.061 LSB | 0.119 | 0.100 | <= 0.05 | array, CI, schematic |

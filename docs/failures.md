@@ -1080,8 +1080,8 @@ op1 - on1 and op31 - on31) and the bias and ladder alone (.op after a supply ram
 - **Cause, separated: the ladder's span under mismatch.** The DC copy parts each end crossing into the T/H's offset
   and gain, the ladder's tap difference r16 - r1 and the array's own offset at the crossing. Six draws at ff: the
   crossings moved -10.0 to +13.6 mV from no mismatch (385.2 mV); the ladder's span r17 - r0 ran from 385.5 to
-  404.6 mV against 394.4 and carried most of it (draw 1: +9.1 mV on r16 - r1, +2.9 from the T/H's offset, +0.3 from
-  the array); the T/H's offset lay within -2.9 to +2.6 mV and the array's within 3.4 mV of its value with no
+  404.6 mV against 394.4 and carried most of it (draw 1, in held millivolts: +9.1 on r16 - r1, +2.9 from the T/H's offset,
+  +0.3 from the array; over the T/H's gain 0.909, +13.6 mV at the input); the T/H's offset lay within -2.9 to +2.6 mV and the array's within 3.4 mV of its value with no
   mismatch. The bias and ladder alone: span sigma 7.5 / 8.0 / 7.8 mV at ff / ss / tt. With the I_U subtraction
   (XRBS, XNUP, XNU, XNS) replaced by an ideal copy of XRBS's current, 5.0 mV at ff; with every copy of I_R ideal,
   3.8 mV. So the correction's 2 um2 mirrors in weak inversion, and a subtraction whose error lands whole on
@@ -1112,3 +1112,12 @@ op1 - on1 and op31 - on31) and the bias and ladder alone (.op after a supply ram
   ladder before 0.124 against 0.096 (work tree, both at tt). The crossings' own DNL at lclk is 0.081 against 0.067
   LSB (the LSB 4 % smaller now); the trip points scatter about their crossings by up to 4.5 mV (about 2 mV rms) on
   both ladders, and where the largest falls sets the figure. Not separated further (signoff/pending, trip_sys).
+- **The clean-clone CI run on 9e0076f.** `bash .ci/run` on a clean clone (empty HOME, CI=true, no standard input, 8
+  cores): `make test` exit 2 after 4,334 s. No missing code at any of the 30 draws; end_room 21.4 / 17.0 / 23.9 mV
+  least at tt / ss / ff, the ends' spread about their no-mismatch places 4.7 / 4.9 / 3.9 mV rms (20 values a corner),
+  so the room with no mismatch is 5-8 sigma; DNL 0.235, INL 0.361 LSB worst; scan, power (17.08 mW), sim_hot and the
+  clock rows met. SIGNOFF FAIL on one item outside signoff/pending: the model bench at ss sample 6 found no T/H
+  bandwidth. Its .op before the .ac (clk held low) landed on the clock generator's hold latch's unstable midpoint (qb
+  0.76, q 0.68 V, phs low), so the switches were off (why Newton went there in this draw and not in the others was not separated). Fix:
+  a nodeset starts that operating point from track (benches/model.py); the same deck then gives f3db 1.529 GHz (1.525-
+  1.533 at the other ss samples) and ss sample 1 is unchanged to the last digit.

@@ -61,7 +61,7 @@ On the sim bench's 64-sample record the model is 0.47 dB above the transistors a
 the core block runs (0.37 and 2.14 dB below with the stand-in): within the 1 dB the architecture allows. That
 record is no measure of a smaller error: with these parameters, moving the sampling phase by +-50 ps moves the model's
 figure between 30.0 and 31.9 dB, and scaling all crossings by 0.98 to 1.02 (the size of the held gain's error
-against the ladder span at ss, -1.34 % in the th_span bench) between 30.9 and 32.2 dB (Icarus runs of the model on
+against the ladder span at ss in the th_span bench: -1.34 % on that ladder, -0.91 % on today's) between 30.9 and 32.2 dB (Icarus runs of the model on
 these runs' parameter files); even the ideal quantizer's figure on that record moves from 31.04 to 30.76 and
 30.51 dB between the three ss runs, whose sampling instants differ by at most 1 ps. The 1024-sample figures carry no
 such spread.

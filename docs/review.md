@@ -22,7 +22,7 @@ on the commit that carries this table, whose figures stand in the README's table
 | C3 converter gain at the corners | scan at tt, ss, ff (rows scan, scan_code: zero both ways); held hp-hn against r17-r0 at +-0.4 V (th_span bench) | ladder corrections from a res_high_po replica, span on the held transfer, C_H 0.92 pF: held gain against the ladder span -1.34 / +0.06 / +1.81 % at ss / tt / ff (th_span, work tree; first cut +6.1 / +2.5 / -1.5 %); scan at vid = +-0.3125 V, ss and ff: code error 0, bits 0 (scan, work tree); every corner and input: sign-off run |
 | C4 held common mode against the ladder centre, end preamps | th_span bench: held CM minus ladder centre at every corner; array bench headroom at ff | held CM minus ladder centre -6.1 / -9.0 / -10.9 mV at ss / tt / ff (th_span, work tree; budget 20 mV); with the held CM 11 mV low the end thresholds move to within 0.034 LSB at tt (array bench section 2b, work tree; ss and ff: sign-off run); tail headroom at ss +93 mV (array bench, work tree; -75 mV at ff, which the budget does not name) |
 | C5 hold node after the sampling instant | th_acq bench at ss: hold node at clk's rise against at lclk's rise after a full-scale step | the step's trace on the hold node at lclk's rise 1.20 mV (0.048 LSB) at ss (th_acq, work tree): under the 0.05 LSB that asks for a fix; the settle bench's overshoot at ss is larger (2.5-4 mV at the input): open under the settle row |
-| C6 `make sim CORNER=ss TEMP=-40` failed on a fresh clone | tests/test_spec_commands.py: each specification command on a clean clone up to its first simulation or drawing step; `make sim CORNER=ss TEMP=-40` run once in full | TEMP, CORNER, SEEDS and VIN unexported in the Makefile; tests/test_spec_commands.py runs `make sim CORNER=ss TEMP=-40`, `make mc SEEDS=10`, `make scan VIN=0.12`, `make layout`, `make lvs` on a clean clone up to their first simulation or drawing step (passes); `make sim CORNER=ss TEMP=-40` in full (work tree, second attempt; the first timed out on a loaded machine): 12.3 mW, no missing code, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples more than one code off; this round on a clean clone after the CI run: `make lvs` (drc, lvs, pex pass) and `make scan VIN=0.12` (20 ones, 0 bits differ) exit 0; `make mc SEEDS=10` ran its ten trip runs and stopped at signoff sim's exit 1 before its table (docs/failures.md), mended, and on a fresh clone of 26b490e it printed every seed's trip points (the CI run's figures), exit 0; `make sim CORNER=ss TEMP=-40` there: 12.37 mW, no missing code on the ramp, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples off by up to 2 codes, exit 0; `make sim` (tt): the CI run's figures, exit 0; this round on clean clones of e73d7b1 after its CI run (empty HOME): `make mc SEEDS=10` printed every seed's trip points (the CI run's figures, seed by seed), exit 0; `make layout && make lvs`: drc, lvs, pex pass, exit 0; `make scan VIN=0.12`: 20 ones, 0 bits differ, exit 0; `make model` and `make model CORNER=ss`: their SNDR tables (datasheet), exit 0; `make flow`: the CI run's slacks, 0 DRC, exit 0; `make sim CORNER=ss TEMP=-40` stopped at the post's latency check (docs/failures.md), mended in 922ac31, and on a clean clone of 922ac31: 12.36 mW, no missing code, SNDR 31.71 dB, 0 code errors at the aperture delay (4 at phs's fall), exit 0; this issue, on clean clones of c48d57f (the code of the CI run on ba553ca, docs after it) with an empty HOME, the converter on the extracted array: `make layout` exit 0 (43 s), `make lvs` drc, lvs, pex pass, exit 0 (902 s at nice 19 beside the CI run); `make scan VIN=0.12` 20 ones, 0 bits differ, word in build/scan, exit 0; `make sim CORNER=ss TEMP=-40` 12.39 mW, no missing code (ramp DNL 0.27, INL 0.32 LSB), SNDR 31.99 dB, 0 code errors at the aperture delay (6 at phs's fall), exit 0; `make model` its table (31.26-31.28 dB at 10-121 MHz at tt, 31.44 dB on the sim bench's stimulus against the transistors' 32.48 dB at tt in the CI run), exit 0; `make mc SEEDS=10` every seed's trip points, the CI run's tt figures seed for seed, exit 0; no file written in HOME. The first `make scan` of that clone, at nice 19 beside the CI run, timed out at its 40 minutes (starved, not a failure of the bench; rerun above); this round on a clean clone of 69c5fc3 after the CI run on a7a5348 (empty HOME, no standard input): `make sim` 346 s (17.45 mW, SNDR 32.48 dB, no code error), `make scan VIN=0.12` 67 s, `make layout` and `make lvs` (drc, lvs, pex pass, 10 s), `make model` 437 s, `make sim CORNER=ss TEMP=-40` 402 s (12.39 mW, no missing code, SNDR 31.99 dB, no code error at the aperture delay, 6 at phs's fall), `make model CORNER=ss`, each exit 0; HOME was left with matplotlib's font cache (mended in 0d6df64: MPLCONFIGDIR in build/); then each command alone on its own fresh clone of 7edb34b-16d9b3a (no build/, empty HOME): `make layout` 1 s, `make lvs` 11 s (drc, lvs, pex pass), `make scan VIN=0.12` 69 s, `make mc SEEDS=10` 696 s (tt DNL 0.128-0.222 LSB, the CI run's figures seed by seed), `make sim CORNER=ss TEMP=-40` 285 s (12.39 mW, SNDR 31.99 dB, no code error), `make model` 330 s; each exit 0, HOME left empty |
+| C6 `make sim CORNER=ss TEMP=-40` failed on a fresh clone | tests/test_spec_commands.py: each specification command on a clean clone up to its first simulation or drawing step; `make sim CORNER=ss TEMP=-40` run once in full | TEMP, CORNER, SEEDS and VIN unexported in the Makefile; tests/test_spec_commands.py runs `make sim CORNER=ss TEMP=-40`, `make mc SEEDS=10`, `make scan VIN=0.12`, `make layout`, `make lvs` on a clean clone up to their first simulation or drawing step (passes); `make sim CORNER=ss TEMP=-40` in full (work tree, second attempt; the first timed out on a loaded machine): 12.3 mW, no missing code, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples more than one code off; this round on a clean clone after the CI run: `make lvs` (drc, lvs, pex pass) and `make scan VIN=0.12` (20 ones, 0 bits differ) exit 0; `make mc SEEDS=10` ran its ten trip runs and stopped at signoff sim's exit 1 before its table (docs/failures.md), mended, and on a fresh clone of 26b490e it printed every seed's trip points (the CI run's figures), exit 0; `make sim CORNER=ss TEMP=-40` there: 12.37 mW, no missing code on the ramp, SNDR 32.2 dB at 121 MHz, 4 of 64 sine samples off by up to 2 codes, exit 0; `make sim` (tt): the CI run's figures, exit 0; this round on clean clones of e73d7b1 after its CI run (empty HOME): `make mc SEEDS=10` printed every seed's trip points (the CI run's figures, seed by seed), exit 0; `make layout && make lvs`: drc, lvs, pex pass, exit 0; `make scan VIN=0.12`: 20 ones, 0 bits differ, exit 0; `make model` and `make model CORNER=ss`: their SNDR tables (datasheet), exit 0; `make flow`: the CI run's slacks, 0 DRC, exit 0; `make sim CORNER=ss TEMP=-40` stopped at the post's latency check (docs/failures.md), mended in 922ac31, and on a clean clone of 922ac31: 12.36 mW, no missing code, SNDR 31.71 dB, 0 code errors at the aperture delay (4 at phs's fall), exit 0; this issue, on clean clones of c48d57f (the code of the CI run on ba553ca, docs after it) with an empty HOME, the converter on the extracted array: `make layout` exit 0 (43 s), `make lvs` drc, lvs, pex pass, exit 0 (902 s at nice 19 beside the CI run); `make scan VIN=0.12` 20 ones, 0 bits differ, word in build/scan, exit 0; `make sim CORNER=ss TEMP=-40` 12.39 mW, no missing code (ramp DNL 0.27, INL 0.32 LSB), SNDR 31.99 dB, 0 code errors at the aperture delay (6 at phs's fall), exit 0; `make model` its table (31.26-31.28 dB at 10-121 MHz at tt, 31.44 dB on the sim bench's stimulus against the transistors' 32.48 dB at tt in the CI run), exit 0; `make mc SEEDS=10` every seed's trip points, the CI run's tt figures seed for seed, exit 0; no file written in HOME. The first `make scan` of that clone, at nice 19 beside the CI run, timed out at its 40 minutes (starved, not a failure of the bench; rerun above); this round on a clean clone of 69c5fc3 after the CI run on a7a5348 (empty HOME, no standard input): `make sim` 346 s (17.45 mW, SNDR 32.48 dB, no code error), `make scan VIN=0.12` 67 s, `make layout` and `make lvs` (drc, lvs, pex pass, 10 s), `make model` 437 s, `make sim CORNER=ss TEMP=-40` 402 s (12.39 mW, no missing code, SNDR 31.99 dB, no code error at the aperture delay, 6 at phs's fall), `make model CORNER=ss`, each exit 0; HOME was left with matplotlib's font cache (mended in 0d6df64: MPLCONFIGDIR in build/); then each command alone on its own fresh clone of 7edb34b-16d9b3a (no build/, empty HOME): `make layout` 1 s, `make lvs` 11 s (drc, lvs, pex pass), `make scan VIN=0.12` 69 s, `make mc SEEDS=10` 696 s (tt DNL 0.128-0.222 LSB, the CI run's figures seed by seed), `make sim CORNER=ss TEMP=-40` 285 s (12.39 mW, SNDR 31.99 dB, no code error), `make model` 330 s; each exit 0, HOME left empty; this round, each on its own clean clone of 3f562b3 (empty HOME, no standard input, four at once after the CI run on 9e0076f): `make sim CORNER=ss TEMP=-40` 12.25 mW, no missing code (ramp DNL 0.24, INL 0.12 LSB), SNDR 30.29 dB, no code error at the aperture delay; `make sim CORNER=ss TEMP=85` 15.34 mW, no missing code, SNDR 32.06 dB, no code error; `make mc SEEDS=10` every seed's trip points, the CI run's tt figures seed for seed; `make layout && make lvs` drc, lvs, pex pass; `make scan VIN=0.12` 20 ones, 0 bits differ; `make model` its table (31.37-31.51 dB at 10-121 MHz at tt); each exit 0, HOME left empty |
 | C7 trip points depended on the search's warm-up; each pass re-expanded the netlist | trip on one seed twice: defaults, then warm-up and periods a level doubled and the levels' order reversed (section C7 below); the same search at reltol 5e-4 and 1e-4; cost per sample in docs/cost.md | one netlist expansion and one ngspice session a sample (levels set by `alter` at a stop after every clk rise), warm-up measured at a trip point (3-5 samples with mismatch), 89-129 clocked periods a sample in the sign-off run (row trip_periods, at most 150: met; 88-120 in the held-out runs). The pair on tt sample 1: trip points up to 3.59 mV (0.14 LSB) apart, 1.34 mV rms, DNL 0.202 against 0.143 LSB: more than the 0.02 LSB asked. Open (signoff/pending: trip.tolerance): the search's brackets (+-1.25 mV) and the time step's noise at reltol 5e-4 (up to 3 mV against 1e-4) are both larger than 0.5 mV; this round the trip_settings bench runs the pair in the sign-off (row trip_settings, tt, 2 samples: CI on e73d7b1 moved trip points up to 0.118 and 0.101 LSB, 1.32 and 1.31 mV rms, mean -0.10 and +0.28 mV): open (signoff/pending: trip_settings) |
 | C8 bench hooks in the drawn cell | LVS of the drawn fosca_array against its schematic (`make lvs`); the array bench's variants generated beside the cell | `make lvs` (signoff run signoff/fosca_array.toml --only drc,lvs,pex): drc, lvs (500 devices, 90 ports match) and pex pass, 55,137 um2, 3,643 fF of wiring; fosca_array.spice has no source and no parameter (scripts/gen_array.py) |
 | C9 dummy latch loads on the ring smaller than a latch's input | array bench: end thresholds with the corrected loads (row array_end) | xdl1/xdl2 now the latch pair's device (W 10, L 0.7); end thresholds 0.061 / 0.118 / 0.100 LSB at tt / ss / ff after the termination's unit sweep (array bench, work tree): open, row array_end (attempts and analysis in docs/failures.md) |
@@ -103,4 +103,4 @@ whose figures stand in the README.
 | D8 the converter on the extraction | fosca_flash.toml with fosca_array's layout key: every converter bench on Magic's extraction (sign-off run); docs/cost.md | done: the CI run's rows on the extracted array (README: every specification row met but model_dnl; DNL 0.125-0.286 LSB, within the 0.3 stretch at every seed; settle met at every corner, 0.057-0.083 LSB); a clocked period 3.9 s against 2.46 s on the schematic at tt (1.58 x, two runs side by side), so the run takes longer than the hour (docs/cost.md; 4,686 s in the clean-clone CI run on a7a5348, whose rows repeat those of the run on ba553ca figure for figure). A reduced extraction (couplings under 0.3 fF split to ground, through signoff's `extracted` key) was built and accepted by signoff but not taken: 0.89 x a Newton iteration of the settle deck, and it moved single latches' settle readings by up to 0.074 LSB |
 
 | clock generator drops every other hold, ss 1.71 V 55-85 C | clkgen bench every period, 36 conditions (clock_* rows); sim_sine ss 85 C (sim_hot); planted long one-shot | met (CI on fabe5ba): least margins 0.12, 0.12 ns; sine clean; planted case caught |
-| codes 0 and 31 outside +-0.4 V at ff | trip bench's end_room_mv, row end_room (every sample, three corners); ladder mirrors redrawn | work tree: least room 26.0 mV (ss, no mismatch), 22.9 mV over 10 ff draws |
+| codes 0 and 31 outside +-0.4 V at ff | trip bench's end_room_mv, row end_room (every sample, three corners); ladder mirrors redrawn | met (CI on 9e0076f): no missing code in 30 draws, least room 17.0 mV (ss) |
