@@ -16,9 +16,11 @@
 *   1.71 V 85 C: 0.12 ns left); lclk falls right after track starts (lclk high 0.68-1.20 ns), 0.87 ns or more
 *   before the next sampling instant, so the latches' reset kick has left the T/H and the array when they sample.
 * DC (clk held low or high): the set stack is off; a hold (q high) propagates through chain A and B and resets
-*   itself, so the only operating point is track: phs = vdd, phsb = 0, lclk = 0. Each chain starts with a
-*   low-threshold detector so that a hold latch resting at its metastable midpoint also fires its reset (the
-*   clkgen bench starts the .op there to show it).
+*   itself, so the only stable operating point is track: phs = vdd, phsb = 0, lclk = 0. Each chain starts with a
+*   low-threshold detector so that a hold latch resting at its metastable midpoint also fires its reset in a
+*   transient (the clkgen bench starts the .op there to show it). A DC analysis can still land on that midpoint,
+*   where the detectors do not fire at DC (qb 0.76, q 0.68 V, phs low: the model bench's .op at ss 1.71 V -40 C,
+*   one draw); a deck that needs track at DC starts Newton there with a nodeset (benches/model.py).
 * Measured (clkgen bench, every period of three duties, with eqb's 18 equaliser gates and one real latch on lclk):
 *   D1 = clk->lclk 1.13 / 1.40 / 1.82 ns, D2 = lclk->phs 0.53 / 0.65 / 0.87 ns, lclk high 0.74 / 0.90 / 1.15 ns at
 *   ff / tt / ss; phs falls 110 / 121 / 144 ps after clk (150 ps at ss 1.71 V 85 C); eqb rises 78 / 92 / 119 ps

@@ -13,9 +13,9 @@
 * XRB is the well replica's device (W = 1.25) at one I_U (taken back out at its drain by a 1:1 mirror, so the
 * nMOS diode carries I_R alone) plus I_R, so its density follows the end followers' over corners. Its drain
 * sits on dr (~0.9 V) rather than vss: with the L = 0.35 lvt device's DIBL, br lies 140 / 180 / 210 mV above r0 at
-* ss / tt / ff, so I_R against I_L is ~20 % higher at ss and ~15 % lower at ff than at tt, and the ends move
+* ss / tt / ff, so I_R against I_L is ~20 % higher at ss and ~18 % lower at ff than at tt, and the ends move
 * by ~(12 I_R - I_L)/gm (gm of an end follower ~1.3 mS). That spread is the one the converter needs: the
-* held transfer against the tracked one is steepest at ss and flattest at ff (th_span on fosca_core;
+* held transfer against the tracked one is steeper at tt and ss than at ff (th_span on fosca_core;
 * docs/failures.md), so the thresholds' span ends within about 2 % of 750 mV at every corner. R_R's length
 * (strips l = 16) is set on the trip bench's block runs at tt, ss and ff so that the outer thresholds sit
 * 25-31 mV inside +-0.4 V with no mismatch, with ss's gain nearest 1 and ff's lowest (row end_room;
@@ -24,12 +24,14 @@
 * ladder alone, 60 draws a corner: span sigma 7.5-8.0 mV with the first cut's 2 um2 mirrors in weak inversion (at
 * ff, 5.6 mV of it from the I_U subtraction, whose error lands whole on I_R ~ I_U/2), 4.1-5.0 mV with these. So
 * the subtraction's devices are large (XRBS, XNUP W = 16 L = 2; XNU, XNS W = 4 L = 8), the nMOS copies are long
-* (W = 1, L = 4: Vov ~0.33 V, so a Vt error moves their current about a third as much as in weak inversion), and
-* the pMOS diode is four copies' devices in parallel fed 4 I_R (its error half a copy's). What is left (~4 mV)
-* is mostly the two end followers' own Vt; a 1/2-scale follower pair would cut it by ~1/sqrt(2) for 0.9 mW.
-* Start-up: the diode nodes carry 17 gates (dr ~0.6 pF, dp ~0.6 pF, nu ~0.5 pF) and settle with the bias: at
-* ss the span is within 0.04 mV of final 300 ns after the supply ramp (ladder and bias alone), before the
-* benches' clock starts at 400 ns.
+* (W = 1, L = 4: gm/Id 5 /V at tt, so a copy's current moves 0.5 % for a mV of Vt), and the pMOS diode is four
+* copies' devices in parallel fed 4 I_R (its error half a copy's). What is left (~4 mV) stayed with every copy
+* ideal, with ideal well biases and with XRB at 4 x its area: the end followers and their sources (not separated
+* further). A 1/2-scale follower pair would cut the followers' part by ~1/sqrt(2) for ~0.9 mW (estimate, not run).
+* Start-up: dr and dp carry 17 gates each (~0.6 pF; C/gm ~30 ns for dr), nu two large ones (~0.5 pF). At ss
+* (ladder and bias alone, supply ramp at 0) dr is 1.8 mV from final at 250 ns against 0.1 mV with the first cut's
+* mirrors, the span 0.05 mV at 300 ns and the taps (r8) 0.005 mV at 400 ns, where the benches' clock starts
+* (0.004 mV with the first cut's mirrors: the taps' own RC sets it).
 * Taps r1..r16 each carry a 1 pF MIM to vss (design review C1): ~10 x the tap's own capacitance (two W=32
 * L=0.25 preamp gates ~0.1 pF), so a latch's kick through a tap device's Cgd moves the tap ~1/10 as much. Not
 * more: the ladder's slowest mode is R_L x 16 pF / pi^2 ~ 13 ns at tt (~15 ns at ss, res and cap high), and
@@ -75,9 +77,9 @@ XRR13 rr13 br vss sky130_fd_pr__res_high_po w=1.41 l=16.0 $ replica strip 14 of 
 XRB dr vrefn br br sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ holds br near F(vrefn): the well replica's device at one I_U plus I_R (~1/3), so its density follows the end followers' over corners (I_R alone does not); well on its source, as the well replicas
 XRBS br vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one vbp unit into br (W/L = 8 as the unit, at 4 x its area: its error in the subtraction halved): XRB's share that follows the end followers' bias
 XNUP nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ XRBS's twin: the reference of the subtraction below
-XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode: W = 4, L = 8 (32 um2, Vov ~0.3 V): the subtraction's error lands whole on I_R (~I_U/2), so large and in strong inversion
+XNU nu nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its nMOS diode: W = 4, L = 8 (32 um2, Vdsat 0.2-0.44 V over ss-ff): the subtraction's error lands whole on I_R (~I_U/2), so large and in strong inversion
 XNS dr nu vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XNU (same size, drain near the same voltage): takes XRB's I_U back out of dr, so XND carries I_R alone; a ratio here (first try 2.5:1 of W = 5 and 2) left the subtraction 15 % off
-XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of I_R: W = 1, L = 4 (Vov ~0.33 V at tt), the copies' unit; dr (17 gates, ~0.6 pF) settles in ~25 ns
+XND dr dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of I_R: W = 1, L = 4 (Vdsat ~0.33 V at tt), the copies' unit; dr carries 17 gates (~0.6 pF)
 XNB0 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 1 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
 XNB1 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 2 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0
 XNB2 r0 dr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom correction, 3 of 12: I_R each (XND's device), 12 I_R ~ I_L taken from r0

@@ -29,7 +29,8 @@ import collect  # noqa: E402  (reads a log's name = number lines)
 LIMITS = os.path.join(ROOT, "signoff", "fosca_flash.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "fosca_flash.toml")
 EXTRACTED = "fosca_array, extracted by Magic"
-SAMPLED = {"specification": ["dnl_lsb", "missing_codes", "inl_lsb", "model_dnl_error_lsb"], "project": ["periods", "end_room_mv"]}
+SAMPLED = {"specification": ["dnl_lsb", "missing_codes", "inl_lsb", "model_dnl_error_lsb"],
+           "project": ["periods", "end_room_mv"]}
 
 
 def rows(path):

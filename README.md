@@ -44,20 +44,19 @@ D2, acquisition and guard (ss 1.71 V 85 C), and the sine at ss 1.71 V 85 C has n
 (SNDR 32.1 dB). `make sim CORNER=ss TEMP=85` runs the whole sim bench there.
 
 **Which run these figures are from.** The sign-off run (`signoff run signoff/fosca_flash.toml` inside `make test`)
-of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input, 8 cores) on commit 9e0076f, the
-ladder of "The ends' room at ff" (design failures): `make test` exit 2 after 4,334 s, the converter's verdict SIGNOFF
-FAIL on one item outside signoff/pending: the model bench at ss sample 6 found no T/H bandwidth (its operating point
-landed on the clock generator's hold latch's unstable midpoint), so the SNDR rows read "not measured" there; the nine
-other ss samples gave 30.50-31.21 dB. The next commit starts that operating point from track (benches/model.py); the
-CI run on it is the last in the history. Every other failing item stood under a row of signoff/pending. The drawn
-array's own run (`signoff run signoff/fosca_array.toml`) SIGNOFF PASS; 158 project tests passed. No code is missing at
-any of the 30 draws, and the outer thresholds lie at least 17.0 mV inside +-0.4 V (row end_room, ss sample 10; 12.5 mV
-at ff with no mismatch before this ladder). The ladder's new devices changed the mismatch draw of every device after
-it in fosca_core (the array and the latches), so seeds 1-10 are new draws for those. Its converter's benches
-simulated Magic's extraction of the drawn array (capacitance only) and the other blocks' schematics, hence "met on
-the extracted array". scripts/results_table.py wrote the tables here and in the datasheet from that run's spec
-folder. Earlier runs are in docs/cost.md and the history. Since 8f67c47 row array_end reads the end thresholds as
-clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pending).
+of a clean-clone CI run (`bash .ci/run`, empty HOME, CI=true, no standard input, 8 cores) on commit 1c87caa, the
+ladder of "The ends' room at ff" (design failures): `make test` exit 0 after 4,000 s, the converter's verdict SIGNOFF
+OPEN (every failing item under a row of signoff/pending); the drawn array's own run (`signoff run
+signoff/fosca_array.toml`) SIGNOFF PASS; 158 project tests passed. No code is missing at any of the 30 draws, and the
+outer thresholds lie at least 17.0 mV inside +-0.4 V (row end_room, ss sample 10; 12.5 mV at ff with no mismatch
+before this ladder). The CI run on 9e0076f, the same circuit, gave every row of signoff's table to the printed digit
+but the SNDR rows, which it could not measure at ss sample 6 (the model bench's operating point, mended in 3f562b3).
+The ladder's new devices changed the mismatch draw of every device after it in fosca_core (the array and the
+latches), so seeds 1-10 are new draws for those. Its converter's benches simulated Magic's extraction of the drawn
+array (capacitance only) and the other blocks' schematics, hence "met on the extracted array". scripts/results_table.py
+wrote the tables here and in the datasheet from that run's spec folder. Earlier runs are in docs/cost.md and the
+history. Since 8f67c47 row array_end reads the end thresholds as clocked crossings at lclk with ideal held inputs
+(bench ends_held; signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,8 +66,8 @@ clocked crossings at lclk with ideal held inputs (bench ends_held; signoff/pendi
 | DNL stretch, same runs | at most 0.3 | 0.2351 | LSB | ff sample 9 | 0.0972 | 0.2351 | met on the extracted array (stretch) |
 | T/H third harmonic, full-scale 60 MHz at 250 MS/s | at most -40 | -53.48 | dBc | ss | -62.99 | -53.48 | met on the extracted array |
 | input-referred noise, .noise plus kT/C | at most 1 | 0.29221 | mV rms | tt temp=85 | 0.26489 | 0.29221 | met on the extracted array |
-| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 |  | dB |  |  |  | not measured |
-| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 |  | dB |  |  |  | not measured (stretch) |
+| SNDR at 120 MHz, model, slow corner with mismatch | at least 28 | 30.5 | dB | ss sample 3 | 30.5 | 31.369 | met on the extracted array |
+| SNDR stretch at 120 MHz, model, slow corner with mismatch | at least 29.5 | 30.5 | dB | ss sample 3 | 30.5 | 31.369 | met on the extracted array (stretch) |
 | model DNL minus transistor DNL, same corner and seed | at most 0.15 | 0.3534 | LSB | tt sample 1 | 0.1281 | 0.3534 | missed on the extracted array |
 | scanned word bits that differ from the latch outputs, five mid-code inputs | at most 0 | 0 | bits | tt vid=-0.3125 | 0 | 0 | met on the extracted array |
 | scanned word's code minus the input's code, same runs (zero: neither above nor below) | at least 0, at most 0 | 0 | codes | tt vid=-0.3125 | 0 | 0 | met on the extracted array |

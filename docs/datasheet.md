@@ -16,10 +16,12 @@ rerun on its folders wrote the same plots byte for byte; its one new row, tap_me
 alone: README), with the clock generator now in use; the rows marked so come from it. "CI on 9e0076f" is the
 clean-clone CI run on 9e0076f (`make test` exit 2 after 4,334 s, SIGNOFF FAIL on one item outside signoff/pending:
 the model bench's operating point at ss sample 6, README), with the ladder of "The ends' room at ff" (design
-failures); the specification's and the budget rows' tables and the rows marked so come from it. Its ladder's new
-devices changed the mismatch draws of the array and the latches for every seed. Its new devices changed the mismatch draws of the chain's devices for every seed, and
-its lclk falls as the hold ends: a figure still marked "CI on ba553ca" predates both. The plots (docs/plots) were
-not redrawn from it.
+failures); the rows marked so come from it. The specification's and the budget rows' tables come from the
+clean-clone CI run on 1c87caa (`make test` exit 0 after 4,000 s, SIGNOFF OPEN), which repeated 9e0076f's table to
+the printed digit and measured every ss sample of the model's SNDR. Its ladder's new
+devices changed the mismatch draws of the array and the latches for every seed, as the clock generator's new
+devices (fabe5ba) had changed those of the whole chain; that clock generator's lclk falls as the hold ends. A figure
+still marked "CI on ba553ca" predates both. The plots (docs/plots) were not redrawn from either run.
 
 ## Pins and levels
 
@@ -55,7 +57,7 @@ the array extracted): SNDR 32.1 dB at 121 MHz, no sample more than one code off.
 | scan word bits that differ / code error, five mid-code inputs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | scan, CI |
 | power; ramp codes | 17.08 mW; no missing code (ramp of 4.05 samples a code: DNL 0.24, INL 0.21 LSB; CI on 9e0076f) | 12.25 mW; no missing code (ramp DNL 0.24, INL 0.12 LSB) | | <= 25 mW at tt, 0 | sim, CI (tt); `make sim CORNER=ss TEMP=-40` on a clean clone of 3f562b3 with an empty HOME, the array extracted (ss) |
 | SNDR at 121 MHz, 64 samples; sine code errors at the aperture delay (at phs's fall) | 32.17 dB; 0 (0) (CI on 9e0076f) | 30.29 dB; 0 (2); aperture -106.9 ps | | | sim, as above (a 64-sample SNDR moves by +-1.5 dB with phase and gain; 31.99 dB on the ladder before) |
-| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.50-31.21 dB (9 seeds; sample 6 not measured) | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on 9e0076f (sample 6: the bench's operating point, mended in benches/model.py after that run) |
+| SNDR at 121 MHz, model, 1024 samples, -0.5 dBFS, 10 seeds | | 30.50-31.37 dB | | >= 28 dB (stretch 29.5) | model on the extracted array, CI on 1c87caa (on 9e0076f sample 6 was not measured: the bench's operating point, mended in 3f562b3) |
 | model DNL minus transistor DNL, same seed | 0.128-0.353 LSB | 0.148-0.239 | 0.178-0.308 | <= 0.15 LSB | trip, CI on 9e0076f (pending: model_dnl; 0.050-0.150 at tt with the confirmed search, work tree: docs/failures.md, sixth round) |
 
 The trip bench runs the model's block runs first on each sample's own draw (crossings, gains and latch offsets of
@@ -122,7 +124,7 @@ the latch bench's power, which toggles every period); the encoder's is the flow'
 
 The project's own rows (the [[spec]] rows of signoff/fosca_flash.toml: the architecture's block budgets, each on the
 bench that guards it). They gate like the specification's rows; a miss stands in signoff/pending. Figures from the
-same sign-off run as the README's table: the clean-clone CI run on 9e0076f, whose converter benches simulated Magic's
+same sign-off run as the README's table: the clean-clone CI run on 1c87caa, whose converter benches simulated Magic's
 extraction of the drawn array ("on the extracted array"; the latch, clock and bias benches hold no array: "on the
 schematic"). scripts/results_table.py writes this table from a run's spec folder
 (project.md), with "on the extracted array" for a row whose bench held the array's extraction.
